@@ -1,0 +1,52 @@
+# Tetvane jobs. `make check` is the test that CI runs.
+
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/tetvane.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all check venv test signoff pending ring loop settling pump preset plots wireload clean
+
+all: venv
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# TESTS
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+signoff: venv
+	for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@cat signoff/pending
+
+# SINGLE BENCHES AT ONE CORNER
+ring loop settling pump preset: venv
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# every figure of a bench with the wire loads doubled, beside the plain run
+wireload: venv
+	$(PYTHON) benches/wireload.py $(CONFIG) $(CORNER)
+
+# PLOTS from the last `make ring` and `make loop` at the typical corner
+plots: venv
+	$(PYTHON) doc/plots.py build/signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+Tetvane loop bench: the whole loop on transistors at N = 16
+.include header.spice
+.include cells.spice
+.include tetvane.spice
+.include stimulus.spice
+
+* SUPPLY AND BIAS
+* The supply ramps up in 1 ns and the run starts from zero (uic), because the
+* dynamic nodes of the detector and dividers give ngspice no operating point.
+Bdd vdd 0 V = {vdd} * 0.5 * (1 + tanh((time - 0.5n) / 0.23n))
+Bbias 0 ibias I = 10u * 0.5 * (1 + tanh((time - 0.5n) / 0.23n))
+
+* REFERENCE
+* A 250 MHz square wave with 20 ps edges (10 to 90%) from a 50 ohm source. It
+* is a smooth function, held low until a quarter period before its first edge
+* at tfirst, because ngspice can stop with a time step too small when a time
+* point lands within rounding of a PULSE or PWL breakpoint.
+Bref refsource 0 V = time < {tfirst - 1n} ? 0 : {vdd} * 0.5 * (1 + tanh(70 * sin(1.570796327e9 * (time - {tfirst}))))
+Rref refsource ref 50
+
+* CONTROLS
+* Static levels from the logic, each through 1 kohm. The counter is held in
+* restart until trestart, released with a 20 ps edge.
+Brestart restartsource 0 V = {vdd} * 0.5 * (1 - tanh((time - {trestart}) / 9.1p))
+Rrestart restartsource restart 1k
+Ven ensource 0 {vdd}
+Ren ensource en 1k
+Vregen regensource 0 {vdd}
+Rregen regensource regen 1k
+Vpre presource 0 0
+Rpre presource pre 1k
+Vhold holdsource 0 {hold * vdd}
+Rhold holdsource hold 1k
+Vicp0 icp0source 0 {icp0 * vdd}
+Ricp0 icp0source icp0 1k
+Vicp1 icp1source 0 {icp1 * vdd}
+Ricp1 icp1source icp1 1k
+Vicp2 icp2source 0 {icp2 * vdd}
+Ricp2 icp2source icp2 1k
+Vicp3 icp3source 0 {icp3 * vdd}
+Ricp3 icp3source icp3 1k
+Vicp4 icp4source 0 {icp4 * vdd}
+Ricp4 icp4source icp4 1k
+Vband0 band0source 0 {band0 * vdd}
+Rband0 band0source band0 1k
+Vband1 band1source 0 {band1 * vdd}
+Rband1 band1source band1 1k
+Vband2 band2source 0 {band2 * vdd}
+Rband2 band2source band2 1k
+Vmsel0 msel0source 0 {msel0 * vdd}
+Rmsel0 msel0source msel0 1k
+Vmsel1 msel1source 0 {msel1 * vdd}
+Rmsel1 msel1source msel1 1k
+Vseltap selsource 0 {vdd}
+Rsel0tap selsource sel0tap 1k
+Rsel90tap selsource sel90tap 1k
+Voff offsource 0 0
+Rsel0ref offsource sel0ref 1k
+Rsel90ref offsource sel90ref 1k
+Rclr0tap offsource clr0tap 1k
+Rclr0ref offsource clr0ref 1k
+Rclr90tap offsource clr90tap 1k
+Rclr90ref offsource clr90ref 1k
+
+* DESIGN
+xdut vdd 0 ref ibias clk0 clk90 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ en regen pre hold icp0 icp1 icp2 icp3 icp4 band0 band1 band2 msel0 msel1 restart
++ sel0tap sel0ref clr0tap clr0ref sel90tap sel90ref clr90tap clr90ref
++ refo fb near dn ack0tap ack0ref ack90tap ack90ref tetvane
+
+* LOADS
+Cclk0 clk0 0 10f
+Cclk90 clk90 0 10f
+Cph0 ph0 0 1f
+Cph1 ph1 0 1f
+Cph2 ph2 0 1f
+Cph3 ph3 0 1f
+Cph4 ph4 0 1f
+Cph5 ph5 0 1f
+Cph6 ph6 0 1f
+Cph7 ph7 0 1f
+Cnear near 0 0.5f
+Cdn dn 0 0.5f
+Cfb fb 0 0.5f
+Crefo refo 0 0.5f
+Cack0tap ack0tap 0 0.5f
+Cack0ref ack0ref 0 0.5f
+Cack90tap ack90tap 0 0.5f
+Cack90ref ack90ref 0 0.5f
+
+* PRESET STATE
+* VC and C1 start at this corner's lock voltage, and the ring is given a
+* running state to start from.
+.ic v(xdut.vc)={vlock} v(xdut.vc1)={vlock} v(xdut.r0)=0 v(xdut.r4)={vlock} v(xdut.r1)=0 v(xdut.r5)={vlock}
+
+.save v(refo) v(fb) v(xdut.vc) v(xdut.vreg) v(near) v(clk0) v(clk90) i(bdd)
+.tran 1p {tstop} 0 {tmax} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(refo) v(fb) v(xdut.vc) v(xdut.vreg) v(near) v(clk0) v(clk90) i(bdd)
+.endc
+.end

@@ -1,0 +1,336 @@
+import io
+import itertools
+import math
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or argument that cannot give a true figure."""
+
+
+# INPUT CHECKS
+
+def _number(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite: {value}")
+    return value
+
+
+def _positive(name, value):
+    value = _number(name, value)
+    if value <= 0:
+        raise MeasureError(f"{name} must be positive, not {value}")
+    return value
+
+
+def _non_negative(name, value):
+    value = _number(name, value)
+    if value < 0:
+        raise MeasureError(f"{name} must not be negative, not {value}")
+    return value
+
+
+def _count(name, value):
+    try:
+        whole = int(value)
+    except (TypeError, ValueError, OverflowError):
+        whole = None
+    if isinstance(value, bool) or whole is None or whole != value or whole < 1:
+        raise MeasureError(f"{name} must be a whole number of at least 1, not {value!r}")
+    return whole
+
+
+def _vector(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not an array of numbers") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds nan or inf at index {np.flatnonzero(~np.isfinite(array))[0]}")
+    return array
+
+
+def _samples(x_name, x, y_name, y, minimum):
+    x, y = _vector(x_name, x), _vector(y_name, y)
+    if x.size != y.size:
+        raise MeasureError(f"{x_name} has {x.size} samples and {y_name} has {y.size}")
+    if x.size < minimum:
+        raise MeasureError(f"{x.size} samples, at least {minimum} needed")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{x_name} is not strictly increasing")
+    return x, y
+
+
+def _edges(name, values):
+    return np.sort(_vector(name, values))
+
+
+# WAVEFORM FILES
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def _data_lines(text):
+    numbered = ((number, line.split()) for number, line in enumerate(text.splitlines(), 1))
+    return itertools.islice(((number, fields) for number, fields in numbered if fields), 1, None)
+
+
+def _rows(path, text, body, width):
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")  # loadtxt warns on a file with no rows
+        try:
+            data = np.loadtxt(io.StringIO(body), comments=None, ndmin=2)
+        except ValueError:
+            data = None
+    if data is not None:
+        if data.size == 0:
+            return np.empty((0, width))
+        if data.shape[1] == width and np.all(np.isfinite(data)):
+            return data
+
+    # loadtxt does not say which row is bad, so scan the lines for the message
+    for number, fields in _data_lines(text):
+        if len(fields) != width:
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, header has {width}")
+        if not all(_is_number(field) for field in fields):
+            raise MeasureError(f"{path} line {number}: field that is not a number")
+        if not all(math.isfinite(float(field)) for field in fields):
+            raise MeasureError(f"{path} line {number}: nan or inf")
+    raise MeasureError(f"{path}: rows cannot be parsed")
+
+
+def read_wave(path, names=None):
+    """Read an ngspice wrdata file into columns keyed by lower-case vector name."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+    stripped = text.lstrip()
+    if not stripped:
+        raise MeasureError(f"{path}: empty file")
+    first_line, _, body = stripped.partition("\n")
+
+    header = [field.lower() for field in first_line.split()]
+    if any(_is_number(field) for field in header):
+        raise MeasureError(f"{path}: no header line of vector names (set wr_vecnames)")
+
+    # Without wr_singlescale ngspice writes a time column before every vector
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: repeated name in header (set wr_singlescale)")
+
+    data = _rows(path, text, body, len(header))
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than 2 data rows")
+    wave = {name: np.ascontiguousarray(data[:, column]) for column, name in enumerate(header)}
+
+    if "time" in wave:
+        stalled = np.flatnonzero(np.diff(wave["time"]) <= 0)
+        if stalled.size:
+            number, _ = next(itertools.islice(_data_lines(text), stalled[0] + 1, None))
+            raise MeasureError(f"{path} line {number}: time does not increase")
+
+    if isinstance(names, str):
+        names = [names]
+    missing = [name for name in names or () if name.lower() not in wave]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)} (has {', '.join(header)})")
+    return wave
+
+
+# EDGES AND FREQUENCY
+
+def crossings(t, v, level, edge):
+    """Times at which v crosses level going up ("rise") or down ("fall")."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _samples("t", t, "v", v, minimum=0)
+    level = _number("level", level)
+
+    # Samples exactly at the level take no side. A touch that returns to the
+    # same side is not a crossing, and a run at the level is timed at its
+    # first sample, so it counts once.
+    side = np.sign(v - level)
+    known = np.flatnonzero(side)
+    before, after = known[:-1], known[1:]
+    direction = 1 if edge == "rise" else -1
+    hits = (side[before] == -direction) & (side[after] == direction)
+    before, after = before[hits], after[hits]
+
+    times = t[before] + (level - v[before]) * (t[after] - t[before]) / (v[after] - v[before])
+    resting = after > before + 1
+    times[resting] = t[before[resting] + 1]
+    return times
+
+
+def frequency(t, v, level, start=None, stop=None):
+    """Mean frequency from the rising crossings inside [start, stop]."""
+    rises = crossings(t, v, level, "rise")
+    if start is not None:
+        rises = rises[rises >= _number("start", start)]
+    if stop is not None:
+        rises = rises[rises <= _number("stop", stop)]
+    if rises.size < 3:
+        raise MeasureError(f"{rises.size} rising crossings of {level} in the window, at least 3 needed")
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
+# LOOP FIGURES
+
+def _nearest(ref, fb, period):
+    err = np.full(ref.size, np.nan)
+    if fb.size == 0:
+        return err
+
+    # Equally near feedback edges on both sides resolve to the earlier one
+    index = np.searchsorted(fb, ref)
+    left = fb[np.maximum(index - 1, 0)]
+    right = fb[np.minimum(index, fb.size - 1)]
+    err = np.where(ref - left <= right - ref, left, right) - ref
+
+    # An edge exactly half a period away belongs to neither neighbour
+    err[np.abs(err) >= period / 2] = np.nan
+    return err
+
+
+def pair_edges(ref, fb, period):
+    """Pair each reference edge with the nearest feedback edge, err = t_fb - t_ref."""
+    ref, fb = _edges("ref", ref), _edges("fb", fb)
+    period = _positive("period", period)
+
+    err = _nearest(ref, fb, period)
+    paired = ~np.isnan(err)
+    if not paired.any():
+        raise MeasureError("no reference edge has a feedback edge within half a period")
+    return ref[paired], err[paired]
+
+
+def _last_edges(ref, cycles):
+    if ref.size < cycles:
+        raise MeasureError(f"{ref.size} reference edges, {cycles} needed")
+    return ref[-cycles:]
+
+
+def lock_check(ref, fb, period, window, cycles):
+    """Lock verdict and phase errors over the last `cycles` reference edges."""
+    ref, fb = _edges("ref", ref), _edges("fb", fb)
+    period = _positive("period", period)
+    window = _non_negative("window", window)
+    cycles = _count("cycles", cycles)
+    last = _last_edges(ref, cycles)
+
+    err = _nearest(last, fb, period)
+    paired = ~np.isnan(err)
+    inside = (fb >= last[0] - period / 2) & (fb < last[-1] + period / 2)
+    fb_count = int(np.count_nonzero(inside))
+    locked = bool(paired.all() and np.all(np.abs(err) <= window) and fb_count == cycles)
+
+    # An edge with no partner makes the worst error infinite, so a limit on it fails
+    max_abs_err = float(np.max(np.abs(err))) if paired.all() else math.inf
+    mean_err = float(np.mean(err[paired])) if paired.any() else math.nan
+    return {"locked": locked, "max_abs_err": max_abs_err, "mean_err": mean_err, "fb_count": fb_count}
+
+
+def static_phase_error(ref, fb, period, cycles):
+    """Mean of t_fb - t_ref over the last `cycles` reference edges."""
+    ref, fb = _edges("ref", ref), _edges("fb", fb)
+    period = _positive("period", period)
+    cycles = _count("cycles", cycles)
+
+    err = _nearest(_last_edges(ref, cycles), fb, period)
+    unpaired = int(np.count_nonzero(np.isnan(err)))
+    if unpaired:
+        raise MeasureError(f"{unpaired} of the last {cycles} reference edges have no feedback edge within half a period")
+    return float(np.mean(err))
+
+
+def settling_time(t_ref, err, window):
+    """Time from t_ref[0] after which |err| stays within window."""
+    t_ref, err = _samples("t_ref", t_ref, "err", err, minimum=1)
+    window = _non_negative("window", window)
+
+    outside = np.flatnonzero(np.abs(err) > window)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == err.size - 1:
+        raise MeasureError(f"error {err[-1]:.6g} is outside the window {window:.6g} at the last edge, never settled")
+    return float(t_ref[outside[-1] + 1] - t_ref[0])
+
+
+# RING AND SUPPLY FIGURES
+
+def band_overlap_pct(spans):
+    """Overlap of adjacent bands in percent of the slower band's span, slowest pair first."""
+    spans = list(spans)
+    if len(spans) < 2:
+        raise MeasureError(f"{len(spans)} bands, at least 2 needed")
+    try:
+        bands = np.array(spans, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("spans must be (f_low, f_high) pairs of numbers") from None
+    if bands.ndim != 2 or bands.shape[1] != 2:
+        raise MeasureError("spans must be (f_low, f_high) pairs")
+    if not np.all(np.isfinite(bands)):
+        raise MeasureError("spans hold nan or inf")
+    if np.any(bands[:, 1] <= bands[:, 0]):
+        raise MeasureError("every band needs f_high above f_low")
+
+    bands = bands[np.lexsort((bands[:, 1], bands[:, 0]))]
+    slower, faster = bands[:-1], bands[1:]
+    overlap = 100 * (slower[:, 1] - faster[:, 0]) / (slower[:, 1] - slower[:, 0])
+    return [float(value) for value in overlap]
+
+
+def slope_at(x, y, at):
+    """dy/dx at `at` from the quadratic through the three points nearest it."""
+    x, y = _vector("x", x), _vector("y", y)
+    if x.size != y.size:
+        raise MeasureError(f"x has {x.size} points and y has {y.size}")
+    if x.size < 3:
+        raise MeasureError(f"{x.size} points, at least 3 needed")
+    at = _number("at", at)
+    if not x.min() <= at <= x.max():
+        raise MeasureError(f"{at} lies outside [{x.min()}, {x.max()}]")
+
+    nearest = np.argsort(np.abs(x - at), kind="stable")[:3]
+    (x0, x1, x2), (y0, y1, y2) = x[nearest], y[nearest]
+    if len({x0, x1, x2}) < 3:
+        raise MeasureError(f"repeated x among the three points nearest {at}")
+
+    return float(
+        y0 * (2 * at - x1 - x2) / ((x0 - x1) * (x0 - x2))
+        + y1 * (2 * at - x0 - x2) / ((x1 - x0) * (x1 - x2))
+        + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1))
+    )
+
+
+def mean_power(t, i, volts, start, stop):
+    """Mean power delivered by a source at `volts` over [start, stop] from its current i."""
+    t, i = _samples("t", t, "i", i, minimum=2)
+    volts = _number("volts", volts)
+    start, stop = _number("start", start), _number("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window [{start:.6g}, {stop:.6g}] is not inside the record [{t[0]:.6g}, {t[-1]:.6g}]")
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    current = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
+    charge = np.sum(np.diff(times) * (current[1:] + current[:-1]) / 2)
+
+    # ngspice gives a source's current as negative while it delivers power
+    return float(-volts * charge / (stop - start))
