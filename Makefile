@@ -9,7 +9,7 @@ CORNER ?= tt
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop settling pump preset plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset plots wireload clean
 
 all: venv
 
@@ -37,7 +37,7 @@ pending:
 	@cat signoff/pending
 
 # SINGLE BENCHES AT ONE CORNER
-ring loop settling pump preset: venv
+ring loop pump preset: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # every figure of a bench with the wire loads doubled, beside the plain run

@@ -20,7 +20,9 @@ Rref refsource ref 50
 
 * CONTROLS
 * Static levels from the logic, each through 1 kohm. The counter is held in
-* restart until trestart, released with a 20 ps edge.
+* restart until trestart and the pump in hold until thold, each released with
+* a 20 ps edge. The hold keeps a detector state left from power-up off the
+* filter, and ends after the first reference edge has reset the detector.
 Brestart restartsource 0 V = {vdd} * 0.5 * (1 - tanh((time - {trestart}) / 9.1p))
 Rrestart restartsource restart 1k
 Ven ensource 0 {vdd}
@@ -29,7 +31,7 @@ Vregen regensource 0 {vdd}
 Rregen regensource regen 1k
 Vpre presource 0 0
 Rpre presource pre 1k
-Vhold holdsource 0 {hold * vdd}
+Bhold holdsource 0 V = {vdd} * 0.5 * (1 - tanh((time - {thold}) / 9.1p))
 Rhold holdsource hold 1k
 Vicp0 icp0source 0 {icp0 * vdd}
 Ricp0 icp0source icp0 1k
@@ -93,13 +95,13 @@ Cack90ref ack90ref 0 0.5f
 * running state to start from.
 .ic v(xdut.vc)={vlock} v(xdut.vc1)={vlock} v(xdut.r0)=0 v(xdut.r4)={vlock} v(xdut.r1)=0 v(xdut.r5)={vlock}
 
-.save v(refo) v(fb) v(xdut.vc) v(xdut.vreg) v(near) v(clk0) v(clk90) i(bdd)
+.save v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) i(bdd)
 .tran 1p {tstop} 0 {tmax} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(refo) v(fb) v(xdut.vc) v(xdut.vreg) v(near) v(clk0) v(clk90) i(bdd)
+wrdata wave.txt v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) i(bdd)
 .endc
 .end

@@ -334,3 +334,14 @@ def mean_power(t, i, volts, start, stop):
 
     # ngspice gives a source's current as negative while it delivers power
     return float(-volts * charge / (stop - start))
+
+
+def drift_corrected_change(t, v, start, stop, before):
+    """Change of v from start to stop, less the drift that v had over the `before` seconds ahead of start."""
+    t, v = _samples("t", t, "v", v, minimum=2)
+    start, stop, before = _number("start", start), _number("stop", stop), _positive("before", before)
+    if not (t[0] <= start - before and start < stop <= t[-1]):
+        raise MeasureError(f"window [{start - before:.6g}, {stop:.6g}] is not inside the record [{t[0]:.6g}, {t[-1]:.6g}]")
+    early, at_start, at_stop = np.interp([start - before, start, stop], t, v)
+    drift = (at_start - early) / before
+    return float(at_stop - at_start - drift * (stop - start))

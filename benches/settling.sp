@@ -31,7 +31,7 @@ Rfb fbsource fb 1k
 
 * CONTROLS
 Vpre pre 0 0
-Vhold hold 0 {hold * vdd}
+Bhold hold 0 V = {vdd} * 0.5 * (1 - tanh((time - {thold}) / 9.1p))
 Vicp0 icp0 0 {icp0 * vdd}
 Vicp1 icp1 0 {icp1 * vdd}
 Vicp2 icp2 0 {icp2 * vdd}

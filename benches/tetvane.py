@@ -96,10 +96,9 @@ def ring_point(env, band, level):
     run = f"band{band}_vc{level * 1000:.0f}"
     data = simulate(env, run, "ring.sp", stimulus, stop, ["time", "v(r0)", "v(vc)", "v(vreg)", "i(vdd)"])
     edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
-    edges = edges[edges >= settle]
-    if len(edges) < 4:
-        raise BenchError(f"{run}: only {len(edges)} ring edges after {settle * 1e9} ns")
-    return band, level, (len(edges) - 1) / (edges[-1] - edges[0]), data["cpu_s"]
+    if np.count_nonzero(edges >= settle) < 4:
+        raise BenchError(f"{run}: fewer than 4 ring edges after {settle * 1e9} ns")
+    return band, level, measure.frequency(data["time"], data["v(r0)"], level / 2, start=settle), data["cpu_s"]
 
 
 def ring(env, jobs):
@@ -176,54 +175,95 @@ def receiver_delay(env):
     return detector[0] - source[0], data["cpu_s"]
 
 
-def closed_loop(env, run, deck, files, names, values, start, lead=50e-12):
-    """Probe the first feedback edge after start, then rerun with the reference lead ahead of it."""
-    for folder in ("probe", run):
+def closed_loop(env, run, deck, files, names, values, start, lag=50e-12, length=None):
+    """Probe the first feedback edge after start, then rerun with the reference lag behind it.
+
+    The pump is held until 0.5 ns after that edge, so the first reference edge clears the
+    detector and the loop starts from a phase error of minus lag. The run ends at 400 ns,
+    or length after the first reference edge.
+    """
+    for folder in (run + "_probe", run):
         (env["dir"] / folder).mkdir(parents=True, exist_ok=True)
         for name, source in files.items():
             (env["dir"] / folder / name).write_text((BENCHES.parent / source).read_text())
     receiver, cpu = receiver_delay(env)
 
-    def stimulus(tfirst, stop):
-        merged = dict(values, tfirst=f"{tfirst * 1e12:.2f}p", tstop=f"{stop * 1e12:.0f}p", tmax="5p", hold=0)
+    def stimulus(tfirst, thold, stop):
+        merged = dict(values, tfirst=f"{tfirst * 1e12:.2f}p", thold=f"{thold * 1e12:.2f}p", tstop=f"{stop * 1e12:.0f}p",
+                      tmax="5p")
         return "".join(f".param {name}={value}\n" for name, value in merged.items())
 
     # Up to the first feedback edge the two runs are the same circuit from the same state.
     probe_stop = round(start + 2e-9, 12)
-    probe = simulate(env, "probe", deck, stimulus(1.0, probe_stop), probe_stop, names)
+    probe = simulate(env, run + "_probe", deck, stimulus(1.0, 1.0, probe_stop), probe_stop, names)
     edges = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, "rise")
     edges = edges[edges > start]
     if len(edges) != 1:
-        raise BenchError(f"probe run: {len(edges)} feedback edges within 2 ns of the restart, one expected")
-    tfirst = edges[0] - lead - receiver
-    stop = 400e-9
-    data = simulate(env, run, deck, stimulus(tfirst, stop), stop, names)
+        raise BenchError(f"{run} probe: {len(edges)} feedback edges within 2 ns of the restart, one expected")
+    tfirst = edges[0] + lag - receiver
+    stop = 400e-9 if length is None else round(tfirst + length, 12)
+    data = simulate(env, run, deck, stimulus(tfirst, edges[0] + 0.5e-9, stop), stop, names)
     data["cpu_s"] += cpu + probe["cpu_s"]
+    data["tfirst"] = tfirst
     return data, receiver
 
 
+LOOP_NAMES = ["time", "v(refo)", "v(fb)", "v(xdut.vc)", "v(xdut.vc1)", "v(xdut.vreg)", "v(near)", "v(clk0)",
+              "v(clk90)", "i(bdd)"]
+LOOP_FILES = {"tetvane.spice": "circuits/tetvane.sp"}
+
+
 def loop(env, jobs):
-    if env["name"] != "tt":
-        print("The whole-transistor settling run is made at tt. At this corner the loop figures come "
-              "from the settling run with behavioural oscillator and dividers together with ten reference "
-              "cycles on transistors, and the ten-cycle run does not exist yet.", file=sys.stderr)
-        return 0
     target = 16 * REFERENCE_HZ
     code = 14
     band, vlock, cpu = lock_point(env, jobs, target)
     emit("lock_band", band, "{:d}")
     emit("lock_vc_v", vlock)
     emit("pump_code", code, "{:d}")
-
     values = dict(control_params(band, code), vlock=vlock, trestart="25n")
-    names = ["time", "v(refo)", "v(fb)", "v(xdut.vc)", "v(xdut.vreg)", "v(near)", "v(clk0)", "v(clk90)", "i(bdd)"]
-    data, receiver = closed_loop(env, "loop", "loop.sp", {"tetvane.spice": "circuits/tetvane.sp"}, names, values, 25e-9)
-    cpu += data["cpu_s"]
-    locked = settle_figures(env, data, "v(xdut.vc)", prefix="")
-    emit("receiver_delay_ps", receiver * 1e12)
-    emit("run_cpu_min", data["cpu_s"] / 60)
+
+    if env["name"] == "tt":
+        # the whole loop on transistors
+        data, receiver = closed_loop(env, "loop", "loop.sp", LOOP_FILES, LOOP_NAMES, values, 25e-9)
+        cpu += data["cpu_s"]
+        locked, final = settle_figures(env, data, "v(xdut.vc)", "")
+        emit("transistor_locked", locked, "{:d}")
+        emit("receiver_delay_ps", receiver * 1e12)
+        emit("run_cpu_min", data["cpu_s"] / 60)
+    else:
+        # behavioural oscillator and dividers for the settling, ten transistor cycles for the count
+        locked, final, seconds = settling_run(env, jobs, band, vlock, values, "behavioural_")
+        cycles_right, seconds_ten = ten_cycles(env, values)
+        cpu += seconds + seconds_ten
+        locked = int(locked and cycles_right)
+    emit("locked", locked, "{:d}")
+    if locked:
+        emit("static_phase_error_ps", final * 1e12)
     emit("cpu_min", cpu / 60)
     return locked
+
+
+def ten_cycles(env, values):
+    """Ten reference cycles on transistors from the lock voltage: the count and the sign of the correction."""
+    data, _ = closed_loop(env, "ten", "loop.sp", LOOP_FILES, LOOP_NAMES, values, 25e-9,
+                          length=10 * PERIOD - 1e-9)
+    threshold = env["vdd"] / 2
+    ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
+    inside = fb[(fb >= ref[0] - PERIOD / 2) & (fb < ref[-1] + PERIOD / 2)]
+    t_ref, error = measure.pair_edges(ref, fb, PERIOD)
+
+    # the correction is the change of the integrating node, less its drift ahead of the first edge
+    change = measure.drift_corrected_change(data["time"], data["v(xdut.vc1)"], data["tfirst"], data["time"][-1], 10e-9)
+    count_right = len(ref) == 10 and len(inside) == 10 and len(t_ref) == 10
+    sign_right = np.sign(change) == np.sign(np.mean(error)) != 0 and abs(error[-1]) < abs(error[0])
+
+    emit("ten_reference_edges", len(ref), "{:d}")
+    emit("ten_feedback_edges", len(inside), "{:d}")
+    emit("ten_first_error_ps", error[0] * 1e12)
+    emit("ten_last_error_ps", error[-1] * 1e12)
+    emit("ten_correction_uv", change * 1e6)
+    return bool(count_right and sign_right), data["cpu_s"]
 
 
 def settle_figures(env, data, vc_name, prefix):
@@ -236,13 +276,14 @@ def settle_figures(env, data, vc_name, prefix):
     t_ref, error = measure.pair_edges(ref, fb, PERIOD)
     power = measure.mean_power(data["time"], data["i(bdd)"], env["vdd"], ref[-LOCK_CYCLES - 1], ref[-1])
 
-    if not prefix:
-        emit("transistor_locked", locked, "{:d}")
-    emit(prefix + "locked", locked, "{:d}")
+    final = None
     if locked:
         final = measure.static_phase_error(ref, fb, PERIOD, LOCK_CYCLES)
-        emit(prefix + "static_phase_error_ps", final * 1e12)
         emit(prefix + "settling_ns", measure.settling_time(t_ref, error - final, 5e-12) * 1e9)
+        if prefix:
+            emit(prefix + "static_phase_error_ps", final * 1e12)
+    if prefix:
+        emit(prefix + "locked", locked, "{:d}")
     emit(prefix + "initial_error_ps", error[0] * 1e12)
     emit(prefix + "max_abs_error_last_ps", verdict["max_abs_err"] * 1e12)
     emit(prefix + "fb_count_last", verdict["fb_count"], "{:d}")
@@ -250,7 +291,7 @@ def settle_figures(env, data, vc_name, prefix):
     np.savetxt(env["dir"] / f"{prefix}phase_error.csv", np.column_stack([t_ref, error]), header="t_ref_s error_s", fmt="%.6e")
     keep = np.linspace(0, len(data["time"]) - 1, 4000).astype(int)
     np.savetxt(env["dir"] / f"{prefix}control.csv", np.column_stack([data["time"][keep], data[vc_name][keep]]), header="time_s vc_v", fmt="%.6e")
-    return locked
+    return locked, final
 
 
 def ring_fit(env, jobs, band, vlock):
@@ -267,36 +308,28 @@ def ring_fit(env, jobs, band, vlock):
     return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "v0": vlock}, sum(point[-1] for point in points)
 
 
-def settling(env, jobs):
-    target = 16 * REFERENCE_HZ
-    code = 14
-    band, vlock, cpu = lock_point(env, jobs, target)
-    fit, seconds = ring_fit(env, jobs, band, vlock)
-    cpu += seconds
-    emit("model_lock_band", band, "{:d}")
-    emit("model_lock_vc_v", vlock)
-    emit("model_kvco_ghz_per_v", fit["k1"] / 1e9)
-
-    values = dict(control_params(band, code), **fit, vlock=vlock, tstart="25n")
-    names = ["time", "v(refo)", "v(fb)", "v(vc)", "i(bdd)"]
+def settling_run(env, jobs, band, vlock, values, prefix):
+    """The loop with the detector, pump, filter and preset on transistors, oscillator and divider behavioural."""
+    fit, cpu = ring_fit(env, jobs, band, vlock)
+    emit(prefix + "kvco_ghz_per_v", fit["k1"] / 1e9)
+    merged = dict(values, **fit, tstart="25n")
     files = {"oscillator.spice": "circuits/behavioural/oscillator.sp"}
-    data, receiver = closed_loop(env, "settling", "settling.sp", files, names, values, 25e-9)
-    cpu += data["cpu_s"]
-    locked = settle_figures(env, data, "v(vc)", prefix="model_")
-    emit("model_run_cpu_min", data["cpu_s"] / 60)
-    emit("model_cpu_min", cpu / 60)
-    return locked
+    names = ["time", "v(refo)", "v(fb)", "v(vc)", "i(bdd)"]
+    data, _ = closed_loop(env, "settling", "settling.sp", files, names, merged, 25e-9)
+    locked, final = settle_figures(env, data, "v(vc)", prefix)
+    emit(prefix + "run_cpu_min", data["cpu_s"] / 60)
+    return locked, final, cpu + data["cpu_s"]
 
 # MAIN
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ring", "loop", "settling"])
+    parser.add_argument("bench", choices=["ring", "loop"])
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once within this bench")
     args = parser.parse_args()
     try:
         env = corner()
-        {"ring": ring, "loop": loop, "settling": settling}[args.bench](env, args.jobs)
+        {"ring": ring, "loop": loop}[args.bench](env, args.jobs)
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

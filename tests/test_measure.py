@@ -253,3 +253,24 @@ def test_mean_power_window_outside(start, stop):
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError):
         measure.mean_power(t, np.full(11, -1e-3), 0.7, start, stop)
+
+
+def test_drift_corrected_change_removes_drift():
+    t = np.linspace(0, 60e-9, 601)
+    drift = 2e3 * t
+    step = np.where(t > 20e-9, 1e-4 * (t - 20e-9) / 40e-9, 0.0)
+    assert measure.drift_corrected_change(t, drift + step, 20e-9, 60e-9, 10e-9) == pytest.approx(1e-4, rel=1e-6)
+    assert measure.drift_corrected_change(t, drift - step, 20e-9, 60e-9, 10e-9) == pytest.approx(-1e-4, rel=1e-6)
+
+
+def test_drift_corrected_change_sees_a_factor_of_two():
+    t = np.linspace(0, 60e-9, 601)
+    v = np.where(t > 20e-9, 2e-4 * (t - 20e-9) / 40e-9, 0.0)
+    assert measure.drift_corrected_change(t, v, 20e-9, 60e-9, 10e-9) == pytest.approx(2e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop, before", [(5e-9, 60e-9, 10e-9), (20e-9, 70e-9, 10e-9), (20e-9, 10e-9, 5e-9), (20e-9, 60e-9, 0.0)])
+def test_drift_corrected_change_rejects(start, stop, before):
+    t = np.linspace(0, 60e-9, 601)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_corrected_change(t, t, start, stop, before)

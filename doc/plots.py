@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Draw the datasheet plots from the ring and loop bench runs at the typical corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def newest(build, bench, name):
+    found = sorted(Path(build).glob(f"*/spec/{bench}/tt/{name}"), key=lambda path: path.stat().st_mtime)
+    if not found:
+        sys.exit(f"error: no {bench}/tt/{name} under {build}; run the {bench} bench at tt first")
+    return found[-1]
+
+
+def tuning(curves, out):
+    data = np.loadtxt(curves)
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    for band in range(8):
+        rows = data[data[:, 0] == band]
+        rows = rows[np.argsort(rows[:, 1])]
+        axes.plot(rows[:, 1], rows[:, 2] / 1e9, marker="o", markersize=3, label=f"band {band}")
+    axes.axhspan(2.5, 4.0, color="0.9", zorder=0)
+    axes.set_xlabel("VC (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title("Tuning curves, ring bench, tt, schematic", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock(phase, control, out):
+    error = np.loadtxt(phase)
+    vc = np.loadtxt(control)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=110, sharex=True)
+    top.plot(vc[:, 0] * 1e9, vc[:, 1] * 1e3, linewidth=0.8)
+    top.set_ylabel("VC (mV)")
+    top.grid(alpha=0.3)
+    bottom.plot(error[:, 0] * 1e9, error[:, 1] * 1e12, marker=".", markersize=3, linewidth=0.8)
+    bottom.axhspan(-25, 25, color="0.9", zorder=0)
+    bottom.set_ylabel("feedback - reference (ps)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    top.set_title("Lock transient, loop bench, tt, schematic (whole loop on transistors)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("build", help="folder holding the sign-off runs, e.g. build/signoff")
+    args = parser.parse_args()
+    tuning(newest(args.build, "ring", "curves.csv"), HERE / "tuning_tt.png")
+    lock(newest(args.build, "loop", "phase_error.csv"), newest(args.build, "loop", "control.csv"), HERE / "lock_tt.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

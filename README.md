@@ -1,0 +1,52 @@
+# Tetvane
+
+Tetvane is an integer-N clock PLL for a DRAM interface. From a 250 MHz reference it makes the command clock (CLK0) and a quarter-cycle strobe (CLK90) at 2.5 to 4.0 GHz, with eight ring phases 45 degrees apart, on ASAP7 FinFETs at 0.7 V. It is a pre-layout design, delivered as ngspice transistor netlists with their benches. The SystemVerilog logic, the Python loop model and the start-up sequence are not in the repository yet (see signoff/pending).
+
+```
+ REF -> refrx -+----------------> pfd -> pump -> filter -> regulator -> ring -> taps -+-> clkswitch -> outbuf -> CLK0, CLK90
+               |                   ^  |    ^hold    ^preset    ^enable     ^band      +-> phase gates -> PH[7:0]
+               |                   |  +NEAR|        |          |                      |
+               |                   +--- counter <-- div2 <---------------------------+ (180 degree tap)
+               |                      /5../8
+               +-> logic (registers, sequencer, lock, watchdog, switch control) <- fb
+```
+
+The charge pump steers its sources, never switching them off, and a unity-gain buffer holds the off side at VC, so charge sharing cannot kick the filter. The ring runs from a regulator that follows VC and has a three-bit capacitor bank for eight bands.
+
+## Results
+
+Every figure is from a schematic view (no layout exists on ASAP7 here) and names its bench and corner. The limits are the specification's.
+
+| row | limit | figure | run |
+|---|---|---|---|
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
+
+The test that CI runs is
+
+    make check
+
+which builds the Python environment, runs the measurement tests, runs `signoff run signoff/tetvane.toml` and prints the pending list. `.ci/run` installs what it needs and calls it.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one SPICE subcircuit per block, the top level (tetvane.sp) and the behavioural oscillator for settling runs |
+| benches/ | ngspice decks and the bench script (tetvane.py) with its measurement module |
+| signoff/ | the sign-off configuration, a copy of the locked limits, and the pending list |
+| tests/ | tests of the measurement code, with their input files in tests/cases/ |
+| doc/ | datasheet, design review table, design failures, plots and the script that draws them |
+
+## Jobs
+
+| command | what it does |
+|---|---|
+| `make check` | tests and the whole sign-off run |
+| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset) |
+| `make plots` | redraws doc/tuning_tt.png and doc/lock_tt.png from the last tt runs |
+| `make wireload` | every bench figure with doubled wire loads beside the plain run |
+
+Python packages come from PyPI into build/venv (numpy, scipy, numba, matplotlib, pytest, cocotb).

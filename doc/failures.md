@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure met while building the first closed loop, with its cause and the fix.
+
+## Loop and oscillator
+
+**Oscillator gain three times the plan.** The ring bench gave about 18.6 GHz/V at 4 GHz against the 6 GHz/V the loop was designed for. The ring's supply follows VC over 0.3 to 0.5 V, where an ASAP7 inverter ring is near threshold and its frequency rises as about V to the power 2.4. We kept the window and scaled the filter instead (R from 2.3 kohm to 750 ohm, C1 from 63 to 190 pF, C2 from 2.6 to 8 pF), which keeps Icp R Kvco / N and the zero where they were at 35 uA.
+
+**Level shifters stuck at a 0.3 V ring swing.** The first tap level shifter (16-fin slvt input pair, 6-fin lvt cross-coupled pull-ups) did not flip at VREG = 0.3 V at tt. The pull-ups, driven with a full VDD gate, were stronger than the input pair with 0.3 V on its gates. Fix: 2-fin rvt pull-ups with 40 nm channels and 24-fin inputs, which work from 0.3 V at ss_hot to 10.8 GHz at ff_cold.
+
+**Whole loop too slow to simulate.** The first whole-loop deck had 818 devices and cost about 8 s of CPU per simulated ns, so 400 ns would take about an hour. Almost half the devices were in the two clock switches (122 each) and the eight phase gates (18 each). Both were redesigned to smaller device counts.
+
+**Slow tail after the phase step.** In the first settling runs the phase error kept drifting by 0.13 ps per cycle at the end of the run. The lock voltage was found on the ring to within 0.2% of 4 GHz, which is 0.4 mV of VC and a 7 MHz start-up error that the integral path then had to remove. The search now stops within 0.03%.
+
+## Simulation
+
+**Time step too small at breakpoints.** ngspice stopped with a time step of 2.5e-24 s exactly at PWL breakpoints when the maximum step was 2 ps (and in other runs at the stop time). The accumulated time lands within rounding of the breakpoint. Fix: the ring bench runs one DC control voltage per simulation, and the closed-loop decks make the reference and restart edges from smooth tanh functions of time, which have no breakpoints.
+
+**No operating point for the whole loop.** The dynamic nodes of the TSPC detector and dividers leave ngspice no DC solution (gmin and source stepping both fail). Fix: the closed-loop decks start from zero with uic, ramp VDD and IBIAS up in about 1 ns, and give the control voltage and the ring their initial state with .ic.
+
+**Reference placed from a node voltage.** A reference source whose first edge was read from a node (so that the control block could move it during the run) failed at the first time point. A later version, which timed two feedback edges and then moved the reference, let DN stay on between those edges and discharge VC. Fix: a short probe run finds the first feedback edge after the counter's restart, and the main run, identical up to that edge, places the reference 50 ps ahead of it.
+
+**Second subcircuit in a file dropped.** The dummy tap load was first written in the same file as the prescaler, and the cell netlist that the sign-off run builds for a bench keeps only each cell's own subcircuit and what it instantiates. Fix: tapload is a cell of its own in circuits/tapload.sp.
+
+## Blocks
+
+**Charge pump.**
+- Plain mirrors drifted more than 10% apart across the window, and longer channels did not help, because the kit's output conductance hardly falls with length. A half-size replica on the same code, held at VC by a servo, trims the up sources.
+- A fixed replica gave +12% at code 1 and -26% at code 31 at ss_hot, because switch drops scale with the code. The replica now follows the code bits.
+- A single-stage buffer had 3.2 mV of offset at 0.5 V with its input pair in triode. A two-stage buffer with slvt loads fixed it.
+- The hold device leaked 6.4 nA at ss_hot with only 0.135 V of gate margin. An rvt hold device and a dump device brought it to under 0.1 nA.
+- In power-down, 38 uA flowed through the bias OTA because the reference divider was switched at its bottom. It is now switched at its top.
+
+**Detector.**
+- up led upb by 10 ps because the inverter before upb was 1 fin. Resized so the skew is under 2.7 ps.
+- An inverter delay chain swallowed the 37 ps lock pulse before it could clock the NEAR flip-flop, and long-channel chains spread 2.3 times over corners. A dynamic stretch node and a resistor delay replace them.
+- The inverter-only reset chain gave 27.8 ps at ff_cold. Part of the delay is now a resistor, which spreads less.
+
+**Regulator and preset.**
+- Phase margin was 31 degrees at VC = 0.28 V with the pass-gate and VREG poles close. A Miller capacitor from the pass gate to VREG splits them (now above 71 degrees).
+- lvt loads left the input pair no headroom at 0.52 V at ss_hot. slvt loads in weak inversion fixed it.
+- The input noise was 15 nV per root hertz. Scaling the OTA six times brought it to 6.2 at tt (8.3 at ss_hot remains above the 7 allocated).
+- PMOS preset switches leaked 5.1 nA at 0.5 V at ss_hot. NMOS switches with the follower output parked at VDD replaced them.
+- The first upper clamp leaked 24 nA at 0.50 V. An inverter after the comparator and a reverse-gated switch fixed it.
+- Pulling VC down from 0.52 V took over 1 us with a 40 uA class-A sink. The sink is now class AB.
+
+**Prescaler and counter.**
+- A plain Johnson counter for the even ratios had other cycles (divide by 2 at M = 6). The next-state gate now takes the inverted first stage for M = 6 and 8, and every state was checked to return to the main cycle.
+- With all four clock devices tied on, the dummy tap load was 10% heavier than the prescaler's clock pin. One of them is now tied off.
+
+**Clock switch and phase gates.**
+- entap came 39 ps after the tap fell, and a phase gate caught it mid-swing. A clocked-inverter driver switched by the tap itself fixed it.
+- The phase-5 gate missed setup at ss_hot while each gate sampled on its own clock edge. The gates sample on their clock delayed by two inverters, which centres the window.
+- CLK duty was 1% high because the output rose 3 ps faster than it fell. Resizing the NAND and the buffer fixed it.
