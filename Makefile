@@ -6,10 +6,11 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/tetvane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset blocks plots wireload clean
 
 all: venv
 
@@ -39,6 +40,16 @@ pending:
 # SINGLE BENCHES AT ONE CORNER
 ring loop pump preset: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# block development benches, standalone at tt (each prints its figures)
+BLOCK_BENCHES := pfd divider outputs regulator
+blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)
+
+build/blocks/%.log: benches/%.sp circuits/*.sp
+	mkdir -p build/blocks/$*
+	printf 'set num_threads=1\nosdi %s\n' "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > build/blocks/$*/.spiceinit
+	cd build/blocks/$* && ngspice -b $(abspath $<) > ../$*.log 2>&1
+	grep -E '^[a-z0-9_]+ = ' $@
 
 # every figure of a bench with the wire loads doubled, beside the plain run
 wireload: venv

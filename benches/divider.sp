@@ -1,6 +1,7 @@
 divider bench: div2 and counter from an inverter-driven tap clock
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/div2.sp
+.include ../circuits/tapload.sp
 .include ../circuits/counter.sp
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wscale=1

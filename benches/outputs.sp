@@ -177,9 +177,10 @@ meas tran entap_off_fall when v(phase0)=$&half fall=1 td=$&before > /dev/null
 let entap_on_ps = 1e12*(entap_on - entap_on_fall)
 let entap_off_ps = 1e12*(entap_off - entap_off_fall)
 
-* A gate latch shuts when clk_n falls and clk_d rises. An enable that arrives
-* while the latch is open must settle before clk_n falls, and one that arrives
-* while it is shut must come after clk_d rose.
+* A gate output opens as its phase rises, and its latch is shut once clk_n
+* has fallen one inverter later. An enable that arrives while the latch is
+* open must settle before the phase rises, and one that arrives after the
+* rise must wait until the latch is shut.
 let latch0 = v(xgate0.latch)
 let latch1 = v(xgate1.latch)
 let latch2 = v(xgate2.latch)
@@ -188,6 +189,14 @@ let latch4 = v(xgate4.latch)
 let latch5 = v(xgate5.latch)
 let latch6 = v(xgate6.latch)
 let latch7 = v(xgate7.latch)
+let clock0 = v(phase0)
+let clock1 = v(phase1)
+let clock2 = v(phase2)
+let clock3 = v(phase3)
+let clock4 = v(phase4)
+let clock5 = v(phase5)
+let clock6 = v(phase6)
+let clock7 = v(phase7)
 let shut0 = v(xgate0.clk_n)
 let shut1 = v(xgate1.clk_n)
 let shut2 = v(xgate2.clk_n)
@@ -196,14 +205,6 @@ let shut4 = v(xgate4.clk_n)
 let shut5 = v(xgate5.clk_n)
 let shut6 = v(xgate6.clk_n)
 let shut7 = v(xgate7.clk_n)
-let opened0 = v(xgate0.clk_d)
-let opened1 = v(xgate1.clk_d)
-let opened2 = v(xgate2.clk_d)
-let opened3 = v(xgate3.clk_d)
-let opened4 = v(xgate4.clk_d)
-let opened5 = v(xgate5.clk_d)
-let opened6 = v(xgate6.clk_d)
-let opened7 = v(xgate7.clk_d)
 let ph_setup_ps = 1e3
 let ph_hold_ps = 1e3
 foreach edge rise fall
@@ -215,16 +216,18 @@ foreach edge rise fall
     let latch_time = -1
     let clock_after = -1
     let clock_before = -1
-    meas tran clock_level find opened$index at=$&enable_time > /dev/null
+    let shut_time = -1
+    meas tran clock_level find clock$index at=$&enable_time > /dev/null
     if clock_level lt half
       meas tran latch_time when latch$index=$&half $edge=1 td=$&enable_time > /dev/null
-      meas tran clock_after when shut$index=$&half fall=1 td=$&enable_time > /dev/null
+      meas tran clock_after when clock$index=$&half rise=1 td=$&enable_time > /dev/null
       let ph_setup_ps = min(ph_setup_ps, 1e12*(clock_after - latch_time))
       let measures_ok = measures_ok and (latch_time ne -1) and (clock_after ne -1)
     else
-      meas tran clock_before when opened$index=$&half rise=1 td=$&before > /dev/null
-      let ph_hold_ps = min(ph_hold_ps, 1e12*(enable_time - clock_before))
-      let measures_ok = measures_ok and (clock_before ne -1)
+      meas tran clock_before when clock$index=$&half rise=1 td=$&before > /dev/null
+      meas tran shut_time when shut$index=$&half fall=1 td=$&clock_before > /dev/null
+      let ph_hold_ps = min(ph_hold_ps, 1e12*(enable_time - shut_time))
+      let measures_ok = measures_ok and (clock_before ne -1) and (shut_time ne -1)
     end
     let measures_ok = measures_ok and (enable_time ne -1) and (clock_level ne -1)
   end

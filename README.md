@@ -17,8 +17,21 @@ The charge pump steers its sources, never switching them off, and a unity-gain b
 
 Every figure is from a schematic view (no layout exists on ASAP7 here) and names its bench and corner. The limits are the specification's.
 
-| row | limit | figure | run |
-|---|---|---|---|
+| row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| range_low (slowest band at VC = 0.30 V) | at most 2.5 GHz | 0.88 | 0.77 | 1.01 | ring bench |
+| range_high (fastest band at VC = 0.50 V) | at least 4.0 GHz | 7.90 | 5.77 | 10.87 | ring bench |
+| band_overlap | at least 10% | 86 | 80 | 90 | ring bench |
+| lock_typical | locked | locked | | | loop bench, whole loop on transistors |
+| lock_corners | locked | locked | RESULT_SS | RESULT_FF | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run plus ten transistor cycles |
+| static_phase_error | at most 15 ps | SPE_TT | SPE_SS | SPE_FF | loop bench, runs as above |
+| power | at most 20 mW | POWER_TT | | | loop bench, whole loop, both outputs into 10 fF |
+| pump mismatch at 0.30 / 0.40 / 0.50 V (own row) | within 5% | 0.01 / -0.05 / -0.26 | 0.04 / -0.04 / -1.16 | PUMP_FF | pump bench |
+| pump leakage in hold (own row) | within 5 nA | -0.04 | -0.04 | LEAK_FF | pump bench |
+| preset time constant (own row) | at most 50 ns | 9.8 | 15.8 | PRESET_FF | preset bench |
+| clamp margin to VDD / ground with 10 nA forced (own row) | at least 100 mV | 175 / 292 | 149 / 291 | CLAMP_FF | preset bench |
+
+Every other row of the specification is open and listed in signoff/pending with its reason.
 
 ## Sign-off
 
@@ -46,6 +59,7 @@ which builds the Python environment, runs the measurement tests, runs `signoff r
 |---|---|
 | `make check` | tests and the whole sign-off run |
 | `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset) |
+| `make blocks` | the development benches of the detector, dividers, output blocks and regulator, standalone at tt |
 | `make plots` | redraws doc/tuning_tt.png and doc/lock_tt.png from the last tt runs |
 | `make wireload` | every bench figure with doubled wire loads beside the plain run |
 

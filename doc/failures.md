@@ -49,6 +49,10 @@ Each entry is a failure met while building the first closed loop, with its cause
 - With all four clock devices tied on, the dummy tap load was 10% heavier than the prescaler's clock pin. One of them is now tied off.
 
 **Clock switch and phase gates.**
+- The first clock switch (122 devices, static flops throughout) and phase gate (18 devices) made up almost half the loop deck. The switch now synchronises with dynamic single-phase flops clocked by each side's own clock (60 devices) and the gate has 12 devices.
+- In the dynamic flops, the reference side never disabled and its enable stuck at 0.64 V, because the clock device next to the output shared charge onto it when the reference fell. The clock devices now sit at the rail in the evaluate stacks.
+- entap sagged to 0.53 V in the first enabled tap-high phase, when the phase-4 latch opened and shared charge with it. A PMOS keeper driven from the gated tap holds it.
+- A 10-device phase gate with a PMOS pass device gave a partial PH5 pulse at tt. A full pass gate with a local inverted clock fixed it.
 - entap came 39 ps after the tap fell, and a phase gate caught it mid-swing. A clocked-inverter driver switched by the tap itself fixed it.
 - The phase-5 gate missed setup at ss_hot while each gate sampled on its own clock edge. The gates sample on their clock delayed by two inverters, which centres the window.
 - CLK duty was 1% high because the output rose 3 ps faster than it fell. Resizing the NAND and the buffer fixed it.
