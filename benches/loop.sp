@@ -95,13 +95,13 @@ Cack90ref ack90ref 0 0.5f
 * running state to start from.
 .ic v(xdut.vc)={vlock} v(xdut.vc1)={vlock} v(xdut.r0)=0 v(xdut.r4)={vlock} v(xdut.r1)=0 v(xdut.r5)={vlock}
 
-.save v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) i(bdd)
+.save v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) v(xdut.up) v(dn) i(bdd)
 .tran 1p {tstop} 0 {tmax} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) i(bdd)
+wrdata wave.txt v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) v(xdut.up) v(dn) i(bdd)
 .endc
 .end

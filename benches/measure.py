@@ -345,3 +345,32 @@ def drift_corrected_change(t, v, start, stop, before):
     early, at_start, at_stop = np.interp([start - before, start, stop], t, v)
     drift = (at_start - early) / before
     return float(at_stop - at_start - drift * (stop - start))
+
+
+def pulses(t, v, level):
+    """Rise times and widths of every complete high pulse of v above level."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            found.append((rise, later[0] - rise))
+    return np.array(found).reshape(-1, 2)
+
+
+def net_pulse(ref, up, down, period):
+    """For each reference edge, the up pulse width less the down pulse width that start within half a period of it."""
+    ref = _edges("ref", ref)
+    period = _positive("period", period)
+    up, down = np.asarray(up, dtype=float).reshape(-1, 2), np.asarray(down, dtype=float).reshape(-1, 2)
+    net = []
+    for edge in ref:
+        widths = []
+        for train in (up, down):
+            near = train[np.abs(train[:, 0] - edge) < period / 2]
+            if len(near) != 1:
+                raise MeasureError(f"{len(near)} pulses within half a period of the reference edge at {edge:.6g} s, one expected")
+            widths.append(near[0, 1])
+        net.append(widths[0] - widths[1])
+    return np.array(net)

@@ -209,7 +209,7 @@ def closed_loop(env, run, deck, files, names, values, start, lag=50e-12, length=
 
 
 LOOP_NAMES = ["time", "v(refo)", "v(fb)", "v(xdut.vc)", "v(xdut.vc1)", "v(xdut.vreg)", "v(near)", "v(clk0)",
-              "v(clk90)", "i(bdd)"]
+              "v(clk90)", "v(xdut.up)", "v(dn)", "i(bdd)"]
 LOOP_FILES = {"tetvane.spice": "circuits/tetvane.sp"}
 
 
@@ -252,17 +252,27 @@ def ten_cycles(env, values):
     fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
     inside = fb[(fb >= ref[0] - PERIOD / 2) & (fb < ref[-1] + PERIOD / 2)]
     t_ref, error = measure.pair_edges(ref, fb, PERIOD)
-
-    # the correction is the change of the integrating node, less its drift ahead of the first edge
-    change = measure.drift_corrected_change(data["time"], data["v(xdut.vc1)"], data["tfirst"], data["time"][-1], 10e-9)
     count_right = len(ref) == 10 and len(inside) == 10 and len(t_ref) == 10
-    sign_right = np.sign(change) == np.sign(np.mean(error)) != 0 and abs(error[-1]) < abs(error[0])
+
+    # Every cycle whose error is clearly off zero must pump toward it: up longer while feedback is late.
+    # The first cycle is left out, because its reference edge clears what the detector held from power-up.
+    up = measure.pulses(data["time"], data["v(xdut.up)"], threshold)
+    down = measure.pulses(data["time"], data["v(dn)"], threshold)
+    net = np.concatenate(([np.nan], measure.net_pulse(t_ref[1:], up, down, PERIOD)))
+    judged = np.abs(error) >= 10e-12
+    judged[0] = False
+    sign_right = bool(np.any(judged)) and bool(np.all(np.sign(net[judged]) == np.sign(error[judged])))
+    change = measure.drift_corrected_change(data["time"], data["v(xdut.vc1)"], data["tfirst"], data["time"][-1], 10e-9)
 
     emit("ten_reference_edges", len(ref), "{:d}")
     emit("ten_feedback_edges", len(inside), "{:d}")
     emit("ten_first_error_ps", error[0] * 1e12)
     emit("ten_last_error_ps", error[-1] * 1e12)
+    emit("ten_cycles_judged", int(np.count_nonzero(judged)), "{:d}")
+    emit("ten_sign_right", int(sign_right), "{:d}")
     emit("ten_correction_uv", change * 1e6)
+    np.savetxt(env["dir"] / "ten_cycles.csv", np.column_stack([t_ref, error, net]), header="t_ref_s error_s net_pulse_s",
+               fmt="%.6e")
     return bool(count_right and sign_right), data["cpu_s"]
 
 

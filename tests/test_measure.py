@@ -274,3 +274,36 @@ def test_drift_corrected_change_rejects(start, stop, before):
     t = np.linspace(0, 60e-9, 601)
     with pytest.raises(measure.MeasureError):
         measure.drift_corrected_change(t, t, start, stop, before)
+
+
+def _pulse_train(t, starts, widths):
+    v = np.zeros_like(t)
+    for start, width in zip(starts, widths):
+        v[(t >= start) & (t < start + width)] = 0.7
+    return v
+
+
+def test_pulses_widths():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = _pulse_train(t, [1e-9, 5e-9], [90e-12, 40e-12])
+    found = measure.pulses(t, v, 0.35)
+    assert found[:, 0] == pytest.approx([1e-9, 5e-9], abs=1e-12)
+    assert found[:, 1] == pytest.approx([90e-12, 40e-12], abs=2e-12)
+
+
+def test_net_pulse_sign_follows_the_late_edge():
+    t = np.arange(0, 10e-9, 1e-12)
+    ref = [1e-9, 5e-9]
+    up = measure.pulses(t, _pulse_train(t, [1e-9, 5e-9], [90e-12, 40e-12]), 0.35)
+    down = measure.pulses(t, _pulse_train(t, [1.05e-9, 4.97e-9], [40e-12, 73e-12]), 0.35)
+    net = measure.net_pulse(ref, up, down, 4e-9)
+    assert net == pytest.approx([50e-12, -33e-12], abs=3e-12)
+    assert measure.net_pulse(ref, down, up, 4e-9) == pytest.approx(-net)
+
+
+def test_net_pulse_missing_pulse_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    up = measure.pulses(t, _pulse_train(t, [1e-9], [90e-12]), 0.35)
+    down = measure.pulses(t, _pulse_train(t, [1.05e-9, 5e-9], [40e-12, 40e-12]), 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.net_pulse([1e-9, 5e-9], up, down, 4e-9)

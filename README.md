@@ -33,6 +33,8 @@ Every figure is from a schematic view (no layout exists on ASAP7 here) and names
 
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
+The ring bench at the three corners measures the spread from ss_hot to ff_cold at VC = 0.40 V as 1.71 (band 7) to 1.82 (band 0). The bank spans 3.2 (band 0 to band 7 at 0.40 V) and each band's window span (0.30 to 0.50 V) is at least 2.2 at ss_hot, so bank span times window span is 7.0 against the 3.2 that 1.6 times the spread times 1.1 requires. At N = 16 the search lands in band 5 at tt (VC 0.422 V), band 7 at ss_hot (0.383 V) and band 4 at ff_cold, where the gain at lock is 18.6, 16.3 and about 24 GHz/V.
+
 ## Sign-off
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.

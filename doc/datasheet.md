@@ -37,4 +37,57 @@ The ring runs from a regulated supply that follows VC, so its gain is that of an
 
 ## Results
 
-Filled from the runs named in each row.
+The rows of the specification, with every figure's run, are in the README. Block figures follow. The sign-off benches (ring, loop, pump, preset) run at all three corners in CI. The block development benches (pfd, divider, outputs, regulator) run at tt with `make blocks`; their ss_hot and ff_cold figures below come from copies of the same decks with that corner's model, temperature and parameters, made outside CI.
+
+### Charge pump and bias (pump bench)
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| up / down current at code 14, VC = 0.40 V (uA) | 34.93 / 34.95 | 27.85 / 27.86 | 45.60 / 45.62 |
+| mismatch at VC = 0.30 / 0.40 / 0.50 V (%) | 0.01 / -0.05 / -0.26 | 0.04 / -0.04 / -1.16 | 0.00 / -0.06 / -0.14 |
+| leakage into VC in hold, VC = 0.40 V (nA) | -0.04 | -0.04 | -0.05 |
+| buffer offset, worst over the window (mV) | -0.24 | -1.03 | -0.12 |
+| VC ripple in lock (uV peak to peak) | 16.1 | 17.9 | 13.4 |
+
+Icp times R ignores rscale: the unit current is 3/7 of VDD across a 30 kohm resistor of the filter's kind.
+
+### Preset and clamps (preset bench)
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| time constant charging C1 from 0 V (ns) | 9.8 | 15.8 | 6.2 |
+| preset level (V) | 0.402 | 0.382 | 0.422 |
+| leakage into VC, preset off, VC = 0.40 V (nA) | -0.20 | -0.16 | -0.26 |
+| VC with 10 nA forced in / drawn out (V) | 0.525 / 0.292 | 0.516 / 0.291 | 0.530 / 0.294 |
+
+### Regulator (regulator bench, real ring as load)
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| offset VREG - VC at 0.40 V (mV) | 1.7 | 2.1 | 1.7 |
+| closed-loop bandwidth (MHz) | 636 | 402 | 903 |
+| phase margin (degrees) | 71.5 | 72.5 | 71.2 |
+| drop-out at full ring current (mV) | below 66 | 76 | below 96 |
+| input noise at 1 MHz (nV per root hertz) | 6.5 | 8.3 | 5.1 |
+
+### Detector and receiver (pfd bench)
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| receiver delay, rise (ps) | 14.7 | 19.0 | 11.5 |
+| reset pulse (ps) | 40.8 | 55.5 | 30.8 |
+| net pulse at +20 / -20 ps error (ps) | 18.6 / -22.1 | 18.8 / -22.3 | 18.7 / -21.8 |
+| NEAR window edge (ps) | 60 to 70 | 70 to 80 | 50 to 60 |
+
+### Dividers (divider bench)
+
+div2 and the counter divide by 10, 12, 14 and 16 from 1.5 to 8 GHz at every corner. Ring clock to fb is 61 ps at tt, 85 ps at ss_hot and 45 ps at ff_cold, and fb is high for floor(M/2) of M counter cycles (50.1% at N = 16).
+
+### Clock switch, phase gates and buffers (outputs bench)
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tap to CLK delay (ps) | 30.8 | 42.0 | 23.3 |
+| CLK rise / fall, 10 to 90% (ps) | 15.9 / 15.5 | 23.1 / 21.3 | 11.3 / 11.6 |
+| shortest CLK phase across tap, ref, off, tap (% of period) | 49.7 | 49.9 | 49.7 |
+| shortest PH phase (% of period) | 48.6 | 48.2 | 48.8 |
