@@ -23,15 +23,38 @@ Every figure is from a schematic view (no layout exists on ASAP7 here) and names
 | range_high (fastest band at VC = 0.50 V) | at least 4.0 GHz | 7.90 | 5.77 | 10.87 | ring bench |
 | band_overlap | at least 10% | 86 | 80 | 90 | ring bench |
 | lock_typical | locked | locked | | | loop bench, whole loop on transistors |
-| lock_corners | locked | locked | RESULT_SS | RESULT_FF | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run plus ten transistor cycles |
-| static_phase_error | at most 15 ps | SPE_TT | SPE_SS | SPE_FF | loop bench, runs as above |
-| power | at most 20 mW | POWER_TT | | | loop bench, whole loop, both outputs into 10 fF |
-| pump mismatch at 0.30 / 0.40 / 0.50 V (own row) | within 5% | 0.01 / -0.05 / -0.26 | 0.04 / -0.04 / -1.16 | PUMP_FF | pump bench |
-| pump leakage in hold (own row) | within 5 nA | -0.04 | -0.04 | LEAK_FF | pump bench |
-| preset time constant (own row) | at most 50 ns | 9.8 | 15.8 | PRESET_FF | preset bench |
-| clamp margin to VDD / ground with 10 nA forced (own row) | at least 100 mV | 175 / 292 | 149 / 291 | CLAMP_FF | preset bench |
+| lock_corners | locked | locked | locked | locked | loop bench: tt whole loop on transistors; ss_hot and ff_cold the behavioural-oscillator settling run plus ten reference cycles on transistors |
+| static_phase_error | at most 15 ps | -3.4 | -4.8 | -4.5 | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
+| power | at most 20 mW | 2.36 | | | loop bench, whole loop, both outputs into 10 fF |
+| pump mismatch at 0.30 / 0.40 / 0.50 V (own row) | within 5% | 0.01 / -0.05 / -0.26 | 0.04 / -0.04 / -1.16 | 0.00 / -0.06 / -0.14 | pump bench |
+| pump leakage in hold (own row) | within 5 nA | -0.04 | -0.04 | -0.05 | pump bench |
+| preset time constant (own row) | at most 50 ns | 9.8 | 15.8 | 6.2 | preset bench |
+| clamp margin to VDD / ground with 10 nA forced (own row) | at least 100 mV | 175 / 292 | 149 / 291 | 205 / 294 | preset bench |
+| preset leakage into VC, preset off (own row) | within 5 nA | -0.20 | -0.16 | -0.26 | preset bench |
 
-Every other row of the specification is open and listed in signoff/pending with its reason.
+Every other row of the specification is open and listed in signoff/pending with its reason. The figures above are from one CI run (`.ci/run` on a clean clone), in which `signoff run` ended with SIGNOFF OPEN: 15 of 33 items met, and the other 18 on the pending list.
+
+## The whole loop on transistors
+
+The loop bench first finds the band and control voltage that give 4.0 GHz on the ring bench's circuit (band 5, VC = 0.4217 V at tt). It then runs the top level, every block on transistors (646 devices), from VC and C1 preset there. The supply and IBIAS ramp up in 1 ns, the pump is held and the counter kept in restart for the first 25 ns while the bias settles, and a short probe run of the same deck gives the first feedback edge. The reference is placed 50 ps behind that edge at the detector, and the run lasts 400 ns at a 5 ps maximum step.
+
+![Lock transient](doc/lock_tt.png)
+
+| figure (loop bench, tt, schematic) | value |
+|---|---|
+| initial phase error | -51.5 ps |
+| settling to within 5 ps of the final error | 252 ns |
+| static phase error (last 20 cycles) | -3.4 ps |
+| largest error in the last 20 cycles | 4.3 ps |
+| power, both outputs into 10 fF | 2.36 mW |
+| CPU time of the whole-loop runs (probe and 400 ns) | 34.3 min |
+| CPU time of the bench, lock-voltage search included | 36.2 min |
+
+The error overshoots to +34 ps before it settles, because the ring in the whole deck runs about 0.2% slower at the preset voltage than the ring bench's circuit (the taps see their real loads there), so the run is a phase step with a small frequency step on top. The CPU time follows about 10 ms per simulated ns per 1000 devices here: the first deck, with 818 devices, took 49.9 min for the same run. CI's wall time on 8 cores was 37 minutes.
+
+At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
+
+![Tuning curves](doc/tuning_tt.png)
 
 The ring bench at the three corners measures the spread from ss_hot to ff_cold at VC = 0.40 V as 1.71 (band 7) to 1.82 (band 0). The bank spans 3.2 (band 0 to band 7 at 0.40 V) and each band's window span (0.30 to 0.50 V) is at least 2.2 at ss_hot, so bank span times window span is 7.0 against the 3.2 that 1.6 times the spread times 1.1 requires. At N = 16 the search lands in band 5 at tt (VC 0.422 V), band 7 at ss_hot (0.383 V) and band 4 at ff_cold, where the gain at lock is 18.6, 16.3 and about 24 GHz/V.
 

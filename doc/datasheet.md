@@ -39,6 +39,17 @@ The ring runs from a regulated supply that follows VC, so its gain is that of an
 
 The rows of the specification, with every figure's run, are in the README. Block figures follow. The sign-off benches (ring, loop, pump, preset) run at all three corners in CI. The block development benches (pfd, divider, outputs, regulator) run at tt with `make blocks`; their ss_hot and ff_cold figures below come from copies of the same decks with that corner's model, temperature and parameters, made outside CI.
 
+### Closed loop (loop bench)
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band and VC at N = 16 | 5, 0.4217 V | 7, 0.3834 V | 4, 0.3947 V |
+| oscillator gain at lock (GHz/V) | 18.6 | 16.3 | 24.8 |
+| locked | yes (whole loop) | yes (stand-in runs) | yes (stand-in runs) |
+| static phase error (ps) | -3.4 (whole loop) | -4.8 (behavioural settling run) | -4.5 (behavioural settling run) |
+| settling to within 5 ps (ns) | 252 (whole loop) | 212 (behavioural) | 172 (behavioural) |
+| power (mW) | 2.36 (whole loop) | | |
+
 ### Charge pump and bias (pump bench)
 
 | figure | tt | ss_hot | ff_cold |
