@@ -56,7 +56,7 @@ At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, 
 
 ![Tuning curves](doc/tuning_tt.png)
 
-The ring bench at the three corners measures the spread from ss_hot to ff_cold at VC = 0.40 V as 1.71 (band 7) to 1.82 (band 0). The bank spans 3.2 (band 0 to band 7 at 0.40 V) and each band's window span (0.30 to 0.50 V) is at least 2.2 at ss_hot, so bank span times window span is 7.0 against the 3.2 that 1.6 times the spread times 1.1 requires. At N = 16 the search lands in band 5 at tt (VC 0.422 V), band 7 at ss_hot (0.383 V) and band 4 at ff_cold, where the gain at lock is 18.6, 16.3 and about 24 GHz/V.
+The ring bench at the three corners measures the spread from ss_hot to ff_cold at VC = 0.40 V as 1.71 (band 7) to 1.82 (band 0). The bank spans 3.2 (band 0 to band 7 at 0.40 V) and each band's window span (0.30 to 0.50 V) is at least 2.2 at ss_hot, so bank span times window span is 7.0 against the 3.2 that 1.6 times the spread times 1.1 requires. At N = 16 the loop bench picks band 5 at tt (VC 0.422 V), band 7 at ss_hot (0.383 V) and band 4 at ff_cold (0.395 V). The gain there is 18.5 GHz/V at tt (ring bench, band 5 at 0.40 V), and 16.3 and 24.8 GHz/V at ss_hot and ff_cold (the loop bench's fit at the lock voltage).
 
 ## Sign-off
 

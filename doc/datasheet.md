@@ -19,7 +19,7 @@ Resistors and capacitors are ideal elements scaled by rscale and cscale, because
 | N | 16 (4.0 GHz) |
 | pump current | 35 uA (code 14, 2.5 uA per code step) |
 | filter | R = 750 ohm, C1 = 190 pF, C2 = 8 pF |
-| oscillator gain at lock | about 18.6 GHz/V (ring bench, tt) |
+| oscillator gain near lock | 18.5 GHz/V (ring bench, tt, band 5 at 0.40 V) |
 | control window | 0.30 to 0.50 V |
 | clamps | VC held between about 0.29 and 0.52 V |
 
@@ -44,7 +44,7 @@ The rows of the specification, with every figure's run, are in the README. Block
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and VC at N = 16 | 5, 0.4217 V | 7, 0.3834 V | 4, 0.3947 V |
-| oscillator gain at lock (GHz/V) | 18.6 | 16.3 | 24.8 |
+| oscillator gain (GHz/V) | 18.5 (ring bench, band 5 at 0.40 V) | 16.3 (fit at the lock voltage) | 24.8 (fit at the lock voltage) |
 | locked | yes (whole loop) | yes (stand-in runs) | yes (stand-in runs) |
 | static phase error (ps) | -3.4 (whole loop) | -4.8 (behavioural settling run) | -4.5 (behavioural settling run) |
 | settling to within 5 ps (ns) | 252 (whole loop) | 212 (behavioural) | 172 (behavioural) |

@@ -4,7 +4,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 ## Loop and oscillator
 
-**Oscillator gain three times the plan.** The ring bench gave about 18.6 GHz/V at 4 GHz against the 6 GHz/V the loop was designed for. The ring's supply follows VC over 0.3 to 0.5 V, where an ASAP7 inverter ring is near threshold and its frequency rises as about V to the power 2.4. We kept the window and scaled the filter instead (R from 2.3 kohm to 750 ohm, C1 from 63 to 190 pF, C2 from 2.6 to 8 pF), which keeps Icp R Kvco / N and the zero where they were at 35 uA.
+**Oscillator gain three times the plan.** The ring bench gave about 18.5 GHz/V near 4 GHz against the 6 GHz/V the loop was designed for. The ring's supply follows VC over 0.3 to 0.5 V, where an ASAP7 inverter ring is near threshold and its frequency rises as about V to the power 2.4. We kept the window and scaled the filter instead (R from 2.3 kohm to 750 ohm, C1 from 63 to 190 pF, C2 from 2.6 to 8 pF), which keeps Icp R Kvco / N and the zero where they were at 35 uA.
 
 **Level shifters stuck at a 0.3 V ring swing.** The first tap level shifter (16-fin slvt input pair, 6-fin lvt cross-coupled pull-ups) did not flip at VREG = 0.3 V at tt. The pull-ups, driven with a full VDD gate, were stronger than the input pair with 0.3 V on its gates. Fix: 2-fin rvt pull-ups with 40 nm channels and 24-fin inputs, which work from 0.3 V at ss_hot to 10.8 GHz at ff_cold.
 
