@@ -18,7 +18,11 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **No operating point for the whole loop.** The dynamic nodes of the TSPC detector and dividers leave ngspice no DC solution (gmin and source stepping both fail). Fix: the closed-loop decks start from zero with uic, ramp VDD and IBIAS up in about 1 ns, and give the control voltage and the ring their initial state with .ic.
 
-**Reference placed from a node voltage.** A reference source whose first edge was read from a node (so that the control block could move it during the run) failed at the first time point. A later version, which timed two feedback edges and then moved the reference, let DN stay on between those edges and discharge VC. Fix: a short probe run finds the first feedback edge after the counter's restart, and the main run, identical up to that edge, places the reference 50 ps ahead of it.
+**Reference placed from a node voltage.** A reference source whose first edge was read from a node (so that the control block could move it during the run) failed at the first time point. A later version, which timed two feedback edges and then moved the reference, let DN stay on between those edges and discharge VC. Fix: a short probe run finds the first feedback edge after the counter's restart, and the main run, identical up to that edge, places the reference relative to it.
+
+**Detector state left from power-up.** In the first ten-cycle run at ss_hot, fb rose during the supply ramp before the restart took hold, DN latched, and VC fell 10 mV before the first reference edge, so the run started 300 ps off. Fix: the bench holds the pump until 0.5 ns after the first feedback edge and places the reference 50 ps behind that edge, so the first reference edge clears the detector while the pump is held, and the next cycle starts from a clean 50 ps error.
+
+**Ten-cycle correction judged on the filter.** The first check of the ten transistor cycles compared the sign of the change of C1's voltage with the sign of the mean phase error. At ff_cold the whole deck's ring runs about 0.2% slower than the ring bench's at the same VC, the error crossed zero within the ten cycles, and the two signs disagreed although the loop corrected properly. Fix: each cycle whose error is over 10 ps is judged by the detector's up pulse minus its down pulse, which must have the sign of that cycle's error.
 
 **Second subcircuit in a file dropped.** The dummy tap load was first written in the same file as the prescaler, and the cell netlist that the sign-off run builds for a bench keeps only each cell's own subcircuit and what it instantiates. Fix: tapload is a cell of its own in circuits/tapload.sp.
 
