@@ -102,3 +102,18 @@ div2 and the counter divide by 10, 12, 14 and 16 from 1.5 to 8 GHz at every corn
 | CLK rise / fall, 10 to 90% (ps) | 15.9 / 15.5 | 23.1 / 21.3 | 11.3 / 11.6 |
 | shortest CLK phase across tap, ref, off, tap (% of period) | 49.7 | 49.9 | 49.7 |
 | shortest PH phase (% of period) | 48.6 | 48.2 | 48.8 |
+
+### Doubled wire loads (make wireload, tt)
+
+`make wireload` runs each bench's rows with the estimated wire loads as drawn and doubled (wscale = 2). The loop bench was not run this way, because one run costs about 35 minutes of CPU.
+
+| row | wscale 1 | wscale 2 | margin 1 | margin 2 |
+|---|---|---|---|---|
+| range_low (GHz) | 0.879 | 0.876 | 1.62 | 1.62 |
+| range_high (GHz) | 7.90 | 7.79 | 3.90 | 3.79 |
+| band_overlap (%) | 86.1 | 86.3 | 76.1 | 76.3 |
+| pump_mismatch_050 (%) | -0.26 | -0.26 | 4.74 | 4.74 |
+| preset_time_constant (ns) | 9.82 | 9.83 | 40.2 | 40.2 |
+| clamp_high_margin (mV) | 174.5 | 174.5 | 74.5 | 74.5 |
+
+The pump's DC figures, the leakages and the clamp levels do not move with the wire loads.
