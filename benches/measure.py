@@ -319,21 +319,24 @@ def slope_at(x, y, at):
     )
 
 
-def mean_power(t, i, volts, start, stop):
-    """Mean power delivered by a source at `volts` over [start, stop] from its current i."""
+def charge(t, i, start, stop):
+    """Integral of i over [start, stop], by the trapezoid rule with the end points interpolated."""
     t, i = _samples("t", t, "i", i, minimum=2)
-    volts = _number("volts", volts)
     start, stop = _number("start", start), _number("stop", stop)
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError(f"window [{start:.6g}, {stop:.6g}] is not inside the record [{t[0]:.6g}, {t[-1]:.6g}]")
-
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
     current = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
-    charge = np.sum(np.diff(times) * (current[1:] + current[:-1]) / 2)
+    return float(np.sum(np.diff(times) * (current[1:] + current[:-1]) / 2))
+
+
+def mean_power(t, i, volts, start, stop):
+    """Mean power delivered by a source at `volts` over [start, stop] from its current i."""
+    volts = _number("volts", volts)
 
     # ngspice gives a source's current as negative while it delivers power
-    return float(-volts * charge / (stop - start))
+    return float(-volts * charge(t, i, start, stop) / (stop - start))
 
 
 def drift_corrected_change(t, v, start, stop, before):
@@ -374,3 +377,13 @@ def net_pulse(ref, up, down, period):
             widths.append(near[0, 1])
         net.append(widths[0] - widths[1])
     return np.array(net)
+
+
+def balance_offset(charge_at_zero, charge_at_step, step):
+    """Shift of the feedback at which the per-cycle charge, linear in the shift, is zero."""
+    charge_at_zero, charge_at_step = _number("charge_at_zero", charge_at_zero), _number("charge_at_step", charge_at_step)
+    step = _number("step", step)
+    slope = (charge_at_step - charge_at_zero) / step if step else 0.0
+    if slope <= 0:
+        raise MeasureError(f"charge does not rise with a late feedback edge ({charge_at_zero:.4g} C, then {charge_at_step:.4g} C)")
+    return float(-charge_at_zero / slope)

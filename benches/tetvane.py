@@ -17,6 +17,9 @@ BENCHES = Path(__file__).resolve().parent
 WINDOW = (0.30, 0.50)
 BANDS = range(8)
 REFERENCE_HZ = 250e6
+MISMATCH_SIGMA = 0.010
+MISMATCH_SEEDS = range(1, 21)
+MATCHED_BLOCKS = ("pfd", "pump", "bias")
 PERIOD = 1 / REFERENCE_HZ
 LOCK_WINDOW = 25e-12
 LOCK_CYCLES = 20
@@ -50,13 +53,13 @@ def corner():
     }
 
 
-def simulate(env, run, deck, stimulus, stop, names):
+def simulate(env, run, deck, stimulus, stop, names, cells=None):
     """Run one deck in its own folder and return its waveforms, checked to reach stop."""
     folder = env["dir"] / run
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
     (folder / "header.spice").write_text(env["header"])
-    (folder / "cells.spice").write_text(env["cells"])
+    (folder / "cells.spice").write_text(env["cells"] if cells is None else cells)
     (folder / "stimulus.spice").write_text(stimulus)
     (folder / deck).write_text((BENCHES / deck).read_text())
     wave = folder / "wave.txt"
@@ -222,6 +225,10 @@ def loop(env, jobs):
     emit("pump_code", code, "{:d}")
     values = dict(control_params(band, code), vlock=vlock, trestart="25n")
 
+    # detector and pump offsets of the mismatch seeds, alongside the loop runs
+    side = ThreadPoolExecutor(1)
+    pending_offsets = side.submit(offsets, env, jobs, vlock, code)
+
     if env["name"] == "tt":
         # the whole loop on transistors
         data, receiver = closed_loop(env, "loop", "loop.sp", LOOP_FILES, LOOP_NAMES, values, 25e-9)
@@ -236,9 +243,17 @@ def loop(env, jobs):
         cycles_right, seconds_ten = ten_cycles(env, values)
         cpu += seconds + seconds_ten
         locked = int(locked and cycles_right)
+    nominal, shifts, seconds = pending_offsets.result()
+    side.shutdown()
+    cpu += seconds
     emit("locked", locked, "{:d}")
+    emit("offset_nominal_ps", nominal * 1e12)
+    emit("offset_shift_sigma_ps", np.std(shifts) * 1e12)
     if locked:
-        emit("static_phase_error_ps", final * 1e12)
+        # the static phase error of the worst seed: the closed-loop figure moved by that seed's offset
+        worst = max((final + shift for shift in shifts), key=abs)
+        emit("static_phase_error_nominal_ps", final * 1e12)
+        emit("static_phase_error_ps", worst * 1e12)
     emit("cpu_min", cpu / 60)
     return locked
 
@@ -274,6 +289,47 @@ def ten_cycles(env, values):
     np.savetxt(env["dir"] / "ten_cycles.csv", np.column_stack([t_ref, error, net]), header="t_ref_s error_s net_pulse_s",
                fmt="%.6e")
     return bool(count_right and sign_right), data["cpu_s"]
+
+
+def mismatched(cells, seed, sigma=MISMATCH_SIGMA, blocks=MATCHED_BLOCKS):
+    """The cell netlist with a threshold offset drawn for every device of the named blocks."""
+    if seed == 0:
+        return cells
+    draw = np.random.default_rng(seed)
+    lines, inside = [], None
+    for line in cells.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside in blocks and line.startswith("N"):
+            body, mark, comment = line.partition(" $ ")
+            line = f"{body} delvtrand={draw.normal(0.0, sigma):.5e}{mark}{comment}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def offset_seed(env, seed, vlock, code):
+    """Phase offset (feedback minus reference) at which the detector and pump put no net charge on VC."""
+    tfirst = 25e-9
+    stop = tfirst + 31e-9
+    values = dict(control_params(0, code), vlock=vlock, tfirst="25n", tshift="0", tstop=f"{stop * 1e12:.0f}p")
+    stimulus = "".join(f".param {name}={value}\n" for name, value in values.items())
+    data = simulate(env, f"offset_seed{seed}", "offset.sp", stimulus, stop, ["time", "i(vc)"],
+                    cells=mismatched(env["cells"], seed))
+    # three cycles at the set shift, then three with the feedback 20 ps later
+    per_cycle = [measure.charge(data["time"], data["i(vc)"], tfirst + start, tfirst + start + 3 * PERIOD) / 3
+                 for start in (2e-9, 18e-9)]
+    return seed, measure.balance_offset(per_cycle[0], per_cycle[1], 20e-12), data["cpu_s"]
+
+
+def offsets(env, jobs, vlock, code):
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda seed: offset_seed(env, seed, vlock, code), [0, *MISMATCH_SEEDS]))
+    nominal = results[0][1]
+    shifts = [offset - nominal for _, offset, _ in results[1:]]
+    return nominal, shifts, sum(result[-1] for result in results)
 
 
 def settle_figures(env, data, vc_name, prefix):

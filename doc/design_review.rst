@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it. Each finding below has a failing case worked through by hand, the change
 made to the plan, and the test or run that shows the change works. A second
-reading of the plan added R2-1. Where the test or run does not exist yet, the
+reading of the plan added R2-1 to R2-3. Where the test or run does not exist yet, the
 row says so, and the part stands in signoff/pending.
 
 .. list-table::
@@ -140,3 +140,24 @@ row says so, and the part stands in signoff/pending.
      - Preset bench forces 10 nA into and out of VC and prints where VC
        ends, held by the project's rows clamp_high_margin and
        clamp_low_margin.
+   * - R2-2
+     - Static phase error signed off without device mismatch. At ss_hot the
+       up source has about 130 mV of overdrive, so 10 mV of threshold offset
+       moves its current by about 9%, and four matched devices give about
+       18% sigma, 20 ps against 15 ps untrimmed.
+     - major
+     - The loop bench now runs the detector, pump and bias with 20 fixed
+       mismatch seeds at every corner and adds the worst seed's offset to
+       the static phase error it reports. The matching scheme is still to
+       be chosen against it.
+     - Loop bench (offset runs). The case holds: the worst seed moves the
+       static phase error by about 24 ps at tt, so the row is open.
+   * - R2-3
+     - Writing run after a locked start presets VC to 0.40 V again while
+       the clocks run, moving the command clock by some 360 MHz and losing
+       lock. Hold to run discards the held voltage the same way.
+     - major
+     - Run uses the preset only when the loop was off. A locked start
+       changes only the mode state. From hold, VC is kept, the counter is
+       restarted from a reference edge and the pump released.
+     - Logic bench case; the logic does not exist yet.

@@ -307,3 +307,22 @@ def test_net_pulse_missing_pulse_fails():
     down = measure.pulses(t, _pulse_train(t, [1.05e-9, 5e-9], [40e-12, 40e-12]), 0.35)
     with pytest.raises(measure.MeasureError):
         measure.net_pulse([1e-9, 5e-9], up, down, 4e-9)
+
+
+def test_charge_of_a_pulse_train():
+    t = np.arange(0, 12e-9, 1e-12)
+    i = np.where((t % 4e-9) < 50e-12, 35e-6, 0.0)
+    assert measure.charge(t, i, 2e-9, 10e-9) == pytest.approx(2 * 35e-6 * 50e-12, rel=0.03)
+    assert measure.charge(t, -i, 2e-9, 10e-9) == pytest.approx(-2 * 35e-6 * 50e-12, rel=0.03)
+
+
+def test_balance_offset_known_line():
+    slope = 35e-6
+    assert measure.balance_offset(-slope * 4e-12, slope * 16e-12, 20e-12) == pytest.approx(4e-12)
+    assert measure.balance_offset(slope * 6e-12, slope * 26e-12, 20e-12) == pytest.approx(-6e-12)
+
+
+@pytest.mark.parametrize("zero, step", [(1e-16, 1e-16), (1e-16, 0.5e-16), (float("nan"), 1e-16)])
+def test_balance_offset_rejects(zero, step):
+    with pytest.raises(measure.MeasureError):
+        measure.balance_offset(zero, step, 20e-12)

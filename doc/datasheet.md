@@ -25,11 +25,15 @@ Resistors and capacitors are ideal elements scaled by rscale and cscale, because
 
 The ring runs from a regulated supply that follows VC, so its gain is that of an inverter ring at 0.3 to 0.5 V, near threshold. That gain came out three times the first estimate of 6 GHz/V. The filter was scaled (R divided by three, capacitors multiplied by three) so that Icp R Kvco / N and the filter zero stay where the plan put them.
 
+## Modes
+
+Power-down, start, run, hold and bypass are set by the register block, which is not built yet. One rule is fixed here for it: run uses the preset only when the loop was off. Entering run from a locked start changes only the mode state, and entering it from hold keeps VC, restarts the counter from a reference edge and releases the pump, so the command clock is not disturbed.
+
 ## Definitions used by the benches
 
 **Locked.** The loop is locked at the end of a run when, in each of the last 20 reference cycles, the rising edges of the reference and the feedback clock at the detector inputs lie within 25 ps of each other, and exactly 20 feedback rising edges fall between half a reference period before the first and half a period after the last of those reference edges.
 
-**Static phase error.** The mean of (feedback edge time minus reference edge time) at the detector inputs over those 20 cycles. A positive value means the feedback edge is late.
+**Static phase error.** The mean of (feedback edge time minus reference edge time) at the detector inputs over those 20 cycles. A positive value means the feedback edge is late. The loop bench reports it untrimmed with mismatch: the closed-loop figure is moved by the offset of the worst of 20 fixed seeds (10 mV sigma threshold offset on every device of the detector, pump and bias), where each seed's offset is the phase shift at which the detector and pump put no net charge on VC, less the same shift without mismatch.
 
 **Settling time.** The time from the first reference edge of the run until the phase error stays within 5 ps of its static value.
 
