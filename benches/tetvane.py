@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
-WINDOW = (0.30, 0.50)
+WINDOW = (0.30, 0.45)
 BANDS = range(8)
 REFERENCE_HZ = 250e6
 MISMATCH_SIGMA = 0.010
