@@ -11,9 +11,9 @@ from .parameters import (P_C1, P_C2, P_DELAY, P_NEAR, P_PRESET_LEVEL, P_PRESET_R
 def _jit(function):
     # Cache where numba finds a writable folder; compile in memory where it does not.
     try:
-        return numba.njit(cache=True)(function)
+        return numba.njit(cache=True, error_model="numpy")(function)
     except (RuntimeError, OSError):
-        return numba.njit(function)
+        return numba.njit(error_model="numpy")(function)
 
 
 INF = math.inf
@@ -38,7 +38,8 @@ F_DN_TIME = 15
 F_PHASE_ERROR = 16       # fb minus ref of the last pair
 F_LAST_REF_RISE = 17
 F_LAST_REF_FALL = 18
-F_FIFO = 19              # divider output edges on their way to the detector
+F_COUNTER_START = 19     # first counter rise of a loop started with restart low
+F_FIFO = 20              # divider output edges on their way to the detector
 FIFO_SIZE = 8
 F_SIZE = F_FIFO + FIFO_SIZE
 
@@ -91,13 +92,27 @@ def table(flat, starts, lengths, index):
 
 
 @_jit
+def locate(xs, x):
+    """Number of entries of the ascending xs at or below x, minus one."""
+    low = 0
+    high = xs.size
+    while low < high:
+        middle = (low + high) // 2
+        if xs[middle] <= x:
+            low = middle + 1
+        else:
+            high = middle
+    return low - 1
+
+
+@_jit
 def interpolate(xs, ys, x):
     n = xs.size
     if x <= xs[0]:
         return ys[0]
     if x >= xs[n - 1]:
         return ys[n - 1]
-    k = np.searchsorted(xs, x, side="right") - 1
+    k = locate(xs, x)
     return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
 
 
@@ -105,7 +120,7 @@ def interpolate(xs, ys, x):
 def segment(xs, x, direction, tolerance):
     """Segment holding x: -1 below the table, k for xs[k]..xs[k+1], n-1 above."""
     n = xs.size
-    k = np.searchsorted(xs, x, side="right") - 1
+    k = locate(xs, x)
     if k >= 0 and x - xs[k] <= tolerance and direction < 0:
         k -= 1
     elif k + 1 <= n - 1 and xs[k + 1] - x <= tolerance and direction > 0:
@@ -157,13 +172,18 @@ def expm(matrix, h, out):
         norm = max(norm, column)
     norm *= h
     squarings = 0
-    if norm > 0.5:
-        squarings = int(math.ceil(math.log2(norm / 0.5)))
-    scale = h / 2.0 ** squarings
-    scaled = matrix * scale
+    while norm > 0.5:
+        norm *= 0.5
+        squarings += 1
+    scale = h
+    for _ in range(squarings):
+        scale *= 0.5
+    scaled = np.empty((n, n))
     work = np.empty((n, n))
-    out[:, :] = 0.0
     for i in range(n):
+        for j in range(n):
+            scaled[i, j] = matrix[i, j] * scale
+            out[i, j] = 0.0
         out[i, i] = 1.0
     # Horner: I + A (I + A/2 (I + A/3 ...))
     for order in range(TAYLOR_ORDER, 0, -1):
@@ -174,7 +194,9 @@ def expm(matrix, h, out):
             out[i, i] += 1.0
     for _ in range(squarings):
         multiply(out, out, work)
-        out[:, :] = work
+        for i in range(n):
+            for j in range(n):
+                out[i, j] = work[i, j]
 
 
 @_jit
@@ -182,7 +204,8 @@ def propagate(matrix, h, z, out):
     """State after h of the linear system dz/dt = matrix z."""
     n = z.size
     if h <= 0.0:
-        out[:] = z
+        for i in range(n):
+            out[i] = z[i]
         return
     e = np.empty((n, n))
     expm(matrix, h, e)
@@ -300,11 +323,10 @@ def vc_root(m, a, b, level):
 @_jit
 def vc_crossing(m, length, low, high):
     """First time in (0, length] at which VC leaves [low, high] (INF if it stays)."""
-    turn = vc_turn(m)
-    edges = np.array([0.0, turn, length]) if turn < length else np.array([0.0, length, length])
+    turn = min(vc_turn(m), length)
     for piece in range(2):
-        a = edges[piece]
-        b = edges[piece + 1]
+        a = 0.0 if piece == 0 else turn
+        b = turn if piece == 0 else length
         if b <= a:
             continue
         va = vc_at(m, a)
@@ -406,7 +428,9 @@ def assemble(fs, ist, par, flat, starts, lengths, matrix, window):
         g += gs
         i0 += cs
 
-    matrix[:, :] = 0.0
+    for i in range(5):
+        for j in range(5):
+            matrix[i, j] = 0.0
     matrix[0, 0] = (-1.0 / r + g - conductance) / c2
     matrix[0, 1] = 1.0 / (r * c2)
     matrix[0, 4] = (i0 + conductance * level) / c2
@@ -576,11 +600,11 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
         if end[3] >= target:
             h = theta_root(matrix, z, h, target, end)
             s += h
-            z[:] = end
+            copy(end, z)
             reason = COUNTER
             break
         s = span if whole else s + h
-        z[:] = end
+        copy(end, z)
         if outside:
             fs[F_VREG] = z[2]
             ring_segment(fs, ist, flat, starts, lengths, matrix, window, 1 if up else -1)
@@ -609,6 +633,12 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
             ist[I_VC_HINT] = direction
     ist[I_STEPS] += 1
     return reason
+
+
+@_jit
+def copy(source, target):
+    for i in range(source.size):
+        target[i] = source[i]
 
 
 @_jit
@@ -682,6 +712,7 @@ def apply_control(fs, ist, par, key, value):
         if value == 1 and ist[I_RESTART] == 0:
             ist[I_COUNTING] = 0
             fs[F_THETA_TARGET] = INF
+            fs[F_COUNTER_START] = INF
             if ist[I_COUNTER] == 1:
                 ist[I_COUNTER] = 0
                 fifo_push(fs, ist, t + par[P_DELAY], 0)
@@ -735,8 +766,9 @@ def advance(fs, ist, par, flat, starts, lengths, rises, falls, controls, horizon
         t_fifo = fs[F_FIFO] if ist[I_FIFO_COUNT] > 0 else INF
         t_reset = fs[F_RESET]
         t_near = fs[F_NEAR_CLEAR]
+        t_start = fs[F_COUNTER_START]
         t_next = min(min(t_rise, t_fall), min(t_control, t_fifo))
-        t_next = min(min(t_next, t_reset), min(t_near, horizon))
+        t_next = min(min(t_next, t_reset), min(min(t_near, t_start), horizon))
 
         if t_next > t:
             reason = integrate(fs, ist, par, flat, starts, lengths, t_next)
@@ -754,6 +786,12 @@ def advance(fs, ist, par, flat, starts, lengths, rises, falls, controls, horizon
         if t_control <= t:
             apply_control(fs, ist, par, int(controls[ic, 1]), int(controls[ic, 2]))
             ist[I_CONTROL] = ic + 1
+            continue
+        if t_start <= t:
+            fs[F_COUNTER_START] = INF
+            fs[F_THETA] = 0.0
+            fs[F_THETA_TARGET] = 0.0
+            counter_step(fs, ist, par)
             continue
         if t_reset <= t:
             ist[I_UP] = 0
@@ -793,13 +831,25 @@ def apply_due_controls(fs, ist, par, controls):
 
 
 @_jit
+def sample_time(first, index, period, stop):
+    if period <= 0.0:
+        return INF
+    time = first + index * period
+    # a sample due at stop but rounded past it is taken at stop
+    if stop < time < stop + 1e-6 * period:
+        return stop
+    return time
+
+
+@_jit
 def run(fs, ist, par, flat, starts, lengths, rises, falls, controls, stop, sample_period,
         phase_error, fb_rises, fb_falls, samples):
     """Free run to stop; returns the counts recorded, or stops early when a buffer is full."""
     n_rise = 0
     n_fall = 0
     n_sample = 0
-    next_sample = fs[F_TIME] if sample_period > 0.0 else INF
+    first = fs[F_TIME]
+    next_sample = sample_time(first, 0, sample_period, stop)
     while True:
         if n_rise >= fb_rises.size or n_fall >= fb_falls.size or n_sample >= samples.shape[0]:
             return n_rise, n_fall, n_sample, False
@@ -810,7 +860,7 @@ def run(fs, ist, par, flat, starts, lengths, rises, falls, controls, stop, sampl
             samples[n_sample, 2] = fs[F_VC1]
             samples[n_sample, 3] = fs[F_VREG]
             n_sample += 1
-            next_sample += sample_period
+            next_sample = sample_time(first, n_sample, sample_period, stop)
             continue
         if t >= stop:
             return n_rise, n_fall, n_sample, True

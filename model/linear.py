@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import linalg, optimize, signal
 
 from .parameters import ModelError
 
@@ -113,10 +113,15 @@ class LinearLoop:
             denominator = np.polymul(denominator, delay_den)
         # error over reference: D / (D + N), negated because the error is fb minus ref
         total = np.polyadd(denominator, numerator)
-        system = signal.lti(-step * _trim(denominator), _trim(total))
-        scaled = np.asarray(times, dtype=float) / scale
-        _, response = signal.step(system, T=scaled)
-        return response
+        a, b, c, d = signal.tf2ss(-step * _trim(denominator), _trim(total))
+        # step response y(t) = d + c (integral of exp(a s) b over 0..t), by the modes of a
+        values, vectors = linalg.eig(a)
+        weights = (c[0] @ vectors) * linalg.solve(vectors, b[:, 0])
+        times = np.asarray(times, dtype=float)
+        scaled = np.maximum(times, 0.0)[..., None] / scale
+        integral = np.expm1(values * scaled) / values
+        response = d[0, 0] + np.real(integral @ weights)
+        return np.where(times >= 0, response, 0.0)
 
 
 @dataclass(frozen=True)

@@ -37,12 +37,13 @@ class Simulation:
 class Loop:
     """The loop's state, advanced from one clock edge to the next.
 
-    With restart=False at construction the counter is running and its output rises at `time`
-    (a div2 edge there), so fb rises at the detector divider.delay_s later.
+    With restart=False at construction the counter is running, and its output rises at
+    counter_start (default `time`, a div2 edge there), so fb rises at the detector
+    divider.delay_s later.
     """
 
     def __init__(self, parameters, *, n=16, band=4, code=14, vc=0.0, vc1=0.0, vreg=None,
-                 enable=False, preset=False, hold=True, restart=True, time=0.0):
+                 enable=False, preset=False, hold=True, restart=True, time=0.0, counter_start=None):
         if not isinstance(parameters, Parameters):
             raise ModelError("Loop needs Parameters from model.load_parameters")
         self.parameters = parameters
@@ -69,6 +70,7 @@ class Loop:
         fs[k.F_PHASE_ERROR] = math.nan
         fs[k.F_LAST_REF_RISE] = -math.inf
         fs[k.F_LAST_REF_FALL] = -math.inf
+        fs[k.F_COUNTER_START] = math.inf
         self.clear_extremes()
         ist[k.I_N] = _ratio(n)
         ist[k.I_M] = ist[k.I_M_NEXT] = n // 2
@@ -80,10 +82,12 @@ class Loop:
         ist[k.I_RESTART] = bool(restart)
         ist[k.I_PAIR_REF] = -1
         if not restart:
+            counter_start = time if counter_start is None else counter_start
+            _finite(counter_start, "counter_start")
+            if counter_start < time:
+                raise ModelError("counter_start must not be earlier than the state's time")
             ist[k.I_COUNTING] = 1
-            ist[k.I_COUNTER] = 1
-            fs[k.F_THETA_TARGET] = 2.0 * (ist[k.I_M] // 2)
-            k.fifo_push(fs, ist, time + parameters.divider_delay, 1)
+            fs[k.F_COUNTER_START] = counter_start
         self._rises = EMPTY
         self._falls = EMPTY
         self._controls = np.zeros((0, 3))
@@ -133,7 +137,7 @@ class Loop:
                           self._rises, self._falls, self._controls, horizon)
         if event == k.NONE:
             return None
-        return self._fs[k.F_TIME], KINDS[event]
+        return float(self._fs[k.F_TIME]), KINDS[event]
 
     def run(self, stop, sample_period=None):
         """Free run to stop in one compiled loop; the state continues from there."""
