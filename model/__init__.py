@@ -1,4 +1,4 @@
-from . import linear
+from . import kernel, linear
 from .loop import Loop, Simulation, hold_run, lock_state, reference_edges, simulate
 from .parameters import ModelError, Parameters, Table, load_parameters, parameters_from_dict
 

@@ -79,9 +79,14 @@ REACHED, CROSSED, COUNTER = range(3)
 C_N, C_BAND, C_CODE, C_ENABLE, C_PRESET, C_HOLD, C_RESTART = range(7)
 
 VC_TOLERANCE = 1e-12     # V; a VC this close to a breakpoint is on it
-THETA_TOLERANCE = 1e-12  # ring cycles
+THETA_TOLERANCE = 1e-11  # ring cycles, a few zs at the ring's rates
+TIME_RESOLUTION = 1e-21  # s
+# The ring phase enters the system matrix in units of 1e10 cycles, so that its row does not
+# set the norm and with it the number of squarings of the exponential.
+PHASE_UNIT = 1e-10
 SHORTEST = 1e-12         # s; no ring-segment check below this sub-interval
-TAYLOR_ORDER = 16
+TAYLOR_ORDER = 18
+SIZE = 5                 # VC, VC1, VREG, ring phase, constant input
 
 
 # TABLES
@@ -151,11 +156,10 @@ def affine(xs, ys, k):
 # MATRIX EXPONENTIAL
 @_jit
 def multiply(a, b, out):
-    n = a.shape[0]
-    for i in range(n):
-        for j in range(n):
+    for i in range(SIZE):
+        for j in range(SIZE):
             total = 0.0
-            for k in range(n):
+            for k in range(SIZE):
                 total += a[i, k] * b[k, j]
             out[i, j] = total
 
@@ -172,12 +176,17 @@ def expm(matrix, h, out):
         norm = max(norm, column)
     norm *= h
     squarings = 0
+    scale = h
     while norm > 0.5:
         norm *= 0.5
-        squarings += 1
-    scale = h
-    for _ in range(squarings):
         scale *= 0.5
+        squarings += 1
+    # shortest series whose remainder is below 1e-18 of the norm's exponential
+    order = 1
+    term = norm
+    while term > 1e-18 and order < TAYLOR_ORDER:
+        order += 1
+        term *= norm / order
     scaled = np.empty((n, n))
     work = np.empty((n, n))
     for i in range(n):
@@ -186,11 +195,12 @@ def expm(matrix, h, out):
             out[i, j] = 0.0
         out[i, i] = 1.0
     # Horner: I + A (I + A/2 (I + A/3 ...))
-    for order in range(TAYLOR_ORDER, 0, -1):
+    for k in range(order, 0, -1):
+        inverse = 1.0 / k
         multiply(scaled, out, work)
         for i in range(n):
             for j in range(n):
-                out[i, j] = work[i, j] / order
+                out[i, j] = work[i, j] * inverse
             out[i, i] += 1.0
     for _ in range(squarings):
         multiply(out, out, work)
@@ -339,6 +349,8 @@ def vc_crossing(m, length, low, high):
 
 
 # LOOP DYNAMICS
+# The pump's sources and the preset follower run from the bias, so with enable low neither
+# drives VC, and only the leakage tables act.
 @_jit
 def pumping(ist):
     return ist[I_ENABLE] == 1 and ist[I_HOLD] == 0 and (ist[I_UP] == 1 or ist[I_DN] == 1)
@@ -371,9 +383,11 @@ def vc_current(fs, ist, par, flat, starts, lengths, vc):
 def assemble(fs, ist, par, flat, starts, lengths, matrix, window):
     """Fill the system matrix for the present state; window gets VC's and VREG's segment bounds.
 
-    State z = [VC, VC1, VREG, ring phase, 1]. The currents into VC are affine in VC within one
-    segment of their tables, so the system is linear with a constant input until VC leaves
-    [window[0], window[1]]. The ring's frequency is affine in VREG within [window[2], window[3]].
+    State z = [VC, VC1, VREG, ring phase, 1]. Every current into VC, the pump's included, is
+    affine in VC within one segment of its table, so the system is linear with a constant input
+    until VC leaves [window[0], window[1]]. The pump current is therefore not frozen at its value
+    at the start of a pulse: a pulse is integrated as exactly as the gaps between pulses. The
+    ring's frequency is affine in VREG within [window[2], window[3]].
     """
     r = par[P_R]
     c1 = par[P_C1]
@@ -409,7 +423,7 @@ def assemble(fs, ist, par, flat, starts, lengths, matrix, window):
             g -= scale * gs
             i0 -= scale * cs
     else:
-        # no source steered into VC: the hold leakage flows
+        # no source steered into VC (between pulses, in hold, bias off): the hold leakage flows
         hold_vc = table(flat, starts, lengths, T_HOLD_VC)
         k = segment(hold_vc, vc, direction, VC_TOLERANCE)
         lo, hi = bounds(hold_vc, k)
@@ -465,8 +479,8 @@ def ring_segment(fs, ist, flat, starts, lengths, matrix, window, step):
     window[2] = low
     window[3] = high
     window[4] = k
-    matrix[3, 2] = slope
-    matrix[3, 4] = intercept
+    matrix[3, 2] = slope * PHASE_UNIT
+    matrix[3, 4] = intercept * PHASE_UNIT
 
 
 @_jit
@@ -483,14 +497,13 @@ def theta_root(matrix, z, h, target, out):
     """Time in (0, h] at which the ring phase reaches target; out gets the state there."""
     a = 0.0
     b = h
-    propagate(matrix, h, z, out)
     ga = z[3] - target
     gb = out[3] - target
     s = h * (-ga) / (gb - ga)
     for _ in range(100):
         propagate(matrix, s, z, out)
         g = out[3] - target
-        if abs(g) <= THETA_TOLERANCE:
+        if abs(g) <= THETA_TOLERANCE * PHASE_UNIT:
             return s
         if g > 0.0:
             b = s
@@ -500,11 +513,13 @@ def theta_root(matrix, z, h, target, out):
         step = s - g / rate if rate > 0.0 else 0.5 * (a + b)
         if not a < step < b:
             step = 0.5 * (a + b)
-        if b - a <= 1e-24:
+        if abs(step - s) <= TIME_RESOLUTION or b - a <= TIME_RESOLUTION:
             break
         s = step
-    propagate(matrix, b, z, out)
-    return b
+    if out[3] < target:
+        s = b
+        propagate(matrix, b, z, out)
+    return s
 
 
 @_jit
@@ -521,7 +536,7 @@ def vreg_root(matrix, z, h, level, out):
         s = (a * fb - b * fa) / (fb - fa)
         propagate(matrix, s, z, out)
         f = out[2] - level
-        if abs(f) <= 1e-15 or b - a <= 1e-24:
+        if abs(f) <= 1e-15 or b - a <= TIME_RESOLUTION:
             break
         if (f > 0.0) == (fb > 0.0):
             b = s
@@ -543,7 +558,12 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
     """Advance the analog state toward stop.
 
     Ends at stop, at a breakpoint crossing of VC (which changes the system), or at the ring
-    phase of the counter's next output change, whichever comes first.
+    phase of the counter's next output change, whichever comes first. Within that span the
+    state, the ring phase included, comes from one matrix exponential per ring segment, so it is
+    exact to rounding. Breakpoint crossings of VC come from its closed form. The ring's segment
+    changes when VREG crosses a breakpoint of the band's table; the crossing is found to 1e-21 s,
+    and a sub-interval over which VREG could cross and come back is halved down to 1 ps. The
+    counter's edge is found to 1e-11 ring cycles.
     """
     matrix = np.zeros((5, 5))
     window = np.zeros(5)
@@ -560,10 +580,10 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
     z[0] = fs[F_VC]
     z[1] = fs[F_VC1]
     z[2] = fs[F_VREG]
-    z[3] = fs[F_THETA]
+    z[3] = fs[F_THETA] * PHASE_UNIT
     z[4] = 1.0
     end = np.empty(5)
-    target = fs[F_THETA_TARGET] if ist[I_COUNTING] == 1 else INF
+    target = fs[F_THETA_TARGET] * PHASE_UNIT if ist[I_COUNTING] == 1 else INF
     running = ist[I_ENABLE] == 1
     s = 0.0
     reason = REACHED if span == length else CROSSED
@@ -623,7 +643,7 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
     fs[F_VC] = z[0]
     fs[F_VC1] = z[1]
     fs[F_VREG] = z[2]
-    fs[F_THETA] = z[3]
+    fs[F_THETA] = z[3] / PHASE_UNIT
     if reason == REACHED:
         fs[F_TIME] = stop
         ist[I_VC_HINT] = 0
@@ -843,13 +863,15 @@ def sample_time(first, index, period, stop):
 
 @_jit
 def run(fs, ist, par, flat, starts, lengths, rises, falls, controls, stop, sample_period,
-        phase_error, fb_rises, fb_falls, samples):
-    """Free run to stop; returns the counts recorded, or stops early when a buffer is full."""
+        first, taken, phase_error, fb_rises, fb_falls, samples):
+    """Free run to stop; returns the counts recorded, or stops early when a buffer is full.
+
+    Samples fall at first + k sample_period; taken of them are already recorded.
+    """
     n_rise = 0
     n_fall = 0
     n_sample = 0
-    first = fs[F_TIME]
-    next_sample = sample_time(first, 0, sample_period, stop)
+    next_sample = sample_time(first, taken, sample_period, stop)
     while True:
         if n_rise >= fb_rises.size or n_fall >= fb_falls.size or n_sample >= samples.shape[0]:
             return n_rise, n_fall, n_sample, False
@@ -860,7 +882,7 @@ def run(fs, ist, par, flat, starts, lengths, rises, falls, controls, stop, sampl
             samples[n_sample, 2] = fs[F_VC1]
             samples[n_sample, 3] = fs[F_VREG]
             n_sample += 1
-            next_sample = sample_time(first, n_sample, sample_period, stop)
+            next_sample = sample_time(first, taken + n_sample, sample_period, stop)
             continue
         if t >= stop:
             return n_rise, n_fall, n_sample, True

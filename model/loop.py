@@ -10,6 +10,7 @@ KINDS = {k.REF_RISE: "ref_rise", k.REF_FALL: "ref_fall", k.FB_RISE: "fb_rise", k
 CONTROLS = {"n": k.C_N, "band": k.C_BAND, "code": k.C_CODE, "enable": k.C_ENABLE,
             "preset": k.C_PRESET, "hold": k.C_HOLD, "restart": k.C_RESTART}
 EMPTY = np.zeros(0)
+CHUNK = 1 << 16
 
 
 @dataclass
@@ -149,22 +150,26 @@ class Loop:
             raise ModelError(f"sample period must be positive, not {sample_period}")
         first = self._is[k.I_REF_RISE]
         phase_error = np.full(self._rises.size, math.nan)
+        # buffers for one stretch of the run; the kernel returns when one is full
         fastest = max(float(np.max(band.value)) for band in self.parameters.ring)
         span = stop - self.time
-        edges = int(span * fastest / 2 / 2) + 16
-        count = int(span / period) + 2 if period > 0 else 1
+        edges = min(int(span * fastest / 4) + 16, CHUNK)
+        count = min(int(span / period) + 2, CHUNK) if period > 0 else 1
         rises, falls, samples = [], [], []
+        start = self.time
+        taken = 0
         while True:
             fb_rises = np.empty(edges)
             fb_falls = np.empty(edges)
             buffer = np.empty((count, 4))
             n_rise, n_fall, n_sample, done = k.run(
                 self._fs, self._is, self._par, self._flat, self._starts, self._lengths,
-                self._rises, self._falls, self._controls, stop, period,
+                self._rises, self._falls, self._controls, stop, period, start, taken,
                 phase_error, fb_rises, fb_falls, buffer)
             rises.append(fb_rises[:n_rise])
             falls.append(fb_falls[:n_fall])
             samples.append(buffer[:n_sample])
+            taken += n_sample
             if done:
                 break
         last = self._is[k.I_REF_RISE]

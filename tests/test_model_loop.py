@@ -415,3 +415,23 @@ def test_reference_edges_in_the_past_are_skipped(parameters):
     loop.set_reference([5e-9, 12e-9, 16e-9], [7e-9, 14e-9])
     assert loop.next_event(20e-9) == (14e-9, "ref_fall")
     assert loop.next_event(20e-9) == (16e-9, "ref_rise")
+
+
+def test_run_in_stretches_matches_one_run(parameters, monkeypatch):
+    state = model.lock_state(parameters, 16, 7)
+    rises, falls = model.reference_edges(parameters.divider_delay + 20 * PS, 300, PERIOD)
+    whole = model.simulate(parameters, rises, falls, stop=1.2e-6, sample_period=1e-9, **state)
+    monkeypatch.setattr(model.loop, "CHUNK", 50)
+    pieces = model.simulate(parameters, rises, falls, stop=1.2e-6, sample_period=1e-9, **state)
+    assert np.array_equal(whole.fb_rises, pieces.fb_rises)
+    assert np.array_equal(whole.sample_time, pieces.sample_time)
+    assert np.array_equal(whole.vc, pieces.vc)
+    assert np.array_equal(whole.phase_error, pieces.phase_error, equal_nan=True)
+
+
+def test_long_hold_is_one_step(parameters):
+    # reference stopped, counter held: 5 ms of hold take a handful of integration pieces
+    loop = model.Loop(parameters, vc=0.375, vc1=0.375, enable=True, hold=True, restart=True)
+    assert loop.next_event(5e-3) is None
+    assert loop.time == 5e-3
+    assert loop._is[model.kernel.I_STEPS] < 10
