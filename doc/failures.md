@@ -60,3 +60,11 @@ Each entry is a failure met while building the first closed loop, with its cause
 - entap came 39 ps after the tap fell, and a phase gate caught it mid-swing. A clocked-inverter driver switched by the tap itself fixed it.
 - The phase-5 gate missed setup at ss_hot while each gate sampled on its own clock edge. The gates sample on their clock delayed by two inverters, which centres the window.
 - CLK duty was 1% high because the output rose 3 ps faster than it fell. Resizing the NAND and the buffer fixed it.
+
+## Loop model
+
+**Counter edge search at the rounding floor.** The first model took 25 s for a 10 us run instead of 0.5 s. The Newton search for the ring phase of the next counter edge asked for 1e-12 cycles, about the rounding of the phase from the matrix exponential, so many searches ran to their iteration limit. Fix: the search stops at 1e-11 cycles or when its step falls below 1e-21 s.
+
+**Sample at the stop time lost.** A free run sampled at 1 ns to 40 ns returned 40 samples, not 41, because the sample times were summed one period at a time and the last one rounded past the stop. Sample times are now computed from their index, and one that rounds past the stop is taken at the stop.
+
+**Long first compile.** The first call compiled for 34 s, 11 s of it in the matrix exponential, which used NumPy array expressions on 5 by 5 arrays. Written as plain loops, with a table search of its own in place of np.searchsorted, the whole model compiles in about 23 s. The compiled code is cached beside the package when that folder is writable.
