@@ -261,6 +261,7 @@ def modes(a11, a12, a21, a22, b1, b2, vc, vc1, out):
     out[4] = beta1
     out[5] = beta2
     out[6] = a12
+    out[7] = a11
 
 
 @_jit
@@ -268,6 +269,15 @@ def vc_at(m, s):
     y1 = math.exp(m[0] * s) * m[2] + s * phi1(m[0] * s) * m[4]
     y2 = math.exp(m[1] * s) * m[3] + s * phi1(m[1] * s) * m[5]
     return m[6] * (y1 + y2)
+
+
+@_jit
+def filter_at(m, s, out):
+    """VC and VC1 at s from the closed form, into out[0] and out[1]."""
+    y1 = math.exp(m[0] * s) * m[2] + s * phi1(m[0] * s) * m[4]
+    y2 = math.exp(m[1] * s) * m[3] + s * phi1(m[1] * s) * m[5]
+    out[0] = m[6] * (y1 + y2)
+    out[1] = (m[0] - m[7]) * y1 + (m[1] - m[7]) * y2
 
 
 @_jit
@@ -568,7 +578,7 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
     matrix = np.zeros((5, 5))
     window = np.zeros(5)
     assemble(fs, ist, par, flat, starts, lengths, matrix, window)
-    m = np.empty(7)
+    m = np.empty(8)
     modes(matrix[0, 0], matrix[0, 1], matrix[1, 0], matrix[1, 1], matrix[0, 4], matrix[1, 4],
           fs[F_VC], fs[F_VC1], m)
     length = stop - fs[F_TIME]
@@ -620,10 +630,14 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
         if end[3] >= target:
             h = theta_root(matrix, z, h, target, end)
             s += h
+            # the closed form keeps VC and VC1 exact over long spans, where the
+            # exponential's squarings lose a few digits
+            filter_at(m, s, end)
             copy(end, z)
             reason = COUNTER
             break
         s = span if whole else s + h
+        filter_at(m, s, end)
         copy(end, z)
         if outside:
             fs[F_VREG] = z[2]

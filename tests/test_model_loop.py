@@ -435,3 +435,39 @@ def test_long_hold_is_one_step(parameters):
     assert loop.next_event(5e-3) is None
     assert loop.time == 5e-3
     assert loop._is[model.kernel.I_STEPS] < 10
+
+
+@pytest.mark.parametrize("h", [1e-12, 35e-12, 2e-9, 10e-9])
+def test_matrix_exponential(parameters, h):
+    # the system matrix of a locked loop with UP on, against scipy's exponential
+    loop = model.Loop(parameters, **model.lock_state(parameters, 16, 7))
+    loop._is[model.kernel.I_UP] = 1
+    matrix = np.zeros((5, 5))
+    window = np.zeros(5)
+    par, flat, starts, lengths = parameters.packed
+    model.kernel.assemble(loop._fs, loop._is, par, flat, starts, lengths, matrix, window)
+    got = np.zeros((5, 5))
+    model.kernel.expm(matrix, h, got)
+    expected = linalg.expm(matrix * h)
+    assert np.allclose(got, expected, rtol=1e-13, atol=1e-15 * np.max(np.abs(expected)))
+
+
+@pytest.mark.parametrize("h", [1e-9, 1e-6, 1e-3])
+def test_filter_closed_form(parameters, h):
+    # VC and VC1 over long spans with UP on, against scipy's exponential of the 2 by 2 system
+    loop = model.Loop(parameters, **model.lock_state(parameters, 16, 7))
+    loop._is[model.kernel.I_UP] = 1
+    matrix = np.zeros((5, 5))
+    par, flat, starts, lengths = parameters.packed
+    model.kernel.assemble(loop._fs, loop._is, par, flat, starts, lengths, matrix, np.zeros(5))
+    modes = np.zeros(8)
+    model.kernel.modes(matrix[0, 0], matrix[0, 1], matrix[1, 0], matrix[1, 1], matrix[0, 4],
+                       matrix[1, 4], 0.376, 0.377, modes)
+    got = np.zeros(2)
+    model.kernel.filter_at(modes, h, got)
+    small = np.zeros((3, 3))
+    small[:2, :2] = matrix[:2, :2]
+    small[:2, 2] = matrix[:2, 4]
+    expected = (linalg.expm(small * h) @ np.array([0.376, 0.377, 1.0]))[:2]
+    assert np.allclose(got, expected, rtol=1e-11, atol=0)
+    assert model.kernel.vc_at(modes, h) == got[0]
