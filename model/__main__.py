@@ -15,7 +15,9 @@ Without a step option it prints, for every N of the code table and every band wh
 table reaches N times the reference, the lock voltage, the table's pump code,
 Icp*Kvco/N, the crossover, the -3 dB bandwidth (output phase over reference phase)
 and the phase margin of the linear loop, then the lock points that give the smallest
-and largest bandwidth and the smallest margin.
+and largest bandwidth and the smallest margin. The linear loop includes the
+regulator's pole and half a reference period of sampling delay, and takes Kvco as the
+slope of the band's table at the lock voltage.
 
 With --phase-step or --frequency-step it starts the edge model in lock (VC and C1
 at the lock voltage, feedback and reference edges aligned), lets it settle for

@@ -728,6 +728,7 @@ def counter_step(fs, ist, par):
 def apply_control(fs, ist, par, key, value):
     t = fs[F_TIME]
     if key == C_N:
+        # a running counter finishes its cycle and takes the new ratio from its next rise
         ist[I_N] = value
         ist[I_M_NEXT] = value // 2
         if ist[I_COUNTING] == 0:
