@@ -1,0 +1,88 @@
+"""The Tetvane logic in Icarus, closed around the loop model through cocotb.
+
+    results = model.cosim.run("model/params/tt.json", model.cosim.CASES, "build/cosim")
+
+Each case is a dict with a name, a kind and its settings; run() returns a
+dict with one entry per case (passed, failures, figures), and raises
+CosimError when the simulation cannot run or stops before the last case.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+RTL = ROOT / "rtl"
+TOP = "tetvane_logic"
+PERIOD = 4e-9
+
+# Reference disturbances come at fixed times, well after a cold start has locked.
+DISTURB = 3e-6
+
+CASES = [
+    {"name": "reset", "kind": "reset"},
+    {"name": "cold_start_n10", "kind": "cold_start", "n": 10},
+    {"name": "cold_start_n12", "kind": "cold_start", "n": 12},
+    {"name": "cold_start_n14", "kind": "cold_start", "n": 14},
+    {"name": "cold_start_n16", "kind": "cold_start", "n": 16},
+    {"name": "band0_lower_half", "kind": "cold_start", "n": 16, "target": {"band": 0, "vc": 0.3375}},
+    {"name": "between_bands", "kind": "cold_start", "n": 16, "target": {"between": [3, 4]}},
+    {"name": "unreachable", "kind": "unreachable", "n": 16, "target": {"band": 7, "vc": 0.45, "factor": 1.3}},
+    {"name": "frequency_error", "kind": "lock_loss", "disturb_s": DISTURB, "length_s": DISTURB + 10e-6,
+     "reference_changes": [[DISTURB, "period", PERIOD / 1.005]]},
+    {"name": "cycle_slip", "kind": "lock_loss", "disturb_s": DISTURB, "length_s": DISTURB + 10e-6,
+     "reference_changes": [[DISTURB, "extra", 0]]},
+    {"name": "reference_loss", "kind": "reference_loss", "disturb_s": DISTURB, "missing_cycles": 40,
+     "length_s": DISTURB + 10e-6, "reference_changes": [[DISTURB, "gap", 40 * PERIOD]]},
+    {"name": "modes", "kind": "modes", "length_s": 20e-6},
+    {"name": "power_down", "kind": "power_down", "length_s": 20e-6},
+    {"name": "power_down_stopped_tap", "kind": "stopped_tap", "length_s": 12e-6},
+    {"name": "registers", "kind": "registers"},
+    {"name": "aligned", "kind": "aligned", "length_s": 20e-6, "length_run_s": 10e-6},
+]
+
+
+class CosimError(Exception):
+    """The logic simulation could not run, or stopped before its last case."""
+
+
+def run(params_path, cases=CASES, workdir="build/cosim"):
+    """Build the logic, run the cases against the model with that parameter file, return the results."""
+    from cocotb_tools.runner import get_runner
+
+    params_path = Path(params_path).resolve()
+    if not params_path.is_file():
+        raise CosimError(f"no parameter file at {params_path}")
+    names = [case["name"] for case in cases]
+    if len(set(names)) != len(names):
+        raise CosimError("case names repeat")
+
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    results_path = workdir / "results.json"
+    if results_path.exists():
+        results_path.unlink()
+    settings = {"parameters": str(params_path), "cases": list(cases), "results": str(results_path)}
+
+    runner = get_runner("icarus")
+    runner.build(sources=sorted(RTL.glob("tetvane_*.sv")), includes=[RTL], hdl_toplevel=TOP,
+                 build_args=["-g2012"], build_dir=workdir / "build", always=True,
+                 log_file=workdir / "build.log")
+    python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    runner.test(test_module="model.cosim.bench", hdl_toplevel=TOP, build_dir=workdir / "build",
+                test_dir=workdir, extra_env={"TETVANE_COSIM": json.dumps(settings), "PYTHONPATH": python_path},
+                log_file=workdir / "sim.log")
+
+    if not results_path.is_file():
+        raise CosimError(f"the simulation wrote no results, see {workdir / 'sim.log'}")
+    results = json.loads(results_path.read_text())
+    if not results.get("complete") or set(results["cases"]) != set(names):
+        raise CosimError(f"the simulation stopped before its last case, see {workdir / 'sim.log'}")
+    return results["cases"]
+
+
+if __name__ == "__main__":
+    outcome = run(sys.argv[1], CASES, sys.argv[2] if len(sys.argv) > 2 else "build/cosim")
+    for name, result in outcome.items():
+        print(name, "pass" if result["passed"] else "FAIL " + "; ".join(result["failures"]), result["figures"])
