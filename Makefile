@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset logic blocks plots wireload clean
 
 all: venv
 
@@ -40,6 +40,10 @@ pending:
 # SINGLE BENCHES AT ONE CORNER
 ring loop pump preset: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic bench has no process corner; it runs at tt
+logic: venv
+	signoff sim $(CONFIG) logic --corner tt
 
 # block development benches, standalone at tt (each prints its figures)
 BLOCK_BENCHES := pfd divider outputs regulator

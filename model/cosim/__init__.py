@@ -70,8 +70,10 @@ def run(params_path, cases=CASES, workdir="build/cosim"):
                  build_args=["-g2012"], build_dir=workdir / "build", always=True,
                  log_file=workdir / "build.log")
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    # One thread each, so that the run keeps to one core.
+    threads = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS", "NUMBA_NUM_THREADS")}
     runner.test(test_module="model.cosim.bench", hdl_toplevel=TOP, build_dir=workdir / "build",
-                test_dir=workdir, extra_env={"TETVANE_COSIM": json.dumps(settings), "PYTHONPATH": python_path},
+                test_dir=workdir, extra_env={"TETVANE_COSIM": json.dumps(settings), "PYTHONPATH": python_path, **threads},
                 log_file=workdir / "sim.log")
 
     if not results_path.is_file():

@@ -14,6 +14,7 @@ from cocotb.utils import get_sim_time
 
 import model
 from model.cosim.switch import Switch
+from model.cosim.targets import HarnessError, expected_bands, phase_errors, reference_edges, target_hz
 
 FS = 1e-15
 PS = 1e-12
@@ -29,47 +30,6 @@ MODES = {"power_down": 0, "start": 1, "run": 2, "hold": 3, "bypass": 4}
 ADDRESSES = {"mode": 0, "ndiv": 1, "icp": 2, "band": 3}
 STATUS_CLEAR = 0x80
 STATUS_BITS = {"lock": 7, "lol": 6, "lor": 5, "cal_fail": 4, "cfg_err": 3}
-
-
-class HarnessError(Exception):
-    """The harness cannot go on with a case."""
-
-
-# REFERENCE
-
-def reference_edges(stop, period, first=1e-9, changes=()):
-    """Rising and falling reference edges up to `stop`.
-
-    changes holds (time, kind, value): "period" sets a new period from that
-    time, "gap" leaves out the edges of the next `value` seconds, and "extra"
-    splits the next period in two, which moves the reference a whole cycle
-    ahead of the loop.
-    """
-    changes = sorted(changes)
-    rises, t, index, current = [], first, 0, period
-    gaps = []
-    while t < stop:
-        extra = False
-        while index < len(changes) and changes[index][0] <= t:
-            when, kind, value = changes[index]
-            if kind == "period":
-                current = value
-            elif kind == "gap":
-                gaps.append((t, t + value))
-            elif kind == "extra":
-                extra = True
-            else:
-                raise HarnessError(f"unknown reference change {kind}")
-            index += 1
-        if not any(start <= t < end for start, end in gaps):
-            rises.append(t)
-            if extra:
-                rises.append(t + current / 2)
-        t += current
-    rises = np.array(rises)
-    spacing = np.diff(np.append(rises, rises[-1] + current))
-    falls = rises + np.minimum(spacing, current) / 2
-    return rises, falls
 
 
 # HARNESS
@@ -348,44 +308,8 @@ class Harness:
         return seen
 
     def phase_errors(self, start, stop):
-        """fb rising edge minus the nearest reference rising edge, in seconds."""
-        refs = np.array(self.edges["ref_rise"])
-        fbs = np.array([t for t in self.edges["fb_rise"] if start <= t <= stop])
-        if len(refs) == 0 or len(fbs) == 0:
-            return np.array([])
-        index = np.clip(np.searchsorted(refs, fbs), 1, len(refs) - 1)
-        nearest = np.where(np.abs(refs[index] - fbs) < np.abs(refs[index - 1] - fbs), refs[index], refs[index - 1])
-        return fbs - nearest
-
-
-# TARGETS
-
-def ring_frequency(raw, band, vc):
-    table = raw["ring"]["bands"][band]
-    return float(np.interp(vc + raw["regulator"]["offset_v"], table["vc_v"], table["f_hz"]))
-
-
-def target_hz(raw, n, target):
-    """Ring frequency a case aims at: the nominal, a band at a control voltage, or between two bands."""
-    if target is None:
-        return n * raw["reference_hz"]
-    if "band" in target:
-        return ring_frequency(raw, target["band"], target["vc"]) * target.get("factor", 1.0)
-    if "between" in target:
-        low, high = target["between"]
-        level = raw["preset"]["level_v"]
-        middle = np.sqrt(ring_frequency(raw, low, level) * ring_frequency(raw, high, level))
-        return middle * target.get("factor", 1.0)
-    raise HarnessError(f"unknown target {target}")
-
-
-def expected_bands(raw, ring_hz):
-    """Bands the search may pick: the nearest by count, and a neighbour within one count of it."""
-    level = raw["preset"]["level_v"]
-    counts = [32 * ring_frequency(raw, band, level) / ring_hz for band in range(8)]
-    distance = [abs(count - 32) for count in counts]
-    best = min(distance)
-    return {band for band in range(8) if distance[band] <= best + 1.0}, counts
+        fbs = [t for t in self.edges["fb_rise"] if start <= t <= stop]
+        return phase_errors(self.edges["ref_rise"], fbs)
 
 
 # CASES
