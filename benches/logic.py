@@ -14,7 +14,7 @@ from model import cosim  # noqa: E402
 
 PARAMETERS = ROOT / "model/params/tt.json"
 LOCK_CASES = {"cold_start_n10": "n10", "cold_start_n12": "n12", "cold_start_n14": "n14", "cold_start_n16": "n16",
-              "band0_lower_half": "band0", "between_bands": "between"}
+              "band_edge_low": "edge_low", "band_edge_high": "edge_high"}
 
 
 class BenchError(Exception):

@@ -28,6 +28,9 @@ CASES = [
     {"name": "cold_start_n16", "kind": "cold_start", "n": 16},
     {"name": "band0_lower_half", "kind": "cold_start", "n": 16, "target": {"band": 0, "vc": 0.3375}},
     {"name": "between_bands", "kind": "cold_start", "n": 16, "target": {"between": [3, 4]}},
+    {"name": "band_edge_low", "kind": "cold_start", "n": 16, "target": {"between": [5, 6], "factor": 0.97}},
+    {"name": "band_edge_high", "kind": "cold_start", "n": 16, "target": {"between": [5, 6], "factor": 1.03}},
+    {"name": "band_override", "kind": "band_override", "n": 16, "band": 5, "code": 10},
     {"name": "unreachable", "kind": "unreachable", "n": 16, "target": {"band": 7, "vc": 0.45, "factor": 1.3}},
     {"name": "frequency_error", "kind": "lock_loss", "disturb_s": DISTURB, "length_s": DISTURB + 10e-6,
      "reference_changes": [[DISTURB, "period", PERIOD / 1.005]]},
@@ -41,6 +44,12 @@ CASES = [
     {"name": "registers", "kind": "registers"},
     {"name": "aligned", "kind": "aligned", "length_s": 20e-6, "length_run_s": 10e-6},
 ]
+
+
+# Cases behind the model's lock and relock times: N = 10 and 16, and targets at
+# each end of a band's lock span.
+LOCK_TIME_CASES = ("cold_start_n10", "cold_start_n16", "band_edge_low", "band_edge_high")
+RELOCK_CASES = ("reference_loss",)
 
 
 class CosimError(Exception):
@@ -82,6 +91,20 @@ def run(params_path, cases=CASES, workdir="build/cosim"):
     if not results.get("complete") or set(results["cases"]) != set(names):
         raise CosimError(f"the simulation stopped before its last case, see {workdir / 'sim.log'}")
     return results["cases"]
+
+
+def lock_times(params_path, workdir="build/cosim"):
+    """Worst lock time (reset release to LOCK) and relock time (reference return to LOCK), in seconds."""
+    wanted = set(LOCK_TIME_CASES) | set(RELOCK_CASES)
+    results = run(params_path, [case for case in CASES if case["name"] in wanted], workdir)
+    times = {}
+    for key, names, figure in (("lock_time_s", LOCK_TIME_CASES, "lock_time_s"),
+                               ("relock_time_s", RELOCK_CASES, "relock_time_s")):
+        values = [results[name]["figures"].get(figure) for name in names]
+        times[key] = None if None in values else max(values)
+        times[key.replace("_s", "_cases")] = {name: results[name]["figures"].get(figure) for name in names}
+    times["results"] = results
+    return times
 
 
 if __name__ == "__main__":

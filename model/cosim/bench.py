@@ -59,6 +59,8 @@ class Harness:
         self.ref_high = False
         self.last_ref_fall = -1.0
         self.lock_seen = False
+        self.sources = {}
+        self.ack_override = {}
         self.reference = (np.array([]), np.array([]))
         self.reference_period = 1.0 / raw["reference_hz"]
 
@@ -179,6 +181,7 @@ class Harness:
         self.drive(pins)
         await ReadOnly()
         self.observe(t, kind)
+        self.track_sources(t)
 
     def register_pins(self):
         if self.writes:
@@ -198,7 +201,11 @@ class Harness:
     def ack_pins(self, t):
         ref_high = self.ref_high or t < self.last_ref_fall + FLOAT_DELAY - FS
         tap_running = self.tap_period() is not None
-        return {pin: self.switches[name].pin(side, ref_high, tap_running) for (name, side), pin in ACKS.items()}
+        pins = {pin: self.switches[name].pin(side, ref_high, tap_running) for (name, side), pin in ACKS.items()}
+        for pin, (start, stop, level) in self.ack_override.items():
+            if start <= t < stop:
+                pins[pin] = level
+        return pins
 
     # outputs
 
@@ -266,15 +273,16 @@ class Harness:
                 running = (period is not None and not side.stalled) if side_name == "tap" else self.reference_running(t)
                 if clear and not side.clear and side.enabled and running:
                     self.fail(f"CLK{name} {side_name} side cleared while running at {t * 1e9:.3f} ns")
-                before = switch.source()
                 switch.drive(side_name, select, clear, t, period)
-                self.check_source(name, before, switch.source(), t)
             switch.recheck(t, period)
         self.wakes.append(t + FS)
 
-    def check_source(self, name, before, after, t):
-        if after == "tap" and before != "tap" and not self.lock_seen:
-            self.fail(f"CLK{name} on the ring before LOCK at {t * 1e9:.3f} ns")
+    def track_sources(self, t):
+        for name, switch in self.switches.items():
+            source = switch.source()
+            if source == "tap" and self.sources.get(name) != "tap" and not self.lock_seen:
+                self.fail(f"CLK{name} on the ring before LOCK at {t * 1e9:.3f} ns")
+            self.sources[name] = source
 
     def reference_running(self, t):
         rises = self.reference[0]
@@ -344,6 +352,11 @@ def check_lock(h, figures, ring_hz):
         h.fail(f"VC {h.loop.vc:.3f} V at LOCK is outside the control window")
     if h.out["cal_fail"]:
         h.fail("CAL_FAIL set")
+    closing = [t for t, name, value in h.changes if name == "restart" and value == 1 and 0 <= t < locked]
+    if closing:
+        check_release(h, closing[-1])
+    else:
+        h.fail("counter not restarted when the loop closed")
     return locked
 
 
@@ -363,6 +376,30 @@ async def case_cold_start(h, case):
     figures["msel"] = h.out["msel"]
     if h.out["msel"] != n // 2 - 5:
         h.fail(f"msel {h.out['msel']} for N = {n}")
+    return figures
+
+
+async def case_band_override(h, case):
+    n = case.get("n", 16)
+    ring_hz = target_hz(h.raw, n, case.get("target"))
+    period = 1.0 / (ring_hz / n)
+    h.set_reference(*reference_edges(3000 * period, period))
+    await h.start()
+    h.write("band", 0x08 | case["band"])
+    h.write("icp", 0x20 | case["code"])
+    h.write("mode", MODES["start"])
+    await h.run(1500 * period, stop=lambda: h.out["lock"] == 1)
+    figures = {"ring_hz": ring_hz}
+    locked = h.first_change("lock", 1)
+    if locked is None:
+        h.fail("LOCK never set with the band override")
+        return figures
+    figures["lock_time_s"] = locked
+    preset = h.first_change("pre", 1)
+    if preset is None or h.levels("band", preset, locked) != {case["band"]}:
+        h.fail("the band moved from the override between the preset and LOCK")
+    if h.out["icp"] != case["code"]:
+        h.fail(f"pump code {h.out['icp']}, not the override {case['code']}")
     return figures
 
 
@@ -611,6 +648,11 @@ async def case_stopped_tap(h, case):
     await h.run(h.time + 20 * period)
     h.switches["0"].sides["tap"].stalled = True
     mark = h.time
+
+    # The floating acknowledge reads low once, which must not pass for an acknowledge.
+    glitch = (mark + 8.25 * period, mark + 9.25 * period)
+    h.ack_override["ack0tap"] = (*glitch, "0")
+    h.wakes.extend(glitch)
     off = await power_down(h, figures, period)
     cleared = h.first_change("clr0tap", 1, after=mark)
     if cleared is None:
@@ -689,6 +731,7 @@ async def case_aligned(h, case):
 
 CASE_KINDS = {
     "cold_start": case_cold_start,
+    "band_override": case_band_override,
     "unreachable": case_unreachable,
     "lock_loss": case_lock_loss,
     "reference_loss": case_reference_loss,
