@@ -47,7 +47,7 @@ module tetvane_sequencer (
   localparam logic [6:0] PRESET_CYCLES  = 7'd64;
   localparam logic [6:0] SETTLE_CYCLES  = 7'd4;
   localparam logic [6:0] COUNT_CYCLES   = 7'd32;
-  localparam logic [6:0] RESTART_CYCLES = 7'd4;   // the counter needs four div2 edges to clear
+  localparam logic [6:0] RESTART_CYCLES = 7'd4;   // the counter clears in four div2 edges
   localparam logic [4:0] RETURN_CYCLES  = 5'd16;
 
   // BAND SEARCH

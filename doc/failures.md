@@ -60,3 +60,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 - entap came 39 ps after the tap fell, and a phase gate caught it mid-swing. A clocked-inverter driver switched by the tap itself fixed it.
 - The phase-5 gate missed setup at ss_hot while each gate sampled on its own clock edge. The gates sample on their clock delayed by two inverters, which centres the window.
 - CLK duty was 1% high because the output rose 3 ps faster than it fell. Resizing the NAND and the buffer fixed it.
+
+## Logic
+
+**Freeze flag sampled at the aligned edge.** The watchdog sets its freeze flag on fb falling edges, and the first version took it into the reference domain on reference falling edges, which coincide with fb falling edges in lock. The flag is now sampled on reference rising edges, half a period away from where it changes.
