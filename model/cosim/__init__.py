@@ -39,6 +39,7 @@ CASES = [
     {"name": "reference_loss", "kind": "reference_loss", "disturb_s": DISTURB, "missing_cycles": 40,
      "length_s": DISTURB + 10e-6, "reference_changes": [[DISTURB, "gap", 40 * PERIOD]]},
     {"name": "modes", "kind": "modes", "length_s": 20e-6},
+    {"name": "mode_walk", "kind": "mode_walk", "length_s": 40e-6},
     {"name": "power_down", "kind": "power_down", "length_s": 20e-6},
     {"name": "power_down_stopped_tap", "kind": "stopped_tap", "length_s": 12e-6},
     {"name": "registers", "kind": "registers"},

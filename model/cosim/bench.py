@@ -258,6 +258,8 @@ class Harness:
         for name in ("en", "regen"):
             if changed.get(name) == 0 and any(switch.source() != "off" for switch in self.switches.values()):
                 self.fail(f"{name} fell at {t * 1e9:.3f} ns with an output switch still on")
+        if "band" in changed and any(switch.source() == "tap" for switch in self.switches.values()):
+            self.fail(f"band changed at {t * 1e9:.3f} ns with an output on the ring")
         for name in ("0", "90"):
             if values[f"sel{name}tap"] and values[f"sel{name}ref"]:
                 self.fail(f"both selects of CLK{name} high at {t * 1e9:.3f} ns")
@@ -599,6 +601,60 @@ async def case_modes(h, case):
     return figures
 
 
+# Every ordered pair of modes once, from power-down back to it.
+MODE_WALK = ("power_down", "start", "power_down", "run", "power_down", "hold", "power_down", "bypass", "start",
+             "run", "start", "hold", "start", "bypass", "run", "hold", "run", "bypass", "hold", "bypass", "power_down")
+
+
+async def case_mode_walk(h, case):
+    figures = {"transitions": 0}
+    period = h.period()
+    h.set_reference(*reference_edges(case["length_s"], period))
+    await h.start()
+    on_ring = lambda: all(switch.source() == "tap" for switch in h.switches.values())
+    on_reference = lambda: all(switch.source() == "ref" for switch in h.switches.values())
+    for before, after in zip(MODE_WALK, MODE_WALK[1:]):
+        step = f"{before} to {after}"
+        loop_on, locked, held = h.out["en"], h.out["lock"], h.out["hold"]
+        mark = h.time
+        h.write("mode", MODES[after])
+        if after == "power_down":
+            await h.run(mark + 300 * period, stop=lambda: not (h.out["en"] or h.out["regen"]) and
+                        not any(h.out[f"sel{name}{side}"] for name in ("0", "90") for side in ("tap", "ref")))
+            await h.run(h.time + 20 * period)
+            if h.out["en"] or h.out["regen"] or not all(
+                    h.out[f"clr{name}{side}"] for name in ("0", "90") for side in ("tap", "ref")):
+                h.fail(f"{step}: loop not off with the switches cleared")
+        elif after in ("start", "run") and not (after == "run" and loop_on and locked and not held):
+            await h.run(mark + 2500 * period, stop=lambda: h.time > mark + 8 * period and h.out["lock"] == 1)
+            await h.run(h.time + 30 * period)
+            if not h.out["lock"] or not on_ring():
+                h.fail(f"{step}: not locked with both outputs on the ring")
+            preset = h.first_change("pre", 1, after=mark) is not None
+            if after == "run" and loop_on and preset:
+                h.fail(f"{step}: VC preset although the loop was on")
+            if after == "run" and not loop_on and not preset:
+                h.fail(f"{step}: loop closed without the preset")
+        elif after == "run":
+            await h.run(mark + 100 * period)
+            if h.first_change("pre", 1, after=mark) is not None or h.first_change("restart", 1, after=mark) is not None:
+                h.fail(f"{step}: a locked loop was preset or restarted")
+            if not h.out["lock"] or not on_ring():
+                h.fail(f"{step}: not locked with both outputs on the ring")
+        elif after == "hold":
+            await h.run(mark + 50 * period)
+            if loop_on and not (h.out["hold"] and on_ring()):
+                h.fail(f"{step}: pump not held with the outputs on the ring")
+            if not loop_on and (h.out["en"] or not all(switch.source() == "off" for switch in h.switches.values())):
+                h.fail(f"{step}: hold from power-down turned something on")
+        else:
+            await h.run(mark + 100 * period, stop=on_reference)
+            if not on_reference():
+                h.fail(f"{step}: outputs not on the reference")
+        figures["transitions"] += 1
+    return figures
+
+
 async def power_down(h, figures, period):
     mark = h.time
     h.write("mode", MODES["power_down"])
@@ -736,6 +792,7 @@ CASE_KINDS = {
     "lock_loss": case_lock_loss,
     "reference_loss": case_reference_loss,
     "modes": case_modes,
+    "mode_walk": case_mode_walk,
     "power_down": case_power_down,
     "stopped_tap": case_stopped_tap,
     "registers": case_registers,
