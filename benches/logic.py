@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Tetvane's logic bench: the RTL in Icarus, closed around the loop model at tt."""
 
 import argparse
 import os
@@ -44,7 +43,7 @@ def figures(results):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="The logic in Icarus, closed around the loop model.")
     parser.add_argument("--parameters", type=Path, default=PARAMETERS, help="model parameter file")
     parser.add_argument("--cases", help="comma-separated case names (default: all)")
     args = parser.parse_args()

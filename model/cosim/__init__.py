@@ -1,14 +1,4 @@
-"""The Tetvane logic in Icarus, closed around the loop model through cocotb.
-
-    results = model.cosim.run("model/params/tt.json", model.cosim.CASES, "build/cosim")
-
-Each case is a dict with a name, a kind and its settings; run() returns a
-dict with one entry per case (passed, failures, figures), and raises
-CosimError when the simulation cannot run or stops before the last case.
-"""
-
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -58,7 +48,12 @@ class CosimError(Exception):
 
 
 def run(params_path, cases=CASES, workdir="build/cosim"):
-    """Build the logic, run the cases against the model with that parameter file, return the results."""
+    """Build the logic and run the cases against the model with that parameter file.
+
+    Each case is a dict with a name, a kind and its settings (see CASES). The
+    result has an entry per case name with passed, failures and figures.
+    CosimError is raised when the simulation cannot run or stops early.
+    """
     from cocotb_tools.runner import get_runner
 
     params_path = Path(params_path).resolve()
@@ -79,11 +74,13 @@ def run(params_path, cases=CASES, workdir="build/cosim"):
     runner.build(sources=sorted(RTL.glob("tetvane_*.sv")), includes=[RTL], hdl_toplevel=TOP,
                  build_args=["-g2012"], build_dir=workdir / "build", always=True,
                  log_file=workdir / "build.log")
-    python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    # The runner hands the simulator this process's sys.path as PYTHONPATH.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     # One thread each, so that the run keeps to one core.
     threads = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS", "NUMBA_NUM_THREADS")}
     runner.test(test_module="model.cosim.bench", hdl_toplevel=TOP, build_dir=workdir / "build",
-                test_dir=workdir, extra_env={"TETVANE_COSIM": json.dumps(settings), "PYTHONPATH": python_path, **threads},
+                test_dir=workdir, extra_env={"TETVANE_COSIM": json.dumps(settings), **threads},
                 log_file=workdir / "sim.log")
 
     if not results_path.is_file():

@@ -1,5 +1,3 @@
-"""cocotb cases of the Tetvane logic, run in a loop closed around the model."""
-
 import json
 import os
 import traceback

@@ -1,5 +1,3 @@
-"""Behaviour of the two output clock switches as the logic sees them."""
-
 from dataclasses import dataclass, field
 
 SIDES = ("tap", "ref")

@@ -1,5 +1,3 @@
-"""Reference edges and ring targets for the logic cases."""
-
 import numpy as np
 
 
