@@ -78,7 +78,8 @@ def run(params_path, cases=CASES, workdir="build/cosim"):
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     # One thread each, so that the run keeps to one core.
-    threads = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS", "NUMBA_NUM_THREADS")}
+    threads = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS",
+                                      "NUMBA_NUM_THREADS")}
     runner.test(test_module="model.cosim.bench", hdl_toplevel=TOP, build_dir=workdir / "build",
                 test_dir=workdir, extra_env={"TETVANE_COSIM": json.dumps(settings), **threads},
                 log_file=workdir / "sim.log")

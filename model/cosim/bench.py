@@ -22,7 +22,6 @@ RESET_LEAD = 2e-9             # reset asserted before each case's time zero
 OUTPUTS = ("reg_rdata", "lock", "lor", "cal_fail", "en", "regen", "pre", "hold", "icp", "band", "msel",
            "restart", "sel0tap", "sel0ref", "clr0tap", "clr0ref", "sel90tap", "sel90ref", "clr90tap", "clr90ref")
 WIDTHS = {"reg_rdata": 8, "icp": 5, "band": 3, "msel": 2}
-OUTPUT_BITS = sum(WIDTHS.get(name, 1) for name in OUTPUTS)
 ACKS = {("0", "tap"): "ack0tap", ("0", "ref"): "ack0ref", ("90", "tap"): "ack90tap", ("90", "ref"): "ack90ref"}
 MODES = {"power_down": 0, "start": 1, "run": 2, "hold": 3, "bypass": 4}
 ADDRESSES = {"mode": 0, "ndiv": 1, "icp": 2, "band": 3}
@@ -62,7 +61,7 @@ class Harness:
         self.reference = (np.array([]), np.array([]))
         self.reference_period = 1.0 / raw["reference_hz"]
 
-    # time
+    # TIME
 
     def fs(self, t):
         return self.origin + round(t / FS)
@@ -78,7 +77,7 @@ class Harness:
         if text not in self.failures:
             self.failures.append(text)
 
-    # pins
+    # PINS
 
     def drive(self, values):
         for name, value in values.items():
@@ -101,7 +100,7 @@ class Harness:
         value = self.out.get("reg_rdata")
         return None if value is None else (value >> STATUS_BITS[flag]) & 1
 
-    # stepping
+    # STEPPING
 
     def next_wake(self):
         times = list(self.wakes)
@@ -205,7 +204,7 @@ class Harness:
                 pins[pin] = level
         return pins
 
-    # outputs
+    # OUTPUTS
 
     def observe(self, t, kind):
         values = {}
@@ -232,7 +231,7 @@ class Harness:
             self.fail(f"unknown output at {t * 1e9:.3f} ns")
             return
 
-        # controls to the loop model
+        # CONTROLS TO THE MODEL
         controls = {}
         if "msel" in changed:
             controls["n"] = 2 * (values["msel"] + 5)
@@ -248,7 +247,7 @@ class Harness:
         if controls:
             self.loop.set_controls(t, **controls)
 
-        # monitors
+        # MONITORS
         if changed.get("lock") == 1:
             self.lock_seen = True
         if changed.get("pre") == 1 or changed.get("en") == 0:
@@ -262,7 +261,7 @@ class Harness:
             if values[f"sel{name}tap"] and values[f"sel{name}ref"]:
                 self.fail(f"both selects of CLK{name} high at {t * 1e9:.3f} ns")
 
-        # the switches follow
+        # SWITCHES
         period = self.tap_period()
         for name, switch in self.switches.items():
             for side_name in ("tap", "ref"):
@@ -292,7 +291,7 @@ class Harness:
     def period(self):
         return 1.0 / self.raw["reference_hz"]
 
-    # records
+    # RECORDS
 
     def first_change(self, name, value, after=0.0):
         for t, changed, level in self.changes:
@@ -576,7 +575,10 @@ async def case_modes(h, case):
         check_release(h, restart)
     if h.first_change("pre", 1, after=mark) is not None:
         h.fail("run from hold preset VC")
-    figures["vc_step_at_run_mv"] = 1e3 * (min(h.vc_trace, key=lambda item: abs(item[0] - (restart or mark)))[1] - vc_before)
+    at_restart = min(h.vc_trace, key=lambda item: abs(item[0] - (restart or mark)))
+    figures["vc_step_at_run_mv"] = 1e3 * (at_restart[1] - vc_before)
+    if abs(figures["vc_step_at_run_mv"]) > 1.0:
+        h.fail(f"VC moved {figures['vc_step_at_run_mv']:.2f} mV from hold to run")
     relocked = h.first_change("lock", 1, after=mark)
     if relocked is None:
         h.fail("no LOCK after hold to run")
