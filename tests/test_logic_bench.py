@@ -134,3 +134,15 @@ def test_repeated_case_names_fail(tmp_path):
     parameters.write_text(json.dumps({}))
     with pytest.raises(cosim.CosimError):
         cosim.run(parameters, [cosim.CASES[0], cosim.CASES[0]], tmp_path)
+
+
+def test_wrong_icarus_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "iverilog"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Icarus Verilog version 12.0 (stable) ()'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(fake.parent))
+    parameters = tmp_path / "p.json"
+    parameters.write_text("{}")
+    with pytest.raises(cosim.CosimError, match="Icarus Verilog 13"):
+        cosim.run(parameters, cosim.CASES[:1], tmp_path / "work")

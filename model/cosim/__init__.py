@@ -1,10 +1,14 @@
 import json
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 TOP = "tetvane_logic"
+ICARUS_MAJOR = 13
 PERIOD = 4e-9
 
 # Reference disturbances come at fixed times, well after a cold start has locked.
@@ -63,6 +67,12 @@ def run(params_path, cases=CASES, workdir="build/cosim"):
     if len(set(names)) != len(names):
         raise CosimError("case names repeat")
 
+    icarus = shutil.which("iverilog")
+    version = subprocess.run([icarus, "-V"], capture_output=True, text=True).stdout if icarus else ""
+    found = re.search(r"version (\d+)\.", version)
+    if not found or int(found.group(1)) != ICARUS_MAJOR:
+        raise CosimError(f"Icarus Verilog {ICARUS_MAJOR} is needed, found {version.splitlines()[:1] or 'none'}")
+
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     results_path = workdir / "results.json"
@@ -70,19 +80,22 @@ def run(params_path, cases=CASES, workdir="build/cosim"):
         results_path.unlink()
     settings = {"parameters": str(params_path), "cases": list(cases), "results": str(results_path)}
 
-    runner = get_runner("icarus")
-    runner.build(sources=sorted(RTL.glob("tetvane_*.sv")), includes=[RTL], hdl_toplevel=TOP,
-                 build_args=["-g2012"], build_dir=workdir / "build", always=True,
-                 log_file=workdir / "build.log")
-    # The runner hands the simulator this process's sys.path as PYTHONPATH.
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
-    # One thread each, so that the run keeps to one core.
-    threads = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS",
-                                      "NUMBA_NUM_THREADS")}
-    runner.test(test_module="model.cosim.bench", hdl_toplevel=TOP, build_dir=workdir / "build",
-                test_dir=workdir, extra_env={"TETVANE_COSIM": json.dumps(settings), **threads},
-                log_file=workdir / "sim.log")
+    try:
+        runner = get_runner("icarus")
+        runner.build(sources=sorted(RTL.glob("tetvane_*.sv")), includes=[RTL], hdl_toplevel=TOP,
+                     build_args=["-g2012"], build_dir=workdir / "build", always=True,
+                     log_file=workdir / "build.log")
+        # The runner hands the simulator this process's sys.path as PYTHONPATH.
+        if str(ROOT) not in sys.path:
+            sys.path.insert(0, str(ROOT))
+        # One thread each, so that the run keeps to one core.
+        threads = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS",
+                                          "NUMBA_NUM_THREADS")}
+        runner.test(test_module="model.cosim.bench", hdl_toplevel=TOP, build_dir=workdir / "build",
+                    test_dir=workdir, extra_env={"TETVANE_COSIM": json.dumps(settings), **threads},
+                    log_file=workdir / "sim.log")
+    except Exception as error:  # the runner raises several kinds for a missing or failing simulator
+        raise CosimError(f"the logic simulation could not run: {error}, see {workdir}") from error
 
     if not results_path.is_file():
         raise CosimError(f"the simulation wrote no results, see {workdir / 'sim.log'}")
