@@ -10,6 +10,7 @@ KINDS = {k.REF_RISE: "ref_rise", k.REF_FALL: "ref_fall", k.FB_RISE: "fb_rise", k
 CONTROLS = {"n": k.C_N, "band": k.C_BAND, "code": k.C_CODE, "enable": k.C_ENABLE,
             "preset": k.C_PRESET, "hold": k.C_HOLD, "restart": k.C_RESTART}
 EMPTY = np.zeros(0)
+CHUNK = 1 << 16
 
 
 @dataclass
@@ -37,12 +38,13 @@ class Simulation:
 class Loop:
     """The loop's state, advanced from one clock edge to the next.
 
-    With restart=False at construction the counter is running and its output rises at `time`
-    (a div2 edge there), so fb rises at the detector divider.delay_s later.
+    With restart=False at construction the counter is running, and its output rises at
+    counter_start (default `time`, a div2 edge there), so fb rises at the detector
+    divider.delay_s later.
     """
 
     def __init__(self, parameters, *, n=16, band=4, code=14, vc=0.0, vc1=0.0, vreg=None,
-                 enable=False, preset=False, hold=True, restart=True, time=0.0):
+                 enable=False, preset=False, hold=True, restart=True, time=0.0, counter_start=None):
         if not isinstance(parameters, Parameters):
             raise ModelError("Loop needs Parameters from model.load_parameters")
         self.parameters = parameters
@@ -69,6 +71,7 @@ class Loop:
         fs[k.F_PHASE_ERROR] = math.nan
         fs[k.F_LAST_REF_RISE] = -math.inf
         fs[k.F_LAST_REF_FALL] = -math.inf
+        fs[k.F_COUNTER_START] = math.inf
         self.clear_extremes()
         ist[k.I_N] = _ratio(n)
         ist[k.I_M] = ist[k.I_M_NEXT] = n // 2
@@ -80,10 +83,12 @@ class Loop:
         ist[k.I_RESTART] = bool(restart)
         ist[k.I_PAIR_REF] = -1
         if not restart:
+            counter_start = time if counter_start is None else counter_start
+            _finite(counter_start, "counter_start")
+            if counter_start < time:
+                raise ModelError("counter_start must not be earlier than the state's time")
             ist[k.I_COUNTING] = 1
-            ist[k.I_COUNTER] = 1
-            fs[k.F_THETA_TARGET] = 2.0 * (ist[k.I_M] // 2)
-            k.fifo_push(fs, ist, time + parameters.divider_delay, 1)
+            fs[k.F_COUNTER_START] = counter_start
         self._rises = EMPTY
         self._falls = EMPTY
         self._controls = np.zeros((0, 3))
@@ -133,7 +138,7 @@ class Loop:
                           self._rises, self._falls, self._controls, horizon)
         if event == k.NONE:
             return None
-        return self._fs[k.F_TIME], KINDS[event]
+        return float(self._fs[k.F_TIME]), KINDS[event]
 
     def run(self, stop, sample_period=None):
         """Free run to stop in one compiled loop; the state continues from there."""
@@ -145,22 +150,26 @@ class Loop:
             raise ModelError(f"sample period must be positive, not {sample_period}")
         first = self._is[k.I_REF_RISE]
         phase_error = np.full(self._rises.size, math.nan)
+        # buffers for one stretch of the run; the kernel returns when one is full
         fastest = max(float(np.max(band.value)) for band in self.parameters.ring)
         span = stop - self.time
-        edges = int(span * fastest / 2 / 2) + 16
-        count = int(span / period) + 2 if period > 0 else 1
+        edges = min(int(span * fastest / 4) + 16, CHUNK)
+        count = min(int(span / period) + 2, CHUNK) if period > 0 else 1
         rises, falls, samples = [], [], []
+        start = self.time
+        taken = 0
         while True:
             fb_rises = np.empty(edges)
             fb_falls = np.empty(edges)
             buffer = np.empty((count, 4))
             n_rise, n_fall, n_sample, done = k.run(
                 self._fs, self._is, self._par, self._flat, self._starts, self._lengths,
-                self._rises, self._falls, self._controls, stop, period,
+                self._rises, self._falls, self._controls, stop, period, start, taken,
                 phase_error, fb_rises, fb_falls, buffer)
             rises.append(fb_rises[:n_rise])
             falls.append(fb_falls[:n_fall])
             samples.append(buffer[:n_sample])
+            taken += n_sample
             if done:
                 break
         last = self._is[k.I_REF_RISE]
