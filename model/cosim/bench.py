@@ -866,7 +866,10 @@ async def run_case(dut, parameters, raw, case):
     if h.unknown_bits:
         h.fail(f"unknown outputs: {', '.join(sorted(h.unknown_bits))}")
     figures["sim_time_s"] = h.time
-    return {"passed": not h.failures, "failures": h.failures, "figures": figures}
+    outcome = {"passed": not h.failures, "failures": h.failures, "figures": figures}
+    if case.get("trace"):
+        outcome["trace"] = [(t, name, value) for t, name, value in h.changes if t >= 0]
+    return outcome
 
 
 @cocotb.test()
