@@ -39,12 +39,9 @@ module tetvane_switch (
   assign ack  = {ack90ref, ack90tap, ack0ref, ack0tap};
 
   // ACKNOWLEDGE SYNCHRONISERS
-  // The acknowledges float while their own clock is low and move up to a
-  // period ahead of the enable. The reference sides are driven when the
-  // reference falls, and the tap sides are asynchronous. Every side is
-  // taken through two flops, and a level is believed only after two
-  // synchronised samples agree, so neither a float nor one unknown sample
-  // moves the state.
+  // An acknowledge floats while its own clock is low, so a level is believed
+  // only after two synchronised samples agree. The reference sides are still
+  // driven when the reference falls, where the first flop samples them.
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n)
       ack_fall <= '0;
