@@ -68,3 +68,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 **Sample at the stop time lost.** A free run sampled at 1 ns to 40 ns returned 40 samples, not 41, because the sample times were summed one period at a time and the last one rounded past the stop. Sample times are now computed from their index, and one that rounds past the stop is taken at the stop.
 
 **Long first compile.** The first call compiled for 34 s, 11 s of it in the matrix exponential, which used NumPy array expressions on 5 by 5 arrays. Written as plain loops, with a table search of its own in place of np.searchsorted, the whole model compiles in about 23 s. The compiled code is cached beside the package when that folder is writable.
+
+## Logic
+
+**Freeze flag sampled at the aligned edge.** The watchdog sets its freeze flag on fb falling edges, and the first version took it into the reference domain on reference falling edges, which coincide with fb falling edges in lock. The flag is now sampled on reference rising edges, half a period away from where it changes.
