@@ -27,7 +27,48 @@ The ring runs from a regulated supply that follows VC, so its gain is that of an
 
 ## Modes
 
-Power-down, start, run, hold and bypass are set by the register block, which is not built yet. One rule is fixed here for it: run uses the preset only when the loop was off. Entering run from a locked start changes only the mode state, and entering it from hold keeps VC, restarts the counter from a reference edge and releases the pump, so the command clock is not disturbed.
+The mode is written to register 0. The logic (rtl/) runs the sequence on the reference clock and keeps the outputs low until LOCK is first set after start.
+
+| mode | code | what the logic does |
+|---|---|---|
+| power-down | 0 | switches CLK0, CLK90 and PH[7:0] off, waits for both clock switches to acknowledge (a side whose clock has stopped is cleared by force after 16 reference cycles), then removes the regulator and the bias |
+| start | 1 | enables the bias and the regulator, presets VC and C1 with band 4 for 64 reference cycles, searches the band, loads the pump code, restarts the counter from a reference edge, releases the preset and closes the loop; the outputs follow the ring taps once LOCK is set |
+| run | 2 | from power-down, closes the loop on the current band through the preset without a search; from a locked start, changes only the mode state; from hold, keeps VC, restarts the counter and releases the pump |
+| hold | 3 | freezes the pump, so VC is held on the filter; the clamps keep it between about 0.28 and 0.47 V |
+| bypass | 4 | sends the reference to CLK0 and CLK90 through the glitch-free switches |
+
+Every change of source passes through the glitch-free switches. After each counter restart the pump stays held until the second feedback edge, because the counter's first edge can come up to 90 ps late when the restart falls near its setup limit.
+
+The band search is binary over three steps from band 4. Each step waits 4 reference cycles after the band change and counts feedback edges over 32 reference cycles, where 32 is on target at every N. A fourth count on the neighbour of the candidate picks the nearer of the two. If the chosen band counts under 25 or over 50, the control window cannot reach the target, so CAL_FAIL is set and the loop stays open.
+
+LOCK is set after 64 consecutive reference cycles with NEAR high and two equal 32-cycle counts. A cycle with NEAR low or a count that differs clears LOCK and sets LOL. Once locked, a falling feedback edge that finds DN still high freezes the pump at once, because a reference edge is missing. After 8 feedback cycles without a reference edge LOR is set, which clears LOCK. When the reference has been back for 16 cycles the counter is restarted from a reference edge and the loop closes again.
+
+Power-down needs the reference clock, which runs the sequencer. With the reference stopped, the outputs are switched off by the watchdog's forced clear, but the regulator and the bias stay on until the reference returns or RST_N is asserted.
+
+## Registers
+
+Writes are sampled on the reference clock. NDIV, ICP and BAND are taken only in power-down; any other write to them, an odd N or one outside 10 to 16, and a MODE above 4 are refused and set CFG_ERR.
+
+| address | bits | field | reset | description |
+|---|---|---|---|---|
+| 0 | 2:0 | MODE | 0 | 0 power-down, 1 start, 2 run, 3 hold, 4 bypass |
+| 0 | 7 | status clear | | a write with bit 7 set clears LOL and CFG_ERR and leaves MODE as it is |
+| 1 | 4:0 | NDIV | 16 | N, even, 10 to 16 |
+| 2 | 4:0 | ICP | 0 | pump code in 5 uA steps, used only with ICP_OVR |
+| 2 | 5 | ICP_OVR | 0 | use ICP in place of the table's code for N and the chosen band |
+| 3 | 2:0 | BAND | 0 | band, used with BAND_OVR |
+| 3 | 3 | BAND_OVR | 0 | skip the search and use BAND |
+
+REG_RDATA always carries the status word. The port has no read strobe, so the sticky flags are cleared by the status-clear write. An event in the same cycle as that write wins.
+
+| bit | flag | meaning |
+|---|---|---|
+| 7 | LOCK | locked |
+| 6 | LOL | lock was lost since the last status clear (sticky) |
+| 5 | LOR | reference lost |
+| 4 | CAL_FAIL | no band reaches the target, loop open |
+| 3 | CFG_ERR | a write was refused since the last status clear (sticky) |
+| 2:0 | BAND | band in use |
 
 ## Definitions used by the benches
 
@@ -36,6 +77,10 @@ Power-down, start, run, hold and bypass are set by the register block, which is 
 **Static phase error.** The mean of (feedback edge time minus reference edge time) at the detector inputs over those 20 cycles. A positive value means the feedback edge is late. The loop bench reports it untrimmed with mismatch: the closed-loop figure is moved by the offset of the worst of 20 fixed seeds (10 mV sigma threshold offset on every device of the detector, pump and bias), where each seed's offset is the phase shift at which the detector and pump put no net charge on VC, less the same shift without mismatch.
 
 **Settling time.** The time from the first reference edge of the run until the phase error stays within 5 ps of its static value.
+
+**Model agreement.** The phase-step and frequency-step responses are each compared as the phase error at the detector (feedback edge minus reference edge) in every reference cycle of the run, from the model and from the circuit run, both started from the same state (VC, C1 and the first-edge lag). The agreement figure is the largest difference between the two over the run, as a percentage of the largest magnitude of the circuit's phase error. The model uses only block figures measured at the same corner, never a fit to the loop run.
+
+**Bandwidth and phase margin.** Bandwidth is the -3 dB frequency of output phase over reference phase of the linear loop, and the phase margin includes the detector's half-period sampling delay and the regulator's closed-loop response. Both are taken at every lock point the search can give (see the model bench in the README for which lock points), with the pump code from the table.
 
 **Power.** VDD times the mean supply current over the same 20 cycles, with both outputs into 10 fF and the IBIAS current not counted.
 
