@@ -4,7 +4,7 @@ import numba
 import numpy as np
 
 from .parameters import (P_C1, P_C2, P_DELAY, P_NEAR, P_PRESET_LEVEL, P_PRESET_R, P_PUMP_CODE, P_R,
-                         P_REGULATOR_W, P_RESET, T_HOLD_LEAK, T_HOLD_VC, T_PRESET_LEAK, T_PRESET_VC,
+                         P_REGULATOR_W, P_RESET, P_CHARGE, T_HOLD_LEAK, T_HOLD_VC, T_PRESET_LEAK, T_PRESET_VC,
                          T_PUMP_DOWN, T_PUMP_UP, T_PUMP_VC, T_RING)
 
 
@@ -829,6 +829,10 @@ def advance(fs, ist, par, flat, starts, lengths, rises, falls, controls, horizon
             counter_step(fs, ist, par)
             continue
         if t_reset <= t:
+            # The switches' own charge at each reset lands on C2 at once.
+            if ist[I_ENABLE] == 1 and ist[I_HOLD] == 0:
+                fs[F_VC] += par[P_CHARGE] / par[P_C2]
+                extremes(fs, fs[F_VC], t)
             ist[I_UP] = 0
             ist[I_DN] = 0
             fs[F_RESET] = INF

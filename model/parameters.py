@@ -32,7 +32,7 @@ LAYOUT = {
         "hold_vc_v": "table",
         "hold_leak_a": "table",
     },
-    "detector": {"reset_s": "nonnegative", "near_window_s": "nonnegative"},
+    "detector": {"reset_s": "nonnegative", "near_window_s": "nonnegative", "charge_c": "number"},
     "preset": {"level_v": "number", "r_ohm": "positive", "vc_v": "table", "leak_a": "table"},
     "regulator": {"offset_v": "number", "bandwidth_hz": "positive"},
     "ring": {"bands": "bands"},
@@ -83,6 +83,7 @@ class Parameters:
     hold_leak: Table
     reset: float
     near_window: float
+    detector_charge: float
     preset_level: float
     preset_r: float
     preset_leak: Table
@@ -211,6 +212,7 @@ def parameters_from_dict(data, source="parameters"):
         hold_leak=Table(_array(pump["hold_vc_v"]), _array(pump["hold_leak_a"])),
         reset=float(data["detector"]["reset_s"]),
         near_window=float(data["detector"]["near_window_s"]),
+        detector_charge=float(data["detector"]["charge_c"]),
         preset_level=float(data["preset"]["level_v"]),
         preset_r=float(data["preset"]["r_ohm"]),
         preset_leak=Table(_array(data["preset"]["vc_v"]), _array(data["preset"]["leak_a"])),
@@ -305,8 +307,8 @@ class _Checker:
 
 # KERNEL ARRAYS
 # Scalars in one vector, every table in one flat vector with its start and length.
-P_R, P_C1, P_C2, P_RESET, P_NEAR, P_PRESET_LEVEL, P_PRESET_R, P_REGULATOR_W, P_DELAY, P_VDD, P_PUMP_CODE = range(11)
-P_SIZE = 11
+P_R, P_C1, P_C2, P_RESET, P_NEAR, P_PRESET_LEVEL, P_PRESET_R, P_REGULATOR_W, P_DELAY, P_VDD, P_PUMP_CODE, P_CHARGE = range(12)
+P_SIZE = 12
 T_PUMP_VC, T_PUMP_UP, T_PUMP_DOWN, T_HOLD_VC, T_HOLD_LEAK, T_PRESET_VC, T_PRESET_LEAK, T_RING = range(8)
 
 
@@ -323,6 +325,7 @@ def _packed(parameters):
     scalars[P_DELAY] = parameters.divider_delay
     scalars[P_VDD] = parameters.vdd
     scalars[P_PUMP_CODE] = parameters.pump_code
+    scalars[P_CHARGE] = parameters.detector_charge
 
     pieces = [parameters.up.vc, parameters.up.value, parameters.down.value,
               parameters.hold_leak.vc, parameters.hold_leak.value,

@@ -359,6 +359,29 @@ def test_frequency_step(parameters):
     assert moved == pytest.approx(n * parameters.reference_hz * ratio / kvco, rel=1e-3)
 
 
+def with_detector_charge(charge):
+    data = json.loads(EXAMPLE.read_text())
+    data["detector"]["charge_c"] = charge
+    return model.parameters_from_dict(data)
+
+
+def settled_error(parameters, n=16, band=7, cycles=1500):
+    state = model.lock_state(parameters, n, band)
+    rises, falls = model.reference_edges(parameters.divider_delay, cycles, PERIOD)
+    run = model.simulate(parameters, rises, falls, stop=rises[-1] + 1e-9, **state)
+    return np.mean(run.phase_error[-20:]), state
+
+
+@pytest.mark.parametrize("charge", [0.35e-15, -0.2e-15])
+def test_detector_charge_moves_the_static_error(charge):
+    # Extra charge at each reset is balanced by a longer opposite pulse: fb moves by -q / I.
+    plain, state = settled_error(with_detector_charge(0.0))
+    charged, _ = settled_error(with_detector_charge(charge))
+    loaded = with_detector_charge(charge)
+    current = float(loaded.down(state["vc"])) * state["code"] / loaded.pump_code
+    assert charged - plain == pytest.approx(-charge / current, rel=0.02)
+
+
 def drain_iter(loop, horizon):
     while (event := loop.next_event(horizon)) is not None:
         yield event
