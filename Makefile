@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator blocks plots wireload clean
 
 all: venv
 
@@ -38,11 +38,11 @@ pending:
 	@cat signoff/pending
 
 # SINGLE BENCHES AT ONE CORNER
-ring loop pump preset: venv
+ring loop pump preset regulator: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # block development benches, standalone at tt (each prints its figures)
-BLOCK_BENCHES := pfd divider outputs regulator
+BLOCK_BENCHES := pfd divider outputs
 blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)
 
 build/blocks/%.log: benches/%.sp circuits/*.sp
