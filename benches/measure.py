@@ -387,3 +387,90 @@ def balance_offset(charge_at_zero, charge_at_step, step):
     if slope <= 0:
         raise MeasureError(f"charge does not rise with a late feedback edge ({charge_at_zero:.4g} C, then {charge_at_step:.4g} C)")
     return float(-charge_at_zero / slope)
+
+
+# OSCILLATOR START-UP AND TUNING CURVES
+
+def full_swing_rises(t, v, low, high):
+    """Times at which v rises through high having been below low since the previous one."""
+    t, v = _samples("t", t, "v", v, minimum=0)
+    low, high = _number("low", low), _number("high", high)
+    if not low < high:
+        raise MeasureError(f"low ({low}) must lie below high ({high})")
+    rises = crossings(t, v, high, "rise")
+    falls = crossings(t, v, low, "fall")
+    found, armed = [], v.size > 0 and v[0] < low
+    for rise in rises:
+        if not armed:
+            armed = bool(np.any((falls < rise) & (falls > (found[-1] if found else -np.inf))))
+        if armed:
+            found.append(float(rise))
+            armed = False
+    return np.array(found)
+
+
+def time_to_edges(edges, start, count):
+    """Time from start to the count-th edge after it, or infinity if there are fewer."""
+    edges = _edges("edges", edges)
+    start, count = _number("start", start), _count("count", count)
+    after = edges[edges > start]
+    return float(after[count - 1] - start) if after.size >= count else math.inf
+
+
+def cycle_mean(t, v, edges):
+    """Mean of v over the whole cycles between the first and the last edge."""
+    edges = _edges("edges", edges)
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} edges, at least 2 needed")
+    return charge(t, v, edges[0], edges[-1]) / (edges[-1] - edges[0])
+
+
+def _curve(x, y):
+    x, y = _vector("x", x), _vector("y", y)
+    if x.size != y.size:
+        raise MeasureError(f"x has {x.size} points and y has {y.size}")
+    if x.size < 2:
+        raise MeasureError(f"{x.size} points, at least 2 needed")
+    order = np.argsort(x, kind="stable")
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("repeated x")
+    if np.any(y <= 0):
+        raise MeasureError("y must be positive")
+    if np.any(np.diff(y) <= 0):
+        raise MeasureError("y does not rise with x")
+    return x, np.log(y)
+
+
+def log_interpolate(x, y, at):
+    """y at x = at, linear in log(y) between the points and along the end segments beyond them."""
+    x, logy = _curve(x, y)
+    at = _number("at", at)
+    segment = int(np.clip(np.searchsorted(x, at) - 1, 0, x.size - 2))
+    slope = (logy[segment + 1] - logy[segment]) / (x[segment + 1] - x[segment])
+    return float(np.exp(logy[segment] + slope * (at - x[segment])))
+
+
+def log_level(x, y, target):
+    """The x at which y reaches target, linear in log(y) between the points and along the end segments beyond them."""
+    x, logy = _curve(x, y)
+    target = math.log(_positive("target", target))
+    segment = int(np.clip(np.searchsorted(logy, target) - 1, 0, x.size - 2))
+    slope = (logy[segment + 1] - logy[segment]) / (x[segment + 1] - x[segment])
+    return float(x[segment] + (target - logy[segment]) / slope)
+
+
+def search_bands(frequencies, target, counts=32):
+    """Bands whose count at the preset level lies within one count of the nearest one's distance from target.
+
+    A count of counts feedback edges in counts reference cycles is on target, so a band at
+    frequency f counts counts * f / target.
+    """
+    frequencies = _vector("frequencies", frequencies)
+    if frequencies.size < 1:
+        raise MeasureError("no bands")
+    if np.any(frequencies <= 0):
+        raise MeasureError("frequencies must be positive")
+    target, counts = _positive("target", target), _count("counts", counts)
+    distance = np.abs(counts * frequencies / target - counts)
+    return [int(band) for band in np.flatnonzero(distance <= distance.min() + 1)]

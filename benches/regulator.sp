@@ -8,9 +8,9 @@ Tetvane regulator bench: input noise, loop gain and drop-out with the ring as lo
 
 * SUPPLIES AND BIAS
 * Vsupply feeds only the regulator, so its current is the ring plus the OTA.
-* It ramps down at 20 mV/ns from 18 ns for the drop-out.
+* It ramps down at 20 mV/ns from 20 ns for the drop-out.
 Vdd vdd 0 {vdd}
-Vsupply vddreg 0 pwl(0 {vdd} 18n {vdd} {18n+(vdd-0.5)/2e7} 0.5)
+Vsupply vddreg 0 pwl(0 {vdd} 20n {vdd} {20n+(vdd-0.5)/2e7} 0.5)
 Iibias vdd ibias 10u
 Ven en 0 {vdd}
 Xbias ibias en vbn vbpcp vbncp vdd 0 bias
@@ -21,14 +21,16 @@ Xbias ibias en vbn vbpcp vbncp vdd 0 bias
 Vc vc 0 dc 0.375 ac 1 pwl(0 0.28 6n 0.28 6.02n 0.30 10n 0.30 10.02n 0.375 14n 0.375 14.02n 0.45)
 
 * REGULATOR AND RING
-* Band 7 draws the most current at the top of the window. Rring and Vring
-* carry the ring's supply, and Rring opens it for the small-signal runs.
+* Band 7 runs the levels, since it gives the most cycles in each average. The
+* ring's current hardly depends on the band, but band 0 draws a few percent
+* more, so it takes over at 18 ns for the drop-out. Rring and Vring carry the
+* ring's supply, and Rring opens it for the small-signal runs.
 Xregulator vc vreg en vbn vddreg 0 regulator
 Rring vreg vring_a 1m
 Vring vring_a vring 0
-Vband0 band0 0 {vdd}
-Vband1 band1 0 {vdd}
-Vband2 band2 0 {vdd}
+Vband0 band0 0 pwl(0 {vdd} 18n {vdd} 18.02n 0)
+Vband1 band1 0 pwl(0 {vdd} 18n {vdd} 18.02n 0)
+Vband2 band2 0 pwl(0 {vdd} 18n {vdd} 18.02n 0)
 Xring vring r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 vdd 0 ring
 
 * RING EQUIVALENT
@@ -55,8 +57,8 @@ Cw_r7 r7 0 {1f*cscale*wscale}
 
 .control
 set noaskquit
-tran 2p 30n 0 2p
-meas tran end_vreg find v(vreg) at=30n
+tran 2p 32n 0 2p
+meas tran end_vreg find v(vreg) at=32n
 let tran_end_ns = time[length(time)-1]*1e9+end_vreg*0
 echo "tran_end_ns = $&tran_end_ns"
 
@@ -95,13 +97,14 @@ echo "ota_045_ua = $&ota_045_ua"
 * supply minus VREG where VREG first averages 10 mV below its level at the
 * full supply, over 0.5 ns windows. If it never does, the end of the ramp
 * gives a bound.
-let vreg_target = vreg_level[3]-0.010
-let ramp_end = 18n+(v(vdd)[0]-0.5)/2e7
+meas tran vreg_full avg v(vreg) from=19n to=20n
+let vreg_target = vreg_full-0.010
+let ramp_end = 20n+(v(vdd)[0]-0.5)/2e7
 let dropout_mv = 0
 let dropout_found = 0
 let supply_before = v(vdd)[0]
-let vreg_before = vreg_level[3]
-let t_window = 18n
+let vreg_before = vreg_full
+let t_window = 20n
 while t_window < ramp_end-0.5n
   let t_next = t_window+0.5n
   meas tran window_v avg v(vreg) from=$&t_window to=$&t_next

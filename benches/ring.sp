@@ -4,14 +4,23 @@ Tetvane ring bench: regulator, ring, band bank and taps against VC
 .include stimulus.spice
 
 * SUPPLY AND BIAS
+* Vsupply feeds only the regulator and Vring senses the ring's share of it.
 Vdd vdd 0 {vdd}
+Vsupply vddreg 0 {vdd}
 Ibias vdd ibias 10u
 Ven en 0 {vdd}
 xbias ibias en vbn vbpcp vbncp vdd 0 bias
 
+* CONTROLS
+Vc vc 0 {level}
+Vband0 band0 0 {bit0*vdd}
+Vband1 band1 0 {bit1*vdd}
+Vband2 band2 0 {bit2*vdd}
+
 * OSCILLATOR
-xregulator vc vreg en vbn vdd 0 regulator
-xring vreg r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 vdd 0 ring
+xregulator vc vreg en vbn vddreg 0 regulator
+Vring vreg vring 0
+xring vring r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 vdd 0 ring
 xtaps r0 r1 r2 r3 r4 r5 r6 r7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 taps
 
 * TAP LOADS
@@ -47,7 +56,7 @@ Cw_t7 t7 0 {1f*cscale*wscale}
 
 * Start the ring in its running mode rather than waiting for it to leave the
 * metastable point.
-.ic v(r0)=0 v(r4)={vstart} v(r1)=0 v(r5)={vstart}
+.ic v(r0)=0 v(r4)={level} v(r1)=0 v(r5)={level}
 
 .tran 1p {tstop} 0 {tmax}
 .control
@@ -55,6 +64,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(r0) v(vc) v(vreg) i(vdd)
+wrdata wave.txt v(r0) v(vc) v(vreg) i(vdd) i(vsupply) i(vring)
 .endc
 .end

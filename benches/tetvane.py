@@ -23,7 +23,7 @@ MATCHED_BLOCKS = ("pfd", "pump", "bias")
 PERIOD = 1 / REFERENCE_HZ
 LOCK_WINDOW = 25e-12
 LOCK_CYCLES = 20
-RING_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50)
+RING_LEVELS = (0.30, 0.3375, 0.375, 0.4125, 0.45)
 
 
 class BenchError(Exception):
@@ -84,51 +84,339 @@ def emit(name, value, fmt="{:.4g}"):
 
 # RING
 
-def ring_point(env, band, level):
+RING_SETTLE = 1e-9
+RING_CYCLES = 4
+SEED_SETTLE = 0.6e-9
+SEED_CYCLES = 3
+STEPS_PER_CYCLE = 50
+# Newton needs over twice the iterations per step on ring edges above about 10 ps
+MAX_STEP = 10e-12
+RING_BLOCKS = ("bias", "regulator", "ring", "taps")
+PRESET_LEVEL = 0.375
+DIVIDE_RATIOS = (10, 12, 14, 16)
+ENABLE_TIME = 2e-9
+STARTUP_EDGES = 3
+STARTUP_DELAY = 3e-9
+STARTUP_LIMIT = 12e-9
+# typical frequency of each band at the preset level, only for sizing a run
+TYPICAL_HZ = (1.49e9, 1.63e9, 1.85e9, 2.07e9, 2.65e9, 3.10e9, 3.91e9, 4.83e9)
+
+
+def ring_estimate(band, level):
+    return TYPICAL_HZ[band] * max(level - 0.19, 0.02) / (PRESET_LEVEL - 0.19)
+
+
+def ring_simulate(env, run, deck, band, level, values, step, names, cells):
+    """One ring run, repeated with a 10% shorter maximum step where ngspice gave up on a time step.
+
+    ngspice can fail to converge where a ring node crosses ground under a long step, and
+    another step grid passes that point.
+    """
+    bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
+    stop = values["tstop"]
+    for attempt in range(3):
+        merged = dict(values, level=level, tstop=f"{stop * 1e12:.0f}p", tmax=f"{step * 1e12:.3f}p", **bits)
+        stimulus = "".join(f".param {name}={value}\n" for name, value in merged.items())
+        try:
+            data = simulate(env, run, deck, stimulus, round(stop * 1e12) * 1e-12, names, cells=cells)
+        except BenchError:
+            log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
+            if "Timestep too small" not in log or attempt == 2:
+                raise
+            step *= 0.9
+            continue
+        data["retries"] = attempt
+        return data
+
+
+def ring_figures(data, level, settle, cycles=RING_CYCLES):
+    """Frequency, VREG and supply currents over the whole cycles after settle, and the frequency the run showed."""
+    rises = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
+    after = rises[rises >= settle]
+    if len(after) < cycles + 1:
+        return None, (len(rises) - 1) / (rises[-1] - rises[0]) if len(rises) > 2 else None
+    figures = {
+        "hertz": measure.frequency(data["time"], data["v(r0)"], level / 2, start=settle),
+        "vreg": measure.cycle_mean(data["time"], data["v(vreg)"], after),
+        "ring_a": measure.cycle_mean(data["time"], data["i(vring)"], after),
+        "supply_a": -measure.cycle_mean(data["time"], data["i(vsupply)"], after),
+    }
+    return figures, figures["hertz"]
+
+
+def ring_run(env, band, level, expected=None, seed=0, cells=None, settle_time=RING_SETTLE, cycles=RING_CYCLES):
+    """The ring started in its running mode by .ic, timed over cycles after settle_time.
+
+    The run is sized for the expected frequency at STEPS_PER_CYCLE steps a cycle. A ring that
+    gives too few cycles, or runs so much faster that a cycle gets under 40 steps, is run again
+    at the frequency it showed.
+    """
+    hertz_guess = expected or ring_estimate(band, level)
+    run = f"band{band}_vc{level * 1e4:.0f}" + ("" if cells is None else f"_seed{seed}")
+    names = ["time", "v(r0)", "v(vreg)", "i(vsupply)", "i(vring)"]
+    cpu, retries = 0.0, 0
+    for attempt in range(3):
+        period = 1 / hertz_guess
+        settle = max(settle_time, 2 * period)
+        stop = round(settle + (cycles + 1.5) * period, 12)
+        step = min(period / STEPS_PER_CYCLE, MAX_STEP)
+        data = ring_simulate(env, run, "ring.sp", band, level, {"tstop": stop}, step, names, cells)
+        cpu += data["cpu_s"]
+        retries += data["retries"]
+        figures, shown = ring_figures(data, level, settle, cycles)
+        if figures and shown <= 1.25 * hertz_guess:
+            return dict(figures, band=band, level=level, seed=seed, cpu_s=cpu, reruns=attempt, retries=retries)
+        if figures:
+            hertz_guess = shown
+        else:
+            hertz_guess = 0.9 * min(shown, hertz_guess) if shown else hertz_guess / 3
+    raise BenchError(f"{run}: no steady frequency after three runs")
+
+
+def ring_point(env, band, level, expected=None):
     """One band at one control voltage: the ring's frequency at r0."""
-    bank_ratio = 3.2 ** ((7 - band) / 7)
-    slowest = 0.65 * (2.85e9 + (level - 0.30) * 25e9) / bank_ratio
-    settle = 0.6e-9
-    stop = round(settle + 5 / slowest, 12)
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    stimulus = (
-        f".param vstart={level} tstop={stop * 1e12:.0f}p tmax=2p\n"
-        f"Vc vc 0 {level}\n"
-        + "".join(f"Vband{bit} band{bit} 0 {bits[bit] * env['vdd']}\n" for bit in range(3))
-    )
-    run = f"band{band}_vc{level * 1000:.0f}"
-    data = simulate(env, run, "ring.sp", stimulus, stop, ["time", "v(r0)", "v(vc)", "v(vreg)", "i(vdd)"])
-    edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
-    if np.count_nonzero(edges >= settle) < 4:
-        raise BenchError(f"{run}: fewer than 4 ring edges after {settle * 1e9} ns")
-    return band, level, measure.frequency(data["time"], data["v(r0)"], level / 2, start=settle), data["cpu_s"]
+    result = ring_run(env, band, level, expected)
+    return band, level, result["hertz"], result["cpu_s"]
+
+
+def ring_startup(env, band, level, seed, expected, cells):
+    """The ring from power-down: supply, IBIAS and enable ramp with no initial condition.
+
+    The ring has started when v(r0) - v(r4) has made STARTUP_EDGES full-swing rises (through
+    +VC/2, each after a fall through -VC/2) within STARTUP_LIMIT of the enable. It is then
+    timed, with VREG and the supply currents, over SEED_CYCLES from SEED_SETTLE after its last
+    start-up edge. The run allows STARTUP_DELAY for the regulator to come up and the ring to
+    leave its common-mode state, and is made longer where the ring takes more.
+    """
+    period = 1 / expected
+    run = f"start_band{band}_vc{level * 1e4:.0f}_seed{seed}"
+    names = ["time", "v(r0)", "v(r4)", "v(vreg)", "i(vsupply)", "i(vring)"]
+    result = {"band": band, "level": level, "seed": seed, "cpu_s": 0.0, "retries": 0}
+    # room for seeds up to 15% slower than the nominal ring
+    length = STARTUP_DELAY + SEED_SETTLE + 1.15 * (STARTUP_EDGES + SEED_CYCLES + 1.5) * period
+    for attempt in range(3):
+        stop = round(ENABLE_TIME + max(length, STARTUP_LIMIT), 12)
+        values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "tstop": stop}
+        step = min(period / STEPS_PER_CYCLE, MAX_STEP)
+        data = ring_simulate(env, run, "ringstart.sp", band, level, values, step, names, cells)
+        result["cpu_s"] += data["cpu_s"]
+        result["retries"] += data["retries"]
+        swing = measure.full_swing_rises(data["time"], data["v(r0)"] - data["v(r4)"], -level / 2, level / 2)
+        result["startup_s"] = measure.time_to_edges(swing, ENABLE_TIME, STARTUP_EDGES)
+        result["started"] = result["startup_s"] <= STARTUP_LIMIT
+        if not result["started"]:
+            return result
+        figures, _ = ring_figures(data, level, ENABLE_TIME + result["startup_s"] + SEED_SETTLE, SEED_CYCLES)
+        if figures:
+            return dict(result, **figures)
+        length = result["startup_s"] + SEED_SETTLE + 1.5 * (SEED_CYCLES + 1.5) * period
+    raise BenchError(f"{run}: the ring started but gave too few cycles to time")
+
+
+def separate_instances(cells, blocks):
+    """The cell netlist with a copy of every subcircuit that the named blocks instantiate, one for each instance.
+
+    Returns the netlist and the names of the blocks and of their copies. Offsets drawn on a
+    subcircuit that several instances share would repeat in every one of them.
+    """
+    definitions, headers, inside = {}, {}, None
+    for line in cells.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+            headers[inside], definitions[inside] = words[2:], []
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside:
+            definitions[inside].append(line)
+    missing = [block for block in blocks if block not in definitions]
+    if missing:
+        raise BenchError(f"no subcircuit {', '.join(missing)} in the cell netlist")
+
+    bodies, names = {}, []
+
+    def separate(name, source):
+        names.append(name)
+        body = []
+        for line in definitions[source]:
+            words = line.split()
+            if words and words[0][0] in "xX":
+                position = [index for index, word in enumerate(words) if index and "=" not in word][-1]
+                child = words[position]
+                if child in definitions:
+                    copy = f"{child}_{name}_{words[0].lower()}"
+                    separate(copy, child)
+                    words[position] = copy
+                    line = " ".join(words)
+            body.append(line)
+        bodies[name] = (source, body)
+
+    for block in blocks:
+        separate(block, block)
+    lines, inside = [], None
+    for line in cells.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] in blocks:
+            inside = words[1]
+            lines += [line, *bodies[inside][1]]
+        elif inside:
+            if words and words[0].lower() == ".ends":
+                lines.append(line)
+                inside = None
+        else:
+            lines.append(line)
+    for name in names:
+        if name not in blocks:
+            source, body = bodies[name]
+            lines += [f".subckt {name} {' '.join(headers[source])}", *body, f".ends {name}"]
+    return "\n".join(lines) + "\n", names
 
 
 def ring(env, jobs):
-    points = [(band, level) for band in BANDS for level in RING_LEVELS]
-    with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda point: ring_point(env, *point), points))
-    curves = {band: {} for band in BANDS}
-    for band, level, hertz, _ in results:
-        curves[band][level] = hertz
-    low, high = WINDOW
-    spans = [(curves[band][low], curves[band][high]) for band in BANDS]
-    overlaps = measure.band_overlap_pct(spans)
+    curves = ring_curves(env, jobs)
+    seeded = ring_seeds(env, jobs, curves)
+    ring_report(env, curves, seeded)
+    return curves
 
+
+def ring_curves(env, jobs):
+    """Every band at RING_LEVELS, each run sized from the band's previous point.
+
+    A band's first point is sized from the typical estimate, scaled by what the bands already
+    measured at this corner showed against it.
+    """
+    shown = []
+
+    def sweep(band):
+        scale = float(np.exp(np.mean(np.log(shown)))) if shown else 1.0
+        done = {PRESET_LEVEL: ring_run(env, band, PRESET_LEVEL, scale * ring_estimate(band, PRESET_LEVEL))}
+        shown.append(done[PRESET_LEVEL]["hertz"] / ring_estimate(band, PRESET_LEVEL))
+        for direction in (1, -1):
+            previous = PRESET_LEVEL
+            for level in sorted(RING_LEVELS, key=lambda level: direction * level):
+                if direction * (level - PRESET_LEVEL) <= 0:
+                    continue
+                expected = done[previous]["hertz"] * ring_estimate(band, level) / ring_estimate(band, previous)
+                done[level] = ring_run(env, band, level, expected)
+                previous = level
+        return band, done
+
+    with ThreadPoolExecutor(jobs) as pool:
+        return dict(pool.map(sweep, BANDS))
+
+
+def ring_seeds(env, jobs, curves):
+    """Start-up of the slowest band at the bottom of the window and the fastest band at the top, nominal and with every seed.
+
+    Every device of the bias, regulator, ring and taps carries its own threshold offset. The
+    slowest band starts from power-down, and the fastest from its running mode, since a
+    power-up of the fastest band costs three times the CPU time.
+    """
+    low, high = WINDOW
+    separated, names = separate_instances(env["cells"], RING_BLOCKS)
+
+    def one(task):
+        kind, seed = task
+        cells = mismatched(separated, seed, blocks=names)
+        if kind == "startup":
+            return kind, ring_startup(env, 0, low, seed, curves[0][low]["hertz"], cells)
+        return kind, ring_run(env, 7, high, 0.9 * curves[7][high]["hertz"], seed, cells, SEED_SETTLE, SEED_CYCLES)
+
+    tasks = [(kind, seed) for seed in [0, *MISMATCH_SEEDS] for kind in ("startup", "top")]
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(one, tasks))
+    return {kind: {result["seed"]: result for name, result in results if name == kind} for kind in ("startup", "top")}
+
+
+def ring_report(env, curves, seeded):
+    low, high = WINDOW
+    levels = sorted(RING_LEVELS)
+    hertz = {band: [curves[band][level]["hertz"] for level in levels] for band in BANDS}
+    spans = [(curves[band][low]["hertz"], curves[band][high]["hertz"]) for band in BANDS]
+    cpu = sum(point["cpu_s"] for band in BANDS for point in curves[band].values())
+
+    # NOMINAL RANGE
     emit("f_min_ghz", min(span[0] for span in spans) / 1e9)
     emit("f_max_ghz", max(span[1] for span in spans) / 1e9)
-    emit("overlap_min_pct", min(overlaps))
+    emit("overlap_min_pct", min(measure.band_overlap_pct(spans)))
     for band in BANDS:
-        levels = sorted(curves[band])
-        hertz = [curves[band][level] for level in levels]
-        emit(f"f040_band{band}_ghz", curves[band][0.40] / 1e9)
-        emit(f"kvco040_band{band}_ghz_per_v", measure.slope_at(levels, hertz, 0.40) / 1e9)
-    emit("bank_span", curves[7][0.40] / curves[0][0.40])
-    emit("window_span_min", min(curves[band][high] / curves[band][low] for band in BANDS))
-    emit("cpu_s", sum(result[-1] for result in results), "{:.0f}")
-    rows = [(band, level, hertz) for band, level, hertz, _ in results]
+        emit(f"f0375_band{band}_ghz", curves[band][PRESET_LEVEL]["hertz"] / 1e9)
+        emit(f"kvco0375_band{band}_ghz_per_v", measure.slope_at(levels, hertz[band], PRESET_LEVEL) / 1e9)
+    emit("bank_span", curves[7][PRESET_LEVEL]["hertz"] / curves[0][PRESET_LEVEL]["hertz"])
+    emit("window_span_min", min(span[1] / span[0] for span in spans))
+    emit("curve_reruns", sum(point["reruns"] for band in BANDS for point in curves[band].values()), "{:d}")
+    emit("step_retries", sum(point["retries"] for band in BANDS for point in curves[band].values())
+         + sum(result["retries"] for kind in seeded.values() for result in kind.values()), "{:d}")
+
+    # LOCK POINTS
+    preset = [curves[band][PRESET_LEVEL]["hertz"] for band in BANDS]
+    for n in DIVIDE_RATIOS:
+        target = n * REFERENCE_HZ
+        band = min(measure.search_bands(preset, target), key=lambda band: abs(preset[band] - target))
+        vlock = measure.log_level(levels, hertz[band], target)
+        emit(f"lock_n{n}_band", band, "{:d}")
+        emit(f"lock_n{n}_vc_v", vlock)
+        emit(f"lock_n{n}_kvco_ghz_per_v", measure.slope_at(levels, hertz[band], vlock) / 1e9)
+        if n == 16:
+            ring_a = np.interp(vlock, levels, [curves[band][level]["ring_a"] for level in levels])
+            supply_a = np.interp(vlock, levels, [curves[band][level]["supply_a"] for level in levels])
+            emit("lock_n16_ring_ma", ring_a * 1e3)
+            emit("lock_n16_regulator_ma", supply_a * 1e3)
+            emit("lock_n16_power_mw", supply_a * env["vdd"] * 1e3)
+
+    # START-UP
+    startup, top = seeded["startup"], seeded["top"]
+    cpu += sum(result["cpu_s"] for kind in seeded.values() for result in kind.values())
+    failed = [seed for seed, result in startup.items() if not result["started"]]
+    emit("startup_runs", len(startup), "{:d}")
+    emit("startup_failures", len(failed), "{:d}")
+    if failed:
+        print(f"ring did not start: seeds {failed}", file=sys.stderr)
+    else:
+        emit("startup_slowest_ns", max(result["startup_s"] for result in startup.values()) * 1e9)
+
+        # WORST REGULATOR SEED
+        seeds = list(MISMATCH_SEEDS)
+        offset_low = np.array([startup[seed]["vreg"] - low for seed in seeds])
+        offset_high = np.array([top[seed]["vreg"] - high for seed in seeds])
+        nominal_low, nominal_high = startup[0]["vreg"] - low, top[0]["vreg"] - high
+        emit("f_min_worst_seed_ghz", max(startup[seed]["hertz"] for seed in seeds) / 1e9)
+        emit("f_max_worst_seed_ghz", min(top[seed]["hertz"] for seed in seeds) / 1e9)
+        emit("regulator_offset_030_nominal_mv", nominal_low * 1e3)
+        emit("regulator_offset_045_nominal_mv", nominal_high * 1e3)
+        emit("regulator_offset_sigma_mv", max(np.std(offset_low), np.std(offset_high)) * 1e3)
+        emit("regulator_offset_worst_mv", max([*offset_low, *offset_high], key=abs) * 1e3)
+        shifts = [(0.0, 0.0)] + [(offset_low[index] - nominal_low, offset_high[index] - nominal_high)
+                                for index in range(len(seeds))]
+        overlaps = []
+        for shift_low, shift_high in shifts:
+            shifted = [(measure.log_interpolate(levels, hertz[band], low + shift_low),
+                        measure.log_interpolate(levels, hertz[band], high + shift_high)) for band in BANDS]
+            overlaps.append(min(measure.band_overlap_pct(shifted)))
+        emit("overlap_min_worst_seed_pct", min(overlaps))
+
+        # Each seed moves every curve along VC by its own offset. The search counts at the
+        # preset level, so it sees the shifted curves there too.
+        margins = []
+        for shift_low, shift_high in shifts:
+            shift = (shift_low + shift_high) / 2
+            at_preset = [measure.log_interpolate(levels, hertz[band], PRESET_LEVEL + shift) for band in BANDS]
+            for n in DIVIDE_RATIOS:
+                for band in measure.search_bands(at_preset, n * REFERENCE_HZ):
+                    vlock = measure.log_level(levels, hertz[band], n * REFERENCE_HZ) - shift
+                    margins.append((min(vlock - low, high - vlock), n, band))
+        margin, n, band = min(margins)
+        emit("lock_margin_mv", margin * 1e3)
+        emit("lock_margin_n", n, "{:d}")
+        emit("lock_margin_band", band, "{:d}")
+
+    emit("cpu_min", cpu / 60)
+    rows = [(band, level, curves[band][level]["hertz"]) for band in BANDS for level in levels]
     np.savetxt(env["dir"] / "curves.csv", rows, header="band vc_v f_hz", fmt=["%d", "%.4f", "%.6e"])
-    return curves
+    seeds_rows = [(seed, result["startup_s"], result.get("hertz", np.nan), result.get("vreg", np.nan),
+                   top[seed]["hertz"], top[seed]["vreg"]) for seed, result in sorted(startup.items())]
+    np.savetxt(env["dir"] / "seeds.csv", seeds_rows, fmt="%.6e",
+               header="seed startup_s f_band0_030_hz vreg_030_v f_band7_045_hz vreg_045_v")
 
 
 # LOOP

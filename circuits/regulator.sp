@@ -48,8 +48,8 @@ Rz cz vreg {150*rscale}
 Cdec vreg vss {3p*cscale}
 
 * POWER-DOWN
-Noff gate en vdd vdd pmos_lvt l=20n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 fins: lifts the pass gate and Ccomp in a few ns when off
-Npd vreg enb vss vss nmos_lvt l=20n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 fins: empties the decap and stops the ring within a few ns
+Noff gate en vdd vdd pmos_lvt l=20n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ 32 fins: holds the pass gate at VDD against Ccomp while the supply ramps
+Npd vreg enb vss vss nmos_lvt l=20n nfin=64 asej={64*ad} adej={64*ad} psej={64*pd} pdej={64*pd} $ 64 fins: empties the decap and Ccomp and stops the ring within 2 ns
 
 * WIRING
 Cw_enb enb vss {0.15f*cscale*wscale}
