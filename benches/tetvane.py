@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Tetvane's command benches: ring and loop."""
+"""Tetvane's command benches: ring, ringstart and loop."""
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -94,10 +95,12 @@ MAX_STEP = 10e-12
 RING_BLOCKS = ("bias", "regulator", "ring", "taps")
 PRESET_LEVEL = 0.375
 DIVIDE_RATIOS = (10, 12, 14, 16)
-ENABLE_TIME = 2e-9
+ENABLE_TIME = 3.5e-9
 STARTUP_EDGES = 3
 STARTUP_DELAY = 3e-9
-STARTUP_LIMIT = 12e-9
+STARTUP_LIMIT = 20e-9
+# seed 20 latched at ff, 105 C, 0.665 V while every fixed node capacitor went to ground
+LATCH_SEEDS = (0, 20)
 # typical frequency of each band at the preset level, only for sizing a run
 TYPICAL_HZ = (1.49e9, 1.63e9, 1.85e9, 2.07e9, 2.65e9, 3.10e9, 3.91e9, 4.83e9)
 
@@ -185,17 +188,18 @@ def ring_startup(env, band, level, seed, expected, cells):
     The ring has started when v(r0) - v(r4) has made STARTUP_EDGES full-swing rises (through
     +VC/2, each after a fall through -VC/2) within STARTUP_LIMIT of the enable. It is then
     timed, with VREG and the supply currents, over SEED_CYCLES from SEED_SETTLE after its last
-    start-up edge. The run allows STARTUP_DELAY for the regulator to come up and the ring to
-    leave its common-mode state, and is made longer where the ring takes more.
+    start-up edge. The first run allows STARTUP_DELAY for the regulator to come up and the ring
+    to leave its common-mode state. A ring that takes longer is run again up to the limit.
     """
     period = 1 / expected
     run = f"start_band{band}_vc{level * 1e4:.0f}_seed{seed}"
     names = ["time", "v(r0)", "v(r4)", "v(vreg)", "i(vsupply)", "i(vring)"]
     result = {"band": band, "level": level, "seed": seed, "cpu_s": 0.0, "retries": 0}
     # room for seeds up to 15% slower than the nominal ring
-    length = STARTUP_DELAY + SEED_SETTLE + 1.15 * (STARTUP_EDGES + SEED_CYCLES + 1.5) * period
+    timing = SEED_SETTLE + 1.15 * (SEED_CYCLES + 1.5) * period
+    length = STARTUP_DELAY + 1.15 * STARTUP_EDGES * period + timing
     for attempt in range(3):
-        stop = round(ENABLE_TIME + max(length, STARTUP_LIMIT), 12)
+        stop = round(ENABLE_TIME + length, 12)
         values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "tstop": stop}
         step = min(period / STEPS_PER_CYCLE, MAX_STEP)
         data = ring_simulate(env, run, "ringstart.sp", band, level, values, step, names, cells)
@@ -204,12 +208,15 @@ def ring_startup(env, band, level, seed, expected, cells):
         swing = measure.full_swing_rises(data["time"], data["v(r0)"] - data["v(r4)"], -level / 2, level / 2)
         result["startup_s"] = measure.time_to_edges(swing, ENABLE_TIME, STARTUP_EDGES)
         result["started"] = result["startup_s"] <= STARTUP_LIMIT
-        if not result["started"]:
+        if result["started"]:
+            figures, _ = ring_figures(data, level, ENABLE_TIME + result["startup_s"] + SEED_SETTLE, SEED_CYCLES)
+            if figures:
+                return dict(result, **figures)
+            length = result["startup_s"] + 1.5 * timing
+        elif math.isinf(result["startup_s"]) and length < STARTUP_LIMIT:
+            length = STARTUP_LIMIT + timing
+        else:
             return result
-        figures, _ = ring_figures(data, level, ENABLE_TIME + result["startup_s"] + SEED_SETTLE, SEED_CYCLES)
-        if figures:
-            return dict(result, **figures)
-        length = result["startup_s"] + SEED_SETTLE + 1.5 * (SEED_CYCLES + 1.5) * period
     raise BenchError(f"{run}: the ring started but gave too few cycles to time")
 
 
@@ -326,6 +333,27 @@ def ring_seeds(env, jobs, curves):
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, tasks))
     return {kind: {result["seed"]: result for name, result in results if name == kind} for kind in ("startup", "top")}
+
+
+def ringstart(env, jobs):
+    """Start-up runs alone, for the cases in which the ring once latched."""
+    low = WINDOW[0]
+    nominal = ring_run(env, 0, low)
+    separated, names = separate_instances(env["cells"], RING_BLOCKS)
+
+    def one(seed):
+        return ring_startup(env, 0, low, seed, nominal["hertz"], mismatched(separated, seed, blocks=names))
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(one, LATCH_SEEDS))
+    failed = [result["seed"] for result in results if not result["started"]]
+    emit("startup_runs", len(results), "{:d}")
+    emit("startup_failures", len(failed), "{:d}")
+    if failed:
+        print(f"ring did not start: seeds {failed}", file=sys.stderr)
+    else:
+        emit("startup_slowest_ns", max(result["startup_s"] for result in results) * 1e9)
+    emit("cpu_min", (nominal["cpu_s"] + sum(result["cpu_s"] for result in results)) / 60)
 
 
 def ring_report(env, curves, seeded):
@@ -678,12 +706,12 @@ def settling_run(env, jobs, band, vlock, values, prefix):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ring", "loop"])
+    parser.add_argument("bench", choices=["ring", "ringstart", "loop"])
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once within this bench")
     args = parser.parse_args()
     try:
         env = corner()
-        {"ring": ring, "loop": loop}[args.bench](env, args.jobs)
+        {"ring": ring, "ringstart": ringstart, "loop": loop}[args.bench](env, args.jobs)
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

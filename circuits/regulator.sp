@@ -32,7 +32,7 @@ Rmc vdd sm {125*rscale}
 
 * NMOS MIRROR
 Nmd nm nm sd vss nmos_slvt l=40n nfin=128 asej={128*ad} adej={128*ad} psej={128*pd} pdej={128*pd} $ 128 fins slvt: keeps nm low, so Nmc stays saturated at VC = 0.45 V, ss_hot
-Ndn gate nm sn vss nmos_slvt l=40n nfin=128 asej={128*ad} adej={128*ad} psej={128*pd} pdej={128*pd} $ 128 fins: matches Nmd, and pulls the pass gate to 0.25 V for the drop-out
+Ndn gate nm sn vss nmos_slvt l=40n nfin=128 asej={128*ad} adej={128*ad} psej={128*pd} pdej={128*pd} $ 128 fins: matches Nmd
 Rmd sd vss {290*rscale}
 Rdn sn vss {290*rscale}
 
@@ -48,8 +48,8 @@ Rz cz vreg {150*rscale}
 Cdec vreg vss {3p*cscale}
 
 * POWER-DOWN
-Noff gate en vdd vdd pmos_lvt l=20n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ 32 fins: holds the pass gate at VDD against Ccomp while the supply ramps
-Npd vreg enb vss vss nmos_lvt l=20n nfin=64 asej={64*ad} adej={64*ad} psej={64*pd} pdej={64*pd} $ 64 fins: empties the decap and Ccomp and stops the ring within 2 ns
+Noff gate en vdd vdd pmos_lvt l=20n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ 32 fins: pulls the pass gate up against the 2 pF Ccomp in power-down
+Npd vreg enb vss vss nmos_lvt l=20n nfin=256 asej={256*ad} adej={256*ad} psej={256*pd} pdej={256*pd} $ 256 fins: brings VREG under 10 mV within 2.5 ns of a 1 ns supply ramp, against the pass device while Ccomp holds its gate down
 
 * WIRING
 Cw_enb enb vss {0.15f*cscale*wscale}

@@ -19,7 +19,7 @@ Nkeepn_n outp outn vss vss nmos_slvt l=20n nfin=40 asej={40*ad} adej={40*ad} pse
 * of 1.09 to 1.26 and a span of 3.2 from band 0 to band 7.
 * An off capacitor's bottom plate is held at VREG. Left floating, it would be
 * pumped below ground by the swing and turn its own switch back on.
-.subckt bankcell node en0 en1 en2 vreg vss
+.subckt bankcell node en0 en1 en2 fixed vreg vss
 .param ad=7.3e-16 pd=5.4e-8
 Nhold0 bot0 en0 vreg vreg pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ weakest device: only sets the DC level of the plate
 Nhold1 bot1 en1 vreg vreg pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ as above
@@ -30,7 +30,7 @@ Nsw2 bot2 en2 vss vss nmos_slvt l=20n nfin=75 asej={75*ad} adej={75*ad} psej={75
 Cbank0 node bot0 {29f*cscale}
 Cbank1 node bot1 {66f*cscale}
 Cbank2 node bot2 {149f*cscale}
-Cfixed node vss {64f*cscale}
+Cfixed node fixed {64f*cscale}
 Cw_bot0 bot0 vss {0.15f*cscale*wscale}
 Cw_bot1 bot1 vss {0.15f*cscale*wscale}
 Cw_bot2 bot2 vss {0.15f*cscale*wscale}
@@ -59,12 +59,18 @@ xstage3 r5 r1 r6 r2 vreg vss ringstage
 xstage4 r6 r2 r7 r3 vreg vss ringstage
 
 * BANKS
-xbank0 r0 en0 en1 en2 vreg vss bankcell
-xbank1 r1 en0 en1 en2 vreg vss bankcell
-xbank2 r2 en0 en1 en2 vreg vss bankcell
-xbank3 r3 en0 en1 en2 vreg vss bankcell
-xbank4 r4 en0 en1 en2 vreg vss bankcell
-xbank5 r5 en0 en1 en2 vreg vss bankcell
-xbank6 r6 en0 en1 en2 vreg vss bankcell
-xbank7 r7 en0 en1 en2 vreg vss bankcell
+* The fixed capacitors of r4 to r7 return to VREG and those of r0 to r3 to
+* ground. While the regulator brings VREG up, this lifts one side of every stage
+* and starts the ring in its differential mode. With every return at ground,
+* one mismatch seed out of 21 latched in the common-mode state (both outputs of
+* every stage at the same level) at ff, 105 C, 0.665 V. VREG is decoupled, so
+* both sides load the same in operation.
+xbank0 r0 en0 en1 en2 vss vreg vss bankcell
+xbank1 r1 en0 en1 en2 vss vreg vss bankcell
+xbank2 r2 en0 en1 en2 vss vreg vss bankcell
+xbank3 r3 en0 en1 en2 vss vreg vss bankcell
+xbank4 r4 en0 en1 en2 vreg vreg vss bankcell
+xbank5 r5 en0 en1 en2 vreg vreg vss bankcell
+xbank6 r6 en0 en1 en2 vreg vreg vss bankcell
+xbank7 r7 en0 en1 en2 vreg vreg vss bankcell
 .ends ring

@@ -69,13 +69,15 @@ These came with the narrower control window (0.30 to 0.45 V), the regulator's no
 - Mirrors in strong inversion (8 to 16 fin loads at 180 uA a side) took the input pair's drain headroom. From VC = 0.375 V up, the pair went into triode at tt and ss_hot, the loop gain collapsed, and the offset reached -18 to -125 mV with 23 to 775 nV/rtHz of noise.
 - Fix: 200 uA in each side of the pair, a source resistor under every mirror device dropping about 60 mV, and output mirrors at twice the load current. Degeneration lowers the mirrors' share of noise and offset for much less headroom than strong inversion takes. The largest density from 1 to 125 MHz over VC = 0.28 to 0.45 V is now 3.6 nV/rtHz at ss_hot.
 
-**Regulator offset.** With 10 mV sigma on every device, VREG - VC had a sigma of 18.4 mV over the 20 seeds (regulator alone, tt), and short ring runs at the three corners gave about 25 mV (Design review of the plan, finding R3-7). Every mirror device in weak inversion added about as much as an input device. With the degenerated mirrors the sigma is 12.4 mV at tt in the ring bench, with every device of the bias, regulator, ring and taps mismatched, which is what the input pair alone gives.
+**Regulator offset.** With 10 mV sigma on every device, VREG - VC had a sigma of 18.4 mV over the 20 seeds (regulator alone, tt), and short ring runs at the three corners gave about 25 mV (Design review of the plan, finding R3-7). Every mirror device in weak inversion added about as much as an input device. With the degenerated mirrors the sigma is 12.5 mV at tt in the ring bench, with every device of the bias, regulator, ring and taps mismatched, which is what the input pair alone gives.
 
 **Regulator phase margin at the lower clamp.** Once the OTA was scaled up, the margin at VC = 0.28 V fell to 33 degrees at ff_cold (40 at tt), because the degenerated mirrors' poles moved down toward the unity-gain frequency. A 150 ohm resistor in series with the Miller capacitor puts a zero near unity gain, and the margin is now above 84 degrees at every level and corner.
 
-**VREG lifted in power-down.** With the 2 pF Miller capacitor, a 1 ns supply ramp lifted VREG to 0.35 V with the regulator disabled, and the ring ran before the enable. The 8-fin pull-up could not hold the pass gate at VDD against the capacitor while VDD rose. Noff is now 32 fins and Npd 64, and VREG is under 50 mV 1 ns after the ramp.
+**VREG lifted in power-down.** With the 2 pF Miller capacitor, a 1 ns supply ramp lifted VREG to 0.35 V with the regulator disabled, and the ring ran before the enable. The 8-fin pull-up could not hold the pass gate at VDD against the capacitor while VDD rose. Noff is now 32 fins and Npd 256. VREG still rises to about 0.18 V during so fast a ramp at ss_hot, but is under 10 mV 2.5 ns after it, where the start-up runs raise the enable.
 
-**Ring start-up criterion too tight at ff_cold.** The first start-up check asked for three full-swing differential rises within 3 ns plus three periods of the enable. At ff_cold the regulator takes about 3 ns to bring VREG up, and the ring then stays up to 3 ns in its common-mode state (r0 and r4 together at half of VREG) before the differential mode grows, so 4 of 21 runs missed the limit although every one of them started. The limit is now 12 ns, well inside the 64 reference cycles that the sequencer waits. No run latched at any corner, so the ring has no latch breaker.
+**Ring start-up criterion too tight.** The first start-up check asked for three full-swing differential rises within 3 ns plus three periods of the enable. At ff_cold the regulator takes about 3 ns to bring VREG up, and the ring then stays up to 3 ns in its common-mode state (r0 and r4 together at half of VREG) before the differential mode grows, so 4 of 21 runs missed the limit although every one of them started. A 12 ns limit then failed the nominal run at the slow-cold crossing (ss, -40 C, 0.665 V), which has no offsets to tip it out of the common-mode state and made its third rise at 12.8 ns. The limit is now 20 ns, well inside the 64 reference cycles that the sequencer waits, and runs are made that long only where the ring has not started sooner.
+
+**Ring latched at the fast-hot crossing.** At ff, 105 C, 0.665 V, seed 20 came up in the common-mode latched state (r0 at 35 mV and r4 at 15 mV for the whole 24 ns after the enable), while the other 20 runs there and all 84 at the three corners and the slow-cold crossing started. Each single-ended path is a loop of eight inverters, and keepers at 0.31 of the inverters cannot make that state unstable without stopping the ring. Fix: the 64 fF fixed capacitor of r4 to r7 now returns to VREG instead of ground, so the rising VREG lifts one side of every stage and starts the ring differentially. The loading in operation is unchanged because VREG is decoupled, and no device was added. Seed 20 and the nominal run now start within 3.7 ns of the enable there. The case stays as the ring_startup_fast_hot row.
 
 **Mismatch repeated across instances.** An offset drawn on a subcircuit definition repeats in every instance of it, so the four ring stages, the eight bank cells and the four level shifters would have had identical offsets. The ring bench now gives every instance its own copy of its subcircuit before the offsets are drawn.
 
@@ -84,7 +86,7 @@ These came with the narrower control window (0.30 to 0.45 V), the regulator's no
 - At ff_cold every start-up run stopped with a time step too small at a 20 ps maximum step, where a ring node crossed ground, and passed at 18 ps. Ring runs now cap the step at 10 ps (see below), and a run that stops this way is repeated with a 10% shorter step.
 - Seeds whose rings ran slower than the nominal ring were first counted as not started, because the run, sized from the nominal period, gave them too few cycles to time. The start-up verdict and the timing are now separate, and runs leave room for seeds 15% slower.
 
-**Ring bench run length and CPU time.** The old run length, fixed from an estimate, gave too few edges for a slow ring (band 0 at 0.30 V at ss, -40 C). Runs are now sized from the frequency expected from the band's previous point, at 50 steps a cycle, and repeated where the ring gives too few cycles. With the start-up and seed runs added, the bench first took 12.6 CPU minutes at tt and 14.4 at ff_cold. Two changes brought it to 5.9, 7.0 and 9.5 minutes at tt, ss_hot and ff_cold:
+**Ring bench run length and CPU time.** The old run length, fixed from an estimate, gave too few edges for a slow ring (band 0 at 0.30 V at ss, -40 C). Runs are now sized from the frequency expected from the band's previous point, at 50 steps a cycle, and repeated where the ring gives too few cycles. With the start-up and seed runs added, the bench first took 12.6 CPU minutes at tt and 14.4 at ff_cold. Two changes brought it to 7.9, 8.1 and 7.4 minutes at tt, ss_hot and ff_cold, with the start-up runs raising the enable 2.5 ns after the supply ramp:
 - Timing four cycles after 1 ns of settling (three after 0.6 ns for the seeds), and sizing each band's first run from the bands already measured.
 - A 10 ps cap on the step. Above about 10 ps, Newton took 10 iterations a step on the ring's edges against 4 below it, so a slow ring at 50 steps a cycle (18 ps) cost 13.1 s against 7.7 s at 12 ps and 8.1 s at 9 ps (band 0 at 0.30 V, ff_cold).
 
