@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ("ring", "pump", "preset")
+BENCHES = ("ring", "regulator", "pump", "preset")
 
 
 def rows(config):
