@@ -16,11 +16,10 @@ Ninf pf vreg tail vss nmos_slvt l=40n nfin=400 asej={400*ad} adej={400*ad} psej=
 Ninc pc vc tail vss nmos_slvt l=40n nfin=400 asej={400*ad} adej={400*ad} psej={400*pd} pdej={400*pd} $ 400 fins: matches Ninf
 
 * PMOS MIRRORS
-* Every mirror device has a source resistor that drops about 60 mV. The
-* degeneration cuts the mirrors' share of the offset and of the input noise to
-* a fraction of what the bare devices give, for less headroom than strong
-* inversion needs. Strong inversion left the input pair in triode at VC = 0.45 V
-* at ss_hot.
+* Every mirror device sits on a source resistor (50 mV across it at tt, 115 mV
+* in the NMOS mirror). The degeneration cuts the mirrors' share of the offset
+* and the input noise for less headroom than strong inversion, which left the
+* input pair in triode from VC = 0.375 V up.
 Nlf pf pf sf vdd pmos_slvt l=40n nfin=384 asej={384*ad} adej={384*ad} psej={384*pd} pdej={384*pd} $ 384 fins: weak inversion keeps Vsg low, so the pair has 0.1 V at VC = 0.45 V, ss_hot
 Nlc pc pc sc vdd pmos_slvt l=40n nfin=384 asej={384*ad} adej={384*ad} psej={384*pd} pdej={384*pd} $ 384 fins: matches Nlf
 Nup gate pf su vdd pmos_slvt l=40n nfin=768 asej={768*ad} adej={768*ad} psej={768*pd} pdej={768*pd} $ 768 fins: mirror ratio 2 halves the output branch's share of the noise
@@ -49,7 +48,7 @@ Cdec vreg vss {3p*cscale}
 
 * POWER-DOWN
 Noff gate en vdd vdd pmos_lvt l=20n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ 32 fins: pulls the pass gate up against the 2 pF Ccomp in power-down
-Npd vreg enb vss vss nmos_lvt l=20n nfin=256 asej={256*ad} adej={256*ad} psej={256*pd} pdej={256*pd} $ 256 fins: brings VREG under 10 mV within 2.5 ns of a 1 ns supply ramp, against the pass device while Ccomp holds its gate down
+Npd vreg enb vss vss nmos_lvt l=20n nfin=256 asej={256*ad} adej={256*ad} psej={256*pd} pdej={256*pd} $ 256 fins: VREG under 10 mV 2.5 ns after a 1 ns supply ramp
 
 * WIRING
 Cw_enb enb vss {0.15f*cscale*wscale}

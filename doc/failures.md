@@ -67,7 +67,7 @@ These came with the narrower control window (0.30 to 0.45 V), the regulator's no
 
 **Regulator input noise.** The input noise was 8.3 nV/rtHz at ss_hot and 6.5 at tt, against the 4.3 that the jitter budget allows the regulator. Eight devices gave about 3 nV/rtHz each at ss_hot: the input pair, its two diode loads and the four mirror devices, all in weak inversion at 60 uA. The input pair alone gave 4.4.
 - Mirrors in strong inversion (8 to 16 fin loads at 180 uA a side) took the input pair's drain headroom. From VC = 0.375 V up, the pair went into triode at tt and ss_hot, the loop gain collapsed, and the offset reached -18 to -125 mV with 23 to 775 nV/rtHz of noise.
-- Fix: 200 uA in each side of the pair, a source resistor under every mirror device dropping about 60 mV, and output mirrors at twice the load current. Degeneration lowers the mirrors' share of noise and offset for much less headroom than strong inversion takes. The largest density from 1 to 125 MHz over VC = 0.28 to 0.45 V is now 3.6 nV/rtHz at ss_hot.
+- Fix: 200 uA in each side of the pair, a source resistor under every mirror device (50 mV across the PMOS ones and 115 mV across the NMOS ones at tt), and output mirrors at twice the load current. Degeneration lowers the mirrors' share of noise and offset for much less headroom than strong inversion takes. The largest density from 1 to 125 MHz over VC = 0.28 to 0.45 V is now 3.6 nV/rtHz at ss_hot.
 
 **Regulator offset.** With 10 mV sigma on every device, VREG - VC had a sigma of 18.4 mV over the 20 seeds (regulator alone, tt), and short ring runs at the three corners gave about 25 mV (Design review of the plan, finding R3-7). Every mirror device in weak inversion added about as much as an input device. With the degenerated mirrors the sigma is 12.5 mV at tt in the ring bench, with every device of the bias, regulator, ring and taps mismatched, which is what the input pair alone gives.
 
