@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset logic blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator logic blocks plots wireload clean
 
 all: venv
 
@@ -38,7 +38,7 @@ pending:
 	@cat signoff/pending
 
 # SINGLE BENCHES AT ONE CORNER
-ring loop pump preset: venv
+ring loop pump preset regulator: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic bench has no process corner; it runs at tt
@@ -46,7 +46,7 @@ logic: venv
 	signoff sim $(CONFIG) logic --corner tt
 
 # block development benches, standalone at tt (each prints its figures)
-BLOCK_BENCHES := pfd divider outputs regulator
+BLOCK_BENCHES := pfd divider outputs
 blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)
 
 build/blocks/%.log: benches/%.sp circuits/*.sp
