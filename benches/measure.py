@@ -387,3 +387,223 @@ def balance_offset(charge_at_zero, charge_at_step, step):
     if slope <= 0:
         raise MeasureError(f"charge does not rise with a late feedback edge ({charge_at_zero:.4g} C, then {charge_at_step:.4g} C)")
     return float(-charge_at_zero / slope)
+
+
+# BLOCK FIGURES FOR THE LOOP MODEL
+
+def ring_run_length(hertz, cycles, settle):
+    """Length of a ring run that settles for `settle` and then gives `cycles` periods at `hertz`."""
+    hertz = _positive("hertz", hertz)
+    cycles = _count("cycles", cycles)
+    settle = _non_negative("settle", settle)
+    return settle + cycles / hertz
+
+
+def ring_estimate(level, levels, hertz, threshold, exponent):
+    """A low guess of a band's frequency at `level` from the level nearest it among those measured.
+
+    The ring runs near threshold, so its frequency is taken to fall as (V - threshold)
+    to the power `exponent`. Both are chosen to fall faster than the ring does, so
+    the run that the guess sizes is long enough.
+    """
+    levels, hertz = _vector("levels", levels), _vector("hertz", hertz)
+    if levels.size == 0 or levels.size != hertz.size:
+        raise MeasureError(f"{levels.size} levels and {hertz.size} frequencies")
+    if np.any(hertz <= 0):
+        raise MeasureError("frequencies must be positive")
+    level, threshold = _number("level", level), _number("threshold", threshold)
+    exponent = _positive("exponent", exponent)
+    nearest = int(np.argmin(np.abs(levels - level)))
+    if level >= levels[nearest]:
+        return float(hertz[nearest])
+    if level <= threshold:
+        raise MeasureError(f"level {level} V is at or below the assumed threshold {threshold} V")
+    return float(hertz[nearest] * ((level - threshold) / (levels[nearest] - threshold)) ** exponent)
+
+
+def period_means(t, v, edges):
+    """Mean of v over each interval between successive edges, with the interval's middle time."""
+    t, v = _samples("t", t, "v", v, minimum=2)
+    edges = _edges("edges", edges)
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} edges, at least 2 needed")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("edges lie outside the record")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    at_edges = np.interp(edges, t, integral)
+    return (edges[1:] + edges[:-1]) / 2, np.diff(at_edges) / np.diff(edges)
+
+
+def step_bandwidth(t, v, start, low=0.2, high=0.8):
+    """-3 dB frequency of a first-order step response that begins at `start`.
+
+    The response is normalised between its mean before `start` and its last
+    value, and log(1 - s) is fitted against time where s lies between `low` and
+    `high`. A moving average over a ring period keeps the time constant, so the
+    fit works on period means too.
+    """
+    t, v = _samples("t", t, "v", v, minimum=4)
+    start = _number("start", start)
+    before, after = v[t < start], v[t >= start]
+    if before.size < 1 or after.size < 3:
+        raise MeasureError("the record needs samples before and after the step")
+    initial, final = float(np.mean(before)), float(after[-1])
+    if final == initial:
+        raise MeasureError("the response does not move")
+    shape = (after - initial) / (final - initial)
+    times = t[t >= start]
+    inside = (shape > low) & (shape < high)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples between {low} and {high} of the step, at least 3 needed")
+    slope, _ = np.polyfit(times[inside], np.log(1 - shape[inside]), 1)
+    if slope >= 0:
+        raise MeasureError("the response moves away from its final value")
+    return float(-slope / (2 * math.pi))
+
+
+def overlap(first, second):
+    """Length of time for which two (start, width) pulses are both high, or 0."""
+    (a_start, a_width), (b_start, b_width) = first, second
+    return max(0.0, min(a_start + a_width, b_start + b_width) - max(a_start, b_start))
+
+
+def value_at_zero(x, y, span):
+    """y at x = 0 from a straight line through the points with |x| within span."""
+    x, y = _vector("x", x), _vector("y", y)
+    if x.size != y.size:
+        raise MeasureError(f"x has {x.size} points and y has {y.size}")
+    span = _positive("span", span)
+    inside = np.abs(x) <= span
+    if not (np.any(x[inside] < 0) and np.any(x[inside] >= 0)):
+        raise MeasureError(f"points within {span:.3g} of zero are needed on both sides")
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("at least 3 points are needed near zero")
+    _, intercept = np.polyfit(x[inside], y[inside], 1)
+    return float(intercept)
+
+
+def window_edges(skews, flags):
+    """Half-widths of a phase window from flags (true inside) at a set of skews: (early, late).
+
+    Each edge lies half way between the outermost skew inside and the nearest skew
+    beyond it. Every skew nearer zero than an edge must be inside, and every skew
+    further out must be outside.
+    """
+    skews = _vector("skews", skews)
+    flags = np.asarray(flags)
+    if flags.shape != skews.shape or flags.dtype != bool:
+        raise MeasureError("flags must be one boolean for each skew")
+    edges = []
+    for side in (-1, 1):
+        chosen = side * skews > 0
+        distance, inside = side * skews[chosen], flags[chosen]
+        order = np.argsort(distance)
+        distance, inside = distance[order], inside[order]
+        if not (inside.any() and (~inside).any()):
+            raise MeasureError(f"the {'early' if side < 0 else 'late'} edge of the window is not bracketed")
+        last_in = int(np.flatnonzero(inside)[-1])
+        first_out = int(np.flatnonzero(~inside)[0])
+        if first_out != last_in + 1:
+            raise MeasureError(f"the flag on the {'early' if side < 0 else 'late'} side is not one window")
+        edges.append(float((distance[last_in] + distance[first_out]) / 2))
+    return edges[0], edges[1]
+
+
+# LOCK POINTS OF THE BAND SEARCH
+
+def _band_frequencies(preset_hz):
+    hertz = _vector("preset_hz", preset_hz)
+    if hertz.size < 2:
+        raise MeasureError(f"{hertz.size} bands, at least 2 needed")
+    if np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasureError("band frequencies at the preset level must be positive and rise with the band")
+    return hertz
+
+
+def search_choices(preset_hz, target_hz, counts):
+    """Bands that the search can choose for a target, from each band's frequency at the preset level.
+
+    The search keeps the band whose count in `counts` reference cycles lies nearest
+    the target, so the boundary between two bands is the mean of their frequencies.
+    The neighbour is also possible where the target lies within one count of that
+    boundary, since a count can be one off.
+    """
+    hertz = _band_frequencies(preset_hz)
+    target_hz = _positive("target_hz", target_hz)
+    counts = _count("counts", counts)
+    nearest = int(np.argmin(np.abs(hertz - target_hz)))
+    chosen = [nearest]
+    for neighbour in (nearest - 1, nearest + 1):
+        if 0 <= neighbour < hertz.size:
+            boundary = (hertz[nearest] + hertz[neighbour]) / 2
+            if abs(target_hz - boundary) <= target_hz / counts:
+                chosen.append(neighbour)
+    return sorted(chosen)
+
+
+def lock_span(band, preset_hz, levels, hertz, window):
+    """Ends of a band's lock span: the control voltages at which the band meets the boundaries to its
+    neighbours (the means of their frequencies at the preset level), clipped to the window."""
+    bands = _band_frequencies(preset_hz)
+    if not 0 <= band < bands.size:
+        raise MeasureError(f"no band {band}")
+    levels, hertz = _vector("levels", levels), _vector("hertz", hertz)
+    if levels.size < 2 or levels.size != hertz.size:
+        raise MeasureError(f"{levels.size} levels and {hertz.size} frequencies")
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasureError("the band's frequency must rise with its control voltage")
+    low, high = (_number("window low", window[0]), _number("window high", window[1]))
+    if not levels[0] <= low < high <= levels[-1]:
+        raise MeasureError(f"window [{low}, {high}] is not inside the measured levels")
+
+    ends = []
+    for neighbour, clip in ((band - 1, low), (band + 1, high)):
+        if 0 <= neighbour < bands.size:
+            boundary = (bands[band] + bands[neighbour]) / 2
+            level = float(np.interp(boundary, hertz, levels))
+            ends.append(min(max(level, low), high))
+        else:
+            ends.append(clip)
+    if ends[0] >= ends[1]:
+        raise MeasureError(f"band {band} has no lock span inside the window")
+    return ends[0], ends[1]
+
+
+def extreme(points, key, pick):
+    """The point with the smallest (pick "min") or largest ("max") key, the first one on a tie."""
+    points = list(points)
+    if not points:
+        raise MeasureError("no points to pick from")
+    if pick not in ("min", "max"):
+        raise MeasureError(f"pick must be 'min' or 'max', not {pick!r}")
+    values = [_number("key", key(point)) for point in points]
+    index = int(np.argmin(values) if pick == "min" else np.argmax(values))
+    return points[index]
+
+
+# MODEL AGAINST TRANSISTORS
+
+def agreement_pct(reference, transistor, model_reference, model, period):
+    """Largest |model - transistor| phase error over the reference cycles, in percent of the largest
+    |transistor| error. Cycles are matched by their reference edge, which both runs must have."""
+    reference, transistor = _samples("reference", reference, "transistor", transistor, minimum=2)
+    model_reference, model = _samples("model_reference", model_reference, "model", model, minimum=2)
+    period = _positive("period", period)
+    index = np.clip(np.searchsorted(model_reference, reference), 1, model_reference.size - 1)
+    nearer = np.where(np.abs(model_reference[index - 1] - reference) <= np.abs(model_reference[index] - reference),
+                      index - 1, index)
+    unmatched = np.abs(model_reference[nearer] - reference) > period / 4
+    if np.any(unmatched):
+        raise MeasureError(f"{np.count_nonzero(unmatched)} transistor cycles have no model cycle")
+    peak = float(np.max(np.abs(transistor)))
+    if peak == 0:
+        raise MeasureError("the transistor response is zero")
+    return float(100 * np.max(np.abs(model[nearer] - transistor)) / peak)
+
+
+def rail_margin(low, high, vdd):
+    """Closest approach to either rail of a voltage that stayed within [low, high]: (margin, rail)."""
+    low, high, vdd = _number("low", low), _number("high", high), _positive("vdd", vdd)
+    if low > high:
+        raise MeasureError(f"low {low} is above high {high}")
+    return (low, "ground") if low <= vdd - high else (vdd - high, "vdd")

@@ -33,7 +33,7 @@ class BenchError(Exception):
 # SIGN-OFF ENVIRONMENT
 
 def corner():
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "CSCALE")
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "RSCALE", "CSCALE")
     missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
     if missing:
         raise BenchError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " unset")
@@ -49,12 +49,14 @@ def corner():
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "name": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "rscale": float(os.environ["SIGNOFF_RSCALE"]),
+        "cscale": float(os.environ["SIGNOFF_CSCALE"]),
         "osdi": osdi,
     }
 
 
-def simulate(env, run, deck, stimulus, stop, names, cells=None):
-    """Run one deck in its own folder and return its waveforms, checked to reach stop."""
+def simulate(env, run, deck, stimulus, stop, names, cells=None, scale="time"):
+    """Run one deck in its own folder and return its waveforms, checked to reach stop on their scale."""
     folder = env["dir"] / run
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
@@ -71,9 +73,9 @@ def simulate(env, run, deck, stimulus, stop, names, cells=None):
     code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise BenchError(f"{run}: ngspice exit code {code}, see {folder / 'ngspice.log'}")
-    data = measure.read_wave(wave, names)
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{run}: ngspice stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
+    data = measure.read_wave(wave, [scale, *names])
+    if data[scale][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{run}: ngspice stopped at {data[scale][-1]:.4g} of {stop:.4g} on {scale}")
     data["cpu_s"] = usage.ru_utime + usage.ru_stime
     return data
 
