@@ -48,6 +48,7 @@ Cw_upb upb 0 {1f*cscale*wscale}
 Cw_dn dn 0 {1f*cscale*wscale}
 Cw_dnb dnb 0 {1f*cscale*wscale}
 Cw_near near 0 {1f*cscale*wscale}
+Cw_ibias ibias 0 {1f*cscale*wscale}
 Cw_vbn vbn 0 {1f*cscale*wscale}
 Cw_vbpcp vbpcp 0 {1f*cscale*wscale}
 Cw_vbncp vbncp 0 {1f*cscale*wscale}

@@ -41,6 +41,7 @@ Nfbloadp vdd fb vdd vdd pmos_lvt l=20n nfin=2 $ detector clock pmos
 Cfb fb 0 0.5f
 
 * WIRES BETWEEN BLOCKS
+Cw_ibias ibias 0 {1f*cscale*wscale}
 Cw_vbn vbn 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}
 Cw_vreg vreg 0 {1f*cscale*wscale}

@@ -421,41 +421,39 @@ def ring_estimate(level, levels, hertz, threshold, exponent):
     return float(hertz[nearest] * ((level - threshold) / (levels[nearest] - threshold)) ** exponent)
 
 
-def period_means(t, v, edges):
-    """Mean of v over each interval between successive edges, with the interval's middle time."""
+def moving_mean(t, v, window, times):
+    """Mean of v over the `window` seconds before each of `times`."""
     t, v = _samples("t", t, "v", v, minimum=2)
-    edges = _edges("edges", edges)
-    if edges.size < 2:
-        raise MeasureError(f"{edges.size} edges, at least 2 needed")
-    if edges[0] < t[0] or edges[-1] > t[-1]:
-        raise MeasureError("edges lie outside the record")
+    window = _positive("window", window)
+    times = _vector("times", times)
+    if times.size == 0 or times.min() - window < t[0] or times.max() > t[-1]:
+        raise MeasureError("the averaging windows lie outside the record")
     integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
-    at_edges = np.interp(edges, t, integral)
-    return (edges[1:] + edges[:-1]) / 2, np.diff(at_edges) / np.diff(edges)
+    return (np.interp(times, t, integral) - np.interp(times - window, t, integral)) / window
 
 
-def step_bandwidth(t, v, start, low=0.2, high=0.8):
+def step_bandwidth(t, v, start, settled=None, low=0.2, high=0.9):
     """-3 dB frequency of a first-order step response that begins at `start`.
 
     The response is normalised between its mean before `start` and its last
-    value, and log(1 - s) is fitted against time where s lies between `low` and
-    `high`. A moving average over a ring period keeps the time constant, so the
-    fit works on period means too.
+    value, and log(1 - s) is fitted against time over the samples from `settled`
+    on where s lies between `low` and `high`. A moving average keeps the time
+    constant, so the fit works on one too if `settled` is a window after the step.
     """
     t, v = _samples("t", t, "v", v, minimum=4)
     start = _number("start", start)
+    settled = start if settled is None else _number("settled", settled)
     before, after = v[t < start], v[t >= start]
     if before.size < 1 or after.size < 3:
         raise MeasureError("the record needs samples before and after the step")
     initial, final = float(np.mean(before)), float(after[-1])
     if final == initial:
         raise MeasureError("the response does not move")
-    shape = (after - initial) / (final - initial)
-    times = t[t >= start]
-    inside = (shape > low) & (shape < high)
+    shape = (v - initial) / (final - initial)
+    inside = (t >= settled) & (shape > low) & (shape < high)
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"{np.count_nonzero(inside)} samples between {low} and {high} of the step, at least 3 needed")
-    slope, _ = np.polyfit(times[inside], np.log(1 - shape[inside]), 1)
+    slope, _ = np.polyfit(t[inside], np.log(1 - shape[inside]), 1)
     if slope >= 0:
         raise MeasureError("the response moves away from its final value")
     return float(-slope / (2 * math.pi))
@@ -607,3 +605,17 @@ def rail_margin(low, high, vdd):
     if low > high:
         raise MeasureError(f"low {low} is above high {high}")
     return (low, "ground") if low <= vdd - high else (vdd - high, "vdd")
+
+
+def zero_crossing(x, y):
+    """The x at which y, changing sign exactly once, crosses zero (linear between samples)."""
+    x, y = _samples("x", x, "y", y, minimum=2)
+    known = np.flatnonzero(y != 0)
+    side = np.sign(y[known])
+    changes = np.flatnonzero(side[1:] != side[:-1])
+    if changes.size != 1:
+        raise MeasureError(f"y changes sign {changes.size} times, once expected")
+    before, after = known[changes[0]], known[changes[0] + 1]
+    if after > before + 1:
+        return float(x[before + 1])
+    return float(x[before] - y[before] * (x[after] - x[before]) / (y[after] - y[before]))

@@ -24,6 +24,7 @@ Vvc vc sweep 0
 Vvc1 vc1 sweep 0
 
 * WIRES BETWEEN BLOCKS
+Cw_ibias ibias 0 {1f*cscale*wscale}
 Cw_vbn vbn 0 {1f*cscale*wscale}
 Cw_pre pre 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}

@@ -45,6 +45,7 @@ xpump up upb dn dnb hold icp0 icp1 icp2 icp3 icp4 vc vbn vbpcp vbncp vdd 0 pump
 Vvc vc 0 0.4
 
 * WIRES BETWEEN BLOCKS
+Cw_ibias ibias 0 {1f*cscale*wscale}
 Cw_vbn vbn 0 {1f*cscale*wscale}
 Cw_vbpcp vbpcp 0 {1f*cscale*wscale}
 Cw_vbncp vbncp 0 {1f*cscale*wscale}

@@ -35,6 +35,7 @@ xload6 t6 vdd 0 tapload
 xload7 t7 vdd 0 tapload
 
 * WIRES BETWEEN BLOCKS
+Cw_ibias ibias 0 {1f*cscale*wscale}
 Cw_vbn vbn 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}
 Cw_vreg vreg 0 {1f*cscale*wscale}

@@ -1,19 +1,26 @@
 #!/usr/bin/env python3
-"""Tetvane's command benches: ring and loop."""
+"""Tetvane's command benches: ring, model and loop."""
 
 import argparse
+import ast
+import json
+import math
 import os
+import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-
 BENCHES = Path(__file__).resolve().parent
+REPO = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(1, str(REPO))
+import measure  # noqa: E402
+import model  # noqa: E402
+
 WINDOW = (0.30, 0.45)
 BANDS = range(8)
 REFERENCE_HZ = 250e6
@@ -24,6 +31,9 @@ PERIOD = 1 / REFERENCE_HZ
 LOCK_WINDOW = 25e-12
 LOCK_CYCLES = 20
 RING_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50)
+N_VALUES = (10, 12, 14, 16)
+COUNT_CYCLES = 32  # reference cycles of one count of the band search
+PUMP_CODE = 14
 
 
 class BenchError(Exception):
@@ -388,17 +398,578 @@ def settling_run(env, jobs, band, vlock, values, prefix):
     emit(prefix + "run_cpu_min", data["cpu_s"] / 60)
     return locked, final, cpu + data["cpu_s"]
 
+# BLOCKS
+# Block figures for the loop model, measured through each subcircuit's ports.
+# The model and loop benches share these functions.
+
+SWEEP = (0.20, 0.60)  # VC range of the DC tables
+CLAMP_CURRENT = 10e-9  # clamp level: where the preset block drives this much into VC
+RING_STEPS = 50  # time steps per ring period
+RING_SETTLE = 0.5e-9
+RING_CYCLES = 3
+RING_STEP_MAX = 20e-12
+RING_FIRST_GUESS_HZ = 2e9
+RING_THRESHOLD = 0.20  # with RING_EXPONENT, a frequency law steeper than the ring's
+RING_EXPONENT = 3.0
+DETECTOR_SKEWS_PS = (0, 0, -10, 10, *(sign * skew for skew in range(30, 151, 10) for sign in (1, -1)))
+REGULATOR_STEP = 5e-3
+
+
+def params_stimulus(values, extra=""):
+    return "".join(f".param {name}={value}\n" for name, value in values.items()) + extra
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text, names):
+    """A SPICE value or {expression} of numbers with suffixes, names, + - * / and parentheses."""
+    expression = text.strip()
+    if expression.startswith("{") and expression.endswith("}"):
+        expression = expression[1:-1]
+    pattern = r"(\d+\.?\d*(?:e[+-]?\d+)?|\.\d+(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*"
+
+    def number(match):
+        value = float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+        return repr(value)
+
+    python = re.sub(pattern, number, expression.lower())
+    try:
+        tree = ast.parse(python, mode="eval")
+    except SyntaxError:
+        raise BenchError(f"cannot read the value {text!r}") from None
+
+    def evaluate(node):
+        if isinstance(node, ast.Expression):
+            return evaluate(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, float):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = evaluate(node.operand)
+            return -value if isinstance(node.op, ast.USub) else value
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            left, right = evaluate(node.left), evaluate(node.right)
+            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
+                    ast.Div: left / right if right else math.nan}[type(node.op)]
+        raise BenchError(f"cannot read the value {text!r}")
+
+    value = evaluate(tree)
+    if not math.isfinite(value):
+        raise BenchError(f"the value {text!r} is not finite")
+    return value
+
+
+def filter_values(cells, rscale, cscale, wscale=1.0):
+    """R, C1 and C2 of the filter cell (ports vc vc1 vss) as the cell netlist gives them at this corner."""
+    lines, inside, ports = [], False, None
+    for line in cells.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "filter":
+            inside, ports = True, [word.lower() for word in words[2:]]
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(words)
+    else:
+        if not inside:
+            raise BenchError("the cell netlist has no filter subcircuit")
+        raise BenchError("the filter subcircuit has no .ends")
+    if ports != ["vc", "vc1", "vss"]:
+        raise BenchError(f"the filter's ports are {ports}, not vc vc1 vss")
+
+    names = {"rscale": rscale, "cscale": cscale, "wscale": wscale}
+    values = {"r": 0.0, "c1": 0.0, "c2": 0.0}
+    for words in lines:
+        kind = words[0][0].lower()
+        if words[0].lower() == ".param":
+            continue
+        if kind not in "rc" or len(words) < 4:
+            raise BenchError(f"the filter holds an element that is not a resistor or capacitor: {' '.join(words)}")
+        nodes = frozenset(word.lower() for word in words[1:3])
+        value = spice_value(words[3], names)
+        if kind == "r" and nodes == {"vc", "vc1"}:
+            if values["r"]:
+                raise BenchError("the filter holds more than one resistor")
+            values["r"] = value
+        elif kind == "c" and nodes == {"vc1", "vss"}:
+            values["c1"] += value
+        elif kind == "c" and nodes == {"vc", "vss"}:
+            values["c2"] += value
+        else:
+            raise BenchError(f"the filter element {words[0]} is not R from vc to vc1 or C to vss")
+    missing = [name for name, value in values.items() if value <= 0]
+    if missing:
+        raise BenchError(f"the filter has no {', '.join(missing)}")
+    return {"r_ohm": values["r"], "c1_f": values["c1"], "c2_f": values["c2"]}
+
+
+def sweep_levels(step):
+    count = round((SWEEP[1] - SWEEP[0]) / step)
+    return SWEEP[0], SWEEP[1], step, count
+
+
+def dc_run(env, run, deck, values, sweep, step, names):
+    low, high = sweep
+    stimulus = params_stimulus(values, f".dc {'vvc' if deck == 'pumpdc.sp' else 'vsweep'} {low} {high} {step}\n")
+    data = simulate(env, run, deck, stimulus, high, names, scale="v-sweep")
+    expected = round((high - low) / step) + 1
+    if len(data["v-sweep"]) != expected:
+        raise BenchError(f"{run}: {len(data['v-sweep'])} sweep points, {expected} expected")
+    return data
+
+
+def preset_block(env):
+    """Preset level and output resistance, and the current into VC with preset off, clamps included."""
+    off = dc_run(env, "preset_off", "presetdc.sp", {"pre": 0}, SWEEP, 0.002, ["i(vvc)", "i(vvc1)"])
+    on = dc_run(env, "preset_on", "presetdc.sp", {"pre": 1}, SWEEP, 0.001, ["i(vvc)", "i(vvc1)"])
+    volts = off["v-sweep"]
+    leak = off["i(vvc)"] + off["i(vvc1)"]
+
+    # follower level and the resistance into VC1, which sets the time constant with C1
+    level = measure.zero_crossing(on["v-sweep"], on["i(vvc)"] + on["i(vvc1)"])
+    near = np.abs(on["v-sweep"] - level) <= 0.003
+    slope, _ = np.polyfit(on["v-sweep"][near], on["i(vvc1)"][near], 1)
+    if slope >= 0:
+        raise BenchError("the preset follower does not pull VC1 toward its level")
+
+    # clamp levels, where the block drives CLAMP_CURRENT into VC
+    inside = (volts >= WINDOW[0]) & (volts <= WINDOW[1])
+    if np.any(np.abs(leak[inside]) >= CLAMP_CURRENT):
+        raise BenchError("a clamp conducts inside the control window")
+    below, above = volts <= WINDOW[0], volts >= WINDOW[1]
+    low = measure.zero_crossing(volts[below], leak[below] - CLAMP_CURRENT)
+    high = measure.zero_crossing(volts[above], leak[above] + CLAMP_CURRENT)
+    figures = {"level_v": level, "r_ohm": -1 / slope, "vc_v": volts, "leak_a": leak}
+    return figures, (low, high), off["cpu_s"] + on["cpu_s"]
+
+
+def pump_block(env, jobs, code=PUMP_CODE):
+    """Up and down currents at a code, and the leakage into VC in hold for every up and down state."""
+    bits = {f"icp{bit}": (code >> bit) & 1 for bit in range(5)}
+    states = {"up": (1, 0, 0), "down": (0, 1, 0)}
+    states.update({f"hold{up}{down}": (up, down, 1) for up in (0, 1) for down in (0, 1)})
+
+    def one(name):
+        up, down, hold = states[name]
+        values = dict(bits, up=up, dn=down, hold=hold)
+        return name, dc_run(env, f"pump_{name}", "pumpdc.sp", values, SWEEP, 0.01, ["i(vvc)"])
+
+    with ThreadPoolExecutor(jobs) as pool:
+        runs = dict(pool.map(one, states))
+    volts = runs["up"]["v-sweep"]
+    up, down = runs["up"]["i(vvc)"], -runs["down"]["i(vvc)"]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("the pump's up or down current has the wrong sign somewhere in the sweep")
+    inside = (volts >= WINDOW[0] - 1e-9) & (volts <= WINDOW[1] + 1e-9)
+    hold_worst = max(float(np.max(np.abs(runs[name]["i(vvc)"][inside]))) for name in states if name.startswith("hold"))
+
+    # A stopped reference leaves DN on, so the table is that state's leakage.
+    figures = {"code": code, "vc_v": volts, "up_a": up, "down_a": down,
+               "hold_vc_v": volts, "hold_leak_a": runs["hold01"]["i(vvc)"]}
+    return figures, hold_worst, sum(run["cpu_s"] for run in runs.values())
+
+
+def skew_function(skews, first, period):
+    """ngspice function shift(t): the feedback offset of each cycle, stepped between cycles."""
+    terms, previous = [], 0.0
+    for cycle, skew in enumerate(skews):
+        change = skew - previous
+        if change:
+            terms.append(f"{change:.6e} * 0.5 * (1 + tanh((t - {first + (cycle - 0.25) * period:.6e}) / 50p))")
+        previous = skew
+    return ".func shift(t) = " + (" + ".join(terms) if terms else "0") + "\n"
+
+
+def detector_block(env):
+    """Detector on-time with the clocks aligned, and the half-width of its NEAR window."""
+    first = 5e-9
+    skews = [skew * 1e-12 for skew in DETECTOR_SKEWS_PS]
+    stop = first + len(skews) * PERIOD
+    values = {"tfirst": f"{first * 1e9:.0f}n", "vlevel": sum(WINDOW) / 2, "tstop": f"{stop * 1e12:.0f}p", "tmax": "10p"}
+    stimulus = skew_function(skews, first, PERIOD) + params_stimulus(values)
+    data = simulate(env, "detector", "detector.sp", stimulus, stop, ["v(refo)", "v(fb)", "v(up)", "v(dn)", "v(near)"])
+    threshold = env["vdd"] / 2
+    ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
+    t_ref, skew = measure.pair_edges(ref, fb, PERIOD)
+    if len(t_ref) != len(skews):
+        raise BenchError(f"detector run: {len(t_ref)} paired cycles, {len(skews)} expected")
+    up = measure.pulses(data["time"], data["v(up)"], threshold)
+    down = measure.pulses(data["time"], data["v(dn)"], threshold)
+
+    # The first cycle clears what the detector held from power-up and is left out.
+    overlaps, near = [], []
+    for edge in t_ref[1:]:
+        pair = []
+        for train in (up, down):
+            found = train[np.abs(train[:, 0] - edge) < PERIOD / 4]
+            if len(found) != 1:
+                raise BenchError(f"detector run: {len(found)} pulses at the reference edge at {edge:.4g} s")
+            pair.append(found[0])
+        overlaps.append(measure.overlap(*pair))
+        near.append(bool(np.interp(edge + 0.9 * PERIOD, data["time"], data["v(near)"]) > threshold))
+    reset = measure.value_at_zero(skew[1:], overlaps, 30e-12)
+    early, late = measure.window_edges(skew[1:], near)
+    np.savetxt(env["dir"] / "detector.csv", np.column_stack([skew[1:], overlaps, near]),
+               header="skew_s overlap_s near", fmt="%.6e")
+    return {"reset_s": reset, "near_window_s": (early + late) / 2}, (early, late), data["cpu_s"]
+
+
+def band_values(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+
+
+def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RING_CYCLES, run=None):
+    """The band's ring frequency at one control voltage, with a run sized from a guess of it.
+
+    The step allows for a ring up to 1.3 times faster than the guess. A run that
+    shows too few edges, or fewer than 0.6 of RING_STEPS steps a period, is
+    repeated with the frequency it found.
+    """
+    run = run or f"ring_band{band}_vc{level * 1000:.1f}"
+    cpu = 0.0
+    for _ in range(4):
+        step = tmax or min(1 / (1.3 * guess * RING_STEPS), RING_STEP_MAX)
+        stop = round(measure.ring_run_length(guess, cycles + 1, settle), 12)
+        values = dict(band_values(band), vlevel=level, vstep=0, tstep="1", tstop=f"{stop * 1e12:.1f}p",
+                      tmax=f"{step * 1e12:.2f}p")
+        try:
+            data = simulate(env, run, "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vreg)"])
+        except BenchError:
+            # Trapezoidal steps of 20 ps or more can end in "timestep too small" at
+            # the bias nodes, so a failed run is tried once more at half the step.
+            values["tmax"] = f"{step * 0.5e12:.2f}p"
+            data = simulate(env, run, "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vreg)"])
+        cpu += data["cpu_s"]
+        edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
+        edges = edges[edges >= settle]
+        if len(edges) >= 2:
+            hertz = (len(edges) - 1) / (edges[-1] - edges[0])
+        else:
+            hertz = guess / 4
+        coarse = tmax is None and step < RING_STEP_MAX and hertz * step > 1 / (0.6 * RING_STEPS)
+        if len(edges) >= cycles + 1 and not coarse:
+            return band, level, float(hertz), cpu
+        guess = hertz
+    raise BenchError(f"{run}: no run gave {cycles} ring periods at the step asked for")
+
+
+def ring_tables(env, jobs, levels, bands=BANDS, name="ring_tables.csv"):
+    """f(VC) of every band at every level. Levels run from the top down within a band, each run sized from
+    the one above, and each band's top level from the band below it."""
+    levels = sorted(levels, reverse=True)
+    found = {band: {} for band in bands}
+    rows = []
+    pending = {}
+    with ThreadPoolExecutor(jobs) as pool:
+        while True:
+            for band in bands:
+                done = found[band]
+                if band in pending.values() or len(done) == len(levels):
+                    continue
+                level = levels[len(done)]
+                if done:
+                    known = sorted(done)
+                    guess = measure.ring_estimate(level, known, [done[v] for v in known], RING_THRESHOLD, RING_EXPONENT)
+                elif band == bands[0]:
+                    guess = RING_FIRST_GUESS_HZ
+                elif levels[0] in found[band - 1]:
+                    guess = found[band - 1][levels[0]]
+                else:
+                    continue
+                pending[pool.submit(ring_level, env, band, level, guess)] = band
+            if not pending:
+                break
+            finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in finished:
+                band, level, hertz, seconds = future.result()
+                del pending[future]
+                found[band][level] = hertz
+                rows.append((band, level, hertz, seconds))
+    tables = {}
+    for band in bands:
+        volts = sorted(found[band])
+        hertz = [found[band][volt] for volt in volts]
+        if np.any(np.diff(hertz) <= 0):
+            raise BenchError(f"band {band} does not speed up with VC: {list(zip(volts, hertz))}")
+        tables[band] = (volts, hertz)
+    np.savetxt(env["dir"] / name, sorted(rows), header="band vc_v f_hz cpu_s", fmt=["%d", "%.4f", "%.6e", "%.2f"])
+    return tables, sum(row[-1] for row in rows)
+
+
+def regulator_block(env, band, level):
+    """Regulator offset (VREG - VC) and closed-loop bandwidth from a small step of VC, with the ring as load.
+
+    VREG is averaged over one ring period, which removes its ripple and keeps the
+    time constant of the response.
+    """
+    step_at = 2e-9
+    stop = step_at + 3e-9
+    values = dict(band_values(band), vlevel=level, vstep=REGULATOR_STEP, tstep=f"{step_at * 1e12:.0f}p",
+                  tstop=f"{stop * 1e12:.0f}p", tmax="2p")
+    data = simulate(env, "regulator", "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vc)", "v(vreg)"])
+    edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
+    if np.count_nonzero(edges > step_at) < 3 or np.count_nonzero((edges > 0.5e-9) & (edges < step_at)) < 4:
+        raise BenchError("regulator run: too few ring periods around the step")
+    period = float(np.median(np.diff(edges[edges > 0.5e-9])))
+    times = np.arange(1e-9, stop, period / 8)
+    vreg = measure.moving_mean(data["time"], data["v(vreg)"], period, times)
+    vc = measure.moving_mean(data["time"], data["v(vc)"], period, times)
+    before = times < step_at
+    offset = float(np.mean(vreg[before][-8:] - vc[before][-8:]))
+    bandwidth = measure.step_bandwidth(times, vreg, step_at, settled=step_at + period)
+    return {"offset_v": offset, "bandwidth_hz": bandwidth}, data["cpu_s"]
+
+
+def divider_block(env, band, level, hertz):
+    """Delay from the prescaler's clock tap (t4) rising to fb rising, at counter ratio 5."""
+    restart = 1e-9
+    stop = restart + 12 / hertz + 0.3e-9
+    values = dict(band_values(band), vlevel=level, trestart=f"{restart * 1e12:.0f}p", tstop=f"{stop * 1e12:.0f}p",
+                  tmax="4p")
+    data = simulate(env, "divider", "divdelay.sp", params_stimulus(values), stop, ["v(t4)", "v(fb)"])
+    threshold = env["vdd"] / 2
+    taps = measure.crossings(data["time"], data["v(t4)"], threshold, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
+    fb = fb[fb > restart]
+    if len(fb) < 2:
+        raise BenchError(f"divider run: {len(fb)} fb edges after the restart, at least 2 needed")
+    period = float(np.median(np.diff(taps)))
+    delays = []
+    for edge in fb[1:]:
+        before = taps[taps < edge]
+        delay = edge - before[-1]
+        if delay > 0.8 * period:
+            raise BenchError(f"divider run: fb lags its tap edge by {delay * 1e12:.0f} ps, over 0.8 of a ring period")
+        delays.append(delay)
+    return {"delay_s": float(np.mean(delays))}, data["cpu_s"]
+
+
+def ring_levels(low, high, spacing=0.04):
+    """Ring levels from the lower to the upper clamp level (rounded outward to 5 mV), with the window's
+    ends and no gap wider than spacing."""
+    ends = [math.floor(low * 200) / 200, math.ceil(high * 200) / 200]
+    anchors = sorted({round(value, 4) for value in (*ends, *WINDOW)})
+    levels = []
+    for left, right in zip(anchors[:-1], anchors[1:]):
+        pieces = max(1, math.ceil((right - left) / spacing - 1e-9))
+        levels += [round(left + (right - left) * piece / pieces, 3) for piece in range(pieces)]
+    return levels + [anchors[-1]]
+
+
+def code_table():
+    """Pump codes by N and band from model/icp_table.csv (lines starting with # are notes)."""
+    path = REPO / "model/icp_table.csv"
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    rows = [line for line in lines if line and not line.startswith("#")]
+    if not rows or rows[0].replace(" ", "") != "n,band,code":
+        raise BenchError(f"{path}: the first row must be the header n,band,code")
+    table = {}
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            n, band, code = (int(field) for field in row.split(","))
+        except ValueError:
+            raise BenchError(f"{path}: row {number} is not three whole numbers: {row!r}") from None
+        if n not in N_VALUES or band not in BANDS or not 0 <= code <= 31 or (n, band) in table:
+            raise BenchError(f"{path}: row {number} ({row}) is out of range or repeated")
+        table[n, band] = code
+    missing = [(n, band) for n in N_VALUES for band in BANDS if (n, band) not in table]
+    if missing:
+        raise BenchError(f"{path}: no code for {missing[:3]}")
+    return {"n": list(N_VALUES), "code": [[table[n, band] for band in BANDS] for n in N_VALUES]}
+
+
+def model_parameters(env, run, filter_figures, pump, detector, preset, regulator, rings, divider, table):
+    """The parameter file's content, in the model's format."""
+    def listed(values):
+        return [float(value) for value in values]
+
+    return {
+        "format": "tetvane-model-1",
+        "corner": env["name"],
+        "run": run,
+        "generator": "benches/tetvane.py model",
+        "vdd_v": env["vdd"],
+        "reference_hz": REFERENCE_HZ,
+        "filter": {key: float(value) for key, value in filter_figures.items()},
+        "pump": {"code": int(pump["code"]), "vc_v": listed(pump["vc_v"]), "up_a": listed(pump["up_a"]),
+                 "down_a": listed(pump["down_a"]), "hold_vc_v": listed(pump["hold_vc_v"]),
+                 "hold_leak_a": listed(pump["hold_leak_a"])},
+        "detector": {key: float(value) for key, value in detector.items()},
+        "preset": {"level_v": float(preset["level_v"]), "r_ohm": float(preset["r_ohm"]),
+                   "vc_v": listed(preset["vc_v"]), "leak_a": listed(preset["leak_a"])},
+        "regulator": {key: float(value) for key, value in regulator.items()},
+        "ring": {"bands": [{"vc_v": listed(rings[band][0]), "f_hz": listed(rings[band][1])} for band in BANDS]},
+        "divider": {key: float(value) for key, value in divider.items()},
+        "table": table,
+    }
+
+
+def write_parameters(path, parameters):
+    """Write a parameter file, checked by the model's own reader first."""
+    model.parameters_from_dict(parameters, source=str(path))
+    Path(path).write_text(json.dumps(parameters, indent=1) + "\n")
+    return path
+
+
+def measure_blocks(env, jobs, run, ring_bands=BANDS):
+    """Every block figure of the model at this corner: (parameter content, extra figures, CPU seconds)."""
+    cells_filter = filter_values(env["cells"], env["rscale"], env["cscale"])
+    with ThreadPoolExecutor(jobs) as pool:
+        detector_job = pool.submit(detector_block, env)
+        preset_job = pool.submit(preset_block, env)
+        pump_job = pool.submit(pump_block, env, 1)
+        detector, window, detector_cpu = detector_job.result()
+        preset, clamps, preset_cpu = preset_job.result()
+        pump, hold_worst, pump_cpu = pump_job.result()
+    levels = ring_levels(*clamps)
+    rings, ring_cpu = ring_tables(env, jobs, levels, ring_bands)
+
+    # regulator and divider at the lock point of N = 16
+    band, vlock = search_lock(rings, preset["level_v"], 16 * REFERENCE_HZ)
+    with ThreadPoolExecutor(jobs) as pool:
+        regulator_job = pool.submit(regulator_block, env, band, vlock)
+        divider_job = pool.submit(divider_block, env, band, vlock, 16 * REFERENCE_HZ)
+        regulator, regulator_cpu = regulator_job.result()
+        divider, divider_cpu = divider_job.result()
+
+    content = model_parameters(env, run, cells_filter, pump, detector, preset, regulator, rings, divider, code_table())
+    extra = {"clamp_low_v": clamps[0], "clamp_high_v": clamps[1], "hold_leak_max_a": hold_worst,
+             "near_early_s": window[0], "near_late_s": window[1], "lock_band": band, "lock_vc_v": vlock}
+    cpu = detector_cpu + preset_cpu + pump_cpu + ring_cpu + regulator_cpu + divider_cpu
+    return content, extra, cpu
+
+
+def search_lock(rings, preset_level, target):
+    """The band the search keeps for a target and the control voltage at which it gives it."""
+    at_preset = np.array([float(np.interp(preset_level, *rings[band])) for band in BANDS])
+    band = int(np.argmin(np.abs(at_preset - target)))
+    volts, hertz = rings[band]
+    if not hertz[0] <= target <= hertz[-1]:
+        raise BenchError(f"band {band} does not reach {target / 1e9:.3f} GHz between the clamps")
+    return band, float(np.interp(target, hertz, volts))
+
+
+# MODEL
+
+DESIGN_GAIN = 70e-6 * 18.5e9 / 16  # Icp Kvco / N of the tt design point (A Hz/V)
+HOLD_TIME_MIN = 1e-3
+
+
+def search_points(parameters):
+    """Lock points that the band search can give: for each N, every band it can choose, at both ends of
+    that band's lock span, with the table's code.
+
+    At the preset level the search keeps the band whose count lies nearest the
+    target, or its neighbour where the target is within one count of the boundary
+    between them (measure.search_choices). A band's lock span runs between the
+    control voltages at which it meets the boundaries to its neighbours, the
+    means of their frequencies at the preset level, clipped to the window
+    (measure.lock_span).
+    """
+    at_preset = [parameters.ring_hz(band, parameters.preset_level) for band in BANDS]
+    points = []
+    for n in N_VALUES:
+        for band in measure.search_choices(at_preset, n * REFERENCE_HZ, COUNT_CYCLES):
+            table = parameters.ring[band]
+            for vc in measure.lock_span(band, at_preset, table.vc, table.value, WINDOW):
+                points.append(model.linear.LockPoint(n, band, vc, parameters.code(n, band)))
+    return points
+
+
+def emit_point(name, point):
+    emit(f"{name}_n", point.n, "{:d}")
+    emit(f"{name}_band", point.band, "{:d}")
+    emit(f"{name}_vc_v", point.vc)
+
+
+def loop_dynamics(parameters):
+    evaluation = model.linear.evaluate(parameters, search_points(parameters))
+    low, high, margin = evaluation.bandwidth_min, evaluation.bandwidth_max, evaluation.phase_margin_min
+    emit("bandwidth_min_mhz", low.bandwidth_hz / 1e6)
+    emit_point("bandwidth_min", low.point)
+    emit("bandwidth_max_mhz", high.bandwidth_hz / 1e6)
+    emit_point("bandwidth_max", high.point)
+    emit("phase_margin_min_deg", margin.phase_margin_deg)
+    emit_point("phase_margin_min", margin.point)
+    gains = [figure.gain / DESIGN_GAIN for figure in evaluation.figures]
+    emit("gain_min_ratio", min(gains))
+    emit("gain_max_ratio", max(gains))
+    emit("lock_points", len(evaluation.figures), "{:d}")
+    return evaluation
+
+
+def hold_margin(parameters, vc, leak):
+    """VC's closest approach to a rail in a long hold, with the pump's hold leakage replaced by +leak and
+    by -leak: (margin, leakage sign, rail)."""
+    capacitance = parameters.c1 + parameters.c2
+    duration = max(HOLD_TIME_MIN, 2 * capacitance * parameters.vdd / leak)
+    results = []
+    for sign in (1, -1):
+        loop = model.Loop(parameters.with_hold_leakage(sign * leak), band=4, vc=vc, vc1=vc, enable=True,
+                          hold=True, restart=True)
+        if loop.next_event(loop.time + duration) is not None:
+            raise BenchError("a clock edge came during the hold, which has no reference and a held counter")
+        margin, rail = measure.rail_margin(loop.vc_min, loop.vc_max, parameters.vdd)
+        results.append((margin, sign, rail))
+    return measure.extreme(results, key=lambda result: result[0], pick="min"), duration
+
+
+def model_bench(env, jobs):
+    run = f"model bench, {env['name']}, schematic"
+    content, extra, cpu = measure_blocks(env, jobs, run)
+    path = write_parameters(env["dir"] / f"{env['name']}.json", content)
+    parameters = model.load_parameters(path)
+    emit("lock_band", extra["lock_band"], "{:d}")
+    emit("lock_vc_v", extra["lock_vc_v"])
+    emit("pump_up_ua", parameters.up(extra["lock_vc_v"]) * 1e6)
+    emit("pump_down_ua", parameters.down(extra["lock_vc_v"]) * 1e6)
+    emit("detector_reset_ps", parameters.reset * 1e12)
+    emit("near_window_ps", parameters.near_window * 1e12)
+    emit("preset_level_v", parameters.preset_level)
+    emit("preset_r_ohm", parameters.preset_r)
+    emit("clamp_low_v", extra["clamp_low_v"])
+    emit("clamp_high_v", extra["clamp_high_v"])
+    emit("regulator_offset_mv", parameters.regulator_offset * 1e3)
+    emit("regulator_bandwidth_mhz", parameters.regulator_hz / 1e6)
+    emit("divider_delay_ps", parameters.divider_delay * 1e12)
+    emit("kvco_lock_ghz_per_v", parameters.kvco(extra["lock_band"], extra["lock_vc_v"]) / 1e9)
+    emit("block_cpu_min", cpu / 60)
+
+    loop_dynamics(parameters)
+
+    leak = extra["hold_leak_max_a"]
+    (margin, sign, rail), duration = hold_margin(parameters, extra["lock_vc_v"], leak)
+    emit("hold_leak_max_na", leak * 1e9)
+    emit("hold_time_ms", duration * 1e3)
+    emit("hold_rail_margin_mv", margin * 1e3)
+    print(f"hold rail margin: leakage {'+' if sign > 0 else '-'}L, toward {rail}", flush=True)
+
+    logic_figures(env, path)
+    emit("cpu_min", (cpu + os.times().user + os.times().system) / 60)
+
+
+def logic_figures(env, path):
+    raise BenchError("the logic's cocotb harness (model/cosim) is not in this branch, so lock and relock "
+                     "times are not measured")
+
+
 # MAIN
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ring", "loop"])
+    parser.add_argument("bench", choices=["ring", "model", "loop"])
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once within this bench")
     args = parser.parse_args()
     try:
         env = corner()
-        {"ring": ring, "loop": loop}[args.bench](env, args.jobs)
-    except (BenchError, measure.MeasureError) as error:
+        {"ring": ring, "model": model_bench, "loop": loop}[args.bench](env, args.jobs)
+    except (BenchError, measure.MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -326,3 +326,264 @@ def test_balance_offset_known_line():
 def test_balance_offset_rejects(zero, step):
     with pytest.raises(measure.MeasureError):
         measure.balance_offset(zero, step, 20e-12)
+
+
+# RING RUNS
+
+def test_ring_run_length_grows_for_slow_rings():
+    assert measure.ring_run_length(4e9, 4, 0.5e-9) == pytest.approx(1.5e-9)
+    assert measure.ring_run_length(0.5e9, 4, 0.5e-9) == pytest.approx(8.5e-9)
+
+
+@pytest.mark.parametrize("hertz, cycles, settle", [(0, 4, 1e-9), (-1e9, 4, 1e-9), (1e9, 0, 1e-9), (1e9, 2.5, 1e-9),
+                                                   (1e9, 4, -1e-9), (math.nan, 4, 1e-9)])
+def test_ring_run_length_rejects(hertz, cycles, settle):
+    with pytest.raises(MeasureError):
+        measure.ring_run_length(hertz, cycles, settle)
+
+
+def test_ring_estimate_is_low_for_a_near_threshold_ring():
+    def ring(volts):
+        return 4e9 * ((volts - 0.17) / 0.25) ** 2.4
+
+    levels = [0.52, 0.48, 0.44]
+    for level in (0.40, 0.33, 0.29):
+        guess = measure.ring_estimate(level, levels, [ring(v) for v in levels], 0.20, 3.0)
+        assert 0.3 * ring(level) < guess < ring(level)
+        levels.append(level)
+    assert measure.ring_estimate(0.44, [0.44, 0.48], [ring(0.44), ring(0.48)], 0.2, 3.0) == pytest.approx(ring(0.44))
+
+
+@pytest.mark.parametrize("level, levels, hertz", [(0.19, [0.3], [1e9]), (0.3, [], []), (0.3, [0.4, 0.5], [1e9]),
+                                                  (0.3, [0.4], [-1e9])])
+def test_ring_estimate_rejects(level, levels, hertz):
+    with pytest.raises(MeasureError):
+        measure.ring_estimate(level, levels, hertz, 0.2, 3.0)
+
+
+# MOVING MEAN AND STEP RESPONSE
+
+def test_moving_mean_removes_ripple_of_its_period():
+    t = np.arange(0, 5e-9, 0.5 * PS)
+    v = 0.4 + 0.002 * t / 1e-9 + 0.03 * np.sin(2 * np.pi * 4e9 * t)
+    times = np.array([1e-9, 2.3e-9, 4e-9])
+    expected = 0.4 + 0.002 * (times - 0.125e-9) / 1e-9
+    assert measure.moving_mean(t, v, 0.25e-9, times) == pytest.approx(expected, abs=2e-7)
+
+
+@pytest.mark.parametrize("times", [[0.1e-9], [6e-9], []])
+def test_moving_mean_rejects_windows_outside(times):
+    t = np.linspace(0, 5e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.moving_mean(t, t, 0.25e-9, times)
+
+
+def first_order(t, start, tau, initial, final):
+    return np.where(t < start, initial, final + (initial - final) * np.exp(-np.clip(t - start, 0, None) / tau))
+
+
+@pytest.mark.parametrize("tau", [0.2e-9, 0.4e-9])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_step_bandwidth_of_a_first_order_step(tau, direction):
+    t = np.arange(0, 6e-9, 2 * PS)
+    v = first_order(t, 2e-9, tau, 0.40, 0.40 + direction * 0.005)
+    assert measure.step_bandwidth(t, v, 2e-9) == pytest.approx(1 / (2 * np.pi * tau), rel=1e-3)
+
+
+def test_step_bandwidth_through_a_moving_mean():
+    t = np.arange(0, 6e-9, 1 * PS)
+    tau, period = 0.22e-9, 0.25e-9
+    v = first_order(t, 2e-9, tau, 0.40, 0.405) + 0.01 * np.sin(2 * np.pi * t / period * 8)
+    times = np.arange(1e-9, 6e-9, period / 8)
+    means = measure.moving_mean(t, v, period, times)
+    bandwidth = measure.step_bandwidth(times, means, 2e-9, settled=2e-9 + period)
+    assert bandwidth == pytest.approx(1 / (2 * np.pi * tau), rel=0.02)
+
+
+def test_step_bandwidth_rejects():
+    t = np.arange(0, 6e-9, 2 * PS)
+    with pytest.raises(MeasureError):
+        measure.step_bandwidth(t, np.full(t.size, 0.4), 2e-9)
+    with pytest.raises(MeasureError):
+        measure.step_bandwidth(t, first_order(t, 2e-9, 0.2e-9, 0.4, 0.405), 7e-9)
+    with pytest.raises(MeasureError):
+        measure.step_bandwidth(t, first_order(t, 2e-9, 50e-12, 0.4, 0.405)[::40], 2e-9)
+
+
+def test_step_bandwidth_rejects_a_short_record():
+    t = np.arange(0, 6e-9, 2 * PS)
+    with pytest.raises(MeasureError):
+        measure.step_bandwidth(t[::200], first_order(t, 2e-9, 0.2e-9, 0.4, 0.405)[::200], 2e-9)
+
+
+# DETECTOR FIGURES
+
+def test_overlap_of_pulses():
+    assert measure.overlap((1.0, 3.0), (2.0, 5.0)) == pytest.approx(2.0)
+    assert measure.overlap((2.0, 5.0), (1.0, 3.0)) == pytest.approx(2.0)
+    assert measure.overlap((1.0, 0.5), (2.0, 1.0)) == 0.0
+    assert measure.overlap((1.0, 4.0), (2.0, 1.0)) == pytest.approx(1.0)
+
+
+def test_value_at_zero():
+    x = np.array([-25, -5, 0, 12, 24, 80]) * PS
+    y = 40 * PS + 0.1 * x
+    y[-1] = 0
+    assert measure.value_at_zero(x, y, 30 * PS) == pytest.approx(40 * PS)
+
+
+@pytest.mark.parametrize("x", [[5, 10, 20], [-5, -10, 20], [-5, 10]])
+def test_value_at_zero_needs_points_on_both_sides(x):
+    x = np.array(x) * PS
+    with pytest.raises(MeasureError):
+        measure.value_at_zero(x, x, 15 * PS)
+
+
+def test_window_edges():
+    skews = np.array([-6, -26, 14, 24, -46, 44, -56, 54, -66, 64, -76, 74]) * PS
+    flags = np.abs(skews) < 60 * PS
+    flags[skews == 54 * PS] = False
+    early, late = measure.window_edges(skews, flags)
+    assert early == pytest.approx(61 * PS)
+    assert late == pytest.approx(49 * PS)
+    assert measure.window_edges(-skews, flags) == pytest.approx((late, early))
+
+
+@pytest.mark.parametrize("flags", [
+    [True, True, True, True, True, True],
+    [True, False, True, True, False, False],
+    [True, True, False, False, True, False],
+])
+def test_window_edges_rejects(flags):
+    skews = np.array([-10, -50, -90, 10, 50, 90]) * PS
+    with pytest.raises(MeasureError):
+        measure.window_edges(skews, np.array(flags))
+
+
+def test_window_edges_needs_booleans():
+    with pytest.raises(MeasureError):
+        measure.window_edges([-1.0, 1.0], [1, 0])
+
+
+# BAND SEARCH
+
+BANDS_HZ = [2.0e9, 2.4e9, 2.9e9, 3.4e9, 3.9e9, 4.5e9, 5.1e9, 5.8e9]
+
+
+@pytest.mark.parametrize("target, expected", [
+    (2.0e9, [0]), (3.4e9, [3]), (4.0e9, [4]), (4.2e9, [4, 5]), (4.25e9, [4, 5]), (4.3e9, [4, 5]),
+    (4.4e9, [5]), (6.5e9, [7]), (1.0e9, [0]),
+])
+def test_search_choices(target, expected):
+    assert measure.search_choices(BANDS_HZ, target, 32) == expected
+
+
+@pytest.mark.parametrize("hertz", [[2e9], [2e9, 1.9e9, 3e9], [0, 1e9]])
+def test_search_choices_rejects(hertz):
+    with pytest.raises(MeasureError):
+        measure.search_choices(hertz, 2e9, 32)
+
+
+def test_lock_span_ends():
+    levels = np.linspace(0.28, 0.48, 21)
+    hertz = 3.9e9 * ((levels - 0.17) / 0.23) ** 2.4
+    low, high = measure.lock_span(4, BANDS_HZ, levels, hertz, (0.30, 0.45))
+    assert np.interp(low, levels, hertz) == pytest.approx(3.65e9, rel=1e-3)
+    assert np.interp(high, levels, hertz) == pytest.approx(4.2e9, rel=1e-3)
+    assert 0.30 < low < 0.40 < high < 0.45
+
+
+def test_lock_span_clipped_to_the_window():
+    levels = np.linspace(0.28, 0.48, 21)
+    hertz = 5.8e9 * ((levels - 0.17) / 0.23) ** 2.4
+    assert measure.lock_span(7, BANDS_HZ, levels, hertz, (0.30, 0.45))[1] == 0.45
+    hertz = 2.0e9 * ((levels - 0.17) / 0.23) ** 2.4
+    assert measure.lock_span(0, BANDS_HZ, levels, hertz, (0.30, 0.45))[0] == 0.30
+    assert measure.lock_span(0, BANDS_HZ, levels, hertz * 3, (0.30, 0.45))[0] == 0.30
+
+
+def test_lock_span_rejects():
+    levels = np.linspace(0.28, 0.48, 21)
+    hertz = 3.9e9 * ((levels - 0.17) / 0.23) ** 2.4
+    with pytest.raises(MeasureError):
+        measure.lock_span(4, BANDS_HZ, levels, hertz[::-1], (0.30, 0.45))
+    with pytest.raises(MeasureError):
+        measure.lock_span(4, BANDS_HZ, levels, hertz, (0.25, 0.45))
+    with pytest.raises(MeasureError):
+        measure.lock_span(8, BANDS_HZ, levels, hertz, (0.30, 0.45))
+    with pytest.raises(MeasureError):
+        measure.lock_span(4, BANDS_HZ, levels, hertz * 6, (0.30, 0.45))
+
+
+@pytest.mark.parametrize("values", [[5.0, 3.0, 9.0], [9.0, 3.0, 5.0], [3.0, 9.0, 5.0]])
+def test_extreme_in_every_order(values):
+    points = [{"name": f"p{value}", "value": value} for value in values]
+    assert measure.extreme(points, lambda point: point["value"], "min")["name"] == "p3.0"
+    assert measure.extreme(points, lambda point: point["value"], "max")["name"] == "p9.0"
+
+
+def test_extreme_rejects():
+    with pytest.raises(MeasureError):
+        measure.extreme([], lambda point: point, "min")
+    with pytest.raises(MeasureError):
+        measure.extreme([1.0], lambda point: point, "worst")
+    with pytest.raises(MeasureError):
+        measure.extreme([1.0, math.nan], lambda point: point, "min")
+
+
+# MODEL AGAINST TRANSISTORS
+
+def step_response(count):
+    ref = 10e-9 + np.arange(count) * T_REF
+    return ref, -50 * PS * np.exp(-np.arange(count) / 8) * np.cos(np.arange(count) / 6)
+
+
+def test_agreement_pct_known_scale():
+    ref, error = step_response(60)
+    assert measure.agreement_pct(ref, error, ref, 1.1 * error, T_REF) == pytest.approx(10.0)
+    assert measure.agreement_pct(ref, 1.1 * error, ref, error, T_REF) == pytest.approx(100 * 0.1 / 1.1)
+    assert measure.agreement_pct(ref, error, ref, -error, T_REF) == pytest.approx(200.0)
+
+
+def test_agreement_pct_matches_cycles_by_edge():
+    ref, error = step_response(60)
+    model_ref = np.concatenate(([ref[0] - T_REF], ref + 3 * PS, [ref[-1] + T_REF]))
+    model = np.concatenate(([1.0], error + 2 * PS, [1.0]))
+    assert measure.agreement_pct(ref, error, model_ref, model, T_REF) == pytest.approx(100 * 2 / 50)
+
+
+def test_agreement_pct_rejects():
+    ref, error = step_response(60)
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(ref, error, ref[:-5], error[:-5], T_REF)
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(ref, np.zeros(60), ref, error, T_REF)
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(ref, error, ref, np.where(np.arange(60) == 7, np.nan, error), T_REF)
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (0.29, 0.38, (0.29, "ground")), (0.35, 0.52, (0.7 - 0.52, "vdd")), (0.29, 0.42, (0.7 - 0.42, "vdd")),
+])
+def test_rail_margin(low, high, expected):
+    margin, rail = measure.rail_margin(low, high, 0.7)
+    assert margin == pytest.approx(expected[0])
+    assert rail == expected[1]
+
+
+def test_rail_margin_rejects():
+    with pytest.raises(MeasureError):
+        measure.rail_margin(0.5, 0.4, 0.7)
+
+
+def test_zero_crossing():
+    x = np.linspace(0.35, 0.45, 11)
+    assert measure.zero_crossing(x, 1e-3 * (0.402 - x)) == pytest.approx(0.402)
+    assert measure.zero_crossing(x, 1e-3 * (x - 0.402)) == pytest.approx(0.402)
+    assert measure.zero_crossing(x, np.round(x - 0.40, 6)) == pytest.approx(0.40)
+
+
+@pytest.mark.parametrize("y", [np.ones(11), np.cos(np.arange(11))])
+def test_zero_crossing_rejects(y):
+    with pytest.raises(MeasureError):
+        measure.zero_crossing(np.arange(11.0), y)

@@ -1,0 +1,208 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import tetvane  # noqa: E402
+
+import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# FILTER VALUES FROM THE CELL NETLIST
+
+@pytest.mark.parametrize("text, expected", [
+    ("750", 750.0), ("{750*rscale}", 900.0), ("{190p*cscale}", 209e-12), ("8pF", 8e-12), ("1meg", 1e6),
+    ("{(2k + 1k) / 3}", 1e3), ("{-1.5e-3*cscale}", -1.65e-3), ("2.2u", 2.2e-6),
+])
+def test_spice_value(text, expected):
+    assert tetvane.spice_value(text, {"rscale": 1.2, "cscale": 1.1}) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["{750*wscale}", "{__import__('os')}", "{750**2}", "{1/0}", "abc", "{750*}"])
+def test_spice_value_rejects(text):
+    with pytest.raises(tetvane.BenchError):
+        tetvane.spice_value(text, {"rscale": 1.0})
+
+
+def test_filter_values_of_the_filter_cell():
+    cells = (ROOT / "circuits/filter.sp").read_text()
+    text = [line for line in cells.splitlines() if line.startswith(("R", "C"))]
+    plain = tetvane.filter_values(cells, 1.0, 1.0)
+    scaled = tetvane.filter_values(cells, 1.2, 0.9)
+    assert len(text) == 3
+    assert scaled["r_ohm"] == pytest.approx(1.2 * plain["r_ohm"])
+    assert scaled["c1_f"] == pytest.approx(0.9 * plain["c1_f"])
+    assert scaled["c2_f"] == pytest.approx(0.9 * plain["c2_f"])
+    assert plain["c1_f"] > 10 * plain["c2_f"]
+
+
+FILTER = """.subckt pump a b
+Nx a b vss vss nmos_lvt l=20n nfin=1
+.ends pump
+.subckt filter vc vc1 vss
+* a note
+Rzero vc vc1 {375*rscale}
+Cint vc1 vss {190p*cscale}
+Cint2 vss vc1 {190p*cscale}
+Cripple vc vss {16p*cscale}
+.ends filter
+"""
+
+
+def test_filter_values_sums_capacitors_and_reads_either_node_order():
+    values = tetvane.filter_values(FILTER, 1.0, 1.0)
+    assert values == pytest.approx({"r_ohm": 375.0, "c1_f": 380e-12, "c2_f": 16e-12})
+
+
+@pytest.mark.parametrize("change", [
+    ("Rzero vc vc1", "Rzero vc vss"), ("Cripple vc vss", "Cripple vc vc1"), (".subckt filter vc vc1 vss", ".subckt filter a b c"),
+    (".subckt filter", ".subckt other"), ("Rzero vc vc1 {375*rscale}\n", "Rzero vc vc1 {375*rscale}\nRtwo vc vc1 1k\n"),
+    ("Cripple vc vss {16p*cscale}\n", "Cripple vc vss {16p*cscale}\nLx vc vss 1n\n"), ("Rzero vc vc1 {375*rscale}\n", ""),
+    (".ends filter\n", ""),
+])
+def test_filter_values_rejects(change):
+    with pytest.raises(tetvane.BenchError):
+        tetvane.filter_values(FILTER.replace(*change), 1.0, 1.0)
+
+
+# RING LEVELS AND CODE TABLE
+
+@pytest.mark.parametrize("low, high", [(0.2929, 0.5240), (0.281, 0.469), (0.30, 0.45)])
+def test_ring_levels(low, high):
+    levels = tetvane.ring_levels(low, high)
+    assert levels == sorted(levels)
+    assert levels[0] <= low and levels[0] > low - 0.005
+    assert levels[-1] >= high and levels[-1] < high + 0.005
+    assert 0.30 in levels and 0.45 in levels
+    assert max(np.diff(levels)) <= 0.04 + 1e-9
+
+
+def test_code_table_reads_the_file(tmp_path, monkeypatch):
+    (tmp_path / "model").mkdir()
+    rows = ["# note", "n,band,code"] + [f"{n},{band},{n + band}" for n in (10, 12, 14, 16) for band in range(8)]
+    (tmp_path / "model/icp_table.csv").write_text("\n".join(rows) + "\n")
+    monkeypatch.setattr(tetvane, "REPO", tmp_path)
+    table = tetvane.code_table()
+    assert table["n"] == [10, 12, 14, 16]
+    assert table["code"][1] == [12 + band for band in range(8)]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda rows: rows[:-1], lambda rows: rows + ["16,7,20"], lambda rows: rows[:2] + ["10,0,x"] + rows[3:],
+    lambda rows: rows[:2] + ["10,0,40"] + rows[3:], lambda rows: rows[2:], lambda rows: [],
+])
+def test_code_table_rejects(tmp_path, monkeypatch, edit):
+    (tmp_path / "model").mkdir()
+    rows = ["# note", "n,band,code"] + [f"{n},{band},{n}" for n in (10, 12, 14, 16) for band in range(8)]
+    (tmp_path / "model/icp_table.csv").write_text("\n".join(edit(rows)) + "\n")
+    monkeypatch.setattr(tetvane, "REPO", tmp_path)
+    with pytest.raises(tetvane.BenchError):
+        tetvane.code_table()
+
+
+# PARAMETER FILE
+
+def example_content():
+    return json.loads((CASES / "model_params.json").read_text())
+
+
+def test_write_parameters_round_trip(tmp_path):
+    content = example_content()
+    rings = {band: (entry["vc_v"], entry["f_hz"]) for band, entry in enumerate(content["ring"]["bands"])}
+    env = {"name": "ss_hot", "vdd": 0.665}
+    built = tetvane.model_parameters(
+        env, "model bench, ss_hot, schematic", content["filter"],
+        {**content["pump"], "vc_v": np.array(content["pump"]["vc_v"])}, content["detector"], content["preset"],
+        content["regulator"], rings, content["divider"], content["table"])
+    path = tetvane.write_parameters(tmp_path / "ss_hot.json", built)
+    parameters = model.load_parameters(path)
+    assert parameters.corner == "ss_hot"
+    assert parameters.vdd == 0.665
+    assert parameters.generator == "benches/tetvane.py model"
+    assert parameters.r == content["filter"]["r_ohm"]
+    assert parameters.reset == content["detector"]["reset_s"]
+    assert np.array_equal(parameters.up.value, content["pump"]["up_a"])
+    assert np.array_equal(parameters.hold_leak.value, content["pump"]["hold_leak_a"])
+    assert np.array_equal(parameters.ring[6].value, content["ring"]["bands"][6]["f_hz"])
+    assert parameters.code(12, 3) == content["table"]["code"][1][3]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda content: content["detector"].update(reset_s=math.nan),
+    lambda content: content["pump"].update(up_a=content["pump"]["up_a"][:-1]),
+    lambda content: content["ring"]["bands"].pop(),
+    lambda content: content["preset"].update(vc_v=content["preset"]["vc_v"][::-1]),
+])
+def test_write_parameters_refuses_a_bad_file(tmp_path, edit):
+    content = example_content()
+    edit(content)
+    with pytest.raises(model.ModelError):
+        tetvane.write_parameters(tmp_path / "bad.json", content)
+    assert not (tmp_path / "bad.json").exists()
+
+
+# LOCK POINTS AND THE WORST OF THEM
+
+@pytest.fixture(scope="module")
+def parameters():
+    return model.load_parameters(CASES / "model_params.json")
+
+
+def test_search_points_cover_every_n(parameters):
+    points = tetvane.search_points(parameters)
+    assert sorted({point.n for point in points}) == [10, 12, 14, 16]
+    for point in points:
+        assert 0.30 <= point.vc <= 0.45
+        assert point.code == parameters.code(point.n, point.band)
+    for n in (10, 12, 14, 16):
+        ends = [point.vc for point in points if point.n == n]
+        assert len(ends) % 2 == 0 and len(ends) >= 2
+
+
+def test_search_points_band_meets_its_boundaries(parameters):
+    at_preset = [parameters.ring_hz(band, parameters.preset_level) for band in range(8)]
+    for point in tetvane.search_points(parameters):
+        hertz = parameters.ring_hz(point.band, point.vc)
+        boundaries = [(at_preset[point.band] + at_preset[other]) / 2 for other in (point.band - 1, point.band + 1)
+                      if 0 <= other < 8]
+        at_edge = point.vc in (0.30, 0.45)
+        assert at_edge or min(abs(hertz / boundary - 1) for boundary in boundaries) < 1e-9
+
+
+def test_loop_dynamics_names_the_worst_points(parameters, capsys):
+    evaluation = tetvane.loop_dynamics(parameters)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    bandwidths = [figure.bandwidth_hz for figure in evaluation.figures]
+    margins = [figure.phase_margin_deg for figure in evaluation.figures]
+    assert float(printed["bandwidth_min_mhz"]) == pytest.approx(min(bandwidths) / 1e6, rel=1e-3)
+    assert float(printed["bandwidth_max_mhz"]) == pytest.approx(max(bandwidths) / 1e6, rel=1e-3)
+    assert float(printed["phase_margin_min_deg"]) == pytest.approx(min(margins), rel=1e-3)
+    lowest = evaluation.figures[int(np.argmin(bandwidths))].point
+    assert int(printed["bandwidth_min_n"]) == lowest.n
+    assert int(printed["bandwidth_min_band"]) == lowest.band
+
+
+# HOLD MARGIN
+
+def test_hold_margin_picks_the_nearer_rail(parameters):
+    (margin, sign, rail), duration = tetvane.hold_margin(parameters, 0.40, 1e-9)
+    assert duration > 0.1
+    assert rail == "vdd" and sign == 1
+    assert margin == pytest.approx(0.7 - 0.47, abs=2e-3)
+
+
+def test_hold_margin_of_a_low_clamp(parameters):
+    content = example_content()
+    content["preset"]["leak_a"] = [2.5e-6, 0.0, 0.0, -2.5e-6]
+    content["preset"]["vc_v"] = [0.11, 0.12, 0.55, 0.56]
+    low = model.parameters_from_dict(content)
+    (margin, sign, rail), _ = tetvane.hold_margin(low, 0.40, 1e-9)
+    assert (sign, rail) == (-1, "ground")
+    assert margin == pytest.approx(0.12, abs=2e-3)
