@@ -11,9 +11,9 @@ from .parameters import (P_C1, P_C2, P_DELAY, P_NEAR, P_PRESET_LEVEL, P_PRESET_R
 def _jit(function):
     # Cache where numba finds a writable folder; compile in memory where it does not.
     try:
-        return numba.njit(cache=True)(function)
+        return numba.njit(cache=True, error_model="numpy")(function)
     except (RuntimeError, OSError):
-        return numba.njit(function)
+        return numba.njit(error_model="numpy")(function)
 
 
 INF = math.inf
@@ -38,7 +38,8 @@ F_DN_TIME = 15
 F_PHASE_ERROR = 16       # fb minus ref of the last pair
 F_LAST_REF_RISE = 17
 F_LAST_REF_FALL = 18
-F_FIFO = 19              # divider output edges on their way to the detector
+F_COUNTER_START = 19     # first counter rise of a loop started with restart low
+F_FIFO = 20              # divider output edges on their way to the detector
 FIFO_SIZE = 8
 F_SIZE = F_FIFO + FIFO_SIZE
 
@@ -78,9 +79,14 @@ REACHED, CROSSED, COUNTER = range(3)
 C_N, C_BAND, C_CODE, C_ENABLE, C_PRESET, C_HOLD, C_RESTART = range(7)
 
 VC_TOLERANCE = 1e-12     # V; a VC this close to a breakpoint is on it
-THETA_TOLERANCE = 1e-12  # ring cycles
+THETA_TOLERANCE = 1e-11  # ring cycles, a few zs at the ring's rates
+TIME_RESOLUTION = 1e-21  # s
+# The ring phase enters the system matrix in units of 1e10 cycles, so that its row does not
+# set the norm and with it the number of squarings of the exponential.
+PHASE_UNIT = 1e-10
 SHORTEST = 1e-12         # s; no ring-segment check below this sub-interval
-TAYLOR_ORDER = 16
+TAYLOR_ORDER = 18
+SIZE = 5                 # VC, VC1, VREG, ring phase, constant input
 
 
 # TABLES
@@ -91,13 +97,27 @@ def table(flat, starts, lengths, index):
 
 
 @_jit
+def locate(xs, x):
+    """Number of entries of the ascending xs at or below x, minus one."""
+    low = 0
+    high = xs.size
+    while low < high:
+        middle = (low + high) // 2
+        if xs[middle] <= x:
+            low = middle + 1
+        else:
+            high = middle
+    return low - 1
+
+
+@_jit
 def interpolate(xs, ys, x):
     n = xs.size
     if x <= xs[0]:
         return ys[0]
     if x >= xs[n - 1]:
         return ys[n - 1]
-    k = np.searchsorted(xs, x, side="right") - 1
+    k = locate(xs, x)
     return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
 
 
@@ -105,7 +125,7 @@ def interpolate(xs, ys, x):
 def segment(xs, x, direction, tolerance):
     """Segment holding x: -1 below the table, k for xs[k]..xs[k+1], n-1 above."""
     n = xs.size
-    k = np.searchsorted(xs, x, side="right") - 1
+    k = locate(xs, x)
     if k >= 0 and x - xs[k] <= tolerance and direction < 0:
         k -= 1
     elif k + 1 <= n - 1 and xs[k + 1] - x <= tolerance and direction > 0:
@@ -136,11 +156,10 @@ def affine(xs, ys, k):
 # MATRIX EXPONENTIAL
 @_jit
 def multiply(a, b, out):
-    n = a.shape[0]
-    for i in range(n):
-        for j in range(n):
+    for i in range(SIZE):
+        for j in range(SIZE):
             total = 0.0
-            for k in range(n):
+            for k in range(SIZE):
                 total += a[i, k] * b[k, j]
             out[i, j] = total
 
@@ -157,24 +176,37 @@ def expm(matrix, h, out):
         norm = max(norm, column)
     norm *= h
     squarings = 0
-    if norm > 0.5:
-        squarings = int(math.ceil(math.log2(norm / 0.5)))
-    scale = h / 2.0 ** squarings
-    scaled = matrix * scale
+    scale = h
+    while norm > 0.5:
+        norm *= 0.5
+        scale *= 0.5
+        squarings += 1
+    # shortest series whose remainder is below 1e-18 of the norm's exponential
+    order = 1
+    term = norm
+    while term > 1e-18 and order < TAYLOR_ORDER:
+        order += 1
+        term *= norm / order
+    scaled = np.empty((n, n))
     work = np.empty((n, n))
-    out[:, :] = 0.0
     for i in range(n):
+        for j in range(n):
+            scaled[i, j] = matrix[i, j] * scale
+            out[i, j] = 0.0
         out[i, i] = 1.0
     # Horner: I + A (I + A/2 (I + A/3 ...))
-    for order in range(TAYLOR_ORDER, 0, -1):
+    for k in range(order, 0, -1):
+        inverse = 1.0 / k
         multiply(scaled, out, work)
         for i in range(n):
             for j in range(n):
-                out[i, j] = work[i, j] / order
+                out[i, j] = work[i, j] * inverse
             out[i, i] += 1.0
     for _ in range(squarings):
         multiply(out, out, work)
-        out[:, :] = work
+        for i in range(n):
+            for j in range(n):
+                out[i, j] = work[i, j]
 
 
 @_jit
@@ -182,7 +214,8 @@ def propagate(matrix, h, z, out):
     """State after h of the linear system dz/dt = matrix z."""
     n = z.size
     if h <= 0.0:
-        out[:] = z
+        for i in range(n):
+            out[i] = z[i]
         return
     e = np.empty((n, n))
     expm(matrix, h, e)
@@ -228,6 +261,7 @@ def modes(a11, a12, a21, a22, b1, b2, vc, vc1, out):
     out[4] = beta1
     out[5] = beta2
     out[6] = a12
+    out[7] = a11
 
 
 @_jit
@@ -235,6 +269,15 @@ def vc_at(m, s):
     y1 = math.exp(m[0] * s) * m[2] + s * phi1(m[0] * s) * m[4]
     y2 = math.exp(m[1] * s) * m[3] + s * phi1(m[1] * s) * m[5]
     return m[6] * (y1 + y2)
+
+
+@_jit
+def filter_at(m, s, out):
+    """VC and VC1 at s from the closed form, into out[0] and out[1]."""
+    y1 = math.exp(m[0] * s) * m[2] + s * phi1(m[0] * s) * m[4]
+    y2 = math.exp(m[1] * s) * m[3] + s * phi1(m[1] * s) * m[5]
+    out[0] = m[6] * (y1 + y2)
+    out[1] = (m[0] - m[7]) * y1 + (m[1] - m[7]) * y2
 
 
 @_jit
@@ -300,11 +343,10 @@ def vc_root(m, a, b, level):
 @_jit
 def vc_crossing(m, length, low, high):
     """First time in (0, length] at which VC leaves [low, high] (INF if it stays)."""
-    turn = vc_turn(m)
-    edges = np.array([0.0, turn, length]) if turn < length else np.array([0.0, length, length])
+    turn = min(vc_turn(m), length)
     for piece in range(2):
-        a = edges[piece]
-        b = edges[piece + 1]
+        a = 0.0 if piece == 0 else turn
+        b = turn if piece == 0 else length
         if b <= a:
             continue
         va = vc_at(m, a)
@@ -317,6 +359,8 @@ def vc_crossing(m, length, low, high):
 
 
 # LOOP DYNAMICS
+# The pump's sources and the preset follower run from the bias, so with enable low neither
+# drives VC, and only the leakage tables act.
 @_jit
 def pumping(ist):
     return ist[I_ENABLE] == 1 and ist[I_HOLD] == 0 and (ist[I_UP] == 1 or ist[I_DN] == 1)
@@ -349,9 +393,11 @@ def vc_current(fs, ist, par, flat, starts, lengths, vc):
 def assemble(fs, ist, par, flat, starts, lengths, matrix, window):
     """Fill the system matrix for the present state; window gets VC's and VREG's segment bounds.
 
-    State z = [VC, VC1, VREG, ring phase, 1]. The currents into VC are affine in VC within one
-    segment of their tables, so the system is linear with a constant input until VC leaves
-    [window[0], window[1]]. The ring's frequency is affine in VREG within [window[2], window[3]].
+    State z = [VC, VC1, VREG, ring phase, 1]. Every current into VC, the pump's included, is
+    affine in VC within one segment of its table, so the system is linear with a constant input
+    until VC leaves [window[0], window[1]]. The pump current is therefore not frozen at its value
+    at the start of a pulse: a pulse is integrated as exactly as the gaps between pulses. The
+    ring's frequency is affine in VREG within [window[2], window[3]].
     """
     r = par[P_R]
     c1 = par[P_C1]
@@ -387,7 +433,7 @@ def assemble(fs, ist, par, flat, starts, lengths, matrix, window):
             g -= scale * gs
             i0 -= scale * cs
     else:
-        # no source steered into VC: the hold leakage flows
+        # no source steered into VC (between pulses, in hold, bias off): the hold leakage flows
         hold_vc = table(flat, starts, lengths, T_HOLD_VC)
         k = segment(hold_vc, vc, direction, VC_TOLERANCE)
         lo, hi = bounds(hold_vc, k)
@@ -406,7 +452,9 @@ def assemble(fs, ist, par, flat, starts, lengths, matrix, window):
         g += gs
         i0 += cs
 
-    matrix[:, :] = 0.0
+    for i in range(5):
+        for j in range(5):
+            matrix[i, j] = 0.0
     matrix[0, 0] = (-1.0 / r + g - conductance) / c2
     matrix[0, 1] = 1.0 / (r * c2)
     matrix[0, 4] = (i0 + conductance * level) / c2
@@ -441,8 +489,8 @@ def ring_segment(fs, ist, flat, starts, lengths, matrix, window, step):
     window[2] = low
     window[3] = high
     window[4] = k
-    matrix[3, 2] = slope
-    matrix[3, 4] = intercept
+    matrix[3, 2] = slope * PHASE_UNIT
+    matrix[3, 4] = intercept * PHASE_UNIT
 
 
 @_jit
@@ -459,14 +507,13 @@ def theta_root(matrix, z, h, target, out):
     """Time in (0, h] at which the ring phase reaches target; out gets the state there."""
     a = 0.0
     b = h
-    propagate(matrix, h, z, out)
     ga = z[3] - target
     gb = out[3] - target
     s = h * (-ga) / (gb - ga)
     for _ in range(100):
         propagate(matrix, s, z, out)
         g = out[3] - target
-        if abs(g) <= THETA_TOLERANCE:
+        if abs(g) <= THETA_TOLERANCE * PHASE_UNIT:
             return s
         if g > 0.0:
             b = s
@@ -476,11 +523,13 @@ def theta_root(matrix, z, h, target, out):
         step = s - g / rate if rate > 0.0 else 0.5 * (a + b)
         if not a < step < b:
             step = 0.5 * (a + b)
-        if b - a <= 1e-24:
+        if abs(step - s) <= TIME_RESOLUTION or b - a <= TIME_RESOLUTION:
             break
         s = step
-    propagate(matrix, b, z, out)
-    return b
+    if out[3] < target:
+        s = b
+        propagate(matrix, b, z, out)
+    return s
 
 
 @_jit
@@ -497,7 +546,7 @@ def vreg_root(matrix, z, h, level, out):
         s = (a * fb - b * fa) / (fb - fa)
         propagate(matrix, s, z, out)
         f = out[2] - level
-        if abs(f) <= 1e-15 or b - a <= 1e-24:
+        if abs(f) <= 1e-15 or b - a <= TIME_RESOLUTION:
             break
         if (f > 0.0) == (fb > 0.0):
             b = s
@@ -519,12 +568,17 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
     """Advance the analog state toward stop.
 
     Ends at stop, at a breakpoint crossing of VC (which changes the system), or at the ring
-    phase of the counter's next output change, whichever comes first.
+    phase of the counter's next output change, whichever comes first. Within that span the
+    state, the ring phase included, comes from one matrix exponential per ring segment, so it is
+    exact to rounding. Breakpoint crossings of VC come from its closed form. The ring's segment
+    changes when VREG crosses a breakpoint of the band's table; the crossing is found to 1e-21 s,
+    and a sub-interval over which VREG could cross and come back is halved down to 1 ps. The
+    counter's edge is found to 1e-11 ring cycles.
     """
     matrix = np.zeros((5, 5))
     window = np.zeros(5)
     assemble(fs, ist, par, flat, starts, lengths, matrix, window)
-    m = np.empty(7)
+    m = np.empty(8)
     modes(matrix[0, 0], matrix[0, 1], matrix[1, 0], matrix[1, 1], matrix[0, 4], matrix[1, 4],
           fs[F_VC], fs[F_VC1], m)
     length = stop - fs[F_TIME]
@@ -536,10 +590,10 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
     z[0] = fs[F_VC]
     z[1] = fs[F_VC1]
     z[2] = fs[F_VREG]
-    z[3] = fs[F_THETA]
+    z[3] = fs[F_THETA] * PHASE_UNIT
     z[4] = 1.0
     end = np.empty(5)
-    target = fs[F_THETA_TARGET] if ist[I_COUNTING] == 1 else INF
+    target = fs[F_THETA_TARGET] * PHASE_UNIT if ist[I_COUNTING] == 1 else INF
     running = ist[I_ENABLE] == 1
     s = 0.0
     reason = REACHED if span == length else CROSSED
@@ -576,11 +630,15 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
         if end[3] >= target:
             h = theta_root(matrix, z, h, target, end)
             s += h
-            z[:] = end
+            # the closed form keeps VC and VC1 exact over long spans, where the
+            # exponential's squarings lose a few digits
+            filter_at(m, s, end)
+            copy(end, z)
             reason = COUNTER
             break
         s = span if whole else s + h
-        z[:] = end
+        filter_at(m, s, end)
+        copy(end, z)
         if outside:
             fs[F_VREG] = z[2]
             ring_segment(fs, ist, flat, starts, lengths, matrix, window, 1 if up else -1)
@@ -599,7 +657,7 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
     fs[F_VC] = z[0]
     fs[F_VC1] = z[1]
     fs[F_VREG] = z[2]
-    fs[F_THETA] = z[3]
+    fs[F_THETA] = z[3] / PHASE_UNIT
     if reason == REACHED:
         fs[F_TIME] = stop
         ist[I_VC_HINT] = 0
@@ -609,6 +667,12 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
             ist[I_VC_HINT] = direction
     ist[I_STEPS] += 1
     return reason
+
+
+@_jit
+def copy(source, target):
+    for i in range(source.size):
+        target[i] = source[i]
 
 
 @_jit
@@ -664,6 +728,7 @@ def counter_step(fs, ist, par):
 def apply_control(fs, ist, par, key, value):
     t = fs[F_TIME]
     if key == C_N:
+        # a running counter finishes its cycle and takes the new ratio from its next rise
         ist[I_N] = value
         ist[I_M_NEXT] = value // 2
         if ist[I_COUNTING] == 0:
@@ -682,6 +747,7 @@ def apply_control(fs, ist, par, key, value):
         if value == 1 and ist[I_RESTART] == 0:
             ist[I_COUNTING] = 0
             fs[F_THETA_TARGET] = INF
+            fs[F_COUNTER_START] = INF
             if ist[I_COUNTER] == 1:
                 ist[I_COUNTER] = 0
                 fifo_push(fs, ist, t + par[P_DELAY], 0)
@@ -735,8 +801,9 @@ def advance(fs, ist, par, flat, starts, lengths, rises, falls, controls, horizon
         t_fifo = fs[F_FIFO] if ist[I_FIFO_COUNT] > 0 else INF
         t_reset = fs[F_RESET]
         t_near = fs[F_NEAR_CLEAR]
+        t_start = fs[F_COUNTER_START]
         t_next = min(min(t_rise, t_fall), min(t_control, t_fifo))
-        t_next = min(min(t_next, t_reset), min(t_near, horizon))
+        t_next = min(min(t_next, t_reset), min(min(t_near, t_start), horizon))
 
         if t_next > t:
             reason = integrate(fs, ist, par, flat, starts, lengths, t_next)
@@ -754,6 +821,12 @@ def advance(fs, ist, par, flat, starts, lengths, rises, falls, controls, horizon
         if t_control <= t:
             apply_control(fs, ist, par, int(controls[ic, 1]), int(controls[ic, 2]))
             ist[I_CONTROL] = ic + 1
+            continue
+        if t_start <= t:
+            fs[F_COUNTER_START] = INF
+            fs[F_THETA] = 0.0
+            fs[F_THETA_TARGET] = 0.0
+            counter_step(fs, ist, par)
             continue
         if t_reset <= t:
             ist[I_UP] = 0
@@ -793,13 +866,27 @@ def apply_due_controls(fs, ist, par, controls):
 
 
 @_jit
+def sample_time(first, index, period, stop):
+    if period <= 0.0:
+        return INF
+    time = first + index * period
+    # a sample due at stop but rounded past it is taken at stop
+    if stop < time < stop + 1e-6 * period:
+        return stop
+    return time
+
+
+@_jit
 def run(fs, ist, par, flat, starts, lengths, rises, falls, controls, stop, sample_period,
-        phase_error, fb_rises, fb_falls, samples):
-    """Free run to stop; returns the counts recorded, or stops early when a buffer is full."""
+        first, taken, phase_error, fb_rises, fb_falls, samples):
+    """Free run to stop; returns the counts recorded, or stops early when a buffer is full.
+
+    Samples fall at first + k sample_period; taken of them are already recorded.
+    """
     n_rise = 0
     n_fall = 0
     n_sample = 0
-    next_sample = fs[F_TIME] if sample_period > 0.0 else INF
+    next_sample = sample_time(first, taken, sample_period, stop)
     while True:
         if n_rise >= fb_rises.size or n_fall >= fb_falls.size or n_sample >= samples.shape[0]:
             return n_rise, n_fall, n_sample, False
@@ -810,7 +897,7 @@ def run(fs, ist, par, flat, starts, lengths, rises, falls, controls, stop, sampl
             samples[n_sample, 2] = fs[F_VC1]
             samples[n_sample, 3] = fs[F_VREG]
             n_sample += 1
-            next_sample += sample_period
+            next_sample = sample_time(first, taken + n_sample, sample_period, stop)
             continue
         if t >= stop:
             return n_rise, n_fall, n_sample, True
