@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset logic blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset logic model blocks plots wireload clean
 
 all: venv
 
@@ -44,6 +44,13 @@ ring loop pump preset: venv
 # the logic bench has no process corner; it runs at tt
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt
+
+# the model bench at tt: its cold-start plot, and the parameter file that the
+# logic bench reads
+model: venv
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) doc/plots.py build/signoff model
+	cp "$$(ls -t build/signoff/*/spec/model/tt/tt.json | head -1)" model/params/tt.json
 
 # block development benches, standalone at tt (each prints its figures)
 BLOCK_BENCHES := pfd divider outputs regulator

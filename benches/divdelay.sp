@@ -4,8 +4,10 @@ Tetvane divider delay bench: ring tap to fb through the prescaler and counter
 .include stimulus.spice
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
+* The supply ramps up in 1 ns and the run starts from zero (uic), because the
+* prescaler's and counter's dynamic nodes give ngspice no operating point.
+Bdd vdd 0 V = {vdd} * 0.5 * (1 + tanh((time - 0.5n) / 0.23n))
+Bbias 0 ibias I = 10u * 0.5 * (1 + tanh((time - 0.5n) / 0.23n))
 Ven en 0 {vdd}
 xbias ibias en vbn vbpcp vbncp vdd 0 bias
 
@@ -65,12 +67,8 @@ Cw_d2 d2 0 {1f*cscale*wscale}
 Cw_fb fb 0 {1f*cscale*wscale}
 Cw_restart restart 0 {1f*cscale*wscale}
 
-* The prescaler and counter nodes float at DC, and the operating point fails
-* without a small shunt on every node. 10 Gohm moves a dynamic node by well
-* under 1 mV in a ring period.
-.options rshunt=1e10
 .ic v(r0)=0 v(r4)={vlevel} v(r1)=0 v(r5)={vlevel}
-.tran 1p {tstop} 0 {tmax}
+.tran 1p {tstop} 0 {tmax} uic
 .control
 run
 set wr_singlescale

@@ -14,8 +14,10 @@ Bbias 0 ibias I = 10u * 0.5 * (1 + tanh((time - 0.5n) / 0.23n))
 * A 250 MHz square wave with 20 ps edges (10 to 90%) from a 50 ohm source. It
 * is a smooth function, held low until a quarter period before its first edge
 * at tfirst, because ngspice can stop with a time step too small when a time
-* point lands within rounding of a PULSE or PWL breakpoint.
-Bref refsource 0 V = time < {tfirst - 1n} ? 0 : {vdd} * 0.5 * (1 + tanh(70 * sin(1.570796327e9 * (time - {tfirst}))))
+* point lands within rounding of a PULSE or PWL breakpoint. From tstep on its
+* frequency is higher by fstep, the phase bending over in about 50 ps.
+Bref refsource 0 V = time < {tfirst - 1n} ? 0 : {vdd} * 0.5 * (1 + tanh(70 * sin(1.570796327e9 * (time - {tfirst})
++ + 6.283185307 * {fstep} * (time - {tstep}) * 0.5 * (1 + tanh((time - {tstep}) / 50p)))))
 Rref refsource ref 50
 
 * CONTROLS

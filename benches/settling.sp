@@ -16,8 +16,10 @@ xbias ibias en vbn vbpcp vbncp vdd 0 bias
 * A 250 MHz square wave with 20 ps edges (10 to 90%) from a 50 ohm source. It
 * is a smooth function, held low until a quarter period before its first edge
 * at tfirst, because ngspice can stop with a time step too small when a time
-* point lands within rounding of a PULSE or PWL breakpoint.
-Bref refsource 0 V = time < {tfirst - 1n} ? 0 : {vdd} * 0.5 * (1 + tanh(70 * sin(1.570796327e9 * (time - {tfirst}))))
+* point lands within rounding of a PULSE or PWL breakpoint. From tstep on its
+* frequency is higher by fstep, the phase bending over in about 50 ps.
+Bref refsource 0 V = time < {tfirst - 1n} ? 0 : {vdd} * 0.5 * (1 + tanh(70 * sin(1.570796327e9 * (time - {tfirst})
++ + 6.283185307 * {fstep} * (time - {tstep}) * 0.5 * (1 + tanh((time - {tstep}) / 50p)))))
 Rref refsource ref 50
 xrefrx ref refo vdd 0 refrx
 
@@ -54,13 +56,13 @@ Cregulator vc 0 0.5f
 * The divider's phase waits a quarter turn before its first rising edge.
 .ic v(vc)={vlock} v(vc1)={vlock} v(xoscillator.cosine)=0 v(xoscillator.sine)=-1
 
-.save v(refo) v(fb) v(vc) v(near) i(bdd)
+.save v(refo) v(fb) v(vc) v(vc1) v(near) i(bdd)
 .tran 1p {tstop} 0 {tmax} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(refo) v(fb) v(vc) v(near) i(bdd)
+wrdata wave.txt v(refo) v(fb) v(vc) v(vc1) v(near) i(bdd)
 .endc
 .end

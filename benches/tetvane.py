@@ -20,6 +20,8 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(1, str(REPO))
 import measure  # noqa: E402
 import model  # noqa: E402
+from model import cosim  # noqa: E402
+from model.cosim import targets  # noqa: E402
 
 WINDOW = (0.30, 0.45)
 BANDS = range(8)
@@ -145,30 +147,23 @@ def ring(env, jobs):
 
 # LOOP
 
-def lock_point(env, jobs, target):
-    """The band the search would pick for target, and the control voltage that gives it."""
-    with ThreadPoolExecutor(jobs) as pool:
-        centre = list(pool.map(lambda band: ring_point(env, band, 0.40), BANDS))
-    band = min(centre, key=lambda result: abs(np.log(result[2] / target)))[0]
-    cpu = sum(result[-1] for result in centre)
-    volts, hertz = [0.40], [dict((r[0], r[2]) for r in centre)[band]]
-    for _ in range(4):
-        if len(volts) == 1:
-            guess = volts[0] + np.log(target / hertz[0]) / 5.0
-        else:
-            guess = volts[-1] + (target - hertz[-1]) * (volts[-1] - volts[-2]) / (hertz[-1] - hertz[-2])
-        guess = round(float(guess), 4)
-        _, _, measured, seconds = ring_point(env, band, guess)
-        volts.append(guess)
-        hertz.append(measured)
-        cpu += seconds
-        if abs(measured / target - 1) < 3e-4:
-            break
-    else:
-        raise BenchError(f"no lock voltage found in band {band}: {list(zip(volts, hertz))}")
-    if not WINDOW[0] <= volts[-1] <= WINDOW[1]:
-        raise BenchError(f"lock voltage {volts[-1]} V lies outside the control window")
-    return band, volts[-1], cpu
+PHASE_STEP = 50e-12
+# A 0.1% step of the reference gives a peak phase error near 27 ps at tt in the
+# model: inside the NEAR window (about 60 ps) and the detector's linear range,
+# and some 20 times the cycle-to-cycle scatter of the transistor runs.
+FREQUENCY_STEP = 1e-3
+STEP_CYCLES = 20  # cycles in lock before the frequency step
+RESPONSE_CYCLES = 25
+RESTART = 25e-9
+LOOP_TMAX = 5e-12  # maximum step of the loop and settling decks
+SEARCH_TOLERANCE = 1e-4
+NEAR_SETTLE = 2.5e-9
+NEAR_OFFSETS = (-0.04, -0.02, 0.0, 0.02, 0.04)
+LOOP_NAMES = ["time", "v(refo)", "v(fb)", "v(xdut.vc)", "v(xdut.vc1)", "v(xdut.vreg)", "v(near)", "v(clk0)",
+              "v(clk90)", "v(xdut.up)", "v(dn)", "i(bdd)"]
+LOOP_FILES = {"tetvane.spice": "circuits/tetvane.sp"}
+SETTLING_NAMES = ["time", "v(refo)", "v(fb)", "v(vc)", "v(vc1)", "i(bdd)"]
+SETTLING_FILES = {"oscillator.spice": "circuits/behavioural/oscillator.sp"}
 
 
 def control_params(band, code, n=16):
@@ -190,83 +185,315 @@ def receiver_delay(env):
     return detector[0] - source[0], data["cpu_s"]
 
 
-def closed_loop(env, run, deck, files, names, values, start, lag=50e-12, length=None):
-    """Probe the first feedback edge after start, then rerun with the reference lag behind it.
+def copy_files(env, folder, files):
+    (env["dir"] / folder).mkdir(parents=True, exist_ok=True)
+    for name, source in files.items():
+        (env["dir"] / folder / name).write_text((REPO / source).read_text())
 
-    The pump is held until 0.5 ns after that edge, so the first reference edge clears the
-    detector and the loop starts from a phase error of minus lag. The run ends at 400 ns,
-    or length after the first reference edge.
+
+def loop_stimulus(values, tfirst, thold, stop, after_first=None):
+    merged = {"tmax": f"{LOOP_TMAX * 1e12:.0f}p", "fstep": 0, "tstep": "0", **values}
+    merged.update({name: f"{(tfirst + delay) * 1e12:.2f}p" for name, delay in (after_first or {}).items()})
+    merged.update(tfirst=f"{tfirst * 1e12:.2f}p", thold=f"{thold * 1e12:.2f}p", tstop=f"{stop * 1e12:.0f}p")
+    return params_stimulus(merged)
+
+
+def closed_loop(env, run, deck, files, names, values, start, lag=PHASE_STEP, length=None, first_edge=None,
+                after_first=None):
+    """Rerun a deck with the reference lag behind its first feedback edge after start.
+
+    The first edge comes from a probe run of the same deck, unless first_edge
+    gives it. The pump is held until 0.5 ns after that edge, so the first
+    reference edge clears the detector and the loop starts from a phase error of
+    minus lag. The run ends at 400 ns, or length after the first reference edge.
+    after_first names parameters set to a time after the first reference edge.
     """
-    for folder in (run + "_probe", run):
-        (env["dir"] / folder).mkdir(parents=True, exist_ok=True)
-        for name, source in files.items():
-            (env["dir"] / folder / name).write_text((BENCHES.parent / source).read_text())
+    copy_files(env, run, files)
     receiver, cpu = receiver_delay(env)
-
-    def stimulus(tfirst, thold, stop):
-        merged = dict(values, tfirst=f"{tfirst * 1e12:.2f}p", thold=f"{thold * 1e12:.2f}p", tstop=f"{stop * 1e12:.0f}p",
-                      tmax="5p")
-        return "".join(f".param {name}={value}\n" for name, value in merged.items())
-
-    # Up to the first feedback edge the two runs are the same circuit from the same state.
-    probe_stop = round(start + 2e-9, 12)
-    probe = simulate(env, run + "_probe", deck, stimulus(1.0, 1.0, probe_stop), probe_stop, names)
-    edges = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, "rise")
-    edges = edges[edges > start]
-    if len(edges) != 1:
-        raise BenchError(f"{run} probe: {len(edges)} feedback edges within 2 ns of the restart, one expected")
-    tfirst = edges[0] + lag - receiver
+    if first_edge is None:
+        first_edge, seconds = probe_edge(env, run + "_probe", deck, files, names, values, start)
+        cpu += seconds
+    tfirst = first_edge + lag - receiver
+    thold = first_edge + 0.5e-9
     stop = 400e-9 if length is None else round(tfirst + length, 12)
-    data = simulate(env, run, deck, stimulus(tfirst, edges[0] + 0.5e-9, stop), stop, names)
-    data["cpu_s"] += cpu + probe["cpu_s"]
-    data["tfirst"] = tfirst
+    data = simulate(env, run, deck, loop_stimulus(values, tfirst, thold, stop, after_first), stop, names)
+    data["cpu_s"] += cpu
+    data.update(tfirst=tfirst, thold=thold, first_edge=first_edge)
     return data, receiver
 
 
-LOOP_NAMES = ["time", "v(refo)", "v(fb)", "v(xdut.vc)", "v(xdut.vc1)", "v(xdut.vreg)", "v(near)", "v(clk0)",
-              "v(clk90)", "v(xdut.up)", "v(dn)", "i(bdd)"]
-LOOP_FILES = {"tetvane.spice": "circuits/tetvane.sp"}
+def probe_edge(env, run, deck, files, names, values, start):
+    """The first feedback edge after start in a short run with the reference off and the pump held.
+
+    Up to that edge a loop run is the same circuit from the same state.
+    """
+    copy_files(env, run, files)
+    stop = round(start + 2e-9, 12)
+    probe = simulate(env, run, deck, loop_stimulus(values, 1.0, 1.0, stop), stop, names)
+    edges = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, "rise")
+    edges = edges[edges > start]
+    if len(edges) != 1:
+        raise BenchError(f"{run}: {len(edges)} feedback edges within 2 ns of the restart, one expected")
+    return edges[0], probe["cpu_s"]
+
+
+def next_level(volts, hertz, target, slope):
+    """Next control voltage of a lock search: along `slope` from the first point, then by the secant."""
+    if len(volts) != len(hertz) or not volts:
+        raise BenchError("the search needs one frequency for each voltage")
+    if len(volts) > 1:
+        slope = (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    if not slope > 0:
+        raise BenchError(f"the ring does not speed up with VC in the search: {list(zip(volts, hertz))}")
+    return round(volts[-1] + (target - hertz[-1]) / slope, 6)
+
+
+def whole_lock_search(env, band, code, guess, kvco, target):
+    """The control voltage at which the whole transistor deck runs at the target, with the pump held.
+
+    Each run releases the counter at RESTART and times three fb periods. The first
+    step uses the ring's slope, the later ones the secant. The last run is also
+    the probe of the loop runs: up to the first feedback edge it is the same.
+    """
+    values = dict(control_params(band, code), trestart=f"{RESTART * 1e9:.0f}n")
+    stop = RESTART + 3.5 * PERIOD + 0.5e-9
+    volts, hertz, cpu = [], [], 0.0
+    level = guess
+    for attempt in range(5):
+        values["vlock"] = f"{level:.6f}"
+        run = f"lock_search{attempt}"
+        copy_files(env, run, LOOP_FILES)
+        data = simulate(env, run, "loop.sp", loop_stimulus(values, 1.0, 1.0, stop), stop, ["v(fb)"])
+        cpu += data["cpu_s"]
+        edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
+        edges = edges[edges > RESTART]
+        if len(edges) < 4:
+            raise BenchError(f"{run}: {len(edges)} feedback edges after the restart, 4 needed")
+        measured = 16 * 3 / (edges[3] - edges[0])
+        volts.append(level)
+        hertz.append(measured)
+        emit(f"search{attempt}_error_ppm", (measured / target - 1) * 1e6)
+        if abs(measured / target - 1) < SEARCH_TOLERANCE:
+            return level, edges[0], list(zip(volts, hertz)), cpu
+        level = next_level(volts, hertz, target, kvco)
+        if not WINDOW[0] <= level <= WINDOW[1]:
+            raise BenchError(f"lock search left the window at {level} V: {list(zip(volts, hertz))}")
+    raise BenchError(f"no whole-deck lock voltage within {SEARCH_TOLERANCE:.0e}: {list(zip(volts, hertz))}")
+
+
+def lock_band_fit(env, jobs, band, coarse, target, tmax):
+    """Ring points of the lock band near its lock voltage, the lock voltage and the cubic through them.
+
+    The points settle for NEAR_SETTLE, and two lie 1.5 mV either side of the lock
+    voltage, so the table the model reads is good to about 1e-4 there. No point
+    is kept within 0.5 mV of it: the model steps its ring phase in 1 ps pieces
+    while VC sits on a breakpoint of the ring table, which makes a long run in
+    lock take minutes.
+    """
+    levels, hertz = coarse
+    estimate = float(np.interp(target, hertz, levels))
+
+    def measure_levels(points):
+        def one(level):
+            guess = 0.9 * float(np.interp(level, levels, hertz))
+            return ring_level(env, band, level, guess, tmax=tmax, settle=NEAR_SETTLE,
+                              run=f"near_band{band}_vc{level * 1000:.2f}")
+        with ThreadPoolExecutor(jobs) as pool:
+            return list(pool.map(one, points))
+
+    def cubic(results, centre):
+        offsets = np.array([result[1] - centre for result in results])
+        found = np.array([result[2] for result in results])
+        coefficients = np.polyfit(offsets, found, 3)
+        residual = np.max(np.abs(np.polyval(coefficients, offsets) / found - 1))
+        if residual > 1e-3:
+            raise BenchError(f"cubic fit of band {band} misses a point by {residual:.2%}")
+        roots = [root.real for root in np.roots(coefficients - [0, 0, 0, target])
+                 if abs(root.imag) < 1e-12 and offsets.min() <= root.real <= offsets.max()]
+        if len(roots) != 1:
+            raise BenchError(f"band {band} meets {target / 1e9:.3f} GHz {len(roots)} times near {centre:.4f} V")
+        return centre + roots[0], coefficients
+
+    first = measure_levels([round(estimate + offset, 5) for offset in NEAR_OFFSETS])
+    vlock, _ = cubic(first, estimate)
+    second = measure_levels([round(vlock + offset, 6) for offset in (-0.0015, 0.0015)])
+    results = sorted([result for result in first if abs(result[1] - vlock) > 0.0005] + second,
+                     key=lambda result: result[1])
+    vlock, _ = cubic(results, vlock)
+    vlock = round(vlock, 6)
+    _, (k3, k2, k1, f0) = cubic(results, vlock)
+    fit = {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "v0": vlock}
+    near = ([result[1] for result in results], [result[2] for result in results])
+    return near, vlock, fit, sum(result[-1] for result in results)
+
+
+def merged_table(coarse, near):
+    """A band's table from coarse levels with the near-lock points put in their place."""
+    low, high = min(near[0]), max(near[0])
+    points = [(v, f) for v, f in zip(*coarse) if v < low - 1e-9 or v > high + 1e-9] + list(zip(*near))
+    points.sort()
+    volts, hertz = [point[0] for point in points], [point[1] for point in points]
+    if np.any(np.diff(hertz) <= 0):
+        raise BenchError(f"the merged ring table does not rise with VC: {points}")
+    return volts, hertz
+
+
+def loop_blocks(env, jobs, tmax):
+    """The model's parameters for the loop comparison: every block, each band at the window's ends and the
+    preset level, and the lock band of N = 16 near its lock voltage."""
+    cells_filter = filter_values(env["cells"], env["rscale"], env["cscale"])
+    with ThreadPoolExecutor(jobs) as pool:
+        detector_job = pool.submit(detector_block, env)
+        preset_job = pool.submit(preset_block, env)
+        pump_job = pool.submit(pump_block, env, 1)
+        detector, _, detector_cpu = detector_job.result()
+        preset, _, preset_cpu = preset_job.result()
+        pump, _, pump_cpu = pump_job.result()
+    levels = sorted({WINDOW[0], round(preset["level_v"], 3), WINDOW[1]})
+    rings, ring_cpu = ring_tables(env, jobs, levels)
+    target = 16 * REFERENCE_HZ
+    band, _ = search_lock(rings, preset["level_v"], target)
+    near, vlock, fit, near_cpu = lock_band_fit(env, jobs, band, rings[band], target, tmax)
+    rings[band] = merged_table(rings[band], near)
+    with ThreadPoolExecutor(jobs) as pool:
+        regulator_job = pool.submit(regulator_block, env, band, vlock)
+        divider_job = pool.submit(divider_block, env, band, vlock, target)
+        regulator, regulator_cpu = regulator_job.result()
+        divider, divider_cpu = divider_job.result()
+    run = f"loop bench, {env['name']}, schematic, for the comparison"
+    content = model_parameters(env, run, cells_filter, pump, detector, preset, regulator, rings, divider, code_table())
+    path = write_parameters(env["dir"] / f"loop_model_{env['name']}.json", content)
+    cpu = detector_cpu + preset_cpu + pump_cpu + ring_cpu + near_cpu + regulator_cpu + divider_cpu
+    return model.load_parameters(path), band, vlock, fit, cpu
+
+
+def model_response(parameters, data, vc_name, vc1_name, band, code, threshold):
+    """The model from the run's state at its first feedback edge, fed with the run's own reference edges:
+    its reference edges and phase error per cycle."""
+    ref_rises = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
+    ref_falls = measure.crossings(data["time"], data["v(refo)"], threshold, "fall")
+    start = data["first_edge"] - parameters.divider_delay
+    vc, vc1 = (float(np.interp(start, data["time"], data[name])) for name in (vc_name, vc1_name))
+    run = model.simulate(parameters, ref_rises, ref_falls, stop=float(data["time"][-1]),
+                         controls=[(data["thold"], {"hold": False})], n=16, band=band, code=code, vc=vc, vc1=vc1,
+                         vreg=vc, enable=True, preset=False, hold=True, restart=False, time=start)
+    paired = np.isfinite(run.phase_error)
+    return run.ref_rises[paired], run.phase_error[paired]
+
+
+def transistor_response(env, data):
+    threshold = env["vdd"] / 2
+    ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
+    return measure.pair_edges(ref, fb, PERIOD)
+
+
+def step_run(env, kind, values, first_edge, length, lag, after_first=None):
+    """One closed-loop run at this corner: the whole deck at tt, the behavioural settling deck elsewhere."""
+    if env["name"] == "tt":
+        data, _ = closed_loop(env, kind, "loop.sp", LOOP_FILES, LOOP_NAMES, values, RESTART, lag=lag,
+                              length=length, first_edge=first_edge, after_first=after_first)
+        data.update(vc_name="v(xdut.vc)", vc1_name="v(xdut.vc1)")
+    else:
+        data, _ = closed_loop(env, kind, "settling.sp", SETTLING_FILES, SETTLING_NAMES, values, RESTART, lag=lag,
+                              length=length, first_edge=first_edge, after_first=after_first)
+        data.update(vc_name="v(vc)", vc1_name="v(vc1)")
+    return data
+
+
+def settle_cycles(parameters, band, code, vlock):
+    """Reference cycles after a PHASE_STEP step until the model's phase error stays within half the lock
+    window."""
+    state = dict(n=16, band=band, code=code, vc=vlock, vc1=vlock, vreg=vlock, enable=True, preset=False,
+                 hold=False, restart=False)
+    rises, falls = model.reference_edges(parameters.divider_delay, 100, PERIOD, step_index=1,
+                                         phase_step=PHASE_STEP)
+    run = model.simulate(parameters, rises, falls, stop=rises[-1] + PERIOD / 4, **state)
+    outside = np.flatnonzero(~(np.abs(run.phase_error) <= LOCK_WINDOW / 2))
+    if len(outside) and outside[-1] >= len(rises) - 1:
+        raise BenchError("the model does not settle within 100 cycles of a phase step")
+    return int(outside[-1]) + 1 if len(outside) else 1
 
 
 def loop(env, jobs):
     target = 16 * REFERENCE_HZ
-    code = 14
-    band, vlock, cpu = lock_point(env, jobs, target)
+    tmax = LOOP_TMAX if env["name"] == "tt" else 2e-12
+    parameters, band, vlock, fit, cpu = loop_blocks(env, jobs, tmax)
+    code = parameters.code(16, band)
     emit("lock_band", band, "{:d}")
     emit("lock_vc_v", vlock)
     emit("pump_code", code, "{:d}")
-    values = dict(control_params(band, code), vlock=vlock, trestart="25n")
-
-    # detector and pump offsets of the mismatch seeds, alongside the loop runs
-    side = ThreadPoolExecutor(1)
-    pending_offsets = side.submit(offsets, env, jobs, vlock, code)
+    emit("kvco_lock_ghz_per_v", fit["k1"] / 1e9)
+    values = control_params(band, code)
+    values["trestart"] = f"{RESTART * 1e9:.0f}n"
 
     if env["name"] == "tt":
-        # the whole loop on transistors
-        data, receiver = closed_loop(env, "loop", "loop.sp", LOOP_FILES, LOOP_NAMES, values, 25e-9)
-        cpu += data["cpu_s"]
-        locked, final = settle_figures(env, data, "v(xdut.vc)", "")
-        emit("transistor_locked", locked, "{:d}")
-        emit("receiver_delay_ps", receiver * 1e12)
-        emit("run_cpu_min", data["cpu_s"] / 60)
+        vlock, first_edge, steps, seconds = whole_lock_search(env, band, code, vlock, fit["k1"], target)
+        emit("whole_lock_vc_v", vlock)
+        emit("whole_lock_runs", len(steps), "{:d}")
+        emit("lock_search_cpu_min", seconds / 60)
+        values["vlock"] = f"{vlock:.6f}"
+        run_name, prefix = "whole transistor loop", ""
     else:
-        # behavioural oscillator and dividers for the settling, ten transistor cycles for the count
-        locked, final, seconds = settling_run(env, jobs, band, vlock, values, "behavioural_")
-        cycles_right, seconds_ten = ten_cycles(env, values)
-        cpu += seconds + seconds_ten
-        locked = int(locked and cycles_right)
-    nominal, shifts, seconds = pending_offsets.result()
-    side.shutdown()
+        values.update(fit, vlock=f"{vlock:.6f}", tstart=f"{RESTART * 1e9:.0f}n")
+        first_edge, seconds = probe_edge(env, "settling_probe", "settling.sp", SETTLING_FILES, SETTLING_NAMES,
+                                         values, RESTART)
+        run_name = "behavioural settling run (detector, pump, filter and preset on transistors)"
+        prefix = "behavioural_"
     cpu += seconds
+
+    # Both runs start from vlock: the phase step from a 50 ps lag, the frequency step from aligned edges.
+    cycles = settle_cycles(parameters, band, code, vlock) + LOCK_CYCLES + 2
+    emit("phase_step_cycles", cycles, "{:d}")
+    frequency_length = (STEP_CYCLES + RESPONSE_CYCLES) * PERIOD - PERIOD / 4
+    values_step = dict(values, fstep=FREQUENCY_STEP * REFERENCE_HZ)
+    with ThreadPoolExecutor(2) as pool:
+        phase_job = pool.submit(step_run, env, "phase_step", values, first_edge, cycles * PERIOD - PERIOD / 4,
+                                PHASE_STEP)
+        frequency_job = pool.submit(step_run, env, "frequency_step", values_step, first_edge, frequency_length,
+                                    0.0, {"tstep": (STEP_CYCLES - 0.5) * PERIOD})
+        phase, frequency = phase_job.result(), frequency_job.result()
+    cpu += phase["cpu_s"] + frequency["cpu_s"]
+
+    # lock from the phase step, static phase error from the cycles before the frequency step
+    locked, _ = settle_figures(env, phase, phase["vc_name"], prefix)
+    t_ref, error = transistor_response(env, frequency)
+    before = t_ref < frequency["tfirst"] + (STEP_CYCLES - 0.5) * PERIOD
+    final = measure.static_phase_error(t_ref[before], t_ref[before] + error[before], PERIOD, LOCK_CYCLES)
+    print(f"phase step run: {run_name}", flush=True)
+    emit("phase_step_run_cpu_min", phase["cpu_s"] / 60)
+    print(f"frequency step run: {run_name}", flush=True)
+    emit("frequency_step_run_cpu_min", frequency["cpu_s"] / 60)
+    emit("static_phase_error_nominal_ps", final * 1e12)
+
+    # model against transistors
+    threshold = env["vdd"] / 2
+    phase_error = comparison(env, parameters, phase, band, code, threshold, "phase_step")
+    emit("phase_step_error_pct", phase_error)
+    raw, relative = comparison(env, parameters, frequency, band, code, threshold, "frequency_step",
+                               step_at=frequency["tfirst"] + (STEP_CYCLES - 0.5) * PERIOD)
+    emit("frequency_step_error_pct", relative)
+    emit("frequency_step_error_raw_pct", raw)
+
+    if env["name"] == "tt":
+        emit("transistor_locked", locked, "{:d}")
+    else:
+        cycles_right, seconds = ten_cycles(env, control_params(band, code) | {"vlock": f"{vlock:.6f}",
+                                                                              "trestart": values["trestart"]})
+        cpu += seconds
+        locked = int(locked and cycles_right)
     emit("locked", locked, "{:d}")
+    emit("cpu_min", cpu / 60)
+
+    # detector and pump offsets of the mismatch seeds
+    nominal, shifts, seconds = offsets(env, jobs, vlock, code)
     emit("offset_nominal_ps", nominal * 1e12)
     emit("offset_shift_sigma_ps", np.std(shifts) * 1e12)
+    emit("offset_cpu_min", seconds / 60)
     if locked:
         # the static phase error of the worst seed: the closed-loop figure moved by that seed's offset
         worst = max((final + shift for shift in shifts), key=abs)
-        emit("static_phase_error_nominal_ps", final * 1e12)
         emit("static_phase_error_ps", worst * 1e12)
-    emit("cpu_min", cpu / 60)
     return locked
 
 
@@ -358,8 +585,6 @@ def settle_figures(env, data, vc_name, prefix):
     if locked:
         final = measure.static_phase_error(ref, fb, PERIOD, LOCK_CYCLES)
         emit(prefix + "settling_ns", measure.settling_time(t_ref, error - final, 5e-12) * 1e9)
-        if prefix:
-            emit(prefix + "static_phase_error_ps", final * 1e12)
     if prefix:
         emit(prefix + "locked", locked, "{:d}")
     emit(prefix + "initial_error_ps", error[0] * 1e12)
@@ -372,31 +597,26 @@ def settle_figures(env, data, vc_name, prefix):
     return locked, final
 
 
-def ring_fit(env, jobs, band, vlock):
-    """Cubic of the band's frequency around the lock voltage, for the behavioural oscillator."""
-    levels = [round(vlock + step, 4) for step in (-0.04, -0.02, 0.0, 0.02, 0.04)]
-    with ThreadPoolExecutor(jobs) as pool:
-        points = list(pool.map(lambda level: ring_point(env, band, level), levels))
-    offsets = np.array([point[1] - vlock for point in points])
-    hertz = np.array([point[2] for point in points])
-    k3, k2, k1, f0 = np.polyfit(offsets, hertz, 3)
-    residual = np.max(np.abs(np.polyval([k3, k2, k1, f0], offsets) / hertz - 1))
-    if residual > 1e-3:
-        raise BenchError(f"cubic fit of band {band} misses a point by {residual:.2%}")
-    return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "v0": vlock}, sum(point[-1] for point in points)
+def comparison(env, parameters, data, band, code, threshold, name, step_at=None):
+    """Agreement of the model with a run, in percent of the run's largest phase error. With step_at, the
+    raw figure and the one in which each response is taken from its own mean over the LOCK_CYCLES cycles
+    before the step."""
+    t_ref, error = transistor_response(env, data)
+    model_ref, model_error = model_response(parameters, data, data["vc_name"], data["vc1_name"], band, code,
+                                            threshold)
+    index = np.searchsorted(model_ref, t_ref).clip(0, len(model_ref) - 1)
+    matched = np.where(np.abs(model_ref[index] - t_ref) < PERIOD / 4, model_error[index], np.nan)
+    np.savetxt(env["dir"] / f"{name}_comparison.csv", np.column_stack([t_ref, error, matched]),
+               header="t_ref_s transistor_s model_s", fmt="%.6e")
+    raw = measure.agreement_pct(t_ref, error, model_ref, model_error, PERIOD)
+    if step_at is None:
+        return raw
+    before = (t_ref < step_at) & (t_ref >= step_at - LOCK_CYCLES * PERIOD)
+    model_before = (model_ref < step_at) & (model_ref >= step_at - LOCK_CYCLES * PERIOD)
+    relative = measure.agreement_pct(t_ref, error - np.mean(error[before]), model_ref,
+                                     model_error - np.mean(model_error[model_before]), PERIOD)
+    return raw, relative
 
-
-def settling_run(env, jobs, band, vlock, values, prefix):
-    """The loop with the detector, pump, filter and preset on transistors, oscillator and divider behavioural."""
-    fit, cpu = ring_fit(env, jobs, band, vlock)
-    emit(prefix + "kvco_ghz_per_v", fit["k1"] / 1e9)
-    merged = dict(values, **fit, tstart="25n")
-    files = {"oscillator.spice": "circuits/behavioural/oscillator.sp"}
-    names = ["time", "v(refo)", "v(fb)", "v(vc)", "i(bdd)"]
-    data, _ = closed_loop(env, "settling", "settling.sp", files, names, merged, 25e-9)
-    locked, final = settle_figures(env, data, "v(vc)", prefix)
-    emit(prefix + "run_cpu_min", data["cpu_s"] / 60)
-    return locked, final, cpu + data["cpu_s"]
 
 # BLOCKS
 # Block figures for the loop model, measured through each subcircuit's ports.
@@ -503,11 +723,6 @@ def filter_values(cells, rscale, cscale, wscale=1.0):
     if missing:
         raise BenchError(f"the filter has no {', '.join(missing)}")
     return {"r_ohm": values["r"], "c1_f": values["c1"], "c2_f": values["c2"]}
-
-
-def sweep_levels(step):
-    count = round((SWEEP[1] - SWEEP[0]) / step)
-    return SWEEP[0], SWEEP[1], step, count
 
 
 def dc_run(env, run, deck, values, sweep, step, names):
@@ -657,8 +872,8 @@ def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RI
 
 
 def ring_tables(env, jobs, levels, bands=BANDS, name="ring_tables.csv"):
-    """f(VC) of every band at every level. Levels run from the top down within a band, each run sized from
-    the one above, and each band's top level from the band below it."""
+    """f(VC) of every band at every level. Each run is sized from the next slower band at the same level,
+    and the slowest band from its own level above, so the bands run as a wave from the top left."""
     levels = sorted(levels, reverse=True)
     found = {band: {} for band in bands}
     rows = []
@@ -670,15 +885,15 @@ def ring_tables(env, jobs, levels, bands=BANDS, name="ring_tables.csv"):
                 if band in pending.values() or len(done) == len(levels):
                     continue
                 level = levels[len(done)]
-                if done:
+                if band != bands[0]:
+                    if level not in found[band - 1]:
+                        continue
+                    guess = found[band - 1][level]
+                elif done:
                     known = sorted(done)
                     guess = measure.ring_estimate(level, known, [done[v] for v in known], RING_THRESHOLD, RING_EXPONENT)
-                elif band == bands[0]:
-                    guess = RING_FIRST_GUESS_HZ
-                elif levels[0] in found[band - 1]:
-                    guess = found[band - 1][levels[0]]
                 else:
-                    continue
+                    guess = RING_FIRST_GUESS_HZ
                 pending[pool.submit(ring_level, env, band, level, guess)] = band
             if not pending:
                 break
@@ -725,7 +940,7 @@ def regulator_block(env, band, level):
 
 def divider_block(env, band, level, hertz):
     """Delay from the prescaler's clock tap (t4) rising to fb rising, at counter ratio 5."""
-    restart = 1e-9
+    restart = 4e-9
     stop = restart + 12 / hertz + 0.3e-9
     values = dict(band_values(band), vlevel=level, trestart=f"{restart * 1e12:.0f}p", tstop=f"{stop * 1e12:.0f}p",
                   tmax="4p")
@@ -955,8 +1170,83 @@ def model_bench(env, jobs):
 
 
 def logic_figures(env, path):
-    raise BenchError("the logic's cocotb harness (model/cosim) is not in this branch, so lock and relock "
-                     "times are not measured")
+    """Lock and relock times with the logic closed around the model in cocotb, and the cold start at N = 16
+    for the plot."""
+    wanted = (*cosim.LOCK_TIME_CASES, *cosim.RELOCK_CASES)
+    cases = [dict(case, trace=True) if case["name"] == "cold_start_n16" else case
+             for case in cosim.CASES if case["name"] in wanted]
+    if sorted(case["name"] for case in cases) != sorted(wanted):
+        raise BenchError(f"the cosim harness lacks some of the cases {wanted}")
+    try:
+        results = cosim.run(path, cases, env["dir"] / "cosim")
+    except cosim.CosimError as error:
+        raise BenchError(str(error)) from None
+    for name in wanted:
+        if not results[name]["passed"]:
+            print(f"cosim case {name} failed: {'; '.join(results[name]['failures'])}", flush=True)
+
+    figures = {}
+    for key, names in (("lock_time_s", cosim.LOCK_TIME_CASES), ("relock_time_s", cosim.RELOCK_CASES)):
+        found = [(name, results[name]["figures"].get(key)) for name in names]
+        missing = [name for name, value in found if value is None]
+        if missing:
+            raise BenchError(f"no {key} from the cosim cases {', '.join(missing)}")
+        for name, value in found:
+            emit(f"{key[:-2]}_{name}_us", value * 1e6)
+        figures[key] = measure.extreme(found, key=lambda item: item[1], pick="max")
+    emit("lock_time_us", figures["lock_time_s"][1] * 1e6)
+    print(f"lock time: worst case {figures['lock_time_s'][0]}", flush=True)
+    emit("relock_time_us", figures["relock_time_s"][1] * 1e6)
+    cold_start_trace(env, path, results["cold_start_n16"])
+
+
+def cold_start_trace(env, path, result):
+    """Replay the cosim cold start on the model from the logic's recorded outputs: VC, band and phase error
+    against time, written to model_lock.csv and model_lock_band.csv."""
+    parameters = model.load_parameters(path)
+    raw = json.loads(Path(path).read_text())
+    period = 1 / raw["reference_hz"]
+    rises, falls = targets.reference_edges(1500 * period + 4e-6, period)
+    outputs = {"en": 0, "regen": 0}
+    controls, bands, closed = [], [], None
+    for time, name, value in result["trace"]:
+        if name == "pre" and value == 0:
+            closed = time
+        change = {}
+        if name == "msel":
+            change["n"] = 2 * (value + 5)
+        elif name == "band":
+            change["band"] = value
+            bands.append((time, value))
+        elif name == "icp":
+            change["code"] = value
+        elif name in ("en", "regen"):
+            outputs[name] = value
+            change["enable"] = bool(outputs["en"] and outputs["regen"])
+        elif name in ("pre", "hold", "restart"):
+            change[{"pre": "preset"}.get(name, name)] = bool(value)
+        if change:
+            controls.append((time, change))
+    stop = result["figures"]["sim_time_s"]
+    run = model.simulate(parameters, rises[rises < stop], falls[falls < stop], stop=stop, sample_period=2e-9,
+                         controls=controls, n=16, band=4, code=14, enable=False, preset=False, hold=True,
+                         restart=True, time=0.0)
+    locked = result["figures"]["lock_time_s"]
+    if closed is None or closed > locked:
+        raise BenchError("the cold start shows no release of the preset before LOCK")
+    replayed = float(np.interp(locked, run.sample_time, run.vc))
+    emit("cold_start_replay_error_uv", (replayed - result["figures"]["vc_at_lock_v"]) * 1e6)
+    if abs(replayed - result["figures"]["vc_at_lock_v"]) > 1e-4:
+        raise BenchError(f"the replayed cold start has VC = {replayed:.4f} V at LOCK, the cosim "
+                         f"{result['figures']['vc_at_lock_v']:.4f} V")
+    np.savetxt(env["dir"] / "model_lock.csv", np.column_stack([run.sample_time, run.vc]), header="time_s vc_v",
+               fmt="%.6e")
+    np.savetxt(env["dir"] / "model_lock_phase.csv", np.column_stack([run.ref_rises, run.phase_error]),
+               header="t_ref_s error_s", fmt="%.6e")
+    if not bands or bands[0][0] > 0:
+        bands.insert(0, (0.0, 4))
+    np.savetxt(env["dir"] / "model_lock_band.csv", np.array(bands),
+               header=f"time_s band close_s={closed:.6e} lock_s={locked:.6e}", fmt=["%.6e", "%d"])
 
 
 # MAIN

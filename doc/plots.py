@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet plots from the ring and loop bench runs at the typical corner."""
+"""Draw the datasheet plots from the ring, loop and model bench runs at the typical corner."""
 
 import argparse
 import sys
@@ -55,12 +55,54 @@ def lock(phase, control, out):
     figure.savefig(out)
 
 
+def model_lock(control, phase, bands, out):
+    vc = np.loadtxt(control)
+    error = np.loadtxt(phase)
+    changes = np.loadtxt(bands, ndmin=2)
+    with open(bands) as handle:
+        events = dict(field.split("=") for field in handle.readline().lstrip("# ").split()[2:])
+    closed, locked = float(events["close_s"]), float(events["lock_s"])
+    end = vc[-1, 0]
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5, 5.4), dpi=110, sharex=True,
+                                                 gridspec_kw={"height_ratios": [3, 1.2, 3]})
+    top.plot(vc[:, 0] * 1e6, vc[:, 1] * 1e3, linewidth=0.8)
+    top.set_ylabel("VC (mV)")
+    steps = np.vstack([changes, [end, changes[-1, 1]]])
+    middle.step(steps[:, 0] * 1e6, steps[:, 1], where="post", linewidth=0.8)
+    middle.set_ylabel("band")
+    middle.set_ylim(-0.5, 7.5)
+    middle.set_yticks([0, 2, 4, 6])
+
+    # The phase error means something only once the loop is closed.
+    after = error[:, 0] >= closed
+    bottom.plot(error[after, 0] * 1e6, error[after, 1] * 1e12, marker=".", markersize=2, linewidth=0.6)
+    bottom.axhspan(-25, 25, color="0.9", zorder=0)
+    bottom.set_ylabel("feedback - reference (ps)")
+    bottom.set_xlabel("time from reset release (us), LOCK at the dashed line")
+    for axes in (top, middle, bottom):
+        axes.axvline(locked * 1e6, color="0.5", linestyle="--", linewidth=0.8)
+        axes.grid(alpha=0.3)
+    top.set_title("Cold start at N = 16, loop model with the logic, tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", help="folder holding the sign-off runs, e.g. build/signoff")
+    parser.add_argument("plots", nargs="*", default=["tuning", "lock"], help="tuning, lock or model")
     args = parser.parse_args()
-    tuning(newest(args.build, "ring", "curves.csv"), HERE / "tuning_tt.png")
-    lock(newest(args.build, "loop", "phase_error.csv"), newest(args.build, "loop", "control.csv"), HERE / "lock_tt.png")
+    for name in args.plots:
+        if name == "tuning":
+            tuning(newest(args.build, "ring", "curves.csv"), HERE / "tuning_tt.png")
+        elif name == "lock":
+            lock(newest(args.build, "loop", "phase_error.csv"), newest(args.build, "loop", "control.csv"),
+                 HERE / "lock_tt.png")
+        elif name == "model":
+            model_lock(newest(args.build, "model", "model_lock.csv"), newest(args.build, "model", "model_lock_phase.csv"),
+                       newest(args.build, "model", "model_lock_band.csv"), HERE / "model_lock_tt.png")
+        else:
+            sys.exit(f"error: no plot named {name}")
     return 0
 
 

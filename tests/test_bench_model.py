@@ -206,3 +206,56 @@ def test_hold_margin_of_a_low_clamp(parameters):
     (margin, sign, rail), _ = tetvane.hold_margin(low, 0.40, 1e-9)
     assert (sign, rail) == (-1, "ground")
     assert margin == pytest.approx(0.12, abs=2e-3)
+
+
+# LOOP RUNS
+
+def test_next_level_first_along_the_slope_then_by_secant():
+    assert tetvane.next_level([0.40], [3.9e9], 4.0e9, 20e9) == pytest.approx(0.405)
+    assert tetvane.next_level([0.40, 0.405], [3.9e9, 4.01e9], 4.0e9, 20e9) == pytest.approx(0.405 - 0.01 / 22, abs=1e-6)
+    assert tetvane.next_level([0.40], [4.1e9], 4.0e9, 20e9) == pytest.approx(0.395)
+
+
+@pytest.mark.parametrize("volts, hertz, slope", [([], [], 1e9), ([0.4], [4e9, 4.1e9], 1e9), ([0.4], [3.9e9], -1e9),
+                                                 ([0.40, 0.41], [4.0e9, 3.9e9], 1e9)])
+def test_next_level_rejects(volts, hertz, slope):
+    with pytest.raises(tetvane.BenchError):
+        tetvane.next_level(volts, hertz, 4e9, slope)
+
+
+def test_merged_table_puts_near_points_in_place():
+    coarse = ([0.30, 0.40, 0.45], [2.0e9, 3.5e9, 4.5e9])
+    near = ([0.38, 0.41, 0.42], [3.1e9, 3.7e9, 3.9e9])
+    volts, hertz = tetvane.merged_table(coarse, near)
+    assert volts == [0.30, 0.38, 0.41, 0.42, 0.45]
+    assert hertz == [2.0e9, 3.1e9, 3.7e9, 3.9e9, 4.5e9]
+    with pytest.raises(tetvane.BenchError):
+        tetvane.merged_table(coarse, ([0.38, 0.41], [3.1e9, 4.6e9]))
+
+
+def test_loop_stimulus_places_times_after_the_first_edge():
+    text = tetvane.loop_stimulus({"vlock": 0.42, "fstep": 250e3}, 26e-9, 26.5e-9, 200e-9, {"tstep": 78e-9})
+    values = dict(line.split()[1].split("=") for line in text.splitlines())
+    assert values["tstep"] == "104000.00p"
+    assert values["tfirst"] == "26000.00p" and values["thold"] == "26500.00p" and values["tstop"] == "200000p"
+    assert values["fstep"] == "250000.0" and values["tmax"] == "5p"
+    assert tetvane.loop_stimulus({}, 26e-9, 26.5e-9, 200e-9).count("fstep=0") == 1
+
+
+def test_skew_function_steps_between_cycles():
+    skews = [0, 0, -10e-12, 10e-12, 30e-12, -30e-12]
+    text = tetvane.skew_function(skews, 5e-9, 4e-9)
+    body = text.split("=", 1)[1].replace("50p", "50e-12").replace("tanh", "math.tanh")
+    for cycle, skew in enumerate(skews):
+        edge = 5e-9 + cycle * 4e-9
+        assert eval(body, {"math": math, "t": edge}) == pytest.approx(skew, abs=1e-15)
+
+
+def test_settle_cycles_of_the_example_loop(parameters):
+    cycles = tetvane.settle_cycles(parameters, 7, 14, parameters.lock_voltage(16, 7))
+    state = model.lock_state(parameters, 16, 7)
+    rises, falls = model.reference_edges(parameters.divider_delay, 100, 4e-9, step_index=1, phase_step=50e-12)
+    run = model.simulate(parameters, rises, falls, stop=rises[-1] + 1e-9, **state)
+    assert 2 < cycles < 60
+    assert np.all(np.abs(run.phase_error[cycles:]) <= 12.5e-12)
+    assert abs(run.phase_error[cycles - 1]) > 12.5e-12
