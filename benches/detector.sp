@@ -59,6 +59,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(refo) v(fb) v(up) v(dn) v(near)
+wrdata wave.txt v(refo) v(fb) v(up) v(dn) v(near) i(vvc)
 .endc
 .end

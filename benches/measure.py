@@ -465,8 +465,8 @@ def overlap(first, second):
     return max(0.0, min(a_start + a_width, b_start + b_width) - max(a_start, b_start))
 
 
-def value_at_zero(x, y, span):
-    """y at x = 0 from a straight line through the points with |x| within span."""
+def line_near_zero(x, y, span):
+    """Intercept and slope of the straight line through the points with |x| within span."""
     x, y = _vector("x", x), _vector("y", y)
     if x.size != y.size:
         raise MeasureError(f"x has {x.size} points and y has {y.size}")
@@ -476,8 +476,8 @@ def value_at_zero(x, y, span):
         raise MeasureError(f"points within {span:.3g} of zero are needed on both sides")
     if np.count_nonzero(inside) < 3:
         raise MeasureError("at least 3 points are needed near zero")
-    _, intercept = np.polyfit(x[inside], y[inside], 1)
-    return float(intercept)
+    slope, intercept = np.polyfit(x[inside], y[inside], 1)
+    return float(intercept), float(slope)
 
 
 def window_edges(skews, flags):

@@ -346,7 +346,7 @@ def loop_blocks(env, jobs, tmax):
         detector_job = pool.submit(detector_block, env)
         preset_job = pool.submit(preset_block, env)
         pump_job = pool.submit(pump_block, env, 1)
-        detector, _, detector_cpu = detector_job.result()
+        detector, charge, detector_cpu = detector_job.result()
         preset, _, preset_cpu = preset_job.result()
         pump, _, pump_cpu = pump_job.result()
     levels = sorted({WINDOW[0], round(preset["level_v"], 3), WINDOW[1]})
@@ -364,7 +364,9 @@ def loop_blocks(env, jobs, tmax):
     content = model_parameters(env, run, cells_filter, pump, detector, preset, regulator, rings, divider, code_table())
     path = write_parameters(env["dir"] / f"loop_model_{env['name']}.json", content)
     cpu = detector_cpu + preset_cpu + pump_cpu + ring_cpu + near_cpu + regulator_cpu + divider_cpu
-    return model.load_parameters(path), band, vlock, fit, cpu
+    parameters = model.load_parameters(path)
+    emit_charge(charge, parameters)
+    return parameters, band, vlock, fit, cpu
 
 
 def model_response(parameters, data, vc_name, vc1_name, band, code, threshold):
@@ -631,7 +633,7 @@ RING_STEP_MAX = 20e-12
 RING_FIRST_GUESS_HZ = 2e9
 RING_THRESHOLD = 0.20  # with RING_EXPONENT, a frequency law steeper than the ring's
 RING_EXPONENT = 3.0
-DETECTOR_SKEWS_PS = (0, 0, -10, 10, *(sign * skew for skew in range(30, 151, 10) for sign in (1, -1)))
+DETECTOR_SKEWS_PS = (0, 0, -10, 10, -20, 20, *(sign * skew for skew in range(30, 151, 10) for sign in (1, -1)))
 REGULATOR_STEP = 5e-3
 
 
@@ -798,13 +800,15 @@ def skew_function(skews, first, period):
 
 
 def detector_block(env):
-    """Detector on-time with the clocks aligned, and the half-width of its NEAR window."""
-    first = 5e-9
+    """Detector on-time with the clocks aligned, the half-width of its NEAR window, and the charge that the
+    pump puts on VC in a cycle against the skew of the clocks (at the pump's code 14 and VC held)."""
+    first = 20e-9
     skews = [skew * 1e-12 for skew in DETECTOR_SKEWS_PS]
     stop = first + len(skews) * PERIOD
     values = {"tfirst": f"{first * 1e9:.0f}n", "vlevel": sum(WINDOW) / 2, "tstop": f"{stop * 1e12:.0f}p", "tmax": "10p"}
     stimulus = skew_function(skews, first, PERIOD) + params_stimulus(values)
-    data = simulate(env, "detector", "detector.sp", stimulus, stop, ["v(refo)", "v(fb)", "v(up)", "v(dn)", "v(near)"])
+    data = simulate(env, "detector", "detector.sp", stimulus, stop,
+                    ["v(refo)", "v(fb)", "v(up)", "v(dn)", "v(near)", "i(vvc)"])
     threshold = env["vdd"] / 2
     ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
@@ -815,7 +819,7 @@ def detector_block(env):
     down = measure.pulses(data["time"], data["v(dn)"], threshold)
 
     # The first cycle clears what the detector held from power-up and is left out.
-    overlaps, near = [], []
+    overlaps, near, charges = [], [], []
     for edge in t_ref[1:]:
         pair = []
         for train in (up, down):
@@ -825,11 +829,15 @@ def detector_block(env):
             pair.append(found[0])
         overlaps.append(measure.overlap(*pair))
         near.append(bool(np.interp(edge + 0.9 * PERIOD, data["time"], data["v(near)"]) > threshold))
-    reset = measure.value_at_zero(skew[1:], overlaps, 30e-12)
+        charges.append(measure.charge(data["time"], data["i(vvc)"], edge - PERIOD / 4,
+                                      min(edge + 0.75 * PERIOD, data["time"][-1])))
+    reset, _ = measure.line_near_zero(skew[1:], overlaps, 30e-12)
     early, late = measure.window_edges(skew[1:], near)
-    np.savetxt(env["dir"] / "detector.csv", np.column_stack([skew[1:], overlaps, near]),
-               header="skew_s overlap_s near", fmt="%.6e")
-    return {"reset_s": reset, "near_window_s": (early + late) / 2}, (early, late), data["cpu_s"]
+    offset, gain = measure.line_near_zero(skew[1:], charges, 35e-12)
+    np.savetxt(env["dir"] / "detector.csv", np.column_stack([skew[1:], overlaps, near, charges]),
+               header="skew_s overlap_s near charge_c", fmt="%.6e")
+    extra = {"near_early_s": early, "near_late_s": late, "charge_offset_c": offset, "charge_gain_a": gain}
+    return {"reset_s": reset, "near_window_s": (early + late) / 2}, extra, data["cpu_s"]
 
 
 def band_values(band):
@@ -1054,8 +1062,8 @@ def measure_blocks(env, jobs, run, ring_bands=BANDS):
         divider, divider_cpu = divider_job.result()
 
     content = model_parameters(env, run, cells_filter, pump, detector, preset, regulator, rings, divider, code_table())
-    extra = {"clamp_low_v": clamps[0], "clamp_high_v": clamps[1], "hold_leak_max_a": hold_worst,
-             "near_early_s": window[0], "near_late_s": window[1], "lock_band": band, "lock_vc_v": vlock}
+    extra = dict(window, clamp_low_v=clamps[0], clamp_high_v=clamps[1], hold_leak_max_a=hold_worst, lock_band=band,
+                 lock_vc_v=vlock)
     cpu = detector_cpu + preset_cpu + pump_cpu + ring_cpu + regulator_cpu + divider_cpu
     return content, extra, cpu
 
@@ -1095,6 +1103,15 @@ def search_points(parameters):
             for vc in measure.lock_span(band, at_preset, table.vc, table.value, WINDOW):
                 points.append(model.linear.LockPoint(n, band, vc, parameters.code(n, band)))
     return points
+
+
+def emit_charge(extra, parameters):
+    """The detector and pump's charge per cycle near aligned clocks: its slope against the skew, and the
+    charge at zero skew, which the model's interface does not carry."""
+    emit("detector_charge_gain_ua", extra["charge_gain_a"] * 1e6)
+    emit("detector_charge_offset_fc", extra["charge_offset_c"] * 1e15)
+    emit("detector_offset_ps", -extra["charge_offset_c"] / extra["charge_gain_a"] * 1e12)
+    emit("pump_gain_ratio", extra["charge_gain_a"] / (parameters.icp(sum(WINDOW) / 2, PUMP_CODE)))
 
 
 def emit_point(name, point):
@@ -1146,6 +1163,7 @@ def model_bench(env, jobs):
     emit("pump_down_ua", parameters.down(extra["lock_vc_v"]) * 1e6)
     emit("detector_reset_ps", parameters.reset * 1e12)
     emit("near_window_ps", parameters.near_window * 1e12)
+    emit_charge(extra, parameters)
     emit("preset_level_v", parameters.preset_level)
     emit("preset_r_ohm", parameters.preset_r)
     emit("clamp_low_v", extra["clamp_low_v"])

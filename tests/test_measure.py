@@ -425,18 +425,19 @@ def test_overlap_of_pulses():
     assert measure.overlap((1.0, 4.0), (2.0, 1.0)) == pytest.approx(1.0)
 
 
-def test_value_at_zero():
+def test_line_near_zero():
     x = np.array([-25, -5, 0, 12, 24, 80]) * PS
     y = 40 * PS + 0.1 * x
     y[-1] = 0
-    assert measure.value_at_zero(x, y, 30 * PS) == pytest.approx(40 * PS)
+    assert measure.line_near_zero(x, y, 30 * PS) == pytest.approx((40 * PS, 0.1))
+    assert measure.line_near_zero(x, -y, 30 * PS) == pytest.approx((-40 * PS, -0.1))
 
 
 @pytest.mark.parametrize("x", [[5, 10, 20], [-5, -10, 20], [-5, 10]])
-def test_value_at_zero_needs_points_on_both_sides(x):
+def test_line_near_zero_needs_points_on_both_sides(x):
     x = np.array(x) * PS
     with pytest.raises(MeasureError):
-        measure.value_at_zero(x, x, 15 * PS)
+        measure.line_near_zero(x, x, 15 * PS)
 
 
 def test_window_edges():
