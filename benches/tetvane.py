@@ -153,7 +153,7 @@ PHASE_STEP = 50e-12
 # and some 20 times the cycle-to-cycle scatter of the transistor runs.
 FREQUENCY_STEP = 1e-3
 STEP_CYCLES = 20  # cycles in lock before the frequency step
-RESPONSE_CYCLES = 25
+RESPONSE_CYCLES = 20
 RESTART = 25e-9
 LOOP_TMAX = 5e-12  # maximum step of the loop and settling decks
 SEARCH_TOLERANCE = 1e-4
@@ -343,7 +343,7 @@ def loop_blocks(env, jobs, tmax):
     preset level, and the lock band of N = 16 near its lock voltage."""
     cells_filter = filter_values(env["cells"], env["rscale"], env["cscale"])
     with ThreadPoolExecutor(jobs) as pool:
-        detector_job = pool.submit(detector_block, env)
+        detector_job = pool.submit(detector_block, env, DETECTOR_SKEWS_SHORT_PS)
         preset_job = pool.submit(preset_block, env)
         pump_job = pool.submit(pump_block, env, 1)
         detector, charge, detector_cpu = detector_job.result()
@@ -366,7 +366,14 @@ def loop_blocks(env, jobs, tmax):
     cpu = detector_cpu + preset_cpu + pump_cpu + ring_cpu + near_cpu + regulator_cpu + divider_cpu
     parameters = model.load_parameters(path)
     emit_charge(charge, parameters)
-    return parameters, band, vlock, fit, cpu
+
+    # The parameter file has no place for the detector's charge at aligned clocks.
+    # A second model carries it as a constant current into VC on the preset
+    # block's table, for a figure that shows what the offset accounts for.
+    offset = json.loads(path.read_text())
+    offset["preset"]["leak_a"] = [leak + charge["charge_offset_c"] / PERIOD for leak in offset["preset"]["leak_a"]]
+    offset["run"] += ", with the detector's charge offset"
+    return (parameters, model.parameters_from_dict(offset)), band, vlock, fit, cpu
 
 
 def model_response(parameters, data, vc_name, vc1_name, band, code, threshold):
@@ -419,8 +426,7 @@ def settle_cycles(parameters, band, code, vlock):
 
 def loop(env, jobs):
     target = 16 * REFERENCE_HZ
-    tmax = LOOP_TMAX if env["name"] == "tt" else 2e-12
-    parameters, band, vlock, fit, cpu = loop_blocks(env, jobs, tmax)
+    (parameters, with_offset), band, vlock, fit, cpu = loop_blocks(env, jobs, LOOP_TMAX)
     code = parameters.code(16, band)
     emit("lock_band", band, "{:d}")
     emit("lock_vc_v", vlock)
@@ -470,12 +476,14 @@ def loop(env, jobs):
 
     # model against transistors
     threshold = env["vdd"] / 2
-    phase_error = comparison(env, parameters, phase, band, code, threshold, "phase_step")
-    emit("phase_step_error_pct", phase_error)
-    raw, relative = comparison(env, parameters, frequency, band, code, threshold, "frequency_step",
-                               step_at=frequency["tfirst"] + (STEP_CYCLES - 0.5) * PERIOD)
-    emit("frequency_step_error_pct", relative)
-    emit("frequency_step_error_raw_pct", raw)
+    step_at = frequency["tfirst"] + (STEP_CYCLES - 0.5) * PERIOD
+    for suffix, case in (("", parameters), ("_with_offset", with_offset)):
+        emit(f"phase_step_error{suffix}_pct",
+             comparison(env, case, phase, band, code, threshold, f"phase_step{suffix}"))
+        raw, relative = comparison(env, case, frequency, band, code, threshold, f"frequency_step{suffix}",
+                                   step_at=step_at)
+        emit(f"frequency_step_error{suffix}_pct", relative)
+        emit(f"frequency_step_error{suffix}_raw_pct", raw)
 
     if env["name"] == "tt":
         emit("transistor_locked", locked, "{:d}")
@@ -634,6 +642,8 @@ RING_FIRST_GUESS_HZ = 2e9
 RING_THRESHOLD = 0.20  # with RING_EXPONENT, a frequency law steeper than the ring's
 RING_EXPONENT = 3.0
 DETECTOR_SKEWS_PS = (0, 0, -10, 10, -20, 20, *(sign * skew for skew in range(30, 151, 10) for sign in (1, -1)))
+# The loop bench brackets the NEAR window to 40 ps only, which the comparison does not use.
+DETECTOR_SKEWS_SHORT_PS = (0, 0, -10, 10, -20, 20, 40, -40, 80, -80, 120, -120, 160, -160)
 REGULATOR_STEP = 5e-3
 
 
@@ -799,11 +809,11 @@ def skew_function(skews, first, period):
     return ".func shift(t) = " + (" + ".join(terms) if terms else "0") + "\n"
 
 
-def detector_block(env):
+def detector_block(env, skews_ps=DETECTOR_SKEWS_PS):
     """Detector on-time with the clocks aligned, the half-width of its NEAR window, and the charge that the
     pump puts on VC in a cycle against the skew of the clocks (at the pump's code 14 and VC held)."""
     first = 20e-9
-    skews = [skew * 1e-12 for skew in DETECTOR_SKEWS_PS]
+    skews = [skew * 1e-12 for skew in skews_ps]
     stop = first + len(skews) * PERIOD
     values = {"tfirst": f"{first * 1e9:.0f}n", "vlevel": sum(WINDOW) / 2, "tstop": f"{stop * 1e12:.0f}p", "tmax": "10p"}
     stimulus = skew_function(skews, first, PERIOD) + params_stimulus(values)

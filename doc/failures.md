@@ -72,3 +72,21 @@ Each entry is a failure met while building the first closed loop, with its cause
 ## Logic
 
 **Freeze flag sampled at the aligned edge.** The watchdog sets its freeze flag on fb falling edges, and the first version took it into the reference domain on reference falling edges, which coincide with fb falling edges in lock. The flag is now sampled on reference rising edges, half a period away from where it changes.
+
+## Model bench
+
+**Ring runs stopped at long steps.** Ring-level runs sized at 50 steps a period took a maximum step of 31 ps at 0.8 GHz and stopped with "timestep too small" at the bias nodes (tt, band 1, VC = 0.30 V). The maximum step is now capped at 20 ps, a failed run is repeated once at half its step, and the block decks carry the 1 fF wire load on IBIAS that the top level has. The detector deck failed the same way at 20 ps and runs at 10 ps.
+
+**No operating point for the divider delay at ss_hot.** The prescaler's and counter's dynamic nodes left ngspice without a DC solution at ss_hot even with a 10 Gohm shunt on every node. The divider run now starts from zero with the supply ramped, as the loop decks do, and releases the counter at 4 ns.
+
+**Regulator bandwidth from two samples.** VREG averaged over each ring period gave only two samples between 20% and 80% of a 5 mV step at 4 GHz. VREG is now averaged over a sliding ring period sampled eight times a period, and the first-order fit starts one period after the step.
+
+**Ring frequency depends on the time step.** With trapezoidal integration the ring at 4 GHz runs 0.19% slower at a 5 ps maximum step than at 1 ps, and 0.02% slower at 2 ps. The whole loop runs at 5 ps, so a model from finer runs would start every comparison with a frequency step of 0.19%. The lock band's points near the lock voltage for the tt comparison are therefore measured at the loop deck's 5 ps step, and settle for 2.5 ns, because the bank capacitors' bottom plates take a few ns to reach their level.
+
+**Power-up kick on VC.** In the whole deck VC falls about 0.1 mV below its initial value while the supply and bias come up, which is 290 ppm of frequency at tt. The lock search on the whole deck finds the initial value that gives 4.0 GHz after the kick (two runs at tt), and the model starts from the VC and VC1 of the transistor run at its first feedback edge.
+
+**Model stalls on a ring-table breakpoint.** A model run in lock took minutes when its lock voltage lay on a point of the ring table, because the model then steps the ring phase in 1 ps pieces. The near-lock points are kept at least 0.5 mV away from the lock voltage, with two points 1.5 mV either side of it.
+
+**Long hold in one model run.** model.hold_run sized its edge buffer from the run's length and the fastest ring, and asked for 365 GB for a hold of 20 s. The hold margin steps a model.Loop with next_event, which reaches the end of the hold in one step because the counter is held and the reference stopped.
+
+**Model against the settling run at ss_hot.** The model missed the behavioural settling run by 25% (phase step) and 31% (frequency step). Near aligned clocks the transistor detector and pump put about 0.3 fC a cycle more on VC than the pump current times the net pulse width (detector bench, VC held: 0.32 fC at ss_hot and 0.24 fC at tt, so they balance with feedback 10 ps and 6.5 ps early). The parameter file has no place for that offset. Adding 60 nA into VC in the model, as a test outside the bench, brings the ss_hot phase step to 3.7%. Not fixed: the model's detector needs an offset figure, which changes the parameter file's format.
