@@ -490,6 +490,8 @@ def loop(env, jobs):
     else:
         cycles_right, seconds = ten_cycles(env, control_params(band, code) | {"vlock": f"{vlock:.6f}",
                                                                               "trestart": values["trestart"]})
+        print("ten cycles run: whole transistor loop", flush=True)
+        emit("ten_cycles_run_cpu_min", seconds / 60)
         cpu += seconds
         locked = int(locked and cycles_right)
     emit("locked", locked, "{:d}")
@@ -1148,12 +1150,17 @@ def loop_dynamics(parameters):
 
 def hold_margin(parameters, vc, leak):
     """VC's closest approach to a rail in a long hold, with the pump's hold leakage replaced by +leak and
-    by -leak: (margin, leakage sign, rail)."""
+    by -leak: (margin, leakage sign, rail).
+
+    The hold lasts until VC has had time to cross the whole supply at the leakage
+    current. The regulator is left off in the model, which changes nothing at VC
+    and spares the model integrating the ring phase over seconds.
+    """
     capacitance = parameters.c1 + parameters.c2
     duration = max(HOLD_TIME_MIN, 2 * capacitance * parameters.vdd / leak)
     results = []
     for sign in (1, -1):
-        loop = model.Loop(parameters.with_hold_leakage(sign * leak), band=4, vc=vc, vc1=vc, enable=True,
+        loop = model.Loop(parameters.with_hold_leakage(sign * leak), band=4, vc=vc, vc1=vc, enable=False,
                           hold=True, restart=True)
         if loop.next_event(loop.time + duration) is not None:
             raise BenchError("a clock edge came during the hold, which has no reference and a held counter")
