@@ -46,11 +46,13 @@ logic: venv
 	signoff sim $(CONFIG) logic --corner tt
 
 # the model bench at tt: its cold-start plot, and the parameter file that the
-# logic bench reads
+# logic bench reads. signoff sim fails while any model row is open, so the plot
+# and the copy come first and its status last.
 model: venv
-	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) doc/plots.py build/signoff model
-	cp "$$(ls -t build/signoff/*/spec/model/tt/tt.json | head -1)" model/params/tt.json
+	status=0; signoff sim $(CONFIG) model --corner tt || status=$$?; \
+	$(PYTHON) doc/plots.py build/signoff model && \
+	cp "$$(ls -t build/signoff/*/spec/model/tt/tt.json | head -1)" model/params/tt.json && \
+	exit $$status
 
 # block development benches, standalone at tt (each prints its figures)
 BLOCK_BENCHES := pfd divider outputs regulator

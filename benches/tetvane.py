@@ -1048,7 +1048,9 @@ def model_parameters(env, run, filter_figures, pump, detector, preset, regulator
 def write_parameters(path, parameters):
     """Write a parameter file, checked by the model's own reader first."""
     model.parameters_from_dict(parameters, source=str(path))
-    Path(path).write_text(json.dumps(parameters, indent=1) + "\n")
+    text = json.dumps(parameters, indent=1)
+    text = re.sub(r"\[\s+([^\[\]{}]*?)\s+\]", lambda found: "[" + " ".join(found.group(1).split()) + "]", text)
+    Path(path).write_text(text + "\n")
     return path
 
 
