@@ -455,7 +455,7 @@ def loop(env, jobs):
     emit("phase_step_cycles", cycles, "{:d}")
     frequency_length = (STEP_CYCLES + RESPONSE_CYCLES) * PERIOD - PERIOD / 4
     values_step = dict(values, fstep=FREQUENCY_STEP * REFERENCE_HZ)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(min(jobs, 2)) as pool:
         phase_job = pool.submit(step_run, env, "phase_step", values, first_edge, cycles * PERIOD - PERIOD / 4,
                                 PHASE_STEP)
         frequency_job = pool.submit(step_run, env, "frequency_step", values_step, first_edge, frequency_length,
@@ -817,10 +817,17 @@ def detector_block(env, skews_ps=DETECTOR_SKEWS_PS):
     first = 20e-9
     skews = [skew * 1e-12 for skew in skews_ps]
     stop = first + len(skews) * PERIOD
+    names = ["v(refo)", "v(fb)", "v(up)", "v(dn)", "v(near)", "i(vvc)"]
     values = {"tfirst": f"{first * 1e9:.0f}n", "vlevel": sum(WINDOW) / 2, "tstop": f"{stop * 1e12:.0f}p", "tmax": "10p"}
-    stimulus = skew_function(skews, first, PERIOD) + params_stimulus(values)
-    data = simulate(env, "detector", "detector.sp", stimulus, stop,
-                    ["v(refo)", "v(fb)", "v(up)", "v(dn)", "v(near)", "i(vvc)"])
+    try:
+        data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values),
+                        stop, names)
+    except BenchError:
+        # At ff_cold a 10 ps step can end in "timestep too small" at IBIAS on the
+        # first reference edge, so a failed run is tried once more at 5 ps.
+        values["tmax"] = "5p"
+        data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values),
+                        stop, names)
     threshold = env["vdd"] / 2
     ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")

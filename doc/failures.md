@@ -81,12 +81,12 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Regulator bandwidth from two samples.** VREG averaged over each ring period gave only two samples between 20% and 80% of a 5 mV step at 4 GHz. VREG is now averaged over a sliding ring period sampled eight times a period, and the first-order fit starts one period after the step.
 
-**Ring frequency depends on the time step.** With trapezoidal integration the ring at 4 GHz runs 0.19% slower at a 5 ps maximum step than at 1 ps, and 0.02% slower at 2 ps. The whole loop runs at 5 ps, so a model from finer runs would start every comparison with a frequency step of 0.19%. The lock band's points near the lock voltage for the tt comparison are therefore measured at the loop deck's 5 ps step, and settle for 2.5 ns, because the bank capacitors' bottom plates take a few ns to reach their level.
+**Ring frequency depends on the time step.** With trapezoidal integration the ring at 4 GHz runs 0.19% slower at a 5 ps maximum step than at 1 ps, and 0.02% slower at 2 ps. The whole loop runs at 5 ps, so a model from finer runs would start every comparison with a frequency step of 0.19%. The lock band's points near the lock voltage are therefore measured at the loop decks' 5 ps step at every corner (the settling deck's oscillator is fitted to the same points), and settle for 2.5 ns, because the bank capacitors' bottom plates take a few ns to reach their level.
 
 **Power-up kick on VC.** In the whole deck VC falls about 0.1 mV below its initial value while the supply and bias come up, which is 290 ppm of frequency at tt. The lock search on the whole deck finds the initial value that gives 4.0 GHz after the kick (two runs at tt), and the model starts from the VC and VC1 of the transistor run at its first feedback edge.
 
-**Model stalls on a ring-table breakpoint.** A model run in lock took minutes when its lock voltage lay on a point of the ring table, because the model then steps the ring phase in 1 ps pieces. The near-lock points are kept at least 0.5 mV away from the lock voltage, with two points 1.5 mV either side of it.
+**Model stalls on a ring-table breakpoint.** A model run in lock took minutes when its lock voltage lay on a point of the ring table, because the model steps the ring phase in 1 ps pieces while VREG may cross a point of the table. The near-lock points are kept at least 0.5 mV away from the lock voltage, with two points 1.5 mV either side of it.
 
-**Long hold in one model run.** model.hold_run sized its edge buffer from the run's length and the fastest ring, and asked for 365 GB for a hold of 20 s. The hold margin steps a model.Loop with next_event, which reaches the end of the hold in one step because the counter is held and the reference stopped.
+**Long hold in one model run.** model.hold_run sized its edge buffer from the run's length and the fastest ring, and asked for 365 GB for a hold of 20 s. The hold margin steps a model.Loop with next_event instead, which reaches the end of the hold in one step because the counter is held and the reference stopped. With the regulator on, that step still ran for more than 7 minutes, because VC drifts across the ring table's points at a few mV per ms and the model approaches each such crossing in 1 ps pieces. The hold runs with the model's regulator off, which changes nothing at VC.
 
 **Model against the settling run at ss_hot.** The model missed the behavioural settling run by 25% (phase step) and 31% (frequency step). Near aligned clocks the transistor detector and pump put about 0.3 fC a cycle more on VC than the pump current times the net pulse width (detector bench, VC held: 0.32 fC at ss_hot and 0.24 fC at tt, so they balance with feedback 10 ps and 6.5 ps early). The parameter file has no place for that offset. Adding 60 nA into VC in the model, as a test outside the bench, brings the ss_hot phase step to 3.7%. Not fixed: the model's detector needs an offset figure, which changes the parameter file's format.
