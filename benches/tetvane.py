@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -90,6 +91,12 @@ def simulate(env, run, deck, stimulus, stop, names, cells=None, scale="time"):
         raise BenchError(f"{run}: ngspice stopped at {data[scale][-1]:.4g} of {stop:.4g} on {scale}")
     data["cpu_s"] = usage.ru_utime + usage.ru_stime
     return data
+
+
+def total_cpu():
+    """CPU seconds of this bench so far: its own, the simulators' and the logic simulation's."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def emit(name, value, fmt="{:.4g}"):
@@ -506,6 +513,7 @@ def loop(env, jobs):
         # the static phase error of the worst seed: the closed-loop figure moved by that seed's offset
         worst = max((final + shift for shift in shifts), key=abs)
         emit("static_phase_error_ps", worst * 1e12)
+    emit("total_cpu_min", total_cpu() / 60)
     return locked
 
 
@@ -1210,7 +1218,7 @@ def model_bench(env, jobs):
     print(f"hold rail margin: leakage {'+' if sign > 0 else '-'}L, toward {rail}", flush=True)
 
     logic_figures(env, path)
-    emit("cpu_min", (cpu + os.times().user + os.times().system) / 60)
+    emit("cpu_min", total_cpu() / 60)
 
 
 def logic_figures(env, path):
