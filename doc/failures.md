@@ -89,4 +89,4 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Long hold in one model run.** model.hold_run sized its edge buffer from the run's length and the fastest ring, and asked for 365 GB for a hold of 20 s. The hold margin steps a model.Loop with next_event instead, which reaches the end of the hold in one step because the counter is held and the reference stopped. With the regulator on, that step still ran for more than 7 minutes, because VC drifts across the ring table's points at a few mV per ms and the model approaches each such crossing in 1 ps pieces. The hold runs with the model's regulator off, which changes nothing at VC.
 
-**Model against the settling run at ss_hot.** The model missed the behavioural settling run by 25% (phase step) and 31% (frequency step). Near aligned clocks the transistor detector and pump put about 0.3 fC a cycle more on VC than the pump current times the net pulse width (detector bench, VC held: 0.32 fC at ss_hot and 0.24 fC at tt, so they balance with feedback 10 ps and 6.5 ps early). The parameter file has no place for that offset. Adding 60 nA into VC in the model, as a test outside the bench, brings the ss_hot phase step to 3.7%. Not fixed: the model's detector needs an offset figure, which changes the parameter file's format.
+**Model against the loop runs.** The model misses the phase-step and frequency-step runs by more than the specification's 20% at every corner (loop bench: tt whole transistor loop 21.6% and 28.3%, ss_hot settling run 25.0% and 30.5%, ff_cold settling run 21.3% and 34.3%). Near aligned clocks the transistor detector and pump put more charge on VC in each cycle than the pump current times the net pulse width: 0.24 fC at tt, 0.32 fC at ss_hot and 0.19 fC at ff_cold on the detector bench with VC held, so that they balance with feedback 6.5, 10.3 and 4.1 ps early. The model's parameter file has no place for that charge. Carried into the model as a constant current into VC (charge over one reference period), it brings the figures to 6.8% and 12.8% at tt, 6.6% and 3.0% at ss_hot, and 10.7% and 17.3% at ff_cold (the loop bench prints them as the _with_offset figures). Not fixed: the model's detector needs a charge-offset figure, which changes the parameter file's format.
