@@ -75,7 +75,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 ## Model bench
 
-**Ring runs stopped at long steps.** Ring-level runs sized at 50 steps a period took a maximum step of 31 ps at 0.8 GHz and stopped with "timestep too small" at the bias nodes (tt, band 1, VC = 0.30 V). The maximum step is now capped at 20 ps, a failed run is repeated once at half its step, and the block decks carry the 1 fF wire load on IBIAS that the top level has. The detector deck failed the same way at 20 ps and runs at 10 ps.
+**Ring runs stopped at long steps.** Ring-level runs sized at 50 steps a period took a maximum step of 31 ps at 0.8 GHz and stopped with "timestep too small" at the bias nodes (tt, band 1, VC = 0.30 V). The maximum step is now capped at 20 ps, a failed run is repeated once at half its step, and the block decks carry the 1 fF wire load on IBIAS that the top level has. The detector deck failed the same way at 20 ps, and at ff_cold at 10 ps on its first reference edge, so it runs at 10 ps and a failed run is repeated at 5 ps.
 
 **No operating point for the divider delay at ss_hot.** The prescaler's and counter's dynamic nodes left ngspice without a DC solution at ss_hot even with a 10 Gohm shunt on every node. The divider run now starts from zero with the supply ramped, as the loop decks do, and releases the counter at 4 ns.
 
