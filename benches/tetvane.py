@@ -1,20 +1,29 @@
 #!/usr/bin/env python3
-"""Tetvane's command benches: ring, ringstart and loop."""
+"""Tetvane's command benches: ring, ringstart, model and loop."""
 
 import argparse
+import ast
+import json
 import math
 import os
+import re
+import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-
 BENCHES = Path(__file__).resolve().parent
+REPO = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(1, str(REPO))
+import measure  # noqa: E402
+import model  # noqa: E402
+from model import cosim  # noqa: E402
+from model.cosim import targets  # noqa: E402
+
 WINDOW = (0.30, 0.45)
 BANDS = range(8)
 REFERENCE_HZ = 250e6
@@ -25,6 +34,9 @@ PERIOD = 1 / REFERENCE_HZ
 LOCK_WINDOW = 25e-12
 LOCK_CYCLES = 20
 RING_LEVELS = (0.30, 0.3375, 0.375, 0.4125, 0.45)
+N_VALUES = (10, 12, 14, 16)
+COUNT_CYCLES = 32  # reference cycles of one count of the band search
+PUMP_CODE = 14
 
 
 class BenchError(Exception):
@@ -34,7 +46,7 @@ class BenchError(Exception):
 # SIGN-OFF ENVIRONMENT
 
 def corner():
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "CSCALE")
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "RSCALE", "CSCALE")
     missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
     if missing:
         raise BenchError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " unset")
@@ -50,12 +62,14 @@ def corner():
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "name": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "rscale": float(os.environ["SIGNOFF_RSCALE"]),
+        "cscale": float(os.environ["SIGNOFF_CSCALE"]),
         "osdi": osdi,
     }
 
 
-def simulate(env, run, deck, stimulus, stop, names, cells=None):
-    """Run one deck in its own folder and return its waveforms, checked to reach stop."""
+def simulate(env, run, deck, stimulus, stop, names, cells=None, scale="time"):
+    """Run one deck in its own folder and return its waveforms, checked to reach stop on their scale."""
     folder = env["dir"] / run
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
@@ -72,11 +86,17 @@ def simulate(env, run, deck, stimulus, stop, names, cells=None):
     code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise BenchError(f"{run}: ngspice exit code {code}, see {folder / 'ngspice.log'}")
-    data = measure.read_wave(wave, names)
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{run}: ngspice stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
+    data = measure.read_wave(wave, [scale, *names])
+    if data[scale][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{run}: ngspice stopped at {data[scale][-1]:.4g} of {stop:.4g} on {scale}")
     data["cpu_s"] = usage.ru_utime + usage.ru_stime
     return data
+
+
+def total_cpu():
+    """CPU seconds of this bench so far: its own, the simulators' and the logic simulation's."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def emit(name, value, fmt="{:.4g}"):
@@ -449,30 +469,23 @@ def ring_report(env, curves, seeded):
 
 # LOOP
 
-def lock_point(env, jobs, target):
-    """The band the search would pick for target, and the control voltage that gives it."""
-    with ThreadPoolExecutor(jobs) as pool:
-        centre = list(pool.map(lambda band: ring_point(env, band, 0.40), BANDS))
-    band = min(centre, key=lambda result: abs(np.log(result[2] / target)))[0]
-    cpu = sum(result[-1] for result in centre)
-    volts, hertz = [0.40], [dict((r[0], r[2]) for r in centre)[band]]
-    for _ in range(4):
-        if len(volts) == 1:
-            guess = volts[0] + np.log(target / hertz[0]) / 5.0
-        else:
-            guess = volts[-1] + (target - hertz[-1]) * (volts[-1] - volts[-2]) / (hertz[-1] - hertz[-2])
-        guess = round(float(guess), 4)
-        _, _, measured, seconds = ring_point(env, band, guess)
-        volts.append(guess)
-        hertz.append(measured)
-        cpu += seconds
-        if abs(measured / target - 1) < 3e-4:
-            break
-    else:
-        raise BenchError(f"no lock voltage found in band {band}: {list(zip(volts, hertz))}")
-    if not WINDOW[0] <= volts[-1] <= WINDOW[1]:
-        raise BenchError(f"lock voltage {volts[-1]} V lies outside the control window")
-    return band, volts[-1], cpu
+PHASE_STEP = 50e-12
+# A 0.1% step of the reference gives a peak phase error near 27 ps at tt in the
+# model: inside the NEAR window (about 60 ps) and the detector's linear range,
+# and some 20 times the cycle-to-cycle scatter of the transistor runs.
+FREQUENCY_STEP = 1e-3
+STEP_CYCLES = 20  # cycles in lock before the frequency step
+RESPONSE_CYCLES = 20
+RESTART = 25e-9
+LOOP_TMAX = 5e-12  # maximum step of the loop and settling decks
+SEARCH_TOLERANCE = 1e-4
+NEAR_SETTLE = 2.5e-9
+NEAR_OFFSETS = (-0.04, -0.02, 0.0, 0.02, 0.04)
+LOOP_NAMES = ["time", "v(refo)", "v(fb)", "v(xdut.vc)", "v(xdut.vc1)", "v(xdut.vreg)", "v(near)", "v(clk0)",
+              "v(clk90)", "v(xdut.up)", "v(dn)", "i(bdd)"]
+LOOP_FILES = {"tetvane.spice": "circuits/tetvane.sp"}
+SETTLING_NAMES = ["time", "v(refo)", "v(fb)", "v(vc)", "v(vc1)", "i(bdd)"]
+SETTLING_FILES = {"oscillator.spice": "circuits/behavioural/oscillator.sp"}
 
 
 def control_params(band, code, n=16):
@@ -494,83 +507,319 @@ def receiver_delay(env):
     return detector[0] - source[0], data["cpu_s"]
 
 
-def closed_loop(env, run, deck, files, names, values, start, lag=50e-12, length=None):
-    """Probe the first feedback edge after start, then rerun with the reference lag behind it.
+def copy_files(env, folder, files):
+    (env["dir"] / folder).mkdir(parents=True, exist_ok=True)
+    for name, source in files.items():
+        (env["dir"] / folder / name).write_text((REPO / source).read_text())
 
-    The pump is held until 0.5 ns after that edge, so the first reference edge clears the
-    detector and the loop starts from a phase error of minus lag. The run ends at 400 ns,
-    or length after the first reference edge.
+
+def loop_stimulus(values, tfirst, thold, stop, after_first=None):
+    merged = {"tmax": f"{LOOP_TMAX * 1e12:.0f}p", "fstep": 0, "tstep": "0", **values}
+    merged.update({name: f"{(tfirst + delay) * 1e12:.2f}p" for name, delay in (after_first or {}).items()})
+    merged.update(tfirst=f"{tfirst * 1e12:.2f}p", thold=f"{thold * 1e12:.2f}p", tstop=f"{stop * 1e12:.0f}p")
+    return params_stimulus(merged)
+
+
+def closed_loop(env, run, deck, files, names, values, start, lag=PHASE_STEP, length=None, first_edge=None,
+                after_first=None):
+    """Rerun a deck with the reference lag behind its first feedback edge after start.
+
+    The first edge comes from a probe run of the same deck, unless first_edge
+    gives it. The pump is held until 0.5 ns after that edge, so the first
+    reference edge clears the detector and the loop starts from a phase error of
+    minus lag. The run ends at 400 ns, or length after the first reference edge.
+    after_first names parameters set to a time after the first reference edge.
     """
-    for folder in (run + "_probe", run):
-        (env["dir"] / folder).mkdir(parents=True, exist_ok=True)
-        for name, source in files.items():
-            (env["dir"] / folder / name).write_text((BENCHES.parent / source).read_text())
+    copy_files(env, run, files)
     receiver, cpu = receiver_delay(env)
-
-    def stimulus(tfirst, thold, stop):
-        merged = dict(values, tfirst=f"{tfirst * 1e12:.2f}p", thold=f"{thold * 1e12:.2f}p", tstop=f"{stop * 1e12:.0f}p",
-                      tmax="5p")
-        return "".join(f".param {name}={value}\n" for name, value in merged.items())
-
-    # Up to the first feedback edge the two runs are the same circuit from the same state.
-    probe_stop = round(start + 2e-9, 12)
-    probe = simulate(env, run + "_probe", deck, stimulus(1.0, 1.0, probe_stop), probe_stop, names)
-    edges = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, "rise")
-    edges = edges[edges > start]
-    if len(edges) != 1:
-        raise BenchError(f"{run} probe: {len(edges)} feedback edges within 2 ns of the restart, one expected")
-    tfirst = edges[0] + lag - receiver
+    if first_edge is None:
+        first_edge, seconds = probe_edge(env, run + "_probe", deck, files, names, values, start)
+        cpu += seconds
+    tfirst = first_edge + lag - receiver
+    thold = first_edge + 0.5e-9
     stop = 400e-9 if length is None else round(tfirst + length, 12)
-    data = simulate(env, run, deck, stimulus(tfirst, edges[0] + 0.5e-9, stop), stop, names)
-    data["cpu_s"] += cpu + probe["cpu_s"]
-    data["tfirst"] = tfirst
+    data = simulate(env, run, deck, loop_stimulus(values, tfirst, thold, stop, after_first), stop, names)
+    data["cpu_s"] += cpu
+    data.update(tfirst=tfirst, thold=thold, first_edge=first_edge)
     return data, receiver
 
 
-LOOP_NAMES = ["time", "v(refo)", "v(fb)", "v(xdut.vc)", "v(xdut.vc1)", "v(xdut.vreg)", "v(near)", "v(clk0)",
-              "v(clk90)", "v(xdut.up)", "v(dn)", "i(bdd)"]
-LOOP_FILES = {"tetvane.spice": "circuits/tetvane.sp"}
+def probe_edge(env, run, deck, files, names, values, start):
+    """The first feedback edge after start in a short run with the reference off and the pump held.
+
+    Up to that edge a loop run is the same circuit from the same state.
+    """
+    copy_files(env, run, files)
+    stop = round(start + 2e-9, 12)
+    probe = simulate(env, run, deck, loop_stimulus(values, 1.0, 1.0, stop), stop, names)
+    edges = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, "rise")
+    edges = edges[edges > start]
+    if len(edges) != 1:
+        raise BenchError(f"{run}: {len(edges)} feedback edges within 2 ns of the restart, one expected")
+    return edges[0], probe["cpu_s"]
+
+
+def next_level(volts, hertz, target, slope):
+    """Next control voltage of a lock search: along `slope` from the first point, then by the secant."""
+    if len(volts) != len(hertz) or not volts:
+        raise BenchError("the search needs one frequency for each voltage")
+    if len(volts) > 1:
+        slope = (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    if not slope > 0:
+        raise BenchError(f"the ring does not speed up with VC in the search: {list(zip(volts, hertz))}")
+    return round(volts[-1] + (target - hertz[-1]) / slope, 6)
+
+
+def whole_lock_search(env, band, code, guess, kvco, target):
+    """The control voltage at which the whole transistor deck runs at the target, with the pump held.
+
+    Each run releases the counter at RESTART and times three fb periods. The first
+    step uses the ring's slope, the later ones the secant. The last run is also
+    the probe of the loop runs: up to the first feedback edge it is the same.
+    """
+    values = dict(control_params(band, code), trestart=f"{RESTART * 1e9:.0f}n")
+    stop = RESTART + 3.5 * PERIOD + 0.5e-9
+    volts, hertz, cpu = [], [], 0.0
+    level = guess
+    for attempt in range(5):
+        values["vlock"] = f"{level:.6f}"
+        run = f"lock_search{attempt}"
+        copy_files(env, run, LOOP_FILES)
+        data = simulate(env, run, "loop.sp", loop_stimulus(values, 1.0, 1.0, stop), stop, ["v(fb)"])
+        cpu += data["cpu_s"]
+        edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
+        edges = edges[edges > RESTART]
+        if len(edges) < 4:
+            raise BenchError(f"{run}: {len(edges)} feedback edges after the restart, 4 needed")
+        measured = 16 * 3 / (edges[3] - edges[0])
+        volts.append(level)
+        hertz.append(measured)
+        emit(f"search{attempt}_error_ppm", (measured / target - 1) * 1e6)
+        if abs(measured / target - 1) < SEARCH_TOLERANCE:
+            return level, edges[0], list(zip(volts, hertz)), cpu
+        level = next_level(volts, hertz, target, kvco)
+        if not WINDOW[0] <= level <= WINDOW[1]:
+            raise BenchError(f"lock search left the window at {level} V: {list(zip(volts, hertz))}")
+    raise BenchError(f"no whole-deck lock voltage within {SEARCH_TOLERANCE:.0e}: {list(zip(volts, hertz))}")
+
+
+def lock_band_fit(env, jobs, band, coarse, target, tmax):
+    """Ring points of the lock band near its lock voltage, the lock voltage and the cubic through them.
+
+    The points settle for NEAR_SETTLE, and two lie 1.5 mV either side of the lock
+    voltage, so the table the model reads is good to about 1e-4 there. No point
+    is kept within 0.5 mV of it: the model steps its ring phase in 1 ps pieces
+    while VC sits on a breakpoint of the ring table, which makes a long run in
+    lock take minutes.
+    """
+    levels, hertz = coarse
+    estimate = float(np.interp(target, hertz, levels))
+
+    def measure_levels(points):
+        def one(level):
+            guess = 0.9 * float(np.interp(level, levels, hertz))
+            return ring_level(env, band, level, guess, tmax=tmax, settle=NEAR_SETTLE,
+                              run=f"near_band{band}_vc{level * 1000:.2f}")
+        with ThreadPoolExecutor(jobs) as pool:
+            return list(pool.map(one, points))
+
+    def cubic(results, centre):
+        offsets = np.array([result[1] - centre for result in results])
+        found = np.array([result[2] for result in results])
+        coefficients = np.polyfit(offsets, found, 3)
+        residual = np.max(np.abs(np.polyval(coefficients, offsets) / found - 1))
+        if residual > 1e-3:
+            raise BenchError(f"cubic fit of band {band} misses a point by {residual:.2%}")
+        roots = [root.real for root in np.roots(coefficients - [0, 0, 0, target])
+                 if abs(root.imag) < 1e-12 and offsets.min() <= root.real <= offsets.max()]
+        if len(roots) != 1:
+            raise BenchError(f"band {band} meets {target / 1e9:.3f} GHz {len(roots)} times near {centre:.4f} V")
+        return centre + roots[0], coefficients
+
+    first = measure_levels([round(estimate + offset, 5) for offset in NEAR_OFFSETS])
+    vlock, _ = cubic(first, estimate)
+    second = measure_levels([round(vlock + offset, 6) for offset in (-0.0015, 0.0015)])
+    results = sorted([result for result in first if abs(result[1] - vlock) > 0.0005] + second,
+                     key=lambda result: result[1])
+    vlock, _ = cubic(results, vlock)
+    vlock = round(vlock, 6)
+    _, (k3, k2, k1, f0) = cubic(results, vlock)
+    fit = {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "v0": vlock}
+    near = ([result[1] for result in results], [result[2] for result in results])
+    return near, vlock, fit, sum(result[-1] for result in results)
+
+
+def merged_table(coarse, near):
+    """A band's table from coarse levels with the near-lock points put in their place."""
+    low, high = min(near[0]), max(near[0])
+    points = [(v, f) for v, f in zip(*coarse) if v < low - 1e-9 or v > high + 1e-9] + list(zip(*near))
+    points.sort()
+    volts, hertz = [point[0] for point in points], [point[1] for point in points]
+    if np.any(np.diff(hertz) <= 0):
+        raise BenchError(f"the merged ring table does not rise with VC: {points}")
+    return volts, hertz
+
+
+def loop_blocks(env, jobs, tmax):
+    """The model's parameters for the loop comparison: every block, each band at the window's ends and the
+    preset level, and the lock band of N = 16 near its lock voltage."""
+    cells_filter = filter_values(env["cells"], env["rscale"], env["cscale"])
+    with ThreadPoolExecutor(jobs) as pool:
+        detector_job = pool.submit(detector_block, env, DETECTOR_SKEWS_SHORT_PS)
+        preset_job = pool.submit(preset_block, env)
+        pump_job = pool.submit(pump_block, env, 1)
+        detector, charge, detector_cpu = detector_job.result()
+        preset, _, preset_cpu = preset_job.result()
+        pump, _, pump_cpu = pump_job.result()
+    levels = sorted({WINDOW[0], round(preset["level_v"], 3), WINDOW[1]})
+    rings, ring_cpu = ring_tables(env, jobs, levels)
+    target = 16 * REFERENCE_HZ
+    band, _ = search_lock(rings, preset["level_v"], target)
+    near, vlock, fit, near_cpu = lock_band_fit(env, jobs, band, rings[band], target, tmax)
+    rings[band] = merged_table(rings[band], near)
+    with ThreadPoolExecutor(jobs) as pool:
+        regulator_job = pool.submit(regulator_block, env, band, vlock)
+        divider_job = pool.submit(divider_block, env, band, vlock, target)
+        regulator, regulator_cpu = regulator_job.result()
+        divider, divider_cpu = divider_job.result()
+    run = f"loop bench, {env['name']}, schematic, for the comparison"
+    detector["charge_c"] = detector_charge(detector, charge, pump)
+    content = model_parameters(env, run, cells_filter, pump, detector, preset, regulator, rings, divider, code_table())
+    path = write_parameters(env["dir"] / f"loop_model_{env['name']}.json", content)
+    cpu = detector_cpu + preset_cpu + pump_cpu + ring_cpu + near_cpu + regulator_cpu + divider_cpu
+    parameters = model.load_parameters(path)
+    emit_charge(charge, parameters)
+    return parameters, band, vlock, fit, cpu
+
+
+def model_response(parameters, data, vc_name, vc1_name, band, code, threshold):
+    """The model from the run's state at its first feedback edge, fed with the run's own reference edges:
+    its reference edges and phase error per cycle."""
+    ref_rises = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
+    ref_falls = measure.crossings(data["time"], data["v(refo)"], threshold, "fall")
+    start = data["first_edge"] - parameters.divider_delay
+    vc, vc1 = (float(np.interp(start, data["time"], data[name])) for name in (vc_name, vc1_name))
+    run = model.simulate(parameters, ref_rises, ref_falls, stop=float(data["time"][-1]),
+                         controls=[(data["thold"], {"hold": False})], n=16, band=band, code=code, vc=vc, vc1=vc1,
+                         vreg=vc, enable=True, preset=False, hold=True, restart=False, time=start)
+    paired = np.isfinite(run.phase_error)
+    return run.ref_rises[paired], run.phase_error[paired]
+
+
+def transistor_response(env, data):
+    threshold = env["vdd"] / 2
+    ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
+    return measure.pair_edges(ref, fb, PERIOD)
+
+
+def step_run(env, kind, values, first_edge, length, lag, after_first=None):
+    """One closed-loop run at this corner: the whole deck at tt, the behavioural settling deck elsewhere."""
+    if env["name"] == "tt":
+        data, _ = closed_loop(env, kind, "loop.sp", LOOP_FILES, LOOP_NAMES, values, RESTART, lag=lag,
+                              length=length, first_edge=first_edge, after_first=after_first)
+        data.update(vc_name="v(xdut.vc)", vc1_name="v(xdut.vc1)")
+    else:
+        data, _ = closed_loop(env, kind, "settling.sp", SETTLING_FILES, SETTLING_NAMES, values, RESTART, lag=lag,
+                              length=length, first_edge=first_edge, after_first=after_first)
+        data.update(vc_name="v(vc)", vc1_name="v(vc1)")
+    return data
+
+
+def settle_cycles(parameters, band, code, vlock):
+    """Reference cycles after a PHASE_STEP step until the model's phase error stays within half the lock
+    window."""
+    state = dict(n=16, band=band, code=code, vc=vlock, vc1=vlock, vreg=vlock, enable=True, preset=False,
+                 hold=False, restart=False)
+    rises, falls = model.reference_edges(parameters.divider_delay, 100, PERIOD, step_index=1,
+                                         phase_step=PHASE_STEP)
+    run = model.simulate(parameters, rises, falls, stop=rises[-1] + PERIOD / 4, **state)
+    outside = np.flatnonzero(~(np.abs(run.phase_error) <= LOCK_WINDOW / 2))
+    if len(outside) and outside[-1] >= len(rises) - 1:
+        raise BenchError("the model does not settle within 100 cycles of a phase step")
+    return int(outside[-1]) + 1 if len(outside) else 1
 
 
 def loop(env, jobs):
     target = 16 * REFERENCE_HZ
-    code = 14
-    band, vlock, cpu = lock_point(env, jobs, target)
+    parameters, band, vlock, fit, cpu = loop_blocks(env, jobs, LOOP_TMAX)
+    code = parameters.code(16, band)
     emit("lock_band", band, "{:d}")
     emit("lock_vc_v", vlock)
     emit("pump_code", code, "{:d}")
-    values = dict(control_params(band, code), vlock=vlock, trestart="25n")
-
-    # detector and pump offsets of the mismatch seeds, alongside the loop runs
-    side = ThreadPoolExecutor(1)
-    pending_offsets = side.submit(offsets, env, jobs, vlock, code)
+    emit("kvco_lock_ghz_per_v", fit["k1"] / 1e9)
+    values = control_params(band, code)
+    values["trestart"] = f"{RESTART * 1e9:.0f}n"
 
     if env["name"] == "tt":
-        # the whole loop on transistors
-        data, receiver = closed_loop(env, "loop", "loop.sp", LOOP_FILES, LOOP_NAMES, values, 25e-9)
-        cpu += data["cpu_s"]
-        locked, final = settle_figures(env, data, "v(xdut.vc)", "")
-        emit("transistor_locked", locked, "{:d}")
-        emit("receiver_delay_ps", receiver * 1e12)
-        emit("run_cpu_min", data["cpu_s"] / 60)
+        vlock, first_edge, steps, seconds = whole_lock_search(env, band, code, vlock, fit["k1"], target)
+        emit("whole_lock_vc_v", vlock)
+        emit("whole_lock_runs", len(steps), "{:d}")
+        emit("lock_search_cpu_min", seconds / 60)
+        values["vlock"] = f"{vlock:.6f}"
+        run_name, prefix = "whole transistor loop", ""
     else:
-        # behavioural oscillator and dividers for the settling, ten transistor cycles for the count
-        locked, final, seconds = settling_run(env, jobs, band, vlock, values, "behavioural_")
-        cycles_right, seconds_ten = ten_cycles(env, values)
-        cpu += seconds + seconds_ten
-        locked = int(locked and cycles_right)
-    nominal, shifts, seconds = pending_offsets.result()
-    side.shutdown()
+        values.update(fit, vlock=f"{vlock:.6f}", tstart=f"{RESTART * 1e9:.0f}n")
+        first_edge, seconds = probe_edge(env, "settling_probe", "settling.sp", SETTLING_FILES, SETTLING_NAMES,
+                                         values, RESTART)
+        run_name = "behavioural settling run (detector, pump, filter and preset on transistors)"
+        prefix = "behavioural_"
     cpu += seconds
+
+    # Both runs start from vlock: the phase step from a 50 ps lag, the frequency step from aligned edges.
+    cycles = settle_cycles(parameters, band, code, vlock) + LOCK_CYCLES + 2
+    emit("phase_step_cycles", cycles, "{:d}")
+    frequency_length = (STEP_CYCLES + RESPONSE_CYCLES) * PERIOD - PERIOD / 4
+    values_step = dict(values, fstep=FREQUENCY_STEP * REFERENCE_HZ)
+    with ThreadPoolExecutor(min(jobs, 2)) as pool:
+        phase_job = pool.submit(step_run, env, "phase_step", values, first_edge, cycles * PERIOD - PERIOD / 4,
+                                PHASE_STEP)
+        frequency_job = pool.submit(step_run, env, "frequency_step", values_step, first_edge, frequency_length,
+                                    0.0, {"tstep": (STEP_CYCLES - 0.5) * PERIOD})
+        phase, frequency = phase_job.result(), frequency_job.result()
+    cpu += phase["cpu_s"] + frequency["cpu_s"]
+
+    # lock from the phase step, static phase error from the cycles before the frequency step
+    locked, _ = settle_figures(env, phase, phase["vc_name"], prefix)
+    t_ref, error = transistor_response(env, frequency)
+    before = t_ref < frequency["tfirst"] + (STEP_CYCLES - 0.5) * PERIOD
+    final = measure.static_phase_error(t_ref[before], t_ref[before] + error[before], PERIOD, LOCK_CYCLES)
+    print(f"phase step run: {run_name}", flush=True)
+    emit("phase_step_run_cpu_min", phase["cpu_s"] / 60)
+    print(f"frequency step run: {run_name}", flush=True)
+    emit("frequency_step_run_cpu_min", frequency["cpu_s"] / 60)
+    emit("static_phase_error_nominal_ps", final * 1e12)
+
+    # model against transistors
+    threshold = env["vdd"] / 2
+    step_at = frequency["tfirst"] + (STEP_CYCLES - 0.5) * PERIOD
+    emit("phase_step_error_pct", comparison(env, parameters, phase, band, code, threshold, "phase_step"))
+    raw, relative = comparison(env, parameters, frequency, band, code, threshold, "frequency_step", step_at=step_at)
+    emit("frequency_step_error_pct", relative)
+    emit("frequency_step_error_raw_pct", raw)
+
+    if env["name"] == "tt":
+        emit("transistor_locked", locked, "{:d}")
+    else:
+        cycles_right, seconds = ten_cycles(env, control_params(band, code) | {"vlock": f"{vlock:.6f}",
+                                                                              "trestart": values["trestart"]})
+        print("ten cycles run: whole transistor loop", flush=True)
+        emit("ten_cycles_run_cpu_min", seconds / 60)
+        cpu += seconds
+        locked = int(locked and cycles_right)
     emit("locked", locked, "{:d}")
+    emit("cpu_min", cpu / 60)
+
+    # detector and pump offsets of the mismatch seeds
+    nominal, shifts, seconds = offsets(env, jobs, vlock, code)
     emit("offset_nominal_ps", nominal * 1e12)
     emit("offset_shift_sigma_ps", np.std(shifts) * 1e12)
+    emit("offset_cpu_min", seconds / 60)
     if locked:
         # the static phase error of the worst seed: the closed-loop figure moved by that seed's offset
         worst = max((final + shift for shift in shifts), key=abs)
-        emit("static_phase_error_nominal_ps", final * 1e12)
         emit("static_phase_error_ps", worst * 1e12)
-    emit("cpu_min", cpu / 60)
+    emit("total_cpu_min", total_cpu() / 60)
     return locked
 
 
@@ -662,8 +911,6 @@ def settle_figures(env, data, vc_name, prefix):
     if locked:
         final = measure.static_phase_error(ref, fb, PERIOD, LOCK_CYCLES)
         emit(prefix + "settling_ns", measure.settling_time(t_ref, error - final, 5e-12) * 1e9)
-        if prefix:
-            emit(prefix + "static_phase_error_ps", final * 1e12)
     if prefix:
         emit(prefix + "locked", locked, "{:d}")
     emit(prefix + "initial_error_ps", error[0] * 1e12)
@@ -676,43 +923,715 @@ def settle_figures(env, data, vc_name, prefix):
     return locked, final
 
 
-def ring_fit(env, jobs, band, vlock):
-    """Cubic of the band's frequency around the lock voltage, for the behavioural oscillator."""
-    levels = [round(vlock + step, 4) for step in (-0.04, -0.02, 0.0, 0.02, 0.04)]
+def comparison(env, parameters, data, band, code, threshold, name, step_at=None):
+    """Agreement of the model with a run, in percent of the run's largest phase error. With step_at, the
+    raw figure and the one in which each response is taken from its own mean over the LOCK_CYCLES cycles
+    before the step."""
+    t_ref, error = transistor_response(env, data)
+    model_ref, model_error = model_response(parameters, data, data["vc_name"], data["vc1_name"], band, code,
+                                            threshold)
+    index = np.searchsorted(model_ref, t_ref).clip(0, len(model_ref) - 1)
+    matched = np.where(np.abs(model_ref[index] - t_ref) < PERIOD / 4, model_error[index], np.nan)
+    np.savetxt(env["dir"] / f"{name}_comparison.csv", np.column_stack([t_ref, error, matched]),
+               header="t_ref_s transistor_s model_s", fmt="%.6e")
+    raw = measure.agreement_pct(t_ref, error, model_ref, model_error, PERIOD)
+    if step_at is None:
+        return raw
+    before = (t_ref < step_at) & (t_ref >= step_at - LOCK_CYCLES * PERIOD)
+    model_before = (model_ref < step_at) & (model_ref >= step_at - LOCK_CYCLES * PERIOD)
+    relative = measure.agreement_pct(t_ref, error - np.mean(error[before]), model_ref,
+                                     model_error - np.mean(model_error[model_before]), PERIOD)
+    return raw, relative
+
+
+# BLOCKS
+# Block figures for the loop model, measured through each subcircuit's ports.
+# The model and loop benches share these functions.
+
+SWEEP = (0.20, 0.60)  # VC range of the DC tables
+CLAMP_CURRENT = 10e-9  # clamp level: where the preset block drives this much into VC
+RING_STEPS = 50  # time steps per ring period
+RING_SETTLE = 0.5e-9
+RING_CYCLES = 3
+RING_STEP_MAX = 20e-12
+RING_FIRST_GUESS_HZ = 2e9
+RING_THRESHOLD = 0.20  # with RING_EXPONENT, a frequency law steeper than the ring's
+RING_EXPONENT = 3.0
+DETECTOR_SKEWS_PS = (0, 0, -10, 10, -20, 20, *(sign * skew for skew in range(30, 151, 10) for sign in (1, -1)))
+# The loop bench brackets the NEAR window to 40 ps only, which the comparison does not use.
+DETECTOR_SKEWS_SHORT_PS = (0, 0, -10, 10, -20, 20, 40, -40, 80, -80, 120, -120, 160, -160)
+REGULATOR_STEP = 5e-3
+
+
+def params_stimulus(values, extra=""):
+    return "".join(f".param {name}={value}\n" for name, value in values.items()) + extra
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text, names):
+    """A SPICE value or {expression} of numbers with suffixes, names, + - * / and parentheses."""
+    expression = text.strip()
+    if expression.startswith("{") and expression.endswith("}"):
+        expression = expression[1:-1]
+    pattern = r"(\d+\.?\d*(?:e[+-]?\d+)?|\.\d+(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*"
+
+    def number(match):
+        value = float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+        return repr(value)
+
+    python = re.sub(pattern, number, expression.lower())
+    try:
+        tree = ast.parse(python, mode="eval")
+    except SyntaxError:
+        raise BenchError(f"cannot read the value {text!r}") from None
+
+    def evaluate(node):
+        if isinstance(node, ast.Expression):
+            return evaluate(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, float):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = evaluate(node.operand)
+            return -value if isinstance(node.op, ast.USub) else value
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            left, right = evaluate(node.left), evaluate(node.right)
+            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
+                    ast.Div: left / right if right else math.nan}[type(node.op)]
+        raise BenchError(f"cannot read the value {text!r}")
+
+    value = evaluate(tree)
+    if not math.isfinite(value):
+        raise BenchError(f"the value {text!r} is not finite")
+    return value
+
+
+def filter_values(cells, rscale, cscale, wscale=1.0):
+    """R, C1 and C2 of the filter cell (ports vc vc1 vss) as the cell netlist gives them at this corner."""
+    lines, inside, ports = [], False, None
+    for line in cells.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "filter":
+            inside, ports = True, [word.lower() for word in words[2:]]
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(words)
+    else:
+        if not inside:
+            raise BenchError("the cell netlist has no filter subcircuit")
+        raise BenchError("the filter subcircuit has no .ends")
+    if ports != ["vc", "vc1", "vss"]:
+        raise BenchError(f"the filter's ports are {ports}, not vc vc1 vss")
+
+    names = {"rscale": rscale, "cscale": cscale, "wscale": wscale}
+    values = {"r": 0.0, "c1": 0.0, "c2": 0.0}
+    for words in lines:
+        kind = words[0][0].lower()
+        if words[0].lower() == ".param":
+            continue
+        if kind not in "rc" or len(words) < 4:
+            raise BenchError(f"the filter holds an element that is not a resistor or capacitor: {' '.join(words)}")
+        nodes = frozenset(word.lower() for word in words[1:3])
+        value = spice_value(words[3], names)
+        if kind == "r" and nodes == {"vc", "vc1"}:
+            if values["r"]:
+                raise BenchError("the filter holds more than one resistor")
+            values["r"] = value
+        elif kind == "c" and nodes == {"vc1", "vss"}:
+            values["c1"] += value
+        elif kind == "c" and nodes == {"vc", "vss"}:
+            values["c2"] += value
+        else:
+            raise BenchError(f"the filter element {words[0]} is not R from vc to vc1 or C to vss")
+    missing = [name for name, value in values.items() if value <= 0]
+    if missing:
+        raise BenchError(f"the filter has no {', '.join(missing)}")
+    return {"r_ohm": values["r"], "c1_f": values["c1"], "c2_f": values["c2"]}
+
+
+def dc_run(env, run, deck, values, sweep, step, names):
+    low, high = sweep
+    stimulus = params_stimulus(values, f".dc {'vvc' if deck == 'pumpdc.sp' else 'vsweep'} {low} {high} {step}\n")
+    data = simulate(env, run, deck, stimulus, high, names, scale="v-sweep")
+    expected = round((high - low) / step) + 1
+    if len(data["v-sweep"]) != expected:
+        raise BenchError(f"{run}: {len(data['v-sweep'])} sweep points, {expected} expected")
+    return data
+
+
+def preset_block(env):
+    """Preset level and output resistance, and the current into VC with preset off, clamps included."""
+    off = dc_run(env, "preset_off", "presetdc.sp", {"pre": 0}, SWEEP, 0.002, ["i(vvc)", "i(vvc1)"])
+    on = dc_run(env, "preset_on", "presetdc.sp", {"pre": 1}, SWEEP, 0.001, ["i(vvc)", "i(vvc1)"])
+    volts = off["v-sweep"]
+    leak = off["i(vvc)"] + off["i(vvc1)"]
+
+    # follower level and the resistance into VC1, which sets the time constant with C1
+    level = measure.zero_crossing(on["v-sweep"], on["i(vvc)"] + on["i(vvc1)"])
+    near = np.abs(on["v-sweep"] - level) <= 0.003
+    slope, _ = np.polyfit(on["v-sweep"][near], on["i(vvc1)"][near], 1)
+    if slope >= 0:
+        raise BenchError("the preset follower does not pull VC1 toward its level")
+
+    # clamp levels, where the block drives CLAMP_CURRENT into VC
+    inside = (volts >= WINDOW[0]) & (volts <= WINDOW[1])
+    if np.any(np.abs(leak[inside]) >= CLAMP_CURRENT):
+        raise BenchError("a clamp conducts inside the control window")
+    below, above = volts <= WINDOW[0], volts >= WINDOW[1]
+    low = measure.zero_crossing(volts[below], leak[below] - CLAMP_CURRENT)
+    high = measure.zero_crossing(volts[above], leak[above] + CLAMP_CURRENT)
+    figures = {"level_v": level, "r_ohm": -1 / slope, "vc_v": volts, "leak_a": leak}
+    return figures, (low, high), off["cpu_s"] + on["cpu_s"]
+
+
+def pump_block(env, jobs, code=PUMP_CODE):
+    """Up and down currents at a code, and the leakage into VC in hold for every up and down state."""
+    bits = {f"icp{bit}": (code >> bit) & 1 for bit in range(5)}
+    states = {"up": (1, 0, 0), "down": (0, 1, 0)}
+    states.update({f"hold{up}{down}": (up, down, 1) for up in (0, 1) for down in (0, 1)})
+
+    def one(name):
+        up, down, hold = states[name]
+        values = dict(bits, up=up, dn=down, hold=hold)
+        return name, dc_run(env, f"pump_{name}", "pumpdc.sp", values, SWEEP, 0.01, ["i(vvc)"])
+
     with ThreadPoolExecutor(jobs) as pool:
-        points = list(pool.map(lambda level: ring_point(env, band, level), levels))
-    offsets = np.array([point[1] - vlock for point in points])
-    hertz = np.array([point[2] for point in points])
-    k3, k2, k1, f0 = np.polyfit(offsets, hertz, 3)
-    residual = np.max(np.abs(np.polyval([k3, k2, k1, f0], offsets) / hertz - 1))
-    if residual > 1e-3:
-        raise BenchError(f"cubic fit of band {band} misses a point by {residual:.2%}")
-    return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "v0": vlock}, sum(point[-1] for point in points)
+        runs = dict(pool.map(one, states))
+    volts = runs["up"]["v-sweep"]
+    up, down = runs["up"]["i(vvc)"], -runs["down"]["i(vvc)"]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("the pump's up or down current has the wrong sign somewhere in the sweep")
+    inside = (volts >= WINDOW[0] - 1e-9) & (volts <= WINDOW[1] + 1e-9)
+    hold_worst = max(float(np.max(np.abs(runs[name]["i(vvc)"][inside]))) for name in states if name.startswith("hold"))
+
+    # A stopped reference leaves DN on, so the table is that state's leakage.
+    figures = {"code": code, "vc_v": volts, "up_a": up, "down_a": down,
+               "hold_vc_v": volts, "hold_leak_a": runs["hold01"]["i(vvc)"]}
+    return figures, hold_worst, sum(run["cpu_s"] for run in runs.values())
 
 
-def settling_run(env, jobs, band, vlock, values, prefix):
-    """The loop with the detector, pump, filter and preset on transistors, oscillator and divider behavioural."""
-    fit, cpu = ring_fit(env, jobs, band, vlock)
-    emit(prefix + "kvco_ghz_per_v", fit["k1"] / 1e9)
-    merged = dict(values, **fit, tstart="25n")
-    files = {"oscillator.spice": "circuits/behavioural/oscillator.sp"}
-    names = ["time", "v(refo)", "v(fb)", "v(vc)", "i(bdd)"]
-    data, _ = closed_loop(env, "settling", "settling.sp", files, names, merged, 25e-9)
-    locked, final = settle_figures(env, data, "v(vc)", prefix)
-    emit(prefix + "run_cpu_min", data["cpu_s"] / 60)
-    return locked, final, cpu + data["cpu_s"]
+def skew_function(skews, first, period):
+    """ngspice function shift(t): the feedback offset of each cycle, stepped between cycles."""
+    terms, previous = [], 0.0
+    for cycle, skew in enumerate(skews):
+        change = skew - previous
+        if change:
+            terms.append(f"{change:.6e} * 0.5 * (1 + tanh((t - {first + (cycle - 0.25) * period:.6e}) / 50p))")
+        previous = skew
+    return ".func shift(t) = " + (" + ".join(terms) if terms else "0") + "\n"
+
+
+def detector_block(env, skews_ps=DETECTOR_SKEWS_PS):
+    """Detector on-time with the clocks aligned, the half-width of its NEAR window, and the charge that the
+    pump puts on VC in a cycle against the skew of the clocks (at the pump's code 14 and VC held)."""
+    first = 20e-9
+    skews = [skew * 1e-12 for skew in skews_ps]
+    stop = first + len(skews) * PERIOD
+    names = ["v(refo)", "v(fb)", "v(up)", "v(dn)", "v(near)", "i(vvc)"]
+    values = {"tfirst": f"{first * 1e9:.0f}n", "vlevel": sum(WINDOW) / 2, "tstop": f"{stop * 1e12:.0f}p", "tmax": "10p"}
+    try:
+        data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values),
+                        stop, names)
+    except BenchError:
+        # At ff_cold a 10 ps step can end in "timestep too small" at IBIAS on the
+        # first reference edge, so a failed run is tried once more at 5 ps.
+        values["tmax"] = "5p"
+        data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values),
+                        stop, names)
+    threshold = env["vdd"] / 2
+    ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
+    t_ref, skew = measure.pair_edges(ref, fb, PERIOD)
+    if len(t_ref) != len(skews):
+        raise BenchError(f"detector run: {len(t_ref)} paired cycles, {len(skews)} expected")
+    up = measure.pulses(data["time"], data["v(up)"], threshold)
+    down = measure.pulses(data["time"], data["v(dn)"], threshold)
+
+    # The first cycle clears what the detector held from power-up and is left out.
+    overlaps, near, charges = [], [], []
+    for edge in t_ref[1:]:
+        pair = []
+        for train in (up, down):
+            found = train[np.abs(train[:, 0] - edge) < PERIOD / 4]
+            if len(found) != 1:
+                raise BenchError(f"detector run: {len(found)} pulses at the reference edge at {edge:.4g} s")
+            pair.append(found[0])
+        overlaps.append(measure.overlap(*pair))
+        near.append(bool(np.interp(edge + 0.9 * PERIOD, data["time"], data["v(near)"]) > threshold))
+        charges.append(measure.charge(data["time"], data["i(vvc)"], edge - PERIOD / 4,
+                                      min(edge + 0.75 * PERIOD, data["time"][-1])))
+    reset, _ = measure.line_near_zero(skew[1:], overlaps, 30e-12)
+    early, late = measure.window_edges(skew[1:], near)
+    offset, gain = measure.line_near_zero(skew[1:], charges, 35e-12)
+    np.savetxt(env["dir"] / "detector.csv", np.column_stack([skew[1:], overlaps, near, charges]),
+               header="skew_s overlap_s near charge_c", fmt="%.6e")
+    extra = {"near_early_s": early, "near_late_s": late, "charge_offset_c": offset, "charge_gain_a": gain}
+    return {"reset_s": reset, "near_window_s": (early + late) / 2}, extra, data["cpu_s"]
+
+
+def detector_charge(detector, extra, pump):
+    """Charge per cycle at aligned clocks beyond what the model's pump gives on its own.
+
+    The detector run measures the whole charge at zero skew. The model already puts the up and down
+    currents' difference over the reset time on VC, so only the rest (the switches' own charge) goes into
+    the parameter file.
+    """
+    level = sum(WINDOW) / 2
+    up = float(np.interp(level, pump["vc_v"], pump["up_a"]))
+    down = float(np.interp(level, pump["vc_v"], pump["down_a"]))
+    return extra["charge_offset_c"] - (up - down) * detector["reset_s"]
+
+
+def band_values(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+
+
+def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RING_CYCLES, run=None):
+    """The band's ring frequency at one control voltage, with a run sized from a guess of it.
+
+    The step allows for a ring up to 1.3 times faster than the guess. A run that
+    shows too few edges, or fewer than 0.6 of RING_STEPS steps a period, is
+    repeated with the frequency it found.
+    """
+    run = run or f"ring_band{band}_vc{level * 1000:.1f}"
+    cpu = 0.0
+    for _ in range(4):
+        step = tmax or min(1 / (1.3 * guess * RING_STEPS), RING_STEP_MAX)
+        stop = round(measure.ring_run_length(guess, cycles + 1, settle), 12)
+        values = dict(band_values(band), vlevel=level, vstep=0, tstep="1", tstop=f"{stop * 1e12:.1f}p",
+                      tmax=f"{step * 1e12:.2f}p")
+        try:
+            data = simulate(env, run, "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vreg)"])
+        except BenchError:
+            # Trapezoidal steps of 20 ps or more can end in "timestep too small" at
+            # the bias nodes, so a failed run is tried once more at half the step.
+            values["tmax"] = f"{step * 0.5e12:.2f}p"
+            data = simulate(env, run, "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vreg)"])
+        cpu += data["cpu_s"]
+        edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
+        edges = edges[edges >= settle]
+        if len(edges) >= 2:
+            hertz = (len(edges) - 1) / (edges[-1] - edges[0])
+        else:
+            hertz = guess / 4
+        coarse = tmax is None and step < RING_STEP_MAX and hertz * step > 1 / (0.6 * RING_STEPS)
+        if len(edges) >= cycles + 1 and not coarse:
+            return band, level, float(hertz), cpu
+        guess = hertz
+    raise BenchError(f"{run}: no run gave {cycles} ring periods at the step asked for")
+
+
+def ring_tables(env, jobs, levels, bands=BANDS, name="ring_tables.csv"):
+    """f(VC) of every band at every level. Each run is sized from the next slower band at the same level,
+    and the slowest band from its own level above, so the bands run as a wave from the top left."""
+    levels = sorted(levels, reverse=True)
+    found = {band: {} for band in bands}
+    rows = []
+    pending = {}
+    with ThreadPoolExecutor(jobs) as pool:
+        while True:
+            for band in bands:
+                done = found[band]
+                if band in pending.values() or len(done) == len(levels):
+                    continue
+                level = levels[len(done)]
+                if band != bands[0]:
+                    if level not in found[band - 1]:
+                        continue
+                    guess = found[band - 1][level]
+                elif done:
+                    known = sorted(done)
+                    guess = measure.ring_estimate(level, known, [done[v] for v in known], RING_THRESHOLD, RING_EXPONENT)
+                else:
+                    guess = RING_FIRST_GUESS_HZ
+                pending[pool.submit(ring_level, env, band, level, guess)] = band
+            if not pending:
+                break
+            finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in finished:
+                band, level, hertz, seconds = future.result()
+                del pending[future]
+                found[band][level] = hertz
+                rows.append((band, level, hertz, seconds))
+    tables = {}
+    for band in bands:
+        volts = sorted(found[band])
+        hertz = [found[band][volt] for volt in volts]
+        if np.any(np.diff(hertz) <= 0):
+            raise BenchError(f"band {band} does not speed up with VC: {list(zip(volts, hertz))}")
+        tables[band] = (volts, hertz)
+    np.savetxt(env["dir"] / name, sorted(rows), header="band vc_v f_hz cpu_s", fmt=["%d", "%.4f", "%.6e", "%.2f"])
+    return tables, sum(row[-1] for row in rows)
+
+
+def regulator_block(env, band, level):
+    """Regulator offset (VREG - VC) and closed-loop bandwidth from a small step of VC, with the ring as load.
+
+    VREG is averaged over one ring period, which removes its ripple and keeps the
+    time constant of the response.
+    """
+    step_at = 2e-9
+    stop = step_at + 3e-9
+    values = dict(band_values(band), vlevel=level, vstep=REGULATOR_STEP, tstep=f"{step_at * 1e12:.0f}p",
+                  tstop=f"{stop * 1e12:.0f}p", tmax="2p")
+    data = simulate(env, "regulator", "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vc)", "v(vreg)"])
+    edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
+    if np.count_nonzero(edges > step_at) < 3 or np.count_nonzero((edges > 0.5e-9) & (edges < step_at)) < 4:
+        raise BenchError("regulator run: too few ring periods around the step")
+    period = float(np.median(np.diff(edges[edges > 0.5e-9])))
+    times = np.arange(1e-9, stop, period / 8)
+    vreg = measure.moving_mean(data["time"], data["v(vreg)"], period, times)
+    vc = measure.moving_mean(data["time"], data["v(vc)"], period, times)
+    before = times < step_at
+    offset = float(np.mean(vreg[before][-8:] - vc[before][-8:]))
+    bandwidth = measure.step_bandwidth(times, vreg, step_at, settled=step_at + period)
+    return {"offset_v": offset, "bandwidth_hz": bandwidth}, data["cpu_s"]
+
+
+def divider_block(env, band, level, hertz):
+    """Delay from the prescaler's clock tap (t4) rising to fb rising, at counter ratio 5."""
+    restart = 4e-9
+    stop = restart + 12 / hertz + 0.3e-9
+    values = dict(band_values(band), vlevel=level, trestart=f"{restart * 1e12:.0f}p", tstop=f"{stop * 1e12:.0f}p",
+                  tmax="4p")
+    data = simulate(env, "divider", "divdelay.sp", params_stimulus(values), stop, ["v(t4)", "v(fb)"])
+    threshold = env["vdd"] / 2
+    taps = measure.crossings(data["time"], data["v(t4)"], threshold, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
+    fb = fb[fb > restart]
+    if len(fb) < 2:
+        raise BenchError(f"divider run: {len(fb)} fb edges after the restart, at least 2 needed")
+    period = float(np.median(np.diff(taps)))
+    delays = []
+    for edge in fb[1:]:
+        before = taps[taps < edge]
+        delay = edge - before[-1]
+        if delay > 0.8 * period:
+            raise BenchError(f"divider run: fb lags its tap edge by {delay * 1e12:.0f} ps, over 0.8 of a ring period")
+        delays.append(delay)
+    return {"delay_s": float(np.mean(delays))}, data["cpu_s"]
+
+
+def ring_levels(low, high, spacing=0.04):
+    """Ring levels from the lower to the upper clamp level (rounded outward to 5 mV), with the window's
+    ends and no gap wider than spacing."""
+    ends = [math.floor(low * 200) / 200, math.ceil(high * 200) / 200]
+    anchors = sorted({round(value, 4) for value in (*ends, *WINDOW)})
+    levels = []
+    for left, right in zip(anchors[:-1], anchors[1:]):
+        pieces = max(1, math.ceil((right - left) / spacing - 1e-9))
+        levels += [round(left + (right - left) * piece / pieces, 3) for piece in range(pieces)]
+    return levels + [anchors[-1]]
+
+
+def code_table():
+    """Pump codes by N and band from model/icp_table.csv (lines starting with # are notes)."""
+    path = REPO / "model/icp_table.csv"
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    rows = [line for line in lines if line and not line.startswith("#")]
+    if not rows or rows[0].replace(" ", "") != "n,band,code":
+        raise BenchError(f"{path}: the first row must be the header n,band,code")
+    table = {}
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            n, band, code = (int(field) for field in row.split(","))
+        except ValueError:
+            raise BenchError(f"{path}: row {number} is not three whole numbers: {row!r}") from None
+        if n not in N_VALUES or band not in BANDS or not 0 <= code <= 31 or (n, band) in table:
+            raise BenchError(f"{path}: row {number} ({row}) is out of range or repeated")
+        table[n, band] = code
+    missing = [(n, band) for n in N_VALUES for band in BANDS if (n, band) not in table]
+    if missing:
+        raise BenchError(f"{path}: no code for {missing[:3]}")
+    return {"n": list(N_VALUES), "code": [[table[n, band] for band in BANDS] for n in N_VALUES]}
+
+
+def model_parameters(env, run, filter_figures, pump, detector, preset, regulator, rings, divider, table):
+    """The parameter file's content, in the model's format."""
+    def listed(values):
+        return [float(value) for value in values]
+
+    return {
+        "format": "tetvane-model-1",
+        "corner": env["name"],
+        "run": run,
+        "generator": "benches/tetvane.py model",
+        "vdd_v": env["vdd"],
+        "reference_hz": REFERENCE_HZ,
+        "filter": {key: float(value) for key, value in filter_figures.items()},
+        "pump": {"code": int(pump["code"]), "vc_v": listed(pump["vc_v"]), "up_a": listed(pump["up_a"]),
+                 "down_a": listed(pump["down_a"]), "hold_vc_v": listed(pump["hold_vc_v"]),
+                 "hold_leak_a": listed(pump["hold_leak_a"])},
+        "detector": {key: float(value) for key, value in detector.items()},
+        "preset": {"level_v": float(preset["level_v"]), "r_ohm": float(preset["r_ohm"]),
+                   "vc_v": listed(preset["vc_v"]), "leak_a": listed(preset["leak_a"])},
+        "regulator": {key: float(value) for key, value in regulator.items()},
+        "ring": {"bands": [{"vc_v": listed(rings[band][0]), "f_hz": listed(rings[band][1])} for band in BANDS]},
+        "divider": {key: float(value) for key, value in divider.items()},
+        "table": table,
+    }
+
+
+def write_parameters(path, parameters):
+    """Write a parameter file, checked by the model's own reader first."""
+    model.parameters_from_dict(parameters, source=str(path))
+    text = json.dumps(parameters, indent=1)
+    text = re.sub(r"\[\s+([^\[\]{}]*?)\s+\]", lambda found: "[" + " ".join(found.group(1).split()) + "]", text)
+    Path(path).write_text(text + "\n")
+    return path
+
+
+def measure_blocks(env, jobs, run, ring_bands=BANDS):
+    """Every block figure of the model at this corner: (parameter content, extra figures, CPU seconds)."""
+    cells_filter = filter_values(env["cells"], env["rscale"], env["cscale"])
+    with ThreadPoolExecutor(jobs) as pool:
+        detector_job = pool.submit(detector_block, env)
+        preset_job = pool.submit(preset_block, env)
+        pump_job = pool.submit(pump_block, env, 1)
+        detector, window, detector_cpu = detector_job.result()
+        preset, clamps, preset_cpu = preset_job.result()
+        pump, hold_worst, pump_cpu = pump_job.result()
+    levels = ring_levels(*clamps)
+    rings, ring_cpu = ring_tables(env, jobs, levels, ring_bands)
+
+    # regulator and divider at the lock point of N = 16
+    band, vlock = search_lock(rings, preset["level_v"], 16 * REFERENCE_HZ)
+    with ThreadPoolExecutor(jobs) as pool:
+        regulator_job = pool.submit(regulator_block, env, band, vlock)
+        divider_job = pool.submit(divider_block, env, band, vlock, 16 * REFERENCE_HZ)
+        regulator, regulator_cpu = regulator_job.result()
+        divider, divider_cpu = divider_job.result()
+
+    detector["charge_c"] = detector_charge(detector, window, pump)
+    content = model_parameters(env, run, cells_filter, pump, detector, preset, regulator, rings, divider, code_table())
+    extra = dict(window, clamp_low_v=clamps[0], clamp_high_v=clamps[1], hold_leak_max_a=hold_worst, lock_band=band,
+                 lock_vc_v=vlock)
+    cpu = detector_cpu + preset_cpu + pump_cpu + ring_cpu + regulator_cpu + divider_cpu
+    return content, extra, cpu
+
+
+def search_lock(rings, preset_level, target):
+    """The band the search keeps for a target and the control voltage at which it gives it."""
+    at_preset = np.array([float(np.interp(preset_level, *rings[band])) for band in BANDS])
+    band = int(np.argmin(np.abs(at_preset - target)))
+    volts, hertz = rings[band]
+    if not hertz[0] <= target <= hertz[-1]:
+        raise BenchError(f"band {band} does not reach {target / 1e9:.3f} GHz between the clamps")
+    return band, float(np.interp(target, hertz, volts))
+
+
+# MODEL
+
+DESIGN_GAIN = 70e-6 * 18.5e9 / 16  # Icp Kvco / N of the tt design point (A Hz/V)
+HOLD_TIME_MIN = 1e-3
+
+
+def search_points(parameters):
+    """Lock points that the band search can give: for each N, every band it can choose, at both ends of
+    that band's lock span, with the table's code.
+
+    At the preset level the search keeps the band whose count lies nearest the
+    target, or its neighbour where the target is within one count of the boundary
+    between them (measure.search_choices). A band's lock span runs between the
+    control voltages at which it meets the boundaries to its neighbours, the
+    means of their frequencies at the preset level, clipped to the window
+    (measure.lock_span).
+    """
+    at_preset = [parameters.ring_hz(band, parameters.preset_level) for band in BANDS]
+    points = []
+    for n in N_VALUES:
+        for band in measure.search_choices(at_preset, n * REFERENCE_HZ, COUNT_CYCLES):
+            table = parameters.ring[band]
+            for vc in measure.lock_span(band, at_preset, table.vc, table.value, WINDOW):
+                points.append(model.linear.LockPoint(n, band, vc, parameters.code(n, band)))
+    return points
+
+
+def emit_charge(extra, parameters):
+    """The detector and pump's charge per cycle near aligned clocks: its slope against the skew, and the
+    charge at zero skew."""
+    emit("detector_charge_gain_ua", extra["charge_gain_a"] * 1e6)
+    emit("detector_charge_offset_fc", extra["charge_offset_c"] * 1e15)
+    emit("detector_offset_ps", -extra["charge_offset_c"] / extra["charge_gain_a"] * 1e12)
+    emit("pump_gain_ratio", extra["charge_gain_a"] / (parameters.icp(sum(WINDOW) / 2, PUMP_CODE)))
+
+
+def emit_point(name, point):
+    emit(f"{name}_n", point.n, "{:d}")
+    emit(f"{name}_band", point.band, "{:d}")
+    emit(f"{name}_vc_v", point.vc)
+
+
+def loop_dynamics(parameters):
+    evaluation = model.linear.evaluate(parameters, search_points(parameters))
+    low, high, margin = evaluation.bandwidth_min, evaluation.bandwidth_max, evaluation.phase_margin_min
+    emit("bandwidth_min_mhz", low.bandwidth_hz / 1e6)
+    emit_point("bandwidth_min", low.point)
+    emit("bandwidth_max_mhz", high.bandwidth_hz / 1e6)
+    emit_point("bandwidth_max", high.point)
+    emit("phase_margin_min_deg", margin.phase_margin_deg)
+    emit_point("phase_margin_min", margin.point)
+    gains = [figure.gain / DESIGN_GAIN for figure in evaluation.figures]
+    emit("gain_min_ratio", min(gains))
+    emit("gain_max_ratio", max(gains))
+    emit("lock_points", len(evaluation.figures), "{:d}")
+    return evaluation
+
+
+def hold_margin(parameters, vc, leak):
+    """VC's closest approach to a rail in a long hold, with the pump's hold leakage replaced by +leak and
+    by -leak: (margin, leakage sign, rail).
+
+    The hold lasts until VC has had time to cross the whole supply at the leakage
+    current. The regulator is left off in the model, which changes nothing at VC
+    and spares the model integrating the ring phase over seconds.
+    """
+    capacitance = parameters.c1 + parameters.c2
+    duration = max(HOLD_TIME_MIN, 2 * capacitance * parameters.vdd / leak)
+    results = []
+    for sign in (1, -1):
+        loop = model.Loop(parameters.with_hold_leakage(sign * leak), band=4, vc=vc, vc1=vc, enable=False,
+                          hold=True, restart=True)
+        if loop.next_event(loop.time + duration) is not None:
+            raise BenchError("a clock edge came during the hold, which has no reference and a held counter")
+        margin, rail = measure.rail_margin(loop.vc_min, loop.vc_max, parameters.vdd)
+        results.append((margin, sign, rail))
+    return measure.extreme(results, key=lambda result: result[0], pick="min"), duration
+
+
+def model_bench(env, jobs):
+    run = f"model bench, {env['name']}, schematic"
+    content, extra, cpu = measure_blocks(env, jobs, run)
+    path = write_parameters(env["dir"] / f"{env['name']}.json", content)
+    parameters = model.load_parameters(path)
+    emit("lock_band", extra["lock_band"], "{:d}")
+    emit("lock_vc_v", extra["lock_vc_v"])
+    emit("pump_up_ua", parameters.up(extra["lock_vc_v"]) * 1e6)
+    emit("pump_down_ua", parameters.down(extra["lock_vc_v"]) * 1e6)
+    emit("detector_reset_ps", parameters.reset * 1e12)
+    emit("near_window_ps", parameters.near_window * 1e12)
+    emit_charge(extra, parameters)
+    emit("preset_level_v", parameters.preset_level)
+    emit("preset_r_ohm", parameters.preset_r)
+    emit("clamp_low_v", extra["clamp_low_v"])
+    emit("clamp_high_v", extra["clamp_high_v"])
+    emit("regulator_offset_mv", parameters.regulator_offset * 1e3)
+    emit("regulator_bandwidth_mhz", parameters.regulator_hz / 1e6)
+    emit("divider_delay_ps", parameters.divider_delay * 1e12)
+    emit("kvco_lock_ghz_per_v", parameters.kvco(extra["lock_band"], extra["lock_vc_v"]) / 1e9)
+    emit("block_cpu_min", cpu / 60)
+
+    loop_dynamics(parameters)
+
+    leak = extra["hold_leak_max_a"]
+    (margin, sign, rail), duration = hold_margin(parameters, extra["lock_vc_v"], leak)
+    emit("hold_leak_max_na", leak * 1e9)
+    emit("hold_time_ms", duration * 1e3)
+    emit("hold_rail_margin_mv", margin * 1e3)
+    print(f"hold rail margin: leakage {'+' if sign > 0 else '-'}L, toward {rail}", flush=True)
+
+    logic_figures(env, path)
+    emit("cpu_min", total_cpu() / 60)
+
+
+def logic_figures(env, path):
+    """Lock and relock times with the logic closed around the model in cocotb, and the cold start at N = 16
+    for the plot."""
+    wanted = (*cosim.LOCK_TIME_CASES, *cosim.RELOCK_CASES)
+    cases = [dict(case, trace=True) if case["name"] == "cold_start_n16" else case
+             for case in cosim.CASES if case["name"] in wanted]
+    if sorted(case["name"] for case in cases) != sorted(wanted):
+        raise BenchError(f"the cosim harness lacks some of the cases {wanted}")
+    try:
+        results = cosim.run(path, cases, env["dir"] / "cosim")
+    except cosim.CosimError as error:
+        raise BenchError(str(error)) from None
+    for name in wanted:
+        if not results[name]["passed"]:
+            print(f"cosim case {name} failed: {'; '.join(results[name]['failures'])}", flush=True)
+
+    figures = {}
+    for key, names in (("lock_time_s", cosim.LOCK_TIME_CASES), ("relock_time_s", cosim.RELOCK_CASES)):
+        found = [(name, results[name]["figures"].get(key)) for name in names]
+        missing = [name for name, value in found if value is None]
+        if missing:
+            raise BenchError(f"no {key} from the cosim cases {', '.join(missing)}")
+        for name, value in found:
+            emit(f"{key[:-2]}_{name}_us", value * 1e6)
+        figures[key] = measure.extreme(found, key=lambda item: item[1], pick="max")
+    emit("lock_time_us", figures["lock_time_s"][1] * 1e6)
+    print(f"lock time: worst case {figures['lock_time_s'][0]}", flush=True)
+    emit("relock_time_us", figures["relock_time_s"][1] * 1e6)
+    cold_start_trace(env, path, results["cold_start_n16"])
+
+
+def cold_start_trace(env, path, result):
+    """Replay the cosim cold start on the model from the logic's recorded outputs: VC, band and phase error
+    against time, written to model_lock.csv and model_lock_band.csv."""
+    parameters = model.load_parameters(path)
+    raw = json.loads(Path(path).read_text())
+    period = 1 / raw["reference_hz"]
+    rises, falls = targets.reference_edges(1500 * period + 4e-6, period)
+    outputs = {"en": 0, "regen": 0}
+    controls, bands, closed = [], [], None
+    for time, name, value in result["trace"]:
+        if name == "pre" and value == 0:
+            closed = time
+        change = {}
+        if name == "msel":
+            change["n"] = 2 * (value + 5)
+        elif name == "band":
+            change["band"] = value
+            bands.append((time, value))
+        elif name == "icp":
+            change["code"] = value
+        elif name in ("en", "regen"):
+            outputs[name] = value
+            change["enable"] = bool(outputs["en"] and outputs["regen"])
+        elif name in ("pre", "hold", "restart"):
+            change[{"pre": "preset"}.get(name, name)] = bool(value)
+        if change:
+            controls.append((time, change))
+    stop = result["figures"]["sim_time_s"]
+    run = model.simulate(parameters, rises[rises < stop], falls[falls < stop], stop=stop, sample_period=2e-9,
+                         controls=controls, n=16, band=4, code=14, enable=False, preset=False, hold=True,
+                         restart=True, time=0.0)
+    locked = result["figures"]["lock_time_s"]
+    if closed is None or closed > locked:
+        raise BenchError("the cold start shows no release of the preset before LOCK")
+    replayed = float(np.interp(locked, run.sample_time, run.vc))
+    emit("cold_start_replay_error_uv", (replayed - result["figures"]["vc_at_lock_v"]) * 1e6)
+    if abs(replayed - result["figures"]["vc_at_lock_v"]) > 1e-4:
+        raise BenchError(f"the replayed cold start has VC = {replayed:.4f} V at LOCK, the cosim "
+                         f"{result['figures']['vc_at_lock_v']:.4f} V")
+    np.savetxt(env["dir"] / "model_lock.csv", np.column_stack([run.sample_time, run.vc]), header="time_s vc_v",
+               fmt="%.6e")
+    np.savetxt(env["dir"] / "model_lock_phase.csv", np.column_stack([run.ref_rises, run.phase_error]),
+               header="t_ref_s error_s", fmt="%.6e")
+    if not bands or bands[0][0] > 0:
+        bands.insert(0, (0.0, 4))
+    np.savetxt(env["dir"] / "model_lock_band.csv", np.array(bands),
+               header=f"time_s band close_s={closed:.6e} lock_s={locked:.6e}", fmt=["%.6e", "%d"])
+
 
 # MAIN
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ring", "ringstart", "loop"])
+    parser.add_argument("bench", choices=["ring", "ringstart", "model", "loop"])
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once within this bench")
     args = parser.parse_args()
     try:
         env = corner()
-        {"ring": ring, "ringstart": ringstart, "loop": loop}[args.bench](env, args.jobs)
-    except (BenchError, measure.MeasureError) as error:
+        {"ring": ring, "ringstart": ringstart, "model": model_bench, "loop": loop}[args.bench](env, args.jobs)
+    except (BenchError, measure.MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

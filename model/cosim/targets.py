@@ -42,7 +42,7 @@ def reference_edges(stop, period, first=1e-9, changes=()):
 
 def ring_frequency(raw, band, vc):
     table = raw["ring"]["bands"][band]
-    return float(np.interp(vc + raw["regulator"]["offset_v"], table["vc_v"], table["f_hz"]))
+    return float(np.interp(vc, table["vc_v"], table["f_hz"]))  # the tables include the regulator
 
 
 def target_hz(raw, n, target):

@@ -103,3 +103,21 @@ These came with the narrower control window (0.30 to 0.45 V), the regulator's no
 - A 10 ps cap on the step. Above about 10 ps, Newton took 10 iterations a step on the ring's edges against 4 below it, so a slow ring at 50 steps a cycle (18 ps) cost 13.1 s against 7.7 s at 12 ps and 8.1 s at 9 ps (band 0 at 0.30 V, ff_cold).
 
 **Regulator deck under signoff.** Including circuits/ring.sp in the regulator deck defined the ring's stage and bank subcircuits a second time once signoff added the cell netlist, and ngspice failed on their parameters. The deck takes the ring from the cell netlist alone.
+
+## Model bench
+
+**Ring runs stopped at long steps.** Ring-level runs sized at 50 steps a period took a maximum step of 31 ps at 0.8 GHz and stopped with "timestep too small" at the bias nodes (tt, band 1, VC = 0.30 V). The maximum step is now capped at 20 ps, a failed run is repeated once at half its step, and the block decks carry the 1 fF wire load on IBIAS that the top level has. The detector deck failed the same way at 20 ps, and at ff_cold at 10 ps on its first reference edge, so it runs at 10 ps and a failed run is repeated at 5 ps.
+
+**No operating point for the divider delay at ss_hot.** The prescaler's and counter's dynamic nodes left ngspice without a DC solution at ss_hot even with a 10 Gohm shunt on every node. The divider run now starts from zero with the supply ramped, as the loop decks do, and releases the counter at 4 ns.
+
+**Regulator bandwidth from two samples.** VREG averaged over each ring period gave only two samples between 20% and 80% of a 5 mV step at 4 GHz. VREG is now averaged over a sliding ring period sampled eight times a period, and the first-order fit starts one period after the step.
+
+**Ring frequency depends on the time step.** With trapezoidal integration the ring at 4 GHz runs 0.19% slower at a 5 ps maximum step than at 1 ps, and 0.02% slower at 2 ps. The whole loop runs at 5 ps, so a model from finer runs would start every comparison with a frequency step of 0.19%. The lock band's points near the lock voltage are therefore measured at the loop decks' 5 ps step at every corner (the settling deck's oscillator is fitted to the same points), and settle for 2.5 ns, because the bank capacitors' bottom plates take a few ns to reach their level.
+
+**Power-up kick on VC.** In the whole deck VC falls about 0.1 mV below its initial value while the supply and bias come up, which is 290 ppm of frequency at tt. The lock search on the whole deck finds the initial value that gives 4.0 GHz after the kick (two runs at tt), and the model starts from the VC and VC1 of the transistor run at its first feedback edge.
+
+**Model stalls on a ring-table breakpoint.** A model run in lock took minutes when its lock voltage lay on a point of the ring table, because the model steps the ring phase in 1 ps pieces while VREG may cross a point of the table. The near-lock points are kept at least 0.5 mV away from the lock voltage, with two points 1.5 mV either side of it.
+
+**Long hold in one model run.** model.hold_run sized its edge buffer from the run's length and the fastest ring, and asked for 365 GB for a hold of 20 s. The hold margin steps a model.Loop with next_event instead, which reaches the end of the hold in one step because the counter is held and the reference stopped. With the regulator on, that step still ran for more than 7 minutes, because VC drifts across the ring table's points at a few mV per ms and the model approaches each such crossing in 1 ps pieces. The hold runs with the model's regulator off, which changes nothing at VC.
+
+**Model against the loop runs.** The model misses the phase-step and frequency-step runs by more than the specification's 20% at every corner (loop bench: tt whole transistor loop 21.6% and 28.3%, ss_hot settling run 25.0% and 30.5%, ff_cold settling run 21.3% and 34.3%). Near aligned clocks the transistor detector and pump put more charge on VC in each cycle than the pump current times the net pulse width: 0.24 fC at tt, 0.32 fC at ss_hot and 0.19 fC at ff_cold on the detector bench with VC held, so that they balance with feedback 6.5, 10.3 and 4.1 ps early. The model's parameter file has no place for that charge. Carried into the model as a constant current into VC (charge over one reference period), it brings the figures to 6.8% and 12.8% at tt, 6.6% and 3.0% at ss_hot, and 10.7% and 17.3% at ff_cold (the loop bench prints them as the _with_offset figures). Not fixed: the model's detector needs a charge-offset figure, which changes the parameter file's format.
