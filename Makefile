@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset pfd table blocks plots wireload clean
 
 all: venv
 
@@ -38,11 +38,16 @@ pending:
 	@cat signoff/pending
 
 # SINGLE BENCHES AT ONE CORNER
-ring loop pump preset: venv
+ring loop pump preset pfd: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# pump code table from the ring bench's curves at tt
+table: venv
+	signoff sim $(CONFIG) ring --corner tt
+	$(PYTHON) benches/icptable.py build/signoff/tetvane.sim.ring/spec/ring/tt/curves.csv
+
 # block development benches, standalone at tt (each prints its figures)
-BLOCK_BENCHES := pfd divider outputs regulator
+BLOCK_BENCHES := divider outputs regulator
 blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)
 
 build/blocks/%.log: benches/%.sp circuits/*.sp

@@ -379,11 +379,24 @@ def net_pulse(ref, up, down, period):
     return np.array(net)
 
 
-def balance_offset(charge_at_zero, charge_at_step, step):
-    """Shift of the feedback at which the per-cycle charge, linear in the shift, is zero."""
-    charge_at_zero, charge_at_step = _number("charge_at_zero", charge_at_zero), _number("charge_at_step", charge_at_step)
-    step = _number("step", step)
-    slope = (charge_at_step - charge_at_zero) / step if step else 0.0
-    if slope <= 0:
-        raise MeasureError(f"charge does not rise with a late feedback edge ({charge_at_zero:.4g} C, then {charge_at_step:.4g} C)")
-    return float(-charge_at_zero / slope)
+def balance_shift(shifts, charges):
+    """Shift of the feedback at which the per-cycle charge is zero, from the parabola through three points."""
+    shifts, charges = _vector("shifts", shifts), _vector("charges", charges)
+    if shifts.size != 3 or charges.size != 3:
+        raise MeasureError(f"{shifts.size} shifts and {charges.size} charges, three of each needed")
+    order = np.argsort(shifts)
+    shifts, charges = shifts[order], charges[order]
+    if np.any(np.diff(shifts) <= 0):
+        raise MeasureError("repeated shift")
+
+    # Scaled to the middle point and the spread, so the fit is well conditioned at ps and aC.
+    scale = shifts[2] - shifts[0]
+    x = (shifts - shifts[1]) / scale
+    a, b, c = np.polyfit(x, charges, 2)
+    roots = np.roots([a, b, c])
+    roots = roots[np.isreal(roots)].real
+    # a zero further out than twice the spread is not trusted
+    rising = roots[(2 * a * roots + b > 0) & (np.abs(roots) <= 2)]
+    if rising.size == 0:
+        raise MeasureError(f"charge has no rising zero near the shifts {shifts.tolist()} (charges {charges.tolist()})")
+    return float(shifts[1] + scale * rising[np.argmin(np.abs(rising))])

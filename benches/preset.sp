@@ -18,9 +18,9 @@ Ndrvn pre preb_in 0 0 nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} 
 Xpreset pre vc vc1 vbn vddblk 0 preset
 
 * LOOP FILTER
-Rf vc vc1 {750*rscale}
-C1 vc1 0 {190p*cscale}
-C2 vc 0 {8p*cscale}
+Rf vc vc1 {375*rscale}
+C1 vc1 0 {380p*cscale}
+C2 vc 0 {16p*cscale}
 
 * WIRES BETWEEN BLOCKS
 Cw_pre pre 0 {1f*cscale*wscale}
@@ -30,7 +30,7 @@ Cw_vbn vbn 0 {1f*cscale*wscale}
 
 * HOLD AND FORCE
 * Rhold is open during the transient and the forced-current checks.
-Vhold hold 0 0.4
+Vhold hold 0 0.375
 Rhold hold vc 1e15
 Iforce 0 vc 0
 
@@ -66,17 +66,25 @@ echo "idd_pre_ua = $&idd_pre_ua"
 * CURRENT INTO VC WITH PRE LOW
 * Positive values flow from the block into the filter.
 alter Rhold resistance=1
-foreach level 0.27 0.28 0.30 0.40 0.50 0.52 0.53
+set leak = 0
+foreach level 0.27 0.28 0.29 0.30 0.375 0.45 0.46 0.47 0.48
   alter Vhold dc=$level
   op
   let current_na = i(Vhold)*1e9
   echo "clamp current at $level V: $&current_na nA"
-  if $level = 0.40
-    echo "leak_na = $&current_na"
+  if $level >= 0.30
+    if $level <= 0.45
+      if abs(current_na) > abs($leak)
+        set leak = "$&current_na"
+      end
+    end
+  end
+  if $level = 0.375
     let idd_off_ua = -i(Vblock)*1e6
     echo "idd_off_ua = $&idd_off_ua"
   end
 end
+echo "leak_na = $leak"
 
 * CLAMP LEVELS UNDER FORCED CURRENT
 alter Rhold resistance=1e15

@@ -15,19 +15,19 @@ Ren ensrc en 2k
 Xbias ibias en vbn vbpcp vbncp vdd vss bias
 
 * PFD OUTPUT DRIVERS
-* Up and dn are both high for 40 ps every 4 ns, the lock pattern.
-Vupin upin 0 dc {vdd} pulse({vdd} 0 1n 10p 10p 30p 4n)
-Vupbin upbin 0 dc 0 pulse(0 {vdd} 1n 10p 10p 30p 4n)
-Vdnin dnin 0 dc {vdd} pulse({vdd} 0 1n 10p 10p 30p 4n)
-Vdnbin dnbin 0 dc 0 pulse(0 {vdd} 1n 10p 10p 30p 4n)
-Nupdrvp up upin vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: 15 ps edges into the 6-fin switch
-Nupdrvn up upin vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: 13 ps edges
-Nupbdrvp upb upbin vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ as Nupdrvp
-Nupbdrvn upb upbin vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ as Nupdrvn
-Ndndrvp dn dnin vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ as Nupdrvp
-Ndndrvn dn dnin vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ as Nupdrvn
-Ndnbdrvp dnb dnbin vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ as Nupdrvp
-Ndnbdrvn dnb dnbin vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ as Nupdrvn
+* Up and dn are both high for about 15 ps every 4 ns, the lock pattern.
+Vupin upin 0 dc {vdd} pulse({vdd} 0 1n 10p 10p 5p 4n)
+Vupbin upbin 0 dc 0 pulse(0 {vdd} 1n 10p 10p 5p 4n)
+Vdnin dnin 0 dc {vdd} pulse({vdd} 0 1n 10p 10p 5p 4n)
+Vdnbin dnbin 0 dc 0 pulse(0 {vdd} 1n 10p 10p 5p 4n)
+Nupdrvp up upin vdd vdd pmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: as the detector's up driver
+Nupdrvn up upin vss vss nmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: as the detector's up driver
+Nupbdrvp upb upbin vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: as the detector's upb driver
+Nupbdrvn upb upbin vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: as the detector's upb driver
+Ndndrvp dn dnin vdd vdd pmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ as Nupdrvp
+Ndndrvn dn dnin vss vss nmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ as Nupdrvn
+Ndnbdrvp dnb dnbin vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ as Nupbdrvp
+Ndnbdrvn dnb dnbin vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ as Nupbdrvn
 
 * STATIC CONTROLS (code 14)
 Vhold holdsrc 0 0
@@ -53,11 +53,11 @@ Nvbnload vss vbn vss vss nmos_lvt l=40n nfin=24 asej={24*ad} adej={24*ad} psej={
 * LOOP FILTER AND VC FORCING
 * Rforce is 1 ohm for the DC points and is raised to 10 Mohm for the
 * transient, where the filter alone holds VC.
-Vvc vcset 0 0.4
+Vvc vcset 0 0.375
 Rforce vcset vc 1
-C2 vc 0 {8p*cscale}
-Rfilt vc vc1 {750*rscale}
-C1 vc1 0 {190p*cscale}
+C2 vc 0 {16p*cscale}
+Rfilt vc vc1 {375*rscale}
+C1 vc1 0 {380p*cscale}
 
 * PORT WIRE LOADS
 Cw_ibias ibias 0 {1f*cscale*wscale}
@@ -86,104 +86,147 @@ set high = "$&supply"
 let current = -1e6*i(vdd) - 10
 set supply_ua = "$&current"
 
-* DC POINTS
-* Up alone, then dn alone into vc, with the other side in the buffer.
-foreach level 0.30 0.40 0.50
-  alter vvc dc = $level
-  alter vupin dc = 0
-  alter vupbin dc = $high
-  alter vdnin dc = $high
-  alter vdnbin dc = 0
-  op
-  let current = i(vvc)
-  set iup = "$&current"
-  alter vupin dc = $high
-  alter vupbin dc = 0
-  alter vdnin dc = 0
-  alter vdnbin dc = $high
-  op
-  let current = -i(vvc)
-  set idn = "$&current"
-  alter vdnin dc = $high
-  alter vdnbin dc = 0
-  op
-  let offset = 1e3*(v(xpump.vbuf) - v(vc))
-  set offset_$level = "$&offset"
-  let mismatch = 100*($iup - $idn)/(($iup + $idn)/2)
-  set mismatch_$level = "$&mismatch"
-  set iup_$level = $iup
-  set idn_$level = $idn
-end
-
-* HOLD LEAKAGE AT 0.40 V
-* Hold must win over every up and dn state, so all four are tried.
-alter vvc dc = 0.40
-alter vhold dc = $high
-foreach state 00 01 10 11
-  if $state = 00
-    alter vupin dc = $high
-    alter vupbin dc = 0
-    alter vdnin dc = $high
-    alter vdnbin dc = 0
+* CODE 14 AND THE ENDS OF THE TABLE'S RANGE
+* Up alone, then dn alone into vc, with the other side in the buffer. The
+* gm/I figure is the largest over the sources and sinks that are on, the
+* replica leg included. Codes 6 and 20 are the lowest and highest that the
+* pump code table may use, and each code's bits are listed from bit 0.
+set codes = ( 14 20 6 )
+set names = ( "" _top _bottom )
+set bits14 = ( 0 1 1 1 0 )
+set bits20 = ( 0 0 1 0 1 )
+set bits6 = ( 0 1 1 0 0 )
+set levels = ( 0.30 0.375 0.45 )
+set labels = ( _030 _0375 _045 )
+set gmimax = 0
+set c = 1
+foreach code $codes
+  set name = "$names[$c]"
+  if $code = 14
+    set bits = ( $bits14 )
   end
-  if $state = 01
-    alter vdnin dc = 0
-    alter vdnbin dc = $high
+  if $code = 20
+    set bits = ( $bits20 )
   end
-  if $state = 10
+  if $code = 6
+    set bits = ( $bits6 )
+  end
+  set n = 1
+  foreach bit 0 1 2 3 4
+    let level = $high*$bits[$n]
+    alter vicp{$bit} dc = $&level
+    let next = $n + 1
+    set n = $&next
+  end
+  set k = 1
+  foreach level $levels
+    set label = "$labels[$k]"
+    alter vvc dc = $level
     alter vupin dc = 0
     alter vupbin dc = $high
     alter vdnin dc = $high
     alter vdnbin dc = 0
-  end
-  if $state = 11
+    op
+    let iup = i(vvc)
+    let gmi = 0
+    set n = 1
+    foreach bit 0 1 2 3 4
+      if $bits[$n] = 1
+        let gmi = max(gmi, abs(@n.xpump.nsrc{$bit}[gm]/@n.xpump.nsrc{$bit}[ids]))
+        let gmi = max(gmi, abs(@n.xpump.nrepsrc{$bit}[gm]/@n.xpump.nrepsrc{$bit}[ids]))
+        let gmi = max(gmi, abs(@n.xpump.nsnk{$bit}[gm]/@n.xpump.nsnk{$bit}[ids]))
+        let gmi = max(gmi, abs(@n.xpump.nrepsnk{$bit}[gm]/@n.xpump.nrepsnk{$bit}[ids]))
+      end
+      let next = $n + 1
+      set n = $&next
+    end
+    set iup = "$&iup"
+    set gmi = "$&gmi"
+    if $gmi > $gmimax
+      set gmimax = $gmi
+    end
+    alter vupin dc = $high
+    alter vupbin dc = 0
     alter vdnin dc = 0
     alter vdnbin dc = $high
+    op
+    let idn = -i(vvc)
+    set idn = "$&idn"
+    alter vdnin dc = $high
+    alter vdnbin dc = 0
+    op
+    let offset = 1e3*(v(xpump.vbuf) - v(vc))
+    let mismatch = 100*($iup - $idn)/(($iup + $idn)/2)
+    let iup = 1e6*$iup
+    let idn = 1e6*$idn
+    echo "mismatch{$name}{$label}_pct = $&mismatch"
+    echo "iup{$name}{$label}_ua = $&iup"
+    echo "idn{$name}{$label}_ua = $&idn"
+    echo "buffer_offset{$name}{$label}_mv = $&offset"
+    echo "gm_over_i{$name}{$label} = $gmi"
+    let next = $k + 1
+    set k = $&next
   end
-  op
-  let leak = 1e9*i(vvc)
-  set leak_$state = "$&leak"
+  let next = $c + 1
+  set c = $&next
+end
+
+* HOLD LEAKAGE
+* Hold must win over every up and dn state, so all four are tried at each level.
+alter vicp0 dc = 0
+alter vicp1 dc = $high
+alter vicp2 dc = $high
+alter vicp3 dc = $high
+alter vicp4 dc = 0
+alter vhold dc = $high
+set leak = 0
+foreach level $levels
+  alter vvc dc = $level
+  foreach state 00 01 10 11
+    if $state = 00
+      alter vupin dc = $high
+      alter vupbin dc = 0
+      alter vdnin dc = $high
+      alter vdnbin dc = 0
+    end
+    if $state = 01
+      alter vdnin dc = 0
+      alter vdnbin dc = $high
+    end
+    if $state = 10
+      alter vupin dc = 0
+      alter vupbin dc = $high
+      alter vdnin dc = $high
+      alter vdnbin dc = 0
+    end
+    if $state = 11
+      alter vdnin dc = 0
+      alter vdnbin dc = $high
+    end
+    op
+    let current = 1e9*i(vvc)
+    if abs(current) > abs($leak)
+      set leak = "$&current"
+    end
+  end
 end
 alter vhold dc = 0
 alter vupin dc = $high
 alter vupbin dc = 0
 alter vdnin dc = $high
 alter vdnbin dc = 0
+alter vvc dc = 0.375
 
 * LOCK PATTERN ON THE FILTER
 alter rforce = 10meg
-tran 1p 21n 0 2p
-meas tran vc_pp pp v(vc) from=16.5n to=20.5n
+tran 1p 13n 0 1p
+meas tran vc_pp pp v(vc) from=8.5n to=12.5n
 let tend = 1e9*time[length(time)-1]
 
 * FIGURES
-let offset = $offset_0.30
-if abs($offset_0.40) > abs(offset)
-  let offset = $offset_0.40
-end
-if abs($offset_0.50) > abs(offset)
-  let offset = $offset_0.50
-end
-let leak = $leak_00
-if abs($leak_01) > abs(leak)
-  let leak = $leak_01
-end
-if abs($leak_10) > abs(leak)
-  let leak = $leak_10
-end
-if abs($leak_11) > abs(leak)
-  let leak = $leak_11
-end
-let iup = 1e6*$iup_0.40
-let idn = 1e6*$idn_0.40
 let ripple = 1e6*vc_pp
-echo "mismatch_030_pct = $mismatch_0.30"
-echo "mismatch_040_pct = $mismatch_0.40"
-echo "mismatch_050_pct = $mismatch_0.50"
-echo "iup_040_ua = $&iup"
-echo "idn_040_ua = $&idn"
-echo "leak_hold_na = $&leak"
-echo "buffer_offset_mv = $&offset"
+echo "gm_over_i_max = $gmimax"
+echo "leak_hold_na = $leak"
 echo "vc_ripple_uv = $&ripple"
 echo "supply_ua = $supply_ua"
 echo "tran_end_ns = $&tend"

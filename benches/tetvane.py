@@ -20,6 +20,9 @@ REFERENCE_HZ = 250e6
 MISMATCH_SIGMA = 0.010
 MISMATCH_SEEDS = range(1, 21)
 MATCHED_BLOCKS = ("pfd", "pump", "bias")
+OFFSET_FIRST = 1e-9
+OFFSET_STEP = 4e-12
+OFFSET_MAX_STEP = 5e-12
 PERIOD = 1 / REFERENCE_HZ
 LOCK_WINDOW = 25e-12
 LOCK_CYCLES = 20
@@ -310,26 +313,43 @@ def mismatched(cells, seed, sigma=MISMATCH_SIGMA, blocks=MATCHED_BLOCKS):
     return "\n".join(lines) + "\n"
 
 
-def offset_seed(env, seed, vlock, code):
-    """Phase offset (feedback minus reference) at which the detector and pump put no net charge on VC."""
-    tfirst = 25e-9
-    stop = tfirst + 31e-9
-    values = dict(control_params(0, code), vlock=vlock, tfirst="25n", tshift="0", tstop=f"{stop * 1e12:.0f}p")
-    stimulus = "".join(f".param {name}={value}\n" for name, value in values.items())
-    data = simulate(env, f"offset_seed{seed}", "offset.sp", stimulus, stop, ["time", "i(vc)"],
-                    cells=mismatched(env["cells"], seed))
-    # three cycles at the set shift, then three with the feedback 20 ps later
-    per_cycle = [measure.charge(data["time"], data["i(vc)"], tfirst + start, tfirst + start + 3 * PERIOD) / 3
-                 for start in (2e-9, 18e-9)]
-    return seed, measure.balance_offset(per_cycle[0], per_cycle[1], 20e-12), data["cpu_s"]
+def offset_seed(env, seed, vlock, code, centre=0.0):
+    """Phase offset (feedback minus reference) at which the detector and pump put no net charge on VC.
+
+    Three cycles from the operating point, with the feedback OFFSET_STEP before, at and after
+    centre, and the zero of the parabola through their charges. A zero that lands more than
+    two steps from centre is measured again around itself.
+    """
+    cpu = 0.0
+    for _ in range(2):
+        shifts = [centre - OFFSET_STEP, centre, centre + OFFSET_STEP]
+        stop = round(OFFSET_FIRST + 2 * PERIOD + 3e-9, 12)
+        values = dict(control_params(0, code), vlock=vlock, tfirst=f"{OFFSET_FIRST * 1e12:.0f}p",
+                      tmax=f"{OFFSET_MAX_STEP * 1e12:.0f}p", tstop=f"{stop * 1e12:.0f}p",
+                      shift0=f"{shifts[0] * 1e12:.4f}p", step1=f"{OFFSET_STEP * 1e12:.4f}p",
+                      step2=f"{OFFSET_STEP * 1e12:.4f}p")
+        stimulus = "".join(f".param {name}={value}\n" for name, value in values.items())
+        data = simulate(env, f"offset_seed{seed}", "offset.sp", stimulus, stop, ["time", "i(vc)"],
+                        cells=mismatched(env["cells"], seed))
+        cpu += data["cpu_s"]
+
+        # each cycle from 1 ns before its rising edges to 1 ns after its falling edges
+        charges = [measure.charge(data["time"], data["i(vc)"], round(edge - 1e-9, 12), round(edge + 3e-9, 12))
+                   for edge in OFFSET_FIRST + PERIOD * np.arange(3)]
+        offset = measure.balance_shift(shifts, charges)
+        if abs(offset - centre) <= 2 * OFFSET_STEP:
+            return seed, offset, cpu
+        centre = offset
+    raise BenchError(f"offset seed {seed}: no zero of the charge within {2 * OFFSET_STEP * 1e12:.0f} ps of {centre * 1e12:.2f} ps")
 
 
 def offsets(env, jobs, vlock, code):
+    """The balance offset without mismatch, and each seed's offset less it."""
+    _, nominal, cpu = offset_seed(env, 0, vlock, code)
     with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda seed: offset_seed(env, seed, vlock, code), [0, *MISMATCH_SEEDS]))
-    nominal = results[0][1]
-    shifts = [offset - nominal for _, offset, _ in results[1:]]
-    return nominal, shifts, sum(result[-1] for result in results)
+        results = list(pool.map(lambda seed: offset_seed(env, seed, vlock, code, nominal), MISMATCH_SEEDS))
+    shifts = [offset - nominal for _, offset, _ in results]
+    return nominal, shifts, cpu + sum(result[-1] for result in results)
 
 
 def settle_figures(env, data, vc_name, prefix):

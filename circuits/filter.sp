@@ -1,8 +1,8 @@
-* Kvco came out near 18 GHz/V at 4 GHz, three times the first estimate, so R
-* is a third of it and the capacitors three times larger, which keeps the loop
-* gain and the zero where they were.
+* The ring's gain came out near 18.5 GHz/V at 4 GHz. The pump runs at 70 uA
+* for noise, so R is halved and the capacitors doubled from the 35 uA design,
+* which keeps the loop gain and the zero where they were.
 .subckt filter vc vc1 vss
-Rzero vc vc1 {750*rscale}
-Cint vc1 vss {190p*cscale}
-Cripple vc vss {8p*cscale}
+Rzero vc vc1 {375*rscale}
+Cint vc1 vss {380p*cscale}
+Cripple vc vss {16p*cscale}
 .ends filter

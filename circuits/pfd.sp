@@ -2,49 +2,48 @@
 .param ad=7.3e-16 pd=5.4e-8
 
 * REFERENCE FLIP-FLOP
-Nurp xus rst vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: recharges xu in the clock low phase
-Nucp xu ref xus vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: matches the reset pmos in the stack
-Nurn xu rst vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: drops xu a few ps after rst
-Nuyp yu xu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: lifts yu to end the up pulse
-Nucn yu ref yus vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: stack pulls yu low on the ref edge
-Nuxn yus xu vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: lower device of the same stack
-Nuqn qu yu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: qu drives upb and the window logic, sets upb against up
-Nuqp qu yu vdd vdd pmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: balances qu fall against the upb rise
+* The reset is the series pair on xu, driven by both q nodes, so the loop from
+* y back to y is three stages: q, x and y.
+Nurp1 xus qu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: recharges xu in the clock low phase
+Nurp2 xus qd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ parallel to Nurp1, so only a full reset blocks the recharge
+Nucp xu ref xus vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: as the recharge pair
+Nurn1 xu qd xum vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: reset path, the other side's q nearest xu
+Nurn2 xum qu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: reset path
+Nuyp yu xu vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: ends the up pulse, reset path
+Nucn yu ref yus vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: pulls yu low on the ref edge
+Nuxn yus xu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: lower device of the same stack
+Nuqn qu yu vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: drives both reset stacks and the window logic
+Nuqp qu yu vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: as Nuqn
 
 * FEEDBACK FLIP-FLOP
-Ndrp xds rst vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: mirror of the reference side
-Ndcp xd fb xds vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: mirror of the reference side
-Ndrn xd rst vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: mirror of the reference side
-Ndyp yd xd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: mirror of the reference side
-Ndcn yd fb yds vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: mirror of the reference side
-Ndxn yds xd vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: mirror of the reference side
-Ndqn qd yd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: mirror of the reference side
-Ndqp qd yd vdd vdd pmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: mirror of the reference side
-
-* RESET
-* Both y nodes low means both pulses are on. The NOR stack, two inverters and
-* the resistor set a reset pulse of about 40 ps, so the pump switches turn fully on.
-Nrp1 rsts yu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: series pair, slow rise is part of the delay
-Nrp2 both yd rsts vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: series pair, slow rise is part of the delay
-Nrn1 both yu vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: release only needs to follow yu
-Nrn2 both yd vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: release only needs to follow yd
-Nr1n bothb both vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: delay stage, drives only the resistor
-Nr1p bothb both vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: delay stage, drives only the resistor
-Rrst bothb bothr {15k*rscale}
-Nr2n rst bothr vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: drives 8 fins of reset gates
-Nr2p rst bothr vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: drives 8 fins of reset gates
+Ndrp1 xds qd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ mirror of the reference side
+Ndrp2 xds qu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ mirror of the reference side
+Ndcp xd fb xds vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ mirror of the reference side
+Ndrn1 xd qu xdm vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
+Ndrn2 xdm qd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
+Ndyp yd xd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
+Ndcn yd fb yds vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
+Ndxn yds xd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
+Ndqn qd yd vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ mirror of the reference side
+Ndqp qd yd vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ mirror of the reference side
 
 * OUTPUT DRIVERS
-* up is one stage from yu and upb one stage from qu. The sizes make each pair cross
-* at mid-swing, so keep the two sides identical.
-Nupn up yu vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: slower than upb driver to wait for qu
-Nupp up yu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: slower than upb driver to wait for qu
-Nubn upb qu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: catches up with up into 6 fins and 1 fF
-Nubp upb qu vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: catches up with up into 6 fins and 1 fF
-Ndnn dn yd vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: same as the up driver
-Ndnp dn yd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: same as the up driver
-Ndbn dnb qd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: same as the upb driver
-Ndbp dnb qd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: same as the upb driver
+* The reset loop is three stages (q, x, y), which keeps the overlap of up and
+* dn within 20 ps at ss_hot. up and dn do not reach the rail in lock, so the
+* switches that set the pump's timing are driven from upb and dnb, two stages
+* from y and full swing.
+Npun pu yu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: first stage of upb, kept off qu so the reset stays fast
+Npup pu yu vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
+Npdn pd yd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
+Npdp pd yd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
+Nupn up yu vss vss nmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: one stage from yu, into 12 switch fins and 1 fF
+Nupp up yu vdd vdd pmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ as Nupn
+Nubn upb pu vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: full swing in lock into 12 switch fins and 1 fF
+Nubp upb pu vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ as Nubn
+Ndnn dn yd vss vss nmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: same as the up driver
+Ndnp dn yd vdd vdd pmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: same as the up driver
+Ndbn dnb pd vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: as the upb driver, into 24 switch fins
+Ndbp dnb pd vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: as the upb driver, into 24 switch fins
 
 * EITHER PULSE
 Nep1 eithers qu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: series pair restores eitherb after reset
@@ -53,7 +52,7 @@ Nen1 eitherb qu vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd
 Nen2 eitherb qd vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: drives only the window flip-flop
 
 * SAMPLE CLOCK
-* In lock the up or dn pulse is only as wide as the reset pulse, which a 100 ps
+* In lock the up or dn pulse is only as wide as the reset, which a 100 ps
 * chain would swallow. The first stage is therefore set by either pulse and
 * cleared only when both clocks are low again.
 Nsp1 stretchs ref vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: recharge has the whole clock low phase
@@ -64,7 +63,7 @@ Ns1n stretch stretchb vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej
 Ns1p stretch stretchb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: drives only the resistor
 * Most of the delay is this RC into a gate, because it spreads less over the
 * corners than a chain of long devices.
-Rwin stretch stretchr {280k*rscale}
+Rwin stretch stretchr {200k*rscale}
 Ns2n sampleb stretchr vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: gate is the load of the window RC
 Ns2p sampleb stretchr vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: gate is the load of the window RC
 Ns3n sample sampleb vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: sharpens the clock for the flip-flop
@@ -92,19 +91,18 @@ Nkp f3 near vdd vdd pmos_lvt l=80n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pd
 * WIRING
 Cw_xus xus vss {0.15f*cscale*wscale}
 Cw_xu xu vss {0.15f*cscale*wscale}
+Cw_xum xum vss {0.15f*cscale*wscale}
 Cw_yu yu vss {0.15f*cscale*wscale}
 Cw_yus yus vss {0.15f*cscale*wscale}
 Cw_qu qu vss {0.15f*cscale*wscale}
 Cw_xds xds vss {0.15f*cscale*wscale}
 Cw_xd xd vss {0.15f*cscale*wscale}
+Cw_xdm xdm vss {0.15f*cscale*wscale}
 Cw_yd yd vss {0.15f*cscale*wscale}
 Cw_yds yds vss {0.15f*cscale*wscale}
 Cw_qd qd vss {0.15f*cscale*wscale}
-Cw_rsts rsts vss {0.15f*cscale*wscale}
-Cw_both both vss {0.15f*cscale*wscale}
-Cw_bothb bothb vss {0.15f*cscale*wscale}
-Cw_bothr bothr vss {0.15f*cscale*wscale}
-Cw_rst rst vss {0.15f*cscale*wscale}
+Cw_pu pu vss {0.15f*cscale*wscale}
+Cw_pd pd vss {0.15f*cscale*wscale}
 Cw_eithers eithers vss {0.15f*cscale*wscale}
 Cw_eitherb eitherb vss {0.15f*cscale*wscale}
 Cw_stretchs stretchs vss {0.15f*cscale*wscale}

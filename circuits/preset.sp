@@ -2,8 +2,8 @@
 .param ad=7.3e-16 pd=5.4e-8
 
 * REFERENCE DIVIDER
-Rtop vdd ref {300k*rscale}
-Rbot ref dfoot {400k*rscale}
+Rtop vdd ref {325k*rscale}
+Rbot ref dfoot {375k*rscale}
 Ndiv dfoot pre vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: 1 uA, under 1 mV drop
 
 * FOLLOWER OTA
@@ -11,7 +11,7 @@ Ndiv dfoot pre vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd}
 * vss and do not kick the shared bias when pre toggles.
 Nftail fsw vbn vss vss nmos_lvt l=40n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 fins: 20 uA from vbn
 Nfsw ftail pre fsw vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: few mV at 20 uA
-Nfref fg ref ftail vss nmos_slvt l=40n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 fins: weak inversion at 0.4 V common mode
+Nfref fg ref ftail vss nmos_slvt l=40n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 fins: weak inversion at the 0.375 V level
 Nffb fd fo ftail vss nmos_slvt l=40n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 fins: matches the reference side
 Nfld fd fd vdd vdd pmos_slvt l=40n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ 32 fins: same current density as the source device, so the offset stays small
 Nflo fg fd vdd vdd pmos_slvt l=40n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ 32 fins: mirror of the diode
@@ -43,7 +43,7 @@ Nlsrc lsrc lb vdd vdd pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} 
 Nlsw vc lo lsrc vss nmos_slvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin slvt: gate sits below vc in the window, so it leaks little
 
 * UPPER CLAMP
-Nuin udiode vc ustk vss nmos_slvt l=40n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 fins: adds 0.2 V to the vbn replica
+Nuin udiode vc ustk vss nmos_slvt l=40n nfin=48 asej={48*ad} adej={48*ad} psej={48*pd} pdej={48*pd} $ 48 fins: trips 10 to 50 mV above the window over the corners
 Nustk ustk ustk ugnd vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: replica of the vbn diode
 * The stack would conduct from VC alone, so a vbn-gated footer turns it off
 * in power-down.

@@ -316,13 +316,32 @@ def test_charge_of_a_pulse_train():
     assert measure.charge(t, -i, 2e-9, 10e-9) == pytest.approx(-2 * 35e-6 * 50e-12, rel=0.03)
 
 
-def test_balance_offset_known_line():
-    slope = 35e-6
-    assert measure.balance_offset(-slope * 4e-12, slope * 16e-12, 20e-12) == pytest.approx(4e-12)
-    assert measure.balance_offset(slope * 6e-12, slope * 26e-12, 20e-12) == pytest.approx(-6e-12)
+def test_balance_shift_known_parabola():
+    # charge rises 100 aC/ps at the zero, which lies 1.5 ps before the middle shift
+    shifts = np.array([-4e-12, 0.0, 4e-12]) + 1e-12
+    charges = [100e-6 * (shift + 0.5e-12) + 2e6 * (shift + 0.5e-12) ** 2 for shift in shifts]
+    assert measure.balance_shift(shifts, charges) == pytest.approx(-0.5e-12, abs=1e-16)
+    assert measure.balance_shift(shifts[::-1], charges[::-1]) == pytest.approx(-0.5e-12, abs=1e-16)
 
 
-@pytest.mark.parametrize("zero, step", [(1e-16, 1e-16), (1e-16, 0.5e-16), (float("nan"), 1e-16)])
-def test_balance_offset_rejects(zero, step):
+def test_balance_shift_takes_the_rising_zero():
+    # a parabola with two zeros: the one where charge rises with the shift is the balance
+    shifts = [-6e-12, 0.0, 6e-12]
+    charges = [-50e-6 * (shift - 2e-12) * (shift - 9e-12) for shift in shifts]
+    assert measure.balance_shift(shifts, charges) == pytest.approx(2e-12, abs=1e-16)
+
+
+def test_balance_shift_falling_charge_fails():
     with pytest.raises(measure.MeasureError):
-        measure.balance_offset(zero, step, 20e-12)
+        measure.balance_shift([-4e-12, 0.0, 4e-12], [300e-18, 0.0, -300e-18])
+
+
+@pytest.mark.parametrize("shifts, charges", [
+    ([-4e-12, 0.0], [1e-16, 2e-16]),
+    ([-4e-12, 0.0, 0.0], [1e-16, 2e-16, 3e-16]),
+    ([-4e-12, 0.0, 4e-12], [1e-16, float("nan"), 3e-16]),
+    ([-4e-12, 0.0, 4e-12], [5e-16, 6e-16, 7e-16]),
+])
+def test_balance_shift_rejects(shifts, charges):
+    with pytest.raises(measure.MeasureError):
+        measure.balance_shift(shifts, charges)
