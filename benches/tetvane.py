@@ -349,7 +349,10 @@ def offsets(env, jobs, vlock, code):
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda seed: offset_seed(env, seed, vlock, code, nominal), MISMATCH_SEEDS))
     shifts = [offset - nominal for _, offset, _ in results]
-    return nominal, shifts, cpu + sum(result[-1] for result in results)
+    cpu += sum(result[-1] for result in results)
+    emit("offset_worst_shift_ps", max(shifts, key=abs) * 1e12)
+    emit("offset_cpu_min", cpu / 60)
+    return nominal, shifts, cpu
 
 
 def settle_figures(env, data, vc_name, prefix):

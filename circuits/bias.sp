@@ -31,7 +31,7 @@ Nrefinp refmir tap reftail vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} ps
 Nrefinn refout sense reftail vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ matches Nrefinp
 Nrefldp refmir refmir vss vss nmos_lvt l=40n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: 5 uA load
 Nrefldn refout refmir vss vss nmos_lvt l=40n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ matches Nrefldp
-Crefout refout vss {1p*cscale} $ dominant pole of the loop
+Crefout refout vss {0.2p*cscale} $ dominant pole of the loop, small enough to settle in 20 ns
 Nrefoff refout enb vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-down only
 
 * PMOS GATE BIAS

@@ -110,7 +110,7 @@ Nsrvinp srvmir repmid srvtail vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad}
 Nsrvinn vbncp vc srvtail vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ matches Nsrvinp
 Nsrvldp srvmir srvmir vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: low Vsg keeps the pair saturated at 0.45 V
 Nsrvldn vbncp srvmir vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ matches Nsrvldp
-Csrv vbncp vss {1p*cscale} $ dominant pole of the servo loop
+Csrv vbncp vss {0.25p*cscale} $ dominant pole of the servo loop, small enough to settle in 20 ns
 
 * BUFFER
 * Two stages, so both first-stage drains sit at the same voltage whatever VC
