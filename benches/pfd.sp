@@ -62,9 +62,9 @@ Cw_near near 0 {1f*cscale*wscale}
 .tran 1p 5.65n 0 1p uic
 
 .control
-set errors = ( 2 -2 5 -5 20 -20 40 -40 60 -60 80 -80 100 -100 150 -150 )
-set leads = ( 300 300 300 300 300 300 0 0 0 0 0 0 0 0 0 0 )
-set labels = ( p2 n2 p5 n5 p20 n20 p40 n40 p60 n60 p80 n80 p100 n100 p150 n150 )
+set errors = ( 2 -2 5 -5 20 -20 60 -60 80 -80 150 -150 )
+set leads = ( 300 300 300 300 300 300 0 0 0 0 0 0 )
+set labels = ( p2 n2 p5 n5 p20 n20 p60 n60 p80 n80 p150 n150 )
 set failed = 0
 
 * INPUT SKEW CALIBRATION

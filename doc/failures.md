@@ -60,3 +60,37 @@ Each entry is a failure met while building the first closed loop, with its cause
 - entap came 39 ps after the tap fell, and a phase gate caught it mid-swing. A clocked-inverter driver switched by the tap itself fixed it.
 - The phase-5 gate missed setup at ss_hot while each gate sampled on its own clock edge. The gates sample on their clock delayed by two inverters, which centres the window.
 - CLK duty was 1% high because the output rose 3 ps faster than it fell. Resizing the NAND and the buffer fixed it.
+
+## Pump and detector
+
+These entries come from moving the pump and detector to the 0.30 to 0.45 V window and the 70 uA design point, against the static phase error with 20 mismatch seeds.
+
+**Static phase error under mismatch, first loop.** The CI run before this work gave 38.3 ps at tt, 35.3 ps at ss_hot and 41.1 ps at ff_cold, with a seed shift of about 16 ps sigma. The up and down sources ran in weak inversion (gm/I near 30 per volt) and UP and DN overlapped for 41 to 56 ps in lock. Every attempt below keeps the steering pump with its buffer, and the figures are from the offset runs (detector and pump with VC held at the loop bench's lock voltage, code 14) unless a loop bench run is named.
+
+| attempt | design | tt nominal / worst shift (ps) | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 1 | sources in strong inversion (100 nm pmos, 240 nm nmos, one fin per 5 uA unit), servo on the sinks, three-stage reset, nmos down switch | -3.2 / +2.7 | -4.1 / +3.0 | -2.5 / +2.6 |
+| 2 | a pmos half on the down switch, driven by dnb | +0.8 / -2.8 | +0.6 / -3.2 | +0.2 / -2.6 |
+| 3 | 64-fin hold devices, bias and servo settling within 20 ns of power-up | +1.1 / -2.9 | +0.6 / -3.2 | +0.1 / -2.6 |
+
+The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slow settling), gave a static phase error of 1.97 ps against the row's 15 ps (1.39 ps nominal, offset sigma 1.13 ps). With mismatch on the detector alone the shift at ss_hot is 0.89 ps sigma, and with mismatch on the pump and bias alone 0.88 ps sigma.
+
+**Up source out of headroom at the top of the window.** With 6-fin switches and one hold device at VC shared by both sides, the up path dropped 83 mV at 70 uA, the sources went into triode at VC = 0.45 V and the servo ran into its rail, which left 17% of mismatch at tt. The switches are now 12 fins, and each side has its own hold device at VC (pmos for up, nmos for down), each on the side of the window where its source is short of headroom. The replica leg copies both.
+
+**Servo out of range on the up side.** The servo trimmed the up sources through vbpcp, which sits near 0.1 V at ss_hot, below what an nmos-input amplifier can drive with its inputs at VC. The bias now sets the up sources, and the servo integrates on vbncp, which sits near 0.45 V.
+
+**Bias amplifier saturated at ss_hot.** Driving vbpcp directly, the bias amplifier stopped at 0.13 V while the sources needed 0.11 V, and Icp came out 15% low. The loop now drives an nmos that feeds a one-unit pmos diode, so its own output stays near 0.3 V.
+
+**Hold gates in the pump made runt pulses.** NAND and NOR gates with hold in front of the switches added a stage to the 13 ps lock pulses, and the switch gates reached only half swing. The detector drives the switches directly again and hold sits in series at VC.
+
+**Systematic offset of 3 ps.** In lock dn is one stage from yd and does not reach the rail, so the nmos down switch conducted for a shorter time than the pmos up switch, which upb drives at full swing. A pmos half driven by dnb brought the nominal offset from -3.2 to +0.8 ps at tt.
+
+**Detector gain near zero error.** With a three-stage reset the lock pulses are runts, so the net charge rises about twice as fast with phase error within 3 ps of lock as beyond it (1.5 to 1.7 times in the pfd bench's net pulse at 2 ps). It is no dead zone, and it was kept because the overlap row allows no longer pulse at ss_hot. The offset runs therefore find the zero from a parabola through three points 4 ps apart around it. The old secant through 0 and 20 ps was 1.6 ps off at tt.
+
+**Hold leakage at ss_hot.** An slvt hold device leaked 2.8 nA into VC with up set during hold, because the dump's drop appears across it. An lvt device of 64 fins leaks 0.6 nA.
+
+**Slow settling from power-up.** The bias and the servo took 60 ns to settle after the supply ramp, longer than the 25 ns for which the loop benches hold the pump. Smaller integrating capacitors (0.2 and 0.25 pF) settle them within 15 ns.
+
+**Offset runs: brace arithmetic on a negative parameter.** In a B source, {tfirst + shift0} with shift0 negative came out as if the sign were reversed, so every cycle after the first had the wrong shift. Each parameter now stands alone in its braces, and the steps are computed in the script.
+
+**Offset runs: time step too small at ibias.** With a maximum step above 5 ps ngspice stopped at the first clock edge with a time step of 2.5e-23 s at ibias. Tighter abstol and chgtol cleared it at 20 ps, but that step moved the charge by 0.7 ps at tt, so the runs keep 5 ps.
