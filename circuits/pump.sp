@@ -41,7 +41,7 @@ Nseln4 gn4 icp4 vbncp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*
 Noffn4 gn4 icpb4 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-down only
 
 * UP SOURCES
-* One fin per 5 uA unit at 100 nm keeps gm/I under 8 per volt at ff_cold, where
+* One fin per 5 uA unit at 100 nm keeps gm/I near 8 per volt at ff_cold, where
 * the unit current is highest and the subthreshold slope steepest. Every device
 * is one instance, so its threshold offset is drawn once.
 Nsrc0 sup gp0 vdd vdd pmos_lvt l=100n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 unit, as Nref in bias
@@ -62,7 +62,7 @@ Nsnk4 sdn gn4 vss vss nmos_slvt l=240n nfin=16 asej={16*ad} adej={16*ad} psej={1
 * than up and dn and full swing in lock, where up and dn are not. The pmos half
 * of the down switch lets dnb steer both sources alike, which centres the
 * static offset (it was 3 ps with the nmos alone).
-Nupvc pcu upb sup vdd pmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: about 30 mV at 70 uA, the detector's drive limit
+Nupvc pcu upb sup vdd pmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: 60 mV at 70 uA, the most the detector can drive
 Nupbuf vbuf up sup vdd pmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ matches Nupvc, so sup holds still
 Ndnvc pcd dn sdn vss nmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: as Nupvc
 Ndnvcp pcd dnb sdn vdd pmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: pmos half of the down switch
@@ -76,7 +76,7 @@ Nholdbp holdb hold vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1
 Nholdbn holdb hold vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static control
 Nholdp vc hold pcu vdd pmos_lvt l=20n nfin=64 asej={64*ad} adej={64*ad} psej={64*pd} pdej={64*pd} $ 64 fins: 20 mV at 70 uA, lvt for low leakage in hold at ss_hot
 Nholdn vc holdb pcd vss nmos_slvt l=20n nfin=64 asej={64*ad} adej={64*ad} psej={64*pd} pdej={64*pd} $ 64 fins: as Nholdp at the bottom of the window
-Ndumpp vbuf holdb sup vdd pmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: about 30 mV at the top code
+Ndumpp vbuf holdb sup vdd pmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: 40 mV at code 20
 Ndumpn vbuf hold sdn vss nmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: as Ndumpp
 
 * REPLICA LEG
@@ -122,7 +122,7 @@ Nbufinn bufmir vbuf buftail vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} p
 Nbufldp bufmir bufmir vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: low Vsg keeps the pair saturated at 0.45 V
 Nbufldn bufout1 bufmir vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ matches Nbufldp
 Nbufdrv vbuf bufout1 vdd vdd pmos_slvt l=40n nfin=120 asej={120*ad} adej={120*ad} psej={120*pd} pdej={120*pd} $ 120 fins: the load's current density, so no systematic offset
-Nbufsink vbuf vbn vss vss nmos_lvt l=40n nfin=60 asej={60*ad} adej={60*ad} psej={60*pd} pdej={60*pd} $ 60 fins: 150 uA, covers code 20 at ff_cold (136 uA)
+Nbufsink vbuf vbn vss vss nmos_lvt l=40n nfin=60 asej={60*ad} adej={60*ad} psej={60*pd} pdej={60*pd} $ 60 fins: 150 uA, covers code 20 at ff_cold (140 uA)
 Cbufc bufout1 vbuf {0.25p*cscale} $ Miller compensation
 Cbuf vbuf vss {1p*cscale} $ takes the current steps until the loop responds
 
