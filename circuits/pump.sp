@@ -44,7 +44,7 @@ Noffn4 gn4 icpb4 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*p
 * One fin per 5 uA unit at 100 nm keeps gm/I near 8 per volt at ff_cold, where
 * the unit current is highest and the subthreshold slope steepest. Every device
 * is one instance, so its threshold offset is drawn once.
-Nsrc0 sup gp0 vdd vdd pmos_lvt l=100n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 unit, as Nref in bias
+Nsrc0 sup gp0 vdd vdd pmos_lvt l=100n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 unit, the length of Nref in bias
 Nsrc1 sup gp1 vdd vdd pmos_lvt l=100n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 units
 Nsrc2 sup gp2 vdd vdd pmos_lvt l=100n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 units
 Nsrc3 sup gp3 vdd vdd pmos_lvt l=100n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 units
