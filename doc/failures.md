@@ -73,7 +73,7 @@ These entries come from moving the pump and detector to the 0.30 to 0.45 V windo
 | 2 | a pmos half on the down switch, driven by dnb | +0.8 / -2.8 | +0.6 / -3.2 | +0.2 / -2.6 |
 | 3 | 64-fin hold devices, bias and servo settling within 20 ns of power-up | +1.1 / -2.9 | +0.6 / -3.2 | +0.1 / -2.6 |
 
-The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slow settling), gave a static phase error of 1.97 ps against the row's 15 ps (1.39 ps nominal, offset sigma 1.13 ps). With mismatch on the detector alone the shift at ss_hot is 0.89 ps sigma, and with mismatch on the pump and bias alone 0.88 ps sigma.
+The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slow settling), gave a static phase error of 1.97 ps against the row's 15 ps (1.39 ps nominal, offset sigma 1.13 ps). With attempt 3 the loop bench gave 2.65 ps at tt (whole loop on transistors, 2.18 ps nominal), 1.86 ps at ss_hot and -4.53 ps at ff_cold (stand-in runs, 1.28 and -2.10 ps nominal), so the row is met at the three corners. With mismatch on the detector alone the shift at ss_hot is 0.89 ps sigma, and with mismatch on the pump and bias alone 0.88 ps sigma.
 
 **Up source out of headroom at the top of the window.** With 6-fin switches and one hold device at VC shared by both sides, the up path dropped 83 mV at 70 uA, the sources went into triode at VC = 0.45 V and the servo ran into its rail, which left 17% of mismatch at tt. The switches are now 12 fins, and each side has its own hold device at VC (pmos for up, nmos for down), each on the side of the window where its source is short of headroom. The replica leg copies both.
 
