@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset regulator logic model blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd logic model table blocks plots wireload clean
 
 all: venv
 
@@ -38,7 +38,7 @@ pending:
 	@cat signoff/pending
 
 # SINGLE BENCHES AT ONE CORNER
-ring loop pump preset regulator: venv
+ring loop pump preset regulator pfd: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic bench has no process corner; it runs at tt
@@ -54,8 +54,13 @@ model: venv
 	cp "$$(ls -t build/signoff/*/spec/model/tt/tt.json | head -1)" model/params/tt.json && \
 	exit $$status
 
+# pump code table from the ring bench's curves at tt
+table: venv
+	signoff sim $(CONFIG) ring --corner tt
+	$(PYTHON) benches/icptable.py build/signoff/tetvane.sim.ring/spec/ring/tt/curves.csv
+
 # block development benches, standalone at tt (each prints its figures)
-BLOCK_BENCHES := pfd divider outputs
+BLOCK_BENCHES := divider outputs
 blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)
 
 build/blocks/%.log: benches/%.sp circuits/*.sp
