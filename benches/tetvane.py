@@ -1174,23 +1174,29 @@ def detector_block(env, skews_ps=DETECTOR_SKEWS_PS):
     down = measure.pulses(data["time"], data["v(dn)"], threshold)
 
     # The first cycle clears what the detector held from power-up and is left out.
-    overlaps, near, charges = [], [], []
-    for edge in t_ref[1:]:
+    # The lock pulses are runts, so near 20 ps of skew the later side's pulse may
+    # not reach VDD/2; such a cycle gives no overlap, but its charge still counts.
+    overlap_skews, overlaps, near, charges = [], [], [], []
+    for edge, cycle_skew in zip(t_ref[1:], skew[1:]):
         pair = []
         for train in (up, down):
             found = train[np.abs(train[:, 0] - edge) < PERIOD / 4]
-            if len(found) != 1:
+            if len(found) > 1:
                 raise BenchError(f"detector run: {len(found)} pulses at the reference edge at {edge:.4g} s")
-            pair.append(found[0])
-        overlaps.append(measure.overlap(*pair))
+            pair.append(found[0] if len(found) else None)
+        if all(pulse is not None for pulse in pair):
+            overlap_skews.append(cycle_skew)
+            overlaps.append(measure.overlap(*pair))
+        elif abs(cycle_skew) < 5e-12:
+            raise BenchError(f"detector run: no pulse pair at the aligned reference edge at {edge:.4g} s")
         near.append(bool(np.interp(edge + 0.9 * PERIOD, data["time"], data["v(near)"]) > threshold))
         charges.append(measure.charge(data["time"], data["i(vvc)"], edge - PERIOD / 4,
                                       min(edge + 0.75 * PERIOD, data["time"][-1])))
-    reset, _ = measure.line_near_zero(skew[1:], overlaps, 30e-12)
+    reset, _ = measure.line_near_zero(overlap_skews, overlaps, 30e-12)
     early, late = measure.window_edges(skew[1:], near)
     offset, gain = measure.line_near_zero(skew[1:], charges, 35e-12)
-    np.savetxt(env["dir"] / "detector.csv", np.column_stack([skew[1:], overlaps, near, charges]),
-               header="skew_s overlap_s near charge_c", fmt="%.6e")
+    np.savetxt(env["dir"] / "detector.csv", np.column_stack([skew[1:], near, charges]),
+               header="skew_s near charge_c", fmt="%.6e")
     extra = {"near_early_s": early, "near_late_s": late, "charge_offset_c": offset, "charge_gain_a": gain}
     return {"reset_s": reset, "near_window_s": (early + late) / 2}, extra, data["cpu_s"]
 

@@ -88,6 +88,14 @@ def test_expected_band_is_the_nearest_count():
     assert bands == {1}
 
 
+def test_phase_errors_leave_out_an_edge_beyond_the_record():
+    # the record stops between an fb edge and its reference edge 4 ps later
+    refs = np.arange(10) * 4e-9
+    fbs = np.append(refs[1:] - 4e-12, 40e-9 - 4e-12)
+    assert np.allclose(targets.phase_errors(refs, fbs), -4e-12)
+    assert len(targets.phase_errors(refs, fbs)) == 9
+
+
 def test_phase_errors_keep_their_sign():
     refs = np.arange(10) * PERIOD
     late = refs[2:5] + 30e-12

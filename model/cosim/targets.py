@@ -74,6 +74,10 @@ def phase_errors(reference_rises, fb_rises):
     fbs = np.asarray(fb_rises, float)
     if len(refs) < 2 or len(fbs) == 0:
         return np.array([])
+
+    # An fb edge beyond the recorded reference edges has its partner still to come.
+    half = np.median(np.diff(refs)) / 2
+    fbs = fbs[(fbs > refs[0] - half) & (fbs < refs[-1] + half)]
     index = np.clip(np.searchsorted(refs, fbs), 1, len(refs) - 1)
     nearest = np.where(np.abs(refs[index] - fbs) < np.abs(refs[index - 1] - fbs), refs[index], refs[index - 1])
     return fbs - nearest

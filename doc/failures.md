@@ -73,6 +73,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Freeze flag sampled at the aligned edge.** The watchdog sets its freeze flag on fb falling edges, and the first version took it into the reference domain on reference falling edges, which coincide with fb falling edges in lock. The flag is now sampled on reference rising edges, half a period away from where it changes.
 
+**Phase error at the end of a record.** With the tt parameter file from the model bench, the feedback edge leads the reference by about 4 ps in lock, and the aligned case's 10 us run ended between a feedback edge and its reference edge. That feedback edge was paired with the reference a period earlier and read as 3996 ps. Feedback edges with no reference edge within half a period on the record are now left out.
+
 ## Regulator and ring
 
 These came with the narrower control window (0.30 to 0.45 V), the regulator's noise and offset budgets and the ring's start-up runs. Figures are from the regulator and ring benches (schematic).
@@ -155,3 +157,8 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **Offset runs: brace arithmetic on a negative parameter.** In a B source, {tfirst + shift0} with shift0 negative came out as if the sign were reversed, so every cycle after the first had the wrong shift. Each parameter now stands alone in its braces, and the steps are computed in the script.
 
 **Offset runs: time step too small at ibias.** With a maximum step above 5 ps ngspice stopped at the first clock edge with a time step of 2.5e-23 s at ibias. Tighter abstol and chgtol cleared it at 20 ps, but that step moved the charge by 0.7 ps at tt, so the runs keep 5 ps.
+
+**Detector pulses that stay below VDD/2.** With the three-stage reset the lock pulses are runts, and at about 15 ps of skew the later side's pulse never reached VDD/2, so the detector run stopped on a cycle with one pulse. The on-time is now fitted over the cycles that show both pulses (the aligned cycle must), and every cycle's charge still counts.
+
+**Detector charge missing from the model.** The model missed the loop runs by 21 to 34% because the detector and pump put about 0.25 fC a cycle on VC near aligned clocks beyond the pump current times the net pulse (switch charge at each reset). The parameter file now carries it (detector.charge_c, the measured charge at zero skew less the up and down currents' difference over the on-time), and the model puts it on VC at each reset while the pump runs.
+
