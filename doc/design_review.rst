@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it. Each finding below has a failing case worked through by hand, the change
 made to the plan, and the test or run that shows the change works. A second
-reading of the plan added R2-1 to R2-3. Where the test or run does not exist yet, the
+reading of the plan added R2-1 to R2-3, and a review of the revision after the
+first loop added R3-1 to R3-7. Where the test or run does not exist yet, the
 row says so, and the part stands in signoff/pending.
 
 .. list-table::
@@ -27,17 +28,17 @@ row says so, and the part stands in signoff/pending.
        table by N and band. The measured Kvco is three times the plan's, so
        the filter was scaled to R = 750 ohm, C1 = 190 pF, C2 = 8 pF to keep
        the same loop gain at 35 uA.
-     - Pump bench prints Icp at each corner. The model bench rows
-       (bandwidth and phase margin at both ends of every lock span) do not
-       exist yet.
+     - Pump bench prints Icp at each corner. Model bench rows bandwidth_low,
+       bandwidth_high and phase_margin at both ends of every lock span the
+       search can give, at every corner.
    * - DR2
      - Whole-loop run time. From a 100 ps error the loop still holds 3% of
        it at 300 ns, and a settled run would take 33 to 49 minutes.
      - blocking
      - VC and C1 start at the lock voltage found first on the ring, with a
        50 ps error, for 400 ns. The frequency step is a separate run.
-     - Loop bench at tt, its CPU time in the README. The frequency-step run
-       does not exist yet.
+     - Loop bench at tt, its CPU time in the README, and the frequency-step
+       run started in lock (model_frequency_step).
    * - DR3
      - Preset settling. With a 10 kohm divider VC is still 0.07 V at the
        first count, and the search walks to the fastest band.
@@ -45,16 +46,17 @@ row says so, and the part stands in signoff/pending.
      - A class-AB follower of a 0.40 V divider drives VC and C1 through
        switches, asserted with the regulator enable.
      - Preset bench prints the time constant (under 50 ns at every corner).
-       The model's cold-start run and the logic bench's order check do not
-       exist yet.
+       The logic bench's cold starts run the preset for 64 reference cycles
+       before the first count, against the model.
    * - DR4
      - Band search rounds down, never measures band 0, and passes a target
        beyond band 7 without CAL_FAIL.
      - blocking
      - A fourth count on the neighbour picks the nearer band. CAL_FAIL is
        judged on the chosen band's own count.
-     - Logic bench cases (band 0 lower half, beyond band 7, between bands)
-       and the model's lock-time run; neither exists yet.
+     - Logic bench cases band0_lower_half, unreachable and between_bands,
+       and the model bench's lock_time (worst of N = 10 and 16 and of a
+       target at each end of a band).
    * - DR5
      - Bank range. A binary bank spans 2.1:1 while the corners may need
        3.9:1.
@@ -62,8 +64,8 @@ row says so, and the part stands in signoff/pending.
      - Non-binary weights (29, 66, 149 fF) give a 3.2:1 bank with adjacent
        ratios of 1.09 to 1.26. The window alone spans more than 2.7:1,
        because the ring runs near threshold.
-     - Ring bench at all three corners, spread in the README. The crossings
-       run (ss cold, ff hot at low supply) has not been made yet.
+     - Ring bench at all three corners, spread in the README, and the
+       crossing runs (see R3-1).
    * - DR6
      - Spacing error. With sigma 1.5 ps the worst of 20 seeds passes only
        86% of the time.
@@ -77,40 +79,44 @@ row says so, and the part stands in signoff/pending.
      - major
      - Pump mismatch held by a replica servo, hold leakage and clamp
        leakage budgeted at 10 nA in all.
-     - Pump bench prints mismatch at 0.30, 0.40 and 0.50 V and leakage in
-       hold. Loop bench static phase error at tt; the other corners are not
-       run on the whole loop yet.
+     - Pump bench rows for mismatch at 0.30, 0.375 and 0.45 V at codes 6,
+       14 and 20 and for leakage in hold. Loop bench static_phase_error at
+       every corner (whole loop at tt, stand-in runs elsewhere).
    * - DR8
      - Reference dropout. DN stays on until the watchdog holds, and at
        ss_hot VC falls to 0.16 V, below the window.
      - blocking
      - A divided falling edge that finds DN high freezes the pump at once.
        A clamp holds VC above 0.28 V.
-     - The clamp is in the preset block and its bench. The refstop bench
-       and the model's hold margin do not exist yet.
+     - The clamp is in the preset block and its bench. Model bench row
+       hold_rail_margin, and the logic bench's reference_loss case (pump
+       frozen 2 ns after the missing edge). The refstop bench on transistors
+       does not exist yet.
    * - DR9
      - A count-only lock detector sets LOCK with any frequency error under
        1/64 and keeps it through a reference loss.
      - major
      - NEAR from a phase-window flip-flop in the detector, 64 cycles of NEAR
        and equal counts for LOCK.
-     - PFD bench shows the NEAR window. The logic cases do not exist yet.
+     - PFD bench shows the NEAR window. Logic bench cases frequency_error,
+       cycle_slip and reference_loss.
    * - DR10
      - In lock the reference and divided edges coincide, so first stages
        sample in their aperture.
      - major
      - Cross-domain signals are sampled on the other clock's falling edge,
        and the counter output is high for about half its period.
-     - Divider bench shows the duty. The logic case with aligned clocks does
-       not exist yet.
+     - Divider bench shows the duty. Logic bench case aligned (10 us with
+       the clocks within 10 ps, no false LOR or LOL).
    * - DR11
      - Power-down order. The regulator collapses before the ring side of
        the clock switch releases, so CLK0 may stay high.
      - major
      - Outputs off and acknowledged before the regulator and bias go off.
        Forced clear of a side whose clock has stopped.
-     - Outputs bench shows the forced clear. The clockswitch bench cases do
-       not exist yet.
+     - Outputs bench shows the forced clear. Logic bench cases power_down and
+       power_down_stopped_tap check the order. The clockswitch bench on
+       transistors does not exist yet.
    * - DR12
      - PH[7:0] ungated, passing start-up and band steps to the pins.
      - major
@@ -122,7 +128,8 @@ row says so, and the part stands in signoff/pending.
        reach the target.
      - minor
      - NDIV, ICP and BAND are written only in power-down.
-     - Logic bench case; it does not exist yet.
+     - Logic bench case registers (writes in every mode, odd and
+       out-of-range N, a bad MODE).
    * - DR14
      - Jitter and power allocations recomputed: the ring needs about 11 mW
        for -90 dBc/Hz.
@@ -135,23 +142,25 @@ row says so, and the part stands in signoff/pending.
        ms on 200 pF, and with only a lower clamp VC runs to VDD, while the
        hold row looks at 10 us only.
      - major
-     - An upper clamp holds VC below 0.52 V, as the lower one holds it above
-       0.28 V. Both leak under 1 nA in the window.
+     - An upper clamp holds VC below about 0.49 V, as the lower one holds it
+       above 0.29 V. Both leak under 1 nA in the window.
      - Preset bench forces 10 nA into and out of VC and prints where VC
        ends, held by the project's rows clamp_high_margin and
-       clamp_low_margin.
+       clamp_low_margin. Model bench row hold_rail_margin holds VC for
+       seconds of model time with the largest measured hold leakage of
+       either sign.
    * - R2-2
      - Static phase error signed off without device mismatch. At ss_hot the
        up source has about 130 mV of overdrive, so 10 mV of threshold offset
        moves its current by about 9%, and four matched devices give about
        18% sigma, 20 ps against 15 ps untrimmed.
      - major
-     - The loop bench now runs the detector, pump and bias with 20 fixed
+     - The loop bench runs the detector, pump and bias with 20 fixed
        mismatch seeds at every corner and adds the worst seed's offset to
-       the static phase error it reports. The matching scheme is still to
-       be chosen against it.
-     - Loop bench (offset runs). The case holds: the worst seed moves the
-       static phase error by about 24 ps at tt, so the row is open.
+       the static phase error it reports. The case held for the first loop
+       (38 to 41 ps), and the pump and detector were redesigned (R3-2).
+     - Loop bench static_phase_error (offset runs with 20 seeds) at every
+       corner.
    * - R2-3
      - Writing run after a locked start presets VC to 0.40 V again while
        the clocks run, moving the command clock by some 360 MHz and losing
@@ -160,4 +169,70 @@ row says so, and the part stands in signoff/pending.
      - Run uses the preset only when the loop was off. A locked start
        changes only the mode state. From hold, VC is kept, the counter is
        restarted from a reference edge and the pump released.
-     - Logic bench case; the logic does not exist yet.
+     - Logic bench case modes (run after a locked start with no preset or
+       restart, hold back to run with VC kept).
+   * - R3-1
+     - Range at the slow-cold crossing. Below the temperature-inversion
+       point, ss at -40 C and 0.665 V was estimated to reach only 3.2 to
+       4.1 GHz in band 7 at the new 0.45 V top of the window.
+     - checked, wrong for the top
+     - The ring bench's run length now follows the ring, so a slow ring gets
+       enough edges, and the coverage budget takes its spread from the three
+       corners and both crossings.
+     - Ring bench at both crossings, outside CI: ss at -40 C reaches 0.487 to
+       5.23 GHz and ff at 105 C and 0.665 V 1.52 to 8.89 GHz. Bank span times
+       window span is 5.68 against the 3.97 that the spread of 2.26 needs.
+   * - R3-2
+     - Static phase error budget. A 30 ps overlap with 15% current mismatch
+       sigma gives 4.6 ps sigma, and the worst of 20 seeds reaches 15 to
+       18 ps. The detector still asked for a 40 ps reset pulse.
+     - major
+     - Up and down sources in strong inversion (gm/I of 7 to 8 per volt), an
+       UP/DN overlap of 11 to 16 ps, a pmos half on the down switch, and a
+       servo on the sinks.
+     - Loop bench static_phase_error with 20 seeds at every corner, and the
+       pfd bench's overlap and no-dead-zone rows.
+   * - R3-3
+     - Jitter through the loop. Noise on VC and VREG reaches the output
+       through the loop's 1/(1+L), whose noise bandwidth is about 2 MHz, and
+       the first regulator's 8.3 nV/rtHz alone gives 3.8 ps.
+     - blocking
+     - Regulator input pair at 200 uA a side with degenerated mirrors.
+       Icp 70 uA at N = 16 in 5 uA steps, R = 375 ohm, C1 = 380 pF,
+       C2 = 16 pF.
+     - Regulator bench row regulator_input_noise (at most 4.3 nV/rtHz from
+       1 to 125 MHz, every corner). The jitter row itself is not built yet.
+   * - R3-4
+     - Whole-loop CPU time. The tt phase-step run cost 34 minutes, over the
+       30 beyond which the stand-in serves.
+     - major
+     - The loop bench finds the lock voltage on the whole deck, so the run is
+       a pure phase step, and takes its length from the model's settling.
+     - Loop bench phase_step_run_cpu_min, recorded in the README.
+   * - R3-5
+     - Kvco row. Kvco falls with frequency, so a Kvco limit fails at N = 10
+       although the table's larger code keeps the loop right.
+     - minor
+     - The loop is judged by Icp Kvco / N with the table's code at every
+       lock point.
+     - Model bench bandwidth and phase margin rows at both ends of every lock
+       span the search can give.
+   * - R3-6
+     - Ring start-up. Each single-ended path is a loop of eight inverters,
+       so a common-mode latched state exists, and every bench started the
+       ring with .ic.
+     - major
+     - One seed latched at ff, 105 C, 0.665 V. The fixed capacitor on r4 to
+       r7 now returns to VREG, which lifts one side of every stage when VREG
+       rises.
+     - Ring bench row ring_startup (nominal and 20 seeds from power-down at
+       every corner) and row ring_startup_fast_hot (the seed that latched).
+   * - R3-7
+     - Regulator offset under mismatch. VREG - VC had about 25 mV sigma,
+       because the input pair and its four mirror devices ran in weak
+       inversion.
+     - major
+     - Degenerated mirrors leave the input pair's offset, 12.5 mV sigma.
+     - Ring bench rows for the range, overlap and lock margin with the worst
+       of 20 regulator seeds, and the offset sigma.
+
