@@ -34,7 +34,7 @@ The mode is written to register 0. The logic (rtl/) runs the sequence on the ref
 | power-down | 0 | switches CLK0, CLK90 and PH[7:0] off, waits for both clock switches to acknowledge (a side whose clock has stopped is cleared by force after 16 reference cycles), then removes the regulator and the bias |
 | start | 1 | enables the bias and the regulator, presets VC and C1 with band 4 for 64 reference cycles, searches the band, loads the pump code, restarts the counter from a reference edge, releases the preset and closes the loop; the outputs follow the ring taps once LOCK is set |
 | run | 2 | from power-down, closes the loop on the current band through the preset without a search; from a locked start, changes only the mode state; from hold, keeps VC, restarts the counter and releases the pump |
-| hold | 3 | freezes the pump, so VC is held on the filter; the clamps keep it between about 0.28 and 0.47 V |
+| hold | 3 | freezes the pump, so VC is held on the filter; the clamps keep it between about 0.29 and 0.49 V |
 | bypass | 4 | sends the reference to CLK0 and CLK90 through the glitch-free switches |
 
 Every change of source passes through the glitch-free switches. After each counter restart the pump stays held until the second feedback edge, because the counter's first edge can come up to 90 ps late when the restart falls near its setup limit.
