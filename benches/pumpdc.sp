@@ -55,6 +55,10 @@ Cw_dn dn 0 {1f*cscale*wscale}
 Cw_dnb dnb 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}
 
+* At ff_cold the bias loop needs more than the default 50 iterations at some
+* sweep points in hold; the limit changes no converged value.
+.options itl2=200
+
 .control
 run
 set wr_singlescale

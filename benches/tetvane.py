@@ -979,9 +979,12 @@ RING_STEP_MAX = 20e-12
 RING_FIRST_GUESS_HZ = 2e9
 RING_THRESHOLD = 0.20  # with RING_EXPONENT, a frequency law steeper than the ring's
 RING_EXPONENT = 3.0
-DETECTOR_SKEWS_PS = (0, 0, -10, 10, -20, 20, *(sign * skew for skew in range(30, 151, 10) for sign in (1, -1)))
+# Skews 5 ps apart near zero: at ss_hot the receiver puts the reference 7 ps late and the lock
+# pulses are runts, so only the cycles within about 10 ps of alignment give both pulses at mid-swing.
+DETECTOR_SKEWS_NEAR_PS = (0, 0, -5, 5, -10, 10, -15, 15, -20, 20)
+DETECTOR_SKEWS_PS = (*DETECTOR_SKEWS_NEAR_PS, *(sign * skew for skew in range(30, 151, 10) for sign in (1, -1)))
 # The loop bench brackets the NEAR window to 40 ps only, which the comparison does not use.
-DETECTOR_SKEWS_SHORT_PS = (0, 0, -10, 10, -20, 20, 40, -40, 80, -80, 120, -120, 160, -160)
+DETECTOR_SKEWS_SHORT_PS = (*DETECTOR_SKEWS_NEAR_PS, 40, -40, 80, -80, 120, -120, 160, -160)
 REGULATOR_STEP = 5e-3
 
 

@@ -162,3 +162,9 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 
 **Detector charge missing from the model.** The model missed the loop runs by 21 to 34% because the detector and pump put about 0.25 fC a cycle on VC near aligned clocks beyond the pump current times the net pulse (switch charge at each reset). The parameter file now carries it (detector.charge_c, the measured charge at zero skew less the up and down currents' difference over the on-time), and the model puts it on VC at each reset while the pump runs.
 
+
+**Too few pulse pairs at ss_hot.** At ss_hot the receiver puts the reference about 7 ps behind the feedback edge in the detector run, and only the cycles within about 10 ps of alignment show both runt pulses at mid-swing; with skews 10 ps apart two such cycles remained, and the model and loop benches stopped there ("at least 3 points are needed near zero"). The detector runs now step the skew 5 ps apart out to 20 ps.
+
+**Hold sweep not converging at ff_cold.** The pump's DC sweep in hold with up and dn low stopped at VC = 0.32 V with "trouble with node ibias": the bias loop needed more than ngspice's default 50 iterations at a sweep point. The pump's DC deck now allows 200; a higher limit lets the solver go on and moves no converged point.
+
+**Bandwidth low at ss_hot.** The model bench at ss_hot gives 3.21 MHz at N = 16, band 7 at the window top (0.45 V), against at least 4, and 3.97 MHz at that corner's own N = 16 lock point. Icp·Kvco/N there is 0.37 to 0.54 of the tt design point. Three things add up: the pump's current follows VDD/rscale (0.73 of tt at ss_hot, so that Icp·R holds), the ring's gain falls as VC rises within a band, and the table sets each band's code where tt locks it, at a lower VC with a higher Kvco than ss_hot's. Raising the whole table does not serve: ff_cold's largest bandwidth is 13.57 MHz, so the table can rise by 1.18 at most, and ss_hot needs 1.25. The fix to try is a pump current that rises with VC as the ring's gain falls; the row stays on the pending list until then.
