@@ -1162,11 +1162,12 @@ def detector_block(env, skews_ps=DETECTOR_SKEWS_PS):
         data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values),
                         stop, names)
     except BenchError:
-        # At ff_cold a 10 ps step can end in "timestep too small" at IBIAS on the
-        # first reference edge, so a failed run is tried once more at 5 ps.
+        # At ff_cold a 10 ps step can end in "timestep too small" at IBIAS, so a
+        # failed run is tried once more at 5 ps with the offset runs' tighter
+        # tolerances (5 ps alone stopped the same way at 68 ns).
         values["tmax"] = "5p"
-        data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values),
-                        stop, names)
+        data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values)
+                        + ".options abstol=1e-13 chgtol=1e-17\n", stop, names)
     threshold = env["vdd"] / 2
     ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")

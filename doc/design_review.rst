@@ -30,7 +30,11 @@ row says so, and the part stands in signoff/pending.
        the same loop gain at 35 uA.
      - Pump bench prints Icp at each corner. Model bench rows bandwidth_low,
        bandwidth_high and phase_margin at both ends of every lock span the
-       search can give, at every corner.
+       search can give, at every corner. The design point has since moved to
+       70 uA at N = 16 in 5 uA steps with R = 375 ohm, C1 = 380 pF and
+       C2 = 16 pF. bandwidth_low misses at ss_hot (3.21 MHz) and stands in
+       signoff/pending; the spread from ss_hot to ff_cold is 4.2:1 against
+       the 4:1 the rows allow.
    * - DR2
      - Whole-loop run time. From a 100 ps error the loop still holds 3% of
        it at 300 ns, and a settled run would take 33 to 49 minutes.
@@ -232,7 +236,9 @@ row says so, and the part stands in signoff/pending.
        because the input pair and its four mirror devices ran in weak
        inversion.
      - major
-     - Degenerated mirrors leave the input pair's offset, 12.5 mV sigma.
+     - Degenerated mirrors leave mostly the input pair's offset: 15.8 mV
+       sigma at tt in the ring bench, with every device of the bias,
+       regulator, ring and taps mismatched.
      - Ring bench rows for the range, overlap and lock margin with the worst
        of 20 regulator seeds, and the offset sigma.
 

@@ -1,6 +1,13 @@
 # Tetvane
 
-Tetvane is an integer-N clock PLL for a DRAM interface. From a 250 MHz reference it makes the command clock (CLK0) and a quarter-cycle strobe (CLK90) at 2.5 to 4.0 GHz, with eight ring phases 45 degrees apart, on ASAP7 FinFETs at 0.7 V. It is a pre-layout design, delivered as ngspice transistor netlists with their benches. The SystemVerilog logic, the Python loop model and the start-up sequence are not in the repository yet (see signoff/pending).
+Tetvane is an integer-N clock PLL for a DRAM interface. From a 250 MHz reference it makes the command clock (CLK0) and a quarter-cycle strobe (CLK90) at 2.5 to 4.0 GHz (N = 10, 12, 14 or 16), with eight ring phases 45 degrees apart, on ASAP7 FinFETs at 0.7 V. It is a pre-layout design, delivered as
+
+- ngspice transistor netlists, one block a file (circuits/),
+- synthesisable SystemVerilog logic: registers, sequencer with the band search, lock and loss-of-lock detection, the reference watchdog and the clock-switch control (rtl/),
+- a Python loop model that runs edge by edge from block figures measured on the transistors (model/),
+- a datasheet (doc/datasheet.md) with the modes, the registers and every block figure.
+
+The start-up and integration guide, the logic's place-and-route flow and the jitter estimate are not written yet; they stand in signoff/pending with the rest of what is open.
 
 ```
  REF -> refrx -+----------------> pfd -> pump -> filter -> regulator -> ring -> taps -+-> clkswitch -> outbuf -> CLK0, CLK90
@@ -11,81 +18,163 @@ Tetvane is an integer-N clock PLL for a DRAM interface. From a 250 MHz reference
                +-> logic (registers, sequencer, lock, watchdog, switch control) <- fb
 ```
 
-The charge pump steers its sources, never switching them off, and a unity-gain buffer holds the off side at VC, so charge sharing cannot kick the filter. The ring runs from a regulator that follows VC and has a three-bit capacitor bank for eight bands.
+The charge pump steers its sources, never switching them off, and a unity-gain buffer holds the off side at VC, so charge sharing cannot kick the filter. Its up and down sources run in strong inversion (gm/I at most 8.5 per volt), so 10 mV of threshold offset moves a current by under 9%. The ring runs from a regulator that follows VC and has a three-bit capacitor bank for eight bands; the logic searches the band at start and takes the pump code for N and band from a table.
+
+## First use
+
+On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` and the ASAP7 kit under $PDK_ROOT (`.ci/run` installs the rest, as root):
+
+    make model    # the main job at tt
+    make check    # the tests and the whole sign-off run
+
+`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, and draws the cold start, doc/model_lock_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 8 CPU minutes. It exits with status 1 while a row of the model bench is open: today the jitter rows, which have no figure yet, so a run that prints every other row as met is a good one.
+
+`make check` runs the measurement and model tests (pytest), then `signoff run signoff/tetvane.toml`, and prints the pending list. It is the test that CI runs: `.ci/run` installs what it needs and calls it.
 
 ## Results
 
-Every figure is from a schematic view (no layout exists on ASAP7 here) and names its bench and corner. The limits are the specification's.
+Every figure is from a schematic view (no layout exists on ASAP7 here) or from the model, and names its bench and corner. The limits are the specification's. The figures are from one CI run (`.ci/run` on a clean clone of this commit, @@CIRUN@@), in which `signoff run` ended with @@VERDICT@@.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| range_low (slowest band at VC = 0.30 V) | at most 2.5 GHz | 0.88 | 0.77 | 1.01 | ring bench |
-| range_high (fastest band at VC = 0.50 V) | at least 4.0 GHz | 7.90 | 5.77 | 10.87 | ring bench |
-| band_overlap | at least 10% | 86 | 80 | 90 | ring bench |
-| lock_typical | locked | locked | | | loop bench, whole loop on transistors |
-| lock_corners | locked | locked | locked | locked | loop bench: tt whole loop on transistors; ss_hot and ff_cold the behavioural-oscillator settling run plus ten reference cycles on transistors |
-| static_phase_error | at most 15 ps | -3.4 | -4.8 | -4.5 | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
-| power | at most 20 mW | 2.36 | | | loop bench, whole loop, both outputs into 10 fF |
-| pump mismatch at 0.30 / 0.40 / 0.50 V (own row) | within 5% | 0.01 / -0.05 / -0.26 | 0.04 / -0.04 / -1.16 | 0.00 / -0.06 / -0.14 | pump bench |
-| pump leakage in hold (own row) | within 5 nA | -0.04 | -0.04 | -0.05 | pump bench |
-| preset time constant (own row) | at most 50 ns | 9.8 | 15.8 | 6.2 | preset bench |
-| clamp margin to VDD / ground with 10 nA forced (own row) | at least 100 mV | 175 / 292 | 149 / 291 | 205 / 294 | preset bench |
-| preset leakage into VC, preset off (own row) | within 5 nA | -0.20 | -0.16 | -0.26 | preset bench |
+| range_low (slowest band at VC = 0.30 V) | at most 2.5 GHz | 0.864 | 0.758 | 0.993 | ring bench |
+| range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.79 | 5.06 | 9.21 | ring bench |
+| band_overlap | at least 10% | 81.7 | 73.8 | 87.0 | ring bench |
+| lock_typical | locked | @@ | | | loop bench, whole loop on transistors |
+| lock_corners | locked | @@ | @@ | @@ | loop bench: tt whole loop on transistors; ss_hot and ff_cold the behavioural-oscillator settling run plus ten reference cycles on transistors |
+| static_phase_error, worst of 20 seeds | at most 15 ps | @@ | @@ | @@ | loop bench: the nominal figure below moved by the worst seed's detector and pump offset |
+| static phase error, nominal (no mismatch) | (not a row) | @@ | @@ | @@ | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
+| power | at most 20 mW | @@ | | | loop bench, whole loop, both outputs into 10 fF |
+| model_phase_step | at most 20% | @@ | @@ | @@ | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
+| model_frequency_step | at most 20% | @@ | @@ | @@ | loop bench, same runs as above, 0.1% step in the reference frequency |
+| bandwidth_low | at least 4 MHz | 6.99 | **3.21** (open) | 9.62 | model bench, linear loop at every lock point the search can give |
+| bandwidth_high | at most 16 MHz | 7.86 | 4.61 | 13.57 | model bench |
+| phase_margin | at least 50° | 62.8 | 60.8 | 60.5 | model bench |
+| lock_time | at most 3 µs | 1.743 | 2.387 | 1.281 | model bench: edge model with the SystemVerilog logic in cocotb, worst of N = 10, 16 and both ends of a band |
+| relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold |
+| hold_rail_margin | at least 100 mV | 296 | 195 | 296 | model bench, VC's closest approach to a rail in a settled hold with the worst pump leakage of either sign |
+| jitter, jitter_stretch | at most 4 ps (3 ps stretch) | open | open | open | not built |
+| logic_bench (cases that fail) | 0 | 0 | | | logic bench, cocotb in Icarus against the model with tt parameters |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | logic bench |
 
-Every other row of the specification is open and listed in signoff/pending with its reason. The figures above are from one CI run (`.ci/run` on a clean clone), in which `signoff run` ended with SIGNOFF OPEN: 15 of 33 items met, and the other 18 on the pending list.
+The project's own rows hold the budgets that the rows above rest on:
+
+| own row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| pump mismatch, code 14, VC = 0.30 / 0.375 / 0.45 V | within 5% | @@ | @@ | @@ | pump bench |
+| pump mismatch, code 20 (top of the table) | within 5% | @@ | @@ | @@ | pump bench |
+| pump mismatch, code 6 (bottom of the table) | within 5% | @@ | @@ | @@ | pump bench |
+| pump gm/I, largest | at most 8.5 /V | @@ | @@ | @@ | pump bench |
+| pump leakage in hold | within 5 nA | @@ | @@ | @@ | pump bench |
+| detector overlap | at most 20 ps | @@ | @@ | @@ | pfd bench |
+| detector gain at ±2 ps | at least 0.5 | @@ | @@ | @@ | pfd bench |
+| preset time constant | at most 50 ns | @@ | @@ | @@ | preset bench |
+| preset leakage, preset off | within 5 nA | @@ | @@ | @@ | preset bench |
+| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | @@ | @@ | @@ | preset bench |
+| regulator input noise, 1 to 125 MHz | at most 4.3 nV/√Hz | @@ | @@ | @@ | regulator bench |
+| regulator bandwidth / phase margin | at least 150 MHz / 60° | @@ | @@ | @@ | regulator bench |
+| regulator drop-out | at most 215 mV | @@ | @@ | @@ | regulator bench |
+| ring range, worst of 20 seeds (low / high) | at most 2.5 / at least 4.0 GHz | 1.04 / 5.76 | 0.87 / 4.37 | 1.26 / 7.69 | ring bench |
+| band overlap, worst seed | at least 10% | 79.2 | 70.9 | 84.7 | ring bench |
+| regulator offset σ over 20 seeds | at most 18 mV | 15.8 | 16.0 | 15.7 | ring bench |
+| lock margin to the window | at least 0 mV | 49.1 | 27.4 | 54.5 | ring bench |
+| ring start-up failures (nominal and 20 seeds) | 0 | 0 | 0 | 0 | ring bench |
+| ring start-up failures at ff, 105 °C, 0.665 V | 0 | | | @@ | ringstart bench (the fast-hot crossing) |
+
+Every other row of the specification is open and listed in signoff/pending with its reason.
+
+**Bandwidth at ss_hot is open.** The model gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
+
+## The loop model
+
+The model (model/) is an edge-by-edge loop: the detector's state with its reset time, the pump's charge at each edge from the measured up and down currents against VC, the detector's own charge per cycle, exact integration of the filter, preset, clamps, leakage and regulator between edges (matrix exponentials), the ring's phase advanced with the band's measured f(VC) down to the clamps, and the dividers with their delay. A linear part gives the bandwidth and phase margin. Every figure comes from a parameter file that the model bench writes from block runs at one corner; model/params/tt.json is the typical one.
+
+    build/venv/bin/python -m model model/params/tt.json
+    build/venv/bin/python -m model model/params/tt.json --phase-step 50e-12 --csv phase_step.csv
+    build/venv/bin/python -m model model/params/tt.json --frequency-step 0.001 --n 16 --band 6
+
+The first prints every lock point (N, band, lock voltage, the table's pump code, Icp·Kvco/N, crossover, bandwidth and margin). The others start the edge model in lock, step the reference's phase or frequency, print the peak and settling of the response and write the phase error of every reference cycle. `--help` lists the rest.
+
+The model bench (`signoff sim signoff/tetvane.toml model --corner CORNER`) measures the blocks, writes CORNER.json, evaluates the linear loop at both ends of the lock span of every band that the search can give for each N, runs the logic against the model for the lock and relock times, and runs a hold of several seconds of model time for the hold margin.
 
 ## The whole loop on transistors
 
-The loop bench first finds the band and control voltage that give 4.0 GHz on the ring bench's circuit (band 5, VC = 0.4217 V at tt). It then runs the top level, every block on transistors (646 devices), from VC and C1 preset there. The supply and IBIAS ramp up in 1 ns, the pump is held and the counter kept in restart for the first 25 ns while the bias settles, and a short probe run of the same deck gives the first feedback edge. The reference is placed 50 ps behind that edge at the detector, and the run lasts 400 ns at a 5 ps maximum step.
+The loop bench first finds the band and control voltage that give 4.0 GHz at N = 16 (band 6, VC = 0.378 V at tt), then finds the lock voltage on the whole deck with short runs, so that the phase-step run is a pure phase step. It then runs the top level, every block on transistors (@@DEVICES@@ devices), from VC and C1 at that voltage with the reference 50 ps away from the feedback edge, for as many reference cycles as the model says the loop needs to settle plus the 20 judged cycles (@@CYCLES@@ at tt). A second run starts with the edges aligned and steps the reference frequency by 0.1%; its cycles before the step give the static phase error.
 
 ![Lock transient](doc/lock_tt.png)
 
 | figure (loop bench, tt, schematic) | value |
 |---|---|
-| initial phase error | -51.5 ps |
-| settling to within 5 ps of the final error | 252 ns |
-| static phase error (last 20 cycles) | -3.4 ps |
-| largest error in the last 20 cycles | 4.3 ps |
-| power, both outputs into 10 fF | 2.36 mW |
-| CPU time of the whole-loop runs (probe and 400 ns) | 34.3 min |
-| CPU time of the bench, lock-voltage search included | 36.2 min |
+| settling to within 5 ps of the final error | @@ |
+| static phase error, nominal (last 20 cycles before the frequency step) | @@ |
+| detector and pump offset of the 20 seeds, σ | @@ |
+| static phase error, worst seed | @@ |
+| power, both outputs into 10 fF | @@ |
+| CPU time of the phase-step run | @@ |
+| CPU time of the lock-voltage search on the whole deck | @@ |
+| CPU time of the bench | @@ |
 
-The error overshoots to +34 ps before it settles, because the ring in the whole deck runs about 0.2% slower at the preset voltage than the ring bench's circuit (the taps see their real loads there), so the run is a phase step with a small frequency step on top. The CPU time follows about 10 ms per simulated ns per 1000 devices here: the first deck, with 818 devices, took 49.9 min for the same run. CI's wall time on 8 cores was 37 minutes.
+@@RUNTIME@@
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
 
+![Model cold start](doc/model_lock_tt.png)
+
 ![Tuning curves](doc/tuning_tt.png)
 
-The ring bench at the three corners measures the spread from ss_hot to ff_cold at VC = 0.40 V as 1.71 (band 7) to 1.82 (band 0). The bank spans 3.2 (band 0 to band 7 at 0.40 V) and each band's window span (0.30 to 0.50 V) is at least 2.2 at ss_hot, so bank span times window span is 7.0 against the 3.2 that 1.6 times the spread times 1.1 requires. At N = 16 the loop bench picks band 5 at tt (VC 0.422 V), band 7 at ss_hot (0.383 V) and band 4 at ff_cold (0.395 V). The gain there is 18.5 GHz/V at tt (ring bench, band 5 at 0.40 V), and 16.3 and 24.8 GHz/V at ss_hot and ff_cold (the loop bench's fit at the lock voltage).
+## Modes and registers
+
+The logic runs on the reference clock. The mode is written to register 0; writes to NDIV, ICP and BAND are taken only in power-down.
+
+| mode | code | what the logic does |
+|---|---|---|
+| power-down | 0 | switches CLK0, CLK90 and PH[7:0] off, waits for both clock switches to acknowledge, then removes the regulator and the bias |
+| start | 1 | enables the bias and the regulator, presets VC and C1, searches the band, loads the pump code, restarts the counter, releases the preset and closes the loop; the outputs follow the ring taps once LOCK is set |
+| run | 2 | from power-down, closes the loop on the current band through the preset without a search; from a locked start, changes only the mode state; from hold, keeps VC, restarts the counter and releases the pump |
+| hold | 3 | freezes the pump, so VC is held on the filter between the clamps |
+| bypass | 4 | sends the reference to CLK0 and CLK90 through the glitch-free switches |
+
+| address | bits | field | reset | description |
+|---|---|---|---|---|
+| 0 | 2:0 | MODE | 0 | 0 power-down, 1 start, 2 run, 3 hold, 4 bypass |
+| 0 | 7 | status clear | | a write with bit 7 set clears LOL and CFG_ERR and leaves MODE as it is |
+| 1 | 4:0 | NDIV | 16 | N, even, 10 to 16 |
+| 2 | 4:0 | ICP | 0 | pump code in 5 µA steps, used only with ICP_OVR |
+| 2 | 5 | ICP_OVR | 0 | use ICP in place of the table's code |
+| 3 | 2:0 | BAND | 0 | band, used with BAND_OVR |
+| 3 | 3 | BAND_OVR | 0 | skip the search and use BAND |
+
+REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5), CAL_FAIL (4), CFG_ERR (3, sticky) and BAND (2:0). The datasheet gives the sequence, the search and the lock detector in full.
 
 ## Sign-off
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-The test that CI runs is
-
-    make check
-
-which builds the Python environment, runs the measurement tests, runs `signoff run signoff/tetvane.toml` and prints the pending list. `.ci/run` installs what it needs and calls it.
+@@CITIME@@
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, the top level (tetvane.sp) and the behavioural oscillator for settling runs |
-| benches/ | ngspice decks and the bench script (tetvane.py) with its measurement module |
+| rtl/ | the SystemVerilog logic, one part a file under tetvane_logic.sv, and the pump code table (generated) |
+| model/ | the loop model (a Python package), its code table (generated), the tt parameter file and the cocotb harness that closes the logic around it |
+| benches/ | ngspice decks, the model and loop bench script (tetvane.py), the logic bench (logic.py), the code-table generator and their measurement module |
 | signoff/ | the sign-off configuration, a copy of the locked limits, and the pending list |
-| tests/ | tests of the measurement code, with their input files in tests/cases/ |
+| tests/ | tests of the measurements, the model and the logic, with their input files in tests/cases/ |
 | doc/ | datasheet, design review table, design failures, plots and the script that draws them |
 
 ## Jobs
 
 | command | what it does |
 |---|---|
+| `make model` | the model bench at tt, its plot, and model/params/tt.json |
 | `make check` | tests and the whole sign-off run |
-| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset) |
-| `make blocks` | the development benches of the detector, dividers, output blocks and regulator, standalone at tt |
-| `make plots` | redraws doc/tuning_tt.png and doc/lock_tt.png from the last tt runs |
+| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset, regulator, pfd) |
+| `make logic` | the logic bench (cocotb in Icarus against the model, tt parameters) |
+| `make table` | the ring bench at tt, then the pump code table (rtl/icp_table.svh and model/icp_table.csv) from its curves |
+| `make blocks` | the development benches of the dividers and output blocks, standalone at tt |
+| `make plots` | redraws the plots in doc/ from the last tt runs |
 | `make wireload` | every bench figure with doubled wire loads beside the plain run |
 
 Python packages come from PyPI into build/venv (numpy, scipy, numba, matplotlib, pytest, cocotb).

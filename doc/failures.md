@@ -83,7 +83,7 @@ These came with the narrower control window (0.30 to 0.45 V), the regulator's no
 - Mirrors in strong inversion (8 to 16 fin loads at 180 uA a side) took the input pair's drain headroom. From VC = 0.375 V up, the pair went into triode at tt and ss_hot, the loop gain collapsed, and the offset reached -18 to -125 mV with 23 to 775 nV/rtHz of noise.
 - Fix: 200 uA in each side of the pair, a source resistor under every mirror device (50 mV across the PMOS ones and 115 mV across the NMOS ones at tt), and output mirrors at twice the load current. Degeneration lowers the mirrors' share of noise and offset for much less headroom than strong inversion takes. The largest density from 1 to 125 MHz over VC = 0.28 to 0.45 V is now 3.6 nV/rtHz at ss_hot.
 
-**Regulator offset.** With 10 mV sigma on every device, VREG - VC had a sigma of 18.4 mV over the 20 seeds (regulator alone, tt), and short ring runs at the three corners gave about 25 mV (Design review of the plan, finding R3-7). Every mirror device in weak inversion added about as much as an input device. With the degenerated mirrors the sigma is 12.5 mV at tt in the ring bench, with every device of the bias, regulator, ring and taps mismatched, which is what the input pair alone gives.
+**Regulator offset.** With 10 mV sigma on every device, VREG - VC had a sigma of 18.4 mV over the 20 seeds (regulator alone, tt), and short ring runs at the three corners gave about 25 mV (Design review of the plan, finding R3-7). Every mirror device in weak inversion added about as much as an input device. With the degenerated mirrors the sigma was 12.5 mV at tt in the ring bench, with every device of the bias, regulator, ring and taps mismatched, which is what the input pair alone gives. On the merged circuits (the pump's branch changed the bias block, whose vbn sets the regulator's tail) the same bench gives 15.8 mV at tt, 16.0 at ss_hot and 15.7 at ff_cold, inside the 18 mV row; what added the 3 mV has not been traced.
 
 **Regulator phase margin at the lower clamp.** Once the OTA was scaled up, the margin at VC = 0.28 V fell to 33 degrees at ff_cold (40 at tt), because the degenerated mirrors' poles moved down toward the unity-gain frequency. A 150 ohm resistor in series with the Miller capacitor puts a zero near unity gain, and the margin is now above 84 degrees at every level and corner.
 
@@ -168,3 +168,7 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **Hold sweep not converging at ff_cold.** The pump's DC sweep in hold with up and dn low stopped at VC = 0.32 V with "trouble with node ibias": the bias loop needed more than ngspice's default 50 iterations at a sweep point. The pump's DC deck now allows 200; a higher limit lets the solver go on and moves no converged point.
 
 **Bandwidth low at ss_hot.** The model bench at ss_hot gives 3.21 MHz at N = 16, band 7 at the window top (0.45 V), against at least 4, and 3.97 MHz at that corner's own N = 16 lock point. Icp·Kvco/N there is 0.37 to 0.54 of the tt design point. Three things add up: the pump's current follows VDD/rscale (0.73 of tt at ss_hot, so that Icp·R holds), the ring's gain falls as VC rises within a band, and the table sets each band's code where tt locks it, at a lower VC with a higher Kvco than ss_hot's. Raising the whole table does not serve: ff_cold's largest bandwidth is 13.57 MHz, so the table can rise by 1.18 at most, and ss_hot needs 1.25. The fix to try is a pump current that rises with VC as the ring's gain falls; the row stays on the pending list until then.
+
+**Detector run stopping at ff_cold.** With the skews 5 ps apart, the loop bench's detector run at ff_cold stopped with "timestep too small" at IBIAS at 68 ns, at 10 ps and again at 5 ps. The retry now runs at 5 ps with the offset runs' tighter tolerances (abstol 1e-13, chgtol 1e-17); on that run the charge at zero skew came out 0.258 fC, against 0.272 fC at a 2 ps step.
+
+**Model against the loop runs, with the detector's charge.** With the charge per cycle in the parameter file the model meets the phase-step runs (13.3% at tt on the whole transistor loop, 19.7% at ss_hot on the settling run) and the frequency step at ss_hot (13.2%), but misses the frequency step at tt by 34.5% (57.9% before each response's mean before the step is taken off). Both runs start at the whole deck's lock voltage, 0.3775 V, where the model's ring table for band 6 runs 600 ppm slow; the model's own lock voltage is 0.1 mV higher. From aligned edges the model's feedback then drifts to 6 ps late in the 20 cycles before the step while the transistor loop stays within 1 ps, and the 0.1% step is only 1.7 times that frequency error. The table's points come from the ring bench, whose dummy tap loads are lighter than the prescaler's clock pin (on the pending list as tapload_match). Second recorded attempt at this row.
