@@ -40,11 +40,11 @@ Every figure is from a schematic view (no layout exists on ASAP7 here) or from t
 | range_low (slowest band at VC = 0.30 V) | at most 2.5 GHz | 0.864 | 0.758 | 0.993 | ring bench |
 | range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.79 | 5.06 | 9.21 | ring bench |
 | band_overlap | at least 10% | 81.7 | 73.8 | 87.0 | ring bench |
-| lock_typical | locked | @@ | | | loop bench, whole loop on transistors |
+| lock_typical | locked | locked | | | loop bench, whole loop on transistors |
 | lock_corners | locked | @@ | @@ | @@ | loop bench: tt whole loop on transistors; ss_hot and ff_cold the behavioural-oscillator settling run plus ten reference cycles on transistors |
 | static_phase_error, worst of 20 seeds | at most 15 ps | @@ | @@ | @@ | loop bench: the nominal figure below moved by the worst seed's detector and pump offset |
 | static phase error, nominal (no mismatch) | (not a row) | @@ | @@ | @@ | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
-| power | at most 20 mW | @@ | | | loop bench, whole loop, both outputs into 10 fF |
+| power | at most 20 mW | 2.51 | | | loop bench, whole loop, both outputs into 10 fF |
 | model_phase_step | at most 20% | @@ | @@ | @@ | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
 | model_frequency_step | at most 20% | @@ | @@ | @@ | loop bench, same runs as above, 0.1% step in the reference frequency |
 | bandwidth_low | at least 4 MHz | 6.99 | **3.21** (open) | 9.62 | model bench, linear loop at every lock point the search can give |
@@ -61,25 +61,25 @@ The project's own rows hold the budgets that the rows above rest on:
 
 | own row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| pump mismatch, code 14, VC = 0.30 / 0.375 / 0.45 V | within 5% | @@ | @@ | @@ | pump bench |
-| pump mismatch, code 20 (top of the table) | within 5% | @@ | @@ | @@ | pump bench |
-| pump mismatch, code 6 (bottom of the table) | within 5% | @@ | @@ | @@ | pump bench |
-| pump gm/I, largest | at most 8.5 /V | @@ | @@ | @@ | pump bench |
-| pump leakage in hold | within 5 nA | @@ | @@ | @@ | pump bench |
-| detector overlap | at most 20 ps | @@ | @@ | @@ | pfd bench |
-| detector gain at ±2 ps | at least 0.5 | @@ | @@ | @@ | pfd bench |
-| preset time constant | at most 50 ns | @@ | @@ | @@ | preset bench |
-| preset leakage, preset off | within 5 nA | @@ | @@ | @@ | preset bench |
-| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | @@ | @@ | @@ | preset bench |
-| regulator input noise, 1 to 125 MHz | at most 4.3 nV/√Hz | @@ | @@ | @@ | regulator bench |
-| regulator bandwidth / phase margin | at least 150 MHz / 60° | @@ | @@ | @@ | regulator bench |
-| regulator drop-out | at most 215 mV | @@ | @@ | @@ | regulator bench |
+| pump mismatch, code 14, VC = 0.30 / 0.375 / 0.45 V | within 5% | 0.07 / 0.01 / -0.13 | 0.73 / 0.35 / -0.02 | -0.08 / -0.09 / -0.18 | pump bench |
+| pump mismatch, code 20 (top of the table), same levels | within 5% | 0.07 / -0.03 / -0.21 | 0.65 / 0.22 / -0.30 | -0.09 / -0.11 / -0.22 | pump bench |
+| pump mismatch, code 6 (bottom of the table), same levels | within 5% | 0.08 / 0.04 / -0.04 | 0.79 / 0.49 / 0.32 | -0.06 / -0.07 / -0.13 | pump bench |
+| pump gm/I, largest | at most 8.5 /V | 7.11 | 6.88 | 8.03 | pump bench |
+| pump leakage in hold | within 5 nA | -0.07 | 0.64 | -0.09 | pump bench |
+| detector overlap | at most 20 ps | 13.2 | 16.4 | 11.1 | pfd bench |
+| detector gain at ±2 ps, weaker sign | at least 0.5 | 1.65 | 1.52 | 1.68 | pfd bench |
+| preset time constant | at most 50 ns | 17.8 | 28.9 | 11.1 | preset bench |
+| preset leakage, preset off | within 5 nA | -0.32 | 0.35 | -0.44 | preset bench |
+| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | 210 / 292 | 193 / 291 | 233 / 294 | preset bench |
+| regulator input noise, 1 to 125 MHz | at most 4.3 nV/√Hz | 2.75 | 3.57 | 2.13 | regulator bench |
+| regulator bandwidth / phase margin | at least 150 MHz / 60° | 457 / 89.1 | 305 / 89.8 | 655 / 86.8 | regulator bench |
+| regulator drop-out | at most 215 mV | 128 | 165 | 97 | regulator bench |
 | ring range, worst of 20 seeds (low / high) | at most 2.5 / at least 4.0 GHz | 1.04 / 5.76 | 0.87 / 4.37 | 1.26 / 7.69 | ring bench |
 | band overlap, worst seed | at least 10% | 79.2 | 70.9 | 84.7 | ring bench |
 | regulator offset σ over 20 seeds | at most 18 mV | 15.8 | 16.0 | 15.7 | ring bench |
 | lock margin to the window | at least 0 mV | 49.1 | 27.4 | 54.5 | ring bench |
 | ring start-up failures (nominal and 20 seeds) | 0 | 0 | 0 | 0 | ring bench |
-| ring start-up failures at ff, 105 °C, 0.665 V | 0 | | | @@ | ringstart bench (the fast-hot crossing) |
+| ring start-up failures at ff, 105 °C, 0.665 V (nominal and seed 20) | 0 | | | 0 | ringstart bench (the fast-hot crossing) |
 
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
@@ -99,22 +99,23 @@ The model bench (`signoff sim signoff/tetvane.toml model --corner CORNER`) measu
 
 ## The whole loop on transistors
 
-The loop bench first finds the band and control voltage that give 4.0 GHz at N = 16 (band 6, VC = 0.378 V at tt), then finds the lock voltage on the whole deck with short runs, so that the phase-step run is a pure phase step. It then runs the top level, every block on transistors (@@DEVICES@@ devices), from VC and C1 at that voltage with the reference 50 ps away from the feedback edge, for as many reference cycles as the model says the loop needs to settle plus the 20 judged cycles (@@CYCLES@@ at tt). A second run starts with the edges aligned and steps the reference frequency by 0.1%; its cycles before the step give the static phase error.
+The loop bench first finds the band and control voltage that give 4.0 GHz at N = 16 (band 6, VC = 0.378 V at tt), then finds the lock voltage on the whole deck with short runs, so that the phase-step run is a pure phase step. It then runs the top level, every block on transistors (651 transistors), from VC and C1 at that voltage with the reference 50 ps away from the feedback edge, for as many reference cycles as the model says the loop needs to settle plus the 20 judged cycles (30 at tt). A second run starts with the edges aligned and steps the reference frequency by 0.1%; its cycles before the step give the static phase error.
 
 ![Lock transient](doc/lock_tt.png)
 
 | figure (loop bench, tt, schematic) | value |
 |---|---|
-| settling to within 5 ps of the final error | @@ |
-| static phase error, nominal (last 20 cycles before the frequency step) | @@ |
-| detector and pump offset of the 20 seeds, σ | @@ |
-| static phase error, worst seed | @@ |
-| power, both outputs into 10 fF | @@ |
-| CPU time of the phase-step run | @@ |
-| CPU time of the lock-voltage search on the whole deck | @@ |
-| CPU time of the bench | @@ |
+| settling to within 5 ps of the final error | 48 ns |
+| static phase error, nominal (last 20 cycles before the frequency step) | 0.04 ps |
+| detector and pump offset of the 20 seeds, σ / worst shift | 1.02 ps / -2.64 ps |
+| static phase error, worst seed | -2.60 ps |
+| power, both outputs into 10 fF | 2.51 mW |
+| CPU time of the phase-step run | 18.1 min |
+| CPU time of the frequency-step run | 23.1 min |
+| CPU time of the lock-voltage search on the whole deck (two runs) | 10.5 min |
+| CPU time of the bench, block runs and the 20 offset seeds included | 60.7 min |
 
-@@RUNTIME@@
+The phase-step run costs 18.1 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. The lock voltage is found on the whole deck first, so the run is a pure phase step, and its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +6 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The run simulates about 145 ns, so it costs about 11 s of CPU per simulated ns per 1000 transistors at its 5 ps maximum step.
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
 
