@@ -729,11 +729,12 @@ def step_run(env, kind, values, first_edge, length, lag, after_first=None):
     return data
 
 
-def settle_cycles(parameters, band, code, vlock):
+def settle_cycles(parameters, band, code):
     """Reference cycles after a PHASE_STEP step until the model's phase error stays within half the lock
-    window."""
-    state = dict(n=16, band=band, code=code, vc=vlock, vc1=vlock, vreg=vlock, enable=True, preset=False,
-                 hold=False, restart=False)
+    window. The model starts at its own lock voltage, so that its run is a pure phase step as the circuit's
+    is: started at the circuit's lock voltage, the model's ring table (600 ppm off there at tt) adds a
+    frequency step and about 20 cycles."""
+    state = model.lock_state(parameters, 16, band, code)
     rises, falls = model.reference_edges(parameters.divider_delay, 100, PERIOD, step_index=1,
                                          phase_step=PHASE_STEP)
     run = model.simulate(parameters, rises, falls, stop=rises[-1] + PERIOD / 4, **state)
@@ -770,7 +771,7 @@ def loop(env, jobs):
     cpu += seconds
 
     # Both runs start from vlock: the phase step from a 50 ps lag, the frequency step from aligned edges.
-    cycles = settle_cycles(parameters, band, code, vlock) + LOCK_CYCLES + 2
+    cycles = settle_cycles(parameters, band, code) + LOCK_CYCLES + 2
     emit("phase_step_cycles", cycles, "{:d}")
     frequency_length = (STEP_CYCLES + RESPONSE_CYCLES) * PERIOD - PERIOD / 4
     values_step = dict(values, fstep=FREQUENCY_STEP * REFERENCE_HZ)

@@ -42,7 +42,8 @@ row says so, and the part stands in signoff/pending.
      - VC and C1 start at the lock voltage found first on the ring, with a
        50 ps error, for 400 ns. The frequency step is a separate run.
      - Loop bench at tt, its CPU time in the README, and the frequency-step
-       run started in lock (model_frequency_step).
+       run started in lock (model_frequency_step, open at tt and ff_cold
+       and on the pending list).
    * - DR3
      - Preset settling. With a 10 kohm divider VC is still 0.07 V at the
        first count, and the search walks to the fastest band.
@@ -212,7 +213,8 @@ row says so, and the part stands in signoff/pending.
      - major
      - The loop bench finds the lock voltage on the whole deck, so the run is
        a pure phase step, and takes its length from the model's settling.
-     - Loop bench phase_step_run_cpu_min, recorded in the README.
+     - Loop bench phase_step_run_cpu_min, recorded in the README: 18.1
+       minutes at tt, 30 reference cycles.
    * - R3-5
      - Kvco row. Kvco falls with frequency, so a Kvco limit fails at N = 10
        although the table's larger code keeps the loop right.

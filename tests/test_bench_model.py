@@ -252,7 +252,7 @@ def test_skew_function_steps_between_cycles():
 
 
 def test_settle_cycles_of_the_example_loop(parameters):
-    cycles = tetvane.settle_cycles(parameters, 7, 14, parameters.lock_voltage(16, 7))
+    cycles = tetvane.settle_cycles(parameters, 7, 14)
     state = model.lock_state(parameters, 16, 7)
     rises, falls = model.reference_edges(parameters.divider_delay, 100, 4e-9, step_index=1, phase_step=50e-12)
     run = model.simulate(parameters, rises, falls, stop=rises[-1] + 1e-9, **state)

@@ -41,16 +41,16 @@ Every figure is from a schematic view (no layout exists on ASAP7 here) or from t
 | range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.79 | 5.06 | 9.21 | ring bench |
 | band_overlap | at least 10% | 81.7 | 73.8 | 87.0 | ring bench |
 | lock_typical | locked | locked | | | loop bench, whole loop on transistors |
-| lock_corners | locked | @@ | @@ | @@ | loop bench: tt whole loop on transistors; ss_hot and ff_cold the behavioural-oscillator settling run plus ten reference cycles on transistors |
-| static_phase_error, worst of 20 seeds | at most 15 ps | @@ | @@ | @@ | loop bench: the nominal figure below moved by the worst seed's detector and pump offset |
-| static phase error, nominal (no mismatch) | (not a row) | @@ | @@ | @@ | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
+| lock_corners | locked | locked | locked | locked | loop bench: tt whole loop on transistors; ss_hot and ff_cold the behavioural-oscillator settling run plus ten reference cycles on transistors |
+| static_phase_error, worst of 20 seeds | at most 15 ps | -2.60 | 4.31 | -3.47 | loop bench: the nominal figure below moved by the worst seed's detector and pump offset |
+| static phase error, nominal (no mismatch) | (not a row) | 0.04 | 3.03 | -1.06 | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
 | power | at most 20 mW | 2.51 | | | loop bench, whole loop, both outputs into 10 fF |
-| model_phase_step | at most 20% | @@ | @@ | @@ | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
-| model_frequency_step | at most 20% | @@ | @@ | @@ | loop bench, same runs as above, 0.1% step in the reference frequency |
+| model_phase_step | at most 20% | 13.3 | 19.7 | 7.6 | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
+| model_frequency_step | at most 20% | **34.5** (open) | 13.2 | **61.7** (open) | loop bench, same runs as above, 0.1% step in the reference frequency |
 | bandwidth_low | at least 4 MHz | 6.99 | **3.21** (open) | 9.62 | model bench, linear loop at every lock point the search can give |
 | bandwidth_high | at most 16 MHz | 7.86 | 4.61 | 13.57 | model bench |
 | phase_margin | at least 50° | 62.8 | 60.8 | 60.5 | model bench |
-| lock_time | at most 3 µs | 1.743 | 2.387 | 1.281 | model bench: edge model with the SystemVerilog logic in cocotb, worst of N = 10, 16 and both ends of a band |
+| lock_time | at most 3 µs | 1.747 | 2.387 | 1.277 | model bench: edge model with the SystemVerilog logic in cocotb, worst of N = 10, 16 and both ends of a band |
 | relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold |
 | hold_rail_margin | at least 100 mV | 296 | 195 | 296 | model bench, VC's closest approach to a rail in a settled hold with the worst pump leakage of either sign |
 | jitter, jitter_stretch | at most 4 ps (3 ps stretch) | open | open | open | not built |
@@ -84,6 +84,8 @@ The project's own rows hold the budgets that the rows above rest on:
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
 **Bandwidth at ss_hot is open.** The model gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
+
+**The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 34.5% at tt and 61.7% at ff_cold. At tt both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold the two agree before the step and the settling run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
 
 ## The loop model
 

@@ -79,7 +79,7 @@ REG_RDATA always carries the status word. The port has no read strobe, so the st
 
 **Settling time.** The time from the first reference edge of the run until the phase error stays within 5 ps of its static value.
 
-**Model agreement.** The phase-step and frequency-step responses are each compared as the phase error at the detector (feedback edge minus reference edge) in every reference cycle of the run, from the model and from the circuit run, both started from the same state (VC, C1 and the first-edge lag). The agreement figure is the largest difference between the two over the run, as a percentage of the largest magnitude of the circuit's phase error. The model uses only block figures measured at the same corner, never a fit to the loop run.
+**Model agreement.** The phase-step and frequency-step responses are each compared as the phase error at the detector (feedback edge minus reference edge) in every reference cycle of the run, from the model and from the circuit run, both started from the same state (VC, C1 and the first-edge lag). The agreement figure is the largest difference between the two over the run, as a percentage of the largest magnitude of the circuit's phase error. For the frequency step each response is first taken from its own mean over the 20 cycles before the step, so that the figure judges the response to the step; the loop bench prints the figure without that subtraction beside it (frequency_step_error_raw_pct: 57.9% at tt, 12.3% at ss_hot, 67.2% at ff_cold in the runs named in the README). The model uses only block figures measured at the same corner, never a fit to the loop run.
 
 **Bandwidth and phase margin.** Bandwidth is the -3 dB frequency of output phase over reference phase of the linear loop, and the phase margin includes the detector's half-period sampling delay and the regulator's closed-loop response. Both are taken at every lock point the search can give (see the model bench in the README for which lock points), with the pump code from the table.
 
@@ -93,13 +93,13 @@ The rows of the specification, with every figure's run, are in the README. Block
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band and VC | 6, 0.3776 V | 7, 0.3833 V | @@ |
-| oscillator gain at the lock voltage (GHz/V) | 22.7 | 16.6 | @@ |
-| pump code from the table | 12 | 10 | @@ |
-| locked | yes (whole loop) | yes (stand-in runs) | @@ |
-| static phase error, nominal (ps) | 0.04 (whole loop) | 3.03 (behavioural settling run) | @@ |
-| static phase error, worst of 20 seeds (ps) | @@ | 4.31 | @@ |
-| settling to within 5 ps after a 50 ps step (ns) | 48 (whole loop) | 76 (behavioural) | @@ |
+| band and VC | 6, 0.3776 V | 7, 0.3833 V | 4, 0.3960 V |
+| oscillator gain at the lock voltage (GHz/V) | 22.7 | 16.6 | 24.8 |
+| pump code from the table | 12 | 10 | 14 |
+| locked | yes (whole loop) | yes (stand-in runs) | yes (stand-in runs) |
+| static phase error, nominal (ps) | 0.04 (whole loop) | 3.03 (behavioural settling run) | -1.06 (behavioural settling run) |
+| static phase error, worst of 20 seeds (ps) | -2.60 | 4.31 | -3.47 |
+| settling to within 5 ps after a 50 ps step (ns) | 48 (whole loop) | 76 (behavioural) | 40 (behavioural) |
 | power (mW) | 2.51 (whole loop) | | |
 
 ### Charge pump and bias (pump bench)
@@ -163,7 +163,7 @@ The rows of the specification, with every figure's run, are in the README. Block
 | -3 dB bandwidth, smallest / largest (MHz) | 6.99 / 7.86 | 3.21 / 4.61 | 9.62 / 13.57 |
 | phase margin, smallest (degrees) | 62.8 | 60.8 | 60.5 |
 | Icp·Kvco/N over the lock points, share of the tt design point | 0.96 to 1.07 | 0.37 to 0.54 | 1.60 to 2.17 |
-| lock time, worst case (us) | 1.743 | 2.387 | 1.281 |
+| lock time, worst case (us) | 1.747 | 2.387 | 1.277 |
 | relock time (us) | 0.48 | 0.48 | 0.48 |
 | VC's closest approach to a rail in a settled hold (mV) | 296 | 195 | 296 |
 
