@@ -213,8 +213,8 @@ row says so, and the part stands in signoff/pending.
      - major
      - The loop bench finds the lock voltage on the whole deck, so the run is
        a pure phase step, and takes its length from the model's settling.
-     - Loop bench phase_step_run_cpu_min, recorded in the README: 18.1
-       minutes at tt, 30 reference cycles.
+     - Loop bench phase_step_run_cpu_min, recorded in the README: 16.2
+       minutes at tt, 33 reference cycles.
    * - R3-5
      - Kvco row. Kvco falls with frequency, so a Kvco limit fails at N = 10
        although the table's larger code keeps the loop right.

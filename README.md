@@ -27,13 +27,13 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
     make model    # the main job at tt
     make check    # the tests and the whole sign-off run
 
-`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, and draws the cold start, doc/model_lock_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 8 CPU minutes. It exits with status 1 while a row of the model bench is open: today the jitter rows, which have no figure yet, so a run that prints every other row as met is a good one.
+`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, and draws the cold start, doc/model_lock_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 10 CPU minutes. It exits with status 1 while a row of the model bench is open: today the jitter rows, which have no figure yet, so a run that prints every other row as met is a good one.
 
 `make check` runs the measurement and model tests (pytest), then `signoff run signoff/tetvane.toml`, and prints the pending list. It is the test that CI runs: `.ci/run` installs what it needs and calls it.
 
 ## Results
 
-Every figure is from a schematic view (no layout exists on ASAP7 here) or from the model, and names its bench and corner. The limits are the specification's. The figures are from one CI run (`.ci/run` on a clean clone of this commit, @@CIRUN@@), in which `signoff run` ended with @@VERDICT@@.
+Every figure is from a schematic view (no layout exists on ASAP7 here) or from the model, and names its bench and corner. The limits are the specification's. The figures are from one CI run: `.ci/run` on a clean clone of commit ba7a3c0 (which differs from this one only in documentation and in the wording of two reasons in signoff/pending), in which `signoff run` ended with SIGNOFF OPEN, 43 of 53 items of the specification met and the other 10 on the pending list.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -45,8 +45,8 @@ Every figure is from a schematic view (no layout exists on ASAP7 here) or from t
 | static_phase_error, worst of 20 seeds | at most 15 ps | -2.60 | 4.31 | -3.47 | loop bench: the nominal figure below moved by the worst seed's detector and pump offset |
 | static phase error, nominal (no mismatch) | (not a row) | 0.04 | 3.03 | -1.06 | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
 | power | at most 20 mW | 2.51 | | | loop bench, whole loop, both outputs into 10 fF |
-| model_phase_step | at most 20% | 13.3 | 19.7 | 7.6 | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
-| model_frequency_step | at most 20% | **34.5** (open) | 13.2 | **61.7** (open) | loop bench, same runs as above, 0.1% step in the reference frequency |
+| model_phase_step | at most 20% | 15.6 | 19.7 | 7.6 | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
+| model_frequency_step | at most 20% | **37.4** (open) | 13.2 | **61.7** (open) | loop bench, same runs as above, 0.1% step in the reference frequency |
 | bandwidth_low | at least 4 MHz | 6.99 | **3.21** (open) | 9.62 | model bench, linear loop at every lock point the search can give |
 | bandwidth_high | at most 16 MHz | 7.86 | 4.61 | 13.57 | model bench |
 | phase_margin | at least 50° | 62.8 | 60.8 | 60.5 | model bench |
@@ -85,7 +85,7 @@ Every other row of the specification is open and listed in signoff/pending with 
 
 **Bandwidth at ss_hot is open.** The model gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
 
-**The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 34.5% at tt and 61.7% at ff_cold. At tt both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold the two agree before the step and the settling run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
+**The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 37.4% at tt and 61.7% at ff_cold. At tt both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold the two agree before the step and the settling run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
 
 ## The loop model
 
@@ -101,7 +101,7 @@ The model bench (`signoff sim signoff/tetvane.toml model --corner CORNER`) measu
 
 ## The whole loop on transistors
 
-The loop bench first finds the band and control voltage that give 4.0 GHz at N = 16 (band 6, VC = 0.378 V at tt), then finds the lock voltage on the whole deck with short runs, so that the phase-step run is a pure phase step. It then runs the top level, every block on transistors (651 transistors), from VC and C1 at that voltage with the reference 50 ps away from the feedback edge, for as many reference cycles as the model says the loop needs to settle plus the 20 judged cycles (30 at tt). A second run starts with the edges aligned and steps the reference frequency by 0.1%; its cycles before the step give the static phase error.
+The loop bench first finds the band and control voltage that give 4.0 GHz at N = 16 (band 6, VC = 0.378 V at tt), then finds the lock voltage on the whole deck with short runs, so that the phase-step run is a pure phase step. It then runs the top level, every block on transistors (651 transistors), from VC and C1 at that voltage with the reference 50 ps away from the feedback edge, for as many reference cycles as the model says the loop needs to settle plus the 20 judged cycles (33 at tt). A second run starts with the edges aligned and steps the reference frequency by 0.1%; its cycles before the step give the static phase error.
 
 ![Lock transient](doc/lock_tt.png)
 
@@ -112,12 +112,12 @@ The loop bench first finds the band and control voltage that give 4.0 GHz at N =
 | detector and pump offset of the 20 seeds, σ / worst shift | 1.02 ps / -2.64 ps |
 | static phase error, worst seed | -2.60 ps |
 | power, both outputs into 10 fF | 2.51 mW |
-| CPU time of the phase-step run | 18.1 min |
-| CPU time of the frequency-step run | 23.1 min |
-| CPU time of the lock-voltage search on the whole deck (two runs) | 10.5 min |
-| CPU time of the bench, block runs and the 20 offset seeds included | 60.7 min |
+| CPU time of the phase-step run | 16.2 min |
+| CPU time of the frequency-step run | 19.4 min |
+| CPU time of the lock-voltage search on the whole deck (two runs) | 8.8 min |
+| CPU time of the bench, block runs and the 20 offset seeds included | 54.1 min |
 
-The phase-step run costs 18.1 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. The lock voltage is found on the whole deck first, so the run is a pure phase step, and its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +6 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The run simulates about 145 ns, so it costs about 11 s of CPU per simulated ns per 1000 transistors at its 5 ps maximum step.
+The phase-step run costs 16.2 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. The lock voltage is found on the whole deck first, so the run is a pure phase step, and its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +6 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The run simulates about 157 ns, so it costs about 9.5 s of CPU per simulated ns per 1000 transistors at its 5 ps maximum step.
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
 
@@ -153,7 +153,7 @@ REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5)
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-@@CITIME@@
+That CI run took 40 minutes of wall time on 8 cores and 175 CPU minutes (user and system, the whole run): the loop bench 102 (54 at tt), the ring bench 31 and the model bench 25. A run made while other simulations shared the machine measured 208 CPU minutes, so the figure depends on the load.
 
 ## Layout of the repository
 

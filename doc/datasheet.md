@@ -79,7 +79,7 @@ REG_RDATA always carries the status word. The port has no read strobe, so the st
 
 **Settling time.** The time from the first reference edge of the run until the phase error stays within 5 ps of its static value.
 
-**Model agreement.** The phase-step and frequency-step responses are each compared as the phase error at the detector (feedback edge minus reference edge) in every reference cycle of the run, from the model and from the circuit run, both started from the same state (VC, C1 and the first-edge lag). The agreement figure is the largest difference between the two over the run, as a percentage of the largest magnitude of the circuit's phase error. For the frequency step each response is first taken from its own mean over the 20 cycles before the step, so that the figure judges the response to the step; the loop bench prints the figure without that subtraction beside it (frequency_step_error_raw_pct: 57.9% at tt, 12.3% at ss_hot, 67.2% at ff_cold in the runs named in the README). The model uses only block figures measured at the same corner, never a fit to the loop run.
+**Model agreement.** The phase-step and frequency-step responses are each compared as the phase error at the detector (feedback edge minus reference edge) in every reference cycle of the run, from the model and from the circuit run, both started from the same state (VC, C1 and the first-edge lag). The agreement figure is the largest difference between the two over the run, as a percentage of the largest magnitude of the circuit's phase error. For the frequency step each response is first taken from its own mean over the 20 cycles before the step, so that the figure judges the response to the step; the loop bench prints the figure without that subtraction beside it (frequency_step_error_raw_pct: 64.4% at tt, 12.3% at ss_hot, 67.2% at ff_cold in the runs named in the README). The model uses only block figures measured at the same corner, never a fit to the loop run.
 
 **Bandwidth and phase margin.** Bandwidth is the -3 dB frequency of output phase over reference phase of the linear loop, and the phase margin includes the detector's half-period sampling delay and the regulator's closed-loop response. Both are taken at every lock point the search can give (see the model bench in the README for which lock points), with the pump code from the table.
 
@@ -87,7 +87,7 @@ REG_RDATA always carries the status word. The port has no read strobe, so the st
 
 ## Results
 
-The rows of the specification, with every figure's run, are in the README. Block figures follow, all from the sign-off benches at the three corners in one run of `signoff run signoff/tetvane.toml` on this commit (schematic view). The divider and output development benches run at tt with `make blocks`; their figures below were recorded on the first loop's circuits, the ss_hot and ff_cold columns from copies of the same decks with that corner's model, temperature and parameters made outside CI, and they have not been rerun since.
+The rows of the specification, with every figure's run, are in the README. Block figures follow, all from the sign-off benches at the three corners in the CI run named in the README (schematic view). The divider and output development benches run at tt with `make blocks`; their figures below were recorded on the first loop's circuits, the ss_hot and ff_cold columns from copies of the same decks with that corner's model, temperature and parameters made outside CI, and they have not been rerun since.
 
 ### Closed loop (loop bench, N = 16)
 
