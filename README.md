@@ -83,9 +83,9 @@ The project's own rows hold the budgets that the rows above rest on:
 
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
-**Bandwidth at ss_hot is open.** The model gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
+**Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
 
-**The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 37.4% at tt and 61.7% at ff_cold. At tt both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold the two agree before the step and the settling run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
+**The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 37.4% at tt and 61.7% at ff_cold. At tt (loop bench) both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold (loop bench, behavioural settling run) the two agree before the step and the run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
 
 ## The loop model
 

@@ -163,6 +163,8 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **Detector charge missing from the model.** The model missed the loop runs by 21 to 34% because the detector and pump put about 0.25 fC a cycle on VC near aligned clocks beyond the pump current times the net pulse (switch charge at each reset). The parameter file now carries it (detector.charge_c, the measured charge at zero skew less the up and down currents' difference over the on-time), and the model puts it on VC at each reset while the pump runs.
 
 
+**A stretch row on the pending list.** signoff/pending listed jitter_stretch beside jitter. A stretch row is printed and gates nothing, so nothing failed under its pending row, and signoff failed the run for the stale row. The row is gone; the jitter row's reason names the stretch row.
+
 **Too few pulse pairs at ss_hot.** At ss_hot the receiver puts the reference about 7 ps behind the feedback edge in the detector run, and only the cycles within about 10 ps of alignment show both runt pulses at mid-swing; with skews 10 ps apart two such cycles remained, and the model and loop benches stopped there ("at least 3 points are needed near zero"). The detector runs now step the skew 5 ps apart out to 20 ps.
 
 **Hold sweep not converging at ff_cold.** The pump's DC sweep in hold with up and dn low stopped at VC = 0.32 V with "trouble with node ibias": the bias loop needed more than ngspice's default 50 iterations at a sweep point. The pump's DC deck now allows 200; a higher limit lets the solver go on and moves no converged point.
