@@ -69,9 +69,11 @@ build/blocks/%.log: benches/%.sp circuits/*.sp
 	cd build/blocks/$* && ngspice -b $(abspath $<) > ../$*.log 2>&1
 	grep -E '^[a-z0-9_]+ = ' $@
 
-# every figure of a bench with the wire loads doubled, beside the plain run
+# every row of every bench at the three corners with the wire loads doubled, beside the
+# plain figures (PLAIN=values.csv of a whole sign-off run takes them from there), and the
+# datasheet's table rewritten from it
 wireload: venv
-	$(PYTHON) benches/wireload.py $(CONFIG) $(CORNER)
+	$(PYTHON) benches/wireload.py $(CONFIG) --datasheet doc/datasheet.md $(if $(PLAIN),--plain $(PLAIN))
 
 # PLOTS from the last `make ring` and `make loop` at the typical corner
 plots: venv
