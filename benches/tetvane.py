@@ -826,6 +826,35 @@ def loop(env, jobs):
     return locked
 
 
+WHOLE_CYCLES = 60  # fixed length: this run has no model to size it
+
+
+def whole_loop(env, jobs):
+    """The whole transistor loop at N = 16 from its own lock voltage with a 50 ps phase step: lock, static
+    phase error and power, without the model. It needs no detector figure, so it runs where the detector's
+    lock pulses stay under VDD/2 and the loop bench cannot time them (wire loads doubled at tt)."""
+    target = 16 * REFERENCE_HZ
+    preset, _, cpu = preset_block(env)
+    rings, seconds = ring_tables(env, jobs, sorted({WINDOW[0], round(preset["level_v"], 3), WINDOW[1]}))
+    band, _ = search_lock(rings, preset["level_v"], target)
+    _, vlock, fit, near_cpu = lock_band_fit(env, jobs, band, rings[band], target, LOOP_TMAX)
+    table = code_table()
+    code = table["code"][table["n"].index(16)][band]
+    emit("lock_band", band, "{:d}")
+    emit("pump_code", code, "{:d}")
+    vlock, first_edge, steps, search_cpu = whole_lock_search(env, band, code, vlock, fit["k1"], target)
+    emit("whole_lock_vc_v", vlock)
+    values = dict(control_params(band, code), vlock=f"{vlock:.6f}", trestart=f"{RESTART * 1e9:.0f}n")
+    data = step_run(env, "phase_step", values, first_edge, WHOLE_CYCLES * PERIOD - PERIOD / 4, PHASE_STEP)
+    print("phase step run: whole transistor loop", flush=True)
+    locked, final = settle_figures(env, data, data["vc_name"], "")
+    emit("locked", locked, "{:d}")
+    if locked:
+        emit("static_phase_error_nominal_ps", final * 1e12)
+    emit("cpu_min", (cpu + seconds + near_cpu + search_cpu + data["cpu_s"]) / 60)
+    return locked
+
+
 def ten_cycles(env, values):
     """Ten reference cycles on transistors from the lock voltage: the count and the sign of the correction."""
     data, _ = closed_loop(env, "ten", "loop.sp", LOOP_FILES, LOOP_NAMES, values, 25e-9,
@@ -1658,12 +1687,13 @@ def cold_start_trace(env, path, result):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ring", "ringstart", "model", "loop"])
+    parser.add_argument("bench", choices=["ring", "ringstart", "model", "loop", "whole"])
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once within this bench")
     args = parser.parse_args()
     try:
         env = corner()
-        {"ring": ring, "ringstart": ringstart, "model": model_bench, "loop": loop}[args.bench](env, args.jobs)
+        benches = {"ring": ring, "ringstart": ringstart, "model": model_bench, "loop": loop, "whole": whole_loop}
+        benches[args.bench](env, args.jobs)
     except (BenchError, measure.MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
