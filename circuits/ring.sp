@@ -18,8 +18,10 @@ Nkeepn_n outp outn vss vss nmos_slvt l=20n nfin=40 asej={40*ad} adej={40*ad} pse
 * low) is the fastest band. Weights 29, 66 and 149 fF give adjacent band ratios
 * of 1.09 to 1.26 and a span of 3.2 from band 0 to band 7.
 * An off capacitor's bottom plate is held at VREG. Left floating, it would be
-* pumped below ground by the swing and turn its own switch back on.
-.subckt bankcell node en0 en1 en2 fixed vreg vss
+* pumped below ground by the swing and turn its own switch back on. The hold
+* device is weak, so the plates take about 10 ns to settle after a band change.
+* Of the 64 fF fixed capacitor, lift returns to VREG and the rest to ground.
+.subckt bankcell node en0 en1 en2 vreg vss lift=0
 .param ad=7.3e-16 pd=5.4e-8
 Nhold0 bot0 en0 vreg vreg pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ weakest device: only sets the DC level of the plate
 Nhold1 bot1 en1 vreg vreg pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ as above
@@ -30,7 +32,8 @@ Nsw2 bot2 en2 vss vss nmos_slvt l=20n nfin=75 asej={75*ad} adej={75*ad} psej={75
 Cbank0 node bot0 {29f*cscale}
 Cbank1 node bot1 {66f*cscale}
 Cbank2 node bot2 {149f*cscale}
-Cfixed node fixed {64f*cscale}
+Cfixed node vss {(64f - lift)*cscale}
+Clift node vreg {lift*cscale}
 Cw_bot0 bot0 vss {0.15f*cscale*wscale}
 Cw_bot1 bot1 vss {0.15f*cscale*wscale}
 Cw_bot2 bot2 vss {0.15f*cscale*wscale}
@@ -59,18 +62,22 @@ xstage3 r5 r1 r6 r2 vreg vss ringstage
 xstage4 r6 r2 r7 r3 vreg vss ringstage
 
 * BANKS
-* The fixed capacitors of r4 to r7 return to VREG and those of r0 to r3 to
-* ground. While the regulator brings VREG up, this lifts one side of every stage
-* and starts the ring in its differential mode. With every return at ground,
-* one mismatch seed out of 21 latched in the common-mode state (both outputs of
-* every stage at the same level) at ff, 105 C, 0.665 V. VREG is decoupled, so
-* both sides load the same in operation.
-xbank0 r0 en0 en1 en2 vss vreg vss bankcell
-xbank1 r1 en0 en1 en2 vss vreg vss bankcell
-xbank2 r2 en0 en1 en2 vss vreg vss bankcell
-xbank3 r3 en0 en1 en2 vss vreg vss bankcell
-xbank4 r4 en0 en1 en2 vreg vreg vss bankcell
-xbank5 r5 en0 en1 en2 vreg vreg vss bankcell
-xbank6 r6 en0 en1 en2 vreg vreg vss bankcell
-xbank7 r7 en0 en1 en2 vreg vreg vss bankcell
+* Part of the fixed capacitance returns to VREG, so the rising VREG lifts one
+* side of every stage and starts the ring differentially. With every return at
+* ground, one mismatch seed out of 21 latched in the common-mode state (both
+* outputs of every stage at the same level) at ff, 105 C, 0.665 V.
+* A capacitor to VREG draws its charge from VREG as its node falls, where one to
+* ground draws it as the node rises. The lifted side alternates and pairs 0 and
+* 3 lift 0.414 of the others, so these charges cancel at the ring frequency and
+* the lift is orthogonal to both latched states. Lifting r4 to r7 alone left
+* 12 mV of VREG ripple at the ring frequency and 4 ps of error in the 0 to 90
+* degree spacing.
+xbank0 r0 en0 en1 en2 vreg vss bankcell lift=0
+xbank1 r1 en0 en1 en2 vreg vss bankcell lift=64f
+xbank2 r2 en0 en1 en2 vreg vss bankcell lift=0
+xbank3 r3 en0 en1 en2 vreg vss bankcell lift=26.5f
+xbank4 r4 en0 en1 en2 vreg vss bankcell lift=26.5f
+xbank5 r5 en0 en1 en2 vreg vss bankcell lift=0
+xbank6 r6 en0 en1 en2 vreg vss bankcell lift=64f
+xbank7 r7 en0 en1 en2 vreg vss bankcell lift=0
 .ends ring

@@ -228,9 +228,10 @@ row says so, and the part stands in signoff/pending.
        so a common-mode latched state exists, and every bench started the
        ring with .ic.
      - major
-     - One seed latched at ff, 105 C, 0.665 V. The fixed capacitor on r4 to
-       r7 now returns to VREG, which lifts one side of every stage when VREG
-       rises.
+     - One seed latched at ff, 105 C, 0.665 V. Part of each stage's fixed
+       capacitance returns to VREG, which lifts one side of every stage when
+       VREG rises. The lifted side alternates, so the lift draws no ripple
+       on VREG at the ring frequency.
      - Ring bench row ring_startup (nominal and 20 seeds from power-down at
        every corner) and row ring_startup_fast_hot (the seed that latched).
    * - R3-7
