@@ -140,6 +140,11 @@ def read_wave(path, names=None):
     wave = {name: np.ascontiguousarray(data[:, column]) for column, name in enumerate(header)}
 
     if "time" in wave:
+        # ngspice can write its stop time twice when the stop lies on its own step grid, the two
+        # rows differing below the printed digits. The earlier one is dropped.
+        times = wave["time"]
+        if times.size > 2 and times[-1] == times[-2] and np.all(np.diff(times[:-1]) > 0):
+            wave = {name: np.delete(column, -2) for name, column in wave.items()}
         stalled = np.flatnonzero(np.diff(wave["time"]) <= 0)
         if stalled.size:
             number, _ = next(itertools.islice(_data_lines(text), stalled[0] + 1, None))
@@ -719,3 +724,4 @@ def zero_crossing(x, y):
     if after > before + 1:
         return float(x[before + 1])
     return float(x[before] - y[before] * (x[after] - x[before]) / (y[after] - y[before]))
+

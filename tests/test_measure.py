@@ -43,6 +43,13 @@ def test_read_wave_rejects(case):
         measure.read_wave(CASES / case)
 
 
+def test_read_wave_drops_a_repeated_stop_time():
+    wave = measure.read_wave(CASES / "repeated_stop.txt")
+    assert wave["time"].tolist() == [0.0, 4e-17, 8e-17]
+    assert wave["v(a)"][-1] == 5.026548245751e-07
+    assert wave["i(v1)"][1] == -2.513274022341e-10
+
+
 def test_read_wave_absent_name():
     with pytest.raises(MeasureError, match="v\\(c\\)"):
         measure.read_wave(CASES / "wave_ok.txt", names=["v(a)", "v(c)"])
