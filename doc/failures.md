@@ -176,3 +176,9 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **Model against the loop runs, with the detector's charge.** With the charge per cycle in the parameter file the model meets the phase-step runs (15.6% at tt on the whole transistor loop, 19.7% at ss_hot and 7.6% at ff_cold on the settling runs) and the frequency step at ss_hot (13.2%), but misses the frequency step at tt by 37.4% (64.4% before each response's mean before the step is taken off). Both runs start at the whole deck's lock voltage, 0.3775 V, where the model's ring table for band 6 runs 600 ppm slow; the model's own lock voltage is 0.1 mV higher. From aligned edges the model's feedback then drifts to 6 ps late in the 20 cycles before the step while the transistor loop stays within 1 ps, and the 0.1% step is only 1.7 times that frequency error. The table's points come from the ring bench's circuit, which runs slower than the whole deck by about 0.1 mV of VC at 4 GHz; why is not traced, and its dummy tap loads, lighter than the prescaler's clock pin, would move it the other way. At ff_cold the two responses agree before the step, and after it the settling run's error peaks at 11.0 ps against the model's 16.6 ps (61.7%); that cause is not traced either. Second recorded attempt at this row.
 
 **Phase-step run length from a model that was not in lock.** The loop bench sized the tt phase-step run from the model started at the whole deck's lock voltage, where the model's ring table runs 600 ppm slow, so the model's error overshot to +15 ps and took 31 to 36 cycles to stay within 12.5 ps; after the detector's skews moved to 5 ps steps, a 0.1 mV change made it 51 cycles (about 30 CPU minutes for the run). The model now starts at its own lock voltage for this estimate, a pure phase step as the circuit's is, which gives 11 cycles at tt and leaves ss_hot (18) and ff_cold (8) where they were.
+
+## Output spacing
+
+**VREG ripple from the ring's start-up lift.** The spacing bench gave a nominal 0 to 90 degree error of +4.3 ps on rising edges and -4.3 ps on falling edges at tt, with both output paths equal within 0.01 ps, so the error came from the taps. The ring's own phases were 29 to 34 ps apart against 31.1. VREG carried 12.3 mV of ripple at the ring frequency (24 mV peak to peak), because the 64 fF fixed capacitors of r4 to r7 returned to VREG and those of r0 to r3 to ground. A capacitor to ground draws its charge from VREG as its node rises, and one to VREG as its node falls, which is when the complementary node rises, so all eight drew in the first half of the cycle. With every return at ground the ripple is 0.18 mV, but the lift that starts the ring at the fast-hot crossing is gone. Fix: the lifted side alternates from stage to stage (r1 and r6 with all 64 fF, r4 and r3 with 26.5 fF, the rest to ground), so the charges cancel at the ring frequency and the lift stays orthogonal to both latched states. The ripple is 0.18 mV and the nominal error -0.20 and +0.16 ps at tt. The ring bench at tt and the ringstart bench at the fast-hot crossing meet their rows (start-up within 3.1 ns of the enable there).
+
+**Repeated stop time in ngspice output.** With the new lift the ringstart runs at the fast-hot crossing stopped at 12.795 ns with a 10 ps maximum step, and ngspice wrote that stop time twice, the two rows differing in the 13th digit. The waveform reader rejected the record (time does not increase) although the ring had started. A stop time that lies on the run's own step grid does this (12.791 and 12.796 ns do not). The reader now drops the earlier of two rows that repeat the last time, and still rejects a repeat anywhere else.
