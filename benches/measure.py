@@ -725,3 +725,43 @@ def zero_crossing(x, y):
         return float(x[before + 1])
     return float(x[before] - y[before] * (x[after] - x[before]) / (y[after] - y[before]))
 
+
+# OUTPUT SPACING
+
+def spacing_error(t, lead, lag, level, fraction, cycles, start=0.0):
+    """Spacing of lag behind lead less `fraction` of the period, for rising and falling edges: {"rise": s, "fall": s}.
+
+    Each of the first `cycles` edges of lead after start is paired with the next like edge of lag,
+    which must be the only one before lead's next edge. The delays are averaged and the period is
+    lead's own over the same edges.
+    """
+    fraction = _number("fraction", fraction)
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction must lie between 0 and 1, not {fraction}")
+    cycles = _count("cycles", cycles)
+    start = _number("start", start)
+    errors = {}
+    for edge in ("rise", "fall"):
+        leads = crossings(t, lead, level, edge)
+        lags = crossings(t, lag, level, edge)
+        leads = leads[leads >= start][:cycles + 1]
+        if leads.size < cycles + 1:
+            raise MeasureError(f"{leads.size} {edge} edges of the leading signal after {start:.6g} s, {cycles + 1} needed")
+        delays = []
+        for first, second in zip(leads[:-1], leads[1:]):
+            between = lags[(lags > first) & (lags < second)]
+            if between.size != 1:
+                raise MeasureError(f"{between.size} {edge} edges of the lagging signal between {first:.6g} and {second:.6g} s, one expected")
+            delays.append(between[0] - first)
+        period = (leads[-1] - leads[0]) / cycles
+        errors[edge] = float(np.mean(delays) - fraction * period)
+    return errors
+
+
+def worst_error(errors):
+    """The (key, value) of a mapping whose value is largest in magnitude, the first one on a tie."""
+    items = list(dict(errors).items())
+    if not items:
+        raise MeasureError("no errors to pick from")
+    magnitudes = [abs(_number(f"error of {key}", value)) for key, value in items]
+    return items[int(np.argmax(magnitudes))]

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Tetvane's spacing bench: the 0 to 90 degree output spacing at 4.0 GHz, nominal and with mismatch seeds."""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+import measure  # noqa: E402
+import tetvane  # noqa: E402
+from tetvane import BenchError, emit  # noqa: E402
+
+TARGET_HZ = 16 * tetvane.REFERENCE_HZ
+PERIOD = 1 / TARGET_HZ
+PRESET_LEVEL = 0.375  # middle of the control window, where the band search counts
+FIRST_BAND = 6
+FREQUENCY_TOLERANCE = 2e-3
+SEARCH_RUNS = 6
+COARSE_STEP = PERIOD / 50
+FINE_STEP = PERIOD / 200
+FIRST_SETTLE = 2e-9  # from the ring's start state
+NEXT_SETTLE = 0.5e-9  # from the state of the run before
+SETTLE_TIME = 4e-9
+MEASURED_CYCLES = 3
+# Seeds start from the settled nominal state, and the step in the offsets dies out within a
+# quarter period. The settling run ends so that a clk0 edge follows that by GUARD, and each seed
+# runs MARGIN beyond the last edge that it needs.
+SEED_SETTLE = PERIOD / 4
+GUARD = PERIOD / 10
+MARGIN = PERIOD / 5
+SEEDS = tetvane.MISMATCH_SEEDS
+# The regulator's offset moves the lock voltage, which the loop takes up, so only the clock path draws offsets.
+MISMATCH_BLOCKS = ("ring", "taps", "clkswitch0", "clkswitch90", "outbuf0", "outbuf90")
+COPIES = {"clkswitch": ("clkswitch0", "clkswitch90"), "outbuf": ("outbuf0", "outbuf90")}
+NAMES = ["time", "v(clk0)", "v(clk90)", "v(t0)", "v(t2)", *(f"v(ph{k})" for k in range(8))]
+# nodes that a source sets, and those that follow the band
+DRIVEN = re.compile(r"^(vdd|vc|en|refsource|selectsource|offsource|band\dsource)$")
+BAND_NODES = re.compile(r"^(band\d|xring\.en\d|xring\.xbank\d\.bot\d)$")
+STATE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
+
+
+# CELLS AND STATE
+
+def own_copies(cells):
+    """The cell netlist with a copy of the clock switch and the buffer for each of their instances."""
+    added = []
+    for cell, copies in COPIES.items():
+        found = re.search(rf"^\.subckt {cell} .*?^\.ends\b[^\n]*\n", cells, flags=re.M | re.S)
+        if not found:
+            raise BenchError(f"no subcircuit {cell} in the cell netlist")
+        for copy in copies:
+            text = re.sub(rf"^\.subckt {cell} ", f".subckt {copy} ", found.group(0), flags=re.M)
+            added.append(re.sub(r"^\.ends\b[^\n]*", f".ends {copy}", text, flags=re.M))
+    return cells.rstrip("\n") + "\n" + "".join(added)
+
+
+def ring_start(level):
+    """The ring in its running mode."""
+    return f".ic v(r0)=0 v(r4)={level} v(r1)=0 v(r5)={level}\n"
+
+
+def plates(level, band):
+    """The bank's bottom plates: at VC for the band's off capacitors, at ground for the others."""
+    lines = []
+    for node in range(8):
+        values = " ".join(f"v(xring.xbank{node}.bot{bit})={level if (band >> bit) & 1 else 0}" for bit in range(3))
+        lines.append(f".ic {values}\n")
+    return "".join(lines)
+
+
+def carried_state(text, new_band):
+    """A run's last node voltages as .ic lines, less the nodes that a source sets and, for a new band, those
+    that follow the band."""
+    kept = []
+    for line in text.splitlines():
+        if not line.startswith(".ic"):
+            continue
+        found = STATE_LINE.match(line)
+        if not found:
+            raise BenchError(f"cannot read the state line {line!r}")
+        node = found.group(1)
+        if DRIVEN.match(node) or (new_band and BAND_NODES.match(node)):
+            continue
+        kept.append(line)
+    if len(kept) < 100:
+        raise BenchError(f"only {len(kept)} node voltages in the state")
+    return "\n".join(kept) + "\n"
+
+
+# RUNS
+
+def run(env, name, cells, band, level, state, shift, length, step):
+    """One run of the deck from state, with the reference shift seconds on: its waveforms and its last state."""
+    folder = env["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "state.spice").write_text(state)
+    end = folder / "state_end.spice"
+    if end.exists():
+        end.unlink()
+    values = dict(tetvane.band_values(band), vlevel=f"{level:.6f}", tshift=f"{shift * 1e12:.3f}p",
+                  tstop=f"{length * 1e12:.3f}p", tmax=f"{step * 1e12:.4f}p")
+    data = tetvane.simulate(env, name, "spacing.sp", tetvane.params_stimulus(values), round(length, 15), NAMES,
+                            cells=cells)
+    if not end.is_file():
+        raise BenchError(f"{name}: ngspice wrote no end state")
+    return data, end.read_text()
+
+
+def frequency(env, data, settle):
+    return measure.frequency(data["time"], data["v(t0)"], env["vdd"] / 2, start=settle)
+
+
+def coarse_length(settle, hertz):
+    return settle + (MEASURED_CYCLES + 1.5) / hertz
+
+
+def search(env, cells):
+    """The band that the search keeps for N = 16 and the control voltage at which it gives 4.0 GHz.
+
+    The band is the one nearest the target at the middle of the window, the rule of the band
+    search. Each run continues from the state of the one before, so the bank settles along the
+    way; a new band starts from its plates at VC.
+    """
+    cpu, runs, shown = 0.0, 0, {}
+    state, shift, band = ring_start(PRESET_LEVEL) + plates(PRESET_LEVEL, FIRST_BAND), 0.0, FIRST_BAND
+    settle, hertz = FIRST_SETTLE, TARGET_HZ
+
+    # BAND
+    while band not in shown:
+        length = coarse_length(settle, hertz)
+        data, end = run(env, f"search_band{band}_vc{PRESET_LEVEL * 1e4:.0f}", cells, band, PRESET_LEVEL, state, shift,
+                        length, COARSE_STEP)
+        cpu, runs = cpu + data["cpu_s"], runs + 1
+        hertz = frequency(env, data, settle)
+        shown[band] = (hertz, (data, end, length), shift + length)
+        emit(f"band{band}_preset_ghz", hertz / 1e9)
+        step = 1 if hertz < TARGET_HZ else -1
+        if not 0 <= band + step < 8 or band + step in shown:
+            break
+        state = carried_state(end, new_band=True) + plates(PRESET_LEVEL, band + step)
+        band, settle = band + step, NEXT_SETTLE
+    band = min(shown, key=lambda tried: abs(shown[tried][0] - TARGET_HZ))
+    hertz, (data, end, length), shift = shown[band]
+
+    # CONTROL VOLTAGE
+    volts, found = [PRESET_LEVEL], [hertz]
+    slope = hertz / (PRESET_LEVEL - 0.19)  # the ring's frequency rises about as VC - 0.19 V
+    while abs(found[-1] / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
+        if runs >= SEARCH_RUNS:
+            raise BenchError(f"no control voltage within {FREQUENCY_TOLERANCE:.0e} of 4.0 GHz in band {band} after "
+                             f"{runs} runs: {list(zip(volts, found))}")
+        level = tetvane.next_level(volts, found, TARGET_HZ, slope)
+        if not tetvane.WINDOW[0] <= level <= tetvane.WINDOW[1]:
+            raise BenchError(f"band {band} needs {level:.4f} V for 4.0 GHz, outside the control window")
+        length = coarse_length(NEXT_SETTLE, found[-1])
+        data, end = run(env, f"search_band{band}_vc{level * 1e4:.1f}", cells, band, level,
+                        carried_state(end, new_band=False), shift, length, COARSE_STEP)
+        cpu, runs, shift = cpu + data["cpu_s"], runs + 1, shift + length
+        volts.append(level)
+        found.append(frequency(env, data, NEXT_SETTLE))
+    return band, volts[-1], found[-1], (data, end, length), shift, runs, cpu
+
+
+def next_edges(env, data, length):
+    """Times after the end of a run at which clk0 next rises and falls, from its last edges, and its period."""
+    half = env["vdd"] / 2
+    period = 1 / measure.frequency(data["time"], data["v(clk0)"], half, start=length - (MEASURED_CYCLES + 1) * PERIOD)
+    edges = {}
+    for edge in ("rise", "fall"):
+        found = measure.crossings(data["time"], data["v(clk0)"], half, edge)
+        if not found.size:
+            raise BenchError(f"clk0 does not {edge} in the run before the seeds")
+        edges[edge] = float((found[-1] - length) % period)
+    return edges, period
+
+
+def settle_length(edges, period):
+    """A length of at least SETTLE_TIME after which clk0's next edge comes SEED_SETTLE + GUARD later.
+
+    That edge is the one that the other edge follows more closely, so the seeds' runs are short.
+    """
+    high = (edges["fall"] - edges["rise"]) % period
+    first = edges["rise"] if high < period / 2 else edges["fall"]
+    return SETTLE_TIME + (first - SEED_SETTLE - GUARD - SETTLE_TIME) % period
+
+
+def seed_length(edges, period):
+    """Length of a seed's run: up to the end of its last measured cycle on both edges, and MARGIN."""
+    starts = [time if time >= SEED_SETTLE else time + period for time in edges.values()]
+    return max(starts) + MEASURED_CYCLES * period + MARGIN
+
+
+def fine_run(env, name, cells, band, level, state, shift, length):
+    """A run at 200 steps a cycle and the spacing errors of its cycles after SEED_SETTLE. A seed that runs
+    slower than the margin allows is run once more, a period longer."""
+    spent = 0.0
+    for attempt in range(2):
+        data, _ = run(env, name, cells, band, level, state, shift, length + attempt * PERIOD, FINE_STEP)
+        spent += data["cpu_s"]
+        data["cpu_s"] = spent
+        try:
+            errors = measure.spacing_error(data["time"], data["v(clk0)"], data["v(clk90)"], env["vdd"] / 2, 0.25,
+                                           MEASURED_CYCLES, start=SEED_SETTLE)
+        except measure.MeasureError:
+            if attempt:
+                raise
+            continue
+        return errors, data
+
+
+def pin_errors(env, data):
+    """Each PH pin's spacing behind PH0 less its share of the period, pin / 8."""
+    errors = {}
+    for pin in range(1, 8):
+        found = measure.spacing_error(data["time"], data["v(ph0)"], data[f"v(ph{pin})"], env["vdd"] / 2, pin / 8,
+                                      MEASURED_CYCLES, start=SEED_SETTLE)
+        errors.update({(pin, edge): value for edge, value in found.items()})
+    return errors
+
+
+# BENCH
+
+def spacing(env, jobs):
+    cells = own_copies(env["cells"])
+    band, level, hertz, last, shift, runs, cpu = search(env, cells)
+    emit("band", band, "{:d}")
+    emit("vc_v", level)
+    emit("search_runs", runs, "{:d}")
+    emit("search_error_ppm", (hertz / TARGET_HZ - 1) * 1e6)
+
+    # SETTLING
+    data, end, length = last
+    edges, period = next_edges(env, data, length)
+    length = settle_length(edges, period)
+    data, end = run(env, "settle", cells, band, level, carried_state(end, new_band=False), shift, length, COARSE_STEP)
+    cpu, shift = cpu + data["cpu_s"], shift + length
+    state = carried_state(end, new_band=False)
+    edges, period = next_edges(env, data, length)
+    length = seed_length(edges, period)
+    emit("seed_run_ns", length * 1e9)
+
+    # NOMINAL
+    # a period longer, for the phase pins, whose edges may come just before SEED_SETTLE
+    nominal, data = fine_run(env, "seed0", cells, band, level, state, shift, length + PERIOD)
+    cpu += data["cpu_s"]
+    hertz = measure.frequency(data["time"], data["v(clk0)"], env["vdd"] / 2, start=SEED_SETTLE)
+    emit("frequency_ghz", hertz / 1e9)
+    if abs(hertz / TARGET_HZ - 1) > 0.01:
+        raise BenchError(f"the nominal run gives {hertz / 1e9:.4f} GHz, over 1% from the target")
+    emit("nominal_rise_ps", nominal["rise"] * 1e12)
+    emit("nominal_fall_ps", nominal["fall"] * 1e12)
+    pins = pin_errors(env, data)
+    for (pin, edge), value in sorted(pins.items()):
+        emit(f"ph{pin}_{edge}_ps", value * 1e12)
+    emit("ph_error_max_ps", abs(measure.worst_error(pins)[1]) * 1e12)
+
+    # SEEDS
+    separated, names = tetvane.separate_instances(cells, MISMATCH_BLOCKS)
+
+    def seeded(seed):
+        errors, data = fine_run(env, f"seed{seed}", tetvane.mismatched(separated, seed, blocks=names), band, level,
+                                state, shift, length)
+        return seed, errors, data["cpu_s"]
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(seeded, SEEDS))
+    cpu += sum(seconds for _, _, seconds in results)
+    errors = {(seed, edge): value for seed, found, _ in results for edge, value in found.items()}
+    for edge in ("rise", "fall"):
+        emit(f"sigma_{edge}_ps", np.std([errors[seed, edge] for seed in SEEDS]) * 1e12)
+    (seed, edge), worst = measure.worst_error(errors)
+    emit("worst_seed", seed, "{:d}")
+    emit("worst_error_ps", worst * 1e12)
+    print(f"worst seed {seed}, {'rising' if edge == 'rise' else 'falling'} edges", flush=True)
+    emit("error_max_ps", abs(worst) * 1e12)
+    np.savetxt(env["dir"] / "seeds.csv", [(seed, errors[seed, "rise"], errors[seed, "fall"]) for seed in SEEDS],
+               header="seed rise_error_s fall_error_s", fmt=["%d", "%.6e", "%.6e"])
+    print("runs: schematic, every block on transistors", flush=True)
+    emit("cpu_min", cpu / 60)
+    emit("total_cpu_min", tetvane.total_cpu() / 60)
+
+
+def main():
+    try:
+        spacing(tetvane.corner(), 2)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

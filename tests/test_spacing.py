@@ -1,0 +1,110 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+PERIOD = 1 / 3.9e9  # off 4 GHz, so a period taken from anywhere but the signal shows
+EDGE = 15 * PS
+HIGH = 0.7
+
+
+def clock(t, rise_at, fall_at, cycles=8):
+    """A clock of PERIOD with 15 ps edges whose mid-swing crossings lie at rise_at and fall_at in each cycle."""
+    times, levels = [0.0], [0.0]
+    for cycle in range(cycles):
+        base = cycle * PERIOD
+        for at, before, after in ((rise_at, 0.0, HIGH), (fall_at, HIGH, 0.0)):
+            times += [base + at - EDGE / 2, base + at + EDGE / 2]
+            levels += [before, after]
+    order = np.argsort(times, kind="stable")
+    return np.interp(t, np.array(times)[order], np.array(levels)[order])
+
+
+@pytest.fixture
+def time():
+    return np.arange(0, 8 * PERIOD, 0.5 * PS)
+
+
+def pair(time, rise_shift, fall_shift):
+    lead = clock(time, 20 * PS, 20 * PS + 0.55 * PERIOD)
+    lag = clock(time, 20 * PS + PERIOD / 4 + rise_shift, 20 * PS + 0.55 * PERIOD + PERIOD / 4 + fall_shift)
+    return lead, lag
+
+
+# SPACING
+
+def test_spacing_error_of_a_known_offset(time):
+    lead, lag = pair(time, 3 * PS, -2 * PS)
+    errors = measure.spacing_error(time, lead, lag, HIGH / 2, 0.25, 3, start=PERIOD)
+    assert errors["rise"] == pytest.approx(3 * PS, abs=0.02 * PS)
+    assert errors["fall"] == pytest.approx(-2 * PS, abs=0.02 * PS)
+
+
+def test_spacing_error_of_an_eighth(time):
+    lead = clock(time, 20 * PS, 20 * PS + PERIOD / 2)
+    lag = clock(time, 20 * PS + 5 * PERIOD / 8 - PS, 20 * PS + PERIOD / 8 + 4 * PS)
+    errors = measure.spacing_error(time, lead, lag, HIGH / 2, 5 / 8, 3, start=PERIOD)
+    assert errors["rise"] == pytest.approx(-PS, abs=0.02 * PS)
+    assert errors["fall"] == pytest.approx(4 * PS, abs=0.02 * PS)
+
+
+def test_spacing_error_of_swapped_clocks(time):
+    lead, lag = pair(time, 3 * PS, -2 * PS)
+    errors = measure.spacing_error(time, lag, lead, HIGH / 2, 0.25, 3, start=PERIOD)
+    assert errors["rise"] == pytest.approx(PERIOD / 2 - 3 * PS, abs=0.02 * PS)
+    assert errors["fall"] == pytest.approx(PERIOD / 2 + 2 * PS, abs=0.02 * PS)
+
+
+def test_spacing_error_uses_cycles_after_start(time):
+    lead, lag = pair(time, 3 * PS, -2 * PS)
+    late = clock(time, 20 * PS + PERIOD / 4 + 9 * PS, 20 * PS + 0.55 * PERIOD + PERIOD / 4 - 2 * PS, cycles=2)
+    lag = np.where(time < 2 * PERIOD, late, lag)
+    errors = measure.spacing_error(time, lead, lag, HIGH / 2, 0.25, 3, start=2 * PERIOD)
+    assert errors["rise"] == pytest.approx(3 * PS, abs=0.02 * PS)
+
+
+@pytest.mark.parametrize("change", ["few_cycles", "flat_lag", "double_lag", "nan", "fraction", "cycles"])
+def test_spacing_error_rejects(time, change):
+    lead, lag = pair(time, 3 * PS, -2 * PS)
+    arguments = dict(t=time, lead=lead, lag=lag, level=HIGH / 2, fraction=0.25, cycles=3, start=PERIOD)
+    if change == "few_cycles":
+        arguments["start"] = 6 * PERIOD
+    elif change == "flat_lag":
+        arguments["lag"] = np.zeros_like(time)
+    elif change == "double_lag":
+        arguments["lag"] = clock(time, PERIOD / 4, PERIOD / 2, cycles=8) + clock(time, 3 * PERIOD / 4, PERIOD, cycles=8)
+    elif change == "nan":
+        arguments["lag"] = np.where(time > 3 * PERIOD, math.nan, lag)
+    elif change == "fraction":
+        arguments["fraction"] = 1.25
+    else:
+        arguments["cycles"] = 0
+    with pytest.raises(MeasureError):
+        measure.spacing_error(**arguments)
+
+
+# WORST OF THE SEEDS
+
+def test_worst_error_in_both_orders():
+    assert measure.worst_error({1: 2 * PS, 2: -3 * PS}) == (2, -3 * PS)
+    assert measure.worst_error({2: -3 * PS, 1: 2 * PS}) == (2, -3 * PS)
+    assert measure.worst_error({(3, "rise"): 1 * PS, (3, "fall"): 1.5 * PS}) == ((3, "fall"), 1.5 * PS)
+    assert measure.worst_error({(3, "fall"): 1.5 * PS, (3, "rise"): 1 * PS}) == ((3, "fall"), 1.5 * PS)
+
+
+def test_worst_error_tie_is_the_first():
+    assert measure.worst_error({4: -2 * PS, 5: 2 * PS}) == (4, -2 * PS)
+
+
+@pytest.mark.parametrize("errors", [{}, {1: math.nan}, {1: "abc"}, {1: PS, 2: None}])
+def test_worst_error_rejects(errors):
+    with pytest.raises(MeasureError):
+        measure.worst_error(errors)
