@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tetvane's spacing bench: the 0 to 90 degree output spacing at 4.0 GHz, nominal and with mismatch seeds."""
 
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,20 +19,26 @@ TARGET_HZ = 16 * tetvane.REFERENCE_HZ
 PERIOD = 1 / TARGET_HZ
 PRESET_LEVEL = 0.375  # middle of the control window, where the band search counts
 FIRST_BAND = 6
-FREQUENCY_TOLERANCE = 2e-3
-SEARCH_RUNS = 6
+RATIO_SPREAD = 0.05
+FREQUENCY_TOLERANCE = 5e-3
+SEARCH_RUNS = 7
 COARSE_STEP = PERIOD / 50
 FINE_STEP = PERIOD / 200
-FIRST_SETTLE = 2e-9  # from the ring's start state
-NEXT_SETTLE = 0.5e-9  # from the state of the run before
-SETTLE_TIME = 4e-9
+# The bank's off plates take several ns to settle after a band change, and the frequency drifts
+# with them. A run in a new band settles FIRST_SETTLE, one that follows another at a new
+# control voltage NEXT_SETTLE.
+FIRST_SETTLE = 2e-9
+POWER_UP = 0.5e-9  # supply ramp of a run from the ring's start state
+POWER_ON = -5e-9  # and of a run that continues from a state
+NEXT_SETTLE = 1e-9
+SETTLE_TIME = 2.5e-9
 MEASURED_CYCLES = 3
 # Seeds start from the settled nominal state, and the step in the offsets dies out within a
 # quarter period. The settling run ends so that a clk0 edge follows that by GUARD, and each seed
 # runs MARGIN beyond the last edge that it needs.
 SEED_SETTLE = PERIOD / 4
-GUARD = PERIOD / 10
-MARGIN = PERIOD / 5
+GUARD = 0.06 * PERIOD
+MARGIN = PERIOD / 10
 SEEDS = tetvane.MISMATCH_SEEDS
 # The regulator's offset moves the lock voltage, which the loop takes up, so only the clock path draws offsets.
 MISMATCH_BLOCKS = ("ring", "taps", "clkswitch0", "clkswitch90", "outbuf0", "outbuf90")
@@ -93,8 +100,11 @@ def carried_state(text, new_band):
 
 # RUNS
 
-def run(env, name, cells, band, level, state, shift, length, step):
-    """One run of the deck from state, with the reference shift seconds on: its waveforms and its last state."""
+def run(env, name, cells, band, level, state, shift, length, step, power=POWER_ON):
+    """One run of the deck from state, with the reference shift seconds on and the supply ramp at power: its
+    waveforms and its last state. A run that powers up starts with no operating point."""
+    # whole picoseconds, because ngspice may stop a few fs short of a finer stop time
+    length = math.ceil(length * 1e12 - 1e-6) * 1e-12
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "state.spice").write_text(state)
@@ -102,12 +112,12 @@ def run(env, name, cells, band, level, state, shift, length, step):
     if end.exists():
         end.unlink()
     values = dict(tetvane.band_values(band), vlevel=f"{level:.6f}", tshift=f"{shift * 1e12:.3f}p",
-                  tstop=f"{length * 1e12:.3f}p", tmax=f"{step * 1e12:.4f}p")
-    data = tetvane.simulate(env, name, "spacing.sp", tetvane.params_stimulus(values), round(length, 15), NAMES,
-                            cells=cells)
+                  tpower=f"{power * 1e12:.0f}p", fromzero=int(power > 0), tstop=f"{length * 1e12:.0f}p",
+                  tmax=f"{step * 1e12:.4f}p")
+    data = tetvane.simulate(env, name, "spacing.sp", tetvane.params_stimulus(values), length, NAMES, cells=cells)
     if not end.is_file():
         raise BenchError(f"{name}: ngspice wrote no end state")
-    return data, end.read_text()
+    return data, end.read_text(), length
 
 
 def frequency(env, data, settle):
@@ -127,22 +137,27 @@ def search(env, cells):
     """
     cpu, runs, shown = 0.0, 0, {}
     state, shift, band = ring_start(PRESET_LEVEL) + plates(PRESET_LEVEL, FIRST_BAND), 0.0, FIRST_BAND
-    settle, hertz = FIRST_SETTLE, TARGET_HZ
+    hertz = TARGET_HZ
 
     # BAND
-    while band not in shown:
-        length = coarse_length(settle, hertz)
-        data, end = run(env, f"search_band{band}_vc{PRESET_LEVEL * 1e4:.0f}", cells, band, PRESET_LEVEL, state, shift,
-                        length, COARSE_STEP)
-        cpu, runs = cpu + data["cpu_s"], runs + 1
-        hertz = frequency(env, data, settle)
-        shown[band] = (hertz, (data, end, length), shift + length)
+    # A neighbour is run only if its frequency, scaled from this band's by the typical ratio of the
+    # two, could lie nearer the target. The ratios move under 1% over the corners.
+    while True:
+        length = coarse_length(FIRST_SETTLE, hertz)
+        data, end, length = run(env, f"search_band{band}_vc{PRESET_LEVEL * 1e4:.0f}", cells, band, PRESET_LEVEL,
+                                state, shift, length, COARSE_STEP, POWER_ON if shown else POWER_UP)
+        cpu, runs, shift = cpu + data["cpu_s"], runs + 1, shift + length
+        hertz = frequency(env, data, FIRST_SETTLE)
+        shown[band] = (hertz, (data, end, length), shift)
         emit(f"band{band}_preset_ghz", hertz / 1e9)
-        step = 1 if hertz < TARGET_HZ else -1
-        if not 0 <= band + step < 8 or band + step in shown:
+        neighbour = band + (1 if hertz < TARGET_HZ else -1)
+        if not 0 <= neighbour < 8 or neighbour in shown:
             break
-        state = carried_state(end, new_band=True) + plates(PRESET_LEVEL, band + step)
-        band, settle = band + step, NEXT_SETTLE
+        guess = hertz * tetvane.TYPICAL_HZ[neighbour] / tetvane.TYPICAL_HZ[band]
+        if abs(guess - TARGET_HZ) > abs(hertz - TARGET_HZ) + RATIO_SPREAD * TARGET_HZ:
+            break
+        state = carried_state(end, new_band=True) + plates(PRESET_LEVEL, neighbour)
+        band = neighbour
     band = min(shown, key=lambda tried: abs(shown[tried][0] - TARGET_HZ))
     hertz, (data, end, length), shift = shown[band]
 
@@ -157,23 +172,23 @@ def search(env, cells):
         if not tetvane.WINDOW[0] <= level <= tetvane.WINDOW[1]:
             raise BenchError(f"band {band} needs {level:.4f} V for 4.0 GHz, outside the control window")
         length = coarse_length(NEXT_SETTLE, found[-1])
-        data, end = run(env, f"search_band{band}_vc{level * 1e4:.1f}", cells, band, level,
-                        carried_state(end, new_band=False), shift, length, COARSE_STEP)
+        data, end, length = run(env, f"search_band{band}_vc{level * 1e4:.1f}", cells, band, level,
+                                carried_state(end, new_band=False), shift, length, COARSE_STEP)
         cpu, runs, shift = cpu + data["cpu_s"], runs + 1, shift + length
         volts.append(level)
         found.append(frequency(env, data, NEXT_SETTLE))
     return band, volts[-1], found[-1], (data, end, length), shift, runs, cpu
 
 
-def next_edges(env, data, length):
-    """Times after the end of a run at which clk0 next rises and falls, from its last edges, and its period."""
+def next_edges(env, data, length, node="v(clk0)"):
+    """Times after the end of a run at which a clock next rises and falls, from its last edges, and its period."""
     half = env["vdd"] / 2
-    period = 1 / measure.frequency(data["time"], data["v(clk0)"], half, start=length - (MEASURED_CYCLES + 1) * PERIOD)
+    period = 1 / measure.frequency(data["time"], data[node], half, start=length - (MEASURED_CYCLES + 1) * PERIOD)
     edges = {}
     for edge in ("rise", "fall"):
-        found = measure.crossings(data["time"], data["v(clk0)"], half, edge)
+        found = measure.crossings(data["time"], data[node], half, edge)
         if not found.size:
-            raise BenchError(f"clk0 does not {edge} in the run before the seeds")
+            raise BenchError(f"{node} does not {edge} in the run before the seeds")
         edges[edge] = float((found[-1] - length) % period)
     return edges, period
 
@@ -199,7 +214,7 @@ def fine_run(env, name, cells, band, level, state, shift, length):
     slower than the margin allows is run once more, a period longer."""
     spent = 0.0
     for attempt in range(2):
-        data, _ = run(env, name, cells, band, level, state, shift, length + attempt * PERIOD, FINE_STEP)
+        data, _, _ = run(env, name, cells, band, level, state, shift, length + attempt * PERIOD, FINE_STEP)
         spent += data["cpu_s"]
         data["cpu_s"] = spent
         try:
@@ -236,17 +251,22 @@ def spacing(env, jobs):
     data, end, length = last
     edges, period = next_edges(env, data, length)
     length = settle_length(edges, period)
-    data, end = run(env, "settle", cells, band, level, carried_state(end, new_band=False), shift, length, COARSE_STEP)
+    data, end, length = run(env, "settle", cells, band, level, carried_state(end, new_band=False), shift, length,
+                            COARSE_STEP)
     cpu, shift = cpu + data["cpu_s"], shift + length
     state = carried_state(end, new_band=False)
-    edges, period = next_edges(env, data, length)
+    settled = length
+    edges, period = next_edges(env, data, settled)
     length = seed_length(edges, period)
     emit("seed_run_ns", length * 1e9)
 
     # NOMINAL
-    # a period longer, for the phase pins, whose edges may come just before SEED_SETTLE
-    nominal, data = fine_run(env, "seed0", cells, band, level, state, shift, length + PERIOD)
+    # long enough for PH0 as well, the lead of the phase pins
+    pin_edges, _ = next_edges(env, data, settled, "v(ph0)")
+    nominal_length = max(length, seed_length(pin_edges, period))
+    nominal, data = fine_run(env, "seed0", cells, band, level, state, shift, nominal_length)
     cpu += data["cpu_s"]
+    emit("before_seeds_cpu_min", cpu / 60)
     hertz = measure.frequency(data["time"], data["v(clk0)"], env["vdd"] / 2, start=SEED_SETTLE)
     emit("frequency_ghz", hertz / 1e9)
     if abs(hertz / TARGET_HZ - 1) > 0.01:
@@ -268,7 +288,9 @@ def spacing(env, jobs):
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(seeded, SEEDS))
-    cpu += sum(seconds for _, _, seconds in results)
+    seconds = sum(seconds for _, _, seconds in results)
+    cpu += seconds
+    emit("seeds_cpu_min", seconds / 60)
     errors = {(seed, edge): value for seed, found, _ in results for edge, value in found.items()}
     for edge in ("rise", "fall"):
         emit(f"sigma_{edge}_ps", np.std([errors[seed, edge] for seed in SEEDS]) * 1e12)
