@@ -8,7 +8,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import measure  # noqa: E402
+import spacing  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from tetvane import BenchError  # noqa: E402
 
 PS = 1e-12
 PERIOD = 1 / 3.9e9  # off 4 GHz, so a period taken from anywhere but the signal shows
@@ -108,3 +110,64 @@ def test_worst_error_tie_is_the_first():
 def test_worst_error_rejects(errors):
     with pytest.raises(MeasureError):
         measure.worst_error(errors)
+
+
+# BENCH TIMING AND STATE
+
+T = spacing.PERIOD
+
+
+@pytest.mark.parametrize("edges, first", [({"rise": 0.1 * T, "fall": 0.75 * T}, 0.75 * T),
+                                          ({"rise": 0.6 * T, "fall": 0.9 * T}, 0.6 * T)])
+def test_settle_length_puts_the_closer_edge_after_the_settling(edges, first):
+    length = spacing.settle_length(edges, T)
+    assert length >= spacing.SETTLE_TIME
+    assert (first - length) % T == pytest.approx(spacing.SEED_SETTLE + spacing.GUARD, abs=1e-18)
+
+
+def test_seed_length_covers_both_edges():
+    start = spacing.SEED_SETTLE + spacing.GUARD
+    edges = {"fall": start, "rise": start + 0.35 * T}
+    assert spacing.seed_length(edges, T) == pytest.approx(start + 3.35 * T + spacing.MARGIN, abs=1e-18)
+    early = {"fall": 0.1 * T, "rise": 0.45 * T}
+    assert spacing.seed_length(early, T) == pytest.approx(1.1 * T + 3 * T + spacing.MARGIN, abs=1e-18)
+
+
+CELLS = """.subckt clkswitch tap out vdd vss
+Na out tap vss vss nmos_lvt l=20n nfin=1 $ one
+.ends
+.subckt outbuf in out vdd vss
+Nb out in vss vss nmos_lvt l=20n nfin=2 $ two
+.ends outbuf
+"""
+
+
+def test_own_copies_adds_one_copy_per_instance():
+    cells = spacing.own_copies(CELLS)
+    for copy, device in (("clkswitch0", "Na"), ("clkswitch90", "Na"), ("outbuf0", "Nb"), ("outbuf90", "Nb")):
+        body = cells.split(f".subckt {copy} ")[1].split(f".ends {copy}\n")[0]
+        assert body.count("\nN") == 1 and f"\n{device} " in body
+    assert cells.startswith(CELLS)
+
+
+def test_own_copies_needs_both_cells():
+    with pytest.raises(BenchError):
+        spacing.own_copies(CELLS.split(".subckt outbuf")[0])
+
+
+STATE = "* header\n" + "".join(f".ic v(node{k}) = 0.{k}\n" for k in range(100)) + (
+    ".ic v(vdd) = 0.7\n.ic v(vc) = 0.38\n.ic v(band1) = 0.7\n.ic v(xring.xbank3.bot2) = 0.3\n")
+
+
+def test_carried_state_leaves_out_driven_and_band_nodes():
+    kept = spacing.carried_state(STATE, new_band=False)
+    assert ".ic v(vdd)" not in kept and ".ic v(vc)" not in kept
+    assert ".ic v(band1) = 0.7" in kept and ".ic v(node7) = 0.7" in kept
+    moved = spacing.carried_state(STATE, new_band=True)
+    assert "band1" not in moved and "bot2" not in moved and moved.count(".ic") == 100
+
+
+@pytest.mark.parametrize("text", [STATE + ".ic v(node) = \n", "".join(f".ic v(n{k}) = 0\n" for k in range(20))])
+def test_carried_state_rejects(text):
+    with pytest.raises(BenchError):
+        spacing.carried_state(text, new_band=False)
