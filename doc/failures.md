@@ -182,3 +182,23 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **VREG ripple from the ring's start-up lift.** The spacing bench gave a nominal 0 to 90 degree error of +4.3 ps on rising edges and -4.3 ps on falling edges at tt, with both output paths equal within 0.01 ps, so the error came from the taps. The ring's own phases were 29 to 34 ps apart against 31.1. VREG carried 12.3 mV of ripple at the ring frequency (24 mV peak to peak), because the 64 fF fixed capacitors of r4 to r7 returned to VREG and those of r0 to r3 to ground. A capacitor to ground draws its charge from VREG as its node rises, and one to VREG as its node falls, which is when the complementary node rises, so all eight drew in the first half of the cycle. With every return at ground the ripple is 0.18 mV, but the lift that starts the ring at the fast-hot crossing is gone. Fix: the lifted side alternates from stage to stage (r1 and r6 with all 64 fF, r4 and r3 with 26.5 fF, the rest to ground), so the charges cancel at the ring frequency and the lift stays orthogonal to both latched states. The ripple is 0.18 mV and the nominal error -0.20 and +0.16 ps at tt. The ring bench at tt and the ringstart bench at the fast-hot crossing meet their rows (start-up within 3.1 ns of the enable there).
 
 **Repeated stop time in ngspice output.** With the new lift the ringstart runs at the fast-hot crossing stopped at 12.795 ns with a 10 ps maximum step, and ngspice wrote that stop time twice, the two rows differing in the 13th digit. The waveform reader rejected the record (time does not increase) although the ring had started. A stop time that lies on the run's own step grid does this (12.791 and 12.796 ns do not). The reader now drops the earlier of two rows that repeat the last time, and still rejects a repeat anywhere else.
+
+**Spacing error under mismatch (open).** The spacing bench misses the 4 ps row at every corner, with the nominal error under 0.4 ps. Figures are from the schematic, 20 seeds with a 10 mV sigma offset on every device of the ring, taps, both clock switches and both buffers.
+
+| figure (spacing bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, VC (V) | 6, 0.378 | 7, 0.386 | 5, 0.373 |
+| nominal error, rising / falling edges (ps) | -0.18 / 0.18 | -0.17 / 0.12 | -0.30 / 0.36 |
+| sigma over the seeds, rising / falling (ps) | 3.75 / 4.14 | 3.21 / 4.06 | 4.36 / 4.21 |
+| worst seed (seed 16, rising edges) (ps) | -11.26 | -9.78 | -12.88 |
+
+The architecture's budget is 1.2 ps sigma, 0.8 ps of it for the ring and 0.6 ps for each output path. We split the offsets by block at tt (6 seeds each) and then moved one device at a time by +10 mV:
+- Ring inverters, about 2.5 ps sigma on either edge. The devices that drive r5 and r2 move the spacing by 1.2 to 1.6 ps each, because the ring runs near threshold at 0.38 V, and the keepers and bank add under 0.5 ps.
+- Tap level shifters, about 2 ps. The input devices (Nina, Ninb) move their edge by 1.35 ps, because a 10 mV threshold shift meets a ring edge of about 7.5 mV/ps. The weak pull-up (Nlatcha) adds 0.96 ps to the falling edge.
+- Clock switches and output buffers, about 0.5 ps each, inside the 0.6 ps budget.
+
+Equal tap loads, fewer gates or lower-Vt devices in the path would act only on the last 0.7 ps. Meeting the row needs the ring's and the taps' shares cut by about 2.5 times each. Since every instance draws 10 mV whatever its size, that takes a change of topology (taps that compare r0 with r4 rather than with a threshold, a ring whose nodes are each driven from more than one stage) or a correction loop, which the architecture has to take up. Not attempted here.
+
+**No operating point of the spacing deck.** With the supply up at t = 0, ngspice found no operating point of the whole spacing deck at ss_hot and ff_cold (trouble with node ibias, then source stepping and the transient operating point failed). The first run of each corner now powers up from zero without one (uic), as the loop bench does. Every later run starts from the last node voltages of the one before, which ngspice holds while it finds the operating point in four iterations.
+
+**Slow bank plates in the spacing bench.** The off capacitors' bottom plates settle with time constants of 2 to 7 ns through their weak hold devices. A run started from the ring's .ic state pumps each node's plates to a different level, which left a 0 to 90 degree error decaying from 1.2 ps at 1 ns to 0.3 ps at 3.5 ns, and a search run 0.5 ns after a band change measured a frequency still drifting by 0.5%. The bench's runs follow one another in each band from the state of the one before (7.5 to 12 ns of settling before the seeds), and a run in a new band settles 2 ns before it is timed.
