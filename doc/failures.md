@@ -179,7 +179,7 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 
 ## Output spacing
 
-**VREG ripple from the ring's start-up lift.** The spacing bench gave a nominal 0 to 90 degree error of +4.3 ps on rising edges and -4.3 ps on falling edges at tt, with both output paths equal within 0.01 ps, so the error came from the taps. The ring's own phases were 29 to 34 ps apart against 31.1. VREG carried 12.3 mV of ripple at the ring frequency (24 mV peak to peak), because the 64 fF fixed capacitors of r4 to r7 returned to VREG and those of r0 to r3 to ground. A capacitor to ground draws its charge from VREG as its node rises, and one to VREG as its node falls, which is when the complementary node rises, so all eight drew in the first half of the cycle. With every return at ground the ripple is 0.18 mV, but the lift that starts the ring at the fast-hot crossing is gone. Fix: the lifted side alternates from stage to stage (r1 and r6 with all 64 fF, r4 and r3 with 26.5 fF, the rest to ground), so the charges cancel at the ring frequency and the lift stays orthogonal to both latched states. The ripple is 0.18 mV and the nominal error -0.20 and +0.16 ps at tt. The ring bench at tt and the ringstart bench at the fast-hot crossing meet their rows (start-up within 3.1 ns of the enable there).
+**VREG ripple from the ring's start-up lift.** The spacing bench gave a nominal 0 to 90 degree error of +4.3 ps on rising edges and -4.3 ps on falling edges at tt, with both output paths equal within 0.01 ps, so the error came from the taps. The ring's own phases were 29 to 34 ps apart against 31.1. VREG carried 12.3 mV of ripple at the ring frequency (24 mV peak to peak), because the 64 fF fixed capacitors of r4 to r7 returned to VREG and those of r0 to r3 to ground. A capacitor to ground draws its charge from VREG as its node rises, and one to VREG as its node falls, which is when the complementary node rises, so all eight drew in the first half of the cycle. With every return at ground the ripple is 0.18 mV, but the lift that starts the ring at the fast-hot crossing is gone. Fix: the lifted side alternates from stage to stage (r1 and r6 with all 64 fF, r4 and r3 with 26.5 fF, the rest to ground), so the charges cancel at the ring frequency and the lift stays orthogonal to both latched states. The ripple is 0.18 mV and the nominal error -0.20 and +0.16 ps at tt. The ring bench and the regulator bench at tt and the ringstart bench at the fast-hot crossing meet their rows with it (start-up within 3.1 ns of the enable there). The ring bench at ss_hot and ff_cold, the model bench and the loop bench were not run again on the new lift.
 
 **Repeated stop time in ngspice output.** With the new lift the ringstart runs at the fast-hot crossing stopped at 12.795 ns with a 10 ps maximum step, and ngspice wrote that stop time twice, the two rows differing in the 13th digit. The waveform reader rejected the record (time does not increase) although the ring had started. A stop time that lies on the run's own step grid does this (12.791 and 12.796 ns do not). The reader now drops the earlier of two rows that repeat the last time, and still rejects a repeat anywhere else.
 
