@@ -176,3 +176,29 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **Model against the loop runs, with the detector's charge.** With the charge per cycle in the parameter file the model meets the phase-step runs (15.6% at tt on the whole transistor loop, 19.7% at ss_hot and 7.6% at ff_cold on the settling runs) and the frequency step at ss_hot (13.2%), but misses the frequency step at tt by 37.4% (64.4% before each response's mean before the step is taken off). Both runs start at the whole deck's lock voltage, 0.3775 V, where the model's ring table for band 6 runs 600 ppm slow; the model's own lock voltage is 0.1 mV higher. From aligned edges the model's feedback then drifts to 6 ps late in the 20 cycles before the step while the transistor loop stays within 1 ps, and the 0.1% step is only 1.7 times that frequency error. The table's points come from the ring bench's circuit, which runs slower than the whole deck by about 0.1 mV of VC at 4 GHz; why is not traced, and its dummy tap loads, lighter than the prescaler's clock pin, would move it the other way. At ff_cold the two responses agree before the step, and after it the settling run's error peaks at 11.0 ps against the model's 16.6 ps (61.7%); that cause is not traced either. Second recorded attempt at this row.
 
 **Phase-step run length from a model that was not in lock.** The loop bench sized the tt phase-step run from the model started at the whole deck's lock voltage, where the model's ring table runs 600 ppm slow, so the model's error overshot to +15 ps and took 31 to 36 cycles to stay within 12.5 ps; after the detector's skews moved to 5 ps steps, a 0.1 mV change made it 51 cycles (about 30 CPU minutes for the run). The model now starts at its own lock voltage for this estimate, a pure phase step as the circuit's is, which gives 11 cycles at tt and leaves ss_hot (18) and ff_cold (8) where they were.
+
+## Output spacing
+
+**VREG ripple from the ring's start-up lift.** The spacing bench gave a nominal 0 to 90 degree error of +4.3 ps on rising edges and -4.3 ps on falling edges at tt, with both output paths equal within 0.01 ps, so the error came from the taps. The ring's own phases were 29 to 34 ps apart against 31.1. VREG carried 12.3 mV of ripple at the ring frequency (24 mV peak to peak), because the 64 fF fixed capacitors of r4 to r7 returned to VREG and those of r0 to r3 to ground. A capacitor to ground draws its charge from VREG as its node rises, and one to VREG as its node falls, which is when the complementary node rises, so all eight drew in the first half of the cycle. With every return at ground the ripple is 0.18 mV, but the lift that starts the ring at the fast-hot crossing is gone. Fix: the lifted side alternates from stage to stage (r1 and r6 with all 64 fF, r4 and r3 with 26.5 fF, the rest to ground), so the charges cancel at the ring frequency and the lift stays orthogonal to both latched states. The ripple is 0.18 mV and the nominal error -0.20 and +0.16 ps at tt. The ring bench and the regulator bench at tt and the ringstart bench at the fast-hot crossing meet their rows with it (start-up within 3.1 ns of the enable there). The ring bench at ss_hot and ff_cold, the model bench and the loop bench were not run again on the new lift.
+
+**Repeated stop time in ngspice output.** With the new lift the ringstart runs at the fast-hot crossing stopped at 12.795 ns with a 10 ps maximum step, and ngspice wrote that stop time twice, the two rows differing in the 13th digit. The waveform reader rejected the record (time does not increase) although the ring had started. A stop time that lies on the run's own step grid does this (12.791 and 12.796 ns do not). The reader now drops the earlier of two rows that repeat the last time, and still rejects a repeat anywhere else.
+
+**Spacing error under mismatch (open).** The spacing bench misses the 4 ps row at every corner, with the nominal error under 0.4 ps. Figures are from the schematic, 20 seeds with a 10 mV sigma offset on every device of the ring, taps, both clock switches and both buffers.
+
+| figure (spacing bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, VC (V) | 6, 0.378 | 7, 0.386 | 5, 0.373 |
+| nominal error, rising / falling edges (ps) | -0.18 / 0.18 | -0.17 / 0.12 | -0.30 / 0.36 |
+| sigma over the seeds, rising / falling (ps) | 3.75 / 4.14 | 3.21 / 4.06 | 4.36 / 4.21 |
+| worst seed (seed 16, rising edges) (ps) | -11.26 | -9.78 | -12.88 |
+
+The architecture's budget is 1.2 ps sigma, 0.8 ps of it for the ring and 0.6 ps for each output path. We split the offsets by block at tt (6 seeds each) and then moved one device at a time by +10 mV:
+- Ring inverters, about 2.5 ps sigma on either edge. The devices that drive r5 and r2 move the spacing by 1.2 to 1.6 ps each, because the ring runs near threshold at 0.38 V, and the keepers and bank add under 0.5 ps.
+- Tap level shifters, about 2 ps. The input devices (Nina, Ninb) move their edge by 1.35 ps, because a 10 mV threshold shift meets a ring edge of about 7.5 mV/ps. The weak pull-up (Nlatcha) adds 0.96 ps to the falling edge.
+- Clock switches and output buffers, about 0.5 ps each, inside the 0.6 ps budget.
+
+Equal tap loads, fewer gates or lower-Vt devices in the path would act only on the last 0.7 ps. Meeting the row needs the ring's and the taps' shares cut by about 2.5 times each. Since every instance draws 10 mV whatever its size, that takes a change of topology (taps that compare r0 with r4 rather than with a threshold, a ring whose nodes are each driven from more than one stage) or a correction loop, which the architecture has to take up. Not attempted here.
+
+**No operating point of the spacing deck.** With the supply up at t = 0, ngspice found no operating point of the whole spacing deck at ss_hot and ff_cold (trouble with node ibias, then source stepping and the transient operating point failed). The first run of each corner now powers up from zero without one (uic), as the loop bench does. Every later run starts from the last node voltages of the one before, which ngspice holds while it finds the operating point in four iterations.
+
+**Slow bank plates in the spacing bench.** The off capacitors' bottom plates settle with time constants of 2 to 7 ns through their weak hold devices. A run started from the ring's .ic state pumps each node's plates to a different level, which left a 0 to 90 degree error decaying from 1.2 ps at 1 ns to 0.3 ps at 3.5 ns, and a search run 0.5 ns after a band change measured a frequency still drifting by 0.5%. The bench's runs follow one another in each band from the state of the one before (7.5 to 12 ns of settling before the seeds), and a run in a new band settles 2 ns before it is timed.
