@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd logic model table blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd refstop logic model table blocks plots wireload clean
 
 all: venv
 
@@ -38,7 +38,7 @@ pending:
 	@cat signoff/pending
 
 # SINGLE BENCHES AT ONE CORNER
-ring loop pump preset regulator pfd: venv
+ring loop pump preset regulator pfd refstop: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic bench has no process corner; it runs at tt

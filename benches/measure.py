@@ -1,6 +1,7 @@
 import io
 import itertools
 import math
+import re
 import warnings
 from pathlib import Path
 
@@ -719,3 +720,84 @@ def zero_crossing(x, y):
     if after > before + 1:
         return float(x[before + 1])
     return float(x[before] - y[before] * (x[after] - x[before]) / (y[after] - y[before]))
+
+
+# REFERENCE STOP
+
+_EVENT_STATE = re.compile(r"^[01U][srzu]$")
+
+
+def read_events(path, names):
+    """The table that ngspice's eprint writes for the named event nodes: each name's (time, level) pairs,
+    the level one of "0", "1" and "U" (unknown)."""
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    names = [name.lower() for name in names]
+    if not names:
+        raise MeasureError("no event nodes named")
+    starts = [index for index, line in enumerate(lines) if line.strip() == "Time or Step"]
+    if len(starts) != 1:
+        raise MeasureError(f"{path}: {len(starts)} eprint tables, one expected")
+    header = [line.strip().lower() for line in lines[starts[0] + 1:starts[0] + 1 + len(names)]]
+    if header != names:
+        raise MeasureError(f"{path}: eprint table of {header}, not {names}")
+
+    events = {name: [] for name in names}
+    previous = -math.inf
+    for number, line in enumerate(lines[starts[0] + 1 + len(names):], starts[0] + 2 + len(names)):
+        fields = line.split()
+        if not fields:
+            if previous > -math.inf:
+                break
+            continue
+        if len(fields) != len(names) + 1 or not _is_number(fields[0]):
+            raise MeasureError(f"{path} line {number}: not a time and {len(names)} event levels")
+        time = float(fields[0])
+        if not math.isfinite(time) or time < previous:
+            raise MeasureError(f"{path} line {number}: time {fields[0]} out of order")
+        previous = time
+        for name, field in zip(names, fields[1:]):
+            if not _EVENT_STATE.match(field):
+                raise MeasureError(f"{path} line {number}: {field!r} is not an event level")
+            events[name].append((time, field[0]))
+    if previous == -math.inf:
+        raise MeasureError(f"{path}: the eprint table has no rows")
+    return events
+
+
+def drift_slope(t, v, edges):
+    """Slope of v and its standard error, from a straight line through v's means over each interval
+    between consecutive edges. Whole periods of a ripple average out of the means."""
+    t, v = _samples("t", t, "v", v, minimum=2)
+    edges = _edges("edges", edges)
+    if edges.size < 4:
+        raise MeasureError(f"{edges.size} edges, at least 4 needed for three intervals")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("the edges lie outside the record")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("repeated edge")
+    centres = (edges[:-1] + edges[1:]) / 2
+    means = np.array([charge(t, v, start, stop) / (stop - start) for start, stop in zip(edges[:-1], edges[1:])])
+    slope, intercept = np.polyfit(centres - centres.mean(), means, 1)
+    residual = means - (slope * (centres - centres.mean()) + intercept)
+    spread = np.sum((centres - centres.mean()) ** 2)
+    error = math.sqrt(np.sum(residual ** 2) / max(centres.size - 2, 1) / spread)
+    return float(slope), float(error)
+
+
+def clamp_margin(slope, error, clamp_low, clamp_high, vdd, resolution):
+    """Margin to the rail on the side that v drifts to, where a clamp stops it: (margin, side).
+
+    A slope within resolution standard errors of zero gives no side, and the nearer clamp counts.
+    """
+    slope, error = _number("slope", slope), _non_negative("error", error)
+    clamp_low, clamp_high = _number("clamp_low", clamp_low), _number("clamp_high", clamp_high)
+    vdd, resolution = _positive("vdd", vdd), _positive("resolution", resolution)
+    if not 0 < clamp_low < clamp_high < vdd:
+        raise MeasureError(f"clamps at {clamp_low} and {clamp_high} V do not lie in order between the rails")
+    if abs(slope) <= resolution * error:
+        return min(clamp_low, vdd - clamp_high), "either"
+    return (clamp_low, "ground") if slope < 0 else (vdd - clamp_high, "vdd")
