@@ -9,8 +9,6 @@ its drift in hold. The clamp run, a DC sweep of the preset block, gives the clam
 which VC drifts, where the drift ends. The row is the smaller of the two margins.
 """
 
-import os
-import re
 import shutil
 import subprocess
 import sys
@@ -33,8 +31,10 @@ LOR_CYCLES = 9  # feedback cycles from the first missing edge until LOR is set
 LOR_ALLOWANCE = 0.1  # the ring may run this much slower in hold; the run ends at LOR
 RESTART = 3e-9
 TMAX = 7e-12  # also the ring runs' step, so the lock voltage carries the same step error
+RETRY_TMAX = 5e-12
 REFERENCE_HELD = 1  # 1: held high after its last edge, 0: held low
 SEARCH_TOLERANCE = 5e-4
+RING_GAIN = 4.6  # relative frequency change per volt of VC, for the first secant step
 DRIFT_SETTLE_CYCLES = 2  # feedback cycles after the freeze left out of the drift fit
 DRIFT_RESOLUTION = 3.0
 BRIDGE_LAG = 50e-12  # a logic change to the mid-swing of its analog node
@@ -117,18 +117,19 @@ def lowest_lock(env, preset_level, tmax):
 
     # A ring run reads about 0.3% slow after the default 0.5 ns of settling, so the secant steps settle
     # as long as the loop bench's lock fit does, and the preset-level run only gives the first step.
-    level = tetvane.next_level([preset_level], [measured[fastest]], TARGET, 4.6 * TARGET)
+    level = tetvane.next_level([preset_level], [measured[fastest]], TARGET, RING_GAIN * TARGET)
     volts, hertz = [], []
     for attempt in range(4):
         _, _, found, seconds = tetvane.ring_level(env, fastest, level, 0.9 * TARGET, tmax=tmax,
-                                                  settle=tetvane.NEAR_SETTLE, run=f"lock_band{fastest}_step{attempt}")
+                                                  settle=tetvane.NEAR_SETTLE,
+                                                  run=f"lock_band{fastest}_step{attempt}")
         cpu += seconds
         volts.append(level)
         hertz.append(found)
         if abs(found / TARGET - 1) < SEARCH_TOLERANCE:
             return {"band": fastest, "vc": level, "choices": choices, "preset_hz": measured,
                     "runs": len(measured) + attempt + 1, "cpu_s": cpu}
-        level = tetvane.next_level(volts, hertz, TARGET, 4.6 * TARGET)
+        level = tetvane.next_level(volts, hertz, TARGET, RING_GAIN * TARGET)
     raise BenchError(f"no lock voltage of band {fastest} within {SEARCH_TOLERANCE:.0e}: {list(zip(volts, hertz))}")
 
 
@@ -242,7 +243,7 @@ def main():
         logic = compile_logic(env)
 
         # CLAMP RUN
-        preset, (clamp_low, clamp_high), preset_cpu = tetvane.preset_block(env)
+        preset, (clamp_low, clamp_high), _ = tetvane.preset_block(env)
         emit("preset_level_v", preset["level_v"])
         emit("clamp_low_v", clamp_low)
         emit("clamp_high_v", clamp_high)
@@ -260,15 +261,29 @@ def main():
         # TRANSISTOR RUN
         values = dict(tetvane.control_params(lock["band"], code, N), vlock=f"{lock['vc']:.6f}",
                       trestart=f"{RESTART * 1e12:.0f}p", tmax=f"{TMAX * 1e12:.0f}p", refheld=REFERENCE_HELD)
-        receiver, receiver_cpu = tetvane.receiver_delay(env)
-        first, probe_cpu = first_feedback(env, logic, values)
-        tfirst = first - receiver
-        quarter = 0.25 if REFERENCE_HELD else 0.75
-        tend = tfirst + (LOCK_CYCLES - 1 + quarter) * PERIOD
-        lor_due = first + (LOCK_CYCLES + LOR_CYCLES) * PERIOD
-        values.update(tfirst=f"{tfirst * 1e12:.2f}p", tend=f"{tend * 1e12:.2f}p")
-        data = loop_run(env, "stop", logic, values, round(lor_due + LOR_ALLOWANCE * LOR_CYCLES * PERIOD, 12),
-                        reach=lor_due - PERIOD)
+        receiver, _ = tetvane.receiver_delay(env)
+        retries, run_cpu = 0, 0.0
+        for step in (TMAX, RETRY_TMAX):
+            values["tmax"] = f"{step * 1e12:.0f}p"
+            first, seconds = first_feedback(env, logic, values)
+            run_cpu += seconds
+            tfirst = first - receiver
+            quarter = 0.25 if REFERENCE_HELD else 0.75
+            tend = tfirst + (LOCK_CYCLES - 1 + quarter) * PERIOD
+            lor_due = first + (LOCK_CYCLES + LOR_CYCLES) * PERIOD
+            values.update(tfirst=f"{tfirst * 1e12:.2f}p", tend=f"{tend * 1e12:.2f}p")
+            try:
+                data = loop_run(env, "stop", logic, values,
+                                round(lor_due + LOR_ALLOWANCE * LOR_CYCLES * PERIOD, 12), reach=lor_due - PERIOD)
+                break
+            except BenchError:
+                # At ff_cold the 7 ps run stopped on the first reference edge, where the detector, the
+                # bridges and the feedback edge all switch within a few ps; 5 ps passes there.
+                log = (env["dir"] / "stop" / "ngspice.log").read_text(errors="replace")
+                if "simulation(s) aborted" not in log or step == RETRY_TMAX:
+                    raise
+                retries += 1
+        run_cpu += data["cpu_s"]
         event_check(env, "stop", 1.5e-9, data)
         figures = transistor_figures(env, data, tfirst, receiver)
         slope, error = drift(env, data, figures)
@@ -284,7 +299,8 @@ def main():
         emit("run_min_margin_mv", figures["margin"] * 1e3)
         emit("drift_mv_per_us", slope * 1e-3)
         emit("drift_error_mv_per_us", error * 1e-3)
-        emit("run_cpu_min", (probe_cpu + data["cpu_s"]) / 60)
+        emit("step_retries", retries, "{:d}")
+        emit("run_cpu_min", run_cpu / 60)
 
         # HAND-OVER
         print("clamp run: preset block at DC, 10 nA into VC", flush=True)

@@ -13,7 +13,8 @@ Bbias 0 ibias I = 10u * 0.5 * (1 + tanh((time - 0.5n) / 0.23n))
 * 250 MHz with 20 ps edges from a 50 ohm source, a smooth function so that no
 * breakpoint lands near a time point. It stops at tend, a quarter period after
 * its last rising edge (refheld = 1, held high) or three quarters (refheld = 0,
-* held low), where the wave already sits at that level.
+* held low), where the wave already sits at that level. Both levels gave the same
+* VC at ss_hot, and the bench holds it high.
 Bref refsource 0 V = time < {tfirst - 1n} ? 0 : (time > {tend} ? {refheld * vdd}
 + : {vdd} * 0.5 * (1 + tanh(70 * sin(1.570796327e9 * (time - {tfirst})))))
 Rref refsource ref 50
@@ -192,10 +193,9 @@ Crefo refo 0 0.5f
 
 .tran 1p {tstop} 0 {tmax} uic
 .control
-* ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE
-* device, which costs time steps and rejected steps. xtrtol restores the 7 that
-* the other loop decks run with.
-set xtrtol=7
+* ngspice runs with trtol cut from 7 to 1 here, because the deck holds XSPICE
+* devices. Restored to 7 (set xtrtol=7), the run stopped at ff_cold on the
+* first reference edge, and saved only 6% of the device loads at ss_hot.
 * The run ends once LOR is set, which a slower ring after the freeze delays.
 stop when v(lor) > 0.6
 run

@@ -53,6 +53,7 @@ Every figure is from a schematic view (no layout exists on ASAP7 here) or from t
 | lock_time | at most 3 µs | 1.747 | 2.387 | 1.277 | model bench: edge model with the SystemVerilog logic in cocotb, worst of N = 10, 16 and both ends of a band |
 | relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold |
 | hold_rail_margin | at least 100 mV | 296 | 195 | 296 | model bench, VC's closest approach to a rail in a settled hold with the worst pump leakage of either sign |
+| reference_stop | at least 100 mV | 292.9 | 194.2 | 294.0 | refstop bench: the smaller of VC's closest approach on transistors after the reference stops and the clamp level VC drifts to (`signoff sim` runs, not yet a CI run) |
 | jitter, jitter_stretch | at most 4 ps (3 ps stretch) | open | open | open | not built |
 | logic_bench (cases that fail) | 0 | 0 | | | logic bench, cocotb in Icarus against the model with tt parameters |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | logic bench |
@@ -121,6 +122,27 @@ The phase-step run costs 16.2 CPU minutes, under the 30 beyond which the behavio
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
 
+## The reference stop on transistors
+
+The refstop bench starts the loop deck in lock at each corner's worst case for a lost reference: N = 16, the table's highest code for N = 16 (14), and the lowest lock voltage that the band search can give there. Every analog block is on transistors. The output clock switches, phase gates and buffers are left out, with the gates they put on the taps and on refo kept as load devices, and the deck's copy of the top level is checked against circuits/tetvane.sp on every run. The watchdog (rtl/tetvane_watchdog.sv) runs in Icarus through d_cosim, with LOCK held high, and drives the pump's hold through 1 kohm as the logic would, hold being hold_request, or not settled, or frozen.
+
+After three reference cycles in lock the reference is held high. The run goes on until LOR is set and gives VC's closest approach to a rail and its drift in hold, the slope of C1 and C2's charge over whole feedback cycles. A DC run of the preset block gives the clamp level, where the block drives 10 nA into VC. VC drifts at that slope until a clamp holds it, so the margin after the run is the clamp on the side it drifts to, or the nearer clamp where the slope lies within three standard errors of zero. The row is the smaller of the two margins.
+
+| figure (refstop bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, lock voltage (V) | 6, 0.3780 | 7, 0.3838 | 4, 0.3964 |
+| feedback minus reference at the three locked edges, first / last (ps) | -2.0 / -8.7 | -2.2 / -7.8 | -1.4 / -19.7 |
+| pump frozen after the missing edge (ns) | 2.14 | 2.12 | 2.15 |
+| LOR after the missing edge (ns) | 36.4 | 36.3 | 36.5 |
+| lowest VC in the run (V) | 0.3702 | 0.3785 | 0.3852 |
+| closest approach in the run (mV) | 322.0 | 281.2 | 338.6 |
+| drift in hold (uV/us) | -1.70 ± 0.30 | +0.05 ± 0.19 | -1.72 ± 0.27 |
+| clamp margin on the drift's side (mV) | 292.9 (ground) | 194.2 (either, VDD nearer) | 294.0 (ground) |
+| row: rail margin (mV) | 292.9 | 194.2 | 294.0 |
+| CPU time of the bench (min) | 4.79 | 4.79 | 5.72 |
+
+The pump freezes on the first falling feedback edge after the missing reference edge, and VC falls 5 to 11 mV in the 2 ns for which DN pumps. At ff_cold the 7 ps run stops on the first reference edge, and the bench repeats it at 5 ps, which is why that corner's locked edges drift further. Every corner is over the bench's CPU budget of 4 minutes. The figures come from runs on a shared machine that was running five to ten other simulations, which inflated CPU time by up to 1.8 times against a quiet one (a tt run of the same bench with trtol at 7 cost 3.82 minutes). Both levels of the stopped reference were run once at ss_hot, from a lock voltage 1.5 mV above the final one, and gave the same lowest VC (0.3800 V) and drift, so the bench runs only the high one. It runs without mismatch and not at the crossings.
+
 ![Model cold start](doc/model_lock_tt.png)
 
 ![Tuning curves](doc/tuning_tt.png)
@@ -173,7 +195,7 @@ That CI run took 40 minutes of wall time on 8 cores and 175 CPU minutes (user an
 |---|---|
 | `make model` | the model bench at tt, its plot, and model/params/tt.json |
 | `make check` | tests and the whole sign-off run |
-| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset, regulator, pfd) |
+| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset, regulator, pfd, refstop) |
 | `make logic` | the logic bench (cocotb in Icarus against the model, tt parameters) |
 | `make table` | the ring bench at tt, then the pump code table (rtl/icp_table.svh and model/icp_table.csv) from its curves |
 | `make blocks` | the development benches of the dividers and output blocks, standalone at tt |

@@ -167,6 +167,18 @@ The rows of the specification, with every figure's run, are in the README. Block
 | relock time (us) | 0.48 | 0.48 | 0.48 |
 | VC's closest approach to a rail in a settled hold (mV) | 296 | 195 | 296 |
 
+### Reference stop (refstop bench)
+
+The loop on transistors, locked at N = 16 with code 14 at the lowest lock voltage the search can give, with the watchdog in Icarus. The reference is held high after its third edge in lock.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pump frozen after the missing reference edge (ns) | 2.14 | 2.12 | 2.15 |
+| LOR after the missing reference edge (ns) | 36.4 | 36.3 | 36.5 |
+| VC's fall before the freeze (mV) | 7.8 | 5.3 | 11.2 |
+| drift of VC in hold (uV/us) | -1.70 | +0.05 | -1.72 |
+| VC's closest approach to a rail, the run or the clamp it drifts to (mV) | 292.9 | 194.2 | 294.0 |
+
 ### Dividers (divider bench)
 
 div2 and the counter divide by 10, 12, 14 and 16 from 1.5 to 8 GHz at every corner. Ring clock to fb is 61 ps at tt, 85 ps at ss_hot and 45 ps at ff_cold, and fb is high for floor(M/2) of M counter cycles (50.1% at N = 16).

@@ -176,3 +176,20 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **Model against the loop runs, with the detector's charge.** With the charge per cycle in the parameter file the model meets the phase-step runs (15.6% at tt on the whole transistor loop, 19.7% at ss_hot and 7.6% at ff_cold on the settling runs) and the frequency step at ss_hot (13.2%), but misses the frequency step at tt by 37.4% (64.4% before each response's mean before the step is taken off). Both runs start at the whole deck's lock voltage, 0.3775 V, where the model's ring table for band 6 runs 600 ppm slow; the model's own lock voltage is 0.1 mV higher. From aligned edges the model's feedback then drifts to 6 ps late in the 20 cycles before the step while the transistor loop stays within 1 ps, and the 0.1% step is only 1.7 times that frequency error. The table's points come from the ring bench's circuit, which runs slower than the whole deck by about 0.1 mV of VC at 4 GHz; why is not traced, and its dummy tap loads, lighter than the prescaler's clock pin, would move it the other way. At ff_cold the two responses agree before the step, and after it the settling run's error peaks at 11.0 ps against the model's 16.6 ps (61.7%); that cause is not traced either. Second recorded attempt at this row.
 
 **Phase-step run length from a model that was not in lock.** The loop bench sized the tt phase-step run from the model started at the whole deck's lock voltage, where the model's ring table runs 600 ppm slow, so the model's error overshot to +15 ps and took 31 to 36 cycles to stay within 12.5 ps; after the detector's skews moved to 5 ps steps, a 0.1 mV change made it 51 cycles (about 30 CPU minutes for the run). The model now starts at its own lock voltage for this estimate, a pure phase step as the circuit's is, which gives 11 cycles at tt and leaves ss_hot (18) and ff_cold (8) where they were.
+
+## Reference-stop bench
+
+**Watchdog's reference side unknown.** In the first d_cosim run LOR came two feedback cycles after the freeze although the reference had only just stopped. RST_N was low from time 0, so Icarus never saw a falling edge on it, and the reference count and its Gray code stayed unknown. An unknown comparison takes the branch of a missing edge, so every cycle counted as missing. The bench's RST_N now starts high and pulses low for 0.2 ns, and the bench fails on any unknown logic output after 1.5 ns.
+
+**Whole deck fast against the ring runs.** The lowest lock voltage was first found from ring runs that settle 0.5 ns, which read the ring 0.33% slow (band 6 at 0.3782 V, tt: 3.992 GHz against 4.005 GHz after 2.5 ns and 4.006 GHz after 6 ns). Started there, the loop ran fast, and the feedback edge led the reference by 29 ps at tt and 56 ps at ss_hot by the third cycle. The secant steps of the lock search now settle 2.5 ns, as the loop bench's lock fit does, and the third cycle's error is 3 ps at tt and 8 ps at ss_hot.
+
+**CPU time over the budget.** The first run at tt cost 5.5 CPU minutes against the 4 allowed, with a 5 ps step and the left-out cells' pins as 80 separate devices. Each pin's gates of one kind are now one device (30 devices in all), the step is 7 ps (23% fewer device loads than 5 ps over 20 ns at tt), and the run ends when LOR is set. Three other changes were tried on 20 to 24 ns of the run and dropped:
+- reltol 2e-3 saved 6% of the loads at ss_hot, but the run stopped at ff_cold on the first reference edge.
+- trtol restored to 7 from the 1 that ngspice forces once XSPICE devices are present (set xtrtol=7) saved 6% of the loads at ss_hot, and the run stopped at ff_cold the same way.
+- Gear integration took 7% more loads.
+
+The CPU seconds of one run moved by up to 1.8 times with the load of the shared machine, so the runs were compared by their loads.
+
+**Run stopping on the first reference edge at ff_cold.** With the 7 ps step, ngspice stopped at ff_cold at 3.14 ns with a time step of 8.75e-24 s, where the first reference edge, the feedback edge and DN switch within a few ps. It warned of a singular matrix at an internal node (drain or thermal) of one of the gate-load devices on refo, whose drain, source and bulk share a rail. Copying those devices one for one in place of the merged ones moved the warning to another of them. A 10 Gohm shunt on every node (rshunt, as the receiver deck uses) cleared it, but draws about 80 pA from the filter and would bias the drift in hold, and 1 Tohm cleared one case of two. The bench repeats a run that stops this way at a 5 ps step, which passed at ff_cold, so that corner costs about a fifth more.
+
+**LOR after the end of the run.** Once the lock voltage was right, the run at tt ended 0.1 ns before LOR, because VC sits a few mV low for tens of ns after the freeze and the ring runs slower. The run now ends when LOR is set, with 10% allowed for a slower ring.
