@@ -202,3 +202,20 @@ Equal tap loads, fewer gates or lower-Vt devices in the path would act only on t
 **No operating point of the spacing deck.** With the supply up at t = 0, ngspice found no operating point of the whole spacing deck at ss_hot and ff_cold (trouble with node ibias, then source stepping and the transient operating point failed). The first run of each corner now powers up from zero without one (uic), as the loop bench does. Every later run starts from the last node voltages of the one before, which ngspice holds while it finds the operating point in four iterations.
 
 **Slow bank plates in the spacing bench.** The off capacitors' bottom plates settle with time constants of 2 to 7 ns through their weak hold devices. A run started from the ring's .ic state pumps each node's plates to a different level, which left a 0 to 90 degree error decaying from 1.2 ps at 1 ns to 0.3 ps at 3.5 ns, and a search run 0.5 ns after a band change measured a frequency still drifting by 0.5%. The bench's runs follow one another in each band from the state of the one before (7.5 to 12 ns of settling before the seeds), and a run in a new band settles 2 ns before it is timed.
+
+## Reference-stop bench
+
+**Watchdog's reference side unknown.** In the first d_cosim run LOR came two feedback cycles after the freeze although the reference had only just stopped. RST_N was low from time 0, so Icarus never saw a falling edge on it, and the reference count and its Gray code stayed unknown. An unknown comparison takes the branch of a missing edge, so every cycle counted as missing. The bench's RST_N now starts high and pulses low for 0.2 ns, and the bench fails on any unknown logic output after 1.5 ns.
+
+**Whole deck fast against the ring runs.** The lowest lock voltage was first found from ring runs that settle 0.5 ns, which read the ring 0.33% slow (band 6 at 0.3782 V, tt: 3.992 GHz against 4.005 GHz after 2.5 ns and 4.006 GHz after 6 ns). Started there, the loop ran fast, and the feedback edge led the reference by 29 ps at tt and 56 ps at ss_hot by the third cycle. The secant steps of the lock search now settle 2.5 ns, as the loop bench's lock fit does, and the third cycle's error is 3 ps at tt and 8 ps at ss_hot.
+
+**CPU time over the budget.** The first run at tt cost 5.5 CPU minutes against the 4 allowed, with a 5 ps step and the left-out cells' pins as 80 separate devices. Each pin's gates of one kind are now one device (30 devices in all), the step is 7 ps (23% fewer device loads than 5 ps over 20 ns at tt), and the run ends when LOR is set. Three other changes were tried on 20 to 24 ns of the run and dropped:
+- reltol 2e-3 saved 6% of the loads at ss_hot, but the run stopped at ff_cold on the first reference edge.
+- trtol restored to 7 from the 1 that ngspice forces once XSPICE devices are present (set xtrtol=7) saved 6% of the loads at ss_hot, and the run stopped at ff_cold the same way.
+- Gear integration took 7% more loads.
+
+The CPU seconds of one run moved by up to 1.8 times with the load of the shared machine, so the runs were compared by their loads.
+
+**Run stopping on the first reference edge at ff_cold.** With the 7 ps step, ngspice stopped at ff_cold at 3.14 ns with a time step of 8.75e-24 s, where the first reference edge, the feedback edge and DN switch within a few ps. It warned of a singular matrix at an internal node (drain or thermal) of one of the gate-load devices on refo, whose drain, source and bulk share a rail. Copying those devices one for one in place of the merged ones moved the warning to another of them. A 10 Gohm shunt on every node (rshunt, as the receiver deck uses) cleared it, but draws about 80 pA from the filter and would bias the drift in hold, and 1 Tohm cleared one case of two. The bench repeats a run that stops this way at a 5 ps step, which passed at ff_cold, so that corner costs about a fifth more.
+
+**LOR after the end of the run.** Once the lock voltage was right, the run at tt ended 0.1 ns before LOR, because VC sits a few mV low for tens of ns after the freeze and the ring runs slower. The run now ends when LOR is set, with 10% allowed for a slower ring.
