@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd logic model table blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd logic model table blocks plots wireload crossings clean
 
 all: venv
 
@@ -72,6 +72,11 @@ build/blocks/%.log: benches/%.sp circuits/*.sp
 # every figure of a bench with the wire loads doubled, beside the plain run
 wireload: venv
 	$(PYTHON) benches/wireload.py $(CONFIG) $(CORNER)
+
+# each block's shortest bench at the four crossings of the corner ranges, about
+# an hour of CPU at two ngspice runs at once; writes doc/crossings.md
+crossings: venv
+	$(PYTHON) benches/crossings.py
 
 # PLOTS from the last `make ring` and `make loop` at the typical corner
 plots: venv

@@ -36,14 +36,15 @@ Iforce 0 vc 0
 
 .ic v(vc)=0 v(vc1)=0
 * On some sizings trap stopped with a timestep error at vbn as the lower clamp
-* tripped during the preset. The tighter reltol keeps the run clear of it.
+* tripped during the preset. The tighter reltol and a 0.2 ns step limit keep
+* the run clear of it (the 1 ns limit failed at ss, -40 C).
 .options method=trap reltol=1e-4
 
 .control
 set noaskquit
 
 * PRESET FROM ZERO
-tran 0.1n 330n 0 1n
+tran 0.1n 330n 0 0.2n
 meas tran vc1_final find v(vc1) at=300n
 let v63 = 0.63*vc1_final
 let error = abs(v(vc1)-vc1_final)

@@ -47,8 +47,11 @@ Ricp4 icp4src icp4 2k
 Xpump up upb dn dnb hold icp0 icp1 icp2 icp3 icp4 vc vbn vbpcp vbncp vdd vss pump
 
 * OTHER VBN USERS
-* Gate load of the regulator and preset tails.
-Nvbnload vss vbn vss vss nmos_lvt l=40n nfin=24 asej={24*ad} adej={24*ad} psej={24*pd} pdej={24*pd} $ 24 fins: the other tails, gate only
+* Gate load of the regulator and preset tails. The drain goes to vdd, as a tail's
+* drain sits on its own circuit: with drain, source and bulk all on vss the
+* device's internal nodes left the matrix singular, and the hold operating
+* points did not converge at ss, -40 C.
+Nvbnload vdd vbn vss vss nmos_lvt l=40n nfin=24 asej={24*ad} adej={24*ad} psej={24*pd} pdej={24*pd} $ 24 fins: the other tails
 
 * LOOP FILTER AND VC FORCING
 * Rforce is 1 ohm for the DC points and is raised to 10 Mohm for the

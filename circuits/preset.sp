@@ -33,24 +33,32 @@ Nfpu fo pre vdd vdd pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pd
 Nsw1 vc1 pre fo vss nmos_slvt l=20n nfin=300 asej={300*ad} adej={300*ad} psej={300*pd} pdej={300*pd} $ 300 fins: about 60 ohm into C1 at ss_hot
 Nsw2 vc pre fo vss nmos_slvt l=20n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 fins: C2 only
 
+* CLAMP REFERENCES
+* The clamp levels are fractions of VDD, 0.39 and 0.76, so they move only
+* with the supply and stay outside the window from -40 to 105 C. Levels taken
+* from vbn moved by 60 mV (lower) and 160 mV (upper) over temperature. The
+* upper comparator trips 5 to 30 mV under uref, most at ff and 105 C, because
+* its output must fall to the inverter's threshold.
+Rctop vdd uref {168k*rscale}
+Rcmid uref lref {259k*rscale}
+Rcbot lref cfoot {273k*rscale}
+Ncfoot cfoot vbn vss vss nmos_lvt l=20n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 fins: under 1 mV at 1 uA, off in power-down
+
 * LOWER CLAMP
 Nltail ltail vbn vss vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 10 uA from vbn
-Nlin lo vc ltail vss nmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 4:2 ratio puts the trip near 0.29 V
-Nlref lb vbn ltail vss nmos_slvt l=40n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: reference side of the ratio
+Nlin lo vc ltail vss nmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: matched pair, trips at lref
+Nlref lb lref ltail vss nmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: matches Nlin
 Nllb lb lb vdd vdd pmos_lvt l=40n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: mirror diode
 Nllo lo lb vdd vdd pmos_lvt l=40n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: mirror output
 Nlsrc lsrc lb vdd vdd pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: 2 to 2.5 uA once tripped
 Nlsw vc lo lsrc vss nmos_slvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin slvt: gate sits below vc in the window, so it leaks little
 
 * UPPER CLAMP
-Nuin udiode vc ustk vss nmos_slvt l=40n nfin=48 asej={48*ad} adej={48*ad} psej={48*pd} pdej={48*pd} $ 48 fins: trips 10 to 50 mV above the window over the corners
-Nustk ustk ustk ugnd vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: replica of the vbn diode
-* The stack would conduct from VC alone, so a vbn-gated footer turns it off
-* in power-down.
-Nugnd ugnd vbn vss vss nmos_lvt l=20n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ 32 fins: a few mV at the 10 uA trip current
-Nudio udiode udiode vdd vdd pmos_slvt l=40n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 fins: low Vsg keeps the stack saturated
-Numir uo udiode vdd vdd pmos_slvt l=40n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 fins: copy of the stack current
-Nuref uo vbn vss vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 10 uA trip current
+Nutail utail vbn vss vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 10 uA from vbn
+Nuin udiode vc utail vss nmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: matched pair, trips at uref
+Nuref uo uref utail vss nmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: matches Nuin
+Nudio udiode udiode vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins slvt: low Vsg keeps the pair saturated at 0.665 V
+Numir uo udiode vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: copy of the vc side current
 Nuinp uon uo vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: sharpens the trip
 Nuinn uon uo vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: sharpens the trip
 Nusw usnk uon vc vdd pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate sits above vc in the window
@@ -66,12 +74,14 @@ Cw_fsk fsk vss {0.15f*cscale*wscale}
 Cw_fd fd vss {0.15f*cscale*wscale}
 Cw_fg fg vss {0.15f*cscale*wscale}
 Cw_fo fo vss {0.15f*cscale*wscale}
+Cw_uref uref vss {0.15f*cscale*wscale}
+Cw_lref lref vss {0.15f*cscale*wscale}
+Cw_cfoot cfoot vss {0.15f*cscale*wscale}
 Cw_ltail ltail vss {0.15f*cscale*wscale}
 Cw_lo lo vss {0.15f*cscale*wscale}
 Cw_lb lb vss {0.15f*cscale*wscale}
 Cw_lsrc lsrc vss {0.15f*cscale*wscale}
-Cw_ustk ustk vss {0.15f*cscale*wscale}
-Cw_ugnd ugnd vss {0.15f*cscale*wscale}
+Cw_utail utail vss {0.15f*cscale*wscale}
 Cw_udiode udiode vss {0.15f*cscale*wscale}
 Cw_uo uo vss {0.15f*cscale*wscale}
 Cw_uon uon vss {0.15f*cscale*wscale}

@@ -176,3 +176,13 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **Model against the loop runs, with the detector's charge.** With the charge per cycle in the parameter file the model meets the phase-step runs (15.6% at tt on the whole transistor loop, 19.7% at ss_hot and 7.6% at ff_cold on the settling runs) and the frequency step at ss_hot (13.2%), but misses the frequency step at tt by 37.4% (64.4% before each response's mean before the step is taken off). Both runs start at the whole deck's lock voltage, 0.3775 V, where the model's ring table for band 6 runs 600 ppm slow; the model's own lock voltage is 0.1 mV higher. From aligned edges the model's feedback then drifts to 6 ps late in the 20 cycles before the step while the transistor loop stays within 1 ps, and the 0.1% step is only 1.7 times that frequency error. The table's points come from the ring bench's circuit, which runs slower than the whole deck by about 0.1 mV of VC at 4 GHz; why is not traced, and its dummy tap loads, lighter than the prescaler's clock pin, would move it the other way. At ff_cold the two responses agree before the step, and after it the settling run's error peaks at 11.0 ps against the model's 16.6 ps (61.7%); that cause is not traced either. Second recorded attempt at this row.
 
 **Phase-step run length from a model that was not in lock.** The loop bench sized the tt phase-step run from the model started at the whole deck's lock voltage, where the model's ring table runs 600 ppm slow, so the model's error overshot to +15 ps and took 31 to 36 cycles to stay within 12.5 ps; after the detector's skews moved to 5 ps steps, a 0.1 mV change made it 51 cycles (about 30 CPU minutes for the run). The model now starts at its own lock voltage for this estimate, a pure phase step as the circuit's is, which gives 11 cycles at tt and leaves ss_hot (18) and ff_cold (8) where they were.
+
+## Crossings
+
+These come from running each block's shortest bench at the four crossings of the corner ranges (slow and cold, fast and hot at low supply, and both passive spreads against the transistors), whose figures are in the crossing runs' table.
+
+**Clamps inside the window at the temperature crossings.** At ss, -40 C, 0.665 V the lower clamp sourced 2.2 uA at VC = 0.30 V, and at ff, 105 C, 0.665 V the upper clamp sank 2.6 uA at VC = 0.45 V, so the preset bench's leakage missed its row by three decades at both crossings, and the model bench refuses a clamp that conducts inside the window. Both clamps took their levels from vbn, a threshold-like voltage: the lower one tripped from 0.26 to 0.32 V and the upper one from 0.40 to 0.56 V over temperature and process. Fix: a 700 kohm divider from VDD (0.39 and 0.76 of it, off with vbn in power-down) feeds matched comparator pairs, so both levels move with the supply alone. With 10 nA forced the lower clamp now settles at 0.259 to 0.287 V and the upper one at 0.465 to 0.541 V over the three corners and four crossings. The upper comparator trips 5 to 30 mV under its reference because its output has to pull down to the inverter's threshold, which the 0.76 ratio allows for. The cases stay as the rows preset_leakage_slow_cold and preset_leakage_fast_hot.
+
+**Preset bench stopping on the clamp's edge.** With the new clamps the preset bench stopped at ss, -40 C with a time step too small at vbn, at 30 ns, where the lower clamp switches off as C1 charges through its level. The waveforms show a clean switch and no ringing, so the cause is numerical. The transient's step limit is now 0.2 ns in place of 1 ns, which costs about a second.
+
+**Pump bench not converging in hold at the slow-cold crossing.** The hold-leakage operating points of the pump bench did not converge at ss, -40 C (gmin and source stepping both failed), so the bench gave no figure there. The bench's gate load standing in for the other vbn users had drain, source and bulk all on vss, and ngspice reported its internal nodes singular at every corner. Its drain now goes to vdd, as a tail's drain sits on its own circuit, and the runs converge with the same figures at the three corners. The case stays as the row pump_hold_leakage_slow_cold.
