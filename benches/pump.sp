@@ -89,6 +89,11 @@ set high = "$&supply"
 let current = -1e6*i(vdd) - 10
 set supply_ua = "$&current"
 
+* IBIAS PIN
+* Ibias is ideal here, so the pin shows how much room a PMOS source would need.
+let headroom = 1000*(v(vdd) - v(ibias))
+echo "ibias_headroom_mv = $&headroom"
+
 * CODE 14 AND THE ENDS OF THE TABLE'S RANGE
 * Up alone, then dn alone into vc, with the other side in the buffer. The
 * gm/I figure is the largest over the sources and sinks that are on, the
