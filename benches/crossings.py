@@ -94,6 +94,15 @@ def run_signoff(bench, crossing):
             del moved[refused[1]]
             continue
         break
+    return read_signoff(bench, crossing, moved, unused, code, cpu)
+
+
+def read_signoff(bench, crossing, moved, unused, code, cpu):
+    """The figures and verdicts of one signoff sim run from what it printed and its run's own log."""
+    corner = CROSSINGS[crossing][0]
+    folder = OUT / crossing / bench
+    log = folder.parent / f"{bench}.log"
+    text = log.read_text(errors="replace")
 
     # The run's line names the bench, corner and moved values, then its figures, cut short after 25.
     summary = [line for line in text.splitlines() if where(line, bench, corner) == moved]
@@ -103,7 +112,8 @@ def run_signoff(bench, crossing):
     if not re.fullmatch(r"[a-z][a-z0-9_]*=\S+", first):
         raise CrossingError(f"{bench} at {crossing}: {summary[0].split(': ', 1)[1]}")
     folder_name = corner + "".join(f"_{name}_{float(value)}" for name, value in sorted(moved.items()))
-    run_log = folder / "spec" / bench / folder_name / "run.log"
+    # a deck's run keeps ngspice's output, a command's its own
+    run_log = folder / "spec" / bench / folder_name / ("command.log" if bench in COMMAND_BENCHES else "run.log")
     if not run_log.is_file():
         raise CrossingError(f"{bench} at {crossing}: no run log at {run_log}")
     figures = printed(run_log.read_text(errors="replace"))
@@ -278,8 +288,8 @@ def table(results):
                         cells.append(shown or "-")
                         continue
                     verdict = status(row, value, done[crossing]["verdicts"])
-                    if verdict != "pass" and not row.get("stretch"):
-                        misses.append((crossing, row["name"], shown or verdict))
+                    if verdict == "miss" and not row.get("stretch"):
+                        misses.append((crossing, row["name"], shown))
                     cells.append(f"{shown} {verdict}".strip() if verdict == "pass" else f"**{shown} {verdict}**")
                 label = row["name"] if row else "(information)"
                 limit = f"{limit_text(row)} {row.get('unit', '')}".strip() if row else ""
@@ -287,9 +297,10 @@ def table(results):
     return lines, misses
 
 
-def write_table(results):
-    commits = sorted({result["commit"] for crossing in results.values() for result in crossing.values()})
-    dates = sorted({result["date"] for crossing in results.values() for result in crossing.values()})
+def write_table(results, incomplete):
+    every = [result for found in (results, incomplete) for crossing in found.values() for result in crossing.values()]
+    commits = sorted({result["commit"] for result in every})
+    dates = sorted({result["date"] for result in every})
     body, misses = table(results)
     setting = ["| crossing | corner it starts from | moved |", "|---|---|---|"]
     for name, (corner, moved) in CROSSINGS.items():
@@ -322,19 +333,29 @@ def write_table(results):
         text += [f"| {crossing} | {row} | {value} |" for crossing, row, value in misses]
     else:
         text.append("No row was missed at any crossing.")
+    text += ["", "## Runs that did not complete", ""]
+    if incomplete:
+        text += ["| crossing | bench | commit | what stopped it |", "|---|---|---|---|"]
+        for crossing in CROSSINGS:
+            for bench, failure in incomplete.get(crossing, {}).items():
+                error = failure["error"].replace(str(REPO) + "/", "").replace("|", "/")
+                text.append(f"| {crossing} | {bench} | {failure['commit']} | {error} |")
+    else:
+        text.append("Every run completed.")
     text += ["", "## Figures", *body, ""]
     return "\n".join(text), misses
 
 
 # MAIN
 
+def commit():
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
+                          text=True).stdout.strip()
+
+
 def record(bench, crossing, runner):
     result = runner(bench, crossing)
-    result.update(
-        commit=subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
-                              text=True).stdout.strip(),
-        date=datetime.date.today().isoformat(),
-    )
+    result.update(commit=commit(), date=datetime.date.today().isoformat())
     (OUT / crossing / f"{bench}.json").write_text(json.dumps(result, indent=1))
     print(f"{bench} at {crossing}: {len(result['figures'])} figures, {result['cpu_s'] / 60:.2f} CPU minutes",
           flush=True)
@@ -356,11 +377,17 @@ def main():
     def attempt(task):
         bench, crossing = task
         runner = run_standalone if bench in STANDALONE else run_signoff
+        failed = OUT / crossing / f"{bench}.failed"
         try:
             record(bench, crossing, runner)
+            failed.unlink(missing_ok=True)
         except CrossingError as error:
             failures.append(str(error))
             print(f"error: {error}", file=sys.stderr, flush=True)
+            (OUT / crossing / f"{bench}.json").unlink(missing_ok=True)
+            failed.parent.mkdir(parents=True, exist_ok=True)
+            failed.write_text(json.dumps({"error": str(error), "commit": commit(),
+                                          "date": datetime.date.today().isoformat()}))
 
     if not args.table_only:
         # The model bench goes first, since it reads every block; then the single-ngspice runs
@@ -373,12 +400,14 @@ def main():
         for task in [task for task in tasks if task[0] in COMMAND_BENCHES and task[0] != "model"]:
             attempt(task)
 
-    results = {}
+    results, incomplete = {}, {}
     for path in sorted(OUT.glob("*/*.json")):
         results.setdefault(path.parent.name, {})[path.stem] = json.loads(path.read_text())
-    if not results:
+    for path in sorted(OUT.glob("*/*.failed")):
+        incomplete.setdefault(path.parent.name, {})[path.stem] = json.loads(path.read_text())
+    if not results and not incomplete:
         sys.exit("error: no crossing runs in build/crossings")
-    text, misses = write_table(results)
+    text, misses = write_table(results, incomplete)
     (OUT / "crossings.md").write_text(text)
     DOC.write_text(text)
     total = sum(result["cpu_s"] for crossing in results.values() for result in crossing.values())

@@ -92,7 +92,7 @@ row says so, and the part stands in signoff/pending.
        ss_hot VC falls to 0.16 V, below the window.
      - blocking
      - A divided falling edge that finds DN high freezes the pump at once.
-       A clamp holds VC above 0.28 V.
+       A clamp holds VC above 0.39 of VDD (0.26 to 0.29 V).
      - The clamp is in the preset block and its bench. Model bench row
        hold_rail_margin, and the logic bench's reference_loss case (pump
        frozen 2 ns after the missing edge). The refstop bench on transistors
@@ -147,8 +147,9 @@ row says so, and the part stands in signoff/pending.
        ms on 200 pF, and with only a lower clamp VC runs to VDD, while the
        hold row looks at 10 us only.
      - major
-     - An upper clamp holds VC below about 0.49 V, as the lower one holds it
-       above 0.29 V. Both leak under 1 nA in the window.
+     - An upper clamp holds VC below 0.76 of VDD (0.47 to 0.54 V), as the
+       lower one holds it above 0.39 of VDD. Both leak under 1 nA in the
+       window.
      - Preset bench forces 10 nA into and out of VC and prints where VC
        ends, held by the project's rows clamp_high_margin and
        clamp_low_margin. Model bench row hold_rail_margin holds VC for

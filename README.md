@@ -69,8 +69,8 @@ The project's own rows hold the budgets that the rows above rest on:
 | detector overlap | at most 20 ps | 13.2 | 16.4 | 11.1 | pfd bench |
 | detector gain at ±2 ps, weaker sign | at least 0.5 | 1.65 | 1.52 | 1.68 | pfd bench |
 | preset time constant | at most 50 ns | 17.8 | 28.9 | 11.1 | preset bench |
-| preset leakage, preset off | within 5 nA | -0.32 | 0.35 | -0.44 | preset bench |
-| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | 210 / 292 | 193 / 291 | 233 / 294 | preset bench |
+| preset leakage, preset off | within 5 nA | -0.32 | -0.28 | -0.44 | preset bench, `signoff sim` after the clamps moved to a VDD divider |
+| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | 188 / 274 | 184 / 262 | 194 / 287 | preset bench, `signoff sim` after the clamps moved to a VDD divider |
 | regulator input noise, 1 to 125 MHz | at most 4.3 nV/√Hz | 2.75 | 3.57 | 2.13 | regulator bench |
 | regulator bandwidth / phase margin | at least 150 MHz / 60° | 457 / 89.1 | 305 / 89.8 | 655 / 86.8 | regulator bench |
 | regulator drop-out | at most 215 mV | 128 | 165 | 97 | regulator bench |
@@ -179,5 +179,6 @@ That CI run took 40 minutes of wall time on 8 cores and 175 CPU minutes (user an
 | `make blocks` | the development benches of the dividers and output blocks, standalone at tt |
 | `make plots` | redraws the plots in doc/ from the last tt runs |
 | `make wireload` | every bench figure with doubled wire loads beside the plain run |
+| `make crossings` | each block's shortest bench once at the four crossings of the corner ranges (about an hour of CPU), tabled in doc/crossings.md |
 
 Python packages come from PyPI into build/venv (numpy, scipy, numba, matplotlib, pytest, cocotb).

@@ -186,3 +186,5 @@ These come from running each block's shortest bench at the four crossings of the
 **Preset bench stopping on the clamp's edge.** With the new clamps the preset bench stopped at ss, -40 C with a time step too small at vbn, at 30 ns, where the lower clamp switches off as C1 charges through its level. The waveforms show a clean switch and no ringing, so the cause is numerical. The transient's step limit is now 0.2 ns in place of 1 ns, which costs about a second.
 
 **Pump bench not converging in hold at the slow-cold crossing.** The hold-leakage operating points of the pump bench did not converge at ss, -40 C (gmin and source stepping both failed), so the bench gave no figure there. The bench's gate load standing in for the other vbn users had drain, source and bulk all on vss, and ngspice reported its internal nodes singular at every corner. Its drain now goes to vdd, as a tail's drain sits on its own circuit, and the runs converge with the same figures at the three corners. The case stays as the row pump_hold_leakage_slow_cold.
+
+**IBIAS switch at the slow-cold crossing (open).** At ss, -40 C, 0.665 V the lvt switch that passes IBIAS into the vbn diode has its gate at VDD and its source at vbn (0.353 V), and it passes the 10 uA only with the pin at 1.82 V, which a PMOS source in the SoC cannot give. The benches feed IBIAS from an ideal source, so their figures there hide it. The pump bench now prints the pin's headroom below VDD. An slvt switch of 8 fins passes the current with 17 mV at that crossing, but with it the pump bench's hold operating points stopped converging at -40 C at every process, ff_cold included, and a PMOS mirror in place of the ideal IBIAS moved the trouble to the mirror's node. The switch stays lvt, and the case is on the pending list.
