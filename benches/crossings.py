@@ -6,6 +6,7 @@ import datetime
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -78,6 +79,8 @@ def run_signoff(bench, crossing):
     corner, moved = CROSSINGS[crossing]
     folder = OUT / crossing / bench
     folder.parent.mkdir(parents=True, exist_ok=True)
+    # signoff will not write into a folder that it did not make
+    shutil.rmtree(folder, ignore_errors=True)
     moved, unused = dict(moved), []
     while True:
         command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner, "--out", str(folder)]
@@ -214,7 +217,8 @@ def deck_problems(bench, figures, log):
             value = figures.get(f"ratio_m{ratio}")
             if value is None or abs(value - 2 * ratio) > 0.01:
                 problems.append(f"ratio_m{ratio} = {value}")
-        failed = [line for line in log.splitlines() if "out of interval" in line or "failed" in line.lower()]
+        failed = [line for line in log.splitlines()
+                  if "Error: measure" in line or (line.lstrip().startswith("meas ") and "failed" in line)]
         if failed:
             problems.append(f"a measure failed ({failed[0].strip()})")
     return problems
@@ -223,9 +227,11 @@ def deck_problems(bench, figures, log):
 # TABLE
 
 def limits_by_figure():
+    """Rows by figure. A row with its own at is a case at one crossing, judged by CI, and is left out."""
     found = {}
     for row in rows(REPO / CONFIG).values():
-        found.setdefault(row["figure"], []).append(row)
+        if "at" not in row:
+            found.setdefault(row["figure"], []).append(row)
     return found
 
 
@@ -238,11 +244,7 @@ def limit_text(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
-def status(row, value, verdicts):
-    """signoff's own verdict where it judged the row at this crossing, else the value against the limits."""
-    if row["name"] in verdicts:
-        said = verdicts[row["name"]]
-        return "pass" if said.startswith("met") else "miss" if said.startswith("missed") else said
+def status(row, value):
     if value is None:
         return "no figure"
     values = [float(part) for part in value.split("..")] if isinstance(value, str) else [value]
@@ -250,7 +252,7 @@ def status(row, value, verdicts):
     return "pass" if all(low <= value <= high for value in values) else "miss"
 
 
-def table(results):
+def table(results, incomplete):
     limits = limits_by_figure()
     lines = []
     crossings = list(CROSSINGS)
@@ -261,7 +263,7 @@ def table(results):
         done = {crossing: results[crossing][bench] for crossing in crossings if bench in results.get(crossing, {})}
         if not done:
             continue
-        cpu = " / ".join(f"{done[crossing]['cpu_s'] / 60:.1f}" if crossing in done else "not run"
+        cpu = " / ".join(f"{done[crossing]['cpu_s'] / 60:.1f}" if crossing in done else "none"
                          for crossing in crossings)
         made = ", ".join(sorted({result["commit"] for result in done.values()}))
         lines += ["", f"### {bench} ({BLOCKS[bench]})", "", f"CPU minutes at each crossing: {cpu}. Run at commit {made}."]
@@ -280,17 +282,17 @@ def table(results):
                 cells = []
                 for crossing in crossings:
                     if crossing not in done:
-                        cells.append("not run")
+                        cells.append("did not complete" if bench in incomplete.get(crossing, {}) else "not run")
                         continue
                     value = done[crossing]["figures"].get(name)
                     shown = "" if value is None else value if isinstance(value, str) else f"{value:.4g}"
                     if row is None:
                         cells.append(shown or "-")
                         continue
-                    verdict = status(row, value, done[crossing]["verdicts"])
+                    verdict = status(row, value)
                     if verdict == "miss" and not row.get("stretch"):
                         misses.append((crossing, row["name"], shown))
-                    cells.append(f"{shown} {verdict}".strip() if verdict == "pass" else f"**{shown} {verdict}**")
+                    cells.append(f"**{shown} {verdict}**" if verdict == "miss" else f"{shown} {verdict}".strip())
                 label = row["name"] if row else "(information)"
                 limit = f"{limit_text(row)} {row.get('unit', '')}".strip() if row else ""
                 lines.append(f"| {name} | {label} | {limit} | " + " | ".join(cells) + " |")
@@ -301,7 +303,7 @@ def write_table(results, incomplete):
     every = [result for found in (results, incomplete) for crossing in found.values() for result in crossing.values()]
     commits = sorted({result["commit"] for result in every})
     dates = sorted({result["date"] for result in every})
-    body, misses = table(results)
+    body, misses = table(results, incomplete)
     setting = ["| crossing | corner it starts from | moved |", "|---|---|---|"]
     for name, (corner, moved) in CROSSINGS.items():
         setting.append(f"| {name} | {corner} | " + ", ".join(f"{key} = {value}" for key, value in moved.items()) + " |")
@@ -320,8 +322,9 @@ def write_table(results, incomplete):
         *setting,
         "",
         "Every figure that a bench printed is listed. A figure with a row of the configuration is shown against "
-        "its limit, with signoff's verdict where it judged that row and otherwise the value against the limit. "
-        f"A figure with no row is information. The runs took {total:.1f} CPU minutes in all.",
+        "that row's limit, and a figure with no row is information. Rows that carry their own temperature, supply "
+        "or passive values are the cases kept from these runs, which CI judges, so they are not repeated here. "
+        f"The runs took {total:.1f} CPU minutes in all.",
         "",
         "Not run: " + "; ".join(f"the {bench} bench ({reason})" for bench, reason in NOT_RUN.items()) + ".",
         "",
