@@ -78,6 +78,8 @@ def number(text):
 def run_signoff(bench, crossing):
     corner, moved = CROSSINGS[crossing]
     folder = OUT / crossing / bench
+    # Every value is named, because a row's own at would otherwise fill in the ones left out.
+    moved = {name: dict(CORNERS[corner], **moved)[name] for name in ("vdd", "temp", "rscale", "cscale")}
     folder.parent.mkdir(parents=True, exist_ok=True)
     # signoff will not write into a folder that it did not make
     shutil.rmtree(folder, ignore_errors=True)

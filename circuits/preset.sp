@@ -37,7 +37,7 @@ Nsw2 vc pre fo vss nmos_slvt l=20n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd
 * The clamp levels are fractions of VDD, 0.39 and 0.76, so they move only
 * with the supply and stay outside the window from -40 to 105 C. Levels taken
 * from vbn moved by 60 mV (lower) and 160 mV (upper) over temperature. The
-* upper comparator trips 5 to 30 mV under uref, most at ff and 105 C, because
+* upper comparator trips 3 to 30 mV under uref, most at ff and 105 C, because
 * its output must fall to the inverter's threshold.
 Rctop vdd uref {168k*rscale}
 Rcmid uref lref {259k*rscale}

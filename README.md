@@ -83,6 +83,8 @@ The project's own rows hold the budgets that the rows above rest on:
 
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
+**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors (ss_hot with rscale 0.8 and cscale 0.9, ff_cold with rscale 1.2 and cscale 1.1). `make crossings` makes the runs and writes their table (Crossing runs). The loop bench was not run there. The ring covers 0.49 to 5.23 GHz at the slow-cold crossing and 1.52 to 8.89 GHz at the fast-hot one, with band overlaps of 86.7% and 74.3%, and its worst seeds give 0.62 to 4.26 GHz and 1.75 to 7.81 GHz. The runs found clamps that conducted inside the window at both temperature crossings, now referenced to VDD and kept as the rows preset_leakage_slow_cold and preset_leakage_fast_hot, and a pump bench that did not converge in hold at the slow-cold crossing, kept as pump_hold_leakage_slow_cold. Open and on the pending list: the IBIAS switch and the model bench at the slow-cold crossing, the pump's gm/I at the fast passive crossing, and the loop's bandwidth and phase margin at the slow passive crossing.
+
 **Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
 
 **The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 37.4% at tt and 61.7% at ff_cold. At tt (loop bench) both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold (loop bench, behavioural settling run) the two agree before the step and the run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.

@@ -181,10 +181,15 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 
 These come from running each block's shortest bench at the four crossings of the corner ranges (slow and cold, fast and hot at low supply, and both passive spreads against the transistors), whose figures are in the crossing runs' table.
 
-**Clamps inside the window at the temperature crossings.** At ss, -40 C, 0.665 V the lower clamp sourced 2.2 uA at VC = 0.30 V, and at ff, 105 C, 0.665 V the upper clamp sank 2.6 uA at VC = 0.45 V, so the preset bench's leakage missed its row by three decades at both crossings, and the model bench refuses a clamp that conducts inside the window. Both clamps took their levels from vbn, a threshold-like voltage: the lower one tripped from 0.26 to 0.32 V and the upper one from 0.40 to 0.56 V over temperature and process. Fix: a 700 kohm divider from VDD (0.39 and 0.76 of it, off with vbn in power-down) feeds matched comparator pairs, so both levels move with the supply alone. With 10 nA forced the lower clamp now settles at 0.259 to 0.287 V and the upper one at 0.465 to 0.541 V over the three corners and four crossings. The upper comparator trips 5 to 30 mV under its reference because its output has to pull down to the inverter's threshold, which the 0.76 ratio allows for. The cases stay as the rows preset_leakage_slow_cold and preset_leakage_fast_hot.
+**Clamps inside the window at the temperature crossings.** At ss, -40 C, 0.665 V the lower clamp sourced 2.2 uA at VC = 0.30 V, and at ff, 105 C, 0.665 V the upper clamp sank 2.6 uA at VC = 0.45 V, so the preset bench's leakage missed its row by three decades at both crossings, and the model bench refuses a clamp that conducts inside the window. Both clamps took their levels from vbn, a threshold-like voltage: the lower one tripped from 0.26 to 0.32 V and the upper one from 0.40 to 0.56 V over temperature and process. Fix: a 700 kohm divider from VDD (0.39 and 0.76 of it, off with vbn in power-down) feeds matched comparator pairs, so both levels move with the supply alone. With 10 nA forced the lower clamp now settles at 0.259 to 0.287 V and the upper one at 0.465 to 0.541 V over the three corners and four crossings. The upper comparator trips 3 to 30 mV under its reference because its output has to pull down to the inverter's threshold, which the 0.76 ratio allows for. The cases stay as the rows preset_leakage_slow_cold and preset_leakage_fast_hot.
 
 **Preset bench stopping on the clamp's edge.** With the new clamps the preset bench stopped at ss, -40 C with a time step too small at vbn, at 30 ns, where the lower clamp switches off as C1 charges through its level. The waveforms show a clean switch and no ringing, so the cause is numerical. The transient's step limit is now 0.2 ns in place of 1 ns, which costs about a second.
 
 **Pump bench not converging in hold at the slow-cold crossing.** The hold-leakage operating points of the pump bench did not converge at ss, -40 C (gmin and source stepping both failed), so the bench gave no figure there. The bench's gate load standing in for the other vbn users had drain, source and bulk all on vss, and ngspice reported its internal nodes singular at every corner. Its drain now goes to vdd, as a tail's drain sits on its own circuit, and the runs converge with the same figures at the three corners. The case stays as the row pump_hold_leakage_slow_cold.
 
 **IBIAS switch at the slow-cold crossing (open).** At ss, -40 C, 0.665 V the lvt switch that passes IBIAS into the vbn diode has its gate at VDD and its source at vbn (0.353 V), and it passes the 10 uA only with the pin at 1.82 V, which a PMOS source in the SoC cannot give. The benches feed IBIAS from an ideal source, so their figures there hide it. The pump bench now prints the pin's headroom below VDD. An slvt switch of 8 fins passes the current with 17 mV at that crossing, but with it the pump bench's hold operating points stopped converging at -40 C at every process, ff_cold included, and a PMOS mirror in place of the ideal IBIAS moved the trouble to the mirror's node. The switch stays lvt, and the case is on the pending list.
+
+**Pump gm/I at the fast passive crossing (open).** At ff, -40 C, 0.735 V with rscale 1.2 and cscale 1.1 the pump bench gives a largest gm/I of 10.29 per volt against at most 8.5 (code 6 at VC = 0.30 V). The unit current follows VDD/rscale, so with the largest resistors at ff the sources and sinks carry 0.67 of ff_cold's current and sit nearer weak inversion, where ff_cold already gave 8.03. Longer devices would move them toward strong inversion, but they would take headroom that the up sources need at ss_hot at the top of the window. No attempt is recorded yet.
+
+**Loop phase margin at the slow passive crossing (open).** At ss, 105 C, 0.665 V with rscale 0.8 and cscale 0.9 the model bench gives a smallest phase margin of 49.89 degrees against at least 50, and a smallest bandwidth of 3.36 MHz (the open bandwidth_low case at ss_hot gives 3.21). Icp·R ignores rscale, so the crossover sits as low as at ss_hot, while the filter zero 1/(R·C1) is 1.8 times higher (rscale·cscale is 0.72 here and 1.32 at ss_hot). A pump current that rises with VC, the fix proposed for the bandwidth at ss_hot, would raise the crossover and this margin together. No attempt is recorded yet.
+
