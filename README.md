@@ -70,8 +70,8 @@ The project's own rows hold the budgets that the rows above rest on:
 | detector overlap | at most 20 ps | 13.2 | 16.4 | 11.1 | pfd bench |
 | detector gain at ±2 ps, weaker sign | at least 0.5 | 1.65 | 1.52 | 1.68 | pfd bench |
 | preset time constant | at most 50 ns | 17.8 | 28.9 | 11.1 | preset bench |
-| preset leakage, preset off | within 5 nA | -0.32 | 0.35 | -0.44 | preset bench |
-| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | 210 / 292 | 193 / 291 | 233 / 294 | preset bench |
+| preset leakage, preset off | within 5 nA | -0.32 | -0.28 | -0.44 | preset bench, `signoff sim` after the clamps moved to a VDD divider |
+| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | 188 / 274 | 184 / 262 | 194 / 287 | preset bench, `signoff sim` after the clamps moved to a VDD divider |
 | regulator input noise, 1 to 125 MHz | at most 4.3 nV/√Hz | 2.75 | 3.57 | 2.13 | regulator bench |
 | regulator bandwidth / phase margin | at least 150 MHz / 60° | 457 / 89.1 | 305 / 89.8 | 655 / 86.8 | regulator bench |
 | regulator drop-out | at most 215 mV | 128 | 165 | 97 | regulator bench |
@@ -83,6 +83,8 @@ The project's own rows hold the budgets that the rows above rest on:
 | ring start-up failures at ff, 105 °C, 0.665 V (nominal and seed 20) | 0 | | | 0 | ringstart bench (the fast-hot crossing) |
 
 Every other row of the specification is open and listed in signoff/pending with its reason.
+
+**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors (ss_hot with rscale 0.8 and cscale 0.9, ff_cold with rscale 1.2 and cscale 1.1). `make crossings` makes the runs and writes their table (Crossing runs). The loop bench was not run there. The ring covers 0.49 to 5.23 GHz at the slow-cold crossing and 1.52 to 8.89 GHz at the fast-hot one, with band overlaps of 86.7% and 74.3%, and its worst seeds give 0.62 to 4.26 GHz and 1.75 to 7.81 GHz. The runs found clamps that conducted inside the window at both temperature crossings, now referenced to VDD and kept as the rows preset_leakage_slow_cold and preset_leakage_fast_hot, and a pump bench that did not converge in hold at the slow-cold crossing, kept as pump_hold_leakage_slow_cold. Open and on the pending list: the IBIAS switch and the model bench at the slow-cold crossing, the pump's gm/I at the fast passive crossing, and the loop's bandwidth and phase margin at the slow passive crossing.
 
 **Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
 
@@ -201,5 +203,6 @@ That CI run took 40 minutes of wall time on 8 cores and 175 CPU minutes (user an
 | `make blocks` | the development benches of the dividers and output blocks, standalone at tt |
 | `make plots` | redraws the plots in doc/ from the last tt runs |
 | `make wireload` | every bench figure with doubled wire loads beside the plain run |
+| `make crossings` | each block's shortest bench once at the four crossings of the corner ranges (about an hour of CPU), tabled in doc/crossings.md |
 
 Python packages come from PyPI into build/venv (numpy, scipy, numba, matplotlib, pytest, cocotb).
