@@ -326,7 +326,7 @@ def write_table(results, incomplete):
         "Every figure that a bench printed is listed. A figure with a row of the configuration is shown against "
         "that row's limit, and a figure with no row is information. Rows that carry their own temperature, supply "
         "or passive values are the cases kept from these runs, which CI judges, so they are not repeated here. "
-        f"The runs took {total:.1f} CPU minutes in all.",
+        f"The runs that completed took {total:.1f} CPU minutes in all.",
         "",
         "Not run: " + "; ".join(f"the {bench} bench ({reason})" for bench, reason in NOT_RUN.items()) + ".",
         "",
