@@ -1,7 +1,10 @@
 // Lock and loss-of-lock detection, with the fb edge count that the band search shares.
 `timescale 1ps/1fs
 
-module tetvane_lock (
+module tetvane_lock #(
+  parameter logic [6:0] NEAR_CYCLES   = 7'd64,
+  parameter logic [5:0] WINDOW_CYCLES = 6'd32    // one count window, at most 32
+) (
   input  logic       ref_clk,
   input  logic       fb,
   input  logic       rst_n,
@@ -14,8 +17,7 @@ module tetvane_lock (
   output logic       lol_event
 );
 
-  localparam logic [6:0] NEAR_CYCLES = 7'd64;
-  localparam logic [4:0] LAST_PHASE  = 5'd31;
+  localparam logic [4:0] LAST_PHASE = 5'(WINDOW_CYCLES - 6'd1);
 
   // FB EDGE COUNT
   // Gray code, so a sample taken while it steps is off by one edge at most,
@@ -92,7 +94,7 @@ module tetvane_lock (
       lock         <= 1'b0;
       lol_event    <= lock && lost;
     end else begin
-      phase <= phase + 5'd1;
+      phase <= window_end ? 5'd0 : phase + 5'd1;
       if (window_end) begin
         window_start <= fb_edges;
         last_count   <= count;

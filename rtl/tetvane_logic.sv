@@ -1,7 +1,15 @@
 // Tetvane control logic: registers, sequencer, lock detection, reference watchdog and output switch control.
 `timescale 1ps/1fs
 
-module tetvane_logic (
+module tetvane_logic #(
+  // Wait lengths, in reference cycles except LOR_CYCLES (fb cycles). The
+  // product keeps these defaults, and only a transistor bench shortens them.
+  parameter logic [6:0] PRESET_CYCLES  = 7'd64,
+  parameter logic [6:0] RESTART_CYCLES = 7'd4,
+  parameter logic [6:0] NEAR_CYCLES    = 7'd64,
+  parameter logic [5:0] WINDOW_CYCLES  = 6'd32,
+  parameter logic [3:0] LOR_CYCLES     = 4'd8
+) (
   input  logic       rst_n,
   input  logic       \ref ,        // reference clock after the receiver (refo)
   input  logic       fb,
@@ -69,7 +77,7 @@ module tetvane_logic (
     .band_override (band_override)
   );
 
-  tetvane_sequencer sequencer (
+  tetvane_sequencer #(.PRESET_CYCLES(PRESET_CYCLES), .RESTART_CYCLES(RESTART_CYCLES)) sequencer (
     .ref_clk       (ref_clk),
     .rst_n         (rst_n),
     .mode          (mode),
@@ -96,7 +104,7 @@ module tetvane_logic (
     .tracking      (tracking)
   );
 
-  tetvane_lock lock_detector (
+  tetvane_lock #(.NEAR_CYCLES(NEAR_CYCLES), .WINDOW_CYCLES(WINDOW_CYCLES)) lock_detector (
     .ref_clk   (ref_clk),
     .fb        (fb),
     .rst_n     (rst_n),
@@ -108,7 +116,7 @@ module tetvane_logic (
     .lol_event (lol_event)
   );
 
-  tetvane_watchdog watchdog (
+  tetvane_watchdog #(.LOR_CYCLES(LOR_CYCLES)) watchdog (
     .ref_clk (ref_clk),
     .fb      (fb),
     .rst_n   (rst_n),

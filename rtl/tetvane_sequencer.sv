@@ -1,7 +1,10 @@
 // Sequencer: power, preset, band search, loop close, modes and recovery after a reference loss.
 `timescale 1ps/1fs
 
-module tetvane_sequencer (
+module tetvane_sequencer #(
+  parameter logic [6:0] PRESET_CYCLES  = 7'd64,  // C1 charged before the first count
+  parameter logic [6:0] RESTART_CYCLES = 7'd4    // the counter clears in four div2 edges
+) (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic [2:0] mode,
@@ -44,10 +47,8 @@ module tetvane_sequencer (
   localparam logic [1:0] SOURCE_REF = 2'd2;
 
   // TIMING IN REFERENCE CYCLES
-  localparam logic [6:0] PRESET_CYCLES  = 7'd64;
   localparam logic [6:0] SETTLE_CYCLES  = 7'd4;
   localparam logic [6:0] COUNT_CYCLES   = 7'd32;
-  localparam logic [6:0] RESTART_CYCLES = 7'd4;   // the counter clears in four div2 edges
   localparam logic [4:0] RETURN_CYCLES  = 5'd16;
 
   // BAND SEARCH

@@ -1,7 +1,9 @@
 // Loss-of-reference watchdog and pump release, clocked by the divided ring.
 `timescale 1ps/1fs
 
-module tetvane_watchdog (
+module tetvane_watchdog #(
+  parameter logic [3:0] LOR_CYCLES = 4'd8
+) (
   input  logic ref_clk,
   input  logic fb,
   input  logic rst_n,
@@ -16,7 +18,6 @@ module tetvane_watchdog (
   output logic starved      // reference absent for several fb cycles, seen on the reference
 );
 
-  localparam logic [3:0] LOR_CYCLES     = 4'd8;
   localparam logic [3:0] STARVED_CYCLES = 4'd5;  // fb runs up to four reference periods per edge in the search
 
   // REFERENCE EDGE COUNT
