@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd logic model table blocks plots wireload clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd clockswitch clockswitch-orders logic model table blocks plots wireload clean
 
 all: venv
 
@@ -38,8 +38,13 @@ pending:
 	@cat signoff/pending
 
 # SINGLE BENCHES AT ONE CORNER
-ring loop pump preset regulator pfd: venv
+ring loop pump preset regulator pfd clockswitch: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# every mode change the logic allows, on the clock-switch bench (CI runs a
+# compact set); about an hour of CPU at one corner
+clockswitch-orders: venv
+	CLOCKSWITCH_ORDERS=1 signoff sim $(CONFIG) clockswitch --corner $(CORNER)
 
 # the logic bench has no process corner; it runs at tt
 logic: venv

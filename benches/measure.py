@@ -719,3 +719,94 @@ def zero_crossing(x, y):
     if after > before + 1:
         return float(x[before + 1])
     return float(x[before] - y[before] * (x[after] - x[before]) / (y[after] - y[before]))
+
+
+# CLOCK OUTPUTS ACROSS MODE CHANGES
+
+def clock_phases(t, v, vdd, start=None):
+    """Every high and low phase of a clock output after start: (start times, widths).
+
+    Phases run between mid-swing crossings, so the partial phases before the
+    first crossing and after the last one are left out. An excursion that
+    leaves the bottom 10% of vdd (or the top 10%) and returns without reaching
+    mid-swing is a runt, and counts as a phase of zero width.
+    """
+    t, v = _samples("t", t, "v", v, minimum=2)
+    vdd = _positive("vdd", vdd)
+    if start is not None:
+        kept = t >= _number("start", start)
+        t, v = t[kept], v[kept]
+        if t.size < 2:
+            raise MeasureError(f"fewer than 2 samples after {start}")
+
+    # crossings in time order, each opening a phase
+    rises, falls = crossings(t, v, vdd / 2, "rise"), crossings(t, v, vdd / 2, "fall")
+    edges = np.sort(np.concatenate([rises, falls]))
+    starts, widths = list(edges[:-1]), list(np.diff(edges))
+
+    # Bands 0 to 3 from the bottom rail up. A run through band 1 between two
+    # runs in band 0, or through band 2 between runs in band 3, never
+    # reached mid-swing.
+    band = np.digitize(v, [0.1 * vdd, 0.5 * vdd, 0.9 * vdd])
+    change = np.flatnonzero(np.diff(band)) + 1
+    runs = np.concatenate([[0], change])
+    levels = band[runs]
+    for index in range(1, levels.size - 1):
+        if (levels[index - 1], levels[index], levels[index + 1]) in ((0, 1, 0), (3, 2, 3)):
+            starts.append(t[runs[index]])
+            widths.append(0.0)
+
+    order = np.argsort(starts, kind="stable")
+    return np.asarray(starts, dtype=float)[order], np.asarray(widths, dtype=float)[order]
+
+
+def off_rail_time(t, v, vdd, start, stop):
+    """Longest stretch within [start, stop] that v spends more than 10% of vdd away from both rails."""
+    t, v = _samples("t", t, "v", v, minimum=2)
+    vdd = _positive("vdd", vdd)
+    start, stop = _number("start", start), _number("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} is not inside the record {t[0]:.4g} to {t[-1]:.4g}")
+
+    # samples at the window's ends are interpolated, so a stretch is cut there
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(times, t, v)
+    off = (values > 0.1 * vdd) & (values < 0.9 * vdd)
+    longest, begun = 0.0, None
+    for index, away in enumerate(off):
+        if away and begun is None:
+            begun = times[index]
+        elif not away and begun is not None:
+            longest = max(longest, times[index] - begun)
+            begun = None
+    if begun is not None:
+        longest = max(longest, times[-1] - begun)
+    return float(longest)
+
+
+def read_wave_merged(path, names=None, resolution=1e-15):
+    """read_wave for a run with XSPICE events, in which ngspice writes several rows at one time.
+
+    Of rows less than resolution apart in time, the last is kept: the solution that the event
+    iterations settled on. The merged rows go to a file beside the original.
+    """
+    path = Path(path)
+    resolution = _positive("resolution", resolution)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    kept, last = [], None
+    for line in lines:
+        fields = line.split()
+        time = float(fields[0]) if fields and _is_number(fields[0]) else None
+        if time is not None and last is not None and kept and abs(time - last) < resolution:
+            kept[-1] = line
+            continue
+        if time is not None:
+            last = time
+        kept.append(line)
+    merged = path.with_name(path.stem + "_merged" + path.suffix)
+    merged.write_text("\n".join(kept) + "\n")
+    return read_wave(merged, names)

@@ -1,0 +1,526 @@
+#!/usr/bin/env python3
+"""Clock-switch bench: runt-free mode changes and known outputs after reset.
+
+Both clock switches, both output buffers (10 fF plus wire load) and the eight
+phase gates (1 fF pins) are transistors, connected as in the top level. The
+reference comes through the receiver from a 50 ohm source with 20 ps edges.
+The eight 4.0 GHz taps come from NAND drivers with the level shifter's
+strength, which stop high 1 ns after the logic's regulator enable falls and
+start 4 ns after it rises. The whole logic (rtl/tetvane_logic.sv) runs in
+Icarus through d_cosim, with fb a 250 MHz clock aligned with the reference and
+NEAR high while the taps run, and DN low.
+
+The logic enters through benches/clockswitch_logic.sv, which shortens its pure
+waits so that the runs fit the CPU budget: the preset wait from 64 reference
+cycles to 1, the counter restart from 4 to 1, the lock detector's NEAR run
+from 64 cycles to 2 and its count window from 32 cycles to 1, and the
+watchdog's loss-of-reference count from 8 fb cycles to 2. The switch
+control's own timing (its acknowledge synchronisers and the 16-cycle wait
+before a forced clear) is unchanged. The logic bench runs the full waits.
+
+CI runs two sequences at each corner. The first starts the loop in run mode
+and goes tap to reference (bypass), reference to tap (run), tap to off and
+back to tap (hold, then run through the counter restart), and then asserts
+RST_N while the taps run, which clears both tap sides as the ring stops. The
+second enters bypass while the ring starts (off to reference), writes
+power-down and stops the reference high before the reference side sees its
+select fall, so that the watchdog's LOR releases it, brings the reference
+back, and then goes off to reference and reference to off with the ring
+stopped. Together they pass through every change of an output's source that
+a mode change makes.
+
+With --orders (or CLOCKSWITCH_ORDERS=1) the bench runs every mode change the logic allows from every
+state it can reach (power-down, start, run and hold in lock, bypass with the
+ring on and off), the reference stopping low as well as high, and RST_N in
+every mode, as `make clockswitch-orders`. CI does not run these.
+"""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+REPO = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+import measure  # noqa: E402
+
+REF_PERIOD = 4e-9
+TAP_PERIOD = 250e-12
+FIRST_EDGE = 2e-9                 # first reference rise, mid-swing at the source
+RESET_FALL = 0.2e-9
+RESET_OFFSET = 1.1e-9             # RST_N moves this long after a reference rise
+RECEIVER_DELAY = 15e-12           # fb rises with refo, not with the source
+TAP_LEAD = 50e-12                 # the 180 degree tap leads refo by about the divider's delay
+MAX_STEP = 5e-12
+UNKNOWN_LIMIT = 50e-12            # more than twice the slowest output edge
+CHECK_WINDOW = 3.2e-9             # one reference edge and at least twelve tap cycles
+OUTPUTS = ("clk0", "clk90", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7")
+LOGIC_OUTPUTS = ("regen", "sel0tap", "sel0ref", "clr0tap", "clr0ref", "sel90tap", "sel90ref",
+                 "clr90tap", "clr90ref", "lock", "lor", "restart", "running")
+PINS = ("rst_n", "dn", "reg_we", "reg_addr1", "reg_addr0", "reg_wdata7", "reg_wdata6", "reg_wdata5",
+        "reg_wdata4", "reg_wdata3", "reg_wdata2", "reg_wdata1", "reg_wdata0")
+MODES = {"power_down": 0, "start": 1, "run": 2, "hold": 3, "bypass": 4}
+BAND_REGISTER = 3
+BAND_OVERRIDE = 0x08
+
+
+class BenchError(Exception):
+    """A simulation that did not run to its end, or a result the bench cannot judge."""
+
+
+# SEQUENCES
+
+@dataclass
+class Step:
+    action: str                   # reset, mode, band, stop_high, stop_low or wait
+    value: object = None
+    cycles: int = 1               # reference cycles until the next step
+    source: str = None            # what every output shows at the step's end (off, tap or ref), or None if the next step comes first
+    changes: list = field(default_factory=list)
+
+
+def reset(cycles=1):
+    return Step("reset", None, cycles, "off")
+
+
+def mode(name, cycles, source, *changes):
+    return Step("mode", name, cycles, source, list(changes))
+
+
+def band(value):
+    return Step("band", value | BAND_OVERRIDE, 1, "off")
+
+
+def wait(cycles, source, *changes):
+    return Step("wait", None, cycles, source, list(changes))
+
+
+# A step ends when the next one starts, but its outputs are judged until the
+# next step can first reach them: two cycles after a register write, which
+# the register, the sequencer and the switch control each delay by one.
+CI_SEQUENCES = {
+    "taps": [
+        reset(),
+        mode("bypass", 4, "ref", "off>ref"),
+        mode("run", 8, "tap", "ref>off", "off>tap"),
+        mode("hold", 1, "tap"),
+        mode("run", 2, "tap", "tap>off", "off>tap"),
+        mode("bypass", 4, "ref", "tap>ref"),
+        mode("run", 5, "tap", "ref>tap"),
+        Step("reset", None, 2, "off", ["tap>off", "rst_n_in_run", "stopped_ring_release"]),
+    ],
+    "reference": [
+        reset(),
+        mode("run", 1, "off"),
+        mode("bypass", 4, "ref", "off>ref"),
+        mode("power_down", 2, "ref"),
+        Step("stop_high", None, 4, "off", ["ref>off", "stopped_ref_release"]),
+    ],
+}
+
+
+def orders():
+    """Every mode change the logic allows, from every state it can reach, as separate runs.
+
+    These steps leave a cycle or two more than the CI set, so that a run is judged only after
+    the slower paths (start goes through the quiet wait) have settled.
+    """
+    locked_run = [reset(), band(6), mode("run", 9, "tap", "off>tap")]
+    locked_start = [reset(), band(6), mode("start", 10, "tap", "off>tap")]
+    bypass_off = [reset(), mode("bypass", 4, "ref", "off>ref")]
+    runs = {
+        "run_to_power_down": locked_run + [mode("power_down", 5, "off", "tap>off")],
+        "run_to_start": locked_run + [mode("start", 15, "tap", "tap>off", "off>tap")],
+        "run_to_hold_to_bypass": locked_run + [mode("hold", 1, "tap"), mode("bypass", 5, "ref", "tap>ref"),
+                                               mode("hold", 6, "tap", "ref>tap")],
+        "run_to_hold_to_power_down": locked_run + [mode("hold", 1, "tap"), mode("power_down", 5, "off", "tap>off")],
+        "run_to_hold_to_start": locked_run + [mode("hold", 1, "tap"),
+                                              mode("start", 15, "tap", "tap>off", "off>tap")],
+        "start_to_run_to_bypass": locked_start + [mode("run", 1, "tap"), mode("bypass", 5, "ref", "tap>ref"),
+                                                  mode("start", 17, "tap", "ref>off", "off>tap")],
+        "start_to_hold_to_run": locked_start + [mode("hold", 1, "tap"),
+                                                mode("run", 4, "tap", "tap>off", "off>tap"),
+                                                mode("power_down", 5, "off", "tap>off")],
+        "start_to_bypass_to_power_down": locked_start + [mode("bypass", 5, "ref", "tap>ref"),
+                                                         mode("power_down", 6, "off", "ref>off")],
+        "bypass_to_run_to_hold": bypass_off + [mode("run", 9, "tap", "ref>off", "off>tap"),
+                                               mode("hold", 1, "tap"), mode("bypass", 5, "ref", "tap>ref"),
+                                               mode("run", 7, "tap", "ref>tap")],
+        "bypass_to_start": [reset(), band(6), mode("bypass", 4, "ref", "off>ref"),
+                            mode("start", 17, "tap", "ref>off", "off>tap")],
+        "bypass_to_hold_to_power_down": bypass_off + [mode("hold", 3, "off", "ref>off"),
+                                                      mode("bypass", 4, "ref", "off>ref"),
+                                                      mode("power_down", 6, "off", "ref>off")],
+        "bypass_in_preset_to_run": [reset(), mode("run", 1, "off"), mode("bypass", 4, "ref", "off>ref"),
+                                    mode("run", 7, "tap", "ref>tap")],
+        "bypass_stop_low": [reset(), mode("run", 1, "off"), mode("bypass", 4, "ref", "off>ref"),
+                            mode("power_down", 2, "ref"),
+                            Step("stop_low", None, 4, "off", ["ref>off", "stopped_ref_release"])],
+        "reset_in_bypass": bypass_off + [Step("reset", None, 2, "off", ["ref>off", "rst_n_in_bypass"])],
+        "reset_in_hold": locked_run + [mode("hold", 1, "tap"),
+                                       Step("reset", None, 2, "off", ["tap>off", "rst_n_in_hold"])],
+        "reset_in_start": [reset(), band(6), mode("start", 3, "off"),
+                           Step("reset", None, 2, "off", ["rst_n_in_start"])],
+    }
+    runs.update(CI_SEQUENCES)
+    return runs
+
+
+# STIMULUS
+
+def edge_time(cycle):
+    return FIRST_EDGE + cycle * REF_PERIOD
+
+
+def reset_release(start, cycles):
+    return edge_time(start + cycles) - REF_PERIOD / 4
+
+
+def schedule(steps):
+    """Start cycle of every step and the cycle at which the run ends."""
+    starts, cycle = [], 0
+    for step in steps:
+        starts.append(cycle)
+        cycle += step.cycles
+    return starts, cycle
+
+
+def pin_rows(steps, starts):
+    """d_source rows for RST_N, DN and the register port, all changing between reference edges."""
+    changes = [(0.0, "rst_n", 1), (RESET_FALL, "rst_n", 0)]
+    for step, start in zip(steps, starts):
+        if step.action == "reset":
+            if start:
+                changes.append((edge_time(start) + RESET_OFFSET, "rst_n", 0))
+            changes.append((reset_release(start, step.cycles), "rst_n", 1))
+        elif step.action in ("mode", "band"):
+            address, data = (0, MODES[step.value]) if step.action == "mode" else (BAND_REGISTER, step.value)
+            present, remove = edge_time(start) - REF_PERIOD / 4, edge_time(start) + REF_PERIOD / 4
+            bits = {"reg_we": 1, "reg_addr1": address >> 1 & 1, "reg_addr0": address & 1}
+            bits.update({f"reg_wdata{bit}": data >> bit & 1 for bit in range(8)})
+            changes += [(present, name, value) for name, value in bits.items()]
+            changes += [(remove, name, 0) for name in bits]
+    state = dict.fromkeys(PINS, 0)
+    rows = []
+    for time in sorted({change[0] for change in changes}):
+        for when, name, value in changes:
+            if when == time:
+                state[name] = value
+        rows.append(f"{time:.6e} " + " ".join(f"{state[name]}s" for name in PINS))
+    return "\n".join(rows) + "\n"
+
+
+def reference_source(steps, starts, stop, vdd):
+    """PWL points of the reference source: 20 ps edges, held high or low where a step stops it."""
+    held = []
+    for step, start in zip(steps, starts):
+        end = start + step.cycles
+        if step.action == "stop_high":
+            held.append((edge_time(start) + 1e-12, edge_time(end) - REF_PERIOD / 2 - 1e-12))
+        elif step.action == "stop_low":
+            held.append((edge_time(start) + REF_PERIOD / 2 + 1e-12, edge_time(end) - 1e-12))
+    points, level, cycle = [(0.0, 0.0)], 0.0, 0
+    while edge_time(cycle) < stop:
+        for middle, target in ((edge_time(cycle), vdd), (edge_time(cycle) + REF_PERIOD / 2, 0.0)):
+            if middle < stop and not any(low < middle < high for low, high in held):
+                points += [(middle - 10e-12, level), (middle + 10e-12, target)]
+                level = target
+        cycle += 1
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+def feedback_rows(stop):
+    rows, cycle = ["0 0s"], 0
+    while edge_time(cycle) < stop:
+        rise = edge_time(cycle) + RECEIVER_DELAY
+        rows += [f"{rise:.6e} 1s", f"{rise + REF_PERIOD / 2:.6e} 0s"]
+        cycle += 1
+    return "\n".join(rows) + "\n"
+
+
+def stimulus(steps, stop, vdd, max_step):
+    starts, _ = schedule(steps)
+    tap_first = (FIRST_EDGE + RECEIVER_DELAY - TAP_LEAD - 4 * TAP_PERIOD / 8) % TAP_PERIOD
+    values = {"tapperiod": TAP_PERIOD, "tapfirst": tap_first, "ringstart": 4e-9, "ringstop": 1e-9,
+              "tmax": max_step, "tstop": stop}
+    text = "".join(f".param {name}={value:.6e}\n" for name, value in values.items())
+    return text + f"Vref refsource 0 pwl({reference_source(steps, starts, stop, vdd)})\n"
+
+
+# SIMULATION
+
+def corner():
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD")
+    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+    if missing:
+        raise BenchError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " unset")
+    pdk = os.environ.get("PDK_ROOT")
+    osdi = Path(pdk or "") / "asap7/models/osdi/bsimcmg.osdi"
+    if not pdk or not osdi.is_file():
+        raise BenchError(f"no OSDI model at {osdi} (PDK_ROOT {pdk!r})")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "cells": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "osdi": osdi,
+    }
+
+
+def compile_logic(env):
+    target = env["dir"] / "clockswitch_logic"
+    sources = sorted(str(path) for path in (REPO / "rtl").glob("tetvane_*.sv"))
+    command = ["iverilog", "-g2012", "-I", str(REPO / "rtl"), "-s", "clockswitch_logic", "-o", str(target),
+               *sources, str(BENCHES / "clockswitch_logic.sv")]
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError(f"iverilog failed: {run.stderr.strip()}")
+    return target
+
+
+def read_events(path):
+    """The logic's outputs from eprint: a list of (time, {name: 0, 1 or None}) at each change."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no event print of the logic's outputs ({error})") from None
+    rows = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != len(LOGIC_OUTPUTS) + 1:
+            continue
+        try:
+            time = float(fields[0])
+        except ValueError:
+            continue
+        states = {name: {"0": 0, "1": 1}.get(value[0]) for name, value in zip(LOGIC_OUTPUTS, fields[1:])}
+        rows.append((time, states))
+    if not rows:
+        raise BenchError(f"{path}: no events of the logic's outputs")
+    return rows
+
+
+def logic_state(events, time):
+    state = events[0][1]
+    for when, states in events:
+        if when > time:
+            break
+        state = states
+    return state
+
+
+def simulate(env, name, steps, max_step, logic, again=True):
+    folder = env["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    starts, _ = schedule(steps)
+    stop = run_end(steps)
+    if not again:
+        return finished(name, steps, starts, stop, folder, 0.0)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+    (folder / "header.spice").write_text(env["header"])
+    (folder / "cells.spice").write_text(env["cells"])
+    (folder / "stimulus.spice").write_text(stimulus(steps, stop, env["vdd"], max_step))
+    (folder / "pins.txt").write_text(pin_rows(steps, starts))
+    (folder / "feedback.txt").write_text(feedback_rows(stop))
+    shutil.copy(BENCHES / "clockswitch.sp", folder / "clockswitch.sp")
+    shutil.copy(logic, folder / "clockswitch_logic")
+    for old in ("wave.txt", "events.txt"):
+        if (folder / old).exists():
+            (folder / old).unlink()
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "clockswitch.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exit code {code}, see {folder / 'ngspice.log'}")
+    return finished(name, steps, starts, stop, folder, usage.ru_utime + usage.ru_stime)
+
+
+def finished(name, steps, starts, stop, folder, cpu):
+    data = measure.read_wave_merged(folder / "wave.txt", ["time", *(f"v({output})" for output in OUTPUTS)])
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: ngspice stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
+    events = read_events(folder / "events.txt")
+    return {"name": name, "steps": steps, "starts": starts, "stop": stop, "data": data, "events": events,
+            "cpu_s": cpu}
+
+
+# CHECKS AND FIGURES
+
+def lag(step):
+    """How long after a step starts it can first move an output."""
+    if step.action in ("mode", "band"):
+        return 2 * REF_PERIOD
+    return RESET_OFFSET if step.action == "reset" else 0.0
+
+
+def judged_until(steps, starts, index):
+    """End of the window in which step index is judged: before the next step can act."""
+    if index + 1 == len(steps):
+        return run_end(steps)
+    return edge_time(starts[index + 1]) + lag(steps[index + 1])
+
+
+def run_end(steps):
+    return round(edge_time(sum(step.cycles for step in steps)), 15)
+
+
+def output_source(t, v, vdd, start, stop):
+    """off, tap, ref or None: what one output shows from start to stop."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no samples from {start:.4g} to {stop:.4g}")
+    edges = np.sort(np.concatenate([measure.crossings(t[inside], v[inside], vdd / 2, edge) for edge in ("rise", "fall")]))
+    if edges.size == 0:
+        return "off" if np.max(v[inside]) < 0.1 * vdd else None
+    if edges.size <= 2 and np.all(np.diff(edges) > REF_PERIOD / 4):
+        return "ref"
+    gaps = np.diff(np.concatenate([[start], edges, [stop]]))
+    return "tap" if np.all(gaps < 0.75 * TAP_PERIOD) else None
+
+
+def check_run(env, result):
+    """Each step against what it should show; raises where the logic or an output did otherwise."""
+    vdd, data, events = env["vdd"], result["data"], result["events"]
+    steps, starts, t = result["steps"], result["starts"], data["time"]
+    selects = {"off": (0, 0), "tap": (1, 0), "ref": (0, 1)}
+    reset_acted = next((time for time, state in events if state["clr0tap"] == 1 and state["clr90ref"] == 1), None)
+    if reset_acted is None or reset_acted > RESET_FALL + 0.1e-9:
+        raise BenchError(f"{result['name']}: the logic's clears never followed RST_N")
+    for index, (step, start) in enumerate(zip(steps, starts)):
+        if step.source is None:
+            continue
+        stop = judged_until(steps, starts, index)
+        begin = stop - CHECK_WINDOW
+        state = logic_state(events, begin)
+        unknown = [name for name, value in state.items() if value is None]
+        if unknown:
+            raise BenchError(f"{result['name']}: logic outputs {', '.join(unknown)} unknown at {begin * 1e9:.1f} ns")
+        want = selects[step.source]
+        if (state["sel0tap"], state["sel0ref"]) != want or (state["sel90tap"], state["sel90ref"]) != want:
+            raise BenchError(f"{result['name']}: selects at {begin * 1e9:.1f} ns are not those of {step.source} "
+                             f"after {step.action} {step.value or ''}")
+        for output in OUTPUTS:
+            expected = step.source if output.startswith("clk") or step.source != "ref" else "off"
+            seen = output_source(t, data[f"v({output})"], vdd, begin, stop)
+            if seen != expected:
+                raise BenchError(f"{result['name']}: {output} shows {seen} and not {expected} from "
+                                 f"{begin * 1e9:.1f} to {stop * 1e9:.1f} ns")
+
+        # The stopped reference side must be cleared by LOR while the reference is held.
+        if step.action.startswith("stop_"):
+            held_until = edge_time(start + step.cycles) - REF_PERIOD / 2
+            cleared = [time for time, state in events
+                       if edge_time(start) < time < held_until and state["lor"] and state["clr0ref"]
+                       and state["clr90ref"]]
+            if not cleared:
+                raise BenchError(f"{result['name']}: LOR did not clear the reference sides while the reference "
+                                 f"was held from {edge_time(start) * 1e9:.1f} to {held_until * 1e9:.1f} ns")
+    return reset_acted
+
+
+def windows(result):
+    """Sample windows for known levels: during the power-on reset and at the end of each step."""
+    steps, starts = result["steps"], result["starts"]
+    spans = [(RESET_FALL + 0.8e-9, reset_release(0, steps[0].cycles))]
+    for index, step in enumerate(steps):
+        if step.source is not None:
+            stop = judged_until(steps, starts, index)
+            spans.append((stop - CHECK_WINDOW, stop))
+    return spans
+
+
+def figures(env, results):
+    vdd = env["vdd"]
+    shortest, where, unknown, changes = np.inf, None, set(), {}
+    for result in results:
+        reset_acted = check_run(env, result)
+        data = result["data"]
+        for output in OUTPUTS:
+            v = data[f"v({output})"]
+            starts, widths = measure.clock_phases(data["time"], v, vdd, start=reset_acted)
+            if widths.size and widths.min() < shortest:
+                index = int(np.argmin(widths))
+                shortest, where = widths[index], (result["name"], output, starts[index])
+            for low, high in windows(result):
+                if measure.off_rail_time(data["time"], v, vdd, low, high) > UNKNOWN_LIMIT:
+                    unknown.add(output)
+                    print(f"{result['name']}: {output} off the rails from {low * 1e9:.1f} to {high * 1e9:.1f} ns",
+                          file=sys.stderr)
+        for step in result["steps"]:
+            for change in step.changes:
+                changes[change] = changes.get(change, 0) + 1
+    if where is None:
+        raise BenchError("no output made a single phase")
+    print(f"shortest phase: {result_text(where)}", file=sys.stderr)
+    return shortest, unknown, changes
+
+
+def result_text(where):
+    name, output, time = where
+    return f"{output} in run {name} at {time * 1e9:.3f} ns"
+
+
+def total_cpu():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def emit(name, value, fmt="{:.4g}"):
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--orders", action="store_true", help="every order the logic allows, not the CI set")
+    parser.add_argument("--only", help="comma-separated run names")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in seconds")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--measure-only", action="store_true", help="measure the waveforms of an earlier run")
+    args = parser.parse_args()
+    every = args.orders or os.environ.get("CLOCKSWITCH_ORDERS", "") not in ("", "0")
+    sequences = orders() if every else CI_SEQUENCES
+    if args.only:
+        wanted = args.only.split(",")
+        unknown = [name for name in wanted if name not in sequences]
+        if unknown:
+            print(f"error: no run {', '.join(unknown)}", file=sys.stderr)
+            return 1
+        sequences = {name: sequences[name] for name in wanted}
+    try:
+        env = corner()
+        logic = compile_logic(env)
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(lambda item: simulate(env, item[0], item[1], args.max_step, logic,
+                                                          not args.measure_only),
+                                    sequences.items()))
+        shortest, unknown, changes = figures(env, results)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    emit("min_phase_pct", 100 * shortest / TAP_PERIOD)
+    emit("unknown_outputs", len(unknown), "{:d}")
+    emit("changes", sum(changes.values()), "{:d}")
+    for change, count in sorted(changes.items()):
+        emit("change_" + change.replace(">", "_to_"), count, "{:d}")
+    for result in results:
+        emit(f"{result['name']}_cpu_min", result["cpu_s"] / 60)
+    emit("cpu_min", total_cpu() / 60)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
