@@ -10,29 +10,36 @@ start 4 ns after it rises. The whole logic (rtl/tetvane_logic.sv) runs in
 Icarus through d_cosim, with fb a 250 MHz clock aligned with the reference and
 NEAR high while the taps run, and DN low.
 
+The maximum time step is 5 ps, 50 steps a tap cycle. It was compared once
+with 1.5 ps at tt on the order bypass_in_preset_to_run (54 ns, 2.2 against
+6.2 CPU minutes): the same phases on every output, the shortest within
+0.3 ps, no phase width more than 1.0 ps apart (0.4% of the tap period) and
+no edge more than 1.3 ps apart.
+
 The logic enters through benches/clockswitch_logic.sv, which shortens its pure
 waits so that the runs fit the CPU budget: the preset wait from 64 reference
 cycles to 1, the counter restart from 4 to 1, the lock detector's NEAR run
 from 64 cycles to 2 and its count window from 32 cycles to 1, and the
-watchdog's loss-of-reference count from 8 fb cycles to 2. The switch
-control's own timing (its acknowledge synchronisers and the 16-cycle wait
-before a forced clear) is unchanged. The logic bench runs the full waits.
+watchdog's loss-of-reference count from 8 fb cycles to 2 (at 1 it counts the
+first fb cycle after a counter restart as missing). The switch control's own
+timing (its acknowledge synchronisers and the 16-cycle wait before a forced
+clear) is unchanged. The logic bench runs the full waits.
 
-CI runs two sequences at each corner. The first starts the loop in run mode
-and goes tap to reference (bypass), reference to tap (run), tap to off and
-back to tap (hold, then run through the counter restart), and then asserts
-RST_N while the taps run, which clears both tap sides as the ring stops. The
-second enters bypass while the ring starts (off to reference), writes
-power-down and stops the reference high before the reference side sees its
-select fall, so that the watchdog's LOR releases it, brings the reference
-back, and then goes off to reference and reference to off with the ring
-stopped. Together they pass through every change of an output's source that
-a mode change makes.
+CI runs two sequences at each corner. The first enters bypass with the ring
+off (off to reference), then run (reference to off, and off to tap once
+locked), hold and run (tap to off and back through the counter restart),
+bypass (tap to reference) and run (reference to tap), and asserts RST_N with
+the taps running, which clears both tap sides as the ring stops. The second
+writes run and then bypass while the ring starts (off to reference), writes
+power-down and stops the reference high just after the reference sides'
+selects fall, so that the watchdog's LOR releases them. Together they pass
+through every change of an output's source that a mode change makes.
 
-With --orders (or CLOCKSWITCH_ORDERS=1) the bench runs every mode change the logic allows from every
-state it can reach (power-down, start, run and hold in lock, bypass with the
-ring on and off), the reference stopping low as well as high, and RST_N in
-every mode, as `make clockswitch-orders`. CI does not run these.
+With --orders (or CLOCKSWITCH_ORDERS=1) the bench runs every mode change the
+logic allows from every state it can reach (power-down, start, run and hold
+in lock, bypass with the ring on and off), the reference stopping low as
+well as high, and RST_N in bypass, hold and start, as `make
+clockswitch-orders`. CI does not run these.
 """
 
 import argparse
@@ -55,6 +62,8 @@ import measure  # noqa: E402
 REF_PERIOD = 4e-9
 TAP_PERIOD = 250e-12
 FIRST_EDGE = 2e-9                 # first reference rise, mid-swing at the source
+# RST_N starts high and falls just after time zero, because d_cosim passes no
+# event for a level held from the start and the fb-side flops stay unknown.
 RESET_FALL = 0.2e-9
 RESET_OFFSET = 1.1e-9             # RST_N moves this long after a reference rise
 RECEIVER_DELAY = 15e-12           # fb rises with refo, not with the source
@@ -122,7 +131,7 @@ CI_SEQUENCES = {
         mode("run", 1, "off"),
         mode("bypass", 4, "ref", "off>ref"),
         mode("power_down", 2, "ref"),
-        Step("stop_high", None, 4, "off", ["ref>off", "stopped_ref_release"]),
+        Step("stop_high", None, 6, "off", ["ref>off", "stopped_ref_release"]),
     ],
 }
 
@@ -163,7 +172,7 @@ def orders():
                                     mode("run", 7, "tap", "ref>tap")],
         "bypass_stop_low": [reset(), mode("run", 1, "off"), mode("bypass", 4, "ref", "off>ref"),
                             mode("power_down", 2, "ref"),
-                            Step("stop_low", None, 4, "off", ["ref>off", "stopped_ref_release"])],
+                            Step("stop_low", None, 6, "off", ["ref>off", "stopped_ref_release"])],
         "reset_in_bypass": bypass_off + [Step("reset", None, 2, "off", ["ref>off", "rst_n_in_bypass"])],
         "reset_in_hold": locked_run + [mode("hold", 1, "tap"),
                                        Step("reset", None, 2, "off", ["tap>off", "rst_n_in_hold"])],
@@ -440,18 +449,29 @@ def windows(result):
     return spans
 
 
+def reset_spans(result):
+    """From each RST_N assertion after the power-on reset to the end of its step."""
+    return [(edge_time(start) + RESET_OFFSET - TAP_PERIOD, edge_time(start + step.cycles))
+            for index, (step, start) in enumerate(zip(result["steps"], result["starts"]))
+            if index and step.action == "reset"]
+
+
 def figures(env, results):
+    """Shortest phase (overall, and away from RST_N), outputs off the rails, and the changes run."""
     vdd = env["vdd"]
-    shortest, where, unknown, changes = np.inf, None, set(), {}
+    shortest = {"all": (np.inf, None), "no_reset": (np.inf, None)}
+    unknown, changes = set(), {}
     for result in results:
         reset_acted = check_run(env, result)
-        data = result["data"]
+        data, spans = result["data"], reset_spans(result)
         for output in OUTPUTS:
             v = data[f"v({output})"]
             starts, widths = measure.clock_phases(data["time"], v, vdd, start=reset_acted)
-            if widths.size and widths.min() < shortest:
-                index = int(np.argmin(widths))
-                shortest, where = widths[index], (result["name"], output, starts[index])
+            away = np.array([not any(low <= time <= high for low, high in spans) for time in starts], dtype=bool)
+            for key, kept in (("all", np.ones(widths.size, dtype=bool)), ("no_reset", away)):
+                if np.any(kept) and widths[kept].min() < shortest[key][0]:
+                    index = np.flatnonzero(kept)[np.argmin(widths[kept])]
+                    shortest[key] = (widths[index], (result["name"], output, starts[index]))
             for low, high in windows(result):
                 if measure.off_rail_time(data["time"], v, vdd, low, high) > UNKNOWN_LIMIT:
                     unknown.add(output)
@@ -460,9 +480,11 @@ def figures(env, results):
         for step in result["steps"]:
             for change in step.changes:
                 changes[change] = changes.get(change, 0) + 1
-    if where is None:
+    if shortest["all"][1] is None:
         raise BenchError("no output made a single phase")
-    print(f"shortest phase: {result_text(where)}", file=sys.stderr)
+    for key, (width, where) in shortest.items():
+        if where is not None:
+            print(f"shortest phase ({key}): {width * 1e12:.1f} ps, {result_text(where)}", file=sys.stderr)
     return shortest, unknown, changes
 
 
@@ -511,7 +533,9 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    emit("min_phase_pct", 100 * shortest / TAP_PERIOD)
+    emit("min_phase_pct", 100 * shortest["all"][0] / TAP_PERIOD)
+    if shortest["no_reset"][1] is not None:
+        emit("min_phase_without_rst_n_pct", 100 * shortest["no_reset"][0] / TAP_PERIOD)
     emit("unknown_outputs", len(unknown), "{:d}")
     emit("changes", sum(changes.values()), "{:d}")
     for change, count in sorted(changes.items()):

@@ -51,7 +51,7 @@ module clockswitch_logic (
     .RESTART_CYCLES (7'd1),
     .NEAR_CYCLES    (7'd2),
     .WINDOW_CYCLES  (6'd1),
-    .LOR_CYCLES     (4'd1)
+    .LOR_CYCLES     (4'd2)
   ) logic_under_test (
     .rst_n     (rst_n),
     .\ref      (refo),

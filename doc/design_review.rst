@@ -120,14 +120,17 @@ row says so, and the part stands in signoff/pending.
      - Outputs off and acknowledged before the regulator and bias go off.
        Forced clear of a side whose clock has stopped.
      - Outputs bench shows the forced clear. Logic bench cases power_down and
-       power_down_stopped_tap check the order. The clockswitch bench on
-       transistors does not exist yet.
+       power_down_stopped_tap check the order. The clockswitch bench runs
+       both switches on transistors with the logic, including power-down with
+       the reference stopped high (released by LOR) and RST_N with the taps
+       running, which cuts CLK90 (open, see the design failures).
    * - DR12
      - PH[7:0] ungated, passing start-up and band steps to the pins.
      - major
      - Eight latch-based gates enabled with CLK0's switch.
      - The gates are in the loop deck, so their load and delay are in every
-       loop figure. The clockswitch bench does not exist yet.
+       loop figure. The clockswitch bench measures every PH phase across the
+       mode changes.
    * - DR13
      - Register writes while running leave the loop at a band that cannot
        reach the target.

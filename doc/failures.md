@@ -176,3 +176,11 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 **Model against the loop runs, with the detector's charge.** With the charge per cycle in the parameter file the model meets the phase-step runs (15.6% at tt on the whole transistor loop, 19.7% at ss_hot and 7.6% at ff_cold on the settling runs) and the frequency step at ss_hot (13.2%), but misses the frequency step at tt by 37.4% (64.4% before each response's mean before the step is taken off). Both runs start at the whole deck's lock voltage, 0.3775 V, where the model's ring table for band 6 runs 600 ppm slow; the model's own lock voltage is 0.1 mV higher. From aligned edges the model's feedback then drifts to 6 ps late in the 20 cycles before the step while the transistor loop stays within 1 ps, and the 0.1% step is only 1.7 times that frequency error. The table's points come from the ring bench's circuit, which runs slower than the whole deck by about 0.1 mV of VC at 4 GHz; why is not traced, and its dummy tap loads, lighter than the prescaler's clock pin, would move it the other way. At ff_cold the two responses agree before the step, and after it the settling run's error peaks at 11.0 ps against the model's 16.6 ps (61.7%); that cause is not traced either. Second recorded attempt at this row.
 
 **Phase-step run length from a model that was not in lock.** The loop bench sized the tt phase-step run from the model started at the whole deck's lock voltage, where the model's ring table runs 600 ppm slow, so the model's error overshot to +15 ps and took 31 to 36 cycles to stay within 12.5 ps; after the detector's skews moved to 5 ps steps, a 0.1 mV change made it 51 cycles (about 30 CPU minutes for the run). The model now starts at its own lock voltage for this estimate, a pure phase step as the circuit's is, which gives 11 cycles at tt and leaves ss_hot (18) and ff_cold (8) where they were.
+
+## Clock switch on transistors
+
+These came with the clockswitch bench: both clock switches, both output buffers and the eight phase gates on transistors, the logic in Icarus through d_cosim.
+
+**RST_N during run cuts CLK90.** With the taps running, RST_N clears both tap sides at once, and the forced clear pulls entap low within about 50 ps. When it lands early in a high phase, the output falls straight away. At tt the clear reached CLK90's switch just as CLK90 rose, and CLK90 fell 53 ps later, a phase of 21.3% of the 250 ps tap period (22.9% at ss_hot). Every other change in the same runs gives at least 48% (the phase gates latch their enable, so PH[7:0] finish their phase). The clear is asynchronous because a side whose clock has stopped can only be released that way, and the logic bench requires every output known during reset with no clock, so the logic cannot wait for the deselect first. Not fixed: the switch would need its entap clear held off while its clock is high and still running, for example by a delay of more than half a tap period on the clear path that a stopped tap outlasts. runt_free stays on the pending list.
+
+**Lock count window fixed at 32 cycles.** The lock detector ended a count window when its 5-bit phase counter reached LAST_PHASE, but the counter wrapped at 32 on its own, so a shorter window only moved the window's end. The counter now restarts at the end of each window, which is the same behaviour at the default of 32 cycles.
