@@ -131,7 +131,7 @@ CI_SEQUENCES = {
         mode("run", 1, "off"),
         mode("bypass", 4, "ref", "off>ref"),
         mode("power_down", 2, "ref"),
-        Step("stop_high", None, 6, "off", ["ref>off", "stopped_ref_release"]),
+        Step("stop_high", None, 7, "off", ["ref>off", "stopped_ref_release"]),
     ],
 }
 
@@ -172,7 +172,7 @@ def orders():
                                     mode("run", 7, "tap", "ref>tap")],
         "bypass_stop_low": [reset(), mode("run", 1, "off"), mode("bypass", 4, "ref", "off>ref"),
                             mode("power_down", 2, "ref"),
-                            Step("stop_low", None, 6, "off", ["ref>off", "stopped_ref_release"])],
+                            Step("stop_low", None, 7, "off", ["ref>off", "stopped_ref_release"])],
         "reset_in_bypass": bypass_off + [Step("reset", None, 2, "off", ["ref>off", "rst_n_in_bypass"])],
         "reset_in_hold": locked_run + [mode("hold", 1, "tap"),
                                        Step("reset", None, 2, "off", ["tap>off", "rst_n_in_hold"])],
