@@ -12,9 +12,9 @@ NEAR high while the taps run, and DN low.
 
 The maximum time step is 5 ps, 50 steps a tap cycle. It was compared once
 with 1.5 ps at tt on the order bypass_in_preset_to_run (54 ns, 2.2 against
-6.2 CPU minutes): the same phases on every output, the shortest within
-0.3 ps, no phase width more than 1.0 ps apart (0.4% of the tap period) and
-no edge more than 1.3 ps apart.
+6.2 CPU minutes), before the switch's enable clear was delayed: the same
+phases on every output, the shortest within 0.3 ps, no phase width more than
+1.0 ps apart (0.4% of the tap period) and no edge more than 1.3 ps apart.
 
 The logic enters through benches/clockswitch_logic.sv, which shortens its pure
 waits so that the runs fit the CPU budget: the preset wait from 64 reference

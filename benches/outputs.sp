@@ -271,10 +271,12 @@ let ph_min_phase_pct = 100*ph_shortest/tp
 
 * FORCED CLEAR
 * The tap stops high at 25.13 ns with the tap side on, clrtap is high from 26
-* to 28 ns, and the reference side must then take over.
-meas tran acktap_cleared find v(acktap) at=27n > /dev/null
+* to 28 ns, and the reference side must then take over. The static clear of
+* a stopped tap waits about 1 ns for its delayed copy of clrtap, so the
+* cleared state is taken 1.8 ns into the clear.
+meas tran acktap_cleared find v(acktap) at=27.8n > /dev/null
 meas tran acktap_after find v(acktap) at=29n > /dev/null
-meas tran clk_cleared find v(clk) at=27n > /dev/null
+meas tran clk_cleared find v(clk) at=27.8n > /dev/null
 meas tran ackref_final find v(ackref) at=33.9n > /dev/null
 meas tran clk_final find v(clk) at=33.9n > /dev/null
 let clr_release = (acktap_cleared lt low) and (acktap_after lt low) and (clk_cleared lt low) and (ackref_final gt high) and (clk_final gt high)

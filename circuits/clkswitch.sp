@@ -43,12 +43,17 @@ Ntap2_clear acktap clrtap vss vss nmos_slvt l=20n nfin=3 asej={3*ad} adej={3*ad}
 Ntap1_hold tap1_n acktap vdd vdd pmos_rvt l=80n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ long channel: weak keeper
 * The static clear of entap waits for a delayed copy of clrtap, so that a
 * running tap first drops entap through the cleared flops in its low phase,
-* as a deselect does, and only a stopped tap is cleared by force. The release
-* is not delayed.
+* as a deselect does, and only a stopped tap is cleared by force. The copy is
+* squared by two inverters, because a slow gate makes entap fall slowly
+* through the phase gates' latches. The release is not delayed.
 Ntap_enable_clear entap clrtap tap_clear_stack vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: stacked pair, as strong as the old 2-fin clear
 Ntap_enable_late tap_clear_stack clrtap_late vss vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: stacked pair, as strong as the old 2-fin clear
-Rtap_clear_delay clrtap clrtap_late {30k*rscale} $ 3 ns with the capacitor, so that a running tap drops entap first
-Ctap_clear_delay clrtap_late vss {100f*cscale}
+Rtap_clear_delay clrtap clrtap_slow {15k*rscale} $ about 1 ns to the inverter's threshold with the capacitor, several tap periods
+Ctap_clear_delay clrtap_slow vss {100f*cscale}
+Ntap_late_n1 clrtap_slow_n clrtap_slow vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: drives one inverter
+Ntap_late_p1 clrtap_slow_n clrtap_slow vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: drives one inverter
+Ntap_late_n2 clrtap_late clrtap_slow_n vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: a fast edge on the 4-fin clear
+Ntap_late_p2 clrtap_late clrtap_slow_n vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: a fast edge on the 4-fin clear
 * The phase 4 gate opens as tap rises and shares its latch charge with
 * entap, so entap is held high from tap_gated_n through the high phase.
 Ntap_enable_hold entap tap_gated_n vdd vdd pmos_slvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: refills entap within a few ps
@@ -81,11 +86,15 @@ Nref2_out_n enref ref2_eval vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad
 Nref1_clear ref1_eval clrref vss vss nmos_slvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: beats the evaluate stack
 Nref2_clear ackref clrref vss vss nmos_slvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: beats the master pull-up
 Nref1_hold ref1_n ackref vdd vdd pmos_rvt l=80n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ long channel: weak keeper
-* The same for the reference side, with a longer delay.
+* The same for the reference side, with a delay over a reference half period.
 Nref_enable_clear enref clrref ref_clear_stack vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: stacked pair, as strong as the old 2-fin clear
 Nref_enable_late ref_clear_stack clrref_late vss vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: stacked pair, as strong as the old 2-fin clear
-Rref_clear_delay clrref clrref_late {60k*rscale} $ 6 ns with the capacitor, so that a cut reference phase still lasts over 1 ns
-Cref_clear_delay clrref_late vss {100f*cscale}
+Rref_clear_delay clrref clrref_slow {40k*rscale} $ about 2.8 ns to the inverter's threshold with the capacitor
+Cref_clear_delay clrref_slow vss {100f*cscale}
+Nref_late_n1 clrref_slow_n clrref_slow vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: drives one inverter
+Nref_late_p1 clrref_slow_n clrref_slow vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: drives one inverter
+Nref_late_n2 clrref_late clrref_slow_n vss vss nmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: a fast edge on the 4-fin clear
+Nref_late_p2 clrref_late clrref_slow_n vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: a fast edge on the 4-fin clear
 
 * CLOCK PATH
 Ngate_tap_n1 tap_gated_n tap tap_gated_down vss nmos_slvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: stacked pair on the tap edge
@@ -133,4 +142,8 @@ Cw_ref_gated_down ref_gated_down vss {0.15f*cscale*wscale}
 Cw_out_down out_down vss {0.15f*cscale*wscale}
 Cw_tap_clear_stack tap_clear_stack vss {0.15f*cscale*wscale}
 Cw_ref_clear_stack ref_clear_stack vss {0.15f*cscale*wscale}
+Cw_clrtap_slow_n clrtap_slow_n vss {0.15f*cscale*wscale}
+Cw_clrtap_late clrtap_late vss {0.15f*cscale*wscale}
+Cw_clrref_slow_n clrref_slow_n vss {0.15f*cscale*wscale}
+Cw_clrref_late clrref_late vss {0.15f*cscale*wscale}
 .ends

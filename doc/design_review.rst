@@ -123,7 +123,7 @@ row says so, and the part stands in signoff/pending.
        power_down_stopped_tap check the order. The clockswitch bench runs
        both switches on transistors with the logic, including power-down with
        the reference stopped high (released by LOR) and RST_N with the taps
-       running, which cuts CLK90 (open, see the design failures).
+       running.
    * - DR12
      - PH[7:0] ungated, passing start-up and band steps to the pins.
      - major

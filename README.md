@@ -56,6 +56,8 @@ Every figure is from a schematic view (no layout exists on ASAP7 here) or from t
 | jitter, jitter_stretch | at most 4 ps (3 ps stretch) | open | open | open | not built |
 | logic_bench (cases that fail) | 0 | 0 | | | logic bench, cocotb in Icarus against the model with tt parameters |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | logic bench |
+| runt_free (shortest output phase across mode changes, share of 250 ps) | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench, signoff sim on this branch (not the CI run above) |
+| known_after_reset (outputs not within 10% of a rail) | 0 | 0 | 0 | 0 | clockswitch bench, same runs |
 
 The project's own rows hold the budgets that the rows above rest on:
 
@@ -84,6 +86,8 @@ The project's own rows hold the budgets that the rows above rest on:
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
 **Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
+
+**Clock switches on transistors.** The clockswitch bench runs both clock switches, the buffers and the phase gates on transistors with the logic through d_cosim, through every change of an output's source that a mode change makes, a power-down with the reference stopped and RST_N with the taps running. Every change keeps the outputs' own duty cycle: the shortest phase is a PH output's ordinary high phase. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase (doc/failures.md). The bench took 5.9 to 7.4 CPU minutes per corner while other simulations shared the machine, above the 5 CPU minutes a corner that the CI budget gives it.
 
 **The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 37.4% at tt and 61.7% at ff_cold. At tt (loop bench) both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold (loop bench, behavioural settling run) the two agree before the step and the run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
 
@@ -162,7 +166,7 @@ That CI run took 40 minutes of wall time on 8 cores and 175 CPU minutes (user an
 | circuits/ | one SPICE subcircuit per block, the top level (tetvane.sp) and the behavioural oscillator for settling runs |
 | rtl/ | the SystemVerilog logic, one part a file under tetvane_logic.sv, and the pump code table (generated) |
 | model/ | the loop model (a Python package), its code table (generated), the tt parameter file and the cocotb harness that closes the logic around it |
-| benches/ | ngspice decks, the model and loop bench script (tetvane.py), the logic bench (logic.py), the code-table generator and their measurement module |
+| benches/ | ngspice decks, the model and loop bench script (tetvane.py), the logic bench (logic.py), the clock-switch bench (clockswitch.py with its deck and a logic wrapper with shortened waits), the code-table generator and their measurement module |
 | signoff/ | the sign-off configuration, a copy of the locked limits, and the pending list |
 | tests/ | tests of the measurements, the model and the logic, with their input files in tests/cases/ |
 | doc/ | datasheet, design review table, design failures, plots and the script that draws them |
@@ -173,7 +177,8 @@ That CI run took 40 minutes of wall time on 8 cores and 175 CPU minutes (user an
 |---|---|
 | `make model` | the model bench at tt, its plot, and model/params/tt.json |
 | `make check` | tests and the whole sign-off run |
-| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset, regulator, pfd) |
+| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset, regulator, pfd, clockswitch) |
+| `make clockswitch-orders CORNER=tt` | the clockswitch bench through every mode change the logic allows, not only the CI set (about an hour of CPU) |
 | `make logic` | the logic bench (cocotb in Icarus against the model, tt parameters) |
 | `make table` | the ring bench at tt, then the pump code table (rtl/icp_table.svh and model/icp_table.csv) from its curves |
 | `make blocks` | the development benches of the dividers and output blocks, standalone at tt |

@@ -85,6 +85,10 @@ REG_RDATA always carries the status word. The port has no read strobe, so the st
 
 **Power.** VDD times the mean supply current over the same 20 cycles, with both outputs into 10 fF and the IBIAS current not counted.
 
+**Shortest output phase.** Every high and low phase of CLK0, CLK90 and PH[7:0] between mid-swing crossings, from the time the reset has acted to the end of the run. An excursion that leaves the bottom 10% of VDD (or the top 10%) and turns back before mid-swing counts as a phase of zero. The partial phases before an output's first crossing and after its last one do not count. The figure is the shortest over every output and every mode change, as a share of the 250 ps tap period at 4.0 GHz.
+
+**Known after reset.** In every sample window (during the power-on reset, and one 3.2 ns window at the end of each step of a sequence, after its change has settled) an output counts as unknown if it spends more than 50 ps at a time further than 10% of VDD from both rails. A clean edge of these outputs takes under 25 ps. Each output counts once.
+
 ## Results
 
 The rows of the specification, with every figure's run, are in the README. Block figures follow, all from the sign-off benches at the three corners in the CI run named in the README (schematic view). The divider and output development benches run at tt with `make blocks`; their figures below were recorded on the first loop's circuits, the ss_hot and ff_cold columns from copies of the same decks with that corner's model, temperature and parameters made outside CI, and they have not been rerun since.
@@ -179,6 +183,24 @@ div2 and the counter divide by 10, 12, 14 and 16 from 1.5 to 8 GHz at every corn
 | CLK rise / fall, 10 to 90% (ps) | 15.9 / 15.5 | 23.1 / 21.3 | 11.3 / 11.6 |
 | shortest CLK phase across tap, ref, off, tap (% of period) | 49.7 | 49.9 | 49.7 |
 | shortest PH phase (% of period) | 48.6 | 48.2 | 48.8 |
+
+The outputs bench was run again at tt on the switch with the delayed enable clear (its forced clear is now taken 1.8 ns into the clear) and gave the same figures.
+
+### Mode changes on transistors (clockswitch bench)
+
+Both clock switches, both output buffers into 10 fF and the eight phase gates run as transistors, with the whole logic in Icarus through d_cosim. The reference reaches them through the receiver from a 50 ohm source with 20 ps edges. NAND drivers with the level shifter's strength stand in for the eight 4.0 GHz taps. They stop high 1 ns after the regulator enable falls and start 4 ns after it rises, and fb and NEAR run with them. The logic's outputs move 50 ps after its clock and reach the switches through 2 kohm into the wire load. The logic's pure waits (preset, counter restart, NEAR run, count window and LOR count) are shortened to one or two cycles for these runs, and the switch control's own timing is not. The maximum time step is 5 ps. One 1.5 ps run at tt, made before the switch's enable clear was delayed, moved no phase by more than 1.0 ps.
+
+CI runs two sequences at each corner, with 13 changes between them: off to reference with the ring stopped, reference to off and off to tap as the loop starts in run mode, tap to off and back through the counter restart (hold, then run), tap to reference and back, RST_N with the taps running, off to reference while the ring starts, and power-down with the reference stopped high, which LOR releases.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| shortest output phase, every change (% of 250 ps) | 48.6 | 48.2 | 48.7 |
+| outputs not within 10% of a rail | 0 | 0 | 0 |
+| CPU of the two runs (min) | 7.0 | 5.9 | 7.4 |
+
+The shortest phase is an ordinary high phase of a PH output. RST_N with the taps running clears both tap sides at once, and the switch drops a running side's enable through its cleared flops in the next low phase. The static clear of the enable, which releases a side whose clock has stopped, waits for a delayed copy of the clear: with the reference stopped high, CLK0 fell 2.9 ns after LOR at tt, 1.9 ns at ss_hot (where the floating enable leaks down first) and 2.1 ns at ff_cold. The CPU figures were taken while other simulations shared the machine.
+
+`make clockswitch-orders CORNER=tt` runs every mode change the logic allows from every state it can reach ORDERS_TEXT
 
 ### Doubled wire loads
 
