@@ -89,10 +89,10 @@ class BenchError(Exception):
 
 @dataclass
 class Step:
-    action: str                   # reset, mode, band, stop_high, stop_low or wait
+    action: str                   # reset, mode, band, stop_high or stop_low
     value: object = None
     cycles: int = 1               # reference cycles until the next step
-    source: str = None            # what every output shows at the step's end (off, tap or ref), or None if the next step comes first
+    source: str = "off"           # what every output shows at the step's end: off, tap or ref
     changes: list = field(default_factory=list)
 
 
@@ -106,10 +106,6 @@ def mode(name, cycles, source, *changes):
 
 def band(value):
     return Step("band", value | BAND_OVERRIDE, 1, "off")
-
-
-def wait(cycles, source, *changes):
-    return Step("wait", None, cycles, source, list(changes))
 
 
 # A step ends when the next one starts, but its outputs are judged until the
@@ -407,8 +403,6 @@ def check_run(env, result):
     if reset_acted is None or reset_acted > RESET_FALL + 0.1e-9:
         raise BenchError(f"{result['name']}: the logic's clears never followed RST_N")
     for index, (step, start) in enumerate(zip(steps, starts)):
-        if step.source is None:
-            continue
         stop = judged_until(steps, starts, index)
         begin = stop - CHECK_WINDOW
         state = logic_state(events, begin)
@@ -442,10 +436,9 @@ def windows(result):
     """Sample windows for known levels: during the power-on reset and at the end of each step."""
     steps, starts = result["steps"], result["starts"]
     spans = [(RESET_FALL + 0.8e-9, reset_release(0, steps[0].cycles))]
-    for index, step in enumerate(steps):
-        if step.source is not None:
-            stop = judged_until(steps, starts, index)
-            spans.append((stop - CHECK_WINDOW, stop))
+    for index in range(len(steps)):
+        stop = judged_until(steps, starts, index)
+        spans.append((stop - CHECK_WINDOW, stop))
     return spans
 
 
