@@ -108,8 +108,8 @@ def band(value):
     return Step("band", value | BAND_OVERRIDE, 1, "off")
 
 
-# A step ends when the next one starts, but its outputs are judged until the
-# next step can first reach them: two cycles after a register write, which
+# A step ends when the next one starts, but its outputs are judged until a
+# later step can first reach them: two cycles after a register write, which
 # the register, the sequencer and the switch control each delay by one.
 CI_SEQUENCES = {
     "taps": [
@@ -169,7 +169,8 @@ def orders():
         "bypass_stop_low": [reset(), mode("run", 1, "off"), mode("bypass", 4, "ref", "off>ref"),
                             mode("power_down", 2, "ref"),
                             Step("stop_low", None, 7, "off", ["ref>off", "stopped_ref_release"])],
-        "reset_in_bypass": bypass_off + [Step("reset", None, 2, "off", ["ref>off", "rst_n_in_bypass"])],
+        "reset_in_bypass": [reset(), mode("bypass", 6, "ref", "off>ref"),
+                            Step("reset", None, 2, "off", ["ref>off", "rst_n_in_bypass"])],
         "reset_in_hold": locked_run + [mode("hold", 1, "tap"),
                                        Step("reset", None, 2, "off", ["tap>off", "rst_n_in_hold"])],
         "reset_in_start": [reset(), band(6), mode("start", 3, "off"),
@@ -370,10 +371,9 @@ def lag(step):
 
 
 def judged_until(steps, starts, index):
-    """End of the window in which step index is judged: before the next step can act."""
-    if index + 1 == len(steps):
-        return run_end(steps)
-    return edge_time(starts[index + 1]) + lag(steps[index + 1])
+    """End of the window in which step index is judged: before any later step can act."""
+    return min([run_end(steps)] + [edge_time(start) + lag(step) for step, start in
+                                   zip(steps[index + 1:], starts[index + 1:])])
 
 
 def run_end(steps):

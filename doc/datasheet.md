@@ -200,7 +200,7 @@ CI runs two sequences at each corner, with 13 changes between them: off to refer
 
 The shortest phase is an ordinary high phase of a PH output. RST_N with the taps running clears both tap sides at once, and the switch drops a running side's enable through its cleared flops in the next low phase. The static clear of the enable, which releases a side whose clock has stopped, waits for a delayed copy of the clear: with the reference stopped high, CLK0 fell 2.9 ns after LOR at tt, 1.9 ns at ss_hot (where the floating enable leaks down first) and 2.1 ns at ff_cold. The CPU figures were taken while other simulations shared the machine.
 
-`make clockswitch-orders CORNER=tt` runs every mode change the logic allows from every state it can reach ORDERS_TEXT
+`make clockswitch-orders CORNER=tt` runs every mode change the logic allows from every state it can reach: power-down, start and run in lock, hold, and bypass with the ring on and off, each to every mode it can go to, the reference stopping low as well as high, and RST_N in bypass, hold and start as well as in run. At tt its 18 runs made 61 changes, with a shortest phase of 48.6%, no output off the rails, and 62 CPU minutes. It was not run at ss_hot or ff_cold.
 
 ### Doubled wire loads
 
