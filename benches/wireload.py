@@ -66,13 +66,15 @@ def read_values(path):
 
 def simulate(config, bench, corner, scale, runs, reuse=False):
     """One bench at one corner and scale in its own copy; its rows, CPU minutes, commit and, if it failed, why.
-    With reuse, a run that finished before is read again instead of repeated."""
+    With reuse, a run that ended before, whether it failed or not, is read again instead of repeated."""
     folder = runs / f"{bench}_{corner}_w{scale}"
     done = folder / "done.txt"
     if reuse and done.exists():
-        source, minutes = done.read_text().split()
+        first, _, problem = done.read_text().partition("\n")
+        source, minutes = first.split()
         found = list(folder.glob(f"build/signoff/*.sim.{bench}/spec/values.csv"))
-        return bench, corner, scale, read_values(found[0]), float(minutes), source, None
+        values = read_values(found[0]) if found else {}
+        return bench, corner, scale, values, float(minutes), source, problem.strip() or None
     copy_project(folder)
     source = commit().replace(" with uncommitted changes", "+")
     command = ["signoff", "sim", config, bench, "--corner", corner, "--at", f"wscale={scale}"]
@@ -90,8 +92,7 @@ def simulate(config, bench, corner, scale, runs, reuse=False):
         problem = f"no figures (exit {status}, see {folder / 'sim.log'})"
     elif "exited with" in text or "not measured" in text:
         problem = f"a run gave no value (exit {status}, see {folder / 'sim.log'})"
-    if problem is None:
-        done.write_text(f"{source} {cpu:.2f}\n")
+    done.write_text(f"{source} {cpu:.2f}\n{problem or ''}\n")
     return bench, corner, scale, values, cpu, source, problem
 
 
