@@ -53,12 +53,17 @@ def copy_project(folder):
         shutil.copy2(REPO / name, target)
 
 
+def place(where):
+    """Where a figure was taken, without its wire-load scale: "ss_hot temp=-40 wscale=2.0" is "ss_hot temp=-40"."""
+    return " ".join(word for word in where.split() if not word.startswith("wscale="))
+
+
 def read_values(path):
     with open(path) as handle:
         values = {}
         for line in csv.DictReader(handle):
             try:
-                values[(line["row"], line["where"])] = float(line["value"])
+                values[(line["row"], place(line["where"]))] = float(line["value"])
             except (KeyError, TypeError, ValueError):
                 raise WireloadError(f"{path}: unreadable line {line}") from None
     return values
@@ -90,7 +95,8 @@ def simulate(config, bench, corner, scale, runs, reuse=False):
     problem = None
     if not values:
         problem = f"no figures (exit {status}, see {folder / 'sim.log'})"
-    elif "exited with" in text or "not measured" in text:
+    elif "exited with" in text or any("not measured" in line and "ngspice" in line for line in text.splitlines()):
+        # a row of a figure that the bench does not print yet (the jitter) is not a failed run
         problem = f"a run gave no value (exit {status}, see {folder / 'sim.log'})"
     done.write_text(f"{source} {cpu:.2f}\n{problem or ''}\n")
     return bench, corner, scale, values, cpu, source, problem
@@ -119,15 +125,23 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def marked(value):
+    """A margin, in bold where the row is missed."""
+    return f"**{number(value)}**" if value is not None and value < 0 else number(value)
+
+
 def table(rows, results, corners):
     """Markdown table: row, corner, limit, figure and margin at each scale, and the change of margin."""
     lines = ["| row | corner | limit | wscale 1 | wscale 2 | margin 1 | margin 2 | change |",
              "|---|---|---|---|---|---|---|---|"]
     names = sorted({name for (name, _where) in results[1]} | {name for (name, _where) in results[2]},
                    key=lambda name: list(rows).index(name) if name in rows else len(rows))
+    places = {where for scale in (1, 2) for (_, where) in results[scale]}
+    order = sorted(places, key=lambda where: (corners.index(where.split()[0]) if where.split()[0] in corners
+                                              else len(corners), where))
     for name in names:
         row = rows.get(name, {})
-        for corner in corners:
+        for corner in order:
             plain = results[1].get((name, corner))
             doubled = results[2].get((name, corner))
             if plain is None and doubled is None:
@@ -138,7 +152,7 @@ def table(rows, results, corners):
             change = second - first if first is not None and second is not None else None
             missing = "no figure"
             lines.append(f"| {name} | {corner} | {limit_text(row)} | {number(plain) or missing} | "
-                         f"{number(doubled) or missing} | {number(first)} | {number(second)} | {number(change)} |")
+                         f"{number(doubled) or missing} | {marked(first)} | {marked(second)} | {number(change)} |")
     return "\n".join(lines)
 
 
@@ -184,7 +198,7 @@ def main():
     results = {1: {}, 2: {}}
     scales = (2,) if args.plain or args.doubled_only else SCALES
     if args.plain:
-        results[1] = {key: value for key, value in read_values(args.plain).items() if key[1] in corners}
+        results[1] = {key: value for key, value in read_values(args.plain).items() if key[1].split()[0] in corners}
     runs = REPO / "build/wireload"
     runs.mkdir(parents=True, exist_ok=True)
     tasks = [(args.config, bench, corner, scale) for bench in names for corner in corners for scale in scales]

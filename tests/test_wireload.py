@@ -76,3 +76,12 @@ def test_datasheet_table_is_replaced(tmp_path):
     path.write_text(f"head\n{wireload.BEGIN}\nold\n{wireload.END}\ntail\n")
     wireload.write_datasheet(path, "new")
     assert path.read_text() == f"head\n{wireload.BEGIN}\nnew\n{wireload.END}\ntail\n"
+
+
+def test_the_scale_is_taken_off_the_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npower,tt wscale=2.0,3.0,mW,schematic\n"
+                    "leak,ss_hot temp=-40 wscale=2.0,0.5,nA,schematic\n")
+    values = wireload.read_values(path)
+    assert values[("power", "tt")] == pytest.approx(3.0)
+    assert values[("leak", "ss_hot temp=-40")] == pytest.approx(0.5)
