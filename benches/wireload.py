@@ -203,8 +203,9 @@ def main():
     runs.mkdir(parents=True, exist_ok=True)
     tasks = [(args.config, bench, corner, scale) for bench in names for corner in corners for scale in scales]
     if not args.no_whole and "tt" in corners:
-        # the plain figure too: the CI run has no whole-loop run of this length
-        tasks = [(WHOLE_CONFIG, "whole", "tt", scale) for scale in SCALES] + tasks
+        # A whole sign-off run has no whole-loop run of this length, so the plain one is made here
+        # unless the plain figures come from such a run.
+        tasks = [(WHOLE_CONFIG, "whole", "tt", scale) for scale in scales] + tasks
     failures, cpu, sources = [], 0.0, set()
     with ThreadPoolExecutor(args.jobs) as pool:
         for bench, corner, scale, values, minutes, source, problem in pool.map(
