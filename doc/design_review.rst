@@ -77,7 +77,12 @@ row says so, and the part stands in signoff/pending.
      - major
      - Budget sigma 1.2 ps at ss_hot, fewest gates from tap to pin, lowest
        threshold devices, select logic off the clock path, equal tap loads.
-     - Spacing bench; it does not exist yet.
+     - Spacing bench, 20 seeds at every corner. Open: the worst seed gives
+       8.41, 7.99 and 8.90 ps at tt, ss_hot and ff_cold against 4 ps
+       (CI run), with a sigma of 2.8 to 3.4 ps. The
+       ring's inverters (about 2.5 ps) and the taps' input devices (about
+       2 ps) carry most of it, since both switch near threshold; the path
+       after the taps is inside its 0.6 ps.
    * - DR7
      - Static phase error at ss_hot reaches 12 to 13 ps before settling,
        with leakage left out.

@@ -33,7 +33,7 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
 
 ## Results
 
-Every figure is from a schematic view (no layout exists on ASAP7 here) or from the model, and names its bench and corner. The limits are the specification's. The figures are from one CI run: `.ci/run` on a clean clone of commit ba7a3c0 (which differs from this one only in documentation and in the wording of two reasons in signoff/pending), in which `signoff run` ended with SIGNOFF OPEN, 43 of 53 items of the specification met and the other 10 on the pending list.
+Every figure is from a schematic view (no layout exists on ASAP7 here) or from the model, and names its bench and corner. The limits are the specification's. Most figures in the tables are from the CI run of commit ba7a3c0 (SIGNOFF OPEN, 43 of 53 items met). The latest CI run, `.ci/run` on a clean clone of commit 98a6b6d with an empty HOME, ended SIGNOFF FAIL: the loop bench at tt and the model bench at ss_hot passed their time-outs (55 and 20 minutes of wall time) while the run, with the new spacing, clockswitch and refstop benches, kept 11 to 14 processes runnable on 8 cores; it took 57 minutes of wall time and 256 CPU minutes, over the 200 CPU minutes that a 2-core machine allows in 120 minutes. The time-outs are now 90 and 40 minutes, and that run has not been repeated. The spacing, clockswitch and refstop figures below are from that run, whose benches finished.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -53,12 +53,13 @@ Every figure is from a schematic view (no layout exists on ASAP7 here) or from t
 | lock_time | at most 3 µs | 1.747 | 2.387 | 1.277 | model bench: edge model with the SystemVerilog logic in cocotb, worst of N = 10, 16 and both ends of a band |
 | relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold |
 | hold_rail_margin | at least 100 mV | 296 | 195 | 296 | model bench, VC's closest approach to a rail in a settled hold with the worst pump leakage of either sign |
-| reference_stop | at least 100 mV | 292.9 | 194.2 | 294.0 | refstop bench: the smaller of VC's closest approach on transistors after the reference stops and the clamp level VC drifts to (`signoff sim` runs, not yet a CI run) |
+| reference_stop | at least 100 mV | 274.2 | 184.8 | 287.9 | refstop bench (CI run of 98a6b6d): the smaller of VC's closest approach on transistors after the reference stops and the clamp level VC drifts to |
+| spacing_error, worst of 20 seeds | at most 4 ps | **8.41** (open) | **7.99** (open) | **8.90** (open) | spacing bench (CI run of 98a6b6d) |
 | jitter, jitter_stretch | at most 4 ps (3 ps stretch) | open | open | open | not built |
 | logic_bench (cases that fail) | 0 | 0 | | | logic bench, cocotb in Icarus against the model with tt parameters |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | logic bench |
-| runt_free (shortest output phase across mode changes, share of 250 ps) | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench, signoff sim on this branch (not the CI run above) |
-| known_after_reset (outputs not within 10% of a rail) | 0 | 0 | 0 | 0 | clockswitch bench, same runs |
+| runt_free (shortest output phase across mode changes, share of 250 ps) | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench (CI run of 98a6b6d) |
+| known_after_reset (outputs not within 10% of a rail) | 0 | 0 | 0 | 0 | clockswitch bench (CI run of 98a6b6d) |
 
 The project's own rows hold the budgets that the rows above rest on:
 
@@ -86,11 +87,15 @@ The project's own rows hold the budgets that the rows above rest on:
 
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
-**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors (ss_hot with rscale 0.8 and cscale 0.9, ff_cold with rscale 1.2 and cscale 1.1). `make crossings` makes the runs and writes their table (Crossing runs). The loop bench was not run there. The ring covers 0.49 to 5.23 GHz at the slow-cold crossing and 1.52 to 8.89 GHz at the fast-hot one, with band overlaps of 86.7% and 74.3%, and its worst seeds give 0.62 to 4.26 GHz and 1.75 to 7.81 GHz. The runs found clamps that conducted inside the window at both temperature crossings, now referenced to VDD and kept as the rows preset_leakage_slow_cold and preset_leakage_fast_hot, and a pump bench that did not converge in hold at the slow-cold crossing, kept as pump_hold_leakage_slow_cold. Open and on the pending list: the IBIAS switch and the model bench at the slow-cold crossing, the pump's gm/I at the fast passive crossing, and the loop's bandwidth and phase margin at the slow passive crossing.
+**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with its run. The runs found clamps that conducted inside the window at both temperature crossings, now referenced to VDD and kept as the rows preset_leakage_slow_cold and preset_leakage_fast_hot, and a pump bench that did not converge in hold at the slow-cold crossing, kept as pump_hold_leakage_slow_cold. Open and on the pending list: the IBIAS switch and the model bench at the slow-cold crossing, the model bench at the fast-hot crossing, the pump's gm/I at the fast passive crossing, and the loop's bandwidth and phase margin at the slow passive crossing. The ring and output runs there predate the ring's alternating start-up lift and the clock switch's delayed enable clear and were not repeated.
+
+**Spacing is open.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 8.41, 7.99 and 8.90 ps at tt, ss_hot and ff_cold in the CI run, against at most 4, with a sigma of 2.8 to 3.4 ps against the architecture's 1.2. Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. The path after the taps stays inside its 0.6 ps, so meeting the row needs a change of the ring and tap topology or a correction loop, which was not attempted. One attempt is recorded, the ring's start-up lift spread over both sides, which took the nominal error from 4.3 to 0.2 ps.
+
+**Clock switches on transistors.** The clockswitch bench runs both clock switches, the buffers and the phase gates on transistors with the whole logic in Icarus through d_cosim, its preset, lock and LOR waits shortened by parameters (the logic bench runs the full ones). CI runs 13 changes at each corner: every change of an output's source that a mode change makes, a power-down with the reference stopped high and RST_N with the taps running. The shortest phase is 48.6, 48.2 and 48.7% of the tap period at tt, ss_hot and ff_cold, an ordinary PH high phase, and no output is off the rails after reset. `make clockswitch-orders` runs every mode change the logic allows from every state it can reach; at tt its 61 changes gave the same shortest phase. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase (doc/failures.md).
+
+**Doubled wire loads.** `make wireload` runs every bench at the three corners with the estimated wire loads doubled, and the datasheet's table sets each row beside its CI figure. The detector's up and dn lock pulses then stay under VDD/2 at tt and ss_hot (0.33 V peak at tt), so the pfd bench and the model and loop benches, which time the pulses at mid-swing, give no figure there; at ff_cold the loop bench stops in its ten-cycle run for the same reason. Every other bench keeps its rows. The pump's timing comes from upb and dnb, which stay full swing, so the whole transistor loop at tt with doubled loads is run alone (benches/wholeloop.toml); it found its lock voltage, but its phase-step run had not finished when this was written. This is open and in doc/failures.md.
 
 **Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
-
-**Clock switches on transistors.** The clockswitch bench runs both clock switches, the buffers and the phase gates on transistors with the logic through d_cosim, through every change of an output's source that a mode change makes, a power-down with the reference stopped and RST_N with the taps running. Every change keeps the outputs' own duty cycle: the shortest phase is a PH output's ordinary high phase. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase (doc/failures.md). The bench took 5.9 to 7.4 CPU minutes per corner while other simulations shared the machine, above the 5 CPU minutes a corner that the CI budget gives it.
 
 **The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 37.4% at tt and 61.7% at ff_cold. At tt (loop bench) both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold (loop bench, behavioural settling run) the two agree before the step and the run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
 

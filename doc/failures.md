@@ -245,3 +245,9 @@ These came with the clockswitch bench: both clock switches, both output buffers 
 **RST_N during run cut CLK90.** With the taps running, RST_N clears both tap sides at once, and the forced clear pulled entap low within about 50 ps. When it landed early in a high phase, the output fell straight away: at tt the clear reached CLK90's switch just as CLK90 rose, and CLK90 fell 53 ps later, a phase of 21.3% of the 250 ps tap period (22.9% at ss_hot, 20.4% at ff_cold). Every other change in the same runs gave at least 48%, because the phase gates latch their enable. The clear has to stay asynchronous to release a side whose clock has stopped, and the logic bench needs every output known in reset with no clock, so the logic cannot wait for the deselect first. Fix, in the switch: the clear still resets both flops of a side at once, but the static clear of entap (and enref) now goes through a second stacked device, driven by the clear through an RC delay and two inverters (about 1 ns on the tap side and 2.8 ns on the reference side at tt). A running side drops its enable through the cleared flops in its next low phase, as a deselect does, and only a stopped side waits for the delayed clear. The release is not delayed. A first version drove the stacked device from the RC node itself: entap then fell slowly against its hold device, the outputs bench's 2 ns clear of a stopped tap no longer released it, and a PH phase came out at 31%. The inverters give the late clear a fast edge. The outputs bench now takes the cleared state 1.8 ns into its clear, and the clockswitch bench gives the outputs' own duty cycle at RST_N too (figures in the datasheet).
 
 **Lock count window fixed at 32 cycles.** The lock detector ended a count window when its 5-bit phase counter reached LAST_PHASE, but the counter wrapped at 32 on its own, so a shorter window only moved the window's end. The counter now restarts at the end of each window, which is the same behaviour at the default of 32 cycles.
+
+## Doubled wire loads
+
+These come from `make wireload`, which runs every bench with the estimated wire loads doubled (wscale = 2).
+
+**Detector lock pulses under VDD/2 with the wire loads doubled (open).** At tt and ss_hot the up and dn pulses at aligned clocks no longer reach mid-swing: at tt they peak at 0.325 and 0.307 V against 0.35 V. The pfd bench's pulse-width measures then find no crossing and the bench gives no figure, and the model and loop benches stop in their detector run, which times the overlap at mid-swing. At ff_cold the pfd bench gives an overlap of 9.2 ps and a gain of 2.74 and the model bench meets every row, but the loop bench stops in its ten-cycle run, where no up or dn pulse reaches VDD/2 at a reference edge. The pump's steering switches that set its timing are driven from upb and dnb, one stage later and full swing, so the runts stop the measurements first. The whole transistor loop at tt with doubled loads, which needs no detector figure, found its lock voltage (0.3804 V, 1.3 ppm off the target); its first phase-step run was stopped at 214 of 264 ns by the bench's 40-minute limit and the second had not finished when this was written, so whether it locks is not known. Stronger up and dn drivers (3 fins today, into 12 switch fins and the wire) or timing the overlap on upb and dnb would restore the measurements; neither was tried.
