@@ -261,7 +261,7 @@ def spacing(env, jobs):
     emit("seed_run_ns", length * 1e9)
 
     # NOMINAL
-    # long enough for PH0 as well, the lead of the phase pins
+    # long enough for PH0 as well, which leads the phase pins
     pin_edges, _ = next_edges(env, data, settled, "v(ph0)")
     nominal_length = max(length, seed_length(pin_edges, period))
     nominal, data = fine_run(env, "seed0", cells, band, level, state, shift, nominal_length)

@@ -92,12 +92,13 @@ def simulate(config, bench, corner, scale, runs, reuse=False):
     values = read_values(found[0]) if found else {}
     # signoff sim also exits non-zero for a row that is missed, which is a figure like any other
     text = (folder / "sim.log").read_text()
+    log = (folder / "sim.log").relative_to(REPO)
     problem = None
     if not values:
-        problem = f"no figures (exit {status}, see {folder / 'sim.log'})"
+        problem = f"no figures (exit {status}, see {log})"
     elif "exited with" in text or any("not measured" in line and "ngspice" in line for line in text.splitlines()):
         # a row of a figure that the bench does not print yet (the jitter) is not a failed run
-        problem = f"a run gave no value (exit {status}, see {folder / 'sim.log'})"
+        problem = f"a run gave no value (exit {status}, see {log})"
     done.write_text(f"{source} {cpu:.2f}\n{problem or ''}\n")
     return bench, corner, scale, values, cpu, source, problem
 
