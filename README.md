@@ -186,7 +186,7 @@ REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5)
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-That CI run took 40 minutes of wall time on 8 cores and 175 CPU minutes (user and system, the whole run): the loop bench 102 (54 at tt), the ring bench 31 and the model bench 25. A run made while other simulations shared the machine measured 208 CPU minutes, so the figure depends on the load.
+The CI run of ba7a3c0 took 40 minutes of wall time on 8 cores and 175 CPU minutes (user and system, the whole run): the loop bench 102 (54 at tt), the ring bench 31 and the model bench 25. The CI run of 98a6b6d, the first with the spacing, clockswitch and refstop benches, took 57 minutes and 256 CPU minutes and ended on two time-outs (Results). In it the spacing bench took 6.4, 6.2 and 7.8 CPU minutes at tt, ss_hot and ff_cold, the clockswitch bench 8.9, 8.6 and 9.8 and the refstop bench 5.4, 5.0 and 7.3, with the machine oversubscribed, so CI is over the 200 CPU minutes that a 2-core machine allows in its 120 minutes and must be cut back.
 
 ## Layout of the repository
 
