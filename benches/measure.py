@@ -747,7 +747,7 @@ def spacing_error(t, lead, lag, level, fraction, cycles, start=0.0):
         lags = crossings(t, lag, level, edge)
         leads = leads[leads >= start][:cycles + 1]
         if leads.size < cycles + 1:
-            raise MeasureError(f"{leads.size} {edge} edges of the leading signal after {start:.6g} s, {cycles + 1} needed")
+            raise MeasureError(f"{leads.size} {edge} edges of the first signal after {start:.6g} s, {cycles + 1} needed")
         delays = []
         for first, second in zip(leads[:-1], leads[1:]):
             between = lags[(lags > first) & (lags < second)]
