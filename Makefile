@@ -26,13 +26,17 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Most benches run two ngspice at once, so signoff starts half as many benches as there are
+# cores (at least two): on 8 cores four benches, and no more runs than cores.
+SLOTS := $(shell n=$$(nproc); s=$$(( n / 2 )); [ $$s -ge 2 ] || s=2; echo $$s)
+
 check: test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do signoff run -j $(SLOTS) $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
 signoff: venv
-	for config in $(CONFIGS); do signoff run $$config; done
+	for config in $(CONFIGS); do signoff run -j $(SLOTS) $$config; done
 
 pending:
 	@cat signoff/pending

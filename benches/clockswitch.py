@@ -44,7 +44,6 @@ clockswitch-orders`. CI does not run these.
 
 import argparse
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -58,6 +57,7 @@ BENCHES = Path(__file__).resolve().parent
 REPO = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 import measure  # noqa: E402
+from tetvane import BenchError, corner, emit, total_cpu  # noqa: E402
 
 REF_PERIOD = 4e-9
 TAP_PERIOD = 250e-12
@@ -79,10 +79,6 @@ PINS = ("rst_n", "dn", "reg_we", "reg_addr1", "reg_addr0", "reg_wdata7", "reg_wd
 MODES = {"power_down": 0, "start": 1, "run": 2, "hold": 3, "bypass": 4}
 BAND_REGISTER = 3
 BAND_OVERRIDE = 0x08
-
-
-class BenchError(Exception):
-    """A simulation that did not run to its end, or a result the bench cannot judge."""
 
 
 # SEQUENCES
@@ -262,25 +258,6 @@ def stimulus(steps, stop, vdd, max_step):
 
 
 # SIMULATION
-
-def corner():
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD")
-    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
-    if missing:
-        raise BenchError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " unset")
-    pdk = os.environ.get("PDK_ROOT")
-    osdi = Path(pdk or "") / "asap7/models/osdi/bsimcmg.osdi"
-    if not pdk or not osdi.is_file():
-        raise BenchError(f"no OSDI model at {osdi} (PDK_ROOT {pdk!r})")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-        "cells": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "osdi": osdi,
-    }
-
 
 def compile_logic(env):
     target = env["dir"] / "clockswitch_logic"
@@ -484,15 +461,6 @@ def figures(env, results):
 def result_text(where):
     name, output, time = where
     return f"{output} in run {name} at {time * 1e9:.3f} ns"
-
-
-def total_cpu():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def emit(name, value, fmt="{:.4g}"):
-    print(f"{name} = {fmt.format(value)}", flush=True)
 
 
 # MAIN
