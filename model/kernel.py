@@ -572,8 +572,8 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
     state, the ring phase included, comes from one matrix exponential per ring segment, so it is
     exact to rounding. Breakpoint crossings of VC come from its closed form. The ring's segment
     changes when VREG crosses a breakpoint of the band's table; the crossing is found to 1e-21 s,
-    and a sub-interval over which VREG could cross and come back is halved down to 1 ps. The
-    counter's edge is found to 1e-11 ring cycles.
+    and a sub-interval over which VREG could cross and come back, or cross both bounds, is halved
+    down to 1 ps. The counter's edge is found to 1e-11 ring cycles.
     """
     matrix = np.zeros((5, 5))
     window = np.zeros(5)
@@ -605,14 +605,28 @@ def integrate(fs, ist, par, flat, starts, lengths, stop):
             # VREG is an average of its start and of VC over the sub-interval, so it stays within
             # their range; only a range that reaches a ring breakpoint needs a closer look.
             while True:
+                # VREG' = w (VC - VREG), so over h VREG moves from its start toward VC's range by at
+                # most the share 1 - exp(-w h) of the distance
                 low, high = vc_range(m, s, s + h, turn)
-                low = min(low, z[2])
-                high = max(high, z[2])
+                reach = 1.0 - math.exp(matrix[2, 2] * h)
+                low = z[2] - max(0.0, z[2] - low) * reach
+                high = z[2] + max(0.0, high - z[2]) * reach
                 if low >= window[2] - VC_TOLERANCE and high <= window[3] + VC_TOLERANCE:
                     propagate(matrix, h, z, end)
                     break
                 propagate(matrix, h, z, end)
                 if end[2] < window[2] - VC_TOLERANCE or end[2] > window[3] + VC_TOLERANCE:
+                    up = end[2] > window[3]
+                    bound = window[3] if up else window[2]
+                    other = low < window[2] - VC_TOLERANCE if up else high > window[3] + VC_TOLERANCE
+                    if h > SHORTEST and (abs(z[2] - bound) <= VC_TOLERANCE or other):
+                        # The root is the first crossing only if VREG leaves here and nowhere else:
+                        # from the bound itself it went in and comes back (the root would be the
+                        # start, and the segments would swap for ever), and a range that reaches
+                        # the other bound may cross that one first.
+                        h *= 0.5
+                        whole = False
+                        continue
                     outside = True
                     break
                 if h <= SHORTEST:

@@ -1,5 +1,7 @@
 import json
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,8 @@ from scipy import integrate, linalg, optimize
 import model
 from model import ModelError
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 EXAMPLE = CASES / "model_params.json"
 PERIOD = 4e-9
 PS = 1e-12
@@ -279,6 +282,35 @@ def test_ring_phase_matches_ode(parameters):
     got = np.array([time for time, name in events if name in ("fb_rise", "fb_fall")])
     assert got.size == expected.size > 10
     assert np.allclose(got, expected, rtol=0, atol=2e-15)
+
+
+BREAKPOINT_RUN = """
+import json, sys
+import model
+parameters = model.load_parameters(sys.argv[1])
+loop = model.Loop(parameters, band=7, vc=0.3720, vc1=0.3680, vreg=0.3695, enable=True, hold=True, restart=True)
+assert loop.next_event(12e-9) is None
+print(json.dumps({"vc": loop.vc, "vc1": loop.vc1, "vreg": loop.vreg}))
+"""
+
+
+def test_vreg_crossing_a_breakpoint_and_coming_back(parameters):
+    # VREG starts under band 7's breakpoint at 0.37 V with VC above it, crosses into the upper
+    # segment, and comes back under the breakpoint as VC falls toward VC1, all within one span
+    # (the counter is held). A crossing root taken from the breakpoint itself swapped the two
+    # segments for ever, so the run is a separate process with a time limit.
+    assert 0.37 in json.loads(EXAMPLE.read_text())["ring"]["bands"][7]["vc_v"]
+    done = subprocess.run([sys.executable, "-c", BREAKPOINT_RUN, str(EXAMPLE)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    got = json.loads(done.stdout)
+    rhs = vc_equations(parameters, enable=True, preset=False)
+    solution = integrate.solve_ivp(rhs, (0, 12e-9), [0.3720, 0.3680, 0.3695, 0.0], args=(7,), method="LSODA",
+                                   rtol=1e-12, atol=1e-15, max_step=0.05e-9, dense_output=True)
+    vreg = solution.sol(np.linspace(0, 12e-9, 2401))[2]
+    assert vreg.max() > 0.37 + 1e-4 and 0.36 < vreg[-1] < 0.37 - 1e-3
+    for index, name in enumerate(("vc", "vc1", "vreg")):
+        assert got[name] == pytest.approx(solution.sol(12e-9)[index], abs=1e-10)
 
 
 def test_extremum_inside_an_interval(quiet):
