@@ -26,6 +26,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Second subcircuit in a file dropped.** The dummy tap load was first written in the same file as the prescaler, and the cell netlist that the sign-off run builds for a bench keeps only each cell's own subcircuit and what it instantiates. Fix: tapload is a cell of its own in circuits/tapload.sp.
 
+**CI over its CPU budget on an oversubscribed machine.** The CI run of 98a6b6d took 256 CPU minutes: signoff started as many benches as there are cores (8), and each ran two ngspice, so 11 to 14 processes shared 8 cores and every run's CPU time rose by up to twice its quiet figure (the spacing bench 6.4 CPU minutes at tt there, 3.1 alone). Fix: make check gives signoff one bench for every two cores (at least two at once); with that and the model's breakpoint fix (Loop model), the CI run of 8167ac9 took 129 CPU minutes and 24 minutes of wall time on 8 cores.
+
 ## Blocks
 
 **Charge pump.**
@@ -68,6 +70,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 **Sample at the stop time lost.** A free run sampled at 1 ns to 40 ns returned 40 samples, not 41, because the sample times were summed one period at a time and the last one rounded past the stop. Sample times are now computed from their index, and one that rounds past the stop is taken at the stop.
 
 **Long first compile.** The first call compiled for 34 s, 11 s of it in the matrix exponential, which used NumPy array expressions on 5 by 5 arrays. Written as plain loops, with a table search of its own in place of np.searchsorted, the whole model compiles in about 23 s. The compiled code is cached beside the package when that folder is writable.
+
+**Ring segments swapped for ever at a breakpoint.** In the CI runs of 98a6b6d and a33311e the model bench at ss_hot never finished its logic cases (signoff stopped it after 20 and 40 minutes of wall time); the cold start at N = 10 stopped at 1.067 us. VREG had crossed the ring table's 0.375 V breakpoint upward, and over the rest of the step it came back under it as VC fell. The crossing root was then sought from the breakpoint that VREG started on, which gave a step of zero and the lower segment, where the step ended above the breakpoint, which gave zero again and the upper one, for ever. Fix: the kernel bounds VREG's range over a step from its own dynamics (it moves toward VC's range by at most 1 - exp(-w h) of the distance), and a step that starts on the bound it ends beyond, or whose range reaches the other bound, is halved rather than rooted. The five logic cases at ss_hot now take 18 to 20 s each, and the test of the model starts VREG under a breakpoint with VC above it and falling (it fails on the old kernel by its time limit).
 
 ## Logic
 
