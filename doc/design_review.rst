@@ -32,7 +32,7 @@ row says so, and the part stands in signoff/pending.
        bandwidth_high and phase_margin at both ends of every lock span the
        search can give, at every corner. The design point has since moved to
        70 uA at N = 16 in 5 uA steps with R = 375 ohm, C1 = 380 pF and
-       C2 = 16 pF. bandwidth_low misses at ss_hot (3.21 MHz) and stands in
+       C2 = 16 pF. bandwidth_low misses at ss_hot (3.18 MHz in the CI run of 8167ac9) and stands in
        signoff/pending; the spread from ss_hot to ff_cold is 4.2:1 against
        the 4:1 the rows allow.
    * - DR2

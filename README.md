@@ -27,39 +27,39 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
     make model    # the main job at tt
     make check    # the tests and the whole sign-off run
 
-`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, and draws the cold start, doc/model_lock_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 10 CPU minutes. It exits with status 1 while a row of the model bench is open: today the jitter rows, which have no figure yet, so a run that prints every other row as met is a good one.
+`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, and draws the cold start, doc/model_lock_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 5 CPU minutes (4.8 at tt in the CI run of 8167ac9). It exits with status 1 while a row of the model bench is open: today the jitter rows, which have no figure yet, so a run that prints every other row as met is a good one.
 
-`make check` runs the measurement and model tests (pytest), then `signoff run signoff/tetvane.toml`, and prints the pending list. It is the test that CI runs: `.ci/run` installs what it needs and calls it.
+`make check` runs the measurement and model tests (pytest), then `signoff run -j N signoff/tetvane.toml` (N is half the cores, at least two), and prints the pending list. It is the test that CI runs: `.ci/run` installs what it needs and calls it.
 
 ## Results
 
-Every figure is from a schematic view (no layout exists on ASAP7 here) or from the model, and names its bench and corner. The limits are the specification's. Most figures in the tables are from the CI run of commit ba7a3c0 (SIGNOFF OPEN, 43 of 53 items met). The latest CI run, `.ci/run` on a clean clone of commit 98a6b6d with an empty HOME, ended SIGNOFF FAIL: the loop bench at tt and the model bench at ss_hot passed their time-outs (55 and 20 minutes of wall time) while the run, with the new spacing, clockswitch and refstop benches, kept 11 to 14 processes runnable on 8 cores; it took 57 minutes of wall time and 256 CPU minutes, over the 200 CPU minutes that a 2-core machine allows in 120 minutes. The time-outs are now 90 and 40 minutes, and that run has not been repeated. The spacing, clockswitch and refstop figures below are from that run, whose benches finished.
+Every figure is from a schematic view (no layout exists on ASAP7 here) or from the model, and names its bench and corner. The limits are the specification's. The figures in the tables are from the CI run of commit 8167ac9 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF OPEN, every failed item on the pending list), unless a row names another run.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
 | range_low (slowest band at VC = 0.30 V) | at most 2.5 GHz | 0.864 | 0.758 | 0.993 | ring bench |
-| range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.79 | 5.06 | 9.21 | ring bench |
-| band_overlap | at least 10% | 81.7 | 73.8 | 87.0 | ring bench |
+| range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.73 | 5.01 | 9.14 | ring bench |
+| band_overlap | at least 10% | 81.9 | 74.0 | 87.1 | ring bench |
 | lock_typical | locked | locked | | | loop bench, whole loop on transistors |
 | lock_corners | locked | locked | locked | locked | loop bench: tt whole loop on transistors; ss_hot and ff_cold the behavioural-oscillator settling run plus ten reference cycles on transistors |
-| static_phase_error, worst of 20 seeds | at most 15 ps | -2.60 | 4.31 | -3.47 | loop bench: the nominal figure below moved by the worst seed's detector and pump offset |
-| static phase error, nominal (no mismatch) | (not a row) | 0.04 | 3.03 | -1.06 | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
-| power | at most 20 mW | 2.51 | | | loop bench, whole loop, both outputs into 10 fF |
-| model_phase_step | at most 20% | 15.6 | 19.7 | 7.6 | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
-| model_frequency_step | at most 20% | **37.4** (open) | 13.2 | **61.7** (open) | loop bench, same runs as above, 0.1% step in the reference frequency |
-| bandwidth_low | at least 4 MHz | 6.99 | **3.21** (open) | 9.62 | model bench, linear loop at every lock point the search can give |
-| bandwidth_high | at most 16 MHz | 7.86 | 4.61 | 13.57 | model bench |
-| phase_margin | at least 50° | 62.8 | 60.8 | 60.5 | model bench |
-| lock_time | at most 3 µs | 1.747 | 2.387 | 1.277 | model bench: edge model with the SystemVerilog logic in cocotb, worst of N = 10, 16 and both ends of a band |
+| static_phase_error, worst of 20 seeds | at most 15 ps | -2.54 | 4.63 | -3.15 | loop bench: the nominal figure below moved by the worst seed's detector and pump offset |
+| static phase error, nominal (no mismatch) | (not a row) | 0.14 | 3.34 | -0.76 | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
+| power | at most 20 mW | 2.52 |  | 
+| model_phase_step | at most 20% | 12.0 | 19.5 | 6.6 | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
+| model_frequency_step | at most 20% | **45.2** (open) | 12.2 | **61.1** (open) | loop bench, same runs as above, 0.1% step in the reference frequency |
+| bandwidth_low | at least 4 MHz | 6.94 | **3.18** (open) | 9.62 | model bench, linear loop at every lock point the search can give |
+| bandwidth_high | at most 16 MHz | 7.85 | 4.59 | 13.56 | model bench |
+| phase_margin | at least 50° | 62.8 | 60.7 | 60.5 | model bench |
+| lock_time | at most 3 µs | 1.756 | 2.403 | 1.293 | model bench: edge model with the SystemVerilog logic in cocotb, worst of N = 10, 16 and both ends of a band |
 | relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold |
-| hold_rail_margin | at least 100 mV | 296 | 195 | 296 | model bench, VC's closest approach to a rail in a settled hold with the worst pump leakage of either sign |
-| reference_stop | at least 100 mV | 274.2 | 184.8 | 287.9 | refstop bench (CI run of 98a6b6d): the smaller of VC's closest approach on transistors after the reference stops and the clamp level VC drifts to |
-| spacing_error, worst of 20 seeds | at most 4 ps | **8.41** (open) | **7.99** (open) | **8.90** (open) | spacing bench (CI run of 98a6b6d) |
+| hold_rail_margin | at least 100 mV | 278 | 189 | 290 | model bench, VC's closest approach to a rail in a settled hold with the worst pump leakage of either sign |
+| reference_stop | at least 100 mV | 274.2 | 184.8 | 287.9 | refstop bench: the smaller of VC's closest approach on transistors after the reference stops and the clamp level VC drifts to |
+| spacing_error, worst of 20 seeds | at most 4 ps | **8.41** (open) | **7.99** (open) | **8.90** (open) | spacing bench |
 | jitter, jitter_stretch | at most 4 ps (3 ps stretch) | open | open | open | not built |
 | logic_bench (cases that fail) | 0 | 0 | | | logic bench, cocotb in Icarus against the model with tt parameters |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | logic bench |
-| runt_free (shortest output phase across mode changes, share of 250 ps) | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench (CI run of 98a6b6d) |
-| known_after_reset (outputs not within 10% of a rail) | 0 | 0 | 0 | 0 | clockswitch bench (CI run of 98a6b6d) |
+| runt_free (shortest output phase across mode changes, share of 250 ps) | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench |
+| known_after_reset (outputs not within 10% of a rail) | 0 | 0 | 0 | 0 | clockswitch bench |
 
 The project's own rows hold the budgets that the rows above rest on:
 
@@ -73,17 +73,20 @@ The project's own rows hold the budgets that the rows above rest on:
 | detector overlap | at most 20 ps | 13.2 | 16.4 | 11.1 | pfd bench |
 | detector gain at ±2 ps, weaker sign | at least 0.5 | 1.65 | 1.52 | 1.68 | pfd bench |
 | preset time constant | at most 50 ns | 17.8 | 28.9 | 11.1 | preset bench |
-| preset leakage, preset off | within 5 nA | -0.32 | -0.28 | -0.44 | preset bench, `signoff sim` after the clamps moved to a VDD divider |
-| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | 188 / 274 | 184 / 262 | 194 / 287 | preset bench, `signoff sim` after the clamps moved to a VDD divider |
+| preset leakage, preset off | within 5 nA | -0.32 | -0.28 | -0.44 | preset bench |
+| clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | 188 / 274 | 184 / 262 | 194 / 287 | preset bench |
 | regulator input noise, 1 to 125 MHz | at most 4.3 nV/√Hz | 2.75 | 3.57 | 2.13 | regulator bench |
-| regulator bandwidth / phase margin | at least 150 MHz / 60° | 457 / 89.1 | 305 / 89.8 | 655 / 86.8 | regulator bench |
-| regulator drop-out | at most 215 mV | 128 | 165 | 97 | regulator bench |
-| ring range, worst of 20 seeds (low / high) | at most 2.5 / at least 4.0 GHz | 1.04 / 5.76 | 0.87 / 4.37 | 1.26 / 7.69 | ring bench |
-| band overlap, worst seed | at least 10% | 79.2 | 70.9 | 84.7 | ring bench |
-| regulator offset σ over 20 seeds | at most 18 mV | 15.8 | 16.0 | 15.7 | ring bench |
-| lock margin to the window | at least 0 mV | 49.1 | 27.4 | 54.5 | ring bench |
+| regulator bandwidth / phase margin | at least 150 MHz / 60° | 456 / 89.2 | 300 / 90.5 | 664 / 87.6 | regulator bench |
+| regulator drop-out | at most 215 mV | 127 | 171 | 100 | regulator bench |
+| ring range, worst of 20 seeds (low / high) | at most 2.5 / at least 4.0 GHz | 1.04 / 5.70 | 0.87 / 4.32 | 1.26 / 7.62 | ring bench |
+| band overlap, worst seed | at least 10% | 79.3 | 71.1 | 84.7 | ring bench |
+| regulator offset σ over 20 seeds | at most 18 mV | 15.7 | 15.9 | 15.6 | ring bench |
+| lock margin to the window | at least 0 mV | 48.3 | 24.9 | 54.6 | ring bench |
 | ring start-up failures (nominal and 20 seeds) | 0 | 0 | 0 | 0 | ring bench |
 | ring start-up failures at ff, 105 °C, 0.665 V (nominal and seed 20) | 0 | | | 0 | ringstart bench (the fast-hot crossing) |
+| preset leakage at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.22 | | preset bench at that crossing |
+| preset leakage at ff, 105 °C, 0.665 V (fast-hot crossing) | within 5 nA | | | 0.63 | preset bench at that crossing |
+| pump leakage in hold at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.04 | | pump bench at that crossing |
 
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
@@ -95,9 +98,9 @@ Every other row of the specification is open and listed in signoff/pending with 
 
 **Doubled wire loads.** `make wireload` runs every bench at the three corners with the estimated wire loads doubled, and the datasheet's table sets each row beside its CI figure. The detector's up and dn lock pulses then stay under VDD/2 at tt and ss_hot (0.33 V peak at tt), so the pfd bench and the model and loop benches, which time the pulses at mid-swing, give no figure there; at ff_cold the loop bench stops in its ten-cycle run for the same reason. Every other bench keeps its rows. The pump's timing comes from upb and dnb, which stay full swing, so the whole transistor loop at tt with doubled loads is run alone (benches/wholeloop.toml); it found its lock voltage, but its phase-step run had not finished when this was written. This is open and in doc/failures.md.
 
-**Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.21 MHz at N = 16 with band 7 at the window top (3.97 MHz at that corner's own N = 16 lock point), against at least 4. The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.37 to 0.54 of the tt design point. ff_cold's largest bandwidth (13.57 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
+**Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.18 MHz at N = 16 with band 7 at the window top, against at least 4 (in the run of ba7a3c0, 3.21 MHz there and 3.97 MHz at that corner's own N = 16 lock point). The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.36 to 0.53 of the tt design point. ff_cold's largest bandwidth (13.56 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
 
-**The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 37.4% at tt and 61.7% at ff_cold. At tt (loop bench) both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold (loop bench, behavioural settling run) the two agree before the step and the run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
+**The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 45.2% at tt and 61.1% at ff_cold (37.4% and 61.7% in the run of ba7a3c0, before the ring's start-up lift alternated). In the analysis of that earlier run, at tt (loop bench) both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold (loop bench, behavioural settling run) the two agree before the step and the run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
 
 ## The loop model
 
@@ -120,16 +123,16 @@ The loop bench first finds the band and control voltage that give 4.0 GHz at N =
 | figure (loop bench, tt, schematic) | value |
 |---|---|
 | settling to within 5 ps of the final error | 48 ns |
-| static phase error, nominal (last 20 cycles before the frequency step) | 0.04 ps |
-| detector and pump offset of the 20 seeds, σ / worst shift | 1.02 ps / -2.64 ps |
-| static phase error, worst seed | -2.60 ps |
-| power, both outputs into 10 fF | 2.51 mW |
-| CPU time of the phase-step run | 16.2 min |
-| CPU time of the frequency-step run | 19.4 min |
-| CPU time of the lock-voltage search on the whole deck (two runs) | 8.8 min |
-| CPU time of the bench, block runs and the 20 offset seeds included | 54.1 min |
+| static phase error, nominal (last 20 cycles before the frequency step) | 0.14 ps |
+| detector and pump offset of the 20 seeds, σ / worst shift | 1.03 ps / -2.68 ps |
+| static phase error, worst seed | -2.54 ps |
+| power, both outputs into 10 fF | 2.52 mW |
+| CPU time of the phase-step run | 10.6 min |
+| CPU time of the frequency-step run | 11.7 min |
+| CPU time of the lock-voltage search on the whole deck (two runs) | 4.9 min |
+| CPU time of the bench, block runs and the 20 offset seeds included | 32.1 min |
 
-The phase-step run costs 16.2 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. The lock voltage is found on the whole deck first, so the run is a pure phase step, and its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +6 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The run simulates about 157 ns, so it costs about 9.5 s of CPU per simulated ns per 1000 transistors at its 5 ps maximum step.
+The phase-step run costs 10.6 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. The lock voltage is found on the whole deck first, so the run is a pure phase step, and its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +6 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The run simulates 34 reference cycles after a 25 ns lead-in, about 160 ns, so it costs about 6 s of CPU per simulated ns per 1000 transistors at its 5 ps maximum step.
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
 
@@ -139,20 +142,20 @@ The refstop bench starts the loop deck in lock at each corner's worst case for a
 
 After three reference cycles in lock the reference is held high. The run goes on until LOR is set and gives VC's closest approach to a rail and its drift in hold, the slope of C1 and C2's charge over whole feedback cycles. A DC run of the preset block gives the clamp level, where the block drives 10 nA into VC. VC drifts at that slope until a clamp holds it, so the margin after the run is the clamp on the side it drifts to, or the nearer clamp where the slope lies within three standard errors of zero. The row is the smaller of the two margins.
 
-| figure (refstop bench, schematic) | tt | ss_hot | ff_cold |
+| figure (refstop bench, schematic, CI run of 8167ac9) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage (V) | 6, 0.3780 | 7, 0.3838 | 4, 0.3964 |
-| feedback minus reference at the three locked edges, first / last (ps) | -2.0 / -8.7 | -2.2 / -7.8 | -1.4 / -19.7 |
-| pump frozen after the missing edge (ns) | 2.14 | 2.12 | 2.15 |
-| LOR after the missing edge (ns) | 36.4 | 36.3 | 36.5 |
-| lowest VC in the run (V) | 0.3702 | 0.3785 | 0.3852 |
-| closest approach in the run (mV) | 322.0 | 281.2 | 338.6 |
-| drift in hold (uV/us) | -1.70 ± 0.30 | +0.05 ± 0.19 | -1.72 ± 0.27 |
-| clamp margin on the drift's side (mV) | 292.9 (ground) | 194.2 (either, VDD nearer) | 294.0 (ground) |
-| row: rail margin (mV) | 292.9 | 194.2 | 294.0 |
-| CPU time of the bench (min) | 4.79 | 4.79 | 5.72 |
+| band, lock voltage (V) | 6, 0.3790 | 7, 0.3862 | 4, 0.3964 |
+| feedback minus reference at the three locked edges, first / last (ps) | -1.9 / -4.5 | -2.3 / -5.6 | -1.6 / -18.0 |
+| pump frozen after the missing edge (ns) | 2.15 | 2.13 | 2.15 |
+| LOR after the missing edge (ns) | 36.5 | 36.3 | 36.5 |
+| lowest VC in the run (V) | 0.3712 | 0.3809 | 0.3853 |
+| closest approach in the run (mV) | 321.0 | 278.8 | 338.5 |
+| drift in hold (uV/us) | -1.60 ± 0.27 | +0.33 ± 0.16 | -1.64 ± 0.24 |
+| clamp level on the drift's side, margin to its rail (mV) | 274.2 (ground) | 184.8 (either, VDD nearer) | 287.9 (ground) |
+| row: rail margin (mV) | 274.2 | 184.8 | 287.9 |
+| CPU time of the bench (min) | 2.16 | 2.01 | 3.13 |
 
-The pump freezes on the first falling feedback edge after the missing reference edge, and VC falls 5 to 11 mV in the 2 ns for which DN pumps. At ff_cold the 7 ps run stops on the first reference edge, and the bench repeats it at 5 ps, which is why that corner's locked edges drift further. Every corner is over the bench's CPU budget of 4 minutes. The figures come from runs on a shared machine that was running five to ten other simulations, which inflated CPU time by up to 1.8 times against a quiet one (a tt run of the same bench with trtol at 7 cost 3.82 minutes). Both levels of the stopped reference were run once at ss_hot, from a lock voltage 1.5 mV above the final one, and gave the same lowest VC (0.3800 V) and drift, so the bench runs only the high one. It runs without mismatch and not at the crossings.
+The pump freezes on the first falling feedback edge after the missing reference edge, and VC falls 5 to 11 mV in the 2 ns for which DN pumps. At ff_cold the 7 ps run stops on the first reference edge, and the bench repeats it at 5 ps, which is why that corner's locked edges drift further. Every corner is within the bench's CPU budget of 4 minutes in that run, which shared 8 cores with at most three other benches. Both levels of the stopped reference were run once at ss_hot, from a lock voltage 1.5 mV above the final one, and gave the same lowest VC (0.3800 V) and drift, so the bench runs only the high one. It runs without mismatch and not at the crossings.
 
 ![Model cold start](doc/model_lock_tt.png)
 
@@ -186,7 +189,7 @@ REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5)
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-The CI run of ba7a3c0 took 40 minutes of wall time on 8 cores and 175 CPU minutes (user and system, the whole run): the loop bench 102 (54 at tt), the ring bench 31 and the model bench 25. The CI run of 98a6b6d, the first with the spacing, clockswitch and refstop benches, took 57 minutes and 256 CPU minutes and ended on two time-outs (Results). In it the spacing bench took 6.4, 6.2 and 7.8 CPU minutes at tt, ss_hot and ff_cold, the clockswitch bench 8.9, 8.6 and 9.8 and the refstop bench 5.4, 5.0 and 7.3, with the machine oversubscribed, so CI is over the 200 CPU minutes that a 2-core machine allows in its 120 minutes and must be cut back.
+`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of 8167ac9 took 24 minutes of wall time on 8 cores and 129 CPU minutes (user and system of the whole run, from /usr/bin/time). By the CPU figures that the benches print, the loop bench took 61.5 minutes (32.1 at tt, 13.5 at ss_hot, 15.9 at ff_cold), the ring bench 16.3, the model bench 13.9, the clockswitch bench 11.2, the spacing bench 8.7 and the refstop bench 7.3; the deck benches, the logic bench, the tests and the Python set-up took the rest. A 2-core machine was not tried. By this run's figures, 129 CPU minutes are about 65 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
 ## Layout of the repository
 

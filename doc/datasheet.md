@@ -97,14 +97,14 @@ The rows of the specification, with every figure's run, are in the README. Block
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band and VC | 6, 0.3776 V | 7, 0.3833 V | 4, 0.3960 V |
-| oscillator gain at the lock voltage (GHz/V) | 22.7 | 16.6 | 24.8 |
+| band and VC | 6, 0.3786 V | 7, 0.3856 V | 4, 0.3961 V |
+| oscillator gain at the lock voltage (GHz/V) | 22.5 | 16.4 | 24.8 |
 | pump code from the table | 12 | 10 | 14 |
 | locked | yes (whole loop) | yes (stand-in runs) | yes (stand-in runs) |
-| static phase error, nominal (ps) | 0.04 (whole loop) | 3.03 (behavioural settling run) | -1.06 (behavioural settling run) |
-| static phase error, worst of 20 seeds (ps) | -2.60 | 4.31 | -3.47 |
-| settling to within 5 ps after a 50 ps step (ns) | 48 (whole loop) | 76 (behavioural) | 40 (behavioural) |
-| power (mW) | 2.51 (whole loop) | | |
+| static phase error, nominal (ps) | 0.14 (whole loop) | 3.34 (behavioural settling run) | -0.76 (behavioural settling run) |
+| static phase error, worst of 20 seeds (ps) | -2.54 | 4.63 | -3.15 |
+| settling to within 5 ps after a 50 ps step (ns) | 48 (whole loop) | 80 (behavioural) | 40 (behavioural) |
+| power (mW) | 2.52 (whole loop) | | |
 
 ### Charge pump and bias (pump bench)
 
@@ -120,7 +120,7 @@ The rows of the specification, with every figure's run, are in the README. Block
 
 ### Preset and clamps (preset bench)
 
-The clamps take their levels from a divider of VDD, so they move with the supply and not with temperature. The figures below are from `signoff sim` runs of the preset bench at the three corners made after that change, not from the CI run.
+The clamps take their levels from a divider of VDD, so they move with the supply and not with temperature.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -133,23 +133,23 @@ The clamps take their levels from a divider of VDD, so they move with the supply
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| offset VREG - VC at 0.30 / 0.375 / 0.45 V (mV) | 0.98 / 0.32 / -0.09 | 1.81 / -0.39 / -1.36 | 1.16 / 0.17 / 0.10 |
-| closed-loop bandwidth (MHz) | 457 | 305 | 655 |
-| phase margin (degrees) | 89.1 | 89.8 | 86.8 |
-| drop-out at full ring current (mV) | 128 | 165 | 97 |
+| offset VREG - VC at 0.30 / 0.375 / 0.45 V (mV) | 0.96 / 0.30 / -0.14 | 1.34 / -0.37 / -1.58 | 0.91 / 0.56 / 0.29 |
+| closed-loop bandwidth (MHz) | 456 | 300 | 664 |
+| phase margin (degrees) | 89.2 | 90.5 | 87.6 |
+| drop-out at full ring current (mV) | 127 | 171 | 100 |
 | input noise, largest from 1 to 125 MHz (nV per root hertz) | 2.75 | 3.57 | 2.13 |
 
 ### Ring (ring bench)
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| slowest band at 0.30 V / fastest at 0.45 V (GHz) | 0.864 / 6.79 | 0.758 / 5.06 | 0.993 / 9.21 |
-| the same, worst of 20 seeds (GHz) | 1.04 / 5.76 | 0.87 / 4.37 | 1.26 / 7.69 |
-| Kvco at 0.375 V, band 0 / band 7 (GHz/V) | 8.7 / 26.3 | 5.4 / 16.6 | 13.9 / 40.7 |
-| regulator offset over 20 seeds, sigma / worst (mV) | 15.8 / -39.6 | 16.0 / -42.9 | 15.7 / -38.5 |
-| closest lock voltage to a window end (mV) | 49.1 | 27.4 | 54.5 |
+| slowest band at 0.30 V / fastest at 0.45 V (GHz) | 0.864 / 6.73 | 0.757 / 5.01 | 0.993 / 9.14 |
+| the same, worst of 20 seeds (GHz) | 1.04 / 5.70 | 0.87 / 4.32 | 1.26 / 7.62 |
+| Kvco at 0.375 V, band 0 / band 7 (GHz/V) | 8.7 / 26.0 | 5.4 / 16.4 | 13.9 / 40.3 |
+| regulator offset over 20 seeds, sigma / worst (mV) | 15.7 / -39.6 | 15.9 / -43.1 | 15.6 / -38.3 |
+| closest lock voltage to a window end (mV) | 48.3 | 24.9 | 54.6 |
 | start-up runs without oscillation within 20 ns | 0 of 21 | 0 of 21 | 0 of 21 |
-| ring and regulator power at N = 16 (mW) | 2.05 | 1.81 | 2.36 |
+| ring and regulator power at N = 16 (mW) | 2.06 | 1.82 | 2.36 |
 
 ### Detector and receiver (pfd bench)
 
@@ -166,12 +166,12 @@ The clamps take their levels from a divider of VDD, so they move with the supply
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| -3 dB bandwidth, smallest / largest (MHz) | 6.99 / 7.86 | 3.21 / 4.61 | 9.62 / 13.57 |
-| phase margin, smallest (degrees) | 62.8 | 60.8 | 60.5 |
-| Icp·Kvco/N over the lock points, share of the tt design point | 0.96 to 1.07 | 0.37 to 0.54 | 1.60 to 2.17 |
-| lock time, worst case (us) | 1.747 | 2.387 | 1.277 |
+| -3 dB bandwidth, smallest / largest (MHz) | 6.94 / 7.85 | 3.18 / 4.59 | 9.62 / 13.56 |
+| phase margin, smallest (degrees) | 62.8 | 60.7 | 60.5 |
+| Icp·Kvco/N over the lock points, share of the tt design point | 0.95 to 1.07 | 0.36 to 0.53 | 1.60 to 2.17 |
+| lock time, worst case (us) | 1.756 | 2.403 | 1.293 |
 | relock time (us) | 0.48 | 0.48 | 0.48 |
-| VC's closest approach to a rail in a settled hold (mV) | 296 | 195 | 296 |
+| VC's closest approach to a rail in a settled hold (mV) | 278 | 189 | 290 |
 
 ### Reference stop (refstop bench)
 
@@ -179,11 +179,11 @@ The loop on transistors, locked at N = 16 with code 14 at the lowest lock voltag
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pump frozen after the missing reference edge (ns) | 2.14 | 2.12 | 2.15 |
-| LOR after the missing reference edge (ns) | 36.4 | 36.3 | 36.5 |
-| VC's fall before the freeze (mV) | 7.8 | 5.3 | 11.2 |
-| drift of VC in hold (uV/us) | -1.70 | +0.05 | -1.72 |
-| VC's closest approach to a rail, the run or the clamp it drifts to (mV) | 292.9 | 194.2 | 294.0 |
+| pump frozen after the missing reference edge (ns) | 2.15 | 2.13 | 2.15 |
+| LOR after the missing reference edge (ns) | 36.5 | 36.3 | 36.5 |
+| VC's fall before the freeze (mV) | 7.8 | 5.3 | 11.1 |
+| drift of VC in hold (uV/us) | -1.60 | +0.33 | -1.64 |
+| VC's closest approach to a rail, the run or the clamp it drifts to (mV) | 274.2 | 184.8 | 287.9 |
 
 ### Dividers (divider bench)
 
@@ -210,7 +210,7 @@ CI runs two sequences at each corner, with 13 changes between them: off to refer
 |---|---|---|---|
 | shortest output phase, every change (% of 250 ps) | 48.6 | 48.2 | 48.7 |
 | outputs not within 10% of a rail | 0 | 0 | 0 |
-| CPU of the two runs (min) | 7.0 | 5.9 | 7.4 |
+| CPU of the two runs (min) | 3.6 | 3.7 | 3.9 |
 
 The shortest phase is an ordinary high phase of a PH output. RST_N with the taps running clears both tap sides at once, and the switch drops a running side's enable through its cleared flops in the next low phase. The static clear of the enable, which releases a side whose clock has stopped, waits for a delayed copy of the clear: with the reference stopped high, CLK0 fell 2.9 ns after LOR at tt, 1.9 ns at ss_hot (where the floating enable leaks down first) and 2.1 ns at ff_cold. The CPU figures were taken while other simulations shared the machine.
 
