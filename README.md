@@ -90,7 +90,7 @@ The project's own rows hold the budgets that the rows above rest on:
 
 Every other row of the specification is open and listed in signoff/pending with its reason.
 
-**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with its run. The runs found clamps that conducted inside the window at both temperature crossings, now referenced to VDD and kept as the rows preset_leakage_slow_cold and preset_leakage_fast_hot, and a pump bench that did not converge in hold at the slow-cold crossing, kept as pump_hold_leakage_slow_cold. Open and on the pending list: the IBIAS switch and the model bench at the slow-cold crossing, the model bench at the fast-hot crossing, the pump's gm/I at the fast passive crossing, and the loop's bandwidth and phase margin at the slow passive crossing. The ring and output runs there predate the ring's alternating start-up lift and the clock switch's delayed enable clear and were not repeated.
+**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with its run. The runs found clamps that conducted inside the window at both temperature crossings, now referenced to VDD and kept as the rows preset_leakage_slow_cold and preset_leakage_fast_hot, and a pump bench that did not converge in hold at the slow-cold crossing, kept as pump_hold_leakage_slow_cold. The model bench at the fast-hot crossing, which first passed its time-out, meets every row there since the model's breakpoint fix (datasheet, Crossings). Open and on the pending list: the IBIAS switch and the model bench at the slow-cold crossing, the pump's gm/I at the fast passive crossing, and the loop's bandwidth and phase margin at the slow passive crossing. The ring and output runs there predate the ring's alternating start-up lift and the clock switch's delayed enable clear and were not repeated.
 
 **Spacing is open.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 8.41, 7.99 and 8.90 ps at tt, ss_hot and ff_cold in the CI run, against at most 4, with a sigma of 2.8 to 3.4 ps against the architecture's 1.2. Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. The path after the taps stays inside its 0.6 ps, so meeting the row needs a change of the ring and tap topology or a correction loop, which was not attempted. One attempt is recorded, the ring's start-up lift spread over both sides, which took the nominal error from 4.3 to 0.2 ps.
 

@@ -227,11 +227,11 @@ Each block's shortest bench ran once, outside CI, at the four crossings of the c
 | receiver and detector (pfd) | met | met | met | met |
 | regulator (regulator) | met | met | met | met |
 | ring, taps and bias (ring, ringstart) | met, 0.49 to 5.23 GHz | met, 1.52 to 8.89 GHz | met, 0.91 to 5.77 GHz | met, 0.82 to 8.15 GHz |
-| loop model (model) | stopped in the pump's hold sweep (open) | past the bench's time-out in the logic cases (open) | bandwidth 3.36 MHz, margin 49.9 degrees (open) | met |
+| loop model (model) | stopped in the pump's hold sweep (open) | met (run again at 90c31d7, below) | bandwidth 3.36 MHz, margin 49.9 degrees (open) | met |
 | dividers (divider deck), ratios at 4 GHz | 10, 12, 14, 16 | 10, 12, 14, 16 | 10, 12, 14, 16 | 10, 12, 14, 16 |
 | clock switch, gates, buffer (outputs deck), shortest CLK / PH phase | 49.5 / 48.3% | 49.7 / 48.7% | 49.9 / 48.3% | 49.7 / 48.7% |
 
-Two cases were mended and are kept as rows that CI judges: the clamps, which conducted inside the window at both temperature crossings while they took their levels from vbn and now compare VC with taps of VDD (preset_leakage_slow_cold, preset_leakage_fast_hot), and the pump bench's hold operating points at the slow-cold crossing (pump_hold_leakage_slow_cold). The IBIAS switch needs the pin 1.16 V above VDD at the slow-cold crossing, which a current source in the SoC cannot give, and is open. Every open case is on the pending list with its figure. The ring and outputs runs predate two later changes, the ring's alternating start-up lift and the clock switch's delayed enable clear, and were not repeated on them; the ring bench at the three corners and the start-up at the fast-hot crossing were.
+Two cases were mended and are kept as rows that CI judges: the clamps, which conducted inside the window at both temperature crossings while they took their levels from vbn and now compare VC with taps of VDD (preset_leakage_slow_cold, preset_leakage_fast_hot), and the pump bench's hold operating points at the slow-cold crossing (pump_hold_leakage_slow_cold). The IBIAS switch needs the pin 1.16 V above VDD at the slow-cold crossing, which a current source in the SoC cannot give, and is open. Every open case is on the pending list with its figure. The model bench at the fast-hot crossing first passed its time-out in the logic cases; that was the model's breakpoint loop (design failures, Loop model), and `benches/crossings.py --bench model --crossing fast_hot` at commit 90c31d7, after the fix, met every row there: bandwidth 6.60 to 8.17 MHz, phase margin 60.2 degrees, hold margin 207 mV, lock time 1.429 us, relock 0.48 us, in 3.9 CPU minutes (doc/crossings.md still shows the first run). The ring and outputs runs predate two later changes, the ring's alternating start-up lift and the clock switch's delayed enable clear, and were not repeated on them; the ring bench at the three corners and the start-up at the fast-hot crossing were.
 
 ### Doubled wire loads
 

@@ -240,7 +240,7 @@ These come from running each block's shortest bench at the four crossings of the
 
 **Loop phase margin at the slow passive crossing (open).** At ss, 105 C, 0.665 V with rscale 0.8 and cscale 0.9 the model bench gives a smallest phase margin of 49.89 degrees against at least 50, and a smallest bandwidth of 3.36 MHz (the open bandwidth_low case at ss_hot gives 3.21). Icp·R ignores rscale, so the crossover sits as low as at ss_hot, while the filter zero 1/(R·C1) is 1.8 times higher (rscale·cscale is 0.72 here and 1.32 at ss_hot). A pump current that rises with VC, the fix proposed for the bandwidth at ss_hot, would raise the crossover and this margin together. No attempt is recorded yet.
 
-**Model bench past its time-out at the fast-hot crossing (open).** At ff, 105 C, 0.665 V the model bench printed bandwidths of 6.63 to 8.19 MHz, a phase margin of 60.2 degrees and a hold margin of 207 mV, and its cold starts locked in 1.41 and 1.43 us at N = 10 and 16. The logic cases that followed then ran in Icarus for more than 15 CPU minutes, and signoff stopped the bench at its 20 minutes. At the other crossings the whole bench took 5 to 10 CPU minutes. The cause is not traced.
+**Model bench past its time-out at the fast-hot crossing.** At ff, 105 C, 0.665 V the model bench printed bandwidths of 6.63 to 8.19 MHz, a phase margin of 60.2 degrees and a hold margin of 207 mV, and its cold starts locked in 1.41 and 1.43 us at N = 10 and 16. The logic cases that followed then ran in Icarus for more than 15 CPU minutes, and signoff stopped the bench at its 20 minutes. At the other crossings the whole bench took 5 to 10 CPU minutes. Cause: the model's ring segments swapping for ever at a breakpoint (Loop model). After that fix the bench met every row there in 3.9 CPU minutes (run at commit 90c31d7).
 
 ## Clock switch on transistors
 
