@@ -79,10 +79,10 @@ build/blocks/%.log: benches/%.sp circuits/*.sp
 	grep -E '^[a-z0-9_]+ = ' $@
 
 # every row of every bench at the three corners with the wire loads doubled, beside the
-# plain figures (PLAIN=values.csv of a whole sign-off run takes them from there), and the
+# plain figures (PLAIN=values.csv of a whole sign-off run takes them from there, PLAIN_NAME names that run), and the
 # datasheet's table rewritten from it
 wireload: venv
-	$(PYTHON) benches/wireload.py $(CONFIG) --datasheet doc/datasheet.md $(if $(PLAIN),--plain $(PLAIN))
+	$(PYTHON) benches/wireload.py $(CONFIG) --datasheet doc/datasheet.md $(if $(PLAIN),--plain $(PLAIN)) $(if $(PLAIN_NAME),--plain-name "$(PLAIN_NAME)")
 
 # each block's shortest bench at the four crossings of the corner ranges, about
 # an hour of CPU at two ngspice runs at once; writes doc/crossings.md
