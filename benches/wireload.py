@@ -208,7 +208,8 @@ def main():
     if not args.no_whole and "tt" in corners:
         # A whole sign-off run has no whole-loop run of this length, so the plain one is made here
         # unless the plain figures come from such a run.
-        whole_rows = configuration(WHOLE_CONFIG)[0]
+        whole_rows = {name for name, row in configuration(WHOLE_CONFIG)[0].items()
+                      if row.get("figure", "").startswith("whole.")}
         plain_whole = any(name in whole_rows for name, _ in results[1])
         whole_scales = scales if args.doubled_only or plain_whole else SCALES
         tasks = [(WHOLE_CONFIG, "whole", "tt", scale) for scale in whole_scales] + tasks
