@@ -96,7 +96,7 @@ Every other row of the specification is open and listed in signoff/pending with 
 
 **Clock switches on transistors.** The clockswitch bench runs both clock switches, the buffers and the phase gates on transistors with the whole logic in Icarus through d_cosim, its preset, lock and LOR waits shortened by parameters (the logic bench runs the full ones). CI runs 13 changes at each corner: every change of an output's source that a mode change makes, a power-down with the reference stopped high and RST_N with the taps running. The shortest phase is 48.6, 48.2 and 48.7% of the tap period at tt, ss_hot and ff_cold, an ordinary PH high phase, and no output is off the rails after reset. `make clockswitch-orders` runs every mode change the logic allows from every state it can reach; at tt its 61 changes gave the same shortest phase. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase (doc/failures.md).
 
-**Doubled wire loads.** `make wireload` runs every bench at the three corners with the estimated wire loads doubled, and the datasheet's table sets each row beside its CI figure. The detector's up and dn lock pulses then stay under VDD/2 at tt and ss_hot (0.33 V peak at tt), so the pfd bench and the model and loop benches, which time the pulses at mid-swing, give no figure there; at ff_cold the loop bench stops in its ten-cycle run for the same reason. Every other bench keeps its rows. The pump's timing comes from upb and dnb, which stay full swing, so the whole transistor loop at tt with doubled loads is run alone (benches/wholeloop.toml): it locks after a 50 ps phase step, with a static phase error of 0.43 ps and 2.60 mW. The detector's runts are open and in doc/failures.md; the table and its runs are in the datasheet (Doubled wire loads).
+**Doubled wire loads.** `make wireload` runs every bench at the three corners with the estimated wire loads doubled, and the datasheet's table sets each row beside its CI figure. The detector's up and dn lock pulses then stay under VDD/2 at tt and ss_hot (0.33 V peak at tt), so the pfd bench and the model and loop benches, which time the pulses at mid-swing, give no figure there; at ff_cold the loop bench stops in its ten-cycle run for the same reason. Every other bench keeps its rows. The pump's timing comes from upb and dnb, which stay full swing, so the whole transistor loop at tt with doubled loads is run alone (benches/wholeloop.toml): it locks after a 50 ps phase step, with a static phase error of 0.43 ps and 2.60 mW over the last 20 of its 60 cycles (1.26 ps and 2.52 mW in the same run with the plain loads). The detector's runts are open and in doc/failures.md; the table and its runs are in the datasheet (Doubled wire loads).
 
 **Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.18 MHz at N = 16 with band 7 at the window top, against at least 4 (in the run of ba7a3c0, 3.21 MHz there and 3.97 MHz at that corner's own N = 16 lock point). The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.36 to 0.53 of the tt design point. ff_cold's largest bandwidth (13.56 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
 
