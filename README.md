@@ -189,7 +189,7 @@ REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5)
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of 8167ac9 took 24 minutes of wall time on 8 cores and 129 CPU minutes (user and system of the whole run, from /usr/bin/time). By the CPU figures that the benches print, the loop bench took 61.5 minutes (32.1 at tt, 13.5 at ss_hot, 15.9 at ff_cold), the ring bench 16.3, the model bench 13.9, the clockswitch bench 11.2, the spacing bench 8.7 and the refstop bench 7.3; the deck benches, the logic bench, the tests and the Python set-up took the rest. A 2-core machine was not tried. By this run's figures, 129 CPU minutes are about 65 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
+`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of 8167ac9 took 24 minutes of wall time on 8 cores and 129 CPU minutes (user and system of the whole run, from /usr/bin/time); the CI run of 916fd0a, whose benches are the same, gave every figure the same in 24 minutes and 130 CPU minutes. By the CPU figures that the benches print, the loop bench took 61.5 minutes (32.1 at tt, 13.5 at ss_hot, 15.9 at ff_cold), the ring bench 16.3, the model bench 13.9, the clockswitch bench 11.2, the spacing bench 8.7 and the refstop bench 7.3; the deck benches, the logic bench, the tests and the Python set-up took the rest. A 2-core machine was not tried. By this run's figures, 129 CPU minutes are about 65 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
 ## Layout of the repository
 
