@@ -88,6 +88,27 @@ def test_expected_band_is_the_nearest_count():
     assert bands == {1}
 
 
+def test_edges_since_counts_from_the_due_edge_to_the_event():
+    fbs = np.arange(20) * PERIOD
+    assert targets.edges_since(fbs, 5 * PERIOD, 14 * PERIOD, PERIOD) == 10
+    assert targets.edges_since(fbs, 5 * PERIOD, 13 * PERIOD, PERIOD) == 9
+    assert targets.edges_since(fbs, 5 * PERIOD, 14 * PERIOD - 1e-12, PERIOD) == 9
+    assert targets.edges_since(fbs, 6 * PERIOD, 14 * PERIOD, PERIOD) == 9
+
+
+def test_edges_since_keeps_an_early_edge_and_drops_the_one_before():
+    # fb leads the reference by 30 ps in lock
+    fbs = np.arange(20) * PERIOD - 30e-12
+    assert targets.edges_since(fbs, 5 * PERIOD, fbs[14], PERIOD) == 10
+    late = np.arange(20) * PERIOD + 30e-12
+    assert targets.edges_since(late, 5 * PERIOD, late[14], PERIOD) == 10
+
+
+def test_edges_since_without_edges():
+    assert targets.edges_since([], 5 * PERIOD, 14 * PERIOD, PERIOD) == 0
+    assert targets.edges_since(np.arange(20) * PERIOD, 14 * PERIOD, 5 * PERIOD, PERIOD) == 0
+
+
 def test_phase_errors_leave_out_an_edge_beyond_the_record():
     # the record stops between an fb edge and its reference edge 4 ps later
     refs = np.arange(10) * 4e-9

@@ -12,12 +12,17 @@ from cocotb.utils import get_sim_time
 
 import model
 from model.cosim.switch import Switch
-from model.cosim.targets import HarnessError, expected_bands, phase_errors, reference_edges, target_hz
+from model.cosim.targets import HarnessError, edges_since, expected_bands, phase_errors, reference_edges, target_hz
 
 FS = 1e-15
 PS = 1e-12
 FLOAT_DELAY = 20e-12          # a reference-side acknowledge floats this long after the reference falls
 RESET_LEAD = 2e-9             # reset asserted before each case's time zero
+
+# The watchdog counts 8 fb cycles without a reference edge once the last reference
+# count has crossed its synchroniser, which takes two fb edges. LOR therefore comes
+# on the tenth fb rising edge from the first missing reference edge.
+LOR_FB_EDGES = 10
 
 OUTPUTS = ("reg_rdata", "lock", "lor", "cal_fail", "en", "regen", "pre", "hold", "icp", "band", "msel",
            "restart", "sel0tap", "sel0ref", "clr0tap", "clr0ref", "sel90tap", "sel90ref", "clr90tap", "clr90ref")
@@ -495,10 +500,10 @@ async def case_reference_loss(h, case):
     if lor is None:
         h.fail("LOR not set")
     else:
-        fb_cycles = sum(1 for t in h.edges["fb_rise"] if first_missing - period / 2 < t <= lor)
-        figures["lor_fb_cycles"] = fb_cycles
-        if not 8 <= fb_cycles <= 10:
-            h.fail(f"LOR after {fb_cycles} fb cycles, expected 8 to 10")
+        fb_edges = edges_since(h.edges["fb_rise"], first_missing, lor, period)
+        figures["lor_fb_cycles"] = fb_edges
+        if fb_edges != LOR_FB_EDGES:
+            h.fail(f"LOR on fb edge {fb_edges} from the first missing reference edge, expected {LOR_FB_EDGES}")
         if h.levels("lock", lor, returned) != {0}:
             h.fail("LOCK not cleared by LOR")
     figures["vc_drift_mv"] = 1e3 * (h.loop.vc - vc_before)
@@ -513,7 +518,7 @@ async def case_reference_loss(h, case):
     if restart is None:
         h.fail("counter not restarted after the reference returned")
     else:
-        cycles = sum(1 for t in h.edges["ref_rise"] if returned - period / 2 < t <= restart)
+        cycles = edges_since(h.edges["ref_rise"], returned, restart, period)
         figures["restart_after_cycles"] = cycles
         if not 16 <= cycles <= 21:
             h.fail(f"counter restarted {cycles} reference cycles after the return, expected 16 to 21")

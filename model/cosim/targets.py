@@ -68,6 +68,13 @@ def expected_bands(raw, ring_hz):
     return {band for band in range(8) if distance[band] <= best + 1.0}, counts
 
 
+def edges_since(edges, first, stop, period):
+    """Edges from the one due at `first` up to and including `stop`; an edge up to half a period early
+    still counts as the one due at `first`."""
+    edges = np.asarray(edges, float)
+    return int(np.count_nonzero((edges > first - period / 2) & (edges <= stop)))
+
+
 def phase_errors(reference_rises, fb_rises):
     """Each fb rising edge minus the nearest reference rising edge, in seconds."""
     refs = np.asarray(reference_rises, float)
