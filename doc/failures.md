@@ -79,6 +79,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Phase error at the end of a record.** With the tt parameter file from the model bench, the feedback edge leads the reference by about 4 ps in lock, and the aligned case's 10 us run ended between a feedback edge and its reference edge. That feedback edge was paired with the reference a period earlier and read as 3996 ps. Feedback edges with no reference edge within half a period on the record are now left out.
 
+**LOR count checked only to a window.** The logic bench's reference-loss case accepted LOR on any of the 8th to 10th feedback edges from the first missing reference edge. The watchdog sets it on exactly the 10th (8 counted cycles after the two edges its synchroniser takes), so a LOR_CYCLES of 7 put LOR on the 9th edge and still passed. The case now requires the 10th edge, and a fault with LOR_CYCLES = 7 fails it.
+
 ## Regulator and ring
 
 These came with the narrower control window (0.30 to 0.45 V), the regulator's noise and offset budgets and the ring's start-up runs. Figures are from the regulator and ring benches (schematic).
