@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd spacing refstop clockswitch clockswitch-orders logic model table blocks plots wireload crossings clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd spacing refstop clockswitch clockswitch-orders logic flow model table blocks plots wireload crossings clean
 
 all: venv
 
@@ -53,6 +53,11 @@ clockswitch-orders: venv
 # the logic bench has no process corner; it runs at tt
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt
+
+# the logic through the asap7 flow to a routed design; the flow times its own
+# slow and fast corners, so the bench runs once, at tt
+flow: venv
+	signoff sim $(CONFIG) flow --corner tt
 
 # the model bench at tt: its cold-start plot, and the parameter file that the
 # logic bench reads. signoff sim fails while any model row is open, so the plot
