@@ -257,3 +257,13 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 **Detector lock pulses under VDD/2 with the wire loads doubled (open).** At tt and ss_hot the up and dn pulses at aligned clocks no longer reach mid-swing: at tt they peak at 0.325 and 0.307 V against 0.35 V. The pfd bench's pulse-width measures then find no crossing and the bench gives no figure, and the model and loop benches stop in their detector run, which times the overlap at mid-swing. At ff_cold the pfd bench gives an overlap of 9.2 ps and a gain of 2.74 and the model bench meets every row, but the loop bench stops in its ten-cycle run, where no up or dn pulse reaches VDD/2 at a reference edge. The pump's steering switches that set its timing are driven from upb and dnb, one stage later and full swing, so the runts stop the measurements first. The whole transistor loop at tt with doubled loads, which needs no detector figure, found its lock voltage (0.3804 V, 1.3 ppm off the target); its first phase-step run was stopped at 214 of 264 ns by the bench's 40-minute limit, and the run of `make wireload` at commit d283a6d finished: the loop locks after the 50 ps step, with a static phase error of 0.43 ps and 2.60 mW over the last 20 cycles (20.8 CPU minutes). So the detector's runts stop the measurements, not the loop. Stronger up and dn drivers (3 fins today, into 12 switch fins and the wire) or timing the overlap on upb and dnb would restore the measurements; neither was tried.
 
 **Pump hold at -40 C on tt devices with doubled loads (not a row's case).** `signoff sim` runs a row's own conditions at every corner it is asked for, so the pump bench at tt also runs pump_hold_leakage_slow_cold's -40 C case. With wscale = 2 that case's hold operating point does not converge at tt ("Transient op failed, timestep too small"); at ss_hot, the row's corner, and at ff_cold it converges (-0.044 and -0.089 nA). The row holds only at ss_hot, so nothing was changed; the wire-load table names the failed run.
+
+## Logic flow
+
+These came with the flow bench: the logic through OpenROAD-flow-scripts for asap7 to a routed design, timed at the slow and fast corners together.
+
+**Crossing bound eaten by the output delay.** The first constraints bounded every path from the fb clock to the reference clock at 500 ps, and that bound also covers fb-side state that reaches an output port (HOLD, LOCK, LOR, the forced clears of the reference sides and the status word). OpenSTA takes a port's output delay off a max delay, so with the 1,200 ps output budget against the reference the path from LOR to REG_RDATA[7] had a required time of -700 ps and the synthesised netlist showed -959 ps of setup slack at the slow corner. Fix: the bound from fb to the output ports is written as the crossing bound plus the port budget, which leaves the crossing bound for the path inside the logic. This path sets the routed design's worst setup slack (137 ps at the slow corner in the flow bench's run at commit df609a3).
+
+**Per-corner reports refused by this OpenSTA.** The first report script stopped the final report with STA-0564: report_units takes no redirection, and report_worst_slack has no -corner (this OpenSTA calls corners scenes). Fix: the script sends its whole output to one file with sta::redirect_file_append_begin and takes each corner's worst slacks from report_checks -scenes CORNER -format slack_only.
+
+**Flow over its CPU aim (not fixed).** A whole run takes 6.3 CPU minutes on one thread (376 s in the flow bench's run at commit df609a3), against 5 minutes aimed at for CI. The detailed router's step takes 4.0 of them: 36 s for pin access, then 78, 83 and 29 s for its first three passes, on 1,700 nets in a 26 by 26 um core. Global routing, with its own pin access and timing repair, takes 0.7 minutes more. None of these changes made the router faster: a core utilization of 30% instead of 40% (4.3 CPU minutes in the router), and, each stopped after the router's first pass, 55% (84 s for that pass), M5 as the top routing layer instead of M7 (87 s) and one tie cell shared by the flops' unused set pins instead of one each (116 s on a loaded machine). The configuration keeps 40% and the platform's layers.
