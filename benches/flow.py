@@ -16,7 +16,7 @@ DESIGN = "tetvane_logic"
 PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
 # The power figure is the slow corner's, with the SDC's clocks and an input activity of 0.1.
-# fb runs there at its 1 GHz search rate, four times its rate in lock, so the figure is an upper bound.
+# fb runs there at its 1 GHz search rate, four times its rate in lock.
 POWER_CORNER = "slow"
 TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
 
