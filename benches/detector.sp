@@ -60,5 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata wave.txt v(refo) v(fb) v(up) v(dn) v(near) i(vvc)
+* every net of the receiver and detector, for the edge noise snapshots
+wrdata nets.txt v(ref) v(refo) v(fb) v(up) v(dn) v(near) v(xrefrx.mid) v(upb) v(dnb) v(xpfd.xus) v(xpfd.qu) v(xpfd.qd) v(xpfd.xu) v(xpfd.xum) v(xpfd.yu) v(xpfd.yus) v(xpfd.xds) v(xpfd.xd) v(xpfd.xdm) v(xpfd.yd) v(xpfd.yds) v(xpfd.pu) v(xpfd.pd) v(xpfd.eithers) v(xpfd.eitherb) v(xpfd.stretchs) v(xpfd.stretchb) v(xpfd.stretch) v(xpfd.stretchr) v(xpfd.sampleb) v(xpfd.sample) v(xpfd.f1s) v(xpfd.f1) v(xpfd.f2) v(xpfd.f2s) v(xpfd.f3) v(xpfd.f3s)
 .endc
 .end

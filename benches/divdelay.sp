@@ -75,5 +75,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata wave.txt v(t4) v(fb)
+* every net of the tap, prescaler and counter on the feedback path, for the edge
+* noise snapshots
+wrdata nets.txt v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(xtaps.xshift0.xa) v(xtaps.xshift0.xb) v(t0) v(t4) v(d2) v(fb) v(restart) v(msel0) v(msel1) v(xdiv2.stack) v(xdiv2.qb) v(xdiv2.latch) v(xdiv2.eval) v(xdiv2.foot) v(xdiv2.tail) v(xdiv2.qn) v(xcounter.msel0n) v(xcounter.msel1n) v(xcounter.d1) v(xcounter.nhi) v(xcounter.q4) v(xcounter.q3) v(xcounter.nhix) v(xcounter.q1n) v(xcounter.nlo) v(xcounter.q2) v(xcounter.nlox) v(xcounter.prst) v(xcounter.pmid) v(xcounter.phi) v(xcounter.phix) v(xcounter.plo) v(xcounter.plox) v(xcounter.stack1) v(xcounter.latch1) v(xcounter.eval1) v(xcounter.foot1) v(xcounter.tail1) v(xcounter.stack2) v(xcounter.latch2) v(xcounter.eval2) v(xcounter.foot2) v(xcounter.tail2) v(xcounter.q2n) v(xcounter.stack3) v(xcounter.latch3) v(xcounter.eval3) v(xcounter.foot3) v(xcounter.tail3) v(xcounter.q3n) v(xcounter.stack4) v(xcounter.latch4) v(xcounter.eval4) v(xcounter.foot4) v(xcounter.tail4)
 .endc
 .end

@@ -936,3 +936,115 @@ def read_wave_merged(path, names=None, resolution=1e-15):
     merged = path.with_name(path.stem + "_merged" + path.suffix)
     merged.write_text("\n".join(kept) + "\n")
     return read_wave(merged, names)
+
+
+# NOISE ANALYSIS FILES
+
+def read_raw(path):
+    """Read an ngspice ASCII raw file of one real plot into vectors keyed by lower-case name.
+
+    ngspice gives some noise generators of one device the same name; such a name keeps its
+    first vector.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    head, mark, body = text.partition("\nValues:\n")
+    if not mark:
+        raise MeasureError(f"{path}: no Values section (write it with filetype=ascii)")
+    fields = {}
+    lines = head.splitlines()
+    for number, line in enumerate(lines):
+        key, colon, value = line.partition(":")
+        if colon and key.strip() in ("Flags", "No. Variables", "No. Points"):
+            fields[key.strip()] = value.strip()
+        if line.strip() == "Variables:":
+            listed = lines[number + 1:]
+            break
+    else:
+        raise MeasureError(f"{path}: no Variables section")
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, only real plots are read")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no count of variables or points") from None
+    names = [line.split()[1].lower() for line in listed if len(line.split()) >= 2]
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} declared")
+    try:
+        numbers = np.array([float(word) for word in body.split()])
+    except ValueError:
+        raise MeasureError(f"{path}: a value that is not a number") from None
+    if numbers.size != points * (count + 1) or points < 1:
+        raise MeasureError(f"{path}: {numbers.size} numbers for {points} points of {count} variables")
+    table = numbers.reshape(points, count + 1)
+    if np.any(table[:, 0] != np.arange(points)) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: points out of order, or nan or inf")
+    vectors = {}
+    for column, name in enumerate(names, 1):
+        vectors.setdefault(name, np.ascontiguousarray(table[:, column]))
+    return vectors
+
+
+# CHARGE KICKS
+
+def kick_shifts(kicked, reference, starts, settle, tolerance):
+    """Shift in time of a kicked oscillator's edges against an unkicked copy, for each kick.
+
+    kicked and reference hold the crossing times of the same nodes and edges of the two copies,
+    one array for each, in the same order. A kick's shift is the mean of kicked minus reference
+    over the crossings from settle after its start to the next kick's start, less that mean over
+    the same span before it. A kick fails where a span holds under two crossings, or where the
+    differences after it still spread by more than tolerance.
+    """
+    if len(kicked) != len(reference) or not kicked:
+        raise MeasureError(f"{len(kicked)} kicked and {len(reference)} reference crossing sets")
+    starts = _vector("starts", starts)
+    settle, tolerance = _positive("settle", settle), _positive("tolerance", tolerance)
+    if starts.size < 1 or np.any(np.diff(starts) <= settle):
+        raise MeasureError("kicks must come in order, each more than settle after the last")
+    times, differences = [], []
+    for index, (moved, still) in enumerate(zip(kicked, reference)):
+        moved, still = _edges("kicked crossings", moved), _edges("reference crossings", still)
+        if abs(moved.size - still.size) > 1:
+            raise MeasureError(f"crossing set {index}: {moved.size} kicked and {still.size} reference crossings")
+        count = min(moved.size, still.size)
+        times.append(still[:count])
+        differences.append(moved[:count] - still[:count])
+    times, differences = np.concatenate(times), np.concatenate(differences)
+    span = np.median(np.abs(np.diff(np.sort(times)))) if times.size > 1 else 0.0
+    if times.size and np.max(np.abs(differences)) > 10 * max(span, tolerance):
+        raise MeasureError("kicked and reference crossings do not pair: a copy skipped an edge")
+
+    def window(low, high):
+        inside = (times >= low) & (times < high)
+        return differences[inside]
+
+    shifts = []
+    for index, start in enumerate(starts):
+        low = starts[index - 1] + settle if index else -np.inf
+        high = starts[index + 1] if index + 1 < starts.size else np.inf
+        before, after = window(low, start), window(start + settle, high)
+        if before.size < 2 or after.size < 2:
+            raise MeasureError(f"kick {index} at {start:.6g} s: {before.size} crossings before and "
+                               f"{after.size} after it, at least 2 each needed")
+        if np.ptp(after) > tolerance:
+            raise MeasureError(f"kick {index} at {start:.6g} s: the edges still spread by "
+                               f"{np.ptp(after):.3g} s after settling, over {tolerance:.3g} s")
+        shifts.append(float(np.mean(after) - np.mean(before)))
+    return np.array(shifts)
+
+
+def kick_phases(times, rises):
+    """Phase (0 to 1) of each time in the cycle that begins at the last rising edge before it."""
+    times, rises = _vector("times", times), _edges("rises", rises)
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges, at least 2 needed")
+    period = float(np.median(np.diff(rises)))
+    last = np.searchsorted(rises, times, side="right") - 1
+    if np.any(last < 0):
+        raise MeasureError("a kick comes before the first rising edge")
+    return ((times - rises[last]) / period) % 1.0

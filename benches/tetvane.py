@@ -49,7 +49,7 @@ class BenchError(Exception):
 # SIGN-OFF ENVIRONMENT
 
 def corner():
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "RSCALE", "CSCALE")
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "RSCALE", "CSCALE")
     missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
     if missing:
         raise BenchError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " unset")
@@ -65,14 +65,16 @@ def corner():
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "name": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
         "rscale": float(os.environ["SIGNOFF_RSCALE"]),
         "cscale": float(os.environ["SIGNOFF_CSCALE"]),
         "osdi": osdi,
     }
 
 
-def simulate(env, run, deck, stimulus, stop, names, cells=None, scale="time"):
-    """Run one deck in its own folder and return its waveforms, checked to reach stop on their scale."""
+def run_deck(env, run, deck, stimulus, outputs, cells=None):
+    """Run one deck in its own folder: the folder and the CPU seconds, with every named output file
+    checked to have been written by this run."""
     folder = env["dir"] / run
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
@@ -80,19 +82,28 @@ def simulate(env, run, deck, stimulus, stop, names, cells=None, scale="time"):
     (folder / "cells.spice").write_text(env["cells"] if cells is None else cells)
     (folder / "stimulus.spice").write_text(stimulus)
     (folder / deck).write_text((BENCHES / deck).read_text())
-    wave = folder / "wave.txt"
-    if wave.exists():
-        wave.unlink()
+    for name in outputs:
+        if (folder / name).exists():
+            (folder / name).unlink()
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise BenchError(f"{run}: ngspice exit code {code}, see {folder / 'ngspice.log'}")
-    data = measure.read_wave(wave, [scale, *names])
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise BenchError(f"{run}: ngspice wrote no {', '.join(missing)}, see {folder / 'ngspice.log'}")
+    return folder, usage.ru_utime + usage.ru_stime
+
+
+def simulate(env, run, deck, stimulus, stop, names, cells=None, scale="time"):
+    """Run one deck in its own folder and return its waveforms, checked to reach stop on their scale."""
+    folder, cpu = run_deck(env, run, deck, stimulus, ["wave.txt"], cells)
+    data = measure.read_wave(folder / "wave.txt", [scale, *names])
     if data[scale][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{run}: ngspice stopped at {data[scale][-1]:.4g} of {stop:.4g} on {scale}")
-    data["cpu_s"] = usage.ru_utime + usage.ru_stime
+    data["cpu_s"] = cpu
     return data
 
 
@@ -1599,6 +1610,8 @@ def model_bench(env, jobs):
     emit("hold_rail_margin_mv", margin * 1e3)
     print(f"hold rail margin: leakage {'+' if sign > 0 else '-'}L, toward {rail}", flush=True)
 
+    jitter(env, parameters, extra, jobs)
+
     logic_figures(env, path)
     emit("cpu_min", total_cpu() / 60)
 
@@ -1681,6 +1694,401 @@ def cold_start_trace(env, path, result):
         bands.insert(0, (0.0, 4))
     np.savetxt(env["dir"] / "model_lock_band.csv", np.array(bands),
                header=f"time_s band close_s={closed:.6e} lock_s={locked:.6e}", fmt=["%.6e", "%d"])
+
+
+# JITTER
+# Random jitter is an estimate from simulated sensitivities and device noise: ngspice has no
+# periodic noise analysis and its devices are silent in transient. The ring's sensitivity
+# comes from charge kicks in one transient, each source's noise from .noise at its bias
+# points, and the linear loop shapes every source on its own path (model.noise).
+
+JITTER_BAND = (10e3, 125e6)
+JITTER_POINTS = 2001
+JITTER_STEPS = 200  # time steps per ring cycle for the kicks
+KICKS = 30
+KICK_STRIDE = 7  # each kick lands KICK_STRIDE / KICKS of a cycle later in the cycle than the last
+KICK_CHARGE = 0.5e-15  # about 1% of a node's charge swing
+KICK_WIDTH = 2e-12  # half the base of each triangular pulse
+KICK_LEAD_CYCLES = 3
+KICK_SETTLE_CYCLES = 0.9
+KICK_TOLERANCE = 10e-15
+SNAPSHOTS = 16
+SUPPLY_STEP = 5e-3
+SUPPLY_CYCLES = 8
+RING_NODES = 8
+RING_NAMES = [f"v(r{node})" for node in range(RING_NODES)] + [f"v(ref{node})" for node in range(RING_NODES)] + \
+    ["i(vreg)", "i(vregref)"]
+EDGE_REACH = 150e-12  # how far back an edge path looks for the stage that drove the next one
+EDGE_LEAD = 3e-12  # a stage may cross mid-supply just before the stage that drives it
+# Stages whose crossings time the pump's switches: the reference through the receiver to upb,
+# the feedback edge to dnb, and the ring's 180 degree tap through the prescaler and counter to fb.
+EDGE_PATHS = (
+    ("detector", "reference", ("v(xrefrx.mid)", "v(refo)", "v(xpfd.yu)", "v(xpfd.pu)", "v(upb)")),
+    ("detector", "feedback", ("v(xpfd.yd)", "v(xpfd.pd)", "v(dnb)")),
+    ("divider", "divided", ("v(xtaps.xshift0.xb)", "v(t4)", "v(xdiv2.eval)", "v(xdiv2.qb)", "v(xdiv2.qn)",
+                            "v(d2)", "v(xcounter.q1n)", "v(fb)")),
+)
+JITTER_SOURCES = ("ring", "regulator", "resistor", "pump", "reference_path")
+
+
+def kick_stimulus(band, vreg, vregref, stop, step, starts=(), signs=()):
+    values = dict(band_values(band), vreg=f"{vreg:.6f}", vregref=f"{vregref:.6f}", tstop=f"{stop * 1e12:.1f}p",
+                  tmax=f"{step * 1e12:.4f}p")
+    points = ["0 0"]
+    for start, sign in zip(starts, signs):
+        peak = sign * KICK_CHARGE / KICK_WIDTH
+        points.append(f"{start:.6e} 0 {start + KICK_WIDTH:.6e} {peak:.6e} {start + 2 * KICK_WIDTH:.6e} 0")
+    return params_stimulus(values, f"Ikick 0 r0 pwl({' '.join(points)})\n")
+
+
+def ring_kicks(env, band, vreg, hertz):
+    """The ring's timing sensitivity h (s/C) to charge at r0 over its cycle.
+
+    KICKS triangular pulses of alternating sign go into r0 of one copy in one transient at
+    JITTER_STEPS steps a cycle, each KICK_SETTLE_CYCLES after the last has settled and landing
+    a little further into the cycle. Each kick's shift is read from the crossings of all
+    eight nodes against the unkicked copy, which runs on the same time points. The node's
+    capacitance comes from the step that a kick leaves where the node rests at a rail. The
+    reference copy also gives the frequency, the current from VREG and the node voltages at
+    SNAPSHOTS instants of one cycle.
+    """
+    period = 1 / hertz
+    starts = KICK_LEAD_CYCLES * period + (1 + KICK_STRIDE / KICKS) * period * np.arange(KICKS)
+    signs = np.where(np.arange(KICKS) % 2, -1.0, 1.0)
+    stop = starts[-1] + (KICK_SETTLE_CYCLES + 0.6) * period
+    stimulus = kick_stimulus(band, vreg, vreg, stop, period / JITTER_STEPS, starts, signs)
+    data = simulate(env, "ring_kicks", "ringkick.sp", stimulus, stop, RING_NAMES)
+    time, level = data["time"], vreg / 2
+    kicked = [measure.crossings(time, data[f"v(r{node})"], level, edge)
+              for node in range(RING_NODES) for edge in ("rise", "fall")]
+    reference = [measure.crossings(time, data[f"v(ref{node})"], level, edge)
+                 for node in range(RING_NODES) for edge in ("rise", "fall")]
+    try:
+        shifts = measure.kick_shifts(kicked, reference, starts, KICK_SETTLE_CYCLES * period, KICK_TOLERANCE)
+    except measure.MeasureError as error:
+        raise BenchError(f"ring kicks: {error}") from None
+    centres = starts + KICK_WIDTH
+    phases = measure.kick_phases(centres, kicked[0])
+    h = -shifts / (signs * KICK_CHARGE)
+
+    # node capacitance from the step a kick leaves, where the node rests at a rail
+    ends = centres + KICK_WIDTH
+    steps = np.interp(ends, time, data["v(r0)"]) - np.interp(ends, time, data["v(ref0)"])
+    resting = np.abs(h) < 0.25 * np.max(np.abs(h))
+    if np.count_nonzero(resting) < 2 or np.any(signs[resting] * steps[resting] <= 0):
+        raise BenchError("ring kicks: no clean voltage step from the kicks where r0 rests at a rail")
+    capacitance = float(np.median(KICK_CHARGE / (signs[resting] * steps[resting])))
+
+    rises = measure.crossings(time, data["v(ref0)"], level, "rise")
+    rises = rises[rises >= (KICK_LEAD_CYCLES - 1) * period]
+    measured = measure.frequency(time, data["v(ref0)"], level, start=rises[0])
+    moments = rises[0] + np.arange(SNAPSHOTS) / SNAPSHOTS / measured
+    snapshots = [[float(np.interp(moment, time, data[f"v(ref{node})"])) for node in range(RING_NODES)]
+                 for moment in moments]
+    return {"phases": phases, "h": h, "hertz": measured, "capacitance": capacitance,
+            "current": -measure.cycle_mean(time, data["i(vregref)"], rises), "snapshots": snapshots,
+            "cpu_s": data["cpu_s"]}
+
+
+def ring_supply(env, band, vreg, hertz):
+    """The held ring's frequency and current at vreg and SUPPLY_STEP above it, both copies side by side without
+    kicks over SUPPLY_CYCLES cycles at STEPS_PER_CYCLE steps a cycle: the frequency per volt of VREG and the
+    ring's load on the regulator (current and slope)."""
+    period = 1 / hertz
+    stop = (KICK_LEAD_CYCLES + SUPPLY_CYCLES + 0.5) * period
+    stimulus = kick_stimulus(band, vreg, vreg + SUPPLY_STEP, stop, period / STEPS_PER_CYCLE)
+    data = simulate(env, "ring_supply", "ringkick.sp", stimulus, stop, RING_NAMES)
+    figures = []
+    for node, source, supply in (("v(r0)", "i(vreg)", vreg), ("v(ref0)", "i(vregref)", vreg + SUPPLY_STEP)):
+        rises = measure.crossings(data["time"], data[node], supply / 2, "rise")
+        rises = rises[rises >= KICK_LEAD_CYCLES * period]
+        figures.append((measure.frequency(data["time"], data[node], supply / 2, start=rises[0]),
+                        -measure.cycle_mean(data["time"], data[source], rises)))
+    (low_hz, low_a), (high_hz, high_a) = figures
+    if not high_hz > low_hz or not high_a > low_a:
+        raise BenchError(f"ring supply run: the ring does not speed up and draw more with VREG ({figures})")
+    return {"kvreg": (high_hz - low_hz) / SUPPLY_STEP, "current": low_a, "slope": (high_a - low_a) / SUPPLY_STEP,
+            "vreg": vreg, "cpu_s": data["cpu_s"]}
+
+
+def noise_vectors(raw, where, points):
+    """Frequencies and total output density (V/rtHz) of a .noise run, checked."""
+    frequency, total = raw.get("frequency"), raw.get("onoise_spectrum")
+    if frequency is None or total is None:
+        raise BenchError(f"{where}: no frequency or onoise_spectrum in the .noise output")
+    if frequency.size != points or np.any(np.diff(frequency) <= 0) or np.any(total <= 0):
+        raise BenchError(f"{where}: {frequency.size} frequencies ({points} expected) or a density that is not positive")
+    return frequency, total
+
+
+def device_noise(raw, where):
+    """White density (A^2/Hz) at the higher of two frequencies, and each device's flicker coefficient K (A^2,
+    the density being K / f) from the lower, from a .noise run that lists each device's share."""
+    frequency, total = noise_vectors(raw, where, 2)
+    flicker = {name[len("onoise_"):-len("_1overf")]: vector for name, vector in raw.items()
+               if name.startswith("onoise_") and name.endswith("_1overf")}
+    if not flicker:
+        raise BenchError(f"{where}: no device flicker noise in the .noise output")
+    coefficients = {name: float(vector[0] ** 2 * frequency[0]) for name, vector in flicker.items()}
+    largest = max(coefficients.values())
+    for name, vector in flicker.items():
+        if coefficients[name] > 1e-6 * largest and \
+                abs(vector[1] ** 2 * frequency[1] / coefficients[name] - 1) > 0.05:
+            raise BenchError(f"{where}: the flicker noise of {name} does not fall as 1/f")
+    white = float(total[1] ** 2 - sum(vector[1] ** 2 for vector in flicker.values()))
+    if not white > 0:
+        raise BenchError(f"{where}: no white noise left at {frequency[1]:.3g} Hz")
+    return white, coefficients
+
+
+def ring_noise(env, band, vreg, index, voltages):
+    """Noise into each ring node with every node held at one snapshot: [(white, {device: K})] by node."""
+    values = dict(band_values(band), vreg=f"{vreg:.6f}", **{f"v{node}": f"{volts:.6f}"
+                                                            for node, volts in enumerate(voltages)})
+    run = f"ring_noise{index}"
+    outputs = [f"noise{node}.raw" for node in range(RING_NODES)]
+    folder, cpu = run_deck(env, run, "ringnoise.sp", params_stimulus(values), outputs)
+    return [device_noise(measure.read_raw(folder / name), f"{run} r{node}") for node, name in enumerate(outputs)], cpu
+
+
+def ring_frequency_noise(kicks, snapshots):
+    """The ring's fractional frequency noise S_y = white + flicker / f (model.noise), summed over its eight nodes.
+
+    Only r0 is kicked. The ring is four pseudo-differential stages, so node k runs k/8 of a cycle
+    behind r0 and its sensitivity is r0's moved by that much. A snapshot taken s/SNAPSHOTS into
+    r0's cycle finds node k at s/SNAPSHOTS - k/8 of its own.
+    """
+    white, flicker = 0.0, 0.0
+    by_device = {}
+    for node in range(RING_NODES):
+        phases = np.arange(SNAPSHOTS) / SNAPSHOTS - node / RING_NODES
+        h = model.noise.periodic(kicks["phases"], kicks["h"], phases)
+        white += model.noise.white_frequency_noise(h, [snapshot[node][0] for snapshot in snapshots])
+        for device in sorted({name for snapshot in snapshots for name in snapshot[node][1]}):
+            share = model.noise.flicker_frequency_noise(h, [snapshot[node][1].get(device, 0.0)
+                                                            for snapshot in snapshots])
+            flicker += share
+            by_device[device] = by_device.get(device, 0.0) + share
+    return white, flicker, by_device
+
+
+def regulator_noise(env, vc, supply):
+    """Noise density at VREG (V^2/Hz) against frequency, with the ring as a resistor of its slope and current."""
+    resistance = 1 / supply["slope"]
+    values = {"vlevel": f"{vc:.6f}", "rload": f"{resistance:.6g}",
+              "vload": f"{supply['vreg'] - supply['current'] * resistance:.6g}"}
+    folder, cpu = run_deck(env, "regulator_noise", "regnoise.sp", params_stimulus(values), ["noise.raw"])
+    frequency, total = noise_vectors(measure.read_raw(folder / "noise.raw"), "regulator noise", 61)
+    return frequency, total ** 2, cpu
+
+
+def pump_noise(env, vc, code):
+    """Output current noise density (A^2/Hz) of the pump into VC against frequency, with both sources switched
+    to VC, as while the switches conduct in lock."""
+    values = dict({f"icp{bit}": (code >> bit) & 1 for bit in range(5)}, up=1, dn=1, hold=0, vlevel=f"{vc:.6f}")
+    folder, cpu = run_deck(env, "pump_noise", "pumpnoise.sp", params_stimulus(values), ["noise.raw"])
+    frequency, total = noise_vectors(measure.read_raw(folder / "noise.raw"), "pump noise", 81)
+    return frequency, total ** 2, cpu
+
+
+def edge_chain(time, nets, nodes, end, level):
+    """Crossing times of a path of stages, from the last stage's crossing at end back through each stage that
+    drove the next: the last crossing of each within EDGE_REACH before the next, or failing that the first
+    within EDGE_LEAD after it."""
+    times = [end]
+    for node in reversed(nodes[:-1]):
+        found = np.concatenate([measure.crossings(time, nets[node], level, edge) for edge in ("rise", "fall")])
+        before = found[(found >= times[0] - EDGE_REACH) & (found <= times[0])]
+        after = found[(found > times[0]) & (found <= times[0] + EDGE_LEAD)]
+        if not before.size and not after.size:
+            raise BenchError(f"edge path: {node} does not cross {level:.3f} V within "
+                             f"{EDGE_REACH * 1e12:.0f} ps before the stage it drives")
+        times.insert(0, float(before.max() if before.size else after.min()))
+    return times
+
+
+def path_end(name, time, nets, last, level):
+    """The crossing of a path's last stage that the model's lock point stands for: on the detector's second,
+    aligned cycle (its first clears the power-up state), or at the divider run's last feedback edge."""
+    if name == "divided":
+        rises = measure.crossings(time, nets["v(fb)"], level, "rise")
+        if not rises.size:
+            raise BenchError("edge path divided: no feedback edge in the divider run")
+        return float(rises[-1])
+    rises = measure.crossings(time, nets["v(ref)" if name == "reference" else "v(fb)"], level, "rise")
+    if rises.size < 2:
+        raise BenchError(f"edge path {name}: {rises.size} clock edges in the detector run, 2 needed")
+    found = np.concatenate([measure.crossings(time, nets[last], level, edge) for edge in ("rise", "fall")])
+    found = found[found > rises[1] - EDGE_LEAD]
+    if not found.size:
+        raise BenchError(f"edge path {name}: {last} does not cross {level:.3f} V after its clock edge")
+    return float(found.min())
+
+
+def edge_points(env):
+    """Every stage crossing on the edge paths, from the detector and divider runs of the block measurements:
+    (path, node, time, slew, every net's voltage at that time)."""
+    level = env["vdd"] / 2
+    points = []
+    for run, name, nodes in EDGE_PATHS:
+        nets = measure.read_wave(env["dir"] / run / "nets.txt", ["time", "v(ref)" if run == "detector" else "v(fb)",
+                                                                  "v(fb)", *nodes])
+        time = nets["time"]
+        end = path_end(name, time, nets, nodes[-1], level)
+        for node, moment in zip(nodes, edge_chain(time, nets, nodes, end, level)):
+            index = int(np.clip(np.searchsorted(time, moment), 1, time.size - 1))
+            slew = abs(nets[node][index] - nets[node][index - 1]) / (time[index] - time[index - 1])
+            voltages = {net[2:-1]: float(np.interp(moment, time, nets[net])) for net in nets if net.startswith("v(")}
+            points.append((name, node[2:-1], moment, slew, voltages))
+    return points
+
+
+def operating_value(path, name):
+    """One vector of an operating point written by wrdata (a line of names and a line of values)."""
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or name not in [word.lower() for word in lines[0]]:
+        raise BenchError(f"{path}: not one operating point with {name}")
+    try:
+        value = float(lines[1][[word.lower() for word in lines[0]].index(name)])
+    except ValueError:
+        raise BenchError(f"{path}: {name} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{path}: {name} is not finite")
+    return value
+
+
+def edge_noise(env, index, point):
+    """Current and noise into one stage's node with every net of the path held as it crossed: (current, white
+    A^2/Hz, flicker K)."""
+    path, node, _, _, voltages = point
+    lines = []
+    for number, (net, volts) in enumerate(sorted(voltages.items())):
+        source = "Vsense" if net == node else f"Vhold{number}"
+        lines.append(f"{source} {net} 0 {volts:.6f}\n")
+    run = f"edge_noise{index}"
+    deck = "detectornoise.sp" if path in ("reference", "feedback") else "dividernoise.sp"
+    folder, cpu = run_deck(env, run, deck, "".join(lines), ["op.txt", "noise.raw"])
+    current = abs(operating_value(folder / "op.txt", "i(vsense)"))
+    frequency, total = noise_vectors(measure.read_raw(folder / "noise.raw"), run, 2)
+    density = total ** 2
+    flicker = (density[0] - density[1]) / (1 / frequency[0] - 1 / frequency[1])
+    white = density[1] - flicker / frequency[1]
+    if not current > 0 or not white > 0 or flicker < 0:
+        raise BenchError(f"{run} ({node}): current {current:.3g} A, white {white:.3g} A^2/Hz, flicker {flicker:.3g}")
+    return current, white, flicker, cpu
+
+
+def edge_timing(env, points, noises):
+    """Timing noise density of the edges into the detector (s^2/Hz) as white + flicker / f, summed over the
+    stages, and a table of the stages. A stage's switching node gathers noise charge over the time it takes to
+    slew from its rail to mid-supply, and that charge over the node's capacitance, over the slew rate, moves
+    the edge."""
+    white, flicker, rows = 0.0, 0.0, []
+    for (path, node, moment, slew, _), (current, density, coefficient, _) in zip(points, noises):
+        window = env["vdd"] / (2 * slew)
+        variance = model.noise.edge_variance(density, current, window)
+        white += model.noise.sampled_white(variance, REFERENCE_HZ)
+        flicker += model.noise.edge_flicker(coefficient, current, window)
+        rows.append((path, node, moment, slew, current, current / slew, math.sqrt(variance)))
+    return white, flicker, rows
+
+
+def jitter(env, parameters, extra, jobs):
+    """The random jitter estimate at 4.0 GHz (N = 16 at the corner's lock point), by source."""
+    print("jitter: an estimate from simulated sensitivities and device noise (charge kicks for the ring's "
+          "impulse sensitivity, .noise at bias points for the sources, the linear loop for their shaping); "
+          "ngspice has no periodic noise analysis and its devices are silent in transient", flush=True)
+    band, vc = extra["lock_band"], extra["lock_vc_v"]
+    output_hz = 16 * REFERENCE_HZ
+    vreg = vc + parameters.regulator_offset
+    code = parameters.code(16, band)
+    points = edge_points(env)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        kicks_job = pool.submit(ring_kicks, env, band, vreg, output_hz)
+
+        def rest():
+            supply = ring_supply(env, band, vreg, output_hz)
+            regulator = regulator_noise(env, vc, supply)
+            pump = pump_noise(env, vc, code)
+            edges = [edge_noise(env, index, point) for index, point in enumerate(points)]
+            return supply, regulator, pump, edges
+
+        supply, regulator, pump, edges = pool.submit(rest).result()
+        kicks = kicks_job.result()
+        snapshot_jobs = [pool.submit(ring_noise, env, band, vreg, index, voltages)
+                         for index, voltages in enumerate(kicks["snapshots"])]
+        snapshots = [job.result() for job in snapshot_jobs]
+    cpu = kicks["cpu_s"] + supply["cpu_s"] + regulator[2] + pump[2] + sum(edge[-1] for edge in edges) + \
+        sum(snapshot[1] for snapshot in snapshots)
+
+    # SOURCES
+    noise = model.noise
+    loop = model.linear.loop_at(parameters, model.linear.LockPoint(16, band, vc, code))
+    f = np.geomspace(*JITTER_BAND, JITTER_POINTS)
+    closed = np.abs(noise.oscillator_transfer(loop, f)) ** 2
+    control = noise.control_to_phase(loop.kvco, f, parameters.regulator_hz)
+
+    ring_white, ring_flicker, by_device = ring_frequency_noise(kicks, [snapshot[0] for snapshot in snapshots])
+    free_ring = noise.frequency_to_phase(f, output_hz, ring_white + ring_flicker / f)
+    supply_gain = np.abs(noise.control_to_phase(supply["kvreg"], f)) ** 2
+    regulator_density = np.exp(np.interp(np.log(f), np.log(regulator[0]), np.log(regulator[1])))
+    resistor_density = noise.resistor_density(parameters.r, env["temp"] + 273.15)
+    duty = parameters.reset * REFERENCE_HZ
+    pump_density = noise.windowed_density(f, pump[0], pump[1], duty, REFERENCE_HZ)
+    edge_white, edge_flicker, edge_rows = edge_timing(env, points, edges)
+    spectra = {
+        "ring": free_ring * closed,
+        "regulator": supply_gain * regulator_density * closed,
+        "resistor": np.abs(control * noise.resistor_to_control(loop, f)) ** 2 * resistor_density * closed,
+        "pump": np.abs(control * noise.current_to_control(loop, f)) ** 2 * pump_density * closed,
+        "reference_path": noise.timing_to_phase(output_hz, edge_white + edge_flicker / f)
+        * np.abs(noise.reference_transfer(loop, f)) ** 2,
+    }
+    total = sum(spectra.values())
+    ring_flicker_only = noise.frequency_to_phase(f, output_hz, ring_flicker / f) * closed
+
+    # FIGURES
+    jitter_s = noise.integrated_jitter(f, total, output_hz)
+    emit("jitter_ps", jitter_s * 1e12)
+    for name in JITTER_SOURCES:
+        emit(f"jitter_{name}_ps", noise.integrated_jitter(f, spectra[name], output_hz) * 1e12)
+    emit("jitter_ring_flicker_ps", noise.integrated_jitter(f, ring_flicker_only, output_hz) * 1e12)
+    q_max = kicks["capacitance"] * vreg
+    gammas = noise.gamma(kicks["h"], q_max, kicks["hertz"])
+    uniform = noise.gamma(noise.periodic(kicks["phases"], kicks["h"], np.arange(1000) / 1000), q_max, kicks["hertz"])
+    emit("ring_gamma_rms", noise.gamma_rms(uniform))
+    emit("ring_gamma_dc", noise.gamma_dc(uniform))
+    emit("ring_gamma_peak", float(np.max(np.abs(gammas))))
+    emit("ring_kicks", len(kicks["h"]), "{:d}")
+    emit("ring_node_ff", kicks["capacitance"] * 1e15)
+    emit("ring_held_ghz", kicks["hertz"] / 1e9)
+    emit("ring_held_ma", kicks["current"] * 1e3)
+    emit("ring_flicker_corner_khz", ring_flicker / ring_white / 1e3)
+    emit("ring_free_1mhz_dbc", float(noise.single_sideband_dbc(
+        noise.frequency_to_phase(1e6, output_hz, ring_white + ring_flicker / 1e6))))
+    emit("kvreg_ghz_per_v", supply["kvreg"] / 1e9)
+    emit("regulator_vreg_1mhz_nv", math.sqrt(float(np.interp(1e6, regulator[0], regulator[1]))) * 1e9)
+    emit("pump_noise_1mhz_pa", math.sqrt(float(np.interp(1e6, pump[0], pump[1]))) * 1e12)
+    emit("pump_duty_pct", duty * 100)
+    emit("loop_bandwidth_mhz", loop.bandwidth() / 1e6)
+    emit("jitter_cpu_min", cpu / 60)
+    worst = max(by_device, key=by_device.get)
+    print(f"jitter: largest ring flicker share {by_device[worst] / ring_flicker:.1%} from {worst}", flush=True)
+
+    columns = ["f_hz", *JITTER_SOURCES, "total", "ring_free"]
+    table = np.column_stack([f, *(noise.single_sideband_dbc(spectra[name]) for name in JITTER_SOURCES),
+                             noise.single_sideband_dbc(total), noise.single_sideband_dbc(free_ring)])
+    np.savetxt(env["dir"] / "phase_noise.csv", table[::10], delimiter=",", fmt="%.6g", comments="",
+               header="# L(f) in dBc/Hz by source at 4.0 GHz in the closed loop, and the free-running ring; "
+                      "an estimate from simulated sensitivities and device noise\n" + ",".join(columns))
+    np.savetxt(env["dir"] / "ring_isf.csv", np.column_stack([kicks["phases"], kicks["h"], gammas]), delimiter=",",
+               fmt="%.6g", comments="", header="phase,h_s_per_c,gamma")
+    with open(env["dir"] / "edges.csv", "w") as handle:
+        handle.write("path,node,time_s,slew_v_per_s,current_a,capacitance_f,sigma_s\n")
+        for row in edge_rows:
+            handle.write(",".join([row[0], row[1], *(f"{value:.6g}" for value in row[2:])]) + "\n")
+    return jitter_s
 
 
 # MAIN

@@ -87,6 +87,31 @@ def model_lock(control, phase, bands, out):
     figure.savefig(out)
 
 
+def phase_noise(table, out):
+    with open(table) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    names = lines[0].strip().split(",")
+    data = np.loadtxt(lines[1:], delimiter=",", ndmin=2)
+    columns = dict(zip(names, data.T))
+    labels = {"ring": "ring", "regulator": "regulator (VREG)", "resistor": "filter resistor",
+              "pump": "pump", "reference_path": "receiver, detector, dividers"}
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    axes.semilogx(columns["f_hz"], columns["ring_free"], color="0.6", linestyle=":", linewidth=1,
+                  label="ring, free-running")
+    for name, label in labels.items():
+        axes.semilogx(columns["f_hz"], columns[name], linewidth=1, label=label)
+    axes.semilogx(columns["f_hz"], columns["total"], color="k", linewidth=1.6, label="total")
+    axes.set_xlim(columns["f_hz"][0], columns["f_hz"][-1])
+    axes.set_ylim(max(np.min(columns["total"]) - 40, -180), np.max(columns["ring_free"][columns["f_hz"] >= 1e5]) + 10)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise at 4.0 GHz by source, model bench, tt (estimate)", fontsize=9)
+    axes.legend(fontsize=6)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", help="folder holding the sign-off runs, e.g. build/signoff")
@@ -101,6 +126,7 @@ def main():
         elif name == "model":
             model_lock(newest(args.build, "model", "model_lock.csv"), newest(args.build, "model", "model_lock_phase.csv"),
                        newest(args.build, "model", "model_lock_band.csv"), HERE / "model_lock_tt.png")
+            phase_noise(newest(args.build, "model", "phase_noise.csv"), HERE / "phase_noise_tt.png")
         else:
             sys.exit(f"error: no plot named {name}")
     return 0
