@@ -1,4 +1,4 @@
-Tetvane pump noise bench: output noise current into VC with both sources switched to it, as in lock
+Tetvane pump noise bench: output noise current into VC with the up or the down side switched to it
 .include header.spice
 .include cells.spice
 .include stimulus.spice

@@ -1882,13 +1882,37 @@ def regulator_noise(env, vc, supply):
     return frequency, total ** 2, cpu
 
 
-def pump_noise(env, vc, code):
-    """Output current noise density (A^2/Hz) of the pump into VC against frequency, with both sources switched
-    to VC, as while the switches conduct in lock."""
-    values = dict({f"icp{bit}": (code >> bit) & 1 for bit in range(5)}, up=1, dn=1, hold=0, vlevel=f"{vc:.6f}")
-    folder, cpu = run_deck(env, "pump_noise", "pumpnoise.sp", params_stimulus(values), ["noise.raw"])
-    frequency, total = noise_vectors(measure.read_raw(folder / "noise.raw"), "pump noise", 81)
+def pump_noise(env, vc, code, side):
+    """Output current noise density (A^2/Hz) into VC against frequency of one side of the pump ("up" or
+    "down") switched to VC, as while its switch conducts in lock."""
+    values = dict({f"icp{bit}": (code >> bit) & 1 for bit in range(5)}, up=int(side == "up"), dn=int(side == "down"),
+                  hold=0, vlevel=f"{vc:.6f}")
+    folder, cpu = run_deck(env, f"pump_noise_{side}", "pumpnoise.sp", params_stimulus(values), ["noise.raw"])
+    frequency, total = noise_vectors(measure.read_raw(folder / "noise.raw"), f"pump noise, {side}", 81)
     return frequency, total ** 2, cpu
+
+
+def switch_times(env):
+    """How long the pump's up and down switches conduct in the detector run's aligned cycle: upb and dnb below
+    mid-supply (the up switch is a pmos on upb, the down switch a transmission gate on dn and dnb)."""
+    level = env["vdd"] / 2
+    nets = measure.read_wave(env["dir"] / "detector" / "nets.txt", ["time", "v(ref)", "v(fb)", "v(upb)", "v(dnb)"])
+    time = nets["time"]
+    times = {}
+    for side, clock, gate in (("up", "v(ref)", "v(upb)"), ("down", "v(fb)", "v(dnb)")):
+        rises = measure.crossings(time, nets[clock], level, "rise")
+        if rises.size < 2:
+            raise BenchError(f"detector run: {rises.size} edges of {clock}, 2 needed")
+        falls = measure.crossings(time, nets[gate], level, "fall")
+        falls = falls[falls > rises[1] - EDGE_LEAD]
+        if not falls.size:
+            raise BenchError(f"detector run: {gate} does not fall after the aligned {clock} edge")
+        back = measure.crossings(time, nets[gate], level, "rise")
+        back = back[back > falls[0]]
+        if not back.size or back[0] - falls[0] > PERIOD / 4:
+            raise BenchError(f"detector run: {gate} does not return within a quarter cycle of its fall")
+        times[side] = float(back[0] - falls[0])
+    return times
 
 
 def edge_chain(time, nets, nodes, end, level):
@@ -2003,6 +2027,7 @@ def jitter(env, parameters, extra, jobs):
     vreg = vc + parameters.regulator_offset
     code = parameters.code(16, band)
     points = edge_points(env)
+    conduct = switch_times(env)
 
     with ThreadPoolExecutor(jobs) as pool:
         kicks_job = pool.submit(ring_kicks, env, band, vreg, output_hz)
@@ -2010,7 +2035,7 @@ def jitter(env, parameters, extra, jobs):
         def rest():
             supply = ring_supply(env, band, vreg, output_hz)
             regulator = regulator_noise(env, vc, supply)
-            pump = pump_noise(env, vc, code)
+            pump = {side: pump_noise(env, vc, code, side) for side in ("up", "down")}
             edges = [edge_noise(env, index, point) for index, point in enumerate(points)]
             return supply, regulator, pump, edges
 
@@ -2019,8 +2044,8 @@ def jitter(env, parameters, extra, jobs):
         snapshot_jobs = [pool.submit(ring_noise, env, band, vreg, index, voltages)
                          for index, voltages in enumerate(kicks["snapshots"])]
         snapshots = [job.result() for job in snapshot_jobs]
-    cpu = kicks["cpu_s"] + supply["cpu_s"] + regulator[2] + pump[2] + sum(edge[-1] for edge in edges) + \
-        sum(snapshot[1] for snapshot in snapshots)
+    cpu = kicks["cpu_s"] + supply["cpu_s"] + regulator[2] + sum(side[2] for side in pump.values()) + \
+        sum(edge[-1] for edge in edges) + sum(snapshot[1] for snapshot in snapshots)
 
     # SOURCES
     noise = model.noise
@@ -2034,8 +2059,8 @@ def jitter(env, parameters, extra, jobs):
     supply_gain = np.abs(noise.control_to_phase(supply["kvreg"], f)) ** 2
     regulator_density = np.exp(np.interp(np.log(f), np.log(regulator[0]), np.log(regulator[1])))
     resistor_density = noise.resistor_density(parameters.r, env["temp"] + 273.15)
-    duty = parameters.reset * REFERENCE_HZ
-    pump_density = noise.windowed_density(f, pump[0], pump[1], duty, REFERENCE_HZ)
+    pump_density = sum(noise.windowed_density(f, *pump[side][:2], conduct[side] * REFERENCE_HZ, REFERENCE_HZ)
+                       for side in ("up", "down"))
     edge_white, edge_flicker, edge_rows = edge_timing(env, points, edges)
     spectra = {
         "ring": free_ring * closed,
@@ -2069,8 +2094,9 @@ def jitter(env, parameters, extra, jobs):
         noise.frequency_to_phase(1e6, output_hz, ring_white + ring_flicker / 1e6))))
     emit("kvreg_ghz_per_v", supply["kvreg"] / 1e9)
     emit("regulator_vreg_1mhz_nv", math.sqrt(float(np.interp(1e6, regulator[0], regulator[1]))) * 1e9)
-    emit("pump_noise_1mhz_pa", math.sqrt(float(np.interp(1e6, pump[0], pump[1]))) * 1e12)
-    emit("pump_duty_pct", duty * 100)
+    for side in ("up", "down"):
+        emit(f"pump_{side}_noise_1mhz_pa", math.sqrt(float(np.interp(1e6, pump[side][0], pump[side][1]))) * 1e12)
+        emit(f"pump_{side}_conducts_ps", conduct[side] * 1e12)
     emit("loop_bandwidth_mhz", loop.bandwidth() / 1e6)
     emit("jitter_cpu_min", cpu / 60)
     worst = max(by_device, key=by_device.get)

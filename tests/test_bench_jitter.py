@@ -115,3 +115,31 @@ def test_operating_value(tmp_path):
     path.write_text(" dn\n 5e-06\n")
     with pytest.raises(tetvane.BenchError):
         tetvane.operating_value(path, "i(vsense)")
+
+
+def write_detector_nets(folder, up_low, down_low):
+    """A detector run's nets with clock edges at 1 and 5 ns and upb and dnb low for the given times after the
+    second edges."""
+    time = np.arange(0, 8000) * PS
+    clock = np.interp(time % 4e-9, [0, 0.99e-9, 1.01e-9, 2.99e-9, 3.01e-9], [0, 0, 0.7, 0.7, 0])
+    upb = np.interp(time, [0, 5.005e-9, 5.006e-9, 5.006e-9 + up_low, 5.007e-9 + up_low], [0.7, 0.7, 0, 0, 0.7])
+    dnb = np.interp(time, [0, 5.005e-9, 5.006e-9, 5.006e-9 + down_low, 5.007e-9 + down_low], [0.7, 0.7, 0, 0, 0.7])
+    (folder / "detector").mkdir()
+    with open(folder / "detector" / "nets.txt", "w") as handle:
+        handle.write("time v(ref) v(fb) v(upb) v(dnb)\n")
+        for row in zip(time, clock, clock, upb, dnb):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("up_low, down_low", [(15 * PS, 21 * PS), (21 * PS, 15 * PS)])
+def test_switch_times_read_each_side(tmp_path, up_low, down_low):
+    write_detector_nets(tmp_path, up_low, down_low)
+    times = tetvane.switch_times({"dir": tmp_path, "vdd": 0.7})
+    assert times["up"] == pytest.approx(up_low + 1 * PS, abs=0.01 * PS)
+    assert times["down"] == pytest.approx(down_low + 1 * PS, abs=0.01 * PS)
+
+
+def test_switch_times_fail_on_a_stuck_switch(tmp_path):
+    write_detector_nets(tmp_path, 15 * PS, 3e-9)
+    with pytest.raises(tetvane.BenchError):
+        tetvane.switch_times({"dir": tmp_path, "vdd": 0.7})

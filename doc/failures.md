@@ -257,3 +257,9 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 **Detector lock pulses under VDD/2 with the wire loads doubled (open).** At tt and ss_hot the up and dn pulses at aligned clocks no longer reach mid-swing: at tt they peak at 0.325 and 0.307 V against 0.35 V. The pfd bench's pulse-width measures then find no crossing and the bench gives no figure, and the model and loop benches stop in their detector run, which times the overlap at mid-swing. At ff_cold the pfd bench gives an overlap of 9.2 ps and a gain of 2.74 and the model bench meets every row, but the loop bench stops in its ten-cycle run, where no up or dn pulse reaches VDD/2 at a reference edge. The pump's steering switches that set its timing are driven from upb and dnb, one stage later and full swing, so the runts stop the measurements first. The whole transistor loop at tt with doubled loads, which needs no detector figure, found its lock voltage (0.3804 V, 1.3 ppm off the target); its first phase-step run was stopped at 214 of 264 ns by the bench's 40-minute limit, and the run of `make wireload` at commit d283a6d finished: the loop locks after the 50 ps step, with a static phase error of 0.43 ps and 2.60 mW over the last 20 cycles (20.8 CPU minutes). So the detector's runts stop the measurements, not the loop. Stronger up and dn drivers (3 fins today, into 12 switch fins and the wire) or timing the overlap on upb and dnb would restore the measurements; neither was tried.
 
 **Pump hold at -40 C on tt devices with doubled loads (not a row's case).** `signoff sim` runs a row's own conditions at every corner it is asked for, so the pump bench at tt also runs pump_hold_leakage_slow_cold's -40 C case. With wscale = 2 that case's hold operating point does not converge at tt ("Transient op failed, timestep too small"); at ss_hot, the row's corner, and at ff_cold it converges (-0.044 and -0.089 nA). The row holds only at ss_hot, so nothing was changed; the wire-load table names the failed run.
+
+## Jitter estimate
+
+**Edge noise snapshots with both edge paths in one deck.** The first deck for the timing noise of the receiver, detector and divider stages held only the nets that one transient had written and left the other path's nets to the operating point. The counter, prescaler and taps then had floating dynamic nodes, and gmin and source stepping both failed at tt. Fix: one deck for the receiver and detector and one for the taps and dividers, each holding every net of its own blocks. The divider delay bench now also writes every ring node, so all four level shifters have their inputs.
+
+**Edge path walked back onto the detector's reset.** Walking back from upb's falling edge, the first version took the last crossing of each earlier stage up to 10 ps after the stage it drives. At tt that was the reset edge of yu and pu, about 10 ps after upb fell, so upb seemed to switch before the stages that drive it. Fix: each stage takes its last crossing before the next stage's crossing, and looks at most 3 ps after it only when there is none before.
