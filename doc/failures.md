@@ -263,3 +263,5 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 **Edge noise snapshots with both edge paths in one deck.** The first deck for the timing noise of the receiver, detector and divider stages held only the nets that one transient had written and left the other path's nets to the operating point. The counter, prescaler and taps then had floating dynamic nodes, and gmin and source stepping both failed at tt. Fix: one deck for the receiver and detector and one for the taps and dividers, each holding every net of its own blocks. The divider delay bench now also writes every ring node, so all four level shifters have their inputs.
 
 **Edge path walked back onto the detector's reset.** Walking back from upb's falling edge, the first version took the last crossing of each earlier stage up to 10 ps after the stage it drives. At tt that was the reset edge of yu and pu, about 10 ps after upb fell, so upb seemed to switch before the stages that drive it. Fix: each stage takes its last crossing before the next stage's crossing, and looks at most 3 ps after it only when there is none before.
+
+**Pump noise weighted by the detector's overlap.** The first estimate weighted the pump's output noise by the overlap of up and dn at mid-supply (8.1 ps at tt), with both sides switched to VC in one .noise run. The switches are driven from upb and dnb, which stay low for 15.6 and 21.2 ps at tt, so the pump's share came out 0.056 ps instead of 0.097 ps. Fix: each side's noise comes from its own .noise run and is weighted by the time its own gate stays below mid-supply in the detector run's aligned cycle. Taken alone, each side also carries the bias noise that the two sides share, so the figure is an upper bound.
