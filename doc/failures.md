@@ -269,3 +269,11 @@ These came with the flow bench: the logic through OpenROAD-flow-scripts for asap
 **Per-corner reports refused by this OpenSTA.** The first report script stopped the final report with STA-0564: report_units takes no redirection, and report_worst_slack has no -corner (this OpenSTA calls corners scenes). Fix: the script sends its whole output to one file with sta::redirect_file_append_begin and takes each corner's worst slacks from report_checks -scenes CORNER -format slack_only.
 
 **Flow over its CPU aim (not fixed).** A whole run takes 6.3 CPU minutes on one thread (376 s in the flow bench's run at commit df609a3), against 5 minutes aimed at for CI. The detailed router's step takes 4.0 of them: 36 s for pin access, then 78, 83 and 29 s for its first three passes, on 1,700 nets in a 26 by 26 um core. Global routing, with its own pin access and timing repair, takes 0.7 minutes more. None of these changes made the router faster: a core utilization of 30% instead of 40% (4.3 CPU minutes in the router), and, each stopped after the router's first pass, 55% (84 s for that pass), M5 as the top routing layer instead of M7 (87 s) and one tie cell shared by the flops' unused set pins instead of one each (116 s on a loaded machine). The configuration keeps 40% and the platform's layers.
+
+## Jitter estimate
+
+**Edge noise snapshots with both edge paths in one deck.** The first deck for the timing noise of the receiver, detector and divider stages held only the nets that one transient had written and left the other path's nets to the operating point. The counter, prescaler and taps then had floating dynamic nodes, and gmin and source stepping both failed at tt. Fix: one deck for the receiver and detector and one for the taps and dividers, each holding every net of its own blocks. The divider delay bench now also writes every ring node, so all four level shifters have their inputs.
+
+**Edge path walked back onto the detector's reset.** Walking back from upb's falling edge, the first version took the last crossing of each earlier stage up to 10 ps after the stage it drives. At tt that was the reset edge of yu and pu, about 10 ps after upb fell, so upb seemed to switch before the stages that drive it. Fix: each stage takes its last crossing before the next stage's crossing, and looks at most 3 ps after it only when there is none before.
+
+**Pump noise weighted by the detector's overlap.** The first estimate weighted the pump's output noise by the overlap of up and dn at mid-supply (8.1 ps at tt), with both sides switched to VC in one .noise run. The switches are driven from upb and dnb, which stay low for 15.6 and 21.2 ps at tt, so the pump's share came out 0.056 ps instead of 0.097 ps. Fix: each side's noise comes from its own .noise run and is weighted by the time its own gate stays below mid-supply in the detector run's aligned cycle. Taken alone, each side also carries the bias noise that the two sides share, so the figure is an upper bound.
