@@ -936,3 +936,95 @@ def read_wave_merged(path, names=None, resolution=1e-15):
     merged = path.with_name(path.stem + "_merged" + path.suffix)
     merged.write_text("\n".join(kept) + "\n")
     return read_wave(merged, names)
+
+
+# REFERENCE SPUR
+
+def _window(t, v, start, stop):
+    """Samples of v over [start, stop], the ends interpolated."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} is not inside the record {t[0]:.6g} to {t[-1]:.6g}")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    return times, np.interp(times, t, v)
+
+
+def cycle_fourier(t, v, start, period, cycles, harmonic=1, detrend=True):
+    """Complex amplitude of one harmonic of v over whole cycles from start, its phase taken at t = 0.
+
+    A cos(2 pi h t / period + phi) gives A exp(j phi), wherever the window starts. The samples are
+    joined by straight lines and every piece is integrated exactly, so uneven steps cost nothing. With
+    detrend, the line through the means of the first and last cycles is taken off first: charge left
+    over in each cycle ramps the filter, and a ramp has a component at every harmonic.
+    """
+    t, v = _samples("t", t, "v", v, minimum=2)
+    start, period = _number("start", start), _positive("period", period)
+    cycles, harmonic = _count("cycles", cycles), _count("harmonic", harmonic)
+    if detrend and cycles < 2:
+        raise MeasureError("the drift of a single cycle cannot be told from its ripple; detrend needs two cycles")
+    stop = start + cycles * period
+    times, values = _window(t, v, start, stop)
+    values = values - values[0]
+    if detrend:
+        first = charge(times, values, start, start + period) / period
+        last = charge(times, values, stop - period, stop) / period
+        values = values - (last - first) / ((cycles - 1) * period) * (times - start)
+
+    # each straight piece f(t) = fa + s (t - a) against exp(k t), k = -j omega
+    k = -2j * np.pi * harmonic / period
+    kernel = np.exp(k * times)
+    slopes = np.diff(values) / np.diff(times)
+    integral = (values[-1] * kernel[-1] - values[0] * kernel[0]) / k - np.sum(slopes * np.diff(kernel)) / k**2
+    return complex(2 * integral / (cycles * period))
+
+
+def fm_spur_dbc(kvco, amplitude, reference):
+    """Sideband of a ripple of amplitude (V) at the reference frequency (Hz) on a VCO of gain kvco (Hz/V),
+    in dB below the carrier, by narrow-band FM: 20 log10(kvco amplitude / (2 reference))."""
+    kvco, reference = _positive("kvco", kvco), _positive("reference", reference)
+    amplitude = _positive("amplitude", amplitude)
+    index = kvco * amplitude / reference
+    # J1/J0 departs from index/2 by 0.3 dB at an index of 0.5
+    if index > 0.5:
+        raise MeasureError(f"modulation index {index:.3g} is beyond narrow-band FM")
+    return float(20 * math.log10(index / 2))
+
+
+def at_zero_charge(charges, values):
+    """Linear interpolation of values (complex allowed) to zero charge, through the two runs nearest it.
+
+    Zero may lie outside the pair by no more than their spacing.
+    """
+    charges = _vector("charges", charges)
+    values = np.asarray(values, dtype=complex)
+    if values.shape != charges.shape:
+        raise MeasureError(f"{charges.size} charges and {values.size} values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold nan or inf")
+    if charges.size < 2:
+        raise MeasureError(f"{charges.size} runs, at least 2 needed")
+    near, other = np.argsort(np.abs(charges), kind="stable")[:2]
+    spacing = charges[other] - charges[near]
+    if spacing == 0:
+        raise MeasureError(f"the two runs nearest zero have the same charge {charges[near]:.6g}")
+    if abs(charges[near]) > abs(spacing) and np.sign(charges[near]) == np.sign(charges[other]):
+        raise MeasureError(f"zero lies more than the spacing beyond charges {charges[near]:.6g} and {charges[other]:.6g}")
+    return complex(values[near] - charges[near] * (values[other] - values[near]) / spacing)
+
+
+def largest_step(t, starts, stops):
+    """Largest time step of a record that overlaps any of the windows [starts[i], stops[i]]."""
+    t = _vector("t", t)
+    starts, stops = _vector("starts", starts), _vector("stops", stops)
+    if starts.size != stops.size or starts.size == 0 or np.any(stops <= starts):
+        raise MeasureError("windows need one stop after each start")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("t must hold at least 2 strictly increasing samples")
+    if starts.min() < t[0] or stops.max() > t[-1]:
+        raise MeasureError("a window lies outside the record")
+    steps = np.diff(t)
+    inside = np.zeros(steps.size, dtype=bool)
+    for start, stop in zip(starts, stops):
+        inside |= (t[1:] > start) & (t[:-1] < stop)
+    return float(steps[inside].max())
+

@@ -86,51 +86,14 @@ def check_copy(deck, top):
 def lowest_lock(env, preset_level, tmax):
     """The band and control voltage of the lowest lock voltage that the band search can give for N = 16.
 
-    Bands are timed at the preset level outward from the typical guess until two of them bracket the
-    target, and then the nearest one's other neighbour, which is all that the search's choice depends
-    on. The fastest band it can choose locks lowest, and its lock voltage is found by secant steps.
+    The fastest band that the search can choose locks lowest.
     """
-    measured, cpu = {}, 0.0
-
-    def time_band(band):
-        nonlocal cpu
-        guess = 0.9 * tetvane.ring_estimate(band, preset_level)
-        _, _, hertz, seconds = tetvane.ring_level(env, band, preset_level, guess, tmax=tmax,
-                                                  run=f"preset_band{band}")
-        measured[band] = hertz
-        cpu += seconds
-
-    band = int(np.argmin([abs(hertz - TARGET) for hertz in tetvane.TYPICAL_HZ]))
-    time_band(band)
-    step = 1 if measured[band] < TARGET else -1
-    while 0 <= band + step < len(tetvane.BANDS) and (measured[band] < TARGET) == (step > 0):
-        band += step
-        time_band(band)
-    nearest = min(measured, key=lambda known: abs(measured[known] - TARGET))
-    for neighbour in (nearest - 1, nearest + 1):
-        if 0 <= neighbour < len(tetvane.BANDS) and neighbour not in measured:
-            time_band(neighbour)
-    first = min(measured)
-    preset_hz = [measured[known] for known in range(first, max(measured) + 1)]
-    choices = [first + index for index in measure.search_choices(preset_hz, TARGET, tetvane.COUNT_CYCLES)]
+    choices, measured, cpu = tetvane.preset_choices(env, preset_level, TARGET, tmax)
     fastest = max(choices)
-
-    # A ring run reads about 0.3% slow after the default 0.5 ns of settling, so the secant steps settle
-    # as long as the loop bench's lock fit does, and the preset-level run only gives the first step.
-    level = tetvane.next_level([preset_level], [measured[fastest]], TARGET, RING_GAIN * TARGET)
-    volts, hertz = [], []
-    for attempt in range(4):
-        _, _, found, seconds = tetvane.ring_level(env, fastest, level, 0.9 * TARGET, tmax=tmax,
-                                                  settle=tetvane.NEAR_SETTLE,
-                                                  run=f"lock_band{fastest}_step{attempt}")
-        cpu += seconds
-        volts.append(level)
-        hertz.append(found)
-        if abs(found / TARGET - 1) < SEARCH_TOLERANCE:
-            return {"band": fastest, "vc": level, "choices": choices, "preset_hz": measured,
-                    "runs": len(measured) + attempt + 1, "cpu_s": cpu}
-        level = tetvane.next_level(volts, hertz, TARGET, RING_GAIN * TARGET)
-    raise BenchError(f"no lock voltage of band {fastest} within {SEARCH_TOLERANCE:.0e}: {list(zip(volts, hertz))}")
+    level, runs, seconds = tetvane.band_lock_level(env, fastest, preset_level, measured[fastest], TARGET, tmax,
+                                                   SEARCH_TOLERANCE, RING_GAIN)
+    return {"band": fastest, "vc": level, "choices": choices, "preset_hz": measured, "runs": len(measured) + runs,
+            "cpu_s": cpu + seconds}
 
 
 # TRANSISTOR RUN

@@ -1489,6 +1489,60 @@ def search_lock(rings, preset_level, target):
     return band, float(np.interp(target, hertz, volts))
 
 
+def preset_choices(env, preset_level, target, tmax):
+    """The bands that the band search can choose for a target, from ring runs at the preset level alone:
+    (choices, frequency of each band timed, CPU seconds).
+
+    Bands are timed outward from the typical guess until two of them bracket the target, and then the
+    nearest one's other neighbour, which is all that the search's choice depends on.
+    """
+    measured, cpu = {}, 0.0
+
+    def time_band(band):
+        nonlocal cpu
+        guess = 0.9 * ring_estimate(band, preset_level)
+        _, _, hertz, seconds = ring_level(env, band, preset_level, guess, tmax=tmax, run=f"preset_band{band}")
+        measured[band] = hertz
+        cpu += seconds
+
+    band = int(np.argmin([abs(hertz - target) for hertz in TYPICAL_HZ]))
+    time_band(band)
+    step = 1 if measured[band] < target else -1
+    while 0 <= band + step < len(BANDS) and (measured[band] < target) == (step > 0):
+        band += step
+        time_band(band)
+    nearest = min(measured, key=lambda known: abs(measured[known] - target))
+    for neighbour in (nearest - 1, nearest + 1):
+        if 0 <= neighbour < len(BANDS) and neighbour not in measured:
+            time_band(neighbour)
+    first = min(measured)
+    preset_hz = [measured[known] for known in range(first, max(measured) + 1)]
+    choices = [first + index for index in measure.search_choices(preset_hz, target, COUNT_CYCLES)]
+    return choices, measured, cpu
+
+
+def band_lock_level(env, band, preset_level, preset_hz, target, tmax, tolerance, gain):
+    """The control voltage at which a band runs at the target within a relative tolerance, by secant
+    steps from the preset level: (voltage, runs, CPU seconds). gain (relative frequency change per volt)
+    sizes the first step.
+
+    A ring run reads about 0.3% slow after the default 0.5 ns of settling, so the steps settle as long as
+    the loop bench's lock fit does, and the preset-level run only gives the first step.
+    """
+    level = next_level([preset_level], [preset_hz], target, gain * target)
+    volts, hertz, cpu = [], [], 0.0
+    for attempt in range(4):
+        _, _, found, seconds = ring_level(env, band, level, 0.9 * target, tmax=tmax, settle=NEAR_SETTLE,
+                                          run=f"lock_band{band}_step{attempt}")
+        cpu += seconds
+        volts.append(level)
+        hertz.append(found)
+        if abs(found / target - 1) < tolerance:
+            return level, attempt + 1, cpu
+        level = next_level(volts, hertz, target, gain * target)
+    raise BenchError(f"no lock voltage of band {band} within {tolerance:.0e}: {list(zip(volts, hertz))}")
+
+
 # MODEL
 
 DESIGN_GAIN = 70e-6 * 18.5e9 / 16  # Icp Kvco / N of the tt design point (A Hz/V)
