@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd spacing refstop clockswitch clockswitch-orders logic model table blocks plots wireload crossings clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd spacing refstop spur clockswitch clockswitch-orders logic model table blocks plots wireload crossings clean
 
 all: venv
 
@@ -42,7 +42,7 @@ pending:
 	@cat signoff/pending
 
 # SINGLE BENCHES AT ONE CORNER
-ring loop pump preset regulator pfd spacing refstop clockswitch: venv
+ring loop pump preset regulator pfd spacing refstop spur clockswitch: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # every mode change the logic allows, on the clock-switch bench (CI runs a

@@ -257,3 +257,17 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 **Detector lock pulses under VDD/2 with the wire loads doubled (open).** At tt and ss_hot the up and dn pulses at aligned clocks no longer reach mid-swing: at tt they peak at 0.325 and 0.307 V against 0.35 V. The pfd bench's pulse-width measures then find no crossing and the bench gives no figure, and the model and loop benches stop in their detector run, which times the overlap at mid-swing. At ff_cold the pfd bench gives an overlap of 9.2 ps and a gain of 2.74 and the model bench meets every row, but the loop bench stops in its ten-cycle run, where no up or dn pulse reaches VDD/2 at a reference edge. The pump's steering switches that set its timing are driven from upb and dnb, one stage later and full swing, so the runts stop the measurements first. The whole transistor loop at tt with doubled loads, which needs no detector figure, found its lock voltage (0.3804 V, 1.3 ppm off the target); its first phase-step run was stopped at 214 of 264 ns by the bench's 40-minute limit, and the run of `make wireload` at commit d283a6d finished: the loop locks after the 50 ps step, with a static phase error of 0.43 ps and 2.60 mW over the last 20 cycles (20.8 CPU minutes). So the detector's runts stop the measurements, not the loop. Stronger up and dn drivers (3 fins today, into 12 switch fins and the wire) or timing the overlap on upb and dnb would restore the measurements; neither was tried.
 
 **Pump hold at -40 C on tt devices with doubled loads (not a row's case).** `signoff sim` runs a row's own conditions at every corner it is asked for, so the pump bench at tt also runs pump_hold_leakage_slow_cold's -40 C case. With wscale = 2 that case's hold operating point does not converge at tt ("Transient op failed, timestep too small"); at ss_hot, the row's corner, and at ff_cold it converges (-0.044 and -0.089 nA). The row holds only at ss_hot, so nothing was changed; the wire-load table names the failed run.
+
+## Spur bench
+
+**Balance from the offset runs left charge on the filter.** The first spur runs placed the feedback at the balance offset of the offset runs (three cycles from the operating point, each counted), 0.21 ps at tt. With the filter in place of the held VC, the pump then put about 10 aC a cycle on VC once the cycles had settled, because the first cycle after the operating point differs from a settled one and the offset runs count it. Charge left on the filter adds 19 uV of 250 MHz ripple per fC, so those 10 aC gave about 0.2 uV against 0.1 uV at balance. Fix: the spur bench finds the balance from the settled cycles of its own runs (0.15 ps at tt) and moves the ripple to zero charge along the slope measured on the mismatch-free devices. The loop bench's offset runs were not changed. Its figure is each seed's offset less the nominal one, and how much of the first cycle's share cancels in that difference was not measured.
+
+**Time step too small at IBIAS with a long step.** With the reference and feedback as smooth tanh edges, a 20 ps maximum step stopped ngspice at the first rising edge with a time step too small at ibias, and a 50 ps step stopped it at the first falling edge. A 5 ps step ran, at about 850 time points a cycle. Fix: a PWL marker source with a corner every 1.5 ps from 5 ps before the clock edges to 55 ps after them, and one 10 ps ahead of each falling edge. The pulses are taken in steps under 0.8 ps (the bench fails a run with a step over 1 ps there), the 50 ps step is used between them, and a cycle takes about 360 points. No run has stopped on a corner of the marker, as the early ring runs did at PWL breakpoints (Simulation).
+
+**Ripple settling from the first cycle.** Started from the operating point with VC free, the first cycle, which clears the detector's power-up state, put about 8 aC more on the filter than the later cycles at tt. The ripple's 250 MHz component at balance then settled with the filter's 5.8 ns time constant (R with C1 and C2 in series), 0.17, 0.13 and 0.10 uV over the first three cycles. Fix: VC is held at the lock voltage through the first pulse and let go 0.3 ns after it. The component over the first two cycles after that lies within 6% of its value after five cycles.
+
+**Single cycles too noisy to judge the ripple.** The first check compared the 250 MHz component of the two analysed cycles, each alone, just after VC was let go. For seed 3 at tt they differed by 0.05 to 0.07 uV against 0.12 uV, because the charge of one pulse moved by up to 3 aC from one cycle to the next, and each aC moves a cycle's component by about 0.02 uV. Part of it was numerical: at the default reltol of 1e-3 the charge at a fixed shift wandered by up to 0.4 aC from cycle to cycle at tt, against 0.1 aC at 1e-4 and 0.2 aC at 3e-4. The rest was the first pulse after VC is let go, about 1 aC off the later ones for seed 3. Fix: reltol 3e-4 (25% more CPU time than 1e-3 and 20% less than 1e-4), one settling cycle after the release, and a check that compares the component over cycles 1 and 2 with that over cycles 2 and 3. In the runs of 153c763 those agree within 0.015 uV at every corner.
+
+**No operating point for seed 1 at ff_cold.** With reltol at 3e-4 the spur deck of seed 1 at ff_cold had no operating point: ngspice reported a singular matrix at the thermal node of the detector's Nuyp, and gmin and source stepping both failed. Fix: itl1 = 500 in place of the default 100, with which the operating point converges.
+
+**CPU time over the aim (not fixed).** In the runs of 153c763 the bench took 3.2, 2.8 and 3.7 CPU minutes at tt, ss_hot and ff_cold, against an aim of 2. The ring runs take 10 to 18 s of it and about 60 runs of the spur deck (171 devices) the rest: 22 or 23 full runs of four cycles (one for each of the 21 cases and one for the ripple's slope) and 36 to 42 probes of two cycles that step the feedback toward balance. The seeds' balance offsets lie up to 2.8 ps from the nominal one, where the charge's slope against the shift is up to 40% lower than at the nominal balance, so most seeds take two probes. Probes with coarser breakpoints and a search started from each seed's offset-run figure were not tried.
