@@ -173,6 +173,53 @@ The clamps take their levels from a divider of VDD, so they move with the supply
 | relock time (us) | 0.48 | 0.48 | 0.48 |
 | VC's closest approach to a rail in a settled hold (mV) | 278 | 189 | 290 |
 
+### Random jitter (model bench, estimate)
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Each corner is taken at its own N = 16 lock point, and the jitter is integrated from 10 kHz to 125 MHz at 4.0 GHz.
+
+- The ring's impulse sensitivity comes from one transient at 200 steps a cycle, with VREG held at the lock voltage plus the regulator's offset. It puts 30 kicks of 0.5 fC, alternating in sign and 1.23 cycles apart, into node r0, and reads each kick's phase shift from the crossings of all eight nodes against an unkicked copy on the same time points. Node k runs k/8 of a cycle behind r0, so only r0 is kicked.
+- The ring's device noise comes from .noise runs with the eight nodes held at 16 instants of the cycle. White noise enters through the sensitivity's rms value and each device's flicker noise through its mean value.
+- The regulator's output noise at VREG (from .noise, with the ring replaced by a resistor of its slope and current) reaches the ring through the ring's measured frequency per volt of VREG.
+- The filter resistor's 4kTR reaches VC through the filter.
+- The pump's output noise on each side is weighted by the time that side's switch conducts in the detector run's aligned cycle. Each side alone carries the bias noise the two share, so the pump figure is an upper bound.
+- The receiver, detector, taps and dividers add timing noise, the noise charge each switching node gathers before mid-supply, over its capacitance and its slew rate.
+- The linear loop at the lock point shapes each source, 1/(1+L) for the oscillator side, VC and VREG, and L/(1+L) for edge timing.
+
+| figure (model bench, commit 2d69be9) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band and VC | 6, 0.3793 V | 7, 0.3874 V | 4, 0.3963 V |
+| ring (ps rms) | 0.99 | 1.46 | 0.65 |
+| of which flicker (ps rms) | 0.21 | 0.39 | 0.13 |
+| regulator (ps rms) | 1.50 | 1.90 | 1.11 |
+| filter resistor (ps rms) | 1.31 | 1.58 | 0.99 |
+| pump (ps rms) | 0.10 | 0.12 | 0.08 |
+| receiver, detector and dividers (ps rms) | 0.10 | 0.13 | 0.08 |
+| total, root sum of squares (ps rms) | 2.23 | 2.87 | 1.62 |
+| Γ rms / Γ mean of the ring | 0.328 / 0.019 | 0.355 / 0.022 | 0.297 / 0.013 |
+| free-running ring at 1 MHz offset (dBc/Hz) | -90.9 | -90.2 | -93.0 |
+| VREG noise at 1 MHz (nV/√Hz) | 2.57 | 3.35 | 2.00 |
+| ring frequency per volt of VREG (GHz/V) | 22.7 | 16.5 | 24.9 |
+
+The regulator is the largest source at every corner. Against the architecture's budget by source, the ring (1.46 ps against 1.0) and the filter resistor (1.58 ps against 1.3) are over at ss_hot, and the total stays within both the 4 ps row and the 3 ps stretch row. The jitter-power figure of merit, 10·log10(σ²·P/1 mW) with σ in seconds, is -229.0 dB at tt, from 2.23 ps in this run and 2.52 mW from the loop bench in the CI run of 8167ac9.
+
+The estimate leaves out the reference source's own jitter, the output path from the taps through the clock switch and the buffer, the ring's supply current noise through the regulator's output impedance, and leakage noise at VC. The kicks run with VREG ideal, so the held ring runs 0.2 to 0.6% faster than 4.0 GHz. At tt, 1 fC kicks moved the sensitivity by at most 0.7% of its peak, 400 steps a cycle by at most 2.7%, and 32 instants in place of 16 moved the ring's noise by 1% (runs outside the bench at tt only). The ring's flicker noise is a fifth of its share at tt, so its channels stay at the minimum length.
+
+![Phase noise by source](phase_noise_tt.png)
+
+### Reference spur (spur bench)
+
+The detector, pump and bias run on transistors into the netlist's filter and the regulator at each corner's N = 16 lock point, with the ring's current and slope standing in as the regulator's load. The feedback edge is placed where the pump puts no net charge on VC. The 250 MHz component of the ripple on VC is taken over two settled cycles and turned into a spur by narrow-band FM through the ring's gain there, 20·log10(Kvco·A/(2·fref)). The bench runs without mismatch and with each of the 20 seeds of 10 mV threshold offset on every device of the detector, pump and bias.
+
+| figure (spur bench, commit 153c763) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, VC and pump code | 6, 0.3787 V, 12 | 7, 0.386 V, 10 | 4, 0.3963 V, 14 |
+| reference spur, worst of nominal and 20 seeds (dBc) | -105.0 | -107.7 | -104.5 |
+| reference spur, nominal (dBc) | -107.1 | -109.7 | -106.5 |
+| 250 MHz ripple on VC, worst seed / nominal (uV) | 0.126 / 0.098 | 0.127 / 0.101 | 0.120 / 0.095 |
+| oscillator gain at the lock point (GHz/V) | 22.4 | 16.2 | 24.8 |
+
+The spur covers the detector and pump only. The preset block on VC, the ring on transistors, the dividers and any coupling from the supply, the substrate or the ring are not in the deck. The ripple figure is good to about 0.015 uV, about 1 dB at ff_cold.
+
 ### Reference stop (refstop bench)
 
 The loop on transistors, locked at N = 16 with code 14 at the lowest lock voltage the search can give, with the watchdog in Icarus. The reference is held high after its third edge in lock.
@@ -215,6 +262,22 @@ CI runs two sequences at each corner, with 13 changes between them: off to refer
 The shortest phase is an ordinary high phase of a PH output. RST_N with the taps running clears both tap sides at once, and the switch drops a running side's enable through its cleared flops in the next low phase. The static clear of the enable, which releases a side whose clock has stopped, waits for a delayed copy of the clear: with the reference stopped high, CLK0 fell 2.9 ns after LOR at tt, 1.9 ns at ss_hot (where the floating enable leaks down first) and 2.1 ns at ff_cold. The CPU figures were taken while other simulations shared the machine.
 
 `make clockswitch-orders CORNER=tt` runs every mode change the logic allows from every state it can reach: power-down, start and run in lock, hold, and bypass with the ring on and off, each to every mode it can go to, the reference stopping low as well as high, and RST_N in bypass, hold and start as well as in run. At tt its 18 runs made 61 changes, with a shortest phase of 48.6%, no output off the rails, and 62 CPU minutes. It was not run at ss_hot or ff_cold.
+
+### Logic implementation (flow bench)
+
+The logic is placed and routed with OpenROAD-flow-scripts on the asap7 RVT library (flow/). It is synthesised at the slow corner and repaired and timed at the slow (0.63 V, 100 °C) and fast (0.77 V, 25 °C) corners together, with 5% early and late derates. ref is timed at 250 MHz and fb at 1 GHz with a 40% high time, above its fastest rate during the band search. Signals that cross between ref and fb, and the asynchronous inputs from the macro, are bounded at fb's high time (400 ps) with no hold check, because each side samples the other on its own falling edge. The register port and every output are given 30% of the reference period outside the logic.
+
+| figure (flow bench, commit df609a3) | value |
+|---|---|
+| cells, without fill and tap cells | 1,656 (226 flip-flops, 227 tie cells, 81 repair buffers) |
+| cell area / core area | 218 / 471 um² (a 25.9 um square die) |
+| worst setup slack | +0.137 ns (slow corner, LOR to REG_RDATA[7] against the 400 ps crossing bound) |
+| worst hold slack | +0.023 ns (fast corner) |
+| routing and antenna violations | 0 |
+| power, slow corner, fb at 1 GHz, input activity 0.1 | 0.185 mW (0.294 mW at the fast corner) |
+| CPU time of the flow | 6.3 min |
+
+The logic's power is within its 0.5 mW share of the power budget. It is not part of the loop bench's 2.52 mW, which counts the analog macro alone.
 
 ### Crossings
 
