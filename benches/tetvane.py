@@ -668,7 +668,7 @@ def loop_blocks(env, jobs, tmax):
     preset level, and the lock band of N = 16 near its lock voltage."""
     cells_filter = filter_values(env["cells"], env["rscale"], env["cscale"])
     with ThreadPoolExecutor(jobs) as pool:
-        detector_job = pool.submit(detector_block, env, DETECTOR_SKEWS_SHORT_PS)
+        detector_job = pool.submit(detector_block, env)
         preset_job = pool.submit(preset_block, env)
         pump_job = pool.submit(pump_block, env, 1)
         detector, charge, detector_cpu = detector_job.result()
@@ -686,7 +686,7 @@ def loop_blocks(env, jobs, tmax):
         regulator, regulator_cpu = regulator_job.result()
         divider, divider_cpu = divider_job.result()
     run = f"loop bench, {env['name']}, schematic, for the comparison"
-    detector["charge_c"] = detector_charge(detector, charge, pump)
+    detector.update(detector_excess(detector, charge, pump))
     content = model_parameters(env, run, cells_filter, pump, detector, preset, regulator, rings, divider, code_table())
     path = write_parameters(env["dir"] / f"loop_model_{env['name']}.json", content)
     cpu = detector_cpu + preset_cpu + pump_cpu + ring_cpu + near_cpu + regulator_cpu + divider_cpu
@@ -1009,12 +1009,12 @@ RING_STEP_MAX = 20e-12
 RING_FIRST_GUESS_HZ = 2e9
 RING_THRESHOLD = 0.20  # with RING_EXPONENT, a frequency law steeper than the ring's
 RING_EXPONENT = 3.0
-# Skews 5 ps apart near zero: at ss_hot the receiver puts the reference 7 ps late and the lock
-# pulses are runts, so only the cycles within about 10 ps of alignment give both pulses at mid-swing.
-DETECTOR_SKEWS_NEAR_PS = (0, 0, -5, 5, -10, 10, -15, 15, -20, 20)
+# Skews 2.5 ps apart out to 25 ps. The model takes its charge per cycle against the skew from these
+# cycles, and the runt pulses bend that curve most within 20 ps of alignment. At ss_hot the receiver
+# puts the reference 7 ps late, and only the cycles within about 10 ps of alignment give both pulses
+# at mid-swing for the on-time fit.
+DETECTOR_SKEWS_NEAR_PS = (0, 0, *(sign * 2.5 * step for step in range(1, 11) for sign in (-1, 1)))
 DETECTOR_SKEWS_PS = (*DETECTOR_SKEWS_NEAR_PS, *(sign * skew for skew in range(30, 151, 10) for sign in (1, -1)))
-# The loop bench brackets the NEAR window to 40 ps only, which the comparison does not use.
-DETECTOR_SKEWS_SHORT_PS = (*DETECTOR_SKEWS_NEAR_PS, 40, -40, 80, -80, 120, -120, 160, -160)
 REGULATOR_STEP = 5e-3
 
 
@@ -1187,17 +1187,13 @@ def detector_block(env, skews_ps=DETECTOR_SKEWS_PS):
     skews = [skew * 1e-12 for skew in skews_ps]
     stop = first + len(skews) * PERIOD
     names = ["v(refo)", "v(fb)", "v(up)", "v(dn)", "v(near)", "i(vvc)"]
-    values = {"tfirst": f"{first * 1e9:.0f}n", "vlevel": sum(WINDOW) / 2, "tstop": f"{stop * 1e12:.0f}p", "tmax": "10p"}
-    try:
-        data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values),
-                        stop, names)
-    except BenchError:
-        # At ff_cold a 10 ps step can end in "timestep too small" at IBIAS, so a
-        # failed run is tried once more at 5 ps with the offset runs' tighter
-        # tolerances (5 ps alone stopped the same way at 68 ns).
-        values["tmax"] = "5p"
-        data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values)
-                        + ".options abstol=1e-13 chgtol=1e-17\n", stop, names)
+    # The run takes the loop decks' step, because the runt pulses' charge depends on it: at ss_hot the
+    # excess charge near 20 ps of skew was 0.2 fC larger at 10 ps than at 5 ps. The offset runs' tighter
+    # tolerances keep the step from collapsing at IBIAS (5 ps alone stopped there at 68 ns at ff_cold).
+    values = {"tfirst": f"{first * 1e9:.0f}n", "vlevel": sum(WINDOW) / 2, "tstop": f"{stop * 1e12:.0f}p",
+              "tmax": f"{LOOP_TMAX * 1e12:.0f}p"}
+    data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values)
+                    + ".options abstol=1e-13 chgtol=1e-17\n", stop, names)
     threshold = env["vdd"] / 2
     ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")
@@ -1231,21 +1227,29 @@ def detector_block(env, skews_ps=DETECTOR_SKEWS_PS):
     offset, gain = measure.line_near_zero(skew[1:], charges, 35e-12)
     np.savetxt(env["dir"] / "detector.csv", np.column_stack([skew[1:], near, charges]),
                header="skew_s near charge_c", fmt="%.6e")
-    extra = {"near_early_s": early, "near_late_s": late, "charge_offset_c": offset, "charge_gain_a": gain}
+    extra = {"near_early_s": early, "near_late_s": late, "charge_offset_c": offset, "charge_gain_a": gain,
+             "skew_s": skew[1:], "charge_c": np.array(charges)}
     return {"reset_s": reset, "near_window_s": (early + late) / 2}, extra, data["cpu_s"]
 
 
-def detector_charge(detector, extra, pump):
-    """Charge per cycle at aligned clocks beyond what the model's pump gives on its own.
+def detector_excess(detector, extra, pump):
+    """The detector run's charge per cycle beyond the model's ideal pulses, against the skew.
 
-    The detector run measures the whole charge at zero skew. The model already puts the up and down
-    currents' difference over the reset time on VC, so only the rest (the switches' own charge) goes into
-    the parameter file.
+    With the feedback late by s, the model's UP pulse lasts s plus the reset time and its DN pulse the
+    reset time (the other way round with the feedback early), at the pump's currents at the run's VC.
+    Near aligned clocks the later pulse is a runt and the transistor charge departs from that most.
     """
     level = sum(WINDOW) / 2
     up = float(np.interp(level, pump["vc_v"], pump["up_a"]))
     down = float(np.interp(level, pump["vc_v"], pump["down_a"]))
-    return extra["charge_offset_c"] - (up - down) * detector["reset_s"]
+    skew = np.asarray(extra["skew_s"], dtype=float)
+    reset = detector["reset_s"]
+    ideal = up * (reset + np.maximum(skew, 0.0)) - down * (reset + np.maximum(-skew, 0.0))
+    order = np.argsort(skew)
+    if np.any(np.diff(skew[order]) <= 0):
+        raise BenchError("detector run: two cycles have the same skew, so the excess charge is not a function of it")
+    excess = np.asarray(extra["charge_c"], dtype=float) - ideal
+    return {"vc_v": level, "skew_s": skew[order], "excess_c": excess[order]}
 
 
 def band_values(band):
@@ -1421,7 +1425,7 @@ def model_parameters(env, run, filter_figures, pump, detector, preset, regulator
         return [float(value) for value in values]
 
     return {
-        "format": "tetvane-model-1",
+        "format": model.parameters.FORMAT,
         "corner": env["name"],
         "run": run,
         "generator": "benches/tetvane.py model",
@@ -1431,7 +1435,9 @@ def model_parameters(env, run, filter_figures, pump, detector, preset, regulator
         "pump": {"code": int(pump["code"]), "vc_v": listed(pump["vc_v"]), "up_a": listed(pump["up_a"]),
                  "down_a": listed(pump["down_a"]), "hold_vc_v": listed(pump["hold_vc_v"]),
                  "hold_leak_a": listed(pump["hold_leak_a"])},
-        "detector": {key: float(value) for key, value in detector.items()},
+        "detector": {"reset_s": float(detector["reset_s"]), "near_window_s": float(detector["near_window_s"]),
+                     "vc_v": float(detector["vc_v"]), "skew_s": listed(detector["skew_s"]),
+                     "excess_c": listed(detector["excess_c"])},
         "preset": {"level_v": float(preset["level_v"]), "r_ohm": float(preset["r_ohm"]),
                    "vc_v": listed(preset["vc_v"]), "leak_a": listed(preset["leak_a"])},
         "regulator": {key: float(value) for key, value in regulator.items()},
@@ -1471,7 +1477,7 @@ def measure_blocks(env, jobs, run, ring_bands=BANDS):
         regulator, regulator_cpu = regulator_job.result()
         divider, divider_cpu = divider_job.result()
 
-    detector["charge_c"] = detector_charge(detector, window, pump)
+    detector.update(detector_excess(detector, window, pump))
     content = model_parameters(env, run, cells_filter, pump, detector, preset, regulator, rings, divider, code_table())
     extra = dict(window, clamp_low_v=clamps[0], clamp_high_v=clamps[1], hold_leak_max_a=hold_worst, lock_band=band,
                  lock_vc_v=vlock)

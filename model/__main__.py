@@ -6,7 +6,7 @@ import numpy as np
 
 from . import linear
 from .loop import Loop, lock_state, reference_edges
-from .parameters import ModelError, load_parameters
+from .parameters import FORMAT, ModelError, load_parameters
 
 DESCRIPTION = """\
 Run the Tetvane loop model from a parameter file.
@@ -37,7 +37,7 @@ examples:
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model", description=DESCRIPTION, epilog=EPILOG,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("parameters", help="parameter file (format tetvane-model-1)")
+    parser.add_argument("parameters", help=f"parameter file (format {FORMAT})")
     step = parser.add_mutually_exclusive_group()
     step.add_argument("--phase-step", type=float, metavar="SECONDS",
                       help="move the reference edges later by this time")

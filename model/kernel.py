@@ -4,8 +4,8 @@ import numba
 import numpy as np
 
 from .parameters import (P_C1, P_C2, P_DELAY, P_NEAR, P_PRESET_LEVEL, P_PRESET_R, P_PUMP_CODE, P_R,
-                         P_REGULATOR_W, P_RESET, P_CHARGE, T_HOLD_LEAK, T_HOLD_VC, T_PRESET_LEAK, T_PRESET_VC,
-                         T_PUMP_DOWN, T_PUMP_UP, T_PUMP_VC, T_RING)
+                         P_REGULATOR_W, P_RESET, T_EXCESS, T_HOLD_LEAK, T_HOLD_VC, T_PRESET_LEAK, T_PRESET_VC,
+                         T_PUMP_DOWN, T_PUMP_UP, T_PUMP_VC, T_RING, T_SKEW)
 
 
 def _jit(function):
@@ -775,6 +775,22 @@ def apply_control(fs, ist, par, key, value):
 
 # DETECTOR
 @_jit
+def excess_charge(fs, ist, par, flat, starts, lengths):
+    """Charge beyond the ideal pulses of the pair just reset, from the detector run's curve against skew.
+
+    The curve is stored as a time at the pump's mean current, so the charge follows the current of the
+    present VC and code.
+    """
+    pump_vc = table(flat, starts, lengths, T_PUMP_VC)
+    vc = fs[F_VC]
+    current = 0.5 * (interpolate(pump_vc, table(flat, starts, lengths, T_PUMP_UP), vc)
+                     + interpolate(pump_vc, table(flat, starts, lengths, T_PUMP_DOWN), vc))
+    time = interpolate(table(flat, starts, lengths, T_SKEW), table(flat, starts, lengths, T_EXCESS),
+                       fs[F_PHASE_ERROR])
+    return time * current * ist[I_CODE] / par[P_PUMP_CODE]
+
+
+@_jit
 def detector_edge(fs, ist, par, reference, index):
     t = fs[F_TIME]
     mine = I_UP if reference else I_DN
@@ -843,9 +859,9 @@ def advance(fs, ist, par, flat, starts, lengths, rises, falls, controls, horizon
             counter_step(fs, ist, par)
             continue
         if t_reset <= t:
-            # The switches' own charge at each reset lands on C2 at once.
+            # The runt pulses' and switches' charge beyond the ideal pulses lands on C2 at once.
             if ist[I_ENABLE] == 1 and ist[I_HOLD] == 0:
-                fs[F_VC] += par[P_CHARGE] / par[P_C2]
+                fs[F_VC] += excess_charge(fs, ist, par, flat, starts, lengths) / par[P_C2]
                 extremes(fs, fs[F_VC], t)
             ist[I_UP] = 0
             ist[I_DN] = 0

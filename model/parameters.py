@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "tetvane-model-1"
+FORMAT = "tetvane-model-2"
 BANDS = 8
 
 
@@ -32,7 +32,8 @@ LAYOUT = {
         "hold_vc_v": "table",
         "hold_leak_a": "table",
     },
-    "detector": {"reset_s": "nonnegative", "near_window_s": "nonnegative", "charge_c": "number"},
+    "detector": {"reset_s": "nonnegative", "near_window_s": "nonnegative", "vc_v": "number", "skew_s": "table",
+                 "excess_c": "table"},
     "preset": {"level_v": "number", "r_ohm": "positive", "vc_v": "table", "leak_a": "table"},
     "regulator": {"offset_v": "number", "bandwidth_hz": "positive"},
     "ring": {"bands": "bands"},
@@ -83,7 +84,9 @@ class Parameters:
     hold_leak: Table
     reset: float
     near_window: float
-    detector_charge: float
+    excess_vc: float
+    excess_skew: np.ndarray
+    excess_charge: np.ndarray
     preset_level: float
     preset_r: float
     preset_leak: Table
@@ -99,6 +102,19 @@ class Parameters:
     def icp(self, vc, code):
         """Up current of the pump at vc and code."""
         return float(self.up(vc)) * code / self.pump_code
+
+    def excess(self, skew, vc, code):
+        """Charge beyond the ideal pulses in a cycle of the given skew (fb minus ref).
+
+        The measured curve is scaled by the pump's mean current at vc and code over its value in the
+        detector run.
+        """
+        measured = float(np.interp(skew, self.excess_skew, self.excess_charge))
+        return measured * self.mean_current(vc, code) / self.mean_current(self.excess_vc, self.pump_code)
+
+    def mean_current(self, vc, code):
+        """Mean of the pump's up and down currents at vc and code."""
+        return 0.5 * (float(self.up(vc)) + float(self.down(vc))) * code / self.pump_code
 
     def ring_hz(self, band, vc):
         return float(self.ring[band](vc))
@@ -165,11 +181,14 @@ def parameters_from_dict(data, source="parameters"):
     check.vc_table(pump, "pump", "vc_v", ("up_a", "down_a"))
     check.vc_table(pump, "pump", "hold_vc_v", ("hold_leak_a",))
     check.vc_table(data["preset"], "preset", "vc_v", ("leak_a",))
+    check.vc_table(data["detector"], "detector", "skew_s", ("excess_c",))
     if pump["code"] < 1:
         check.fail(f"pump.code is {pump['code']}, must be at least 1")
     for key in ("up_a", "down_a"):
         if min(pump[key]) < 0:
             check.fail(f"pump.{key} holds a negative current (magnitudes are expected)")
+    if not pump["vc_v"][0] <= data["detector"]["vc_v"] <= pump["vc_v"][-1]:
+        check.fail(f"detector.vc_v ({data['detector']['vc_v']}) lies outside the pump's table")
 
     rings = []
     for band, entry in enumerate(data["ring"]["bands"]):
@@ -212,7 +231,9 @@ def parameters_from_dict(data, source="parameters"):
         hold_leak=Table(_array(pump["hold_vc_v"]), _array(pump["hold_leak_a"])),
         reset=float(data["detector"]["reset_s"]),
         near_window=float(data["detector"]["near_window_s"]),
-        detector_charge=float(data["detector"]["charge_c"]),
+        excess_vc=float(data["detector"]["vc_v"]),
+        excess_skew=_array(data["detector"]["skew_s"]),
+        excess_charge=_array(data["detector"]["excess_c"]),
         preset_level=float(data["preset"]["level_v"]),
         preset_r=float(data["preset"]["r_ohm"]),
         preset_leak=Table(_array(data["preset"]["vc_v"]), _array(data["preset"]["leak_a"])),
@@ -223,6 +244,8 @@ def parameters_from_dict(data, source="parameters"):
         table_n=tuple(int(n) for n in ns),
         table_code=tuple(tuple(int(code) for code in row) for row in codes),
     )
+    if parameters.mean_current(parameters.excess_vc, parameters.pump_code) <= 0:
+        check.fail("the pump carries no current at detector.vc_v, so the excess charge cannot be scaled")
     return _packed(parameters)
 
 
@@ -307,9 +330,12 @@ class _Checker:
 
 # KERNEL ARRAYS
 # Scalars in one vector, every table in one flat vector with its start and length.
-P_R, P_C1, P_C2, P_RESET, P_NEAR, P_PRESET_LEVEL, P_PRESET_R, P_REGULATOR_W, P_DELAY, P_VDD, P_PUMP_CODE, P_CHARGE = range(12)
-P_SIZE = 12
-T_PUMP_VC, T_PUMP_UP, T_PUMP_DOWN, T_HOLD_VC, T_HOLD_LEAK, T_PRESET_VC, T_PRESET_LEAK, T_RING = range(8)
+# The excess charge goes in as a time, the charge over the pump's mean current in the detector run,
+# so that the kernel scales it with the current of each cycle.
+P_R, P_C1, P_C2, P_RESET, P_NEAR, P_PRESET_LEVEL, P_PRESET_R, P_REGULATOR_W, P_DELAY, P_VDD, P_PUMP_CODE = range(11)
+P_SIZE = 11
+(T_PUMP_VC, T_PUMP_UP, T_PUMP_DOWN, T_HOLD_VC, T_HOLD_LEAK, T_PRESET_VC, T_PRESET_LEAK, T_SKEW, T_EXCESS,
+ T_RING) = range(10)
 
 
 def _packed(parameters):
@@ -325,11 +351,12 @@ def _packed(parameters):
     scalars[P_DELAY] = parameters.divider_delay
     scalars[P_VDD] = parameters.vdd
     scalars[P_PUMP_CODE] = parameters.pump_code
-    scalars[P_CHARGE] = parameters.detector_charge
 
+    measured = parameters.mean_current(parameters.excess_vc, parameters.pump_code)
     pieces = [parameters.up.vc, parameters.up.value, parameters.down.value,
               parameters.hold_leak.vc, parameters.hold_leak.value,
-              parameters.preset_leak.vc, parameters.preset_leak.value]
+              parameters.preset_leak.vc, parameters.preset_leak.value,
+              parameters.excess_skew, parameters.excess_charge / measured]
     for band in parameters.ring:
         pieces += [band.vc, band.value]
     lengths = np.array([len(piece) for piece in pieces], dtype=np.int64)

@@ -148,6 +148,38 @@ def test_write_parameters_refuses_a_bad_file(tmp_path, edit):
     assert not (tmp_path / "bad.json").exists()
 
 
+# DETECTOR EXCESS
+
+PUMP = {"vc_v": np.array([0.30, 0.45]), "up_a": [72e-6, 66e-6], "down_a": [70e-6, 68e-6]}  # 69 and 69 uA at 0.375 V
+
+
+def test_detector_excess_of_known_charges():
+    # up 69 uA and down 69 uA at 0.375 V, reset 8 ps: ideal charge 69 uA times the skew
+    skew = np.array([10e-12, -20e-12, 0.0, 40e-12, -5e-12])
+    extra_charge = np.array([0.5e-15, -0.3e-15, 0.2e-15, 0.1e-15, -0.1e-15])
+    extra = {"skew_s": skew, "charge_c": 69e-6 * skew + extra_charge}
+    excess = tetvane.detector_excess({"reset_s": 8e-12}, extra, PUMP)
+    order = np.argsort(skew)
+    assert excess["vc_v"] == 0.375
+    assert np.array_equal(excess["skew_s"], skew[order])
+    assert np.allclose(excess["excess_c"], extra_charge[order], rtol=0, atol=1e-22)
+
+
+def test_detector_excess_counts_the_reset_on_both_pulses():
+    # unequal currents: the reset time's mismatch charge is the model's own, and not excess
+    pump = {"vc_v": np.array([0.30, 0.45]), "up_a": [80e-6, 80e-6], "down_a": [60e-6, 60e-6]}
+    skew = np.array([-10e-12, 10e-12])
+    charge = np.array([80e-6 * 8e-12 - 60e-6 * 18e-12, 80e-6 * 18e-12 - 60e-6 * 8e-12])
+    excess = tetvane.detector_excess({"reset_s": 8e-12}, {"skew_s": skew, "charge_c": charge}, pump)
+    assert np.allclose(excess["excess_c"], 0.0, rtol=0, atol=1e-22)
+
+
+def test_detector_excess_refuses_a_repeated_skew():
+    extra = {"skew_s": np.array([0.0, 5e-12, 0.0]), "charge_c": np.zeros(3)}
+    with pytest.raises(tetvane.BenchError, match="same skew"):
+        tetvane.detector_excess({"reset_s": 8e-12}, extra, PUMP)
+
+
 # LOCK POINTS AND THE WORST OF THEM
 
 @pytest.fixture(scope="module")

@@ -391,9 +391,9 @@ def test_frequency_step(parameters):
     assert moved == pytest.approx(n * parameters.reference_hz * ratio / kvco, rel=1e-3)
 
 
-def with_detector_charge(charge):
+def with_excess(skews, charges):
     data = json.loads(EXAMPLE.read_text())
-    data["detector"]["charge_c"] = charge
+    data["detector"].update(skew_s=list(skews), excess_c=list(charges))
     return model.parameters_from_dict(data)
 
 
@@ -405,13 +405,57 @@ def settled_error(parameters, n=16, band=7, cycles=1500):
 
 
 @pytest.mark.parametrize("charge", [0.35e-15, -0.2e-15])
-def test_detector_charge_moves_the_static_error(charge):
+def test_constant_excess_moves_the_static_error(charge):
     # Extra charge at each reset is balanced by a longer opposite pulse: fb moves by -q / I.
-    plain, state = settled_error(with_detector_charge(0.0))
-    charged, _ = settled_error(with_detector_charge(charge))
-    loaded = with_detector_charge(charge)
+    plain, state = settled_error(with_excess([-1e-10, 1e-10], [0.0, 0.0]))
+    loaded = with_excess([-1e-10, 1e-10], [charge, charge])
+    charged, _ = settled_error(loaded)
     current = float(loaded.down(state["vc"])) * state["code"] / loaded.pump_code
-    assert charged - plain == pytest.approx(-charge / current, rel=0.02)
+    assert charged - plain == pytest.approx(-charge / current, rel=0.02, abs=0)
+
+
+def ideal_pulse_run(parameters):
+    state = model.lock_state(parameters, 16, 7)
+    rises, falls = model.reference_edges(parameters.divider_delay, 200, PERIOD, step_index=20, phase_step=50 * PS)
+    run = model.simulate(parameters, rises, falls, stop=rises[-1] + PERIOD / 2, sample_period=PERIOD, **state)
+    return run.phase_error, run.vc
+
+
+def test_zero_excess_is_the_ideal_pulse_model(parameters):
+    lines = [line for line in (CASES / "model_ideal_pulses.csv").read_text().splitlines() if not line.startswith("#")]
+    assert lines[0] == "phase_error_s,vc_v"
+    stored = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    error, vc = ideal_pulse_run(parameters)
+    assert len(stored) == 200
+    assert np.array_equal(error, stored[:, 0])
+    assert np.array_equal(vc, stored[:, 1])
+
+
+def charge_at_reset(parameters, lag, code):
+    """Charge on the filter just after the reset of one pair, fb late by lag, and the pair's VC."""
+    start = 0.2e-9
+    state = dict(model.lock_state(parameters, 16, 7), code=code)
+    loop = model.Loop(parameters, **state, counter_start=start)
+    edge = start + parameters.divider_delay - lag
+    loop.set_reference([edge], [edge + PERIOD / 2])
+    drain(loop, max(edge, edge + lag) + parameters.reset * 0.999)
+    assert loop.up and loop.dn
+    vc = loop.vc
+    drain(loop, max(edge, edge + lag) + parameters.reset + 1e-18)
+    assert not loop.up and not loop.dn
+    return parameters.c1 * loop.vc1 + parameters.c2 * loop.vc, vc
+
+
+@pytest.mark.parametrize("lag, code", [(20 * PS, 14), (-20 * PS, 14), (20 * PS, 7), (-30 * PS, 9)])
+def test_known_excess_lands_at_the_reset(parameters, lag, code):
+    # a curve with unequal values at +lag and -lag, so that a swapped skew shows
+    loaded = with_excess([-40 * PS, 0.0, 40 * PS], [-0.3e-15, 0.1e-15, 0.5e-15])
+    plain, _ = charge_at_reset(parameters, lag, code)
+    charged, vc = charge_at_reset(loaded, lag, code)
+    expected = loaded.excess(lag, vc, code)
+    measured = 0.5 * (float(loaded.up(vc)) + float(loaded.down(vc))) / 70.0375e-6
+    assert expected == pytest.approx((0.1e-15 + 0.4e-15 * lag / (40 * PS)) * measured * code / 14, rel=1e-12, abs=0)
+    assert charged - plain == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def drain_iter(loop, horizon):

@@ -107,7 +107,7 @@ def test_band_count(tmp_path):
 
 def test_wrong_format(tmp_path):
     data = example()
-    data["format"] = "tetvane-model-0"
+    data["format"] = "tetvane-model-1"
     with pytest.raises(ModelError, match="format"):
         model.load_parameters(written(tmp_path, data))
 
@@ -131,3 +131,48 @@ def test_hold_leakage_replaced():
     assert np.all(parameters.hold_leak(np.array([0.0, 0.3, 0.7])) == -10e-9)
     scalars, flat, starts, lengths = parameters.packed
     assert lengths[4] == 2 and np.all(flat[starts[4]:starts[4] + 2] == -10e-9)
+
+
+# DETECTOR EXCESS
+def test_excess_follows_the_curve_and_the_current():
+    data = example()
+    data["detector"].update(skew_s=[-40e-12, 0.0, 40e-12], excess_c=[-0.3e-15, 0.1e-15, 0.5e-15])
+    parameters = model.parameters_from_dict(data)
+    assert parameters.excess(20e-12, 0.375, 14) == pytest.approx(0.3e-15, rel=1e-12, abs=0)
+    assert parameters.excess(-20e-12, 0.375, 14) == pytest.approx(-0.1e-15, rel=1e-12, abs=0)
+    assert parameters.excess(-90e-12, 0.375, 14) == pytest.approx(-0.3e-15, rel=1e-12, abs=0)
+    assert parameters.excess(20e-12, 0.375, 7) == pytest.approx(0.15e-15, rel=1e-12, abs=0)
+    # mean current 70.025 uA at 0.40 V against 70.0375 uA at 0.375 V
+    assert parameters.excess(20e-12, 0.40, 14) == pytest.approx(0.3e-15 * 70.025 / 70.0375, rel=1e-12, abs=0)
+
+
+def test_old_format_with_a_constant_charge(tmp_path):
+    data = example()
+    del data["detector"]["skew_s"], data["detector"]["excess_c"], data["detector"]["vc_v"]
+    data["detector"]["charge_c"] = 0.2e-15
+    with pytest.raises(ModelError, match=r"missing key detector\.vc_v, detector\.skew_s, detector\.excess_c"):
+        model.load_parameters(written(tmp_path, data))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda detector: detector.update(skew_s=[1e-10, -1e-10]), r"detector\.skew_s is not ascending at index 1"),
+    (lambda detector: detector.update(skew_s=[-1e-10, -1e-10]), r"detector\.skew_s is not ascending"),
+    (lambda detector: detector.update(excess_c=[0.0, 0.0, 0.0]), r"detector\.excess_c has 3 values for 2"),
+    (lambda detector: detector.update(excess_c=[0.0, float("nan")]), r"detector\.excess_c\[1\] is not a finite"),
+    (lambda detector: detector.update(excess_c=[0.0]), r"detector\.excess_c must be a list of at least two"),
+    (lambda detector: detector.update(excess_c="0.0 0.0"), r"detector\.excess_c must be a list"),
+    (lambda detector: detector.update(vc_v=0.6), r"detector\.vc_v \(0\.6\) lies outside the pump's table"),
+])
+def test_garbled_excess_curve(tmp_path, edit, message):
+    data = example()
+    edit(data["detector"])
+    with pytest.raises(ModelError, match=message):
+        model.load_parameters(written(tmp_path, data))
+
+
+def test_excess_needs_a_pump_current(tmp_path):
+    data = example()
+    data["pump"]["up_a"] = [0.0] * len(data["pump"]["vc_v"])
+    data["pump"]["down_a"] = [0.0] * len(data["pump"]["vc_v"])
+    with pytest.raises(ModelError, match="no current at detector.vc_v"):
+        model.load_parameters(written(tmp_path, data))
