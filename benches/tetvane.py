@@ -1188,8 +1188,9 @@ def detector_block(env, skews_ps=DETECTOR_SKEWS_PS):
     stop = first + len(skews) * PERIOD
     names = ["v(refo)", "v(fb)", "v(up)", "v(dn)", "v(near)", "i(vvc)"]
     # The run takes the loop decks' step, because the runt pulses' charge depends on it: at ss_hot the
-    # excess charge near 20 ps of skew was 0.2 fC larger at 10 ps than at 5 ps. The offset runs' tighter
-    # tolerances keep the step from collapsing at IBIAS (5 ps alone stopped there at 68 ns at ff_cold).
+    # charge near 20 ps of skew lay 0.2 to 0.3 fC further from the ideal pulses' at 10 ps than at 5 ps,
+    # and 2.5 ps agreed with 5 ps within 0.01 fC. The offset runs' tighter tolerances keep the step from
+    # collapsing at IBIAS (5 ps alone stopped there at 68 ns at ff_cold).
     values = {"tfirst": f"{first * 1e9:.0f}n", "vlevel": sum(WINDOW) / 2, "tstop": f"{stop * 1e12:.0f}p",
               "tmax": f"{LOOP_TMAX * 1e12:.0f}p"}
     data = simulate(env, "detector", "detector.sp", skew_function(skews, first, PERIOD) + params_stimulus(values)
