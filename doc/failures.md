@@ -179,6 +179,12 @@ The loop bench at ss_hot, run between attempts 2 and 3 (64-fin hold devices, slo
 
 **Model against the loop runs, with the detector's charge.** With the charge per cycle in the parameter file the model meets the phase-step runs (15.6% at tt on the whole transistor loop, 19.7% at ss_hot and 7.6% at ff_cold on the settling runs) and the frequency step at ss_hot (13.2%), but misses the frequency step at tt by 37.4% (64.4% before each response's mean before the step is taken off). Both runs start at the whole deck's lock voltage, 0.3775 V, where the model's ring table for band 6 runs 600 ppm slow; the model's own lock voltage is 0.1 mV higher. From aligned edges the model's feedback then drifts to 6 ps late in the 20 cycles before the step while the transistor loop stays within 1 ps, and the 0.1% step is only 1.7 times that frequency error. The table's points come from the ring bench's circuit, which runs slower than the whole deck by about 0.1 mV of VC at 4 GHz; why is not traced, and its dummy tap loads, lighter than the prescaler's clock pin, would move it the other way. At ff_cold the two responses agree before the step, and after it the settling run's error peaks at 11.0 ps against the model's 16.6 ps (61.7%); that cause is not traced either. Second recorded attempt at this row.
 
+**Detector gain near lock missing from the model.** With the constant charge per cycle the CI run of 8167ac9 still missed the frequency step by 45.2% at tt and 61.1% at ff_cold (phase step 12.0, 19.5 and 6.6% at tt, ss_hot and ff_cold). After the 0.1% step the model's error peaked at 25.2 ps against the transistors' 18.8 at tt and 17.5 against 12.3 at ff_cold, taking each response from its mean before the step, and after the phase step its error crossed zero 2 to 7 cycles late. Near aligned clocks the later pulse is a runt, and the detector run's charge per cycle departs from the pump current times the net pulse by -0.35 to +0.72 fC within 20 ps of alignment at tt, against 0.27 fC or less beyond 40 ps. The charge therefore rises 1.3 to 2.2 times as steeply as Icp near lock, and the model's loop was slower than the circuit's. Rerunning the model on that CI run's saved transistor responses with the pump scaled by 1.3 gave 13.0% at tt and 28.7% at ff_cold on the frequency step, and 6.9 and 9.2% on the phase step.
+- Fix: the parameter file (format tetvane-model-2) carries the detector run's charge beyond the model's ideal pulses as a table against the skew, and the model puts it on VC at each reset in place of the constant charge. It is scaled with the pump's mean current at the cycle's VC and code. A detector run at code 10 at ss_hot supports the scaling with the code (its departure near 20 ps of skew 0.62 to 0.67 of code 14's, against a current ratio of 0.71). A run at VC = 0.43 V changed the curve's shape, which the model does not follow.
+- The detector run now steps the skew 2.5 ps apart out to 25 ps, and always runs at the loop decks' 5 ps step with the tighter tolerances, so the retry at 5 ps is gone. At ss_hot the 10 ps step it took before put the charge near 20 ps of skew 0.2 to 0.3 fC further from the ideal pulses, and 2.5 ps agreed with 5 ps within 0.01 fC.
+- Loop bench at commit 389693a: phase step 2.4, 8.0 and 2.1%, frequency step 12.6, 4.3 and 17.1% at tt (whole transistor loop), ss_hot and ff_cold (settling runs). The model's error now peaks at 20.0 ps against 18.8 at tt and 12.9 against 12.3 at ff_cold, and crosses zero with the transistors' after the phase step at tt and ff_cold. The model bench at tt at commit 93afd75 gave the same lock and relock times as before (1.756 and 0.48 us).
+- At ff_cold the margin is small and may be partly fortuitous: a curve measured at that corner's lock voltage (0.396 V) instead of the window's middle gave 26.3% on the saved responses. Third recorded attempt at this row.
+
 **Phase-step run length from a model that was not in lock.** The loop bench sized the tt phase-step run from the model started at the whole deck's lock voltage, where the model's ring table runs 600 ppm slow, so the model's error overshot to +15 ps and took 31 to 36 cycles to stay within 12.5 ps; after the detector's skews moved to 5 ps steps, a 0.1 mV change made it 51 cycles (about 30 CPU minutes for the run). The model now starts at its own lock voltage for this estimate, a pure phase step as the circuit's is, which gives 11 cycles at tt and leaves ss_hot (18) and ff_cold (8) where they were.
 
 ## Output spacing
