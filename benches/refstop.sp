@@ -92,11 +92,19 @@ xregulator vc vreg regen vbn vdd vss regulator
 xring vreg r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 vdd vss ring
 xtaps r0 r1 r2 r3 r4 r5 r6 r7 t0 t1 t2 t3 t4 t5 t6 t7 vdd vss taps
 xdiv2 t4 d2 vdd vss div2
+xload0 t0 vdd vss tapload
 xload1 t1 vdd vss tapload
+xload2 t2 vdd vss tapload
 xload3 t3 vdd vss tapload
 xload5 t5 vdd vss tapload
 xload6 t6 vdd vss tapload
 xload7 t7 vdd vss tapload
+xswitchload1 t1 vdd vss switchload
+xswitchload3 t3 vdd vss switchload
+xswitchload4 t4 vdd vss switchload
+xswitchload5 t5 vdd vss switchload
+xswitchload6 t6 vdd vss switchload
+xswitchload7 t7 vdd vss switchload
 xcounter d2 msel0 msel1 restart fb vdd vss counter
 Cw_ref ref vss {1f*cscale*wscale}
 Cw_refo refo vss {1f*cscale*wscale}

@@ -47,11 +47,19 @@ xtaps r0 r1 r2 r3 r4 r5 r6 r7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 taps
 
 * PRESCALER AND TAP LOADS
 xdiv2 t4 d2 vdd 0 div2
+xload0 t0 vdd 0 tapload
 xload1 t1 vdd 0 tapload
+xload2 t2 vdd 0 tapload
 xload3 t3 vdd 0 tapload
 xload5 t5 vdd 0 tapload
 xload6 t6 vdd 0 tapload
 xload7 t7 vdd 0 tapload
+xswitchload1 t1 vdd 0 switchload
+xswitchload3 t3 vdd 0 switchload
+xswitchload4 t4 vdd 0 switchload
+xswitchload5 t5 vdd 0 switchload
+xswitchload6 t6 vdd 0 switchload
+xswitchload7 t7 vdd 0 switchload
 
 * OUTPUTS
 * Each switch and buffer is its own copy of its cell (clkswitch0 is clkswitch),
