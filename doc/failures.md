@@ -207,6 +207,27 @@ Equal tap loads, fewer gates or lower-Vt devices in the path would act only on t
 
 **Slow bank plates in the spacing bench.** The off capacitors' bottom plates settle with time constants of 2 to 7 ns through their weak hold devices. A run started from the ring's .ic state pumps each node's plates to a different level, which left a 0 to 90 degree error decaying from 1.2 ps at 1 ns to 0.3 ps at 3.5 ns, and a search run 0.5 ns after a band change measured a frequency still drifting by 0.5%. The bench's runs follow one another in each band from the state of the one before (7.5 to 12 ns of settling before the seeds), and a run in a new band settles 2 ns before it is timed.
 
+**Differential tap inputs (spacing attempt, reverted).** Each input device of the level shifter had its source moved from ground to the complementary ring node (Nina's to r4, Ninb's to r0), so it turns on when the two nodes differ by its threshold and sees twice the ring's edge rate. Spacing bench, 20 seeds, on f9c56e0 with the change:
+
+| figure (spacing bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, VC (V) | 6, 0.383 | 7, 0.393 | 5, 0.378 |
+| nominal error, rising / falling edges (ps) | -0.19 / 0.18 | -0.34 / 0.32 | -0.22 / 0.27 |
+| sigma over the seeds, rising / falling (ps) | 2.68 / 2.76 | 2.41 / 2.91 | 2.92 / 2.70 |
+| worst seed (seed 10, rising edges) (ps) | 7.23 | 6.39 | 8.01 |
+
+With the offsets on one group at a time at tt (20 seeds each), the ring gave 1.72 / 2.35 ps, the taps 1.13 / 1.87 and the switches and buffers 0.58 / 0.41. Moved alone by 10 mV, a tap input device now moves its edge by 0.95 ps (1.35 with grounded sources), Nlatcha the falling edge by 0.85 and Nbufa_n by 0.52, and each inverter device of the second and third ring stages moves one edge by 0.65 to 1.20 ps. The ring bench met every row at tt (f_max 6.53 GHz, lock margin 49.2 mV, no start-up failure), but at ss_hot seed 5 latched in the common-mode state (r0 at 21 mV and r4 at 29 mV from 7 ns to the end of the 31 ns run), so ring_startup missed. The same seed starts 5.5 ns after the enable with grounded sources. A tap that flips drains its internal node into the ring node that is falling, and its gate capacitance now couples the complementary nodes, so it damps the differential mode while it grows from the start-up lift. At ff_cold the ring bench stopped at its first time point (band 4, VC = 0.4125 V, trouble with node xtaps.xshift3.xa). The change was reverted. It would need a stronger start-up lift, and the ring bench, the ringstart bench and the loop decks run again.
+
+**Stronger ring keepers (spacing attempt, reverted).** With the differential taps above, the keepers went from 40 to 80 fins, to share each edge between the inverter and a device driven by the other half. The ring slowed so much that tt locked at 4 GHz in band 7, the fastest, at VC = 0.363 V, which leaves the slower corners no band. The sigma was 2.76 / 2.85 ps and the worst seed 7.86 ps at tt (spacing bench, on f9c56e0 with both changes), worse than the taps alone.
+
+**Feed-forward ring (spacing attempt, reverted).** Each ring node was also driven by a 64-fin inverter from the node two stages back (rK from r(K+2)), so that every edge is set by two devices. With the differential taps the ring ran 1.8 times faster (band 6 at 0.375 V: 7.04 GHz against 3.83), tt locked in band 3 at 0.3785 V, and the sigma rose to 4.51 / 3.50 ps with a worst seed of 9.28 ps (spacing bench at tt, on f9c56e0 with both changes). The main and feed-forward inverters of a node drive against each other over the 45 degrees between their inputs, so each edge is set by a ratio of two currents, which a threshold offset moves further.
+
+**AC-coupled taps (spacing attempt, reverted).** Each ring node drove its own tap through 4 fF into a self-biased 2-fin lvt inverter with 500 kohm of feedback, followed by the output inverter. The spacing bench stopped on its nominal frequency check (3.9585 GHz, 1.04% off the target), because the coupled inputs settle for several ns and the search times its first band 2 ns after power-up. Run with the first band settled for 6 ns (the bench's own functions, same seeds, at tt), the nominal error was -0.15 / 0.06 ps, the sigma 2.50 / 3.23 ps and the worst seed 6.55 ps. By group, the ring gave 1.49 / 1.57 ps, the taps 1.70 / 2.24 and the switches and buffers 0.60 / 0.39. The ring's share fell, but the taps' rose, because the feedback holds the inverter's input at the mean of its output rather than at its threshold. A threshold offset is then followed only through a duty change of offset/VDD, and 10 mV is 1.4% of the period, about 1.8 ps on each edge. Stronger latch pull-ups in the original shifter (40 nm channels cut to 20 nm) were also tried, with the tap loads below: sigma 3.13 / 3.15 ps and worst seed 8.86 ps at tt against 3.04 / 3.27 and 8.42, also reverted.
+
+**Where the spacing row stands.** In every variant above the ring alone gives 1.5 to 2.5 ps sigma at tt. The worst of 20 seeds sits near 2.2 sigma, so the whole path may have 1.8 ps, and the ring's share leaves almost nothing for the taps and the output path. Its sensitivity follows from its overdrive at the lock voltage, and the lock voltage cannot move up. The band search keeps it within half a band step of the preset level, and ss_hot has no room above it: range_high's worst seed there is 4.32 GHz against 4.0, and the lock margin is 24.9 mV (CI run of 8167ac9). Meeting the row needs a correction loop on the 0 to 90 degree spacing. Its detector must hold its own error under about 0.5 ps, which a detector that averages a duty cycle to a voltage cannot do, because 10 mV of offset there is 3.6 ps at 4 GHz.
+
+**Clock loads on the taps.** The 0 and 90 degree taps drove a clock switch's tap pin besides their phase gate, and the others the prescaler's clock pin or its dummy (31 gate fins against 4). PH0 and PH2 therefore came 1.6 to 2.0 ps late on rising edges and 3.9 to 4.4 ps on falling edges against the other phases, and the largest PH error was 4.35 ps (spacing bench at tt, f9c56e0). The 0 to 90 degree spacing did not see it, because both of its taps carried the same load. Every tap now carries one clock-switch pin and one prescaler pin, each real or a dummy. The 0 and 90 degree taps get a tapload, and the six others a new dummy of the switch's tap pin (switchload), whose gates are merged by kind. With the switch's full 31 fins the dummy was about 20% too heavy (PH errors +0.5 to +1.2 ps), because most of the switch's tap gates sit in stacks, so the slvt devices keep 18 of their 24 fins. The largest PH error is now 0.40 ps at tt, 0.36 at ss_hot and 0.54 at ff_cold, and the worst 0 to 90 degree seed is unchanged (8.42, 7.99 and 8.92 ps), in the spacing bench on 0dbc3d4. The tapload stays 3.6 to 3.8% lighter than the prescaler's pin by charge (0.164 against 0.171 fF at tt, divider block bench, and copies of its deck at ss_hot and ff_cold), which is 0.005 to 0.007 fF against the 1 fF wire on every tap. PH4, the prescaler's own tap, lies inside the spread of the dummy-loaded pins (-0.08 ps rising and 0.14 ps falling at tt), so the difference is left as it is. With the new loads the loop bench at tt finds the same lock voltage (0.3786 V), a worst-seed static phase error of -2.46 ps, 2.54 mW and a model_phase_step of 11.7%, and the refstop bench at tt a rail margin of 274.2 mV, all on 0dbc3d4. The loop bench at ss_hot and ff_cold, the refstop bench at those corners and the model bench were not run on it.
+
 ## Reference-stop bench
 
 **Watchdog's reference side unknown.** In the first d_cosim run LOR came two feedback cycles after the freeze although the reference had only just stopped. RST_N was low from time 0, so Icarus never saw a falling edge on it, and the reference count and its Gray code stayed unknown. An unknown comparison takes the branch of a missing edge, so every cycle counted as missing. The bench's RST_N now starts high and pulses low for 0.2 ns, and the bench fails on any unknown logic output after 1.5 ns.
