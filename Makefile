@@ -63,10 +63,19 @@ model: venv
 	cp "$$(ls -t build/signoff/*/spec/model/tt/tt.json | head -1)" model/params/tt.json && \
 	exit $$status
 
-# pump code table from the ring bench's curves at tt
+# pump code table from the ring bench's curves at tt, raised where the model bench at
+# another corner falls under the loop gain budget; a model run that misses a row
+# still writes its parameter file
+TABLE_CORNERS := tt ss_hot ff_cold
 table: venv
 	signoff sim $(CONFIG) ring --corner tt
-	$(PYTHON) benches/icptable.py build/signoff/tetvane.sim.ring/spec/ring/tt/curves.csv
+	mkdir -p build/table
+	for corner in $(TABLE_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner; \
+	  cp build/signoff/tetvane.sim.model/spec/model/$$corner/$$corner.json build/table/ || exit 1; \
+	done
+	$(PYTHON) benches/icptable.py build/signoff/tetvane.sim.ring/spec/ring/tt/curves.csv \
+	  $(TABLE_CORNERS:%=--corner build/table/%.json)
 
 # block development benches, standalone at tt (each prints its figures)
 BLOCK_BENCHES := divider outputs

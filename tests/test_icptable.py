@@ -1,3 +1,5 @@
+import json
+import math
 import sys
 from pathlib import Path
 
@@ -6,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import icptable  # noqa: E402
-from icptable import TableError  # noqa: E402
+from icptable import TableError, tetvane  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 LINEAR = CASES / "curves_linear.csv"
@@ -135,3 +137,93 @@ def test_curves_short_of_the_window_fail(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(TableError, match="window"):
         icptable.read_curves(path)
+
+
+# OTHER CORNERS
+# A corner file with a flat 5 uA unit and straight bands 2.5 + 0.3 b GHz at 0.375 V:
+# its search chooses band 0 for N = 10, bands 1 and 2 for 12, 3 and 4 for 14 and
+# band 5 alone for 16.
+
+def corner_file(tmp_path, name, slopes):
+    content = json.loads((CASES / "model_params.json").read_text())
+    content["corner"] = name
+    levels = content["pump"]["vc_v"]
+    content["pump"].update(code=1, up_a=[5e-6] * len(levels), down_a=[5e-6] * len(levels))
+    content["preset"]["level_v"] = 0.375
+    vc = [0.28 + 0.01 * step for step in range(20)]
+    content["ring"]["bands"] = [{"vc_v": vc, "f_hz": [2.5e9 + 0.3e9 * band + slopes[band] * (level - 0.375)
+                                                      for level in vc]} for band in range(8)]
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(content))
+    return icptable.read_corner(path)
+
+
+def flat_table(code=10):
+    return {(n, band): {"code": code, "used": True, "error": 0.0, "exact": code} for n in icptable.DIVIDERS for band in range(8)}
+
+
+def unit_gain(slope, n):
+    return 5e-6 * slope / n / tetvane.DESIGN_GAIN
+
+
+def test_slow_corner_raises_only_its_own_entry(tmp_path):
+    slopes = [20e9] * 8
+    slopes[5] = 10e9
+    table = icptable.raise_for_corners(flat_table(), [corner_file(tmp_path, "slow", slopes)])
+    expected = math.ceil(icptable.GAIN_FLOOR / unit_gain(10e9, 16))
+    assert expected == 17
+    assert table[16, 5]["code"] == expected and table[16, 5]["raised"] == "slow"
+    assert table[16, 5]["raised_gain"] == pytest.approx(17 * unit_gain(10e9, 16), rel=1e-9)
+    untouched = {key: entry["code"] for key, entry in table.items() if key != (16, 5)}
+    assert set(untouched.values()) == {10} and not any("raised" in table[key] for key in untouched)
+
+
+def test_fast_corner_lowers_nothing(tmp_path):
+    table = icptable.raise_for_corners(flat_table(), [corner_file(tmp_path, "fast", [25e9] * 8)])
+    assert {entry["code"] for entry in table.values()} == {10}
+    assert not any("raised" in entry for entry in table.values())
+
+
+def test_raise_past_the_highest_code_fails(tmp_path):
+    slopes = [20e9] * 8
+    slopes[5] = 5e9
+    with pytest.raises(TableError, match="N = 16, band 5"):
+        icptable.raise_for_corners(flat_table(), [corner_file(tmp_path, "slow", slopes)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_raised_entry_over_the_ceiling_at_another_corner_fails(tmp_path, order):
+    slow, fast = [20e9] * 8, [20e9] * 8
+    slow[5], fast[5] = 10e9, 40e9
+    corners = [corner_file(tmp_path, "slow", slow), corner_file(tmp_path, "fast", fast)][::order]
+    with pytest.raises(TableError, match="fast, N = 16, band 5"):
+        icptable.raise_for_corners(flat_table(), corners)
+
+
+def test_raised_entry_is_left_out_of_the_tt_tolerance(tmp_path):
+    table = flat_table()
+    table[16, 5]["error"] = 0.5
+    assert icptable.check(table)
+    slopes = [20e9] * 8
+    slopes[5] = 10e9
+    assert icptable.check(icptable.raise_for_corners(table, [corner_file(tmp_path, "slow", slopes)])) == []
+
+
+def test_garbled_corner_file_fails():
+    with pytest.raises(TableError):
+        icptable.read_corner(CASES / "model_garbled.json")
+    with pytest.raises(TableError):
+        icptable.read_corner(CASES / "missing.json")
+
+
+def test_corner_named_in_the_written_files(tmp_path, monkeypatch):
+    slopes = [20e9] * 8
+    slopes[5] = 10e9
+    corner_file(tmp_path, "slow", slopes)
+    svh, csv = tmp_path / "icp_table.svh", tmp_path / "icp_table.csv"
+    monkeypatch.setattr(sys, "argv", ["icptable.py", str(LINEAR), "--corner", str(tmp_path / "slow.json"),
+                                      "--svh", str(svh), "--csv", str(csv)])
+    assert icptable.main() == 0
+    assert "model bench at slow" in csv.read_text().splitlines()[0]
+    gain = 17 * unit_gain(10e9, 16) - 1
+    assert f"icp_table = 5'd17;  // raised for slow: gain {gain:+.1%} at VC" in svh.read_text()

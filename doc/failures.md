@@ -257,3 +257,26 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 **Detector lock pulses under VDD/2 with the wire loads doubled (open).** At tt and ss_hot the up and dn pulses at aligned clocks no longer reach mid-swing: at tt they peak at 0.325 and 0.307 V against 0.35 V. The pfd bench's pulse-width measures then find no crossing and the bench gives no figure, and the model and loop benches stop in their detector run, which times the overlap at mid-swing. At ff_cold the pfd bench gives an overlap of 9.2 ps and a gain of 2.74 and the model bench meets every row, but the loop bench stops in its ten-cycle run, where no up or dn pulse reaches VDD/2 at a reference edge. The pump's steering switches that set its timing are driven from upb and dnb, one stage later and full swing, so the runts stop the measurements first. The whole transistor loop at tt with doubled loads, which needs no detector figure, found its lock voltage (0.3804 V, 1.3 ppm off the target); its first phase-step run was stopped at 214 of 264 ns by the bench's 40-minute limit, and the run of `make wireload` at commit d283a6d finished: the loop locks after the 50 ps step, with a static phase error of 0.43 ps and 2.60 mW over the last 20 cycles (20.8 CPU minutes). So the detector's runts stop the measurements, not the loop. Stronger up and dn drivers (3 fins today, into 12 switch fins and the wire) or timing the overlap on upb and dnb would restore the measurements; neither was tried.
 
 **Pump hold at -40 C on tt devices with doubled loads (not a row's case).** `signoff sim` runs a row's own conditions at every corner it is asked for, so the pump bench at tt also runs pump_hold_leakage_slow_cold's -40 C case. With wscale = 2 that case's hold operating point does not converge at tt ("Transient op failed, timestep too small"); at ss_hot, the row's corner, and at ff_cold it converges (-0.044 and -0.089 nA). The row holds only at ss_hot, so nothing was changed; the wire-load table names the failed run.
+
+## Loop gain at the slow corner
+
+**Bandwidth low at ss_hot, first attempt: table entries that only slow silicon loads.** The model bench at ss_hot gave a smallest bandwidth of 3.18 MHz against at least 4 (N = 16, band 7, VC = 0.45 V). Listing each corner's lock points from the model bench's parameter files (runs of commit f9c56e0) showed that the three corners load disjoint entries of the table, because a slower ring needs a higher band for the same N:
+
+| corner | entries (N, band) the search chooses | Icp·Kvco/N over the design point | bandwidth (MHz) |
+|---|---|---|---|
+| tt | (10, 4), (12, 4), (12, 5), (14, 5), (14, 6), (16, 6) | 0.95 to 1.07 | 6.94 to 7.85 |
+| ss_hot | (10, 5), (10, 6), (12, 6), (14, 7), (16, 7) | 0.36 to 0.53 | 3.18 to 4.59 |
+| ff_cold | (10, 1), (12, 2), (12, 3), (14, 3), (14, 4), (16, 4) | 1.60 to 2.17 | 9.61 to 13.56 |
+
+So ff_cold's largest bandwidth (N = 12, band 3) does not move when ss_hot's entries rise, and the whole table need not rise. The band is the only process sense the logic has, so the table generator now also reads the model bench's parameter files at tt, ss_hot and ff_cold. An entry that a corner's search chooses is raised until that corner's lowest point on it reaches 0.65 of the design point, the floor of the loop gain budget. A code is never lowered, and a raise that would put any corner's point on that entry above 1.70 is refused. Five entries rose, all inside the codes 6 to 20 where the pump meets its mismatch rows: (10, 5) from 9 to 13, (10, 6) from 8 to 11, (12, 6) from 9 to 13, (14, 7) from 9 to 16 and (16, 7) from 10 to 18. tt and ff_cold keep every figure of the model bench, and ss_hot gives:
+
+| figure (model bench, ss_hot) | before | after |
+|---|---|---|
+| bandwidth_min_mhz | 3.18 | 5.65 |
+| bandwidth_max_mhz | 4.59 | 8.08 |
+| phase_margin_min_deg | 60.68 | 62.38 |
+| Icp·Kvco/N over the design point | 0.36 to 0.53 | 0.65 to 0.90 |
+| lock_time_us (band edge, low) | 2.40 | 2.40 |
+| hold_rail_margin_mv | 189.4 | 189.4 |
+
+The row is met at the three corners, so the pump current that rises with VC was not tried. Kept.
