@@ -64,8 +64,8 @@ model: venv
 	exit $$status
 
 # pump code table from the ring bench's curves at tt, raised where the model bench at
-# another corner falls under the loop gain budget; a model run that misses a row
-# still writes its parameter file
+# a corner or at the slow-passive crossing falls under the loop gain budget; a model
+# run that misses a row still writes its parameter file
 TABLE_CORNERS := tt ss_hot ff_cold
 table: venv
 	signoff sim $(CONFIG) ring --corner tt
@@ -74,8 +74,10 @@ table: venv
 	  signoff sim $(CONFIG) model --corner $$corner; \
 	  cp build/signoff/tetvane.sim.model/spec/model/$$corner/$$corner.json build/table/ || exit 1; \
 	done
+	signoff sim $(CONFIG) model --corner ss_hot --at rscale=0.8 --at cscale=0.9; \
+	  cp build/signoff/tetvane.sim.model/spec/model/ss_hot_*/ss_hot.json build/table/slow_passives.json
 	$(PYTHON) benches/icptable.py build/signoff/tetvane.sim.ring/spec/ring/tt/curves.csv \
-	  $(TABLE_CORNERS:%=--corner build/table/%.json)
+	  $(TABLE_CORNERS:%=--corner build/table/%.json) --corner build/table/slow_passives.json
 
 # block development benches, standalone at tt (each prints its figures)
 BLOCK_BENCHES := divider outputs

@@ -147,20 +147,20 @@ def build(curves):
 # chooses them, and tt's entries are left alone.
 
 def read_corner(path):
-    """A model parameter file of one corner."""
+    """A model parameter file of one corner or crossing, named by the file's stem."""
     try:
-        return model.load_parameters(path)
+        return Path(path).stem, model.load_parameters(path)
     except model.ModelError as error:
         raise TableError(str(error)) from None
 
 
-def corner_gains(parameters):
+def corner_gains(name, parameters):
     """Every lock point the corner's search can give, with its Icp Kvco / N per code over the design point."""
     gains = []
     for point in tetvane.search_points(parameters):
         unit = parameters.icp(point.vc, 1) * parameters.kvco(point.band, point.vc) / point.n
         if not unit > 0:
-            raise TableError(f"{parameters.corner}: no loop gain at {point}")
+            raise TableError(f"{name}: no loop gain at {point}")
         gains.append((point, unit / tetvane.DESIGN_GAIN))
     return gains
 
@@ -168,7 +168,9 @@ def corner_gains(parameters):
 def raise_for_corners(table, corners):
     """Raise every entry whose lock points at a corner fall under GAIN_FLOOR, then check that no corner's
     point on a raised entry lies over GAIN_CEILING."""
-    gains = {parameters.corner: corner_gains(parameters) for parameters in corners}
+    gains = {name: corner_gains(name, parameters) for name, parameters in corners}
+    if len(gains) != len(corners):
+        raise TableError("two corner files have the same name")
     for corner, points in gains.items():
         for point, unit in points:
             entry = table[point.n, point.band]
@@ -247,7 +249,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("curves", help="curves.csv written by the ring bench at tt")
     parser.add_argument("--corner", action="append", default=[], type=Path,
-                        help="parameter file written by the model bench at another corner (repeatable)")
+                        help="parameter file written by the model bench at a corner or crossing, named by its "
+                             "stem (repeatable)")
     parser.add_argument("--svh", default=ROOT / "rtl/icp_table.svh", type=Path)
     parser.add_argument("--csv", default=ROOT / "model/icp_table.csv", type=Path)
     args = parser.parse_args()
@@ -273,7 +276,7 @@ def main():
         return 1
 
     source = shown(args.curves)
-    named = [(parameters.corner, shown(path)) for parameters, path in zip(corners, args.corner)]
+    named = [(name, shown(path)) for (name, _), path in zip(corners, args.corner)]
     args.svh.parent.mkdir(parents=True, exist_ok=True)
     args.csv.parent.mkdir(parents=True, exist_ok=True)
     args.svh.write_text(verilog(table, source, named))

@@ -209,6 +209,12 @@ def test_raised_entry_is_left_out_of_the_tt_tolerance(tmp_path):
     assert icptable.check(icptable.raise_for_corners(table, [corner_file(tmp_path, "slow", slopes)])) == []
 
 
+def test_two_files_of_one_name_fail(tmp_path):
+    first = corner_file(tmp_path, "slow", [20e9] * 8)
+    with pytest.raises(TableError, match="same name"):
+        icptable.raise_for_corners(flat_table(), [first, first])
+
+
 def test_garbled_corner_file_fails():
     with pytest.raises(TableError):
         icptable.read_corner(CASES / "model_garbled.json")

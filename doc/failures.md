@@ -268,7 +268,7 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 | ss_hot | (10, 5), (10, 6), (12, 6), (14, 7), (16, 7) | 0.36 to 0.53 | 3.18 to 4.59 |
 | ff_cold | (10, 1), (12, 2), (12, 3), (14, 3), (14, 4), (16, 4) | 1.60 to 2.17 | 9.61 to 13.56 |
 
-So ff_cold's largest bandwidth (N = 12, band 3) does not move when ss_hot's entries rise, and the whole table need not rise. The band is the only process sense the logic has, so the table generator now also reads the model bench's parameter files at tt, ss_hot and ff_cold. An entry that a corner's search chooses is raised until that corner's lowest point on it reaches 0.65 of the design point, the floor of the loop gain budget. A code is never lowered, and a raise that would put any corner's point on that entry above 1.70 is refused. Five entries rose, all inside the codes 6 to 20 where the pump meets its mismatch rows: (10, 5) from 9 to 13, (10, 6) from 8 to 11, (12, 6) from 9 to 13, (14, 7) from 9 to 16 and (16, 7) from 10 to 18. tt and ff_cold keep every figure of the model bench, and ss_hot gives:
+So ff_cold's largest bandwidth (N = 12, band 3) does not move when ss_hot's entries rise, and the whole table need not rise. The band is the only process sense the logic has, so the table generator now also reads the model bench's parameter files at tt, ss_hot and ff_cold. An entry that a corner's search chooses is raised until that corner's lowest point on it reaches 0.65 of the design point, the floor of the loop gain budget. A code is never lowered, and a raise that would put any corner's point on that entry above 1.70 is refused. Five entries rose, all inside the codes 6 to 20 where the pump meets its mismatch rows: (10, 5) from 9 to 13, (10, 6) from 8 to 11, (12, 6) from 9 to 13, (14, 7) from 9 to 16 and (16, 7) from 10 to 18. The model bench at the slow-passive crossing (ss, 105 C, 0.665 V, rscale 0.8, cscale 0.9) then gave 4.001 MHz and 53.5 degrees at N = 14, band 6, an entry that tt also loads, at 0.62 of the design point. Its parameter file joined the generator's inputs, which raised (14, 6) from 10 to 11 (tt's gain there goes from 0.98 to 1.09). ff_cold keeps every figure of the model bench, tt keeps all but its largest bandwidth (7.85 to 8.06 MHz, at N = 14, band 6), and ss_hot gives:
 
 | figure (model bench, ss_hot) | before | after |
 |---|---|---|
