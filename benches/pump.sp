@@ -3,6 +3,10 @@ Tetvane charge pump and bias testbench
 .include ../circuits/pump.sp
 .param ad=7.3e-16 pd=5.4e-8
 .option method=trap
+* With the IBIAS switch in triode, the first hold operating point after the code
+* runs needs more than the default 100 iterations at -40 C; the limit changes no
+* converged value.
+.options itl1=500
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -6,7 +6,9 @@ Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} p
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static control
 
 * VBN REFERENCE
-Nibsw ibias en vbn vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 30 to 60 mV at 10 uA, blocks IBIAS in power-down
+* The switch has only VDD - vbn of gate drive, 0.31 V at ss, -40 C, 0.665 V. An
+* lvt switch needed the pin at 1.82 V there, which a PMOS source cannot give.
+Nibsw ibias en vbn vss nmos_slvt l=20n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 fins slvt: about 20 mV at 10 uA, blocks IBIAS in power-down
 Nvbn vbn vbn vss vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ shared reference: 10 uA in 4 fins, every tail copies it
 Nvbnoff vbn enb vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-down only
 
