@@ -55,9 +55,10 @@ Cw_dn dn 0 {1f*cscale*wscale}
 Cw_dnb dnb 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}
 
-* At ff_cold the bias loop needs more than the default 50 iterations at some
-* sweep points in hold; the limit changes no converged value.
-.options itl2=200
+* The bias loop needs more than the default 50 iterations at some sweep points
+* in hold: 200 at ff_cold and 500 at ss, -40 C, 0.665 V. The limit changes no
+* converged value.
+.options itl2=500
 
 .control
 run
