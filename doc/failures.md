@@ -280,3 +280,27 @@ So ff_cold's largest bandwidth (N = 12, band 3) does not move when ss_hot's entr
 | hold_rail_margin_mv | 189.4 | 189.4 |
 
 The row is met at the three corners, so the pump current that rises with VC was not tried. Kept.
+
+## Crossings of the pump and the model
+
+**IBIAS switch at the slow-cold crossing, second attempt: fixed.** The slvt switch of 8 fins from the first attempt is kept, and the pump bench now allows 500 iterations for an operating point (itl1). With the switch in triode, the first hold operating point after the code runs did not converge from the previous solution at -40 C, and gmin and source stepping failed after it. The same point converges from scratch, and no figure moves with the limit. The pin now sits well below VDD everywhere, and every other pump figure is unchanged to five digits at the three corners (pump bench, commit f1741c9, against the CI run of f9c56e0):
+
+| headroom below VDD (mV) | tt | ss_hot | ff_cold | slow_cold | fast_hot | slow_passives | fast_passives |
+|---|---|---|---|---|---|---|---|
+| lvt switch, 4 fins | 347 | 277 | 399 | -1156 | 354 | 277 | 399 |
+| slvt switch, 8 fins | 366 | 320 | 410 | 295 | 369 | 320 | 410 |
+
+The case stays as the row pump_ibias_headroom_slow_cold, beside pump_ibias_headroom at the three corners (at least 100 mV, room for the SoC's PMOS source).
+
+**Model bench stopping at the slow-cold crossing (open).** The pump's DC sweep in hold stopped at VC = 0.23 V ("trouble with node ibias") with the lvt switch, and with the slvt switch too at 200 iterations a point. The pump's DC deck now allows 500, and the sweep completes. The bench then measures the loop there (commit a8ab349): a smallest bandwidth of 5.49 MHz (N = 12, band 7, VC = 0.45 V), a largest of 12.5 MHz, a phase margin of 58.0 degrees and a hold margin of 262 mV, all inside their rows. It stops in the logic cases instead. The cold start at N = 16 and the reference-loss case set CAL_FAIL at 0.85 us, because band 7's count at the preset level falls under the sequencer's COUNT_LOW of 25 (a reach of 1.33 up from the preset), although the ring bench puts that crossing's N = 16 lock point at 0.398 V, inside the window. The sequencer's reach was sized from the slow corner's span at 105 C. Not fixed here, because it is the sequencer's and the ring's case, not the pump's. The case is the row lock_time_slow_cold.
+
+**Pump gm/I at the fast-passive crossing (open).** The largest gm/I there is 10.29 per volt on the up sources (pmos lvt, 100 nm) and 9.01 on the down sinks (nmos slvt, 240 nm), at 4.75 uA a fin. Longer channels for the sources, their replicas, Nref and Nvbpdio, and for the sinks and their replicas, were tried on copies of the pump bench's deck:
+
+| source / sink length (nm) | gm/I at fast_passives | Icp at ss_hot, code 14, VC = 0.375 V (uA) | worst mismatch at ss_hot (%) |
+|---|---|---|---|
+| 100 / 240 (the design) | 10.29 | 51.6 | 0.79 |
+| 150 / 360 | 8.55 | 47.0 | 3.72 |
+| 160 / 380 | 8.27 | 45.3 | 3.85 |
+| 170 / 400 | 8.01 | 43.5 | 3.87 |
+
+The lengths that meet 8.5 cost ss_hot 12% or more of its pump current and take its mismatch from 0.8% toward the 5% row, because the longer sources come nearer triode at the top of the window, where Nref does not copy them. That is the corner whose bandwidth the code table has only just raised, so the change was not kept. A fix needs more room across the up source at ss_hot (smaller switch and hold drops) or a unit current that does not fall with rscale at the fast corner. The case is the row pump_gm_over_i_fast_passives.
