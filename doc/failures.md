@@ -279,7 +279,7 @@ So ff_cold's largest bandwidth (N = 12, band 3) does not move when ss_hot's entr
 | lock_time_us (band edge, low) | 2.40 | 2.40 |
 | hold_rail_margin_mv | 189.4 | 189.4 |
 
-The row is met at the three corners, so the pump current that rises with VC was not tried. Kept.
+The slow-passive crossing then gives 4.23 to 7.28 MHz and 54.6 degrees (N = 12, band 5), and the fast-hot (6.60 to 8.17 MHz) and fast-passive (11.09 to 11.77 MHz) crossings keep their figures (model bench through benches/crossings.py, commits 21e4b82 and 630f1ab). The row is met at the three corners, so the pump current that rises with VC was not tried. Kept.
 
 ## Crossings of the pump and the model
 
@@ -302,5 +302,8 @@ The case stays as the row pump_ibias_headroom_slow_cold, beside pump_ibias_headr
 | 150 / 360 | 8.55 | 47.0 | 3.72 |
 | 160 / 380 | 8.27 | 45.3 | 3.85 |
 | 170 / 400 | 8.01 | 43.5 | 3.87 |
+| 160 / 380, slvt sources | 8.44 | 50.1 | 8.32 |
+| 200 / 380, slvt sources | 7.66 | 45.8 | 4.59 |
+| 200 / 300, slvt sources | 8.77 | 45.8 | 1.37 |
 
-The lengths that meet 8.5 cost ss_hot 12% or more of its pump current and take its mismatch from 0.8% toward the 5% row, because the longer sources come nearer triode at the top of the window, where Nref does not copy them. That is the corner whose bandwidth the code table has only just raised, so the change was not kept. A fix needs more room across the up source at ss_hot (smaller switch and hold drops) or a unit current that does not fall with rscale at the fast corner. The case is the row pump_gm_over_i_fast_passives.
+With lvt sources the gate drive runs out at ss_hot: at 160 nm Nvbpdio needs vbpcp at 27 mV, Nvbpset cannot pull it there, and the bias loop saturates with the sense node 12 mV under its tap, so every source carries less. slvt sources keep the gate in range but still lose 3 to 11% of the current, and the longer sinks, which need about 340 nm for 8.5, take the mismatch at code 6 and VC = 0.30 V, where the sinks have the least room, up to 8.3% at ss_hot. ss_hot is the corner whose bandwidth the code table has only just raised, so no change was kept. A fix needs more room across the sources and sinks at ss_hot (smaller switch and hold drops) or a unit current that does not fall with rscale at the fast corner. The case is the row pump_gm_over_i_fast_passives.
