@@ -205,7 +205,9 @@ def settle_length(edges, period):
 
 def seed_length(edges, period):
     """Length of a seed's run: up to the end of its last measured cycle on both edges, and MARGIN."""
-    starts = [time if time >= SEED_SETTLE else time + period for time in edges.values()]
+    # An edge predicted less than GUARD / 2 after SEED_SETTLE can come before it in the finer run, which
+    # then needs one more period. Only clk0's edges are placed clear of it by the settling run.
+    starts = [time if time >= SEED_SETTLE + GUARD / 2 else time + period for time in edges.values()]
     return max(starts) + MEASURED_CYCLES * period + MARGIN
 
 

@@ -133,6 +133,14 @@ def test_seed_length_covers_both_edges():
     assert spacing.seed_length(early, T) == pytest.approx(1.1 * T + 3 * T + spacing.MARGIN, abs=1e-18)
 
 
+def test_seed_length_takes_a_period_more_for_an_edge_near_the_settle_time():
+    near = {"fall": spacing.SEED_SETTLE + 0.01 * T, "rise": spacing.SEED_SETTLE + 0.51 * T}
+    expected = spacing.SEED_SETTLE + 1.01 * T + 3 * T + spacing.MARGIN
+    assert spacing.seed_length(near, T) == pytest.approx(expected, abs=1e-18)
+    clear = {"fall": spacing.SEED_SETTLE + 0.04 * T, "rise": spacing.SEED_SETTLE + 0.54 * T}
+    assert spacing.seed_length(clear, T) == pytest.approx(spacing.SEED_SETTLE + 3.54 * T + spacing.MARGIN, abs=1e-18)
+
+
 CELLS = """.subckt clkswitch tap out vdd vss
 Na out tap vss vss nmos_lvt l=20n nfin=1 $ one
 .ends

@@ -307,3 +307,5 @@ The case stays as the row pump_ibias_headroom_slow_cold, beside pump_ibias_headr
 | 200 / 300, slvt sources | 8.77 | 45.8 | 1.37 |
 
 With lvt sources the gate drive runs out at ss_hot: at 160 nm Nvbpdio needs vbpcp at 27 mV, Nvbpset cannot pull it there, and the bias loop saturates with the sense node 12 mV under its tap, so every source carries less. slvt sources keep the gate in range but still lose 3 to 11% of the current, and the longer sinks, which need about 340 nm for 8.5, take the mismatch at code 6 and VC = 0.30 V, where the sinks have the least room, up to 8.3% at ss_hot. ss_hot is the corner whose bandwidth the code table has only just raised, so no change was kept. A fix needs more room across the sources and sinks at ss_hot (smaller switch and hold drops) or a unit current that does not fall with rscale at the fast corner. The case is the row pump_gm_over_i_fast_passives.
+
+**Spacing bench's nominal run short of a PH0 edge.** With the slvt IBIAS switch the spacing bench at ss_hot stopped after its nominal clk figures ("3 fall edges of the first signal after 6.25e-11 s, 4 needed"). The deck powers up from zero, and the switch moved band 6's frequency at the preset level by 0.1% (3.134 to 3.137 GHz), which put a PH0 edge that the coarse settling run predicted just after SEED_SETTLE just before it in the fine run, and the run then lacked a period. Only clk0's edges are placed clear of SEED_SETTLE by the settling run. A predicted edge less than GUARD / 2 after SEED_SETTLE now gets one more period. The bench then gives 8.42, 8.02 and 8.91 ps at tt, ss_hot and ff_cold, against 8.41, 7.99 and 8.90 ps in the CI run of f9c56e0.
