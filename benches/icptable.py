@@ -143,8 +143,8 @@ def build(curves):
 # OTHER CORNERS
 # Slow silicon chooses a higher band for the same N than tt does, where the
 # ring's gain and the pump's unit current are both lower. The band is the only
-# process sense the logic has, so those entries are raised for the corner that
-# chooses them, and tt's entries are left alone.
+# process sense the logic has, so an entry is raised for a corner whose lock
+# points on it fall under the budget's floor, and no code is ever lowered.
 
 def read_corner(path):
     """A model parameter file of one corner or crossing, named by the file's stem."""
