@@ -64,20 +64,24 @@ model: venv
 	exit $$status
 
 # pump code table from the ring bench's curves at tt, raised where the model bench at
-# a corner or at the slow-passive crossing falls under the loop gain budget; a model
-# run that misses a row still writes its parameter file
-TABLE_CORNERS := tt ss_hot ff_cold
+# a corner or at the slow-passive crossing falls under the loop gain budget. Each
+# model run names every value, so no row's own conditions add runs, and a run that
+# misses a row still writes its parameter file.
+comma := ,
+TABLE_RUNS := tt,tt,0.70,25,1.0,1.0 ss_hot,ss_hot,0.665,105,1.2,1.1 ff_cold,ff_cold,0.735,-40,0.8,0.9 \
+              slow_passives,ss_hot,0.665,105,0.8,0.9
 table: venv
 	signoff sim $(CONFIG) ring --corner tt
 	mkdir -p build/table
-	for corner in $(TABLE_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner; \
-	  cp build/signoff/tetvane.sim.model/spec/model/$$corner/$$corner.json build/table/ || exit 1; \
+	for run in $(TABLE_RUNS); do \
+	  set -- $${run//,/ }; \
+	  rm -rf build/table/$$1; \
+	  signoff sim $(CONFIG) model --corner $$2 --out build/table/$$1 \
+	    --at vdd=$$3 --at temp=$$4 --at rscale=$$5 --at cscale=$$6; \
+	  cp build/table/$$1/spec/model/*/$$2.json build/table/$$1.json || exit 1; \
 	done
-	signoff sim $(CONFIG) model --corner ss_hot --at rscale=0.8 --at cscale=0.9; \
-	  cp build/signoff/tetvane.sim.model/spec/model/ss_hot_*/ss_hot.json build/table/slow_passives.json
 	$(PYTHON) benches/icptable.py build/signoff/tetvane.sim.ring/spec/ring/tt/curves.csv \
-	  $(TABLE_CORNERS:%=--corner build/table/%.json) --corner build/table/slow_passives.json
+	  $(foreach run,$(TABLE_RUNS),--corner build/table/$(firstword $(subst $(comma), ,$(run))).json)
 
 # block development benches, standalone at tt (each prints its figures)
 BLOCK_BENCHES := divider outputs
