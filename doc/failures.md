@@ -318,3 +318,55 @@ These came with the flow bench: the logic through OpenROAD-flow-scripts for asap
 **No operating point for seed 1 at ff_cold.** With reltol at 3e-4 the spur deck of seed 1 at ff_cold had no operating point: ngspice reported a singular matrix at the thermal node of the detector's Nuyp, and gmin and source stepping both failed. Fix: itl1 = 500 in place of the default 100, with which the operating point converges.
 
 **CPU time over the aim (not fixed).** In the runs of 153c763 the bench took 3.2, 2.8 and 3.7 CPU minutes at tt, ss_hot and ff_cold, against an aim of 2. The ring runs take 10 to 18 s of it and about 60 runs of the spur deck (171 devices) the rest: 22 or 23 full runs of four cycles (one for each of the 21 cases and one for the ripple's slope) and 36 to 42 probes of two cycles that step the feedback toward balance. The seeds' balance offsets lie up to 2.8 ps from the nominal one, where the charge's slope against the shift is up to 40% lower than at the nominal balance, so most seeds take two probes. Probes with coarser breakpoints and a search started from each seed's offset-run figure were not tried.
+
+## Loop gain at the slow corner
+
+**Bandwidth low at ss_hot, first attempt: table entries that only slow silicon loads.** The model bench at ss_hot gave a smallest bandwidth of 3.18 MHz against at least 4 (N = 16, band 7, VC = 0.45 V). Listing each corner's lock points from the model bench's parameter files (runs of commit f9c56e0) showed that the three corners load disjoint entries of the table, because a slower ring needs a higher band for the same N:
+
+| corner | entries (N, band) the search chooses | Icp·Kvco/N over the design point | bandwidth (MHz) |
+|---|---|---|---|
+| tt | (10, 4), (12, 4), (12, 5), (14, 5), (14, 6), (16, 6) | 0.95 to 1.07 | 6.94 to 7.85 |
+| ss_hot | (10, 5), (10, 6), (12, 6), (14, 7), (16, 7) | 0.36 to 0.53 | 3.18 to 4.59 |
+| ff_cold | (10, 1), (12, 2), (12, 3), (14, 3), (14, 4), (16, 4) | 1.60 to 2.17 | 9.61 to 13.56 |
+
+So ff_cold's largest bandwidth (N = 12, band 3) does not move when ss_hot's entries rise, and the whole table need not rise. The band is the only process sense the logic has, so the table generator now also reads the model bench's parameter files at tt, ss_hot and ff_cold. An entry that a corner's search chooses is raised until that corner's lowest point on it reaches 0.65 of the design point, the floor of the loop gain budget. A code is never lowered, and a raise that would put any corner's point on that entry above 1.70 is refused. Five entries rose, all inside the codes 6 to 20 where the pump meets its mismatch rows: (10, 5) from 9 to 13, (10, 6) from 8 to 11, (12, 6) from 9 to 13, (14, 7) from 9 to 16 and (16, 7) from 10 to 18. The model bench at the slow-passive crossing (ss, 105 C, 0.665 V, rscale 0.8, cscale 0.9) then gave 4.001 MHz and 53.5 degrees at N = 14, band 6, an entry that tt also loads, at 0.62 of the design point. Its parameter file joined the generator's inputs, which raised (14, 6) from 10 to 11 (tt's gain there goes from 0.98 to 1.09). ff_cold keeps every figure of the model bench, tt keeps all but its largest bandwidth (7.85 to 8.06 MHz, at N = 14, band 6), and ss_hot gives:
+
+| figure (model bench, ss_hot) | before | after |
+|---|---|---|
+| bandwidth_min_mhz | 3.18 | 5.65 |
+| bandwidth_max_mhz | 4.59 | 8.08 |
+| phase_margin_min_deg | 60.68 | 62.38 |
+| Icp·Kvco/N over the design point | 0.36 to 0.53 | 0.65 to 0.90 |
+| lock_time_us (band edge, low) | 2.40 | 2.40 |
+| hold_rail_margin_mv | 189.4 | 189.4 |
+
+The slow-passive crossing then gives 4.23 to 7.28 MHz and 54.6 degrees (N = 12, band 5), and the fast-hot (6.60 to 8.17 MHz) and fast-passive (11.09 to 11.77 MHz) crossings keep their figures (model bench through benches/crossings.py, commits 21e4b82 and 630f1ab). The row is met at the three corners, so the pump current that rises with VC was not tried. Kept.
+
+## Crossings of the pump and the model
+
+**IBIAS switch at the slow-cold crossing, second attempt: fixed.** The slvt switch of 8 fins from the first attempt is kept, and the pump bench now allows 500 iterations for an operating point (itl1). With the switch in triode, the first hold operating point after the code runs did not converge from the previous solution at -40 C, and gmin and source stepping failed after it. The same point converges from scratch, and no figure moves with the limit. The pin now sits well below VDD everywhere, and every other pump figure is unchanged to five digits at the three corners (pump bench, commit f1741c9, against the CI run of f9c56e0):
+
+| headroom below VDD (mV) | tt | ss_hot | ff_cold | slow_cold | fast_hot | slow_passives | fast_passives |
+|---|---|---|---|---|---|---|---|
+| lvt switch, 4 fins | 347 | 277 | 399 | -1156 | 354 | 277 | 399 |
+| slvt switch, 8 fins | 366 | 320 | 410 | 295 | 369 | 320 | 410 |
+
+The case stays as the row pump_ibias_headroom_slow_cold, beside pump_ibias_headroom at the three corners (at least 100 mV, room for the SoC's PMOS source).
+
+**Model bench stopping at the slow-cold crossing (open).** The pump's DC sweep in hold stopped at VC = 0.23 V ("trouble with node ibias") with the lvt switch, and with the slvt switch too at 200 iterations a point. The pump's DC deck now allows 500, and the sweep completes. The bench then measures the loop there (commit a8ab349): a smallest bandwidth of 5.49 MHz (N = 12, band 7, VC = 0.45 V), a largest of 12.5 MHz, a phase margin of 58.0 degrees and a hold margin of 262 mV, all inside their rows. It stops in the logic cases instead. The cold start at N = 16 and the reference-loss case set CAL_FAIL at 0.85 us, because band 7's count at the preset level falls under the sequencer's COUNT_LOW of 25 (a reach of 1.33 up from the preset), although the ring bench puts that crossing's N = 16 lock point at 0.398 V, inside the window. The sequencer's reach was sized from the slow corner's span at 105 C. Not fixed here, because it is the sequencer's and the ring's case, not the pump's. The case is the row lock_time_slow_cold.
+
+**Pump gm/I at the fast-passive crossing (open).** The largest gm/I there is 10.29 per volt on the up sources (pmos lvt, 100 nm) and 9.01 on the down sinks (nmos slvt, 240 nm), at 4.75 uA a fin. Longer channels for the sources, their replicas, Nref and Nvbpdio, and for the sinks and their replicas, were tried on copies of the pump bench's deck:
+
+| source / sink length (nm) | gm/I at fast_passives | Icp at ss_hot, code 14, VC = 0.375 V (uA) | worst mismatch at ss_hot (%) |
+|---|---|---|---|
+| 100 / 240 (the design) | 10.29 | 51.6 | 0.79 |
+| 150 / 360 | 8.55 | 47.0 | 3.72 |
+| 160 / 380 | 8.27 | 45.3 | 3.85 |
+| 170 / 400 | 8.01 | 43.5 | 3.87 |
+| 160 / 380, slvt sources | 8.44 | 50.1 | 8.32 |
+| 200 / 380, slvt sources | 7.66 | 45.8 | 4.59 |
+| 200 / 300, slvt sources | 8.77 | 45.8 | 1.37 |
+
+With lvt sources the gate drive runs out at ss_hot: at 160 nm Nvbpdio needs vbpcp at 27 mV, Nvbpset cannot pull it there, and the bias loop saturates with the sense node 12 mV under its tap, so every source carries less. slvt sources keep the gate in range but still lose 3 to 11% of the current, and the longer sinks, which need about 340 nm for 8.5, take the mismatch at code 6 and VC = 0.30 V, where the sinks have the least room, up to 8.3% at ss_hot. ss_hot is the corner whose bandwidth the code table has only just raised, so no change was kept. A fix needs more room across the sources and sinks at ss_hot (smaller switch and hold drops) or a unit current that does not fall with rscale at the fast corner. The case is the row pump_gm_over_i_fast_passives.
+
+**Spacing bench's nominal run short of a PH0 edge.** With the slvt IBIAS switch the spacing bench at ss_hot stopped after its nominal clk figures ("3 fall edges of the first signal after 6.25e-11 s, 4 needed"). The deck powers up from zero, and the switch moved band 6's frequency at the preset level by 0.1% (3.134 to 3.137 GHz), which put a PH0 edge that the coarse settling run predicted just after SEED_SETTLE just before it in the fine run, and the run then lacked a period. Only clk0's edges are placed clear of SEED_SETTLE by the settling run. A predicted edge less than GUARD / 2 after SEED_SETTLE now gets one more period. The bench then gives 8.42, 8.02 and 8.91 ps at tt, ss_hot and ff_cold, against 8.41, 7.99 and 8.90 ps in the CI run of f9c56e0.
