@@ -5,9 +5,9 @@ Tetvane is an integer-N clock PLL for a DRAM interface. From a 250 MHz reference
 - ngspice transistor netlists, one block a file (circuits/),
 - synthesisable SystemVerilog logic: registers, sequencer with the band search, lock and loss-of-lock detection, the reference watchdog and the clock-switch control (rtl/),
 - a Python loop model that runs edge by edge from block figures measured on the transistors (model/),
-- a datasheet (doc/datasheet.md) with the modes, the registers and every block figure.
-
-The start-up and integration guide, the logic's place-and-route flow and the jitter estimate are not written yet; they stand in signoff/pending with the rest of what is open.
+- a datasheet (doc/datasheet.md) with the modes, the registers and every block figure,
+- a start-up and integration guide (doc/integration.md),
+- the logic's place-and-route script for the kit's stock OpenROAD flow (flow/, run by benches/flow.py).
 
 ```
  REF -> refrx -+----------------> pfd -> pump -> filter -> regulator -> ring -> taps -+-> clkswitch -> outbuf -> CLK0, CLK90
@@ -27,7 +27,7 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
     make model    # the main job at tt
     make check    # the tests and the whole sign-off run
 
-`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, and draws the cold start, doc/model_lock_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 5 CPU minutes (4.8 at tt in the CI run of 8167ac9). It exits with status 1 while a row of the model bench is open: today the jitter rows, which have no figure yet, so a run that prints every other row as met is a good one.
+`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, estimates the random jitter, and draws the cold start and the phase noise by source, doc/model_lock_tt.png and doc/phase_noise_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 5 CPU minutes (4.6 at tt in the run at commit 2f466b0) and exits with status 0 when every row of the model bench is met at tt, as it is today.
 
 `make check` runs the measurement and model tests (pytest), then `signoff run -j N signoff/tetvane.toml` (N is half the cores, at least two), and prints the pending list. It is the test that CI runs: `.ci/run` installs what it needs and calls it.
 
@@ -191,6 +191,17 @@ The project is signed off by `signoff`, a tool this project needs (installed on 
 
 `make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of 8167ac9 took 24 minutes of wall time on 8 cores and 129 CPU minutes (user and system of the whole run, from /usr/bin/time); the CI run of 916fd0a, whose benches are the same, gave every figure the same in 24 minutes and 130 CPU minutes. By the CPU figures that the benches print, the loop bench took 61.5 minutes (32.1 at tt, 13.5 at ss_hot, 15.9 at ff_cold), the ring bench 16.3, the model bench 13.9, the clockswitch bench 11.2, the spacing bench 8.7 and the refstop bench 7.3; the deck benches, the logic bench, the tests and the Python set-up took the rest. A 2-core machine was not tried. By this run's figures, 129 CPU minutes are about 65 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
+### Planted faults
+
+Four slips that a designer could make are kept as patches in tests/faults/, and `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail. Each patch's first lines say that it is a deliberate test bug.
+
+| fault | what the patch changes | row that must fail | figure with the fault (run) |
+|---|---|---|---|
+| filter_ripple_decade | the filter's ripple capacitor C2 written 160p for 16p, which pulls the filter's upper pole next to the crossover | phase_margin (model bench) | 28.4 / 30.4 / 26.0 degrees at tt / ss_hot / ff_cold (model bench on a patched copy of a219a18) |
+| clamp_reference_swap | the lower clamp's reference device gated from the upper clamp's level, so the clamp feeds VC inside the window | preset_leakage (preset bench) | 4733 / 4172 / 4949 nA (preset bench on a patched copy of a219a18) |
+| lor_count_short | the watchdog's LOR count written 7 for 8, so LOR comes one divided cycle early | logic_bench (logic bench) | 1 failed case, LOR on the 9th divided edge after the missing reference edge for the 10th (logic bench on a patched copy of a219a18) |
+| flow_crossing_bound_ns | the crossing bound written 0.4, in ns, in a constraint file that counts in ps | flow_setup (flow bench) | -0.202 ns (flow bench on a patched copy of df609a3) |
+
 ## Layout of the repository
 
 | folder | contents |
@@ -199,9 +210,10 @@ The project is signed off by `signoff`, a tool this project needs (installed on 
 | rtl/ | the SystemVerilog logic, one part a file under tetvane_logic.sv, and the pump code table (generated) |
 | model/ | the loop model (a Python package), its code table (generated), the tt parameter file and the cocotb harness that closes the logic around it |
 | benches/ | ngspice decks, the model and loop bench script (tetvane.py), the logic bench (logic.py), the clock-switch bench (clockswitch.py with its deck and a logic wrapper with shortened waits), the code-table generator and their measurement module |
+| flow/ | the logic's configuration, constraints and report script for OpenROAD-flow-scripts on asap7 |
 | signoff/ | the sign-off configuration, a copy of the locked limits, and the pending list |
-| tests/ | tests of the measurements, the model and the logic, with their input files in tests/cases/ |
-| doc/ | datasheet, design review table, design failures, plots and the script that draws them |
+| tests/ | tests of the measurements, the model, the logic and the flow's report readers, with their input files in tests/cases/, and the planted faults (tests/faults/) |
+| doc/ | datasheet, start-up and integration guide, design review table, design failures, plots and the script that draws them |
 
 ## Jobs
 
@@ -209,9 +221,11 @@ The project is signed off by `signoff`, a tool this project needs (installed on 
 |---|---|
 | `make model` | the model bench at tt, its plot, and model/params/tt.json |
 | `make check` | tests and the whole sign-off run |
-| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset, regulator, pfd, spacing, refstop, clockswitch) |
+| `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset, regulator, pfd, spacing, refstop, spur, clockswitch) |
 | `make clockswitch-orders CORNER=tt` | the clockswitch bench through every mode change the logic allows, not only the CI set (about an hour of CPU) |
 | `make logic` | the logic bench (cocotb in Icarus against the model, tt parameters) |
+| `make flow` | the logic through OpenROAD-flow-scripts to a routed design, with its slack, violations and power (about 6 CPU minutes) |
+| `make spur CORNER=tt` | the reference spur bench at one corner |
 | `make table` | the ring bench at tt, then the pump code table (rtl/icp_table.svh and model/icp_table.csv) from its curves |
 | `make blocks` | the development benches of the dividers and output blocks, standalone at tt |
 | `make plots` | redraws the plots in doc/ from the last tt runs |
