@@ -27,7 +27,7 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
     make model    # the main job at tt
     make check    # the tests and the whole sign-off run
 
-`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, estimates the random jitter, and draws the cold start and the phase noise by source, doc/model_lock_tt.png and doc/phase_noise_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 5 CPU minutes (4.6 at tt in the run at commit 2f466b0) and exits with status 0 when every row of the model bench is met at tt, as it is today.
+`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, estimates the random jitter, and draws the cold start and the phase noise by source, doc/model_lock_tt.png and doc/phase_noise_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 15 CPU minutes, because `signoff sim` also runs the model bench at tt under the conditions of two crossing rows (-40 °C, and rscale 0.8 with cscale 0.9), each about 5 CPU minutes (4.9, 5.2 and 4.7 in the run at commit 3cecb6a). It exits with status 0 when every row of the model bench is met at tt, as it is today.
 
 `make check` runs the measurement and model tests (pytest), then `signoff run -j N signoff/tetvane.toml` (N is half the cores, at least two), and prints the pending list. It is the test that CI runs: `.ci/run` installs what it needs and calls it.
 
@@ -226,7 +226,7 @@ Four slips that a designer could make are kept as patches in tests/faults/, and 
 | `make logic` | the logic bench (cocotb in Icarus against the model, tt parameters) |
 | `make flow` | the logic through OpenROAD-flow-scripts to a routed design, with its slack, violations and power (about 6 CPU minutes) |
 | `make spur CORNER=tt` | the reference spur bench at one corner |
-| `make table` | the ring bench at tt, then the pump code table (rtl/icp_table.svh and model/icp_table.csv) from its curves |
+| `make table` | the ring bench at tt and the model bench at tt, ss_hot, ff_cold and the slow-passive crossing, then the pump code table (rtl/icp_table.svh and model/icp_table.csv) |
 | `make blocks` | the development benches of the dividers and output blocks, standalone at tt |
 | `make plots` | redraws the plots in doc/ from the last tt runs |
 | `make wireload` | every bench figure with doubled wire loads beside the plain run |
