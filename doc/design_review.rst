@@ -32,9 +32,11 @@ row says so, and the part stands in signoff/pending.
        bandwidth_high and phase_margin at both ends of every lock span the
        search can give, at every corner. The design point has since moved to
        70 uA at N = 16 in 5 uA steps with R = 375 ohm, C1 = 380 pF and
-       C2 = 16 pF. bandwidth_low misses at ss_hot (3.18 MHz in the CI run of 8167ac9) and stands in
-       signoff/pending; the spread from ss_hot to ff_cold is 4.2:1 against
-       the 4:1 the rows allow.
+       C2 = 16 pF. bandwidth_low missed at ss_hot (3.18 MHz in the CI run
+       of 8167ac9) until the code table was raised for the entries that
+       only slow silicon chooses, from the model bench's parameter files at
+       each corner and the slow-passive crossing (datasheet, Loop design
+       point).
    * - DR2
      - Whole-loop run time. From a 100 ps error the loop still holds 3% of
        it at 300 ns, and a settled run would take 33 to 49 minutes.
@@ -42,8 +44,9 @@ row says so, and the part stands in signoff/pending.
      - VC and C1 start at the lock voltage found first on the ring, with a
        50 ps error, for 400 ns. The frequency step is a separate run.
      - Loop bench at tt, its CPU time in the README, and the frequency-step
-       run started in lock (model_frequency_step, open at tt and ff_cold
-       and on the pending list).
+       run started in lock (model_phase_step and model_frequency_step,
+       met at every corner since the model takes the detector's charge
+       against skew from the detector run).
    * - DR3
      - Preset settling. With a 10 kohm divider VC is still 0.07 V at the
        first count, and the search walks to the fastest band.
@@ -77,9 +80,10 @@ row says so, and the part stands in signoff/pending.
      - major
      - Budget sigma 1.2 ps at ss_hot, fewest gates from tap to pin, lowest
        threshold devices, select logic off the clock path, equal tap loads.
-     - Spacing bench, 20 seeds at every corner. Open: the worst seed gives
-       8.41, 7.99 and 8.90 ps at tt, ss_hot and ff_cold against 4 ps
-       (CI run), with a sigma of 2.8 to 3.4 ps. The
+     - Spacing bench, 20 seeds at every corner, and the own row ph_spacing
+       for equal tap loads. Open: the worst seed gives about 8 to 9 ps
+       against 4 ps at every corner (README), with a sigma of 2.8 to 3.4 ps,
+       after five recorded attempts. The
        ring's inverters (about 2.5 ps) and the taps' input devices (about
        2 ps) carry most of it, since both switch near threshold; the path
        after the taps is inside its 0.6 ps.
@@ -151,8 +155,8 @@ row says so, and the part stands in signoff/pending.
        for -90 dBc/Hz.
      - minor
      - Ring target -92 dBc/Hz, ring power up to 8 mW, total 12.6 mW.
-     - Loop bench power at tt. The model's jitter by source does not exist
-       yet.
+     - Loop bench power at tt, and the model bench's jitter by source at
+       every corner (datasheet, Random jitter).
    * - R2-1
      - In a long hold, leakage of either sign moves VC by about 0.05 V per
        ms on 200 pF, and with only a lower clamp VC runs to VDD, while the
@@ -218,7 +222,8 @@ row says so, and the part stands in signoff/pending.
        Icp 70 uA at N = 16 in 5 uA steps, R = 375 ohm, C1 = 380 pF,
        C2 = 16 pF.
      - Regulator bench row regulator_input_noise (at most 4.3 nV/rtHz from
-       1 to 125 MHz, every corner). The jitter row itself is not built yet.
+       1 to 125 MHz, every corner) and the model bench's jitter row, whose
+       regulator share is the largest at every corner.
    * - R3-4
      - Whole-loop CPU time. The tt phase-step run cost 34 minutes, over the
        30 beyond which the stand-in serves.
