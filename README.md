@@ -104,7 +104,7 @@ Every other row of the specification is open and listed in signoff/pending with 
 
 ## The loop model
 
-The model (model/) is an edge-by-edge loop: the detector's state with its reset time, the pump's charge at each edge from the measured up and down currents against VC, the detector's own charge per cycle, exact integration of the filter, preset, clamps, leakage and regulator between edges (matrix exponentials), the ring's phase advanced with the band's measured f(VC) down to the clamps, and the dividers with their delay. A linear part gives the bandwidth and phase margin. Every figure comes from a parameter file that the model bench writes from block runs at one corner; model/params/tt.json is the typical one.
+The model (model/) is an edge-by-edge loop: the detector's state with its reset time, the pump's charge at each edge from the measured up and down currents against VC, the detector's own charge per cycle against the skew of its inputs (measured on the detector and pump, scaled with the pump current), exact integration of the filter, preset, clamps, leakage and regulator between edges (matrix exponentials), the ring's phase advanced with the band's measured f(VC) down to the clamps, and the dividers with their delay. A linear part gives the bandwidth and phase margin. Every figure comes from a parameter file that the model bench writes from block runs at one corner; model/params/tt.json is the typical one.
 
     build/venv/bin/python -m model model/params/tt.json
     build/venv/bin/python -m model model/params/tt.json --phase-step 50e-12 --csv phase_step.csv
@@ -112,7 +112,9 @@ The model (model/) is an edge-by-edge loop: the detector's state with its reset 
 
 The first prints every lock point (N, band, lock voltage, the table's pump code, Icp·Kvco/N, crossover, bandwidth and margin). The others start the edge model in lock, step the reference's phase or frequency, print the peak and settling of the response and write the phase error of every reference cycle. `--help` lists the rest.
 
-The model bench (`signoff sim signoff/tetvane.toml model --corner CORNER`) measures the blocks, writes CORNER.json, evaluates the linear loop at both ends of the lock span of every band that the search can give for each N, runs the logic against the model for the lock and relock times, and runs a hold of several seconds of model time for the hold margin.
+The model bench (`signoff sim signoff/tetvane.toml model --corner CORNER`) measures the blocks, writes CORNER.json, evaluates the linear loop at both ends of the lock span of every band that the search can give for each N, runs the logic against the model for the lock and relock times, runs a hold of several seconds of model time for the hold margin, and estimates the random jitter (datasheet, Random jitter).
+
+Near lock the detector's later pulse is a runt, so the charge per cycle rises 1.3 to 2.2 times as steeply with the skew as the pump current alone would give. The model takes that curve from the detector run. Before it did, the model responded more slowly than the transistors and missed the 0.1% frequency step by 45% at tt and 61% at ff_cold (design failures, Loop model).
 
 ## The whole loop on transistors
 

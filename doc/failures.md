@@ -263,11 +263,11 @@ These come from running each block's shortest bench at the four crossings of the
 
 **Pump bench not converging in hold at the slow-cold crossing.** The hold-leakage operating points of the pump bench did not converge at ss, -40 C (gmin and source stepping both failed), so the bench gave no figure there. The bench's gate load standing in for the other vbn users had drain, source and bulk all on vss, and ngspice reported its internal nodes singular at every corner. Its drain now goes to vdd, as a tail's drain sits on its own circuit, and the runs converge with the same figures at the three corners. The case stays as the row pump_hold_leakage_slow_cold.
 
-**IBIAS switch at the slow-cold crossing (open).** At ss, -40 C, 0.665 V the lvt switch that passes IBIAS into the vbn diode has its gate at VDD and its source at vbn (0.353 V), and it passes the 10 uA only with the pin at 1.82 V, which a PMOS source in the SoC cannot give. The benches feed IBIAS from an ideal source, so their figures there hide it. The pump bench now prints the pin's headroom below VDD. An slvt switch of 8 fins passes the current with 17 mV at that crossing, but with it the pump bench's hold operating points stopped converging at -40 C at every process, ff_cold included, and a PMOS mirror in place of the ideal IBIAS moved the trouble to the mirror's node. The switch stays lvt, and the case is on the pending list.
+**IBIAS switch at the slow-cold crossing (fixed later, in Crossings of the pump and the model).** At ss, -40 C, 0.665 V the lvt switch that passes IBIAS into the vbn diode has its gate at VDD and its source at vbn (0.353 V), and it passes the 10 uA only with the pin at 1.82 V, which a PMOS source in the SoC cannot give. The benches feed IBIAS from an ideal source, so their figures there hide it. The pump bench now prints the pin's headroom below VDD. An slvt switch of 8 fins passes the current with 17 mV at that crossing, but with it the pump bench's hold operating points stopped converging at -40 C at every process, ff_cold included, and a PMOS mirror in place of the ideal IBIAS moved the trouble to the mirror's node. The switch stays lvt, and the case is on the pending list.
 
 **Pump gm/I at the fast passive crossing (open).** At ff, -40 C, 0.735 V with rscale 1.2 and cscale 1.1 the pump bench gives a largest gm/I of 10.29 per volt against at most 8.5 (code 6 at VC = 0.30 V). The unit current follows VDD/rscale, so with the largest resistors at ff the sources and sinks carry 0.67 of ff_cold's current and sit nearer weak inversion, where ff_cold already gave 8.03. Longer devices would move them toward strong inversion, but they would take headroom that the up sources need at ss_hot at the top of the window. No attempt is recorded yet.
 
-**Loop phase margin at the slow passive crossing (open).** At ss, 105 C, 0.665 V with rscale 0.8 and cscale 0.9 the model bench gives a smallest phase margin of 49.89 degrees against at least 50, and a smallest bandwidth of 3.36 MHz (the open bandwidth_low case at ss_hot gives 3.21). Icp·R ignores rscale, so the crossover sits as low as at ss_hot, while the filter zero 1/(R·C1) is 1.8 times higher (rscale·cscale is 0.72 here and 1.32 at ss_hot). A pump current that rises with VC, the fix proposed for the bandwidth at ss_hot, would raise the crossover and this margin together. No attempt is recorded yet.
+**Loop phase margin at the slow passive crossing (fixed later, in Loop gain at the slow corner).** At ss, 105 C, 0.665 V with rscale 0.8 and cscale 0.9 the model bench gives a smallest phase margin of 49.89 degrees against at least 50, and a smallest bandwidth of 3.36 MHz (the open bandwidth_low case at ss_hot gives 3.21). Icp·R ignores rscale, so the crossover sits as low as at ss_hot, while the filter zero 1/(R·C1) is 1.8 times higher (rscale·cscale is 0.72 here and 1.32 at ss_hot). A pump current that rises with VC, the fix proposed for the bandwidth at ss_hot, would raise the crossover and this margin together. No attempt is recorded yet.
 
 **Model bench past its time-out at the fast-hot crossing.** At ff, 105 C, 0.665 V the model bench printed bandwidths of 6.63 to 8.19 MHz, a phase margin of 60.2 degrees and a hold margin of 207 mV, and its cold starts locked in 1.41 and 1.43 us at N = 10 and 16. The logic cases that followed then ran in Icarus for more than 15 CPU minutes, and signoff stopped the bench at its 20 minutes. At the other crossings the whole bench took 5 to 10 CPU minutes. Cause: the model's ring segments swapping for ever at a breakpoint (Loop model). After that fix the bench met every row there in 3.9 CPU minutes (run at commit 90c31d7).
 
