@@ -66,6 +66,9 @@ Cnear near 0 1.5f
 
 * STARTING STATE
 * Both clocks are low at time zero, and the filter sits at the lock voltage.
+* The operating point starts IBIAS and vbn near the bias diode's level. From zero,
+* seed 17 at ff_cold found no operating point through the slvt bias switch.
+.nodeset v(ibias)=0.35 v(vbn)=0.35
 .ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd} v(xpfd.f3)=0 v(vc)={vlock} v(vc1)={vlock}
 
 * The offset bench's tolerances, and reltol tightened from 1e-3, at which the
