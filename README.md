@@ -31,35 +31,43 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
 
 `make check` runs the measurement and model tests (pytest), then `signoff run -j N signoff/tetvane.toml` (N is half the cores, at least two), and prints the pending list. It is the test that CI runs: `.ci/run` installs what it needs and calls it.
 
-## Results
+## Release status
 
-Every figure is from a schematic view (no layout exists on ASAP7 here) or from the model, and names its bench and corner. The limits are the specification's. The figures in the tables are from the CI run of commit 8167ac9 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF OPEN, every failed item on the pending list), unless a row names another run.
+Every figure is from a schematic view (no layout exists on ASAP7 here), from the model, from the RTL or from the routed logic, and names its bench and corner. The limits are the specification's. The figures are from the CI run of commit dcc83d9 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF OPEN, every failed item on the pending list, and the four planted faults caught), unless a row names another run. A row in bold is open and stands in signoff/pending with its best figure and reason.
 
-| row | limit | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|---|
-| range_low (slowest band at VC = 0.30 V) | at most 2.5 GHz | 0.864 | 0.758 | 0.993 | ring bench |
-| range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.73 | 5.01 | 9.14 | ring bench |
-| band_overlap | at least 10% | 81.9 | 74.0 | 87.1 | ring bench |
-| lock_typical | locked | locked | | | loop bench, whole loop on transistors |
-| lock_corners | locked | locked | locked | locked | loop bench: tt whole loop on transistors; ss_hot and ff_cold the behavioural-oscillator settling run plus ten reference cycles on transistors |
-| static_phase_error, worst of 20 seeds | at most 15 ps | -2.54 | 4.63 | -3.15 | loop bench: the nominal figure below moved by the worst seed's detector and pump offset |
-| static phase error, nominal (no mismatch) | (not a row) | 0.14 | 3.34 | -0.76 | loop bench: tt whole loop; ss_hot and ff_cold behavioural settling run |
-| power | at most 20 mW | 2.52 |  | 
-| model_phase_step | at most 20% | 12.0 | 19.5 | 6.6 | loop bench: model against the whole-loop run at tt, against the behavioural settling run at ss_hot and ff_cold |
-| model_frequency_step | at most 20% | **45.2** (open) | 12.2 | **61.1** (open) | loop bench, same runs as above, 0.1% step in the reference frequency |
-| bandwidth_low | at least 4 MHz | 6.94 | **3.18** (open) | 9.62 | model bench, linear loop at every lock point the search can give |
-| bandwidth_high | at most 16 MHz | 7.85 | 4.59 | 13.56 | model bench |
-| phase_margin | at least 50° | 62.8 | 60.7 | 60.5 | model bench |
-| lock_time | at most 3 µs | 1.756 | 2.403 | 1.293 | model bench: edge model with the SystemVerilog logic in cocotb, worst of N = 10, 16 and both ends of a band |
-| relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold |
-| hold_rail_margin | at least 100 mV | 278 | 189 | 290 | model bench, VC's closest approach to a rail in a settled hold with the worst pump leakage of either sign |
-| reference_stop | at least 100 mV | 274.2 | 184.8 | 287.9 | refstop bench: the smaller of VC's closest approach on transistors after the reference stops and the clamp level VC drifts to |
-| spacing_error, worst of 20 seeds | at most 4 ps | **8.41** (open) | **7.99** (open) | **8.90** (open) | spacing bench |
-| jitter, jitter_stretch | at most 4 ps (3 ps stretch) | open | open | open | not built |
-| logic_bench (cases that fail) | 0 | 0 | | | logic bench, cocotb in Icarus against the model with tt parameters |
-| logic_reset (unknown outputs after reset) | 0 | 0 | | | logic bench |
-| runt_free (shortest output phase across mode changes, share of 250 ps) | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench |
-| known_after_reset (outputs not within 10% of a rail) | 0 | 0 | 0 | 0 | clockswitch bench |
+| row | limit | tt | ss_hot | ff_cold | run | view |
+|---|---|---|---|---|---|---|
+| range_low (slowest band at VC = 0.30 V) | at most 2.5 GHz | 0.864 | 0.757 | 0.993 | ring bench | schematic |
+| range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.72 | 5.01 | 9.14 | ring bench | schematic |
+| band_overlap | at least 10% | 81.8 | 74.0 | 87.1 | ring bench | schematic |
+| lock_typical | locked | locked |  |  | loop bench, whole loop on transistors | schematic |
+| lock_corners | locked | locked | locked | locked | loop bench: tt whole loop; ss_hot and ff_cold the behavioural settling run and ten reference cycles on transistors | schematic |
+| static_phase_error, worst of 20 seeds | at most 15 ps | -2.65 | 2.89 | -3.26 | loop bench, the closed-loop figure moved by the worst seed's detector and pump offset | schematic |
+| power, 4.0 GHz, both outputs into 10 fF | at most 20 mW | 2.54 |  |  | loop bench, whole loop | schematic |
+| model_phase_step | at most 20% | 2.4 | 2.6 | 2.1 | loop bench: model against the run above at each corner | model and schematic |
+| model_frequency_step | at most 20% | 11.7 | 3.5 | 16.9 | loop bench, 0.1% reference frequency step | model and schematic |
+| bandwidth_low | at least 4 MHz | 6.94 | 5.65 | 9.62 | model bench, linear loop at every lock point the search can give | model |
+| bandwidth_high | at most 16 MHz | 8.06 | 8.08 | 13.56 | model bench | model |
+| phase_margin | at least 50° | 62.7 | 62.4 | 60.5 | model bench | model |
+| jitter, 10 kHz to 125 MHz at 4.0 GHz (estimate) | at most 4 ps | 2.23 | 2.23 | 1.62 | model bench: ring sensitivity from charge kicks, .noise of each source, shaped by the loop | model and schematic |
+| jitter_stretch (stretch row) | at most 3 ps | 2.23 | 2.23 | 1.62 | model bench, same figure | model and schematic |
+| lock_time | at most 3 µs | 1.756 | 2.403 | 1.289 | model bench: the SystemVerilog logic in cocotb against the model, worst case | model |
+| relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold | model |
+| hold_rail_margin | at least 100 mV | 278 | 189 | 290 | model bench, settled hold with the worst pump leakage | model |
+| **spacing_error, worst of 20 seeds** (open) | at most 4 ps | 8.43 | 8.02 | 8.93 | spacing bench | schematic |
+| runt_free, shortest output phase, share of 250 ps | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench, logic through d_cosim | schematic |
+| known_after_reset | 0 | 0 | 0 | 0 | clockswitch bench | schematic |
+| reference_stop | at least 100 mV | 274.2 | 184.8 | 287.9 | refstop bench, watchdog through d_cosim | schematic |
+| reference_spur (stretch row) | at most -35 dBc | -105.0 | -104.6 | -104.5 | spur bench, worst of nominal and 20 seeds (ff_cold: see below) | schematic |
+| logic_bench, failed cases | 0 | 0 |  |  | logic bench, cocotb in Icarus against the model (tt) | RTL |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL |
+| flow_setup, worst setup slack, slow and fast | at least 0 ns | +0.146 |  |  | flow bench, routed logic | routed logic |
+| flow_hold, worst hold slack, slow and fast | at least 0 ns | +0.020 |  |  | flow bench | routed logic |
+| flow_routing, violations | 0 | 0 |  |  | flow bench | routed logic |
+
+The reference spur at ff_cold has no figure in that run: the spur bench's operating point for seed 17 did not converge there after the IBIAS switch became slvt. With a starting guess for IBIAS and vbn in the deck, the spur bench at ff_cold at commit 489e6d1 gives -104.5 dBc. The row is a stretch row and gates nothing.
+
+**Spacing is out of reach without a correction loop.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 8.43, 8.02 and 8.93 ps at tt, ss_hot and ff_cold, against at most 4, with a sigma of 2.8 to 3.4 ps against the architecture's 1.2. Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five attempts are recorded in doc/failures.md (the ring's alternating start-up lift, kept; differential tap inputs, stronger keepers, a feed-forward ring and AC-coupled taps, reverted). The best, differential tap inputs, gave 7.23, 6.39 and 8.01 ps but let a seed's ring latch at start-up at ss_hot. In every variant the ring alone gives 1.5 to 2.5 ps sigma, and its lock voltage cannot rise, because the worst seed's fastest band reaches only 4.32 GHz at ss_hot. The row needs a correction loop on the 0 to 90 degree spacing with a detector good to about 0.5 ps, which the specification leaves to later work on the 90 degree output.
 
 The project's own rows hold the budgets that the rows above rest on:
 
@@ -70,6 +78,7 @@ The project's own rows hold the budgets that the rows above rest on:
 | pump mismatch, code 6 (bottom of the table), same levels | within 5% | 0.08 / 0.04 / -0.04 | 0.79 / 0.49 / 0.32 | -0.06 / -0.07 / -0.13 | pump bench |
 | pump gm/I, largest | at most 8.5 /V | 7.11 | 6.88 | 8.03 | pump bench |
 | pump leakage in hold | within 5 nA | -0.07 | 0.64 | -0.09 | pump bench |
+| IBIAS pin headroom below VDD | at least 100 mV | 366 | 320 | 410 | pump bench |
 | detector overlap | at most 20 ps | 13.2 | 16.4 | 11.1 | pfd bench |
 | detector gain at ±2 ps, weaker sign | at least 0.5 | 1.65 | 1.52 | 1.68 | pfd bench |
 | preset time constant | at most 50 ns | 17.8 | 28.9 | 11.1 | preset bench |
@@ -83,24 +92,22 @@ The project's own rows hold the budgets that the rows above rest on:
 | regulator offset σ over 20 seeds | at most 18 mV | 15.7 | 15.9 | 15.6 | ring bench |
 | lock margin to the window | at least 0 mV | 48.3 | 24.9 | 54.6 | ring bench |
 | ring start-up failures (nominal and 20 seeds) | 0 | 0 | 0 | 0 | ring bench |
+| PH edge error without mismatch (equal tap loads) | at most 1 ps | 0.40 | 0.38 | 0.54 | spacing bench |
 | ring start-up failures at ff, 105 °C, 0.665 V (nominal and seed 20) | 0 | | | 0 | ringstart bench (the fast-hot crossing) |
 | preset leakage at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.22 | | preset bench at that crossing |
 | preset leakage at ff, 105 °C, 0.665 V (fast-hot crossing) | within 5 nA | | | 0.63 | preset bench at that crossing |
 | pump leakage in hold at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.04 | | pump bench at that crossing |
+| IBIAS pin headroom at ss, -40 °C (slow-cold crossing) | at least 100 mV | | 295 | | pump bench at that crossing |
+| **pump gm/I at ff, -40 °C with rscale 1.2, cscale 1.1** (fast-passive crossing, open) | at most 8.5 /V | | | 10.29 | pump bench at that crossing |
+| bandwidth, smallest, at ss, 105 °C with rscale 0.8, cscale 0.9 (slow-passive crossing) | at least 4 MHz | | 4.23 | | model bench at that crossing |
+| phase margin, smallest, at the slow-passive crossing | at least 50° | | 54.6 | | model bench at that crossing |
+| **lock time at ss, -40 °C** (slow-cold crossing, open) | at most 3 µs | | no figure | | model bench at that crossing: the cold start at N = 16 ends in CAL_FAIL |
 
-Every other row of the specification is open and listed in signoff/pending with its reason.
-
-**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with its run. The runs found clamps that conducted inside the window at both temperature crossings, now referenced to VDD and kept as the rows preset_leakage_slow_cold and preset_leakage_fast_hot, and a pump bench that did not converge in hold at the slow-cold crossing, kept as pump_hold_leakage_slow_cold. The model bench at the fast-hot crossing, which first passed its time-out, meets every row there since the model's breakpoint fix (datasheet, Crossings). Open and on the pending list: the IBIAS switch and the model bench at the slow-cold crossing, the pump's gm/I at the fast passive crossing, and the loop's bandwidth and phase margin at the slow passive crossing. The ring and output runs there predate the ring's alternating start-up lift and the clock switch's delayed enable clear and were not repeated.
-
-**Spacing is open.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 8.41, 7.99 and 8.90 ps at tt, ss_hot and ff_cold in the CI run, against at most 4, with a sigma of 2.8 to 3.4 ps against the architecture's 1.2. Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. The path after the taps stays inside its 0.6 ps, so meeting the row needs a change of the ring and tap topology or a correction loop, which was not attempted. One attempt is recorded, the ring's start-up lift spread over both sides, which took the nominal error from 4.3 to 0.2 ps.
+**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure of those first runs. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the pump's gm/I at the fast-passive crossing (10.29 /V, open, one attempt recorded) and the lock time at the slow-cold crossing (open: the cold start at N = 16 ends in CAL_FAIL there, because band 7 counts 24 at the preset level against the sequencer's lower limit of 25, one attempt recorded). The ring and output runs at the crossings predate the ring's alternating start-up lift, the clock switch's delayed enable clear and the matched tap loads, and were not repeated.
 
 **Clock switches on transistors.** The clockswitch bench runs both clock switches, the buffers and the phase gates on transistors with the whole logic in Icarus through d_cosim, its preset, lock and LOR waits shortened by parameters (the logic bench runs the full ones). CI runs 13 changes at each corner: every change of an output's source that a mode change makes, a power-down with the reference stopped high and RST_N with the taps running. The shortest phase is 48.6, 48.2 and 48.7% of the tap period at tt, ss_hot and ff_cold, an ordinary PH high phase, and no output is off the rails after reset. `make clockswitch-orders` runs every mode change the logic allows from every state it can reach; at tt its 61 changes gave the same shortest phase. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase (doc/failures.md).
 
 **Doubled wire loads.** `make wireload` runs every bench at the three corners with the estimated wire loads doubled, and the datasheet's table sets each row beside its CI figure. The detector's up and dn lock pulses then stay under VDD/2 at tt and ss_hot (0.33 V peak at tt), so the pfd bench and the model and loop benches, which time the pulses at mid-swing, give no figure there; at ff_cold the loop bench stops in its ten-cycle run for the same reason. Every other bench keeps its rows. The pump's timing comes from upb and dnb, which stay full swing, so the whole transistor loop at tt with doubled loads is run alone (benches/wholeloop.toml): it locks after a 50 ps phase step, with a static phase error of 0.43 ps and 2.60 mW over the last 20 of its 60 cycles (1.26 ps and 2.52 mW in the same run with the plain loads). The detector's runts are open and in doc/failures.md; the table and its runs are in the datasheet (Doubled wire loads).
-
-**Bandwidth at ss_hot is open.** The model bench at ss_hot gives 3.18 MHz at N = 16 with band 7 at the window top, against at least 4 (in the run of ba7a3c0, 3.21 MHz there and 3.97 MHz at that corner's own N = 16 lock point). The pump's current follows VDD/rscale, the ring's gain falls as VC rises within a band, and the code table is set where tt locks each band, so Icp·Kvco/N at ss_hot is 0.36 to 0.53 of the tt design point. ff_cold's largest bandwidth (13.56 MHz) leaves no room to raise the whole table by the 1.25 that ss_hot needs. doc/failures.md has the analysis.
-
-**The model's frequency-step agreement is open.** The model meets the phase-step runs at every corner, and the frequency step at ss_hot, but misses the 0.1% frequency step by 45.2% at tt and 61.1% at ff_cold (37.4% and 61.7% in the run of ba7a3c0, before the ring's start-up lift alternated). In the analysis of that earlier run, at tt (loop bench) both runs start at the whole deck's lock voltage, where the model's ring table (from the ring bench's circuit) runs 600 ppm slow, so the model drifts 6 ps before the step while the transistor loop stays within 1 ps. At ff_cold (loop bench, behavioural settling run) the two agree before the step and the run's error then peaks at 11.0 ps against the model's 16.6 ps; that cause is not traced. The comparison's definition is in the datasheet.
 
 ## The loop model
 
@@ -118,46 +125,46 @@ Near lock the detector's later pulse is a runt, so the charge per cycle rises 1.
 
 ## The whole loop on transistors
 
-The loop bench first finds the band and control voltage that give 4.0 GHz at N = 16 (band 6, VC = 0.378 V at tt), then finds the lock voltage on the whole deck with short runs, so that the phase-step run is a pure phase step. It then runs the top level, every block on transistors (651 transistors), from VC and C1 at that voltage with the reference 50 ps away from the feedback edge, for as many reference cycles as the model says the loop needs to settle plus the 20 judged cycles (33 at tt). A second run starts with the edges aligned and steps the reference frequency by 0.1%; its cycles before the step give the static phase error.
+The loop bench first finds the band and control voltage that give 4.0 GHz at N = 16 (band 6, VC = 0.379 V at tt), then finds the lock voltage on the whole deck with short runs, so that the phase-step run is a pure phase step. It then runs the top level, every block on transistors, from VC and C1 at that voltage with the reference 50 ps away from the feedback edge, for as many reference cycles as the model says the loop needs to settle plus the 20 judged cycles (32 at tt). A second run starts with the edges aligned and steps the reference frequency by 0.1%; its cycles before the step give the static phase error.
 
 ![Lock transient](doc/lock_tt.png)
 
-| figure (loop bench, tt, schematic) | value |
+| figure (loop bench, tt, schematic, CI run of dcc83d9) | value |
 |---|---|
 | settling to within 5 ps of the final error | 48 ns |
-| static phase error, nominal (last 20 cycles before the frequency step) | 0.14 ps |
+| static phase error, nominal (last 20 cycles before the frequency step) | 0.02 ps |
 | detector and pump offset of the 20 seeds, σ / worst shift | 1.03 ps / -2.68 ps |
-| static phase error, worst seed | -2.54 ps |
-| power, both outputs into 10 fF | 2.52 mW |
-| CPU time of the phase-step run | 10.6 min |
-| CPU time of the frequency-step run | 11.7 min |
-| CPU time of the lock-voltage search on the whole deck (two runs) | 4.9 min |
-| CPU time of the bench, block runs and the 20 offset seeds included | 32.1 min |
+| static phase error, worst seed | -2.65 ps |
+| power, both outputs into 10 fF | 2.54 mW |
+| CPU time of the phase-step run | 7.8 min |
+| CPU time of the frequency-step run | 9.8 min |
+| CPU time of the lock-voltage search on the whole deck | 3.8 min |
+| CPU time of the bench, block runs and the 20 offset seeds included | 26.2 min |
 
-The phase-step run costs 10.6 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. The lock voltage is found on the whole deck first, so the run is a pure phase step, and its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +6 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The run simulates 34 reference cycles after a 25 ns lead-in, about 160 ns, so it costs about 6 s of CPU per simulated ns per 1000 transistors at its 5 ps maximum step.
+The phase-step run costs 7.8 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. Its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +5 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The plot is drawn by doc/plots.py from that run.
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
 
 ## The reference stop on transistors
 
-The refstop bench starts the loop deck in lock at each corner's worst case for a lost reference: N = 16, the table's highest code for N = 16 (14), and the lowest lock voltage that the band search can give there. Every analog block is on transistors. The output clock switches, phase gates and buffers are left out, with the gates they put on the taps and on refo kept as load devices, and the deck's copy of the top level is checked against circuits/tetvane.sp on every run. The watchdog (rtl/tetvane_watchdog.sv) runs in Icarus through d_cosim, with LOCK held high, and drives the pump's hold through 1 kohm as the logic would, hold being hold_request, or not settled, or frozen.
+The refstop bench starts the loop deck in lock at each corner's worst case for a lost reference: N = 16, the table's highest code for N = 16 (18), and the lowest lock voltage that the band search can give there. Every analog block is on transistors. The output clock switches, phase gates and buffers are left out, with the gates they put on the taps and on refo kept as load devices, and the deck's copy of the top level is checked against circuits/tetvane.sp on every run. The watchdog (rtl/tetvane_watchdog.sv) runs in Icarus through d_cosim, with LOCK held high, and drives the pump's hold through 1 kohm as the logic would, hold being hold_request, or not settled, or frozen.
 
 After three reference cycles in lock the reference is held high. The run goes on until LOR is set and gives VC's closest approach to a rail and its drift in hold, the slope of C1 and C2's charge over whole feedback cycles. A DC run of the preset block gives the clamp level, where the block drives 10 nA into VC. VC drifts at that slope until a clamp holds it, so the margin after the run is the clamp on the side it drifts to, or the nearer clamp where the slope lies within three standard errors of zero. The row is the smaller of the two margins.
 
-| figure (refstop bench, schematic, CI run of 8167ac9) | tt | ss_hot | ff_cold |
+| figure (refstop bench, schematic, CI run of dcc83d9) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, lock voltage (V) | 6, 0.3790 | 7, 0.3862 | 4, 0.3964 |
-| feedback minus reference at the three locked edges, first / last (ps) | -1.9 / -4.5 | -2.3 / -5.6 | -1.6 / -18.0 |
-| pump frozen after the missing edge (ns) | 2.15 | 2.13 | 2.15 |
-| LOR after the missing edge (ns) | 36.5 | 36.3 | 36.5 |
-| lowest VC in the run (V) | 0.3712 | 0.3809 | 0.3853 |
+| feedback minus reference at the three locked edges, first / last (ps) | -2.1 / -4.6 | -2.9 / -5.2 | -1.4 / -7.2 |
+| pump frozen after the missing edge (ns) | 2.15 | 2.13 | 2.19 |
+| LOR after the missing edge (ns) | 36.5 | 36.4 | 36.7 |
+| lowest VC in the run (V) | 0.3691 | 0.3796 | 0.3823 |
 | closest approach in the run (mV) | 321.0 | 278.8 | 338.5 |
-| drift in hold (uV/us) | -1.60 ± 0.27 | +0.33 ± 0.16 | -1.64 ± 0.24 |
+| drift in hold (uV/us) | -1.88 ± 0.34 | -0.01 ± 0.21 | -1.83 ± 0.30 |
 | clamp level on the drift's side, margin to its rail (mV) | 274.2 (ground) | 184.8 (either, VDD nearer) | 287.9 (ground) |
 | row: rail margin (mV) | 274.2 | 184.8 | 287.9 |
-| CPU time of the bench (min) | 2.16 | 2.01 | 3.13 |
+| CPU time of the bench (min) | 2.14 | 1.83 | 1.97 |
 
-The pump freezes on the first falling feedback edge after the missing reference edge, and VC falls 5 to 11 mV in the 2 ns for which DN pumps. At ff_cold the 7 ps run stops on the first reference edge, and the bench repeats it at 5 ps, which is why that corner's locked edges drift further. Every corner is within the bench's CPU budget of 4 minutes in that run, which shared 8 cores with at most three other benches. Both levels of the stopped reference were run once at ss_hot, from a lock voltage 1.5 mV above the final one, and gave the same lowest VC (0.3800 V) and drift, so the bench runs only the high one. It runs without mismatch and not at the crossings.
+The pump freezes on the first falling feedback edge after the missing reference edge, and VC falls 7 to 14 mV in the 2 ns for which DN pumps at code 18. Every corner is within the bench's CPU budget of 4 minutes in that run, which shared 8 cores with at most three other benches. Both levels of the stopped reference were run once at ss_hot, from a lock voltage 1.5 mV above the final one, and gave the same lowest VC (0.3800 V) and drift, so the bench runs only the high one. It runs without mismatch and not at the crossings.
 
 ![Model cold start](doc/model_lock_tt.png)
 
@@ -191,11 +198,11 @@ REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5)
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of 8167ac9 took 24 minutes of wall time on 8 cores and 129 CPU minutes (user and system of the whole run, from /usr/bin/time); the CI run of 916fd0a, whose benches are the same, gave every figure the same in 24 minutes and 130 CPU minutes. By the CPU figures that the benches print, the loop bench took 61.5 minutes (32.1 at tt, 13.5 at ss_hot, 15.9 at ff_cold), the ring bench 16.3, the model bench 13.9, the clockswitch bench 11.2, the spacing bench 8.7 and the refstop bench 7.3; the deck benches, the logic bench, the tests and the Python set-up took the rest. A 2-core machine was not tried. By this run's figures, 129 CPU minutes are about 65 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
+`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of dcc83d9 took 37 minutes of wall time on 8 cores and 155 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 25.5 minutes of wall time and the four planted faults 10.5. By the CPU figures that the benches print, the loop bench took 49.2 minutes (26.2 at tt, 10.7 at ss_hot, 12.3 at ff_cold), the model bench 14.2 at the three corners and 3.5 at the slow-passive crossing (its run at the slow-cold crossing stops at CAL_FAIL and prints no CPU figure), the clockswitch bench 10.6, the spacing bench 8.2, the spur bench 6.1 at tt and ss_hot (it stopped at ff_cold, as the release status says), the flow bench 6.3 and the refstop bench 5.9; the ring bench, the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. A 2-core machine was not tried. By this run's figures, 155 CPU minutes are about 78 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
 ### Planted faults
 
-Four slips that a designer could make are kept as patches in tests/faults/, and `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail. Each patch's first lines say that it is a deliberate test bug.
+Four slips that a designer could make are kept as patches in tests/faults/, and `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail. Each patch's first lines say that it is a deliberate test bug. In the CI run of dcc83d9 all four were caught (faults: 4 of 4 items passed, 631 s). The figures below are from the runs made when each fault was written.
 
 | fault | what the patch changes | row that must fail | figure with the fault (run) |
 |---|---|---|---|

@@ -79,7 +79,7 @@ REG_RDATA always carries the status word. The port has no read strobe, so the st
 
 **Settling time.** The time from the first reference edge of the run until the phase error stays within 5 ps of its static value.
 
-**Model agreement.** The phase-step and frequency-step responses are each compared as the phase error at the detector (feedback edge minus reference edge) in every reference cycle of the run, from the model and from the circuit run, both started from the same state (VC, C1 and the first-edge lag). The agreement figure is the largest difference between the two over the run, as a percentage of the largest magnitude of the circuit's phase error. For the frequency step each response is first taken from its own mean over the 20 cycles before the step, so that the figure judges the response to the step; the loop bench prints the figure without that subtraction beside it (frequency_step_error_raw_pct: 64.4% at tt, 12.3% at ss_hot, 67.2% at ff_cold in the runs named in the README). The model uses only block figures measured at the same corner, never a fit to the loop run.
+**Model agreement.** The phase-step and frequency-step responses are each compared as the phase error at the detector (feedback edge minus reference edge) in every reference cycle of the run, from the model and from the circuit run, both started from the same state (VC, C1 and the first-edge lag). The agreement figure is the largest difference between the two over the run, as a percentage of the largest magnitude of the circuit's phase error. For the frequency step each response is first taken from its own mean over the 20 cycles before the step, so that the figure judges the response to the step; the loop bench prints the figure without that subtraction beside it (frequency_step_error_raw_pct: 11.1% at tt, 6.0% at ss_hot, 24.2% at ff_cold in the CI run of dcc83d9). The model uses only block figures measured at the same corner, never a fit to the loop run.
 
 **Bandwidth and phase margin.** Bandwidth is the -3 dB frequency of output phase over reference phase of the linear loop, and the phase margin includes the detector's half-period sampling delay and the regulator's closed-loop response. Both are taken at every lock point the search can give (see the model bench in the README for which lock points), with the pump code from the table.
 
@@ -99,12 +99,13 @@ The rows of the specification, with every figure's run, are in the README. Block
 |---|---|---|---|
 | band and VC | 6, 0.3786 V | 7, 0.3856 V | 4, 0.3961 V |
 | oscillator gain at the lock voltage (GHz/V) | 22.5 | 16.4 | 24.8 |
-| pump code from the table | 12 | 10 | 14 |
+| pump code from the table | 12 | 18 | 14 |
 | locked | yes (whole loop) | yes (stand-in runs) | yes (stand-in runs) |
-| static phase error, nominal (ps) | 0.14 (whole loop) | 3.34 (behavioural settling run) | -0.76 (behavioural settling run) |
-| static phase error, worst of 20 seeds (ps) | -2.54 | 4.63 | -3.15 |
-| settling to within 5 ps after a 50 ps step (ns) | 48 (whole loop) | 80 (behavioural) | 40 (behavioural) |
-| power (mW) | 2.52 (whole loop) | | |
+| static phase error, nominal (ps) | 0.02 (whole loop) | 1.21 (behavioural settling run) | -0.87 (behavioural settling run) |
+| static phase error, worst of 20 seeds (ps) | -2.65 | 2.89 | -3.26 |
+| settling to within 5 ps after a 50 ps step (ns) | 48 (whole loop) | 52 (behavioural) | 40 (behavioural) |
+| model against the run, phase step / frequency step (%) | 2.4 / 11.7 | 2.6 / 3.5 | 2.1 / 16.9 |
+| power (mW) | 2.54 (whole loop) | | |
 
 ### Charge pump and bias (pump bench)
 
@@ -167,10 +168,10 @@ The clamps take their levels from a divider of VDD, so they move with the supply
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| -3 dB bandwidth, smallest / largest (MHz) | 6.94 / 7.85 | 3.18 / 4.59 | 9.62 / 13.56 |
-| phase margin, smallest (degrees) | 62.8 | 60.7 | 60.5 |
-| Icp·Kvco/N over the lock points, share of the tt design point | 0.95 to 1.07 | 0.36 to 0.53 | 1.60 to 2.17 |
-| lock time, worst case (us) | 1.756 | 2.403 | 1.293 |
+| -3 dB bandwidth, smallest / largest (MHz) | 6.94 / 8.06 | 5.65 / 8.08 | 9.62 / 13.56 |
+| phase margin, smallest (degrees) | 62.7 | 62.4 | 60.5 |
+| Icp·Kvco/N over the lock points, share of the tt design point | 0.95 to 1.09 | 0.65 to 0.90 | 1.60 to 2.17 |
+| lock time, worst case (us) | 1.756 | 2.403 | 1.289 |
 | relock time (us) | 0.48 | 0.48 | 0.48 |
 | VC's closest approach to a rail in a settled hold (mV) | 278 | 189 | 290 |
 
@@ -186,22 +187,23 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 - The receiver, detector, taps and dividers add timing noise, the noise charge each switching node gathers before mid-supply, over its capacitance and its slew rate.
 - The linear loop at the lock point shapes each source, 1/(1+L) for the oscillator side, VC and VREG, and L/(1+L) for edge timing.
 
-| figure (model bench, commit 2d69be9) | tt | ss_hot | ff_cold |
+| figure (model bench, CI run of dcc83d9) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and VC | 6, 0.3793 V | 7, 0.3874 V | 4, 0.3963 V |
-| ring (ps rms) | 0.99 | 1.46 | 0.65 |
-| of which flicker (ps rms) | 0.21 | 0.39 | 0.13 |
-| regulator (ps rms) | 1.50 | 1.90 | 1.11 |
-| filter resistor (ps rms) | 1.31 | 1.58 | 0.99 |
-| pump (ps rms) | 0.10 | 0.12 | 0.08 |
-| receiver, detector and dividers (ps rms) | 0.10 | 0.13 | 0.08 |
-| total, root sum of squares (ps rms) | 2.23 | 2.87 | 1.62 |
+| loop -3 dB bandwidth there (MHz) | 7.67 | 7.20 | 10.93 |
+| ring (ps rms) | 0.99 | 1.13 | 0.65 |
+| of which flicker (ps rms) | 0.21 | 0.25 | 0.13 |
+| regulator (ps rms) | 1.50 | 1.49 | 1.11 |
+| filter resistor (ps rms) | 1.31 | 1.20 | 0.99 |
+| pump (ps rms) | 0.10 | 0.09 | 0.08 |
+| receiver, detector and dividers (ps rms) | 0.10 | 0.15 | 0.08 |
+| total, root sum of squares (ps rms) | 2.23 | 2.23 | 1.62 |
 | Γ rms / Γ mean of the ring | 0.328 / 0.019 | 0.355 / 0.022 | 0.297 / 0.013 |
 | free-running ring at 1 MHz offset (dBc/Hz) | -90.9 | -90.2 | -93.0 |
 | VREG noise at 1 MHz (nV/√Hz) | 2.57 | 3.35 | 2.00 |
 | ring frequency per volt of VREG (GHz/V) | 22.7 | 16.5 | 24.9 |
 
-The regulator is the largest source at every corner. Against the architecture's budget by source, the ring (1.46 ps against 1.0) and the filter resistor (1.58 ps against 1.3) are over at ss_hot, and the total stays within both the 4 ps row and the 3 ps stretch row. The jitter-power figure of merit, 10·log10(σ²·P/1 mW) with σ in seconds, is -229.0 dB at tt, from 2.23 ps in this run and 2.52 mW from the loop bench in the CI run of 8167ac9.
+The regulator is the largest source at every corner. Against the architecture's budget by source, the ring is over at ss_hot (1.13 ps against 1.0) and the filter resistor at tt (1.31 ps against 1.3), and the total stays within both the 4 ps row and the 3 ps stretch row. Before the code table was raised for slow silicon the loop's bandwidth at ss_hot's lock point was 3.90 MHz and the total there 2.87 ps (model bench at commit 2d69be9). The jitter-power figure of merit, 10·log10(σ²·P/1 mW) with σ in seconds, is -229.0 dB at tt, from 2.23 ps and the loop bench's 2.54 mW in the same run.
 
 The estimate leaves out the reference source's own jitter, the output path from the taps through the clock switch and the buffer, the ring's supply current noise through the regulator's output impedance, and leakage noise at VC. The kicks run with VREG ideal, so the held ring runs 0.2 to 0.6% faster than 4.0 GHz. At tt, 1 fC kicks moved the sensitivity by at most 0.7% of its peak, 400 steps a cycle by at most 2.7%, and 32 instants in place of 16 moved the ring's noise by 1% (runs outside the bench at tt only). The ring's flicker noise is a fifth of its share at tt, so its channels stay at the minimum length.
 
@@ -211,26 +213,26 @@ The estimate leaves out the reference source's own jitter, the output path from 
 
 The detector, pump and bias run on transistors into the netlist's filter and the regulator at each corner's N = 16 lock point, with the ring's current and slope standing in as the regulator's load. The feedback edge is placed where the pump puts no net charge on VC. The 250 MHz component of the ripple on VC is taken over two settled cycles and turned into a spur by narrow-band FM through the ring's gain there, 20·log10(Kvco·A/(2·fref)). The bench runs without mismatch and with each of the 20 seeds of 10 mV threshold offset on every device of the detector, pump and bias.
 
-| figure (spur bench, commit 153c763) | tt | ss_hot | ff_cold |
+| figure (spur bench; tt and ss_hot from the CI run of dcc83d9, ff_cold from the bench at commit 489e6d1) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, VC and pump code | 6, 0.3787 V, 12 | 7, 0.386 V, 10 | 4, 0.3963 V, 14 |
-| reference spur, worst of nominal and 20 seeds (dBc) | -105.0 | -107.7 | -104.5 |
-| reference spur, nominal (dBc) | -107.1 | -109.7 | -106.5 |
-| 250 MHz ripple on VC, worst seed / nominal (uV) | 0.126 / 0.098 | 0.127 / 0.101 | 0.120 / 0.095 |
+| band, VC and pump code | 6, 0.3787 V, 12 | 7, 0.386 V, 18 | 4, 0.3963 V, 14 |
+| reference spur, worst of nominal and 20 seeds (dBc) | -105.0 | -104.6 | -104.5 |
+| reference spur, nominal (dBc) | -107.1 | -108.0 | -106.5 |
+| 250 MHz ripple on VC, worst seed / nominal (uV) | 0.126 / 0.098 | 0.181 / 0.123 | 0.120 / 0.095 |
 | oscillator gain at the lock point (GHz/V) | 22.4 | 16.2 | 24.8 |
 
-The spur covers the detector and pump only. The preset block on VC, the ring on transistors, the dividers and any coupling from the supply, the substrate or the ring are not in the deck. The ripple figure is good to about 0.015 uV, about 1 dB at ff_cold.
+The spur covers the detector and pump only. The preset block on VC, the ring on transistors, the dividers and any coupling from the supply, the substrate or the ring are not in the deck. The ripple figure is good to about 0.015 uV, about 1 dB at ff_cold. In the CI run of dcc83d9 the bench at ff_cold found no operating point for seed 17, whose bias node needed a starting guess once the IBIAS switch became slvt; the deck has given it one since commit 489e6d1.
 
 ### Reference stop (refstop bench)
 
-The loop on transistors, locked at N = 16 with code 14 at the lowest lock voltage the search can give, with the watchdog in Icarus. The reference is held high after its third edge in lock.
+The loop on transistors, locked at N = 16 with code 18 at the lowest lock voltage the search can give, with the watchdog in Icarus. The reference is held high after its third edge in lock.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pump frozen after the missing reference edge (ns) | 2.15 | 2.13 | 2.15 |
-| LOR after the missing reference edge (ns) | 36.5 | 36.3 | 36.5 |
-| VC's fall before the freeze (mV) | 7.8 | 5.3 | 11.1 |
-| drift of VC in hold (uV/us) | -1.60 | +0.33 | -1.64 |
+| pump frozen after the missing reference edge (ns) | 2.15 | 2.13 | 2.19 |
+| LOR after the missing reference edge (ns) | 36.5 | 36.4 | 36.7 |
+| VC's fall before the freeze (mV) | 9.9 | 6.6 | 14.2 |
+| drift of VC in hold (uV/us) | -1.88 | -0.01 | -1.83 |
 | VC's closest approach to a rail, the run or the clamp it drifts to (mV) | 274.2 | 184.8 | 287.9 |
 
 ### Dividers (divider bench)
@@ -252,13 +254,13 @@ The outputs bench was run again at tt on the switch with the delayed enable clea
 
 The spacing bench runs the ring, the taps, both clock switches and output buffers and the eight phase gates at 4.0 GHz, at 200 steps a cycle, without mismatch and with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers. Every tap carries the same clock loads as in the top level: the six taps without a clock switch carry a copy of its tap-pin gates (circuits/switchload.sp) and the 0 and 90 degree taps a copy of the prescaler's clock load.
 
-| figure (spacing bench, commit 0dbc3d4) | tt | ss_hot | ff_cold |
+| figure (spacing bench, CI run of dcc83d9) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and VC | 6, 0.378 V | 7, 0.386 V | 5, 0.373 V |
-| 0 to 90 degree error without mismatch, rising / falling edges (ps) | -0.18 / 0.18 | -0.17 / 0.12 | -0.29 / 0.36 |
-| largest PH edge error without mismatch (ps) | 0.40 | 0.36 | 0.54 |
-| sigma of the 0 to 90 degree error over 20 seeds, rising / falling (ps) | 3.04 / 3.27 | 2.77 / 3.26 | 3.40 / 3.35 |
-| worst of 20 seeds (ps), spacing_error, at most 4 | 8.42 (open) | 7.99 (open) | 8.92 (open) |
+| 0 to 90 degree error without mismatch, rising / falling edges (ps) | -0.18 / 0.18 | -0.14 / 0.10 | -0.29 / 0.36 |
+| largest PH edge error without mismatch (ps), ph_spacing, at most 1 | 0.40 | 0.38 | 0.54 |
+| sigma of the 0 to 90 degree error over 20 seeds, rising / falling (ps) | 3.04 / 3.28 | 2.77 / 3.26 | 3.40 / 3.35 |
+| worst of 20 seeds (ps), spacing_error, at most 4 | 8.43 (open) | 8.02 (open) | 8.93 (open) |
 
 The worst seed misses the specification's 4 ps at every corner, and the row is open. Moving each device by 10 mV in turn at tt shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five changes were tried and are recorded in the design failures. Differential tap inputs gave the lowest figures (7.23, 6.39 and 8.01 ps) but let one seed's ring latch at start-up at ss_hot, and stronger keepers, a feed-forward ring and AC-coupled taps gave no gain that held. In every variant the ring alone gives 1.5 to 2.5 ps sigma at tt, and the ring's lock voltage cannot rise because the worst seed's fastest band reaches only 4.32 GHz at ss_hot, so the row needs a correction loop on the 0 to 90 degree spacing.
 
@@ -282,15 +284,16 @@ The shortest phase is an ordinary high phase of a PH output. RST_N with the taps
 
 The logic is placed and routed with OpenROAD-flow-scripts on the asap7 RVT library (flow/). It is synthesised at the slow corner and repaired and timed at the slow (0.63 V, 100 °C) and fast (0.77 V, 25 °C) corners together, with 5% early and late derates. ref is timed at 250 MHz and fb at 1 GHz with a 40% high time, above its fastest rate during the band search. Signals that cross between ref and fb, and the asynchronous inputs from the macro, are bounded at fb's high time (400 ps) with no hold check, because each side samples the other on its own falling edge. The register port and every output are given 30% of the reference period outside the logic.
 
-| figure (flow bench, commit df609a3) | value |
+| figure (flow bench, CI run of dcc83d9) | value |
 |---|---|
-| cells, without fill and tap cells | 1,656 (226 flip-flops, 227 tie cells, 81 repair buffers) |
-| cell area / core area | 218 / 471 um² (a 25.9 um square die) |
-| worst setup slack | +0.137 ns (slow corner, LOR to REG_RDATA[7] against the 400 ps crossing bound) |
-| worst hold slack | +0.023 ns (fast corner) |
+| cells, without fill and tap cells | 1,668 |
+| worst setup slack | +0.146 ns (slow corner; +0.281 ns at the fast corner) |
+| worst hold slack | +0.020 ns (fast corner; +0.057 ns at the slow corner) |
 | routing and antenna violations | 0 |
-| power, slow corner, fb at 1 GHz, input activity 0.1 | 0.185 mW (0.294 mW at the fast corner) |
+| power, slow corner, fb at 1 GHz, input activity 0.1 | 0.179 mW |
 | CPU time of the flow | 6.3 min |
+
+In the flow bench's run at commit df609a3, before the code table changed, the logic held 1,656 cells (226 flip-flops, 227 tie cells and 81 repair buffers) on 218 um² of cells in a 471 um² core (a 25.9 um square die), and its worst setup path ran from LOR to REG_RDATA[7] against the 400 ps crossing bound.
 
 The logic's power is within its 0.5 mW share of the power budget. It is not part of the loop bench's 2.52 mW, which counts the analog macro alone.
 

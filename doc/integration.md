@@ -54,14 +54,14 @@ CLK0, CLK90 and PH[7:0] stay low until LOCK is first set, and then start through
 | pump code from the table, counter restarted from a reference edge, preset released | about 5 | about 850 ns |
 | loop settling, then 64 cycles with NEAR high and two equal 32-cycle counts | 64 or more | LOCK from about 1.1 µs |
 
-The model bench runs this sequence with the SystemVerilog logic in cocotb against the loop model, and gives these times from the start write to LOCK (CI run of 8167ac9, model view):
+The model bench runs this sequence with the SystemVerilog logic in cocotb against the loop model, and gives these times from the start write to LOCK (CI run of dcc83d9, model view):
 
 | case | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cold start, N = 10 | 1.581 µs | 1.845 µs | 1.293 µs |
-| cold start, N = 16 | 1.357 µs | 1.869 µs | 1.269 µs |
+| cold start, N = 10 | 1.573 µs | 1.757 µs | 1.289 µs |
+| cold start, N = 16 | 1.357 µs | 1.769 µs | 1.261 µs |
 | target at the low end of a band | 1.756 µs | 2.403 µs | 1.195 µs |
-| target at the high end of a band | 1.707 µs | 2.331 µs | 1.158 µs |
+| target at the high end of a band | 1.698 µs | 2.324 µs | 1.155 µs |
 | relock after a reference loss in hold | 0.48 µs | 0.48 µs | 0.48 µs |
 
 ## Changing N or the mode
@@ -69,11 +69,11 @@ The model bench runs this sequence with the SystemVerilog logic in cocotb agains
 NDIV, ICP and BAND are taken only in power-down. To change N, write MODE = 0, write NDIV, then write MODE = 1 and wait for LOCK again. A write of these registers in any other mode is refused and sets CFG_ERR.
 
 - Run (2) closes the loop on the current band without a search. It is meant for a restart after power-down when the band is known, or with BAND_OVR set.
-- Hold (3) freezes the pump, so VC is held on the filter and the ring drifts only with the leakage. The model bench gives a settled hold at least 189 mV from either rail at every corner. Write run to release it; the loop relocks in about 0.5 µs.
+- Hold (3) freezes the pump, so VC is held on the filter and the ring drifts only with the leakage. The model bench gives a settled hold at least 189 mV from either rail at every corner (CI run of dcc83d9). Write run to release it; the loop relocks in about 0.5 µs.
 - Bypass (4) sends the reference to CLK0 and CLK90 through the switches, for test and for clocking the controller before the PLL is started.
 - Power-down (0) switches the outputs off, waits for both switches to acknowledge, then turns off the regulator and the bias. It needs the reference, which clocks the sequencer.
 
-Every change of an output's source passes through the glitch-free switches. The clockswitch bench ran every mode change on transistors at the three corners, and the shortest output phase was 48.2% of the 250 ps tap period (CI run of 8167ac9, schematic view).
+Every change of an output's source passes through the glitch-free switches. The clockswitch bench ran every mode change on transistors at the three corners, and the shortest output phase was 48.2% of the 250 ps tap period (CI run of dcc83d9, schematic view).
 
 ## Flags
 
@@ -87,7 +87,7 @@ Every change of an output's source passes through the glitch-free switches. The 
 
 The status word, with the band in use in bits 2:0, is always on reg_rdata. It has no read strobe, so the sticky flags are cleared only by a write with bit 7 set to register 0.
 
-If the reference stops, the first divided edge that finds DN still high freezes the pump, so VC cannot run to a rail. The refstop bench starts the transistor loop in lock at each corner's worst case and shows VC held at least 184.8 mV from either rail (CI run of 8167ac9, schematic view). With the reference stopped, a power-down write cannot complete, because the sequencer runs on the reference; the watchdog's forced clear switches the outputs off, and the regulator and the bias stay on until the reference returns or rst_n is asserted.
+If the reference stops, the first divided edge that finds DN still high freezes the pump, so VC cannot run to a rail. The refstop bench starts the transistor loop in lock at each corner's worst case and shows VC held at least 184.8 mV from either rail (CI run of dcc83d9, schematic view). With the reference stopped, a power-down write cannot complete, because the sequencer runs on the reference; the watchdog's forced clear switches the outputs off, and the regulator and the bias stay on until the reference returns or rst_n is asserted.
 
 ## Running the model
 
@@ -103,4 +103,5 @@ The first command prints every lock point the search can give (N, band, lock vol
 ## Limits of this release
 
 - Every analog figure is from the schematic with estimated wire loads. ASAP7 has no analog layout here, so no extracted figure exists.
-- The rows that are not met, with their best figures, are listed in the README's release table and in signoff/pending.
+- The rows that are not met, with their best figures, are listed in the README's release status and in signoff/pending. The one row of the specification that is not met is the 0 to 90 degree spacing under mismatch (about 8 to 9 ps for the worst of 20 seeds against 4 ps), so a controller that needs the strobe placed to better than that must train its own delay.
+- At the slow-cold crossing (ss, -40 °C, 0.665 V) the model's cold start at N = 16 ends in CAL_FAIL, because the band search's count lies one below the sequencer's lower limit. The model's lock-point table there shows band 7 locking N = 16 at 0.399 V, so a start with BAND_OVR and band 7 should serve, but that start was not run with the logic.
