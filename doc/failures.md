@@ -28,6 +28,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **CI over its CPU budget on an oversubscribed machine.** The CI run of 98a6b6d took 256 CPU minutes: signoff started as many benches as there are cores (8), and each ran two ngspice, so 11 to 14 processes shared 8 cores and every run's CPU time rose by up to twice its quiet figure (the spacing bench 6.4 CPU minutes at tt there, 3.1 alone). Fix: make check gives signoff one bench for every two cores (at least two at once); with that and the model's breakpoint fix (Loop model), the CI run of 8167ac9 took 129 CPU minutes and 24 minutes of wall time on 8 cores.
 
+**CI failing on the landing machine with a row this machine met.** The CI of f9c56e0 ended SIGNOFF FAIL on the landing machine after 19 minutes, with one failed row of the specification that is not on the pending list, while three runs of the same commit here met every such row with identical figures, once from a clone at another path with HOME empty. The failing row was not in the part of the output that could be read. The thinnest margin in those runs was model_phase_step at ss_hot, 19.54% against 20%, and that figure moves with the lock voltage's last tenth of a millivolt, so a machine whose arithmetic differs in the last bits can cross the limit. Fix: the model takes the detector's charge against skew (Loop model), which brings model_phase_step to 2.1 to 2.6% at every corner, and the Python packages are pinned to the versions of the runs here. The cause on the landing machine is not confirmed.
+
 ## Blocks
 
 **Charge pump.**
@@ -318,6 +320,8 @@ These came with the flow bench: the logic through OpenROAD-flow-scripts for asap
 **No operating point for seed 1 at ff_cold.** With reltol at 3e-4 the spur deck of seed 1 at ff_cold had no operating point: ngspice reported a singular matrix at the thermal node of the detector's Nuyp, and gmin and source stepping both failed. Fix: itl1 = 500 in place of the default 100, with which the operating point converges.
 
 **CPU time over the aim (not fixed).** In the runs of 153c763 the bench took 3.2, 2.8 and 3.7 CPU minutes at tt, ss_hot and ff_cold, against an aim of 2. The ring runs take 10 to 18 s of it and about 60 runs of the spur deck (171 devices) the rest: 22 or 23 full runs of four cycles (one for each of the 21 cases and one for the ripple's slope) and 36 to 42 probes of two cycles that step the feedback toward balance. The seeds' balance offsets lie up to 2.8 ps from the nominal one, where the charge's slope against the shift is up to 40% lower than at the nominal balance, so most seeds take two probes. Probes with coarser breakpoints and a search started from each seed's offset-run figure were not tried.
+
+**No operating point for seed 17 at ff_cold with the slvt bias switch.** In the CI run of dcc83d9 the spur deck of seed 17 at ff_cold stopped at its operating point ("trouble with node ibias"), although the same seed had converged with the lvt switch. Started from zero, the 10 uA source drove IBIAS far from the diode's level before the slvt switch conducted. Fix: a .nodeset of IBIAS and vbn at 0.35 V, near the bias diode's level, after which the bench at ff_cold gives -104.5 dBc (commit 489e6d1).
 
 ## Loop gain at the slow corner
 
