@@ -198,7 +198,7 @@ REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5)
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of dcc83d9 took 37 minutes of wall time on 8 cores and 155 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 25.5 minutes of wall time and the four planted faults 10.5. By the CPU figures that the benches print, the loop bench took 49.2 minutes (26.2 at tt, 10.7 at ss_hot, 12.3 at ff_cold), the model bench 14.2 at the three corners and 3.5 at the slow-passive crossing (its run at the slow-cold crossing stops at CAL_FAIL and prints no CPU figure), the clockswitch bench 10.6, the spacing bench 8.2, the spur bench 6.1 at tt and ss_hot (it stopped at ff_cold, as the release status says), the flow bench 6.3 and the refstop bench 5.9; the ring bench, the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. A 2-core machine was not tried. By this run's figures, 155 CPU minutes are about 78 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
+`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of dcc83d9 took 37 minutes of wall time on 8 cores and 155 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 25.5 minutes of wall time and the four planted faults 10.5. By the CPU figures that the benches print, the loop bench took 49.2 minutes (26.2 at tt, 10.7 at ss_hot, 12.3 at ff_cold), the model bench 14.2 at the three corners and 3.5 at the slow-passive crossing (its run at the slow-cold crossing stops at CAL_FAIL and prints no CPU figure), the clockswitch bench 10.6, the spacing bench 8.2, the spur bench 6.1 at tt and ss_hot (it stopped at ff_cold, as the release status says), the flow bench 6.3 and the refstop bench 5.9; the ring bench, the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. The CI run of ac6a91a, whose benches differ only in the spur deck's starting guess, gave every figure the same and the spur at ff_cold as well, in 43 minutes of wall time and 190 CPU minutes; on the same machine with nothing else running, each bench's own CPU figures came out 20 to 45% higher than in the run of dcc83d9, so the CPU time of a whole run varies by that much from run to run. A 2-core machine was not tried. By these runs' figures, 155 to 190 CPU minutes are about 78 to 95 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
 ### Planted faults
 
