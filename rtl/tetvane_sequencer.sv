@@ -56,12 +56,15 @@ module tetvane_sequencer #(
   localparam logic [2:0] FIRST_BAND = 3'd4;
   localparam logic [4:0] RESET_CODE = 5'd14;
 
-  // Reach of the window from the preset, as counts. Each band spans at least
-  // 2.2:1 over the window at the slow corner, and the typical ring bench puts
-  // 40% of that span (in ratio) above the preset and 60% below it: 1.37 up
-  // and 1.60 down. One count is kept back for the count's own resolution.
-  localparam logic [7:0] COUNT_LOW  = 8'd25;    // 32 / 24 = 1.33 up at worst
-  localparam logic [7:0] COUNT_HIGH = 8'd50;    // 51 / 32 = 1.59 down at worst
+  // Reach of the window from the preset, as counts. The window reaches 1.29
+  // up at ff_cold and 1.79 at ss and -40 C, so a count between COUNT_FLOOR
+  // and COUNT_LOW may or may not lock. Such a band is closed on trial, and
+  // CAL_FAIL is set if LOCK has not come within TRIAL_CYCLES. The search and
+  // the trial together end inside the 3 us that a lock may take.
+  localparam logic [7:0] COUNT_FLOOR  = 8'd18;  // 32 / 18 = 1.78 up
+  localparam logic [7:0] COUNT_LOW    = 8'd25;  // 32 / 25 = 1.28 up, inside every corner's reach
+  localparam logic [7:0] COUNT_HIGH   = 8'd50;  // 51 / 32 = 1.59 down at worst
+  localparam logic [9:0] TRIAL_CYCLES = 10'd512;
 
   typedef enum logic [2:0] {
     OFF,        // loop off
@@ -84,6 +87,8 @@ module tetvane_sequencer #(
   logic [7:0] window_start, count, candidate_count, picked_count;
   logic [4:0] returned;
   logic [3:0] half_n;
+  logic       trial;                // band closed on trial, LOCK not yet seen
+  logic [9:0] trial_timer;
 
   function automatic logic [7:0] distance(input logic [7:0] edges);
     distance = edges > TARGET ? edges - TARGET : TARGET - edges;
@@ -139,6 +144,8 @@ module tetvane_sequencer #(
       icp             <= RESET_CODE;
       cal_fail        <= 1'b0;
       returned        <= '0;
+      trial           <= 1'b0;
+      trial_timer     <= '0;
     end else begin
       if (timer != 7'h7f)
         timer <= timer + 7'd1;
@@ -162,6 +169,7 @@ module tetvane_sequencer #(
         // Mode writes wait until the outputs are off.
         QUIESCE:
           if (quiet) begin
+            trial <= 1'b0;
             if (applied == POWER_DOWN) begin
               state        <= OFF;
               powered      <= 1'b0;
@@ -245,14 +253,16 @@ module tetvane_sequencer #(
                     default: begin
                       band   <= picked_band;
                       chosen <= picked_band;
-                      if (picked_count < COUNT_LOW || picked_count > COUNT_HIGH) begin
+                      if (picked_count < COUNT_FLOOR || picked_count > COUNT_HIGH) begin
                         state    <= FAIL;
                         cal_fail <= 1'b1;
                         restart  <= 1'b1;
                       end else begin
-                        state   <= RESTART;
-                        icp     <= icp_override ? icp_code : icp_table(ndiv, picked_band);
-                        restart <= 1'b1;
+                        state       <= RESTART;
+                        icp         <= icp_override ? icp_code : icp_table(ndiv, picked_band);
+                        restart     <= 1'b1;
+                        trial       <= picked_count < COUNT_LOW;
+                        trial_timer <= '0;
                       end
                     end
                   endcase
@@ -272,6 +282,14 @@ module tetvane_sequencer #(
         CLOSED: begin
           if (lock)
             released <= 1'b1;
+
+          // TRIAL
+          // The timer stops in hold and while the reference is missing,
+          // because the loop cannot move towards lock then.
+          if (lock)
+            trial <= 1'b0;
+          else if (trial && !hold_request && !lost)
+            trial_timer <= trial_timer + 10'd1;
 
           if (!lost || starved)
             returned <= '0;
@@ -295,6 +313,13 @@ module tetvane_sequencer #(
             state   <= RESTART;
             timer   <= '0;
             restart <= 1'b1;
+          end else if (trial && !lock && trial_timer == TRIAL_CYCLES - 10'd1) begin
+            state        <= FAIL;
+            cal_fail     <= 1'b1;
+            trial        <= 1'b0;
+            pre          <= 1'b1;
+            hold_request <= 1'b1;
+            restart      <= 1'b1;
           end
         end
 
