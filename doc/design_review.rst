@@ -61,10 +61,13 @@ row says so, and the part stands in signoff/pending.
        beyond band 7 without CAL_FAIL.
      - blocking
      - A fourth count on the neighbour picks the nearer band. CAL_FAIL is
-       judged on the chosen band's own count.
-     - Logic bench cases band0_lower_half, unreachable and between_bands,
-       and the model bench's lock_time (worst of N = 10 and 16 and of a
-       target at each end of a band).
+       judged on the chosen band's own count, and a count that only some
+       corners can reach closes the loop on trial, failing if LOCK does not
+       follow within 512 cycles.
+     - Logic bench cases band0_lower_half, unreachable, unreachable_trial,
+       unreachable_far, top_band_trial and between_bands, and the model
+       bench's lock_time (worst of N = 10 and 16 and of a target at each
+       end of a band) at the corners and the slow-cold crossing.
    * - DR5
      - Bank range. A binary bank spans 2.1:1 while the corners may need
        3.9:1.

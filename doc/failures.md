@@ -357,9 +357,9 @@ The slow-passive crossing then gives 4.23 to 7.28 MHz and 54.6 degrees (N = 12, 
 
 The case stays as the row pump_ibias_headroom_slow_cold, beside pump_ibias_headroom at the three corners (at least 100 mV, room for the SoC's PMOS source).
 
-**Model bench stopping at the slow-cold crossing (open).** The pump's DC sweep in hold stopped at VC = 0.23 V ("trouble with node ibias") with the lvt switch, and with the slvt switch too at 200 iterations a point. The pump's DC deck now allows 500, and the sweep completes. The bench then measures the loop there (commit a8ab349): a smallest bandwidth of 5.49 MHz (N = 12, band 7, VC = 0.45 V), a largest of 12.5 MHz, a phase margin of 58.0 degrees and a hold margin of 262 mV, all inside their rows. It stops in the logic cases instead. The cold start at N = 16 and the reference-loss case set CAL_FAIL at 0.85 us, because band 7's count at the preset level falls under the sequencer's COUNT_LOW of 25 (a reach of 1.33 up from the preset), although the ring bench puts that crossing's N = 16 lock point at 0.398 V, inside the window. The sequencer's reach was sized from the slow corner's span at 105 C. Not fixed here, because it is the sequencer's and the ring's case, not the pump's. The case is the row lock_time_slow_cold.
+**Model bench stopping at the slow-cold crossing (fixed, below).** The pump's DC sweep in hold stopped at VC = 0.23 V ("trouble with node ibias") with the lvt switch, and with the slvt switch too at 200 iterations a point. The pump's DC deck now allows 500, and the sweep completes. The bench then measures the loop there (commit a8ab349): a smallest bandwidth of 5.49 MHz (N = 12, band 7, VC = 0.45 V), a largest of 12.5 MHz, a phase margin of 58.0 degrees and a hold margin of 262 mV, all inside their rows. It stops in the logic cases instead. The cold start at N = 16 and the reference-loss case set CAL_FAIL at 0.85 us, because band 7's count at the preset level falls under the sequencer's COUNT_LOW of 25 (a reach of 1.33 up from the preset), although the ring bench puts that crossing's N = 16 lock point at 0.398 V, inside the window. The sequencer's reach was sized from the slow corner's span at 105 C. Not fixed here, because it is the sequencer's and the ring's case, not the pump's. The case is the row lock_time_slow_cold.
 
-**Band search's lower count limit at the slow-cold crossing (open).** The model bench at ss, -40 C, 0.665 V ends the cold start at N = 16 in CAL_FAIL: band 7 counts 24 at the preset level, one under the sequencer's lower limit of 25, although the band locks N = 16 at 0.399 V. In the CI run of dcc83d9 the model bench's ring tables give the window's reach above the preset as 1.29 to 1.33 at ff_cold, 1.37 to 1.43 at tt and 1.70 to 1.79 at the slow-cold crossing, because the preset sits higher in the window at the fast corner. A limit of 24 accepts bands that need up to 32/23 = 1.39, more than ff_cold and tt reach, so the limit was not lowered. Not fixed: the reach has to be measured, for example by a second count with VC preset at the top of the window.
+**Band search's lower count limit at the slow-cold crossing: fixed.** The model bench at ss, -40 C, 0.665 V ends the cold start at N = 16 in CAL_FAIL: band 7 counts 24 at the preset level, one under the sequencer's lower limit of 25, although the band locks N = 16 at 0.399 V. In the CI run of dcc83d9 the model bench's ring tables give the window's reach above the preset as 1.29 to 1.33 at ff_cold, 1.37 to 1.43 at tt and 1.70 to 1.79 at the slow-cold crossing, because the preset sits higher in the window at the fast corner. A limit of 24 accepts bands that need up to 32/23 = 1.39, more than ff_cold and tt reach, so the limit was not lowered. A second count with VC preset at the top of the window would measure the reach, but it needs a second preset level and another sequencer step. The sequencer instead closes a band whose count lies from 18 to 24 on trial, and sets CAL_FAIL if LOCK has not come 512 reference cycles after the preset was released. 18 is 32 over the largest reach seen (1.79), and the search and the trial end together inside 3 us. Counts under 18 or over 50 still fail at once. The model bench at ss_hot, which also runs this crossing, then locks the cold start at N = 16 on band 7 at 0.399 V in 1.905 us, and its longest lock there is 2.792 us, a target at the low end of band 5 that needs no trial (commit a36f6fd). The logic bench at that commit passes every case, including three new ones at tt: top_band_trial (band 7 counts 23.7 at the preset, locks at 0.445 V), unreachable_trial (counts 20.3, CAL_FAIL exactly 512 cycles after the close) and unreachable_far (counts 13.7, CAL_FAIL at the end of the search).
 
 **Pump gm/I at the fast-passive crossing (open).** The largest gm/I there is 10.29 per volt on the up sources (pmos lvt, 100 nm) and 9.01 on the down sinks (nmos slvt, 240 nm), at 4.75 uA a fin. Longer channels for the sources, their replicas, Nref and Nvbpdio, and for the sinks and their replicas, were tried on copies of the pump bench's deck:
 

@@ -54,6 +54,8 @@ CLK0, CLK90 and PH[7:0] stay low until LOCK is first set, and then start through
 | pump code from the table, counter restarted from a reference edge, preset released | about 5 | about 850 ns |
 | loop settling, then 64 cycles with NEAR high and two equal 32-cycle counts | 64 or more | LOCK from about 1.1 µs |
 
+When the chosen band counts 18 to 24, which only the slower corners can reach from the preset level, the loop is closed on trial. LOCK then follows as usual, or CAL_FAIL is set 512 cycles after the preset was released, about 2.9 µs from the start write.
+
 The model bench runs this sequence with the SystemVerilog logic in cocotb against the loop model, and gives these times from the start write to LOCK (CI run of dcc83d9, model view):
 
 | case | tt | ss_hot | ff_cold |
@@ -82,7 +84,7 @@ Every change of an output's source passes through the glitch-free switches. The 
 | LOCK | 64 consecutive reference cycles with NEAR high and the last two 32-cycle counts equal | use the clocks |
 | LOL (sticky) | LOCK cleared by a cycle with NEAR low or a count that differs | clear it with a status-clear write; if it returns, treat the clock as disturbed |
 | LOR | 8 divided cycles without a reference edge; the pump was frozen at the first missing edge | the outputs keep running from the held VC; when the reference returns for 16 cycles the loop restarts and LOCK follows |
-| CAL_FAIL | the chosen band's count lies further from the target than the control window can reach, so the loop stays open | check N and the reference frequency, then power down and start again |
+| CAL_FAIL | the chosen band's count lies beyond every corner's reach, or a band closed on trial did not lock within 512 reference cycles; the loop is left open | check N and the reference frequency, then power down and start again |
 | CFG_ERR (sticky) | a write was refused: NDIV, ICP or BAND outside power-down, an odd or out-of-range N, or a MODE above 4 | correct the write sequence |
 
 The status word, with the band in use in bits 2:0, is always on reg_rdata. It has no read strobe, so the sticky flags are cleared only by a write with bit 7 set to register 0.
@@ -104,4 +106,3 @@ The first command prints every lock point the search can give (N, band, lock vol
 
 - Every analog figure is from the schematic with estimated wire loads. ASAP7 has no analog layout here, so no extracted figure exists.
 - The rows that are not met, with their best figures, are listed in the README's release status and in signoff/pending. The one row of the specification that is not met is the 0 to 90 degree spacing under mismatch (about 8 to 9 ps for the worst of 20 seeds against 4 ps), so a controller that needs the strobe placed to better than that must train its own delay.
-- At the slow-cold crossing (ss, -40 °C, 0.665 V) the model's cold start at N = 16 ends in CAL_FAIL, because the band search's count lies one below the sequencer's lower limit. The model's lock-point table there shows band 7 locking N = 16 at 0.399 V, so a start with BAND_OVR and band 7 should serve, but that start was not run with the logic.
