@@ -88,6 +88,16 @@ def test_expected_band_is_the_nearest_count():
     assert bands == {1}
 
 
+def test_search_outcome_follows_band_7_count():
+    raw = ring_table()
+    level = 32 * 35e9  # band 7 runs at 35 GHz at the preset level
+    for count, outcome in ((12, "fail"), (16.5, "fail"), (17.5, "either"), (19, "trial"), (23.9, "trial"),
+                           (24.5, "either"), (25.5, "either"), (26.5, "close"), (40, "close")):
+        found, measured = targets.search_outcome(raw, level / count)
+        assert measured == pytest.approx(count)
+        assert found == outcome, count
+
+
 def test_edges_since_counts_from_the_due_edge_to_the_event():
     fbs = np.arange(20) * PERIOD
     assert targets.edges_since(fbs, 5 * PERIOD, 14 * PERIOD, PERIOD) == 10

@@ -12,7 +12,8 @@ from cocotb.utils import get_sim_time
 
 import model
 from model.cosim.switch import Switch
-from model.cosim.targets import HarnessError, edges_since, expected_bands, phase_errors, reference_edges, target_hz
+from model.cosim.targets import (TRIAL_CYCLES, HarnessError, edges_since, expected_bands, phase_errors, reference_edges,
+                                 search_outcome, target_hz)
 
 FS = 1e-15
 PS = 1e-12
@@ -364,32 +365,12 @@ def check_lock(h, figures, ring_hz):
     return locked
 
 
-# Band search limits of the sequencer, in fb edges over 32 reference cycles.
-# A band whose count lies within a count of a limit may fall on either side.
-COUNT_FLOOR = 18
-COUNT_LOW = 25
-TRIAL_CYCLES = 512
-
-
-def search_outcome(h, ring_hz):
-    """What the search should do with the fastest band's count: fail, close on trial, or close."""
-    _, counts = expected_bands(h.raw, ring_hz)
-    count = counts[7]
-    if count < COUNT_FLOOR - 1:
-        return "fail", count
-    if COUNT_FLOOR + 1 <= count < COUNT_LOW - 1:
-        return "trial", count
-    if count >= COUNT_LOW + 1:
-        return "close", count
-    return "either", count
-
-
 async def case_cold_start(h, case):
     n = case.get("n", 16)
     ring_hz = target_hz(h.raw, n, case.get("target"))
     figures = {"ring_hz": ring_hz}
     if case.get("trial"):
-        outcome, figures["count_at_preset"] = search_outcome(h, ring_hz)
+        outcome, figures["count_at_preset"] = search_outcome(h.raw, ring_hz)
         if outcome != "trial":
             h.fail(f"band 7 counts {figures['count_at_preset']:.2f} at the preset, outside the trial range")
     await lock_from_reset(h, case, n, ring_hz)
@@ -440,7 +421,7 @@ async def case_unreachable(h, case):
         h.fail("CAL_FAIL not set")
         return figures
     figures["cal_fail_time_s"] = h.first_change("cal_fail", 1)
-    outcome, figures["count_at_preset"] = search_outcome(h, ring_hz)
+    outcome, figures["count_at_preset"] = search_outcome(h.raw, ring_hz)
     preset = h.first_change("pre", 1)
     closed = h.first_change("pre", 0, after=preset) if preset is not None else None
     if outcome == "fail" and closed is not None:

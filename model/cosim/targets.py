@@ -68,6 +68,28 @@ def expected_bands(raw, ring_hz):
     return {band for band in range(8) if distance[band] <= best + 1.0}, counts
 
 
+# Band search limits of the sequencer, in fb edges over 32 reference cycles
+COUNT_FLOOR = 18
+COUNT_LOW = 25
+TRIAL_CYCLES = 512
+
+
+def search_outcome(raw, ring_hz):
+    """What the search should do with band 7's count at the preset: fail, close on trial or close.
+
+    A count within one of a limit may fall on either side of it, so it gives "either".
+    """
+    _, counts = expected_bands(raw, ring_hz)
+    count = counts[7]
+    if count < COUNT_FLOOR - 1:
+        return "fail", count
+    if COUNT_FLOOR + 1 <= count < COUNT_LOW - 1:
+        return "trial", count
+    if count >= COUNT_LOW + 1:
+        return "close", count
+    return "either", count
+
+
 def edges_since(edges, first, stop, period):
     """Edges from the one due at `first` up to and including `stop`; an edge up to half a period early
     still counts as the one due at `first`."""
