@@ -23,7 +23,7 @@ Rdivbot tap vss {280k*rscale}
 * REFERENCE CURRENT LOOP
 * Rdrop lifts the drain of Nref to where the up sources sit in the middle of
 * the window, so the sources copy its current at the same drain voltage.
-Nref refd vbpcp vdd vdd pmos_slvt l=163n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 up units: 10 uA
+Nref refd vbpcp vdd vdd pmos_lvt l=100n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 up units: 10 uA
 Rdrop refd sense {13k*rscale}
 Rref sense vss {26.7k*rscale}
 Ntailbias tailbias vbn vss vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 10 uA from vbn
@@ -38,9 +38,9 @@ Nrefoff refout enb vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1
 
 * PMOS GATE BIAS
 * The loop sets vbpcp through a diode, so its output stays near an nmos gate
-* voltage. At ss_hot vbpcp sits near 0.07 V, below what the amplifier could drive.
-Nvbpset vbpcp refout vss vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: sinks the diode current with 0.07 V across it
-Nvbpdio vbpcp vbpcp vdd vdd pmos_slvt l=163n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 up unit
+* voltage. At ss_hot vbpcp sits near 0.1 V, below what the amplifier could drive.
+Nvbpset vbpcp refout vss vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: sinks the diode current with 0.1 V across it
+Nvbpdio vbpcp vbpcp vdd vdd pmos_lvt l=100n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 up unit
 Nvbpcpoff vbpcp en vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-up only
 
 * NMOS GATE BIAS

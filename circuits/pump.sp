@@ -3,65 +3,59 @@
 
 * CODE SELECT
 * A bit that is off parks its unit gates at the rails. Nothing is switched in
-* series with a unit, so the code costs no headroom. Each bias is passed by the
-* type that has gate drive at its level: an nmos for vbpcp, which sits near
-* 0.07 V at ss_hot, and a pmos for vbncp, which reaches 0.6 V there. The other
-* way round, a bit's gates settled slowly after a code change, and at ss_hot
-* the parking devices' leakage held the source gates 1.8 mV above vbpcp.
+* series with a unit, so the code costs no headroom.
 * bit 0
 Nicpbp0 icpb0 icp0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
 Nicpbn0 icpb0 icp0 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
-Nselp0 gp0 icp0 vbpcp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nselp0 gp0 icpb0 vbpcp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffp0 gp0 icp0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-up only
-Nseln0 gn0 icpb0 vbncp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nseln0 gn0 icp0 vbncp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffn0 gn0 icpb0 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-down only
 * bit 1
 Nicpbp1 icpb1 icp1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
 Nicpbn1 icpb1 icp1 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
-Nselp1 gp1 icp1 vbpcp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nselp1 gp1 icpb1 vbpcp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffp1 gp1 icp1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-up only
-Nseln1 gn1 icpb1 vbncp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nseln1 gn1 icp1 vbncp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffn1 gn1 icpb1 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-down only
 * bit 2
 Nicpbp2 icpb2 icp2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
 Nicpbn2 icpb2 icp2 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
-Nselp2 gp2 icp2 vbpcp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nselp2 gp2 icpb2 vbpcp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffp2 gp2 icp2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-up only
-Nseln2 gn2 icpb2 vbncp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nseln2 gn2 icp2 vbncp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffn2 gn2 icpb2 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-down only
 * bit 3
 Nicpbp3 icpb3 icp3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
 Nicpbn3 icpb3 icp3 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
-Nselp3 gp3 icp3 vbpcp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nselp3 gp3 icpb3 vbpcp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffp3 gp3 icp3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-up only
-Nseln3 gn3 icpb3 vbncp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nseln3 gn3 icp3 vbncp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffn3 gn3 icpb3 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-down only
 * bit 4
 Nicpbp4 icpb4 icp4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
 Nicpbn4 icpb4 icp4 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static code
-Nselp4 gp4 icp4 vbpcp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nselp4 gp4 icpb4 vbpcp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffp4 gp4 icp4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-up only
-Nseln4 gn4 icpb4 vbncp vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
+Nseln4 gn4 icp4 vbncp vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: gate charge only
 Noffn4 gn4 icpb4 vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: pull-down only
 
 * UP SOURCES
-* One fin per 5 uA unit at 163 nm keeps gm/I under 8.5 per volt at the
-* fast-passive crossing (ff, -40 C, rscale 1.2), where the unit current is 0.67
-* of ff_cold's and the slope is steepest. slvt keeps vbpcp off the ground at
-* ss_hot, where the sources need 0.6 V of gate drive. Every device is one
-* instance, so its threshold offset is drawn once.
-Nsrc0 sup gp0 vdd vdd pmos_slvt l=163n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 unit, the length of Nref in bias
-Nsrc1 sup gp1 vdd vdd pmos_slvt l=163n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 units
-Nsrc2 sup gp2 vdd vdd pmos_slvt l=163n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 units
-Nsrc3 sup gp3 vdd vdd pmos_slvt l=163n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 units
-Nsrc4 sup gp4 vdd vdd pmos_slvt l=163n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 units
+* One fin per 5 uA unit at 100 nm keeps gm/I near 8 per volt at ff_cold, where
+* the unit current is highest and the subthreshold slope steepest. Every device
+* is one instance, so its threshold offset is drawn once.
+Nsrc0 sup gp0 vdd vdd pmos_lvt l=100n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 unit, the length of Nref in bias
+Nsrc1 sup gp1 vdd vdd pmos_lvt l=100n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 units
+Nsrc2 sup gp2 vdd vdd pmos_lvt l=100n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 units
+Nsrc3 sup gp3 vdd vdd pmos_lvt l=100n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 units
+Nsrc4 sup gp4 vdd vdd pmos_lvt l=100n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 units
 
 * DOWN SINKS
-Nsnk0 sdn gn0 vss vss nmos_slvt l=340n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 unit: 340 nm for gm/I under 8.5 at the fast-passive crossing, slvt for vbncp's range
-Nsnk1 sdn gn1 vss vss nmos_slvt l=340n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 units
-Nsnk2 sdn gn2 vss vss nmos_slvt l=340n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 units
-Nsnk3 sdn gn3 vss vss nmos_slvt l=340n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 units
-Nsnk4 sdn gn4 vss vss nmos_slvt l=340n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 units
+Nsnk0 sdn gn0 vss vss nmos_slvt l=240n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 unit: 240 nm for gm/I under 8, slvt for the servo's output range
+Nsnk1 sdn gn1 vss vss nmos_slvt l=240n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 units
+Nsnk2 sdn gn2 vss vss nmos_slvt l=240n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 units
+Nsnk3 sdn gn3 vss vss nmos_slvt l=240n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 units
+Nsnk4 sdn gn4 vss vss nmos_slvt l=240n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 units
 
 * STEERING
 * The detector drives these gates directly. upb and dnb are one stage later
@@ -80,7 +74,7 @@ Ndnbuf vbuf dnb sdn vss nmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={
 * into vbuf, so the open device sees only the dump's drop.
 Nholdbp holdb hold vdd vdd pmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static control
 Nholdbn holdb hold vss vss nmos_lvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static control
-Nholdp vc hold pcu vdd pmos_lvt l=20n nfin=128 asej={128*ad} adej={128*ad} psej={128*pd} pdej={128*pd} $ 128 fins: 10 mV at 70 uA, lvt for low leakage in hold at ss_hot
+Nholdp vc hold pcu vdd pmos_lvt l=20n nfin=64 asej={64*ad} adej={64*ad} psej={64*pd} pdej={64*pd} $ 64 fins: 20 mV at 70 uA, lvt for low leakage in hold at ss_hot
 Nholdn vc holdb pcd vss nmos_slvt l=20n nfin=64 asej={64*ad} adej={64*ad} psej={64*pd} pdej={64*pd} $ 64 fins: as Nholdp at the bottom of the window
 Ndumpp vbuf holdb sup vdd pmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: 40 mV at code 20
 Ndumpn vbuf hold sdn vss nmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej={12*pd} pdej={12*pd} $ 12 fins: as Ndumpp
@@ -91,37 +85,32 @@ Ndumpn vbuf hold sdn vss nmos_slvt l=20n nfin=12 asej={12*ad} adej={12*ad} psej=
 * half-size copy of the pump on the same code, switches and hold devices
 * included, is servoed to balance with its middle node at VC. Bit 0 cannot be
 * halved, so its copy is full size.
-Nrepsrc0 repsp gp0 vdd vdd pmos_slvt l=163n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ as Nsrc0
-Nrepsrc1 repsp gp1 vdd vdd pmos_slvt l=163n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ half of Nsrc1
-Nrepsrc2 repsp gp2 vdd vdd pmos_slvt l=163n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ half of Nsrc2
-Nrepsrc3 repsp gp3 vdd vdd pmos_slvt l=163n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ half of Nsrc3
-Nrepsrc4 repsp gp4 vdd vdd pmos_slvt l=163n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ half of Nsrc4
+Nrepsrc0 repsp gp0 vdd vdd pmos_lvt l=100n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ as Nsrc0
+Nrepsrc1 repsp gp1 vdd vdd pmos_lvt l=100n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ half of Nsrc1
+Nrepsrc2 repsp gp2 vdd vdd pmos_lvt l=100n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ half of Nsrc2
+Nrepsrc3 repsp gp3 vdd vdd pmos_lvt l=100n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ half of Nsrc3
+Nrepsrc4 repsp gp4 vdd vdd pmos_lvt l=100n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ half of Nsrc4
 Nrepswp reppc vss repsp vdd pmos_slvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ half of Nupvc
-Nrephp repmid vss reppc vdd pmos_lvt l=20n nfin=64 asej={64*ad} adej={64*ad} psej={64*pd} pdej={64*pd} $ half of Nholdp
+Nrephp repmid vss reppc vdd pmos_lvt l=20n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ half of Nholdp
 Nrephn repmid vdd repnc vss nmos_slvt l=20n nfin=32 asej={32*ad} adej={32*ad} psej={32*pd} pdej={32*pd} $ half of Nholdn
 Nrepswn repnc vdd repsn vss nmos_slvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ half of Ndnvc
 Nrepswnp repnc vss repsn vdd pmos_slvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ half of Ndnvcp
-Nrepsnk0 repsn gn0 vss vss nmos_slvt l=340n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ as Nsnk0
-Nrepsnk1 repsn gn1 vss vss nmos_slvt l=340n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ half of Nsnk1
-Nrepsnk2 repsn gn2 vss vss nmos_slvt l=340n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ half of Nsnk2
-Nrepsnk3 repsn gn3 vss vss nmos_slvt l=340n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ half of Nsnk3
-Nrepsnk4 repsn gn4 vss vss nmos_slvt l=340n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ half of Nsnk4
+Nrepsnk0 repsn gn0 vss vss nmos_slvt l=240n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ as Nsnk0
+Nrepsnk1 repsn gn1 vss vss nmos_slvt l=240n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ half of Nsnk1
+Nrepsnk2 repsn gn2 vss vss nmos_slvt l=240n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ half of Nsnk2
+Nrepsnk3 repsn gn3 vss vss nmos_slvt l=240n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ half of Nsnk3
+Nrepsnk4 repsn gn4 vss vss nmos_slvt l=240n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ half of Nsnk4
 
 * SERVO
-* The bias sets the up sources. The servo integrates on srvout until the
-* replica's middle node sits at VC, and srvout sets the current into a diode
-* whose gate voltage is vbncp, so the sinks follow the sources. At ss_hot and
-* VC = 0.30 V the sinks need vbncp within 70 mV of VDD, which an amplifier
-* output cannot reach with gain left, while srvout stays between 0.37 and
-* 0.47 V at every corner. The bias only clears vbncp in power-down.
+* The bias sets the up sources. The servo integrates on vbncp until the
+* replica's middle node sits at VC, so the sinks follow the sources. The bias
+* only clears vbncp in power-down.
 Nsrvtail srvtail vbn vss vss nmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 10 uA from vbn
-Nsrvinp srvmir vc srvtail vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ slvt: leaves the tail 0.1 V at VC = 0.3 V
-Nsrvinn srvout repmid srvtail vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ matches Nsrvinp
+Nsrvinp srvmir repmid srvtail vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ slvt: leaves the tail 0.1 V at VC = 0.3 V
+Nsrvinn vbncp vc srvtail vss nmos_slvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ matches Nsrvinp
 Nsrvldp srvmir srvmir vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: low Vsg keeps the pair saturated at 0.45 V
-Nsrvldn srvout srvmir vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ matches Nsrvldp
-Nsrvset vbncp srvout vdd vdd pmos_slvt l=40n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ 8 fins: holds srvout near srvmir, which centres the servo's offset over the window
-Nsrvdio vbncp vbncp vss vss nmos_slvt l=340n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins at the sinks' length: 6 to 16 uA
-Csrv srvout vdd {0.3p*cscale} $ dominant pole of the servo loop, small enough to settle in 20 ns at tt and ff_cold
+Nsrvldn vbncp srvmir vdd vdd pmos_slvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ matches Nsrvldp
+Csrv vbncp vss {0.25p*cscale} $ dominant pole of the servo loop, small enough to settle in 20 ns
 
 * BUFFER
 * Two stages, so both first-stage drains sit at the same voltage whatever VC
@@ -166,7 +155,6 @@ Cw_repnc repnc vss {0.15f*cscale*wscale}
 Cw_repsn repsn vss {0.15f*cscale*wscale}
 Cw_srvtail srvtail vss {0.15f*cscale*wscale}
 Cw_srvmir srvmir vss {0.15f*cscale*wscale}
-Cw_srvout srvout vss {0.15f*cscale*wscale}
 Cw_buftail buftail vss {0.15f*cscale*wscale}
 Cw_bufmir bufmir vss {0.15f*cscale*wscale}
 Cw_bufout1 bufout1 vss {0.15f*cscale*wscale}
