@@ -361,7 +361,7 @@ The case stays as the row pump_ibias_headroom_slow_cold, beside pump_ibias_headr
 
 **Band search's lower count limit at the slow-cold crossing (open).** The model bench at ss, -40 C, 0.665 V ends the cold start at N = 16 in CAL_FAIL: band 7 counts 24 at the preset level, one under the sequencer's lower limit of 25, although the band locks N = 16 at 0.399 V. In the CI run of dcc83d9 the model bench's ring tables give the window's reach above the preset as 1.29 to 1.33 at ff_cold, 1.37 to 1.43 at tt and 1.70 to 1.79 at the slow-cold crossing, because the preset sits higher in the window at the fast corner. A limit of 24 accepts bands that need up to 32/23 = 1.39, more than ff_cold and tt reach, so the limit was not lowered. Not fixed: the reach has to be measured, for example by a second count with VC preset at the top of the window.
 
-**Pump gm/I at the fast-passive crossing (open).** The largest gm/I there is 10.29 per volt on the up sources (pmos lvt, 100 nm) and 9.01 on the down sinks (nmos slvt, 240 nm), at 4.75 uA a fin. Longer channels for the sources, their replicas, Nref and Nvbpdio, and for the sinks and their replicas, were tried on copies of the pump bench's deck:
+**Pump gm/I at the fast-passive crossing (open, second attempt below).** The largest gm/I there is 10.29 per volt on the up sources (pmos lvt, 100 nm) and 9.01 on the down sinks (nmos slvt, 240 nm), at 4.75 uA a fin. Longer channels for the sources, their replicas, Nref and Nvbpdio, and for the sinks and their replicas, were tried on copies of the pump bench's deck:
 
 | source / sink length (nm) | gm/I at fast_passives | Icp at ss_hot, code 14, VC = 0.375 V (uA) | worst mismatch at ss_hot (%) |
 |---|---|---|---|
@@ -374,5 +374,31 @@ The case stays as the row pump_ibias_headroom_slow_cold, beside pump_ibias_headr
 | 200 / 300, slvt sources | 8.77 | 45.8 | 1.37 |
 
 With lvt sources the gate drive runs out at ss_hot: at 160 nm Nvbpdio needs vbpcp at 27 mV, Nvbpset cannot pull it there, and the bias loop saturates with the sense node 12 mV under its tap, so every source carries less. slvt sources keep the gate in range but still lose 3 to 11% of the current, and the longer sinks, which need about 340 nm for 8.5, take the mismatch at code 6 and VC = 0.30 V, where the sinks have the least room, up to 8.3% at ss_hot. ss_hot is the corner whose bandwidth the code table has only just raised, so no change was kept. A fix needs more room across the sources and sinks at ss_hot (smaller switch and hold drops) or a unit current that does not fall with rscale at the fast corner. The case is the row pump_gm_over_i_fast_passives.
+
+**Pump gm/I at the fast-passive crossing, second attempt: not fixed.** We looked for room and range at ss_hot instead of length alone, on copies of the pump bench's deck at tt, ss_hot, ff_cold and both passive crossings. The slow-passive crossing is ss, 105 C, 0.665 V with rscale 0.8 and cscale 0.9. The changes tried:
+
+- slvt sources, replicas, Nref and Nvbpdio at 160 to 170 nm, and sinks and replicas at 320 to 340 nm.
+- The pmos hold device doubled to 128 fins (64 in the replica), which halves its drop to 9 mV at 70 uA at tt and raises the hold leakage at ss_hot from 0.64 to 1.27 nA.
+- A new way for the servo to reach vbncp. With 340 nm sinks, vbncp has to reach 0.60 V at ss_hot and VC = 0.30 V, 65 mV under VDD. There the servo's output load is in triode, repmid sits 5 to 10 mV off VC and the mismatch reaches 3%. A second gain stage with Miller compensation held the offset but rang without settling at ff_cold in a code-step run. The version that worked lets the servo's output (0.37 to 0.47 V at every corner) drive a pmos into a 2-fin diode at the sinks' length, whose gate is vbncp.
+- The code-select pass devices swapped, an nmos for vbpcp and a pmos for vbncp. In the design each bias is passed by the type with the least gate drive at its level. At ss_hot the parked devices' leakage holds the source gates 1.8 mV above vbpcp (about 0.6% of the current), and with the new bias levels a bit's gates took tens of ns to follow a code step.
+- Up switches (Nupvc, Nupbuf and the replica's) of 18 and 24 fins, and Nvbpset of 16 fins, for the slow-passive crossing.
+
+| variant (source / sink length in nm) | gm/I at fast_passives | Icp at ss_hot, VC = 0.375 V, codes 6 / 14 / 20 (uA) | worst mismatch at ss_hot (%) | Icp at slow_passives, code 14, VC = 0.375 V (uA) | vbpcp at slow_passives (mV) | worst mismatch at slow_passives (%) |
+|---|---|---|---|---|---|---|
+| 100 / 240, the design | 10.29 | 24.1 / 51.6 / 68.8 | 0.79 | 61.8 | 38 | 3.16 |
+| 160 / 320, slvt sources, servo loads of 8 fins | 8.44 | 23.6 / 50.1 / 66.6 | 2.18 | not run | not run | not run |
+| 170 / 340, slvt sources, 96-fin hold, servo loads of 8 fins | 8.19 | 23.4 / 50.0 / 66.7 | 3.07 | not run | not run | not run |
+| as above, two-stage servo | 8.19 | 23.4 / 50.0 / 66.7 | 0.82 | not run | not run | not run |
+| 163 / 340, slvt sources, 128-fin hold, diode-set vbncp, swapped select devices (commit befb585) | 8.37 | 24.1 / 51.5 / 68.8 | 0.91 | 56.5 | 26 | 4.55 |
+| as befb585, 18-fin up switches | 8.38 | 24.6 / 53.9 / 73.6 | 1.20 | 59.6 | 26 | 6.09 |
+| as befb585, 24-fin up switches | 8.39 | 24.8 / 55.2 / 76.0 | 1.72 | 61.2 | 26 | 8.47 |
+| as befb585, 16-fin Nvbpset | 8.35 | 25.0 / 53.2 / 70.8 | 1.39 | 58.8 | 7 | 8.66 |
+| as befb585 at 160 nm, 16-fin Nvbpset | 8.42 | 25.0 / 53.2 / 70.9 | 1.40 | 59.5 | 7 | 10.0 |
+
+The variant of commit befb585 met every pump row at tt, ss_hot and ff_cold in the pump bench (commit befb585): gm/I 8.37 at the fast-passive crossing, worst mismatch 0.91% at ss_hot, and the ss_hot current within 1.6% of the design at codes 6, 14 and 20 and all three levels of VC. The model bench at ss_hot (commit befb585) then gave bandwidth_low 5.567 MHz against 5.646 in the CI run of d801ee2, but bandwidth_low_slow_passives 3.938 MHz against at least 4 (4.229 in that CI run), at the same lock point (N = 12, band 5), because the pump current there fell from 63.8 to 58.4 uA. Its phase margin at that crossing was 53.2 degrees (54.6).
+
+At the slow-passive crossing the unit current is 1.36 times that of the fast-passive crossing, in slow and hot devices. The bias loop is out of gate drive there already in the design (vbpcp 38 mV, the sense node 18 mV under its tap), and with 163 nm sources vbpcp sits at 26 mV with the sense node 46 mV under its tap. Wider up switches give the sources more drain room but leave Nref short, which has 0.34 V across it and still lacks gate drive. A stronger Nvbpset takes vbpcp to 7 mV and recovers 40% of the loss, but it moves the ss_hot current by 3% through the bias amplifier's offset. At that crossing vbncp also needs 0.64 V, where even the diode-set servo is short of range (4.6 to 10% mismatch, 3.2% in the design). So the fast-passive gm/I and the slow-passive current pull the source density in opposite directions, with the whole of VDD as the sources' gate drive. An slvt source that meets 8.5 per volt at the fast-passive crossing needs more than VDD at the slow-passive one. The circuits are back at the design of d801ee2.
+
+Two findings carry over to a third attempt: the select devices pass each bias with the device type that has the least gate drive at its level, and a diode-set vbncp keeps the servo in range with longer sinks. A fix needs the slow-passive crossing's bandwidth from elsewhere, for example a higher pump code at its lowest-bandwidth lock point, or a wider bound on gm/I at the fast-passive crossing. The case stays the row pump_gm_over_i_fast_passives.
 
 **Spacing bench's nominal run short of a PH0 edge.** With the slvt IBIAS switch the spacing bench at ss_hot stopped after its nominal clk figures ("3 fall edges of the first signal after 6.25e-11 s, 4 needed"). The deck powers up from zero, and the switch moved band 6's frequency at the preset level by 0.1% (3.134 to 3.137 GHz), which put a PH0 edge that the coarse settling run predicted just after SEED_SETTLE just before it in the fine run, and the run then lacked a period. Only clk0's edges are placed clear of SEED_SETTLE by the settling run. A predicted edge less than GUARD / 2 after SEED_SETTLE now gets one more period. The bench then gives 8.42, 8.02 and 8.91 ps at tt, ss_hot and ff_cold, against 8.41, 7.99 and 8.90 ps in the CI run of f9c56e0.
