@@ -9,7 +9,7 @@ Nurp2 xus qd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} p
 Nucp xu ref xus vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: as the recharge pair
 Nurn1 xu qd xum vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: reset path, the other side's q nearest xu
 Nurn2 xum qu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: reset path
-Nuyp yu xu vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: ends the up pulse, reset path, and lifts the 5-fin up driver's gate
+Nuyp yu xu vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: ends the up pulse, reset path, sized for the 5-fin up driver on yu
 Nucn yu ref yus vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: pulls yu low on the ref edge
 Nuxn yus xu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: lower device of the same stack
 Nuqn qu yu vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: drives both reset stacks and the window logic
@@ -36,7 +36,7 @@ Npun pu yu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pde
 Npup pu yu vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
 Npdn pd yd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
 Npdp pd yd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
-Nupn up yu vss vss nmos_lvt l=20n nfin=5 asej={5*ad} adej={5*ad} psej={5*pd} pdej={5*pd} $ 5 fins: one stage from yu, into 12 switch fins and 1 fF, past VDD/2 in lock with 2 fF
+Nupn up yu vss vss nmos_lvt l=20n nfin=5 asej={5*ad} adej={5*ad} psej={5*pd} pdej={5*pd} $ 5 fins: one stage from yu, into 12 switch fins and 1 fF, so it passes VDD/2 in lock with the wire loads doubled
 Nupp up yu vdd vdd pmos_lvt l=20n nfin=5 asej={5*ad} adej={5*ad} psej={5*pd} pdej={5*pd} $ as Nupn
 Nubn upb pu vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: full swing in lock into 12 switch fins and 1 fF
 Nubp upb pu vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ as Nubn
