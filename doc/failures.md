@@ -299,7 +299,7 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 | 5-fin drivers, 6-fin pull-ups (kept) | 14.2 / 18.6 / 11.3 | 20.4 | every figure |
 | the same with 6-fin reset stacks | 13.2 / 17.2 / 10.5 | 19.0 | no figure at ss_hot (-20 ps) |
 
-With the kept sizes and doubled loads, up and dn peak at 0.57 V at tt, 0.50 V at ss_hot and 0.65 V at ff_cold in lock (0.42, 0.36 and 0.50 V before), and the model bench meets every row at tt. At ss_hot it meets every row but lock_time_slow_cold, whose cold start at N = 16 never sets LOCK, as in the CI run of d801ee2 with wscale = 1. The thinnest pulse left is the later one at 20 ps of error, 5.2 ps wide at mid-swing at ss_hot with doubled loads. The loop bench was not run on this change, so its ten-cycle run at ff_cold with doubled loads is not yet shown to pass. The gates' overlap at ss_hot, 20.4 ps with wscale = 1 and 21.9 ps with wscale = 2, is still above the 20 ps that the row asks of up and dn.
+With the kept sizes and doubled loads, up and dn peak at 0.57 V at tt, 0.50 V at ss_hot and 0.65 V at ff_cold in lock (0.42, 0.36 and 0.50 V before), and the model bench meets every row at tt. At ss_hot it meets every row but lock_time_slow_cold, whose cold start at N = 16 never sets LOCK, as in the CI run of d801ee2 with wscale = 1. The thinnest pulse left is the later one at 20 ps of error, 5.2 ps wide at mid-swing at ss_hot with doubled loads. With wscale = 1, up now crosses VDD/2 3.1 to 3.9 ps ahead of upb's fall (0.4 ps ahead to 0.2 ps behind before), so the pump's Nupbuf opens a little before Nupvc closes. The benches with the pump in place show no cost at tt: the spur bench gives -105.1 dBc against -105.0 in the CI run of d801ee2, and the model bench's detector offset is -1.93 ps against -2.34. The loop bench was not run on this change, so its ten-cycle run at ff_cold with doubled loads is not yet shown to pass. The gates' overlap at ss_hot, 20.4 ps with wscale = 1 and 21.9 ps with wscale = 2, is still above the 20 ps that the row asks of up and dn.
 
 ## Logic flow
 
