@@ -133,8 +133,9 @@ ENABLE_TIME = 3.5e-9
 STARTUP_EDGES = 3
 STARTUP_DELAY = 3e-9
 STARTUP_LIMIT = 20e-9
-# seed 20 latched at ff, 105 C, 0.665 V while every fixed node capacitor went to ground
-LATCH_SEEDS = (0, 20)
+# seed 20 latched at ff, 105 C, 0.665 V while every fixed node capacitor went to ground, and
+# seed 5 with the balanced lift and no start-up kick
+LATCH_SEEDS = (0, 5, 20)
 # typical frequency of each band at the preset level, only for sizing a run
 TYPICAL_HZ = (1.49e9, 1.63e9, 1.85e9, 2.07e9, 2.65e9, 3.10e9, 3.91e9, 4.83e9)
 

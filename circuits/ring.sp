@@ -39,6 +39,19 @@ Cw_bot1 bot1 vss {0.15f*cscale*wscale}
 Cw_bot2 bot2 vss {0.15f*cscale*wscale}
 .ends bankcell
 
+* KICK CELL
+* Rkick and Ckick hold the kick node behind VREG while the regulator comes up,
+* so the two pull-ups drive r4 and r5 high, the running state that the ring
+* bench sets by .ic, and let go as the node catches up (2 ns). Once VREG has
+* settled their gates sit at VREG and only their drains load r4 and r5.
+.subckt ringkick vreg r4 r5 vss
+.param ad=7.3e-16 pd=5.4e-8
+Nkick4 r4 kick vreg vreg pmos_slvt l=20n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 fins: twice the 8 that started seed 5 at ff, 105 C, 0.665 V
+Nkick5 r5 kick vreg vreg pmos_slvt l=20n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ as above
+Rkick vreg kick {100k*rscale}
+Ckick kick vss {20f*cscale}
+.ends ringkick
+
 .subckt ring vreg r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 vdd vss
 .param ad=7.3e-16 pd=5.4e-8
 
@@ -63,15 +76,17 @@ xstage4 r6 r2 r7 r3 vreg vss ringstage
 
 * BANKS
 * Part of the fixed capacitance returns to VREG, so the rising VREG lifts one
-* side of every stage and starts the ring differentially. With every return at
-* ground, one mismatch seed out of 21 latched in the common-mode state (both
-* outputs of every stage at the same level) at ff, 105 C, 0.665 V.
+* side of every stage. With every return at ground, one mismatch seed out of 21
+* latched in the common-mode state (both outputs of every stage at the same
+* level) at ff, 105 C, 0.665 V.
 * A capacitor to VREG draws its charge from VREG as its node falls, where one to
 * ground draws it as the node rises. The lifted side alternates and pairs 0 and
 * 3 lift 0.414 of the others, so these charges cancel at the ring frequency and
 * the lift is orthogonal to both latched states. Lifting r4 to r7 alone left
 * 12 mV of VREG ripple at the ring frequency and 4 ps of error in the 0 to 90
-* degree spacing.
+* degree spacing. Note that the sum that cancels the ripple is also the lift's
+* share of the running mode, so the balanced lift does not start the ring by
+* itself, and the kick below does.
 xbank0 r0 en0 en1 en2 vreg vss bankcell lift=0
 xbank1 r1 en0 en1 en2 vreg vss bankcell lift=64f
 xbank2 r2 en0 en1 en2 vreg vss bankcell lift=0
@@ -80,4 +95,7 @@ xbank4 r4 en0 en1 en2 vreg vss bankcell lift=26.5f
 xbank5 r5 en0 en1 en2 vreg vss bankcell lift=0
 xbank6 r6 en0 en1 en2 vreg vss bankcell lift=64f
 xbank7 r7 en0 en1 en2 vreg vss bankcell lift=0
+
+* START-UP KICK
+xkick vreg r4 r5 vss ringkick
 .ends ring
