@@ -42,14 +42,16 @@ Cw_bot2 bot2 vss {0.15f*cscale*wscale}
 * KICK CELL
 * Rkick and Ckick hold the kick node behind VREG while the regulator comes up,
 * so the two pull-ups drive r4 and r5 high, the running state that the ring
-* bench sets by .ic, and let go as the node catches up (2 ns). Once VREG has
+* bench sets by .ic, and let go as the node catches up (5 ns). Once VREG has
 * settled their gates sit at VREG and only their drains load r4 and r5.
+* The node discharges into VREG at power-down with the same time constant, so a
+* restart within about 25 ns of it gets a weaker kick.
 .subckt ringkick vreg r4 r5 vss
 .param ad=7.3e-16 pd=5.4e-8
-Nkick4 r4 kick vreg vreg pmos_slvt l=20n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ 16 fins: twice the 8 that started seed 5 at ff, 105 C, 0.665 V
-Nkick5 r5 kick vreg vreg pmos_slvt l=20n nfin=16 asej={16*ad} adej={16*ad} psej={16*pd} pdej={16*pd} $ as above
+Nkick4 r4 kick vreg vreg pmos_slvt l=20n nfin=48 asej={48*ad} adej={48*ad} psej={48*pd} pdej={48*pd} $ 48 fins: no latch in 80 seeds at ff, 105 C, 0.665 V, where 32 fins left one
+Nkick5 r5 kick vreg vreg pmos_slvt l=20n nfin=48 asej={48*ad} adej={48*ad} psej={48*pd} pdej={48*pd} $ as above
 Rkick vreg kick {100k*rscale}
-Ckick kick vss {20f*cscale}
+Ckick kick vss {50f*cscale} $ 5 ns with Rkick: with a 2 ns lag, 32 fins let two of 80 seeds latch there, and one at 5 ns
 .ends ringkick
 
 .subckt ring vreg r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 vdd vss
