@@ -66,8 +66,8 @@ def own_copies(cells):
 
 
 def ring_start(level):
-    """The ring in its running mode."""
-    return f".ic v(r0)=0 v(r4)={level} v(r1)=0 v(r5)={level}\n"
+    """The ring in its running mode, with its start-up kick already let go."""
+    return f".ic v(r0)=0 v(r4)={level} v(r1)=0 v(r5)={level} v(xring.xkick.kick)={level}\n"
 
 
 def plates(level, band):

@@ -21,7 +21,8 @@ Nkeepn_n outp outn vss vss nmos_slvt l=20n nfin=40 asej={40*ad} adej={40*ad} pse
 * pumped below ground by the swing and turn its own switch back on. The hold
 * device is weak, so the plates take about 10 ns to settle after a band change.
 * Of the 64 fF fixed capacitor, lift returns to VREG and the rest to ground.
-.subckt bankcell node en0 en1 en2 vreg vss lift=0
+* Trim is left out where another device already loads the node.
+.subckt bankcell node en0 en1 en2 vreg vss lift=0 trim=0
 .param ad=7.3e-16 pd=5.4e-8
 Nhold0 bot0 en0 vreg vreg pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ weakest device: only sets the DC level of the plate
 Nhold1 bot1 en1 vreg vreg pmos_lvt l=40n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ as above
@@ -32,7 +33,7 @@ Nsw2 bot2 en2 vss vss nmos_slvt l=20n nfin=75 asej={75*ad} adej={75*ad} psej={75
 Cbank0 node bot0 {29f*cscale}
 Cbank1 node bot1 {66f*cscale}
 Cbank2 node bot2 {149f*cscale}
-Cfixed node vss {(64f - lift)*cscale}
+Cfixed node vss {(64f - lift - trim)*cscale}
 Clift node vreg {lift*cscale}
 Cw_bot0 bot0 vss {0.15f*cscale*wscale}
 Cw_bot1 bot1 vss {0.15f*cscale*wscale}
@@ -89,12 +90,14 @@ xstage4 r6 r2 r7 r3 vreg vss ringstage
 * degree spacing. Note that the sum that cancels the ripple is also the lift's
 * share of the running mode, so the balanced lift does not start the ring by
 * itself, and the kick below does.
+* r4 and r5 give up 1.6 fF, the drain capacitance of a kick device at tt, and
+* r4 takes it from its lift because that drain also returns to VREG.
 xbank0 r0 en0 en1 en2 vreg vss bankcell lift=0
 xbank1 r1 en0 en1 en2 vreg vss bankcell lift=64f
 xbank2 r2 en0 en1 en2 vreg vss bankcell lift=0
 xbank3 r3 en0 en1 en2 vreg vss bankcell lift=26.5f
-xbank4 r4 en0 en1 en2 vreg vss bankcell lift=26.5f
-xbank5 r5 en0 en1 en2 vreg vss bankcell lift=0
+xbank4 r4 en0 en1 en2 vreg vss bankcell lift=24.9f trim=1.6f
+xbank5 r5 en0 en1 en2 vreg vss bankcell lift=0 trim=1.6f
 xbank6 r6 en0 en1 en2 vreg vss bankcell lift=64f
 xbank7 r7 en0 en1 en2 vreg vss bankcell lift=0
 
