@@ -103,11 +103,12 @@ These came with the narrower control window (0.30 to 0.45 V), the regulator's no
 
 **Ring latched again at the fast-hot crossing with the balanced lift.** The ring bench at the fast-hot crossing on d801ee2 found seed 5 latched (r0 at 22 mV and r4 at 29 mV with VREG at 0.316 V, 2.36 mA through the ring, for the whole run), and the ring_startup row missed there. The balanced lift of the spacing fix (Output spacing, VREG ripple from the ring's start-up lift) had been run there only on the nominal ring and seed 20. Its share of the running mode is the sum over the nodes of each lift times its node's phase, which is the same sum that sets its ripple at the ring frequency. Cancelling the ripple therefore left the lift nothing to start the ring with. VREG comes up in about 1.5 ns, all nodes rise together, and near 0.25 V the offsets tip the ring into one of the two latched states before an oscillation can build. Start-up runs of the ring bench's own start-up function with the bench's draws (an uncommitted script, band 0 at VC = 0.30 V) found seeds 5, 42, 65, 70 and 76 of seeds 1 to 80 latched there.
 - Fix: a kick cell in the ring. Two PMOS pull-ups from VREG on r4 and r5, whose gates follow VREG through 100 kohm and 50 fF (5 ns), drive the ring toward the running state that the ring bench sets by .ic while VREG rises, and are off once it has settled. r4 and r5 lie three inverters apart on each eight-inverter path, so the pull is orthogonal to both latched states.
-- Sizes tried, on the same 80 seeds: 16 fins with a 2 ns lag started seed 5 but latched seed 12, 32 fins with 2 ns latched seeds 65 and 70, 32 fins with 5 ns latched seed 69, and 48 fins with 5 ns started all 80 (slowest 4.3 ns after the enable). The cell has 48 fins and 5 ns.
+- Sizes tried, on the same 80 seeds: 16 fins with a 2 ns lag started seed 5 but latched seed 12, 32 fins with 2 ns latched seeds 65 and 70, 32 fins with 5 ns latched seed 69, and 48 fins with 5 ns started all 80 (slowest 4.3 ns after the enable, also with the trim below).
+- The kick devices' drains (1.6 fF each at tt, from a ramp on one device) return to VREG. Without a trim the largest PH error at tt rose from 0.40 to 0.58 ps, so r4 and r5 now give up 1.6 fF of their fixed capacitor, r4 from its lift.
+- The spacing bench powers up from the ring's running state and times its first band 2 ns later, while the kick was still on. With the trim its search then stopped ("the ring does not speed up with VC"). Its start state now sets the kick node at VC, so the kick is let go from the start, as the ring bench's .ic start has it.
 - The kick cell's devices are drawn after the ring's stages and banks, so the ring bench's seeds keep every offset of the bias, regulator and ring, and only the taps' level shifters move. Seed 5 still latches with those draws when the kick's gates are tied to VREG, so the ringstart bench's seed 5 is the same case. It is added to the ring_startup_fast_hot row.
-- In the spacing bench the draws of the taps, switches and buffers move, and its worst seed became seed 13 at 7.05 ps. Run with every other device's offset kept from d801ee2 (an uncommitted copy of the bench), the worst seed is seed 7 at 8.45 ps against 8.43, and the sigma 3.01 / 3.29 ps against 3.04 / 3.28.
-- The drains load r4 and r5. At tt the nominal 0 to 90 degree error went from -0.18 / +0.18 ps to -0.05 / +0.06 ps, but the largest PH error rose from 0.40 to 0.58 ps (PH5 rising). The VREG ripple at the ring frequency at band 6 and VC = 0.378 V went from 0.11 to 0.16 mV, and the ring there slowed by 0.36% (uncommitted ring runs at tt). Trimming the fixed capacitors of r4 and r5 by the drain capacitance was not tried.
-- Runs at ae831ab: the ringstart bench at the fast-hot row's conditions (nominal, seeds 5 and 20, slowest 3.33 ns), the ring bench at tt, ss_hot, ff_cold and both temperature crossings (no failures, slowest 7.44, 7.02, 7.70, 3.95 and 15.28 ns), the spacing bench and the regulator bench at tt. Every ring row is met; the lock margin fell by 1.0 mV at ss_hot (23.88 mV) and by 0.6 mV at the slow-cold crossing (11.40 mV). The model, loop, spur, refstop and clockswitch benches, the spacing bench at ss_hot and ff_cold and the passive crossings were not run on it, and a restart soon after power-down, which meets a partly charged kick node, was not simulated.
+- In the spacing bench the draws of the taps, switches and buffers move, and its worst seed became seed 13 at 7.15 ps. Run with every other device's offset kept from d801ee2 (an uncommitted copy of the bench), the worst seed is seed 7 at 8.47 ps against 8.43, and the sigma 3.04 / 3.27 ps against 3.04 / 3.28.
+- Runs at 8716edf: the ringstart bench at the fast-hot row's conditions (nominal, seeds 5 and 20, slowest 3.33 ns), the ring bench at tt, ss_hot, ff_cold and both temperature crossings (no failures, slowest 7.43, 7.02, 7.69, 3.95 and 15.26 ns, every row met and within 0.2% or 0.07 mV of d801ee2 where both were measured), the spacing bench at tt (nominal 0 to 90 degree error -0.14 / +0.15 ps, largest PH error 0.44 ps) and the regulator bench at tt. The VREG ripple at the ring frequency at band 6 and VC = 0.378 V is 0.105 mV against 0.114 (uncommitted ring runs at tt). The model, loop, spur, refstop and clockswitch benches, the spacing bench at ss_hot and ff_cold and the passive crossings were not run on it. The loop, refstop and clockswitch decks power up from zero and now see the kick for the first 10 to 20 ns, which was not checked. A restart soon after power-down, which meets a partly charged kick node, was not simulated.
 
 **Mismatch repeated across instances.** An offset drawn on a subcircuit definition repeats in every instance of it, so the four ring stages, the eight bank cells and the four level shifters would have had identical offsets. The ring bench now gives every instance its own copy of its subcircuit before the offsets are drawn.
 
