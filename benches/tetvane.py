@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -511,15 +512,27 @@ def control_params(band, code, n=16):
     return values
 
 
+# Loop runs in parallel threads all need the receiver delay. It is run once per corner, under a lock,
+# because two runs in the one receiver folder let a thread read a wave file that the other was writing.
+RECEIVER_LOCK = threading.Lock()
+
+
 def receiver_delay(env):
-    """Reference source edge to the detector input, through the receiver with its loads."""
-    data = simulate(env, "receiver", "receiver.sp", "", 4e-9, ["time", "v(refsource)", "v(refo)"])
-    half = env["vdd"] / 2
-    source = measure.crossings(data["time"], data["v(refsource)"], half, "rise")
-    detector = measure.crossings(data["time"], data["v(refo)"], half, "rise")
-    if len(source) != 1 or len(detector) != 1:
-        raise BenchError(f"receiver run: {len(source)} source and {len(detector)} detector edges, one each expected")
-    return detector[0] - source[0], data["cpu_s"]
+    """Reference source edge to the detector input, through the receiver with its loads.
+
+    The second and later calls at a corner return the first call's delay and no CPU time.
+    """
+    with RECEIVER_LOCK:
+        if "receiver_delay_s" in env:
+            return env["receiver_delay_s"], 0.0
+        data = simulate(env, "receiver", "receiver.sp", "", 4e-9, ["time", "v(refsource)", "v(refo)"])
+        half = env["vdd"] / 2
+        source = measure.crossings(data["time"], data["v(refsource)"], half, "rise")
+        detector = measure.crossings(data["time"], data["v(refo)"], half, "rise")
+        if len(source) != 1 or len(detector) != 1:
+            raise BenchError(f"receiver run: {len(source)} source and {len(detector)} detector edges, one each expected")
+        env["receiver_delay_s"] = detector[0] - source[0]
+        return env["receiver_delay_s"], data["cpu_s"]
 
 
 def copy_files(env, folder, files):

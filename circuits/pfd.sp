@@ -9,7 +9,7 @@ Nurp2 xus qd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} p
 Nucp xu ref xus vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: as the recharge pair
 Nurn1 xu qd xum vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: reset path, the other side's q nearest xu
 Nurn2 xum qu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: reset path
-Nuyp yu xu vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: ends the up pulse, reset path, sized for the 5-fin up driver on yu
+Nuyp yu xu vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: ends the up pulse, reset path
 Nucn yu ref yus vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: pulls yu low on the ref edge
 Nuxn yus xu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: lower device of the same stack
 Nuqn qu yu vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: drives both reset stacks and the window logic
@@ -21,7 +21,7 @@ Ndrp2 xds qu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} p
 Ndcp xd fb xds vdd pmos_lvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ mirror of the reference side
 Ndrn1 xd qu xdm vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
 Ndrn2 xdm qd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
-Ndyp yd xd vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ mirror of the reference side
+Ndyp yd xd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
 Ndcn yd fb yds vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
 Ndxn yds xd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ mirror of the reference side
 Ndqn qd yd vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ mirror of the reference side
@@ -36,12 +36,12 @@ Npun pu yu vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pde
 Npup pu yu vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
 Npdn pd yd vss vss nmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
 Npdp pd yd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ as Npun
-Nupn up yu vss vss nmos_lvt l=20n nfin=5 asej={5*ad} adej={5*ad} psej={5*pd} pdej={5*pd} $ 5 fins: one stage from yu, into 12 switch fins and 1 fF, so it passes VDD/2 in lock with the wire loads doubled
-Nupp up yu vdd vdd pmos_lvt l=20n nfin=5 asej={5*ad} adej={5*ad} psej={5*pd} pdej={5*pd} $ as Nupn
+Nupn up yu vss vss nmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: one stage from yu, into 12 switch fins and 1 fF
+Nupp up yu vdd vdd pmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ as Nupn
 Nubn upb pu vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: full swing in lock into 12 switch fins and 1 fF
 Nubp upb pu vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ as Nubn
-Ndnn dn yd vss vss nmos_lvt l=20n nfin=5 asej={5*ad} adej={5*ad} psej={5*pd} pdej={5*pd} $ 5 fins: same as the up driver
-Ndnp dn yd vdd vdd pmos_lvt l=20n nfin=5 asej={5*ad} adej={5*ad} psej={5*pd} pdej={5*pd} $ 5 fins: same as the up driver
+Ndnn dn yd vss vss nmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: same as the up driver
+Ndnp dn yd vdd vdd pmos_lvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: same as the up driver
 Ndbn dnb pd vss vss nmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: as the upb driver, into 24 switch fins
 Ndbp dnb pd vdd vdd pmos_lvt l=20n nfin=6 asej={6*ad} adej={6*ad} psej={6*pd} pdej={6*pd} $ 6 fins: as the upb driver, into 24 switch fins
 

@@ -46,3 +46,47 @@ def test_mismatch_sigma():
     assert len(values) == 4000
     assert np.std(values) == pytest.approx(0.010, rel=0.05)
     assert abs(np.mean(values)) < 0.001
+
+
+# RECEIVER DELAY
+
+def receiver_wave(source_edge, detector_edges):
+    time = np.linspace(0, 4e-9, 4001)
+    detector = np.zeros_like(time)
+    for edge in detector_edges:
+        detector = np.maximum(detector, 0.7 * (time >= edge))
+    return {"time": time, "v(refsource)": 0.7 * (time >= source_edge), "v(refo)": detector, "cpu_s": 2.0}
+
+
+def test_receiver_delay_runs_once_a_corner(monkeypatch):
+    calls = []
+
+    def simulate(env, run, deck, stimulus, stop, names):
+        calls.append(run)
+        return receiver_wave(1.0e-9, [1.015e-9])
+
+    monkeypatch.setattr(tetvane, "simulate", simulate)
+    env = {"vdd": 0.7}
+    delay, cpu = tetvane.receiver_delay(env)
+    assert delay == pytest.approx(15e-12, abs=1.5e-12)
+    assert cpu == 2.0
+    again, cpu = tetvane.receiver_delay(env)
+    assert again == delay and cpu == 0.0
+    assert calls == ["receiver"]
+
+
+def test_receiver_delay_keeps_its_sign(monkeypatch):
+    monkeypatch.setattr(tetvane, "simulate", lambda *args: receiver_wave(2.0e-9, [1.97e-9]))
+    delay, _ = tetvane.receiver_delay({"vdd": 0.7})
+    assert delay == pytest.approx(-30e-12, abs=1.5e-12)
+
+
+def test_receiver_delay_needs_one_edge_each(monkeypatch):
+    def two_edges(*args):
+        wave = receiver_wave(1.0e-9, [1.02e-9])
+        wave["v(refo)"] = 0.7 * ((wave["time"] >= 1.02e-9) & (wave["time"] < 2e-9) | (wave["time"] >= 3e-9))
+        return wave
+
+    monkeypatch.setattr(tetvane, "simulate", two_edges)
+    with pytest.raises(tetvane.BenchError):
+        tetvane.receiver_delay({"vdd": 0.7})

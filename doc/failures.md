@@ -298,7 +298,7 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 
 **Pump hold at -40 C on tt devices with doubled loads (not a row's case).** `signoff sim` runs a row's own conditions at every corner it is asked for, so the pump bench at tt also runs pump_hold_leakage_slow_cold's -40 C case. With wscale = 2 that case's hold operating point does not converge at tt ("Transient op failed, timestep too small"); at ss_hot, the row's corner, and at ff_cold it converges (-0.044 and -0.089 nA). The row holds only at ss_hot, so nothing was changed; the wire-load table names the failed run.
 
-**Stronger up and dn drivers and a faster reset for the lock pulses with doubled loads.** The up and dn drivers rose from 3 to 5 fins, and with them the reset's pull-ups Nuyp and Ndyp from 4 to 6 fins (commit 613d533). Larger drivers alone lengthened the overlap timed at mid-swing beyond the row at ss_hot, because up and dn then reach VDD/2 sooner and leave it later, and because yu and yd carry the extra gate load in the reset loop. The switch gates themselves show how much of that was the measure. Before any change, upb and dnb were both below VDD/2 for 23.0 ps at ss_hot with wscale = 1 (16.7 at tt, 12.4 at ff_cold), while the row read 16.4 ps on the runts, and the 5-fin drivers alone added only 0.4 ps to the gates' overlap. The 6-fin pull-ups shorten the reset, so the gates' overlap fell to 20.4 ps at ss_hot (15.0 at tt, 11.2 at ff_cold). Wider reset stacks (Nurn1, Nurn2 and their mirror at 6 fins) shortened it further, but at 20 ps of error the later pulse, the narrowest the bench times, then stayed under VDD/2 at ss_hot with doubled loads. The pfd bench runs of each variant, on d801ee2 with the change applied:
+**Stronger up and dn drivers and a faster reset for the lock pulses with doubled loads (reverted).** The up and dn drivers rose from 3 to 5 fins, and with them the reset's pull-ups Nuyp and Ndyp from 4 to 6 fins (commit 613d533). Larger drivers alone lengthened the overlap timed at mid-swing beyond the row at ss_hot, because up and dn then reach VDD/2 sooner and leave it later, and because yu and yd carry the extra gate load in the reset loop. The switch gates themselves show how much of that was the measure. Before any change, upb and dnb were both below VDD/2 for 23.0 ps at ss_hot with wscale = 1 (16.7 at tt, 12.4 at ff_cold), while the row read 16.4 ps on the runts, and the 5-fin drivers alone added only 0.4 ps to the gates' overlap. The 6-fin pull-ups shorten the reset, so the gates' overlap fell to 20.4 ps at ss_hot (15.0 at tt, 11.2 at ff_cold). Wider reset stacks (Nurn1, Nurn2 and their mirror at 6 fins) shortened it further, but at 20 ps of error the later pulse, the narrowest the bench times, then stayed under VDD/2 at ss_hot with doubled loads. The pfd bench runs of each variant, on d801ee2 with the change applied:
 
 | variant | overlap at mid-swing, wscale 1, tt / ss_hot / ff_cold (ps) | upb and dnb both low, wscale 1, ss_hot (ps) | wscale 2 |
 |---|---|---|---|
@@ -309,6 +309,10 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 | the same with 6-fin reset stacks | 13.2 / 17.2 / 10.5 | 19.0 | no figure at ss_hot (-20 ps) |
 
 With the kept sizes and doubled loads, up and dn peak at 0.57 V at tt, 0.50 V at ss_hot and 0.65 V at ff_cold in lock (0.42, 0.36 and 0.50 V before), and the model bench meets every row at tt. At ss_hot it meets every row but lock_time_slow_cold, whose cold start at N = 16 never sets LOCK, as in the CI run of d801ee2 with wscale = 1. The thinnest pulse left is the later one at 20 ps of error, 5.2 ps wide at mid-swing at ss_hot with doubled loads. With wscale = 1, up now crosses VDD/2 3.1 to 3.9 ps ahead of upb's fall (0.4 ps ahead to 0.2 ps behind before), so the pump's Nupbuf opens a little before Nupvc closes. The benches with the pump in place show no cost at tt: the spur bench gives -105.1 dBc against -105.0 in the CI run of d801ee2, and the model bench's detector offset is -1.93 ps against -2.34. The loop bench was not run on this change, so its ten-cycle run at ff_cold with doubled loads is not yet shown to pass. The gates' overlap at ss_hot, 20.4 ps with wscale = 1 and 21.9 ps with wscale = 2, is still above the 20 ps that the row asks of up and dn.
+
+The loop bench at ss_hot and ff_cold was then run on the change (with the sequencer's trial close, commit 09bba67). At ff_cold the frequency-step agreement fell from 16.9% to 50.1% against at most 20: before the step the settling run sat at +0.6 ps where it had sat at -2.0 ps, and after the step its error peaked 11.4 ps above that level against the model's 14.7, where the two had peaked within 1 ps of each other before. The model's detector charge gain fell only from 110.8 to 107.8 uA, so the model no longer follows the detector near alignment, and the cause was not traced. The ss_hot run stopped on a garbled receiver wave file (below). The detector was put back to 3-fin drivers and 4-fin pull-ups, so the pfd, model and loop benches again give no figure with doubled loads at tt and ss_hot, and the case above stays open. Note that the pump's switch gates overlap for 23.0 ps at ss_hot in the design as it stands, longer than the 20 ps that the pfd_overlap row reads on up and dn (16.4 ps). The row is met as defined, and the spur, static phase error and model rows all include the gates' real timing.
+
+**Receiver delay run shared between threads.** The loop bench's phase-step and frequency-step runs start in two threads, and each first ran the receiver deck in the same folder, so one thread could read the wave file while the other was writing it. The loop bench at ss_hot stopped on it once ("receiver/wave.txt line 1720: 3 fields, header has 4"). The receiver delay is now run once a corner, under a lock, and the later calls reuse it.
 
 ## Logic flow
 
