@@ -159,6 +159,8 @@ The clamps take their levels from a divider of VDD, so they move with the supply
 | start-up runs without oscillation within 20 ns | 0 of 21 | 0 of 21 | 0 of 21 |
 | ring and regulator power at N = 16 (mW) | 2.06 | 1.82 | 2.36 |
 
+The ring starts from power-down with a kick. Two pull-ups from VREG onto r4 and r5, whose gates follow VREG through a 5 ns RC, drive the ring toward its running state while VREG comes up and are off once it has settled. Without them 5 of 80 seeds latched in a state with each stage's outputs equal at ff, 105 °C, 0.665 V, because each single-ended path is a loop of eight inverters. With the kick, 80 of 80 seeds start there (the ring bench's start-up run for seeds 1 to 80 at commits ae831ab and 8716edf), and the slowest of 21 start-up runs oscillates 7.43, 7.02 and 7.69 ns after the enable at tt, ss_hot and ff_cold (ring bench at commit 8716edf). The kick node discharges with the same 5 ns time constant, so a restart needs the regulator off for about 25 ns.
+
 ### Detector and receiver (pfd bench)
 
 | figure | tt | ss_hot | ff_cold |
