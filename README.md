@@ -33,41 +33,39 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
 
 ## Release status
 
-Every figure is from a schematic view (no layout exists on ASAP7 here), from the model, from the RTL or from the routed logic, and names its bench and corner. The limits are the specification's. The figures are from the CI run of commit dcc83d9 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF OPEN, every failed item on the pending list, and the four planted faults caught), unless a row names another run. A row in bold is open and stands in signoff/pending with its best figure and reason.
+Every figure is from a schematic view (no layout exists on ASAP7 here), from the model, from the RTL or from the routed logic, and names its bench and corner. The limits are the specification's. The figures are from the CI run of commit de5e7cf (`.ci/run` on a clean clone with an empty HOME: SIGNOFF OPEN, every failed item on the pending list, and the four planted faults caught), unless a row names another run. A row in bold is open and stands in signoff/pending with its best figure and reason.
 
 | row | limit | tt | ss_hot | ff_cold | run | view |
 |---|---|---|---|---|---|---|
 | range_low (slowest band at VC = 0.30 V) | at most 2.5 GHz | 0.864 | 0.757 | 0.993 | ring bench | schematic |
-| range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.72 | 5.01 | 9.14 | ring bench | schematic |
+| range_high (fastest band at VC = 0.45 V) | at least 4.0 GHz | 6.72 | 5.01 | 9.13 | ring bench | schematic |
 | band_overlap | at least 10% | 81.8 | 74.0 | 87.1 | ring bench | schematic |
 | lock_typical | locked | locked |  |  | loop bench, whole loop on transistors | schematic |
 | lock_corners | locked | locked | locked | locked | loop bench: tt whole loop; ss_hot and ff_cold the behavioural settling run and ten reference cycles on transistors | schematic |
-| static_phase_error, worst of 20 seeds | at most 15 ps | -2.65 | 2.89 | -3.26 | loop bench, the closed-loop figure moved by the worst seed's detector and pump offset | schematic |
+| static_phase_error, worst of 20 seeds | at most 15 ps | -2.76 | 2.90 | -3.25 | loop bench, the closed-loop figure moved by the worst seed's detector and pump offset | schematic |
 | power, 4.0 GHz, both outputs into 10 fF | at most 20 mW | 2.54 |  |  | loop bench, whole loop | schematic |
-| model_phase_step | at most 20% | 2.4 | 2.6 | 2.1 | loop bench: model against the run above at each corner | model and schematic |
-| model_frequency_step | at most 20% | 11.7 | 3.5 | 16.9 | loop bench, 0.1% reference frequency step | model and schematic |
-| bandwidth_low | at least 4 MHz | 6.94 | 5.65 | 9.62 | model bench, linear loop at every lock point the search can give | model |
-| bandwidth_high | at most 16 MHz | 8.06 | 8.08 | 13.56 | model bench | model |
+| model_phase_step | at most 20% | 2.5 | 2.6 | 2.1 | loop bench: model against the run above at each corner | model and schematic |
+| model_frequency_step | at most 20% | 11.7 | 3.5 | 16.8 | loop bench, 0.1% reference frequency step | model and schematic |
+| bandwidth_low | at least 4 MHz | 6.94 | 5.65 | 9.61 | model bench, linear loop at every lock point the search can give | model |
+| bandwidth_high | at most 16 MHz | 8.05 | 8.08 | 13.55 | model bench | model |
 | phase_margin | at least 50° | 62.7 | 62.4 | 60.5 | model bench | model |
 | jitter, 10 kHz to 125 MHz at 4.0 GHz (estimate) | at most 4 ps | 2.23 | 2.23 | 1.62 | model bench: ring sensitivity from charge kicks, .noise of each source, shaped by the loop | model and schematic |
 | jitter_stretch (stretch row) | at most 3 ps | 2.23 | 2.23 | 1.62 | model bench, same figure | model and schematic |
-| lock_time | at most 3 µs | 1.756 | 2.403 | 1.289 | model bench: the SystemVerilog logic in cocotb against the model, worst case | model |
+| lock_time | at most 3 µs | 1.757 | 2.403 | 1.253 | model bench: the SystemVerilog logic in cocotb against the model, worst case | model |
 | relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold | model |
 | hold_rail_margin | at least 100 mV | 278 | 189 | 290 | model bench, settled hold with the worst pump leakage | model |
-| **spacing_error, worst of 20 seeds** (open) | at most 4 ps | 8.43 | 8.02 | 8.93 | spacing bench | schematic |
+| **spacing_error, worst of 20 seeds** (open) | at most 4 ps | 7.15 | 6.12 | 8.54 | spacing bench | schematic |
 | runt_free, shortest output phase, share of 250 ps | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench, logic through d_cosim | schematic |
 | known_after_reset | 0 | 0 | 0 | 0 | clockswitch bench | schematic |
 | reference_stop | at least 100 mV | 274.2 | 184.8 | 287.9 | refstop bench, watchdog through d_cosim | schematic |
-| reference_spur (stretch row) | at most -35 dBc | -105.0 | -104.6 | -104.5 | spur bench, worst of nominal and 20 seeds (ff_cold: see below) | schematic |
+| reference_spur (stretch row) | at most -35 dBc | -105.0 | -104.6 | -104.5 | spur bench, worst of nominal and 20 seeds | schematic |
 | logic_bench, failed cases | 0 | 0 |  |  | logic bench, cocotb in Icarus against the model (tt) | RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL |
-| flow_setup, worst setup slack, slow and fast | at least 0 ns | +0.146 |  |  | flow bench, routed logic | routed logic |
+| flow_setup, worst setup slack, slow and fast | at least 0 ns | +0.142 |  |  | flow bench, routed logic | routed logic |
 | flow_hold, worst hold slack, slow and fast | at least 0 ns | +0.020 |  |  | flow bench | routed logic |
 | flow_routing, violations | 0 | 0 |  |  | flow bench | routed logic |
 
-The reference spur at ff_cold has no figure in that run: the spur bench's operating point for seed 17 did not converge there after the IBIAS switch became slvt. With a starting guess for IBIAS and vbn in the deck, the spur bench at ff_cold at commit 489e6d1 gives -104.5 dBc. The row is a stretch row and gates nothing.
-
-**Spacing is out of reach without a correction loop.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 8.43, 8.02 and 8.93 ps at tt, ss_hot and ff_cold, against at most 4, with a sigma of 2.8 to 3.4 ps against the architecture's 1.2. Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five attempts are recorded in doc/failures.md (the ring's alternating start-up lift, kept; differential tap inputs, stronger keepers, a feed-forward ring and AC-coupled taps, reverted). The best, differential tap inputs, gave 7.23, 6.39 and 8.01 ps but let a seed's ring latch at start-up at ss_hot. In every variant the ring alone gives 1.5 to 2.5 ps sigma, and its lock voltage cannot rise, because the worst seed's fastest band reaches only 4.32 GHz at ss_hot. The row needs a correction loop on the 0 to 90 degree spacing with a detector good to about 0.5 ps. The specification names a duty-cycle corrector on the 90 degree output as later work, and no correction loop is part of this release.
+**Spacing is out of reach without a correction loop.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 7.15, 6.12 and 8.54 ps at tt, ss_hot and ff_cold, against at most 4, with a sigma of 2.8 to 3.4 ps against the architecture's 1.2. These seeds differ from earlier runs' (8.43, 8.02 and 8.93 ps in the CI run of dcc83d9), because the ring's start-up kick added devices and so moved the offset draws of the taps, switches and buffers. With every earlier offset kept, the worst seed at tt is 8.47 ps (spacing bench at commit 8716edf). Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five attempts are recorded in doc/failures.md (the ring's alternating start-up lift, kept; differential tap inputs, stronger keepers, a feed-forward ring and AC-coupled taps, reverted). The best, differential tap inputs, gave 7.23, 6.39 and 8.01 ps but let a seed's ring latch at start-up at ss_hot. In every variant the ring alone gives 1.5 to 2.5 ps sigma, and its lock voltage cannot rise, because the worst seed's fastest band reaches only 4.32 GHz at ss_hot. The row needs a correction loop on the 0 to 90 degree spacing with a detector good to about 0.5 ps. The specification names a duty-cycle corrector on the 90 degree output as later work, and no correction loop is part of this release.
 
 The project's own rows hold the budgets that the rows above rest on:
 
@@ -85,23 +83,23 @@ The project's own rows hold the budgets that the rows above rest on:
 | preset leakage, preset off | within 5 nA | -0.32 | -0.28 | -0.44 | preset bench |
 | clamp margin to VDD / to ground, 10 nA forced | at least 100 mV | 188 / 274 | 184 / 262 | 194 / 287 | preset bench |
 | regulator input noise, 1 to 125 MHz | at most 4.3 nV/√Hz | 2.75 | 3.57 | 2.13 | regulator bench |
-| regulator bandwidth / phase margin | at least 150 MHz / 60° | 456 / 89.2 | 300 / 90.5 | 664 / 87.6 | regulator bench |
-| regulator drop-out | at most 215 mV | 127 | 171 | 100 | regulator bench |
-| ring range, worst of 20 seeds (low / high) | at most 2.5 / at least 4.0 GHz | 1.04 / 5.70 | 0.87 / 4.32 | 1.26 / 7.62 | ring bench |
+| regulator bandwidth / phase margin | at least 150 MHz / 60° | 456 / 89.2 | 300 / 90.5 | 664 / 87.7 | regulator bench |
+| regulator drop-out | at most 215 mV | 126 | 171 | 100 | regulator bench |
+| ring range, worst of 20 seeds (low / high) | at most 2.5 / at least 4.0 GHz | 1.04 / 5.70 | 0.87 / 4.32 | 1.26 / 7.61 | ring bench |
 | band overlap, worst seed | at least 10% | 79.3 | 71.1 | 84.7 | ring bench |
 | regulator offset σ over 20 seeds | at most 18 mV | 15.7 | 15.9 | 15.6 | ring bench |
-| lock margin to the window | at least 0 mV | 48.3 | 24.9 | 54.6 | ring bench |
+| lock margin to the window | at least 0 mV | 48.2 | 24.9 | 54.6 | ring bench |
 | ring start-up failures (nominal and 20 seeds) | 0 | 0 | 0 | 0 | ring bench |
-| PH edge error without mismatch (equal tap loads) | at most 1 ps | 0.40 | 0.38 | 0.54 | spacing bench |
-| ring start-up failures at ff, 105 °C, 0.665 V (nominal and seed 20) | 0 | | | 0 | ringstart bench (the fast-hot crossing) |
+| PH edge error without mismatch (equal tap loads) | at most 1 ps | 0.44 | 0.40 | 0.46 | spacing bench |
+| ring start-up failures at ff, 105 °C, 0.665 V (nominal, seeds 5 and 20) | 0 | | | 0 | ringstart bench (the fast-hot crossing) |
 | preset leakage at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.22 | | preset bench at that crossing |
 | preset leakage at ff, 105 °C, 0.665 V (fast-hot crossing) | within 5 nA | | | 0.63 | preset bench at that crossing |
 | pump leakage in hold at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.04 | | pump bench at that crossing |
 | IBIAS pin headroom at ss, -40 °C (slow-cold crossing) | at least 100 mV | | 295 | | pump bench at that crossing |
-| **pump gm/I at ff, -40 °C with rscale 1.2, cscale 1.1** (fast-passive crossing, open) | at most 8.5 /V | | | 10.29 | pump bench at that crossing |
+| **pump gm/I at ff, -40 °C with rscale 1.2, cscale 1.1** (fast-passive crossing, open, two attempts) | at most 8.5 /V | | | 10.29 | pump bench at that crossing |
 | bandwidth, smallest, at ss, 105 °C with rscale 0.8, cscale 0.9 (slow-passive crossing) | at least 4 MHz | | 4.23 | | model bench at that crossing |
 | phase margin, smallest, at the slow-passive crossing | at least 50° | | 54.6 | | model bench at that crossing |
-| **lock time at ss, -40 °C** (slow-cold crossing, open) | at most 3 µs | | no figure | | model bench at that crossing: the cold start at N = 16 ends in CAL_FAIL |
+| lock time at ss, -40 °C (slow-cold crossing) | at most 3 µs | | 2.792 | | model bench at that crossing, the logic against the model |
 
 **Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure of those first runs. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the pump's gm/I at the fast-passive crossing (10.29 /V, open, one attempt recorded) and the lock time at the slow-cold crossing (open: the cold start at N = 16 ends in CAL_FAIL there, because band 7 counts 24 at the preset level against the sequencer's lower limit of 25, one attempt recorded). The ring and output runs at the crossings predate the ring's alternating start-up lift, the clock switch's delayed enable clear and the matched tap loads, and were not repeated.
 
@@ -129,19 +127,19 @@ The loop bench first finds the band and control voltage that give 4.0 GHz at N =
 
 ![Lock transient](doc/lock_tt.png)
 
-| figure (loop bench, tt, schematic, CI run of dcc83d9) | value |
+| figure (loop bench, tt, schematic, CI run of de5e7cf) | value |
 |---|---|
 | settling to within 5 ps of the final error | 48 ns |
-| static phase error, nominal (last 20 cycles before the frequency step) | 0.02 ps |
-| detector and pump offset of the 20 seeds, σ / worst shift | 1.03 ps / -2.68 ps |
-| static phase error, worst seed | -2.65 ps |
+| static phase error, nominal (last 20 cycles before the frequency step) | -0.08 ps |
+| detector and pump offset of the 20 seeds, σ / worst shift | 1.02 ps / -2.68 ps |
+| static phase error, worst seed | -2.76 ps |
 | power, both outputs into 10 fF | 2.54 mW |
-| CPU time of the phase-step run | 7.8 min |
-| CPU time of the frequency-step run | 9.8 min |
-| CPU time of the lock-voltage search on the whole deck | 3.8 min |
-| CPU time of the bench, block runs and the 20 offset seeds included | 26.2 min |
+| CPU time of the phase-step run | 8.6 min |
+| CPU time of the frequency-step run | 10.0 min |
+| CPU time of the lock-voltage search on the whole deck | 3.7 min |
+| CPU time of the bench, block runs and the 20 offset seeds included | 26.6 min |
 
-The phase-step run costs 7.8 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. Its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +5 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The plot is drawn by doc/plots.py from that run.
+The phase-step run costs 8.6 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. Its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +5 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The plot is drawn by doc/plots.py from that run.
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
 
@@ -198,11 +196,11 @@ REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5)
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of dcc83d9 took 37 minutes of wall time on 8 cores and 155 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 25.5 minutes of wall time and the four planted faults 10.5. By the CPU figures that the benches print, the loop bench took 49.2 minutes (26.2 at tt, 10.7 at ss_hot, 12.3 at ff_cold), the model bench 14.2 at the three corners and 3.5 at the slow-passive crossing (its run at the slow-cold crossing stops at CAL_FAIL and prints no CPU figure), the clockswitch bench 10.6, the spacing bench 8.2, the spur bench 6.1 at tt and ss_hot (it stopped at ff_cold, as the release status says), the flow bench 6.3 and the refstop bench 5.9; the ring bench, the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. The CI run of ac6a91a, whose benches differ only in the spur deck's starting guess, gave every figure the same and the spur at ff_cold as well, in 43 minutes of wall time and 190 CPU minutes; on the same machine with nothing else running, each bench's own CPU figures came out 20 to 45% higher than in the run of dcc83d9, so the CPU time of a whole run varies by that much from run to run. A 2-core machine was not tried. By these runs' figures, 155 to 190 CPU minutes are about 78 to 95 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
+`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of de5e7cf took 34 minutes of wall time on 8 cores and 150 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 25.6 minutes of wall time and the four planted faults 8.0. By the CPU figures that the benches print, the loop bench took 50.5 minutes (26.6 at tt, 11.0 at ss_hot, 12.9 at ff_cold), the model bench 15.4 at the three corners and 8.2 at the slow-passive and slow-cold crossings, the ring bench 12.3, the spur bench 10.0, the spacing bench 8.9, the clockswitch bench 8.8, the flow bench 6.0 and the refstop bench 5.5; the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. Earlier runs of nearly the same benches took 155 to 190 CPU minutes (CI runs of dcc83d9 and ac6a91a): on the same machine with nothing else running, each bench's own CPU figures varied by 20 to 45% from run to run. A 2-core machine was not tried. By these runs' figures, 150 to 190 CPU minutes are about 75 to 95 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
 ### Planted faults
 
-Four slips that a designer could make are kept as patches in tests/faults/, and `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail. Each patch's first lines say that it is a deliberate test bug. In the CI run of dcc83d9 all four were caught (faults: 4 of 4 items passed, 631 s). The figures below are from the runs made when each fault was written.
+Four slips that a designer could make are kept as patches in tests/faults/, and `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail. Each patch's first lines say that it is a deliberate test bug. In the CI run of de5e7cf all four were caught (faults: 4 of 4 items passed, 481 s). The figures below are from the runs made when each fault was written.
 
 | fault | what the patch changes | row that must fail | figure with the fault (run) |
 |---|---|---|---|
