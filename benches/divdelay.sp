@@ -67,7 +67,8 @@ Cw_d2 d2 0 {1f*cscale*wscale}
 Cw_fb fb 0 {1f*cscale*wscale}
 Cw_restart restart 0 {1f*cscale*wscale}
 
-.ic v(r0)=0 v(r4)={vlevel} v(r1)=0 v(r5)={vlevel}
+* the ring's start-up kick starts let go, as in a ring that runs
+.ic v(r0)=0 v(r4)={vlevel} v(r1)=0 v(r5)={vlevel} v(xring.xkick.kick)={vlevel}
 .tran 1p {tstop} 0 {tmax} uic
 .control
 run

@@ -94,8 +94,10 @@ Cack90ref ack90ref 0 0.5f
 
 * PRESET STATE
 * VC and C1 start at this corner's lock voltage, and the ring is given a
-* running state to start from.
+* running state to start from. The ring's start-up kick starts let go, since
+* it would otherwise pull r4 and r5 for the first 10 ns of a ring that runs.
 .ic v(xdut.vc)={vlock} v(xdut.vc1)={vlock} v(xdut.r0)=0 v(xdut.r4)={vlock} v(xdut.r1)=0 v(xdut.r5)={vlock}
++ v(xdut.xring.xkick.kick)={vlock}
 
 .save v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) v(xdut.up) v(dn) i(bdd)
 .tran 1p {tstop} 0 {tmax} uic

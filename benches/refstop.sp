@@ -196,8 +196,10 @@ Cfb fb 0 0.5f
 Crefo refo 0 0.5f
 
 * LOCK STATE
-* VC and C1 start at the lock voltage and the ring in a running state.
+* VC and C1 start at the lock voltage and the ring in a running state, with
+* its start-up kick let go.
 .ic v(xdut.vc)={vlock} v(xdut.vc1)={vlock} v(xdut.r0)=0 v(xdut.r4)={vlock} v(xdut.r1)=0 v(xdut.r5)={vlock}
++ v(xdut.xring.xkick.kick)={vlock}
 
 .tran 1p {tstop} 0 {tmax} uic
 .control
