@@ -314,7 +314,7 @@ The loop bench at ss_hot and ff_cold was then run on the change (with the sequen
 
 **Receiver delay run shared between threads.** The loop bench's phase-step and frequency-step runs start in two threads, and each first ran the receiver deck in the same folder, so one thread could read the wave file while the other was writing it. The loop bench at ss_hot stopped on it once ("receiver/wave.txt line 1720: 3 fields, header has 4"). The receiver delay is now run once a corner, under a lock, and the later calls reuse it.
 
-**Start-up kick in decks that start in lock.** The loop, refstop and divider-delay decks start from zero (uic) with the ring given a running state, and their kick node started at 0 V, so the kick pulled r4 and r5 for the first 10 ns of a ring that was already running. In the CI run of de5e7cf the refstop bench's three locked edges drifted from -2.4 to -34.9 ps at ss_hot (-2.9 to -5.2 ps before the kick), although the row was unchanged. These decks now start the kick node at the lock level, as the spacing bench does, and the refstop bench at ss_hot gives -2.7 to -5.3 ps again (184.8 mV, commit 4b0c1f6 of this fix). The whole transistor loop of `make wireload` (benches/wholeloop.toml) had not listed the switch load cell since the tap loads were matched, so its runs stopped at the netlist; the cell is now listed.
+**Start-up kick in decks that start in lock.** The loop, refstop and divider-delay decks start from zero (uic) with the ring given a running state, and their kick node started at 0 V, so the kick pulled r4 and r5 for the first 10 ns of a ring that was already running. In the CI run of de5e7cf the refstop bench's three locked edges drifted from -2.4 to -34.9 ps at ss_hot (-2.9 to -5.2 ps before the kick), although the row was unchanged. These decks now start the kick node at the lock level, as the spacing bench does, and the refstop bench at ss_hot gives -2.7 to -5.3 ps again (184.8 mV, refstop bench on the deck of commit 5d37c93). The whole transistor loop of `make wireload` (benches/wholeloop.toml) had not listed the switch load cell since the tap loads were matched, so its runs stopped at the netlist; the cell is now listed.
 
 ## Logic flow
 
