@@ -65,7 +65,7 @@ Every figure is from a schematic view (no layout exists on ASAP7 here), from the
 | flow_hold, worst hold slack, slow and fast | at least 0 ns | +0.020 |  |  | flow bench | routed logic |
 | flow_routing, violations | 0 | 0 |  |  | flow bench | routed logic |
 
-**Spacing is out of reach without a correction loop.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 7.15, 6.12 and 8.54 ps at tt, ss_hot and ff_cold, against at most 4, with a sigma of 2.8 to 3.4 ps against the architecture's 1.2. These seeds differ from earlier runs' (8.43, 8.02 and 8.93 ps in the CI run of dcc83d9), because the ring's start-up kick added devices and so moved the offset draws of the taps, switches and buffers. With every earlier offset kept, the worst seed at tt is 8.47 ps (spacing bench at commit 8716edf). Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five attempts are recorded in doc/failures.md (the ring's alternating start-up lift, kept; differential tap inputs, stronger keepers, a feed-forward ring and AC-coupled taps, reverted). The best, differential tap inputs, gave 7.23, 6.39 and 8.01 ps but let a seed's ring latch at start-up at ss_hot. In every variant the ring alone gives 1.5 to 2.5 ps sigma, and its lock voltage cannot rise, because the worst seed's fastest band reaches only 4.32 GHz at ss_hot. The row needs a correction loop on the 0 to 90 degree spacing with a detector good to about 0.5 ps. The specification names a duty-cycle corrector on the 90 degree output as later work, and no correction loop is part of this release.
+**Spacing is out of reach without a correction loop.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 7.15, 6.12 and 8.54 ps at tt, ss_hot and ff_cold, against at most 4, with a sigma of 2.1 to 3.6 ps against the architecture's 1.2. These seeds differ from earlier runs' (8.43, 8.02 and 8.93 ps in the CI run of dcc83d9), because the ring's start-up kick added devices and so moved the offset draws of the taps, switches and buffers. With every earlier offset kept, the worst seed at tt is 8.47 ps (spacing bench at commit 8716edf). Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five attempts are recorded in doc/failures.md (the ring's alternating start-up lift, kept; differential tap inputs, stronger keepers, a feed-forward ring and AC-coupled taps, reverted). The best, differential tap inputs, gave 7.23, 6.39 and 8.01 ps but let a seed's ring latch at start-up at ss_hot. In every variant the ring alone gives 1.5 to 2.5 ps sigma, and its lock voltage cannot rise, because the worst seed's fastest band reaches only 4.32 GHz at ss_hot. The row needs a correction loop on the 0 to 90 degree spacing with a detector good to about 0.5 ps. The specification names a duty-cycle corrector on the 90 degree output as later work, and no correction loop is part of this release.
 
 The project's own rows hold the budgets that the rows above rest on:
 

@@ -262,15 +262,15 @@ The outputs bench was run again at tt on the switch with the delayed enable clea
 
 The spacing bench runs the ring, the taps, both clock switches and output buffers and the eight phase gates at 4.0 GHz, at 200 steps a cycle, without mismatch and with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers. Every tap carries the same clock loads as in the top level: the six taps without a clock switch carry a copy of its tap-pin gates (circuits/switchload.sp) and the 0 and 90 degree taps a copy of the prescaler's clock load.
 
-| figure (spacing bench, CI run of dcc83d9) | tt | ss_hot | ff_cold |
+| figure (spacing bench, CI run of de5e7cf) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and VC | 6, 0.378 V | 7, 0.386 V | 5, 0.373 V |
-| 0 to 90 degree error without mismatch, rising / falling edges (ps) | -0.18 / 0.18 | -0.14 / 0.10 | -0.29 / 0.36 |
-| largest PH edge error without mismatch (ps), ph_spacing, at most 1 | 0.40 | 0.38 | 0.54 |
-| sigma of the 0 to 90 degree error over 20 seeds, rising / falling (ps) | 3.04 / 3.28 | 2.77 / 3.26 | 3.40 / 3.35 |
-| worst of 20 seeds (ps), spacing_error, at most 4 | 8.43 (open) | 8.02 (open) | 8.93 (open) |
+| 0 to 90 degree error without mismatch, rising / falling edges (ps) | -0.14 / 0.15 | -0.10 / 0.08 | -0.24 / 0.30 |
+| largest PH edge error without mismatch (ps), ph_spacing, at most 1 | 0.44 | 0.40 | 0.46 |
+| sigma of the 0 to 90 degree error over 20 seeds, rising / falling (ps) | 2.51 / 3.32 | 2.06 / 3.10 | 3.00 / 3.59 |
+| worst of 20 seeds (ps), spacing_error, at most 4 | 7.15 (open) | 6.12 (open) | 8.54 (open) |
 
-The worst seed misses the specification's 4 ps at every corner, and the row is open. Moving each device by 10 mV in turn at tt shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five changes were tried and are recorded in the design failures. Differential tap inputs gave the lowest figures (7.23, 6.39 and 8.01 ps) but let one seed's ring latch at start-up at ss_hot, and stronger keepers, a feed-forward ring and AC-coupled taps gave no gain that held. In every variant the ring alone gives 1.5 to 2.5 ps sigma at tt, and the ring's lock voltage cannot rise because the worst seed's fastest band reaches only 4.32 GHz at ss_hot, so the row needs a correction loop on the 0 to 90 degree spacing.
+The worst seed misses the specification's 4 ps at every corner, and the row is open. The seeds' offsets on the taps, switches and buffers differ from those of earlier runs (8.43, 8.02 and 8.93 ps in the CI run of dcc83d9), because the ring's start-up kick added devices ahead of them in the draw. With every earlier offset kept, the worst seed at tt is 8.47 ps (spacing bench at commit 8716edf). Moving each device by 10 mV in turn at tt shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five changes were tried and are recorded in the design failures. Differential tap inputs gave the lowest figures (7.23, 6.39 and 8.01 ps) but let one seed's ring latch at start-up at ss_hot, and stronger keepers, a feed-forward ring and AC-coupled taps gave no gain that held. In every variant the ring alone gives 1.5 to 2.5 ps sigma at tt, and the ring's lock voltage cannot rise because the worst seed's fastest band reaches only 4.32 GHz at ss_hot, so the row needs a correction loop on the 0 to 90 degree spacing.
 
 ### Mode changes on transistors (clockswitch bench)
 
