@@ -292,14 +292,14 @@ The shortest phase is an ordinary high phase of a PH output. RST_N with the taps
 
 The logic is placed and routed with OpenROAD-flow-scripts on the asap7 RVT library (flow/). It is synthesised at the slow corner and repaired and timed at the slow (0.63 V, 100 °C) and fast (0.77 V, 25 °C) corners together, with 5% early and late derates. ref is timed at 250 MHz and fb at 1 GHz with a 40% high time, above its fastest rate during the band search. Signals that cross between ref and fb, and the asynchronous inputs from the macro, are bounded at fb's high time (400 ps) with no hold check, because each side samples the other on its own falling edge. The register port and every output are given 30% of the reference period outside the logic.
 
-| figure (flow bench, CI run of dcc83d9) | value |
+| figure (flow bench, CI run of de5e7cf) | value |
 |---|---|
-| cells, without fill and tap cells | 1,668 |
-| worst setup slack | +0.146 ns (slow corner; +0.281 ns at the fast corner) |
+| cells, without fill and tap cells | 1,685 |
+| worst setup slack | +0.142 ns (slow corner; +0.282 ns at the fast corner) |
 | worst hold slack | +0.020 ns (fast corner; +0.057 ns at the slow corner) |
 | routing and antenna violations | 0 |
-| power, slow corner, fb at 1 GHz, input activity 0.1 | 0.179 mW |
-| CPU time of the flow | 6.3 min |
+| power, slow corner, fb at 1 GHz, input activity 0.1 | 0.203 mW |
+| CPU time of the flow | 6.0 min |
 
 In the flow bench's run at commit df609a3, before the code table changed, the logic held 1,656 cells (226 flip-flops, 227 tie cells and 81 repair buffers) on 218 um² of cells in a 471 um² core (a 25.9 um square die), and its worst setup path ran from LOR to REG_RDATA[7] against the 400 ps crossing bound.
 

@@ -56,15 +56,15 @@ CLK0, CLK90 and PH[7:0] stay low until LOCK is first set, and then start through
 
 When the chosen band counts 18 to 24, which only the slower corners can reach from the preset level, the loop is closed on trial. LOCK then follows as usual, or CAL_FAIL is set 512 cycles after the preset was released, about 2.9 µs from the start write.
 
-The model bench runs this sequence with the SystemVerilog logic in cocotb against the loop model, and gives these times from the start write to LOCK (CI run of dcc83d9, model view):
+The model bench runs this sequence with the SystemVerilog logic in cocotb against the loop model, and gives these times from the start write to LOCK (CI run of de5e7cf, model view). The last column is the slow-cold crossing (ss, -40 °C, 0.665 V), where the cold start at N = 16 closes band 7 on trial and locks.
 
-| case | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| cold start, N = 10 | 1.573 µs | 1.757 µs | 1.289 µs |
-| cold start, N = 16 | 1.357 µs | 1.769 µs | 1.261 µs |
-| target at the low end of a band | 1.756 µs | 2.403 µs | 1.195 µs |
-| target at the high end of a band | 1.698 µs | 2.324 µs | 1.155 µs |
-| relock after a reference loss in hold | 0.48 µs | 0.48 µs | 0.48 µs |
+| case | tt | ss_hot | ff_cold | ss, -40 °C |
+|---|---|---|---|---|
+| cold start, N = 10 | 1.577 µs | 1.757 µs | 1.253 µs | 1.585 µs |
+| cold start, N = 16 | 1.337 µs | 1.769 µs | 1.249 µs | 1.905 µs |
+| target at the low end of a band | 1.757 µs | 2.403 µs | 1.196 µs | 2.792 µs |
+| target at the high end of a band | 1.699 µs | 2.324 µs | 1.153 µs | 2.695 µs |
+| relock after a reference loss in hold | 0.48 µs | 0.48 µs | 0.48 µs | 0.48 µs |
 
 ## Changing N or the mode
 
