@@ -221,15 +221,15 @@ The estimate leaves out the reference source's own jitter, the output path from 
 
 The detector, pump and bias run on transistors into the netlist's filter and the regulator at each corner's N = 16 lock point, with the ring's current and slope standing in as the regulator's load. The feedback edge is placed where the pump puts no net charge on VC. The 250 MHz component of the ripple on VC is taken over two settled cycles and turned into a spur by narrow-band FM through the ring's gain there, 20·log10(Kvco·A/(2·fref)). The bench runs without mismatch and with each of the 20 seeds of 10 mV threshold offset on every device of the detector, pump and bias.
 
-| figure (spur bench; tt and ss_hot from the CI run of dcc83d9, ff_cold from the bench at commit 489e6d1) | tt | ss_hot | ff_cold |
+| figure (spur bench, CI run of de5e7cf) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, VC and pump code | 6, 0.3787 V, 12 | 7, 0.386 V, 18 | 4, 0.3963 V, 14 |
+| band, VC and pump code | 6, 0.3788 V, 12 | 7, 0.386 V, 18 | 4, 0.3964 V, 14 |
 | reference spur, worst of nominal and 20 seeds (dBc) | -105.0 | -104.6 | -104.5 |
 | reference spur, nominal (dBc) | -107.1 | -108.0 | -106.5 |
 | 250 MHz ripple on VC, worst seed / nominal (uV) | 0.126 / 0.098 | 0.181 / 0.123 | 0.120 / 0.095 |
 | oscillator gain at the lock point (GHz/V) | 22.4 | 16.2 | 24.8 |
 
-The spur covers the detector and pump only. The preset block on VC, the ring on transistors, the dividers and any coupling from the supply, the substrate or the ring are not in the deck. The ripple figure is good to about 0.015 uV, about 1 dB at ff_cold. In the CI run of dcc83d9 the bench at ff_cold found no operating point for seed 17, whose bias node needed a starting guess once the IBIAS switch became slvt; the deck has given it one since commit 489e6d1.
+The spur covers the detector and pump only. The preset block on VC, the ring on transistors, the dividers and any coupling from the supply, the substrate or the ring are not in the deck. The ripple figure is good to about 0.015 uV, about 1 dB at ff_cold.
 
 ### Reference stop (refstop bench)
 
