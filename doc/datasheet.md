@@ -221,15 +221,15 @@ The estimate leaves out the reference source's own jitter, the output path from 
 
 The detector, pump and bias run on transistors into the netlist's filter and the regulator at each corner's N = 16 lock point, with the ring's current and slope standing in as the regulator's load. The feedback edge is placed where the pump puts no net charge on VC. The 250 MHz component of the ripple on VC is taken over two settled cycles and turned into a spur by narrow-band FM through the ring's gain there, 20·log10(Kvco·A/(2·fref)). The bench runs without mismatch and with each of the 20 seeds of 10 mV threshold offset on every device of the detector, pump and bias.
 
-| figure (spur bench; tt and ss_hot from the CI run of dcc83d9, ff_cold from the bench at commit 489e6d1) | tt | ss_hot | ff_cold |
+| figure (spur bench, CI run of de5e7cf) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, VC and pump code | 6, 0.3787 V, 12 | 7, 0.386 V, 18 | 4, 0.3963 V, 14 |
+| band, VC and pump code | 6, 0.3788 V, 12 | 7, 0.386 V, 18 | 4, 0.3964 V, 14 |
 | reference spur, worst of nominal and 20 seeds (dBc) | -105.0 | -104.6 | -104.5 |
 | reference spur, nominal (dBc) | -107.1 | -108.0 | -106.5 |
 | 250 MHz ripple on VC, worst seed / nominal (uV) | 0.126 / 0.098 | 0.181 / 0.123 | 0.120 / 0.095 |
 | oscillator gain at the lock point (GHz/V) | 22.4 | 16.2 | 24.8 |
 
-The spur covers the detector and pump only. The preset block on VC, the ring on transistors, the dividers and any coupling from the supply, the substrate or the ring are not in the deck. The ripple figure is good to about 0.015 uV, about 1 dB at ff_cold. In the CI run of dcc83d9 the bench at ff_cold found no operating point for seed 17, whose bias node needed a starting guess once the IBIAS switch became slvt; the deck has given it one since commit 489e6d1.
+The spur covers the detector and pump only. The preset block on VC, the ring on transistors, the dividers and any coupling from the supply, the substrate or the ring are not in the deck. The ripple figure is good to about 0.015 uV, about 1 dB at ff_cold.
 
 ### Reference stop (refstop bench)
 
@@ -262,15 +262,15 @@ The outputs bench was run again at tt on the switch with the delayed enable clea
 
 The spacing bench runs the ring, the taps, both clock switches and output buffers and the eight phase gates at 4.0 GHz, at 200 steps a cycle, without mismatch and with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers. Every tap carries the same clock loads as in the top level: the six taps without a clock switch carry a copy of its tap-pin gates (circuits/switchload.sp) and the 0 and 90 degree taps a copy of the prescaler's clock load.
 
-| figure (spacing bench, CI run of dcc83d9) | tt | ss_hot | ff_cold |
+| figure (spacing bench, CI run of de5e7cf) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and VC | 6, 0.378 V | 7, 0.386 V | 5, 0.373 V |
-| 0 to 90 degree error without mismatch, rising / falling edges (ps) | -0.18 / 0.18 | -0.14 / 0.10 | -0.29 / 0.36 |
-| largest PH edge error without mismatch (ps), ph_spacing, at most 1 | 0.40 | 0.38 | 0.54 |
-| sigma of the 0 to 90 degree error over 20 seeds, rising / falling (ps) | 3.04 / 3.28 | 2.77 / 3.26 | 3.40 / 3.35 |
-| worst of 20 seeds (ps), spacing_error, at most 4 | 8.43 (open) | 8.02 (open) | 8.93 (open) |
+| 0 to 90 degree error without mismatch, rising / falling edges (ps) | -0.14 / 0.15 | -0.10 / 0.08 | -0.24 / 0.30 |
+| largest PH edge error without mismatch (ps), ph_spacing, at most 1 | 0.44 | 0.40 | 0.46 |
+| sigma of the 0 to 90 degree error over 20 seeds, rising / falling (ps) | 2.51 / 3.32 | 2.06 / 3.10 | 3.00 / 3.59 |
+| worst of 20 seeds (ps), spacing_error, at most 4 | 7.15 (open) | 6.12 (open) | 8.54 (open) |
 
-The worst seed misses the specification's 4 ps at every corner, and the row is open. Moving each device by 10 mV in turn at tt shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five changes were tried and are recorded in the design failures. Differential tap inputs gave the lowest figures (7.23, 6.39 and 8.01 ps) but let one seed's ring latch at start-up at ss_hot, and stronger keepers, a feed-forward ring and AC-coupled taps gave no gain that held. In every variant the ring alone gives 1.5 to 2.5 ps sigma at tt, and the ring's lock voltage cannot rise because the worst seed's fastest band reaches only 4.32 GHz at ss_hot, so the row needs a correction loop on the 0 to 90 degree spacing.
+The worst seed misses the specification's 4 ps at every corner, and the row is open. The seeds' offsets on the taps, switches and buffers differ from those of earlier runs (8.43, 8.02 and 8.93 ps in the CI run of dcc83d9), because the ring's start-up kick added devices ahead of them in the draw. With every earlier offset kept, the worst seed at tt is 8.47 ps (spacing bench at commit 8716edf). Moving each device by 10 mV in turn at tt shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five changes were tried and are recorded in the design failures. Differential tap inputs gave the lowest figures (7.23, 6.39 and 8.01 ps) but let one seed's ring latch at start-up at ss_hot, and stronger keepers, a feed-forward ring and AC-coupled taps gave no gain that held. In every variant the ring alone gives 1.5 to 2.5 ps sigma at tt, and the ring's lock voltage cannot rise because the worst seed's fastest band reaches only 4.32 GHz at ss_hot, so the row needs a correction loop on the 0 to 90 degree spacing.
 
 ### Mode changes on transistors (clockswitch bench)
 
@@ -292,14 +292,14 @@ The shortest phase is an ordinary high phase of a PH output. RST_N with the taps
 
 The logic is placed and routed with OpenROAD-flow-scripts on the asap7 RVT library (flow/). It is synthesised at the slow corner and repaired and timed at the slow (0.63 V, 100 °C) and fast (0.77 V, 25 °C) corners together, with 5% early and late derates. ref is timed at 250 MHz and fb at 1 GHz with a 40% high time, above its fastest rate during the band search. Signals that cross between ref and fb, and the asynchronous inputs from the macro, are bounded at fb's high time (400 ps) with no hold check, because each side samples the other on its own falling edge. The register port and every output are given 30% of the reference period outside the logic.
 
-| figure (flow bench, CI run of dcc83d9) | value |
+| figure (flow bench, CI run of de5e7cf) | value |
 |---|---|
-| cells, without fill and tap cells | 1,668 |
-| worst setup slack | +0.146 ns (slow corner; +0.281 ns at the fast corner) |
+| cells, without fill and tap cells | 1,685 |
+| worst setup slack | +0.142 ns (slow corner; +0.282 ns at the fast corner) |
 | worst hold slack | +0.020 ns (fast corner; +0.057 ns at the slow corner) |
 | routing and antenna violations | 0 |
-| power, slow corner, fb at 1 GHz, input activity 0.1 | 0.179 mW |
-| CPU time of the flow | 6.3 min |
+| power, slow corner, fb at 1 GHz, input activity 0.1 | 0.203 mW |
+| CPU time of the flow | 6.0 min |
 
 In the flow bench's run at commit df609a3, before the code table changed, the logic held 1,656 cells (226 flip-flops, 227 tie cells and 81 repair buffers) on 218 um² of cells in a 471 um² core (a 25.9 um square die), and its worst setup path ran from LOR to REG_RDATA[7] against the 400 ps crossing bound.
 
