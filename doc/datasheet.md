@@ -307,24 +307,34 @@ The logic's power is within its 0.5 mW share of the power budget. It is not part
 
 ### Crossings
 
-Each block's shortest bench ran once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, 0.665 V, -40 C, rscale 1.2, cscale 1.1), fast and hot at low supply (ff, 0.665 V, 105 C, rscale 0.8, cscale 0.9), and each passive spread against the opposite transistors (ss, 0.665 V, 105 C with rscale 0.8 and cscale 0.9; ff, 0.735 V, -40 C with rscale 1.2 and cscale 1.1). `make crossings` makes the runs, and doc/crossings.md, which it writes, holds every figure with the commit of its run. The loop bench was not run there.
+Each block's shortest bench ran once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, 0.665 V, -40 C, rscale 1.2, cscale 1.1), fast and hot at low supply (ff, 0.665 V, 105 C, rscale 0.8, cscale 0.9), and each passive spread against the opposite transistors (ss, 0.665 V, 105 C with rscale 0.8 and cscale 0.9; ff, 0.735 V, -40 C with rscale 1.2 and cscale 1.1). `make crossings` makes the runs, and doc/crossings.md, which it writes, holds every figure with the commit of its run. The blocks that changed since the first crossing runs were run again on the current design (ring, ringstart, pfd and model at commit 07d0d4b, pump at 721e6ed), and the blocks that did not change were run again at d801ee2. The loop bench was not run there.
 
 | block (bench) | slow and cold | fast and hot | slow passives | fast passives |
 |---|---|---|---|---|
 | pump and bias (pump) | met, IBIAS headroom 295 mV | met | met | gm/I 10.29 /V against 8.5 (open) |
 | preset and clamps (preset) | met | met | met | met |
-| receiver and detector (pfd) | met | met | met | met |
+| receiver and detector (pfd), overlap | met, 14.5 ps | met, 13.4 ps | met, 17.1 ps | met, 10.8 ps |
 | regulator (regulator) | met | met | met | met |
-| ring, taps and bias (ring, ringstart) | met, 0.49 to 5.23 GHz | met, 1.52 to 8.89 GHz | met, 0.91 to 5.77 GHz | met, 0.82 to 8.15 GHz |
-| loop model (model) | loop rows met (5.49 to 12.5 MHz, 58.0 degrees), the cold start at N = 16 ends in CAL_FAIL (open) | met (run again at 90c31d7, below) | met since the table change, 4.23 MHz, 54.6 degrees | met |
+| ring, taps and bias (ring, ringstart) | met, 0.49 to 5.18 GHz | met, 1.51 to 8.81 GHz | met, 0.91 to 5.72 GHz | met, 0.82 to 8.06 GHz |
+| loop model (model), bandwidth, phase margin, lock time | met, 5.49 to 12.5 MHz, 58.0°, 2.79 µs | met, 6.59 to 8.17 MHz, 60.1°, 1.42 µs | met, 4.23 to 7.28 MHz, 54.6°, 2.14 µs | met, 11.1 to 11.8 MHz, 58.8°, 1.63 µs |
 | dividers (divider deck), ratios at 4 GHz | 10, 12, 14, 16 | 10, 12, 14, 16 | 10, 12, 14, 16 | 10, 12, 14, 16 |
-| clock switch, gates, buffer (outputs deck), shortest CLK / PH phase | 49.5 / 48.3% | 49.7 / 48.7% | 49.9 / 48.3% | 49.7 / 48.7% |
+| clock switch, gates, buffer (outputs deck), shortest CLK / PH phase | 49.5 / 48.3% | 49.7 / 48.7% | 49.9 / 47.7% | 49.7 / 48.7% |
 
-Two cases were mended and are kept as rows that CI judges: the clamps, which conducted inside the window at both temperature crossings while they took their levels from vbn and now compare VC with taps of VDD (preset_leakage_slow_cold, preset_leakage_fast_hot), and the pump bench's hold operating points at the slow-cold crossing (pump_hold_leakage_slow_cold). The IBIAS switch first needed the pin 1.16 V above VDD at the slow-cold crossing; it is now slvt and leaves the pin 295 mV below VDD there (pump_ibias_headroom_slow_cold). The slow-passive loop is met since the code table took that crossing in (bandwidth_low_slow_passives, phase_margin_slow_passives). At the slow-cold crossing the model bench's hold sweep converges since the pump bench's iteration limit was raised, and its loop rows are met, but the cold start at N = 16 ends in CAL_FAIL because band 7 counts 24 at the preset level against the sequencer's lower limit of 25 (lock_time_slow_cold, open). These runs are from the model and pump benches at commits a8ab349, 21e4b82 and 630f1ab, and CI now runs each of these crossing rows. Every open case is on the pending list with its figure. The model bench at the fast-hot crossing first passed its time-out in the logic cases; that was the model's breakpoint loop (design failures, Loop model), and `benches/crossings.py --bench model --crossing fast_hot` at commit 90c31d7, after the fix, met every row there: bandwidth 6.60 to 8.17 MHz, phase margin 60.2 degrees, hold margin 207 mV, lock time 1.429 us, relock 0.48 us, in 3.9 CPU minutes (doc/crossings.md still shows the first run). The ring and outputs runs predate two later changes, the ring's alternating start-up lift and the clock switch's delayed enable clear, and were not repeated on them; the ring bench at the three corners and the start-up at the fast-hot crossing were.
+Every case that stopped a block or missed a row at a crossing was mended and kept as a row that CI judges at that crossing, or is open on the pending list:
+
+- The clamps conducted inside the window at both temperature crossings while they took their levels from vbn, and now compare VC with taps of VDD (preset_leakage_slow_cold, preset_leakage_fast_hot).
+- The pump bench's hold operating points did not converge at the slow-cold crossing (pump_hold_leakage_slow_cold).
+- The IBIAS switch needed the pin 1.16 V above VDD at the slow-cold crossing. It is now slvt and leaves the pin 295 mV below VDD there (pump_ibias_headroom_slow_cold).
+- The slow-passive loop missed bandwidth_low (3.36 MHz) until the code table took that crossing in (bandwidth_low_slow_passives, phase_margin_slow_passives).
+- The cold start at the slow-cold crossing ended in CAL_FAIL, because band 7 counts 24 at the preset level there. The band search now closes such a band on trial (Modes), and the lock time there is 2.79 µs (lock_time_slow_cold, model bench in the CI run of de5e7cf).
+- The ring latched at start-up at the fast-hot crossing, first seed 20 with every fixed node capacitor to ground and then seed 5 with the balanced lift. The ring now has a start-up kick (Ring), and ring_startup_fast_hot runs the nominal ring and seeds 5 and 20 there.
+- The pump's gm/I at the fast-passive crossing is 10.29 per volt against 8.5 and stays open after two attempts (design failures, Crossings of the pump and the model).
 
 ### Doubled wire loads
 
-Every local net carries 0.15 fF and every net between blocks 1 fF, both scaled by wscale. `make wireload` runs every bench at the three corners with wscale = 2 (`signoff sim --at wscale=2`, each run in its own copy of the project) and sets each row beside its figure from a whole sign-off run with wscale = 1. The whole transistor loop at tt (60 reference cycles after a 50 ps phase step, no model) runs at both scales through benches/wholeloop.toml, which CI does not run. The table below is written by that target and says which runs it comes from. With the loads doubled, the detector's up and dn pulses at aligned clocks stay under VDD/2 at tt and ss_hot, so the pfd, model and loop benches give no figure there and the loop bench stops in its ten-cycle run at ff_cold (design failures, Doubled wire loads), while the whole transistor loop at tt locks. The pump bench at tt also runs the slow-cold row's -40 C case (signoff sim runs a row's own conditions at every corner), which is not a case of that corner; with the loads doubled its hold operating point does not converge there, and that is the failed pump run the note names. At ss_hot, the row's corner, it converges.
+Every local net carries 0.15 fF and every net between blocks 1 fF, both scaled by wscale. `make wireload` runs every bench at the three corners with wscale = 2 (`signoff sim --at wscale=2`, each run in its own copy of the project) and sets each row beside its figure from a whole sign-off run with wscale = 1, here the CI run of de5e7cf. The whole transistor loop at tt (60 reference cycles after a 50 ps phase step, no model) runs at both scales through benches/wholeloop.toml, which CI does not run. The table below is written by that target and names the commit of each run. The doubled runs of the blocks that did not change were kept from earlier commits, and the + beside a commit marks a working copy whose only uncommitted file was doc/crossings.md, which the crossing runs were rewriting at the same time.
+
+With the loads doubled, every block bench keeps its rows except the detector. Its up and dn pulses at aligned clocks stay under VDD/2 at tt and ss_hot, so the pfd bench gives no figure there, and the model and loop benches stop in their detector run at all three corners, where the aligned cycle needs both pulses at mid-swing (design failures, Doubled wire loads). The spur bench at tt and ff_cold stops on its own settling check, because one seed's 250 MHz ripple still moves by 0.015 to 0.024 uV between cycles, while at ss_hot it gives -104.8 dBc. The whole transistor loop at tt, which needs no detector figure, locks at both scales: static phase error 1.12 and 0.06 ps, power 2.54 and 2.62 mW. Stronger up and dn drivers restored the pfd bench's figures but moved the loop bench's frequency-step agreement at ff_cold to 50%, and were reverted (design failures, Doubled wire loads).
 
 <!-- wire-load table: generated by benches/wireload.py, do not edit by hand -->
 Generated by benches/wireload.py on 2026-12-22 at commit 4388515: benches ring, ringstart, model, loop, spacing, clockswitch, regulator, pump, preset, pfd, refstop, spur at tt, ss_hot, ff_cold, wscale 2 from `signoff sim --at wscale=2`, wscale 1 from the CI run of de5e7cf, and the whole transistor loop's from a run of this script; this script's runs were made at commit 07d0d4b+, 3c5870b+, 721e6ed+, b099555+, d801ee2 (a + marks uncommitted changes). The runs took 86 CPU minutes. A margin is the distance to the nearer limit in the row's unit, positive when met.
