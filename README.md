@@ -101,11 +101,11 @@ The project's own rows hold the budgets that the rows above rest on:
 | phase margin, smallest, at the slow-passive crossing | at least 50° | | 54.6 | | model bench at that crossing |
 | lock time at ss, -40 °C (slow-cold crossing) | at most 3 µs | | 2.792 | | model bench at that crossing, the logic against the model |
 
-**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure of those first runs. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the pump's gm/I at the fast-passive crossing (10.29 /V, open, one attempt recorded) and the lock time at the slow-cold crossing (open: the cold start at N = 16 ends in CAL_FAIL there, because band 7 counts 24 at the preset level against the sequencer's lower limit of 25, one attempt recorded). The ring and output runs at the crossings predate the ring's alternating start-up lift, the clock switch's delayed enable clear and the matched tap loads, and were not repeated.
+**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with the commit of its run, all on the current design. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the cold start at the slow-cold crossing (met since the band search closes a band that only slower corners reach on trial, 2.79 µs), the ring's start-up at the fast-hot crossing (seed 5 latched with the balanced lift, met since the ring has a start-up kick) and the pump's gm/I at the fast-passive crossing (10.29 /V, open after two attempts).
 
 **Clock switches on transistors.** The clockswitch bench runs both clock switches, the buffers and the phase gates on transistors with the whole logic in Icarus through d_cosim, its preset, lock and LOR waits shortened by parameters (the logic bench runs the full ones). CI runs 13 changes at each corner: every change of an output's source that a mode change makes, a power-down with the reference stopped high and RST_N with the taps running. The shortest phase is 48.6, 48.2 and 48.7% of the tap period at tt, ss_hot and ff_cold, an ordinary PH high phase, and no output is off the rails after reset. `make clockswitch-orders` runs every mode change the logic allows from every state it can reach; at tt its 61 changes gave the same shortest phase. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase (doc/failures.md).
 
-**Doubled wire loads.** `make wireload` runs every bench at the three corners with the estimated wire loads doubled, and the datasheet's table sets each row beside its CI figure. The detector's up and dn lock pulses then stay under VDD/2 at tt and ss_hot (0.33 V peak at tt), so the pfd bench and the model and loop benches, which time the pulses at mid-swing, give no figure there; at ff_cold the loop bench stops in its ten-cycle run for the same reason. Every other bench keeps its rows. The pump's timing comes from upb and dnb, which stay full swing, so the whole transistor loop at tt with doubled loads is run alone (benches/wholeloop.toml): it locks after a 50 ps phase step, with a static phase error of 0.43 ps and 2.60 mW over the last 20 of its 60 cycles (1.26 ps and 2.52 mW in the same run with the plain loads). The detector's runts are open and in doc/failures.md; the table and its runs are in the datasheet (Doubled wire loads).
+**Doubled wire loads.** `make wireload` runs every bench at the three corners with the estimated wire loads doubled, and the datasheet's table sets each row beside its figure in the CI run of de5e7cf. Every block bench keeps its rows except the detector: its up and dn lock pulses stay under VDD/2 at tt and ss_hot, so the pfd bench gives no figure there, and the model and loop benches, which time the aligned pulses at mid-swing, stop in their detector run at every corner. The spur bench stops on its own settling check at tt and ff_cold and gives -104.8 dBc at ss_hot. The pump's timing comes from upb and dnb, which stay full swing, so the whole transistor loop at tt is run alone at both scales (benches/wholeloop.toml): it locks after a 50 ps phase step, with a static phase error of 0.06 ps and 2.62 mW over the last 20 of its 60 cycles with the loads doubled (1.12 ps and 2.54 mW with the plain loads). Stronger up and dn drivers restored the detector's figures but moved the loop bench's frequency-step agreement at ff_cold to 50%, so they were reverted; the runts are open and in doc/failures.md.
 
 ## The loop model
 
