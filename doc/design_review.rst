@@ -248,12 +248,14 @@ row says so, and the part stands in signoff/pending.
        so a common-mode latched state exists, and every bench started the
        ring with .ic.
      - major
-     - One seed latched at ff, 105 C, 0.665 V. Part of each stage's fixed
-       capacitance returns to VREG, which lifts one side of every stage when
-       VREG rises. The lifted side alternates, so the lift draws no ripple
-       on VREG at the ring frequency.
+     - Seeds latched at ff, 105 C, 0.665 V. Part of each stage's fixed
+       capacitance returns to VREG with the lifted side alternating, so it
+       draws no ripple on VREG at the ring frequency, and it therefore drives
+       no running mode either. Two kick devices pull r4 and r5 up from VREG
+       while VREG comes up and are off once it has settled.
      - Ring bench row ring_startup (nominal and 20 seeds from power-down at
-       every corner) and row ring_startup_fast_hot (the seed that latched).
+       every corner) and row ring_startup_fast_hot (nominal and the two
+       seeds that latched, 5 and 20).
    * - R3-7
      - Regulator offset under mismatch. VREG - VC had about 25 mV sigma,
        because the input pair and its four mirror devices ran in weak
