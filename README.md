@@ -33,7 +33,7 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
 
 ## Release status
 
-Every figure is from a schematic view (no layout exists on ASAP7 here), from the model, from the RTL or from the routed logic, and names its bench and corner. The limits are the specification's. The figures are from the CI run of commit de5e7cf (`.ci/run` on a clean clone with an empty HOME: SIGNOFF OPEN, every failed item on the pending list, and the four planted faults caught), unless a row names another run. A row in bold is open and stands in signoff/pending with its best figure and reason.
+Every figure is from a schematic view (no layout exists on ASAP7 here), from the model, from the RTL or from the routed logic, and names its bench and corner. The limits are the specification's. The figures are from the CI run of commit de3948c (`.ci/run` on a clean clone with an empty HOME: SIGNOFF OPEN, every failed item on the pending list, and the four planted faults caught), unless a row names another run. A row in bold is open and stands in signoff/pending with its best figure and reason.
 
 | row | limit | tt | ss_hot | ff_cold | run | view |
 |---|---|---|---|---|---|---|
@@ -42,10 +42,10 @@ Every figure is from a schematic view (no layout exists on ASAP7 here), from the
 | band_overlap | at least 10% | 81.8 | 74.0 | 87.1 | ring bench | schematic |
 | lock_typical | locked | locked |  |  | loop bench, whole loop on transistors | schematic |
 | lock_corners | locked | locked | locked | locked | loop bench: tt whole loop; ss_hot and ff_cold the behavioural settling run and ten reference cycles on transistors | schematic |
-| static_phase_error, worst of 20 seeds | at most 15 ps | -2.76 | 2.90 | -3.25 | loop bench, the closed-loop figure moved by the worst seed's detector and pump offset | schematic |
+| static_phase_error, worst of 20 seeds | at most 15 ps | -2.67 | 2.90 | -3.25 | loop bench, the closed-loop figure moved by the worst seed's detector and pump offset | schematic |
 | power, 4.0 GHz, both outputs into 10 fF | at most 20 mW | 2.54 |  |  | loop bench, whole loop | schematic |
-| model_phase_step | at most 20% | 2.5 | 2.6 | 2.1 | loop bench: model against the run above at each corner | model and schematic |
-| model_frequency_step | at most 20% | 11.7 | 3.5 | 16.8 | loop bench, 0.1% reference frequency step | model and schematic |
+| model_phase_step | at most 20% | 2.4 | 2.6 | 2.1 | loop bench: model against the run above at each corner | model and schematic |
+| model_frequency_step | at most 20% | 11.6 | 3.5 | 16.8 | loop bench, 0.1% reference frequency step | model and schematic |
 | bandwidth_low | at least 4 MHz | 6.94 | 5.65 | 9.61 | model bench, linear loop at every lock point the search can give | model |
 | bandwidth_high | at most 16 MHz | 8.05 | 8.08 | 13.55 | model bench | model |
 | phase_margin | at least 50° | 62.7 | 62.4 | 60.5 | model bench | model |
@@ -127,19 +127,19 @@ The loop bench first finds the band and control voltage that give 4.0 GHz at N =
 
 ![Lock transient](doc/lock_tt.png)
 
-| figure (loop bench, tt, schematic, CI run of de5e7cf) | value |
+| figure (loop bench, tt, schematic, CI run of de3948c) | value |
 |---|---|
 | settling to within 5 ps of the final error | 48 ns |
-| static phase error, nominal (last 20 cycles before the frequency step) | -0.08 ps |
+| static phase error, nominal (last 20 cycles before the frequency step) | 0.01 ps |
 | detector and pump offset of the 20 seeds, σ / worst shift | 1.02 ps / -2.68 ps |
-| static phase error, worst seed | -2.76 ps |
+| static phase error, worst seed | -2.67 ps |
 | power, both outputs into 10 fF | 2.54 mW |
-| CPU time of the phase-step run | 8.6 min |
-| CPU time of the frequency-step run | 10.0 min |
-| CPU time of the lock-voltage search on the whole deck | 3.7 min |
-| CPU time of the bench, block runs and the 20 offset seeds included | 26.6 min |
+| CPU time of the phase-step run | 5.9 min |
+| CPU time of the frequency-step run | 6.9 min |
+| CPU time of the lock-voltage search on the whole deck | 2.6 min |
+| CPU time of the bench, block runs and the 20 offset seeds included | 18.5 min |
 
-The phase-step run costs 8.6 CPU minutes, under the 30 beyond which the behavioural stand-in would serve. Its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +5 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The plot is drawn by doc/plots.py from that run.
+The phase-step run costs 5.9 CPU minutes in that run (8.6 in the CI run of de5e7cf), under the 30 beyond which the behavioural stand-in would serve. Its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +5 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The plot is drawn by doc/plots.py from that run.
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error.
 
@@ -149,18 +149,18 @@ The refstop bench starts the loop deck in lock at each corner's worst case for a
 
 After three reference cycles in lock the reference is held high. The run goes on until LOR is set and gives VC's closest approach to a rail and its drift in hold, the slope of C1 and C2's charge over whole feedback cycles. A DC run of the preset block gives the clamp level, where the block drives 10 nA into VC. VC drifts at that slope until a clamp holds it, so the margin after the run is the clamp on the side it drifts to, or the nearer clamp where the slope lies within three standard errors of zero. The row is the smaller of the two margins.
 
-| figure (refstop bench, schematic, CI run of dcc83d9) | tt | ss_hot | ff_cold |
+| figure (refstop bench, schematic, CI run of de3948c) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage (V) | 6, 0.3790 | 7, 0.3862 | 4, 0.3964 |
-| feedback minus reference at the three locked edges, first / last (ps) | -2.1 / -4.6 | -2.9 / -5.2 | -1.4 / -7.2 |
-| pump frozen after the missing edge (ns) | 2.15 | 2.13 | 2.19 |
+| band, lock voltage (V) | 6, 0.3790 | 7, 0.3862 | 4, 0.3965 |
+| feedback minus reference at the three locked edges, first / last (ps) | -2.0 / -4.4 | -2.7 / -5.3 | -1.1 / -6.1 |
+| pump frozen after the missing edge (ns) | 2.16 | 2.13 | 2.19 |
 | LOR after the missing edge (ns) | 36.5 | 36.4 | 36.7 |
-| lowest VC in the run (V) | 0.3691 | 0.3796 | 0.3823 |
-| closest approach in the run (mV) | 321.0 | 278.8 | 338.5 |
-| drift in hold (uV/us) | -1.88 ± 0.34 | -0.01 ± 0.21 | -1.83 ± 0.30 |
+| lowest VC in the run (V) | 0.3692 | 0.3796 | 0.3824 |
+| closest approach in the run (mV) | 320.9 | 278.8 | 338.4 |
+| drift in hold (uV/us) | -1.88 ± 0.34 | 0.02 ± 0.21 | -1.82 ± 0.30 |
 | clamp level on the drift's side, margin to its rail (mV) | 274.2 (ground) | 184.8 (either, VDD nearer) | 287.9 (ground) |
 | row: rail margin (mV) | 274.2 | 184.8 | 287.9 |
-| CPU time of the bench (min) | 2.14 | 1.83 | 1.97 |
+| CPU time of the bench (min) | 1.30 | 1.28 | 1.48 |
 
 The pump freezes on the first falling feedback edge after the missing reference edge, and VC falls 7 to 14 mV in the 2 ns for which DN pumps at code 18. Every corner is within the bench's CPU budget of 4 minutes in that run, which shared 8 cores with at most three other benches. Both levels of the stopped reference were run once at ss_hot, from a lock voltage 1.5 mV above the final one, and gave the same lowest VC (0.3800 V) and drift, so the bench runs only the high one. It runs without mismatch and not at the crossings.
 
@@ -196,11 +196,11 @@ REG_RDATA always carries the status word: LOCK (bit 7), LOL (6, sticky), LOR (5)
 
 The project is signed off by `signoff`, a tool this project needs (installed on the machine, not part of the repository). It runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of de5e7cf took 34 minutes of wall time on 8 cores and 150 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 25.6 minutes of wall time and the four planted faults 8.0. By the CPU figures that the benches print, the loop bench took 50.5 minutes (26.6 at tt, 11.0 at ss_hot, 12.9 at ff_cold), the model bench 15.4 at the three corners and 8.2 at the slow-passive and slow-cold crossings, the ring bench 12.3, the spur bench 10.0, the spacing bench 8.9, the clockswitch bench 8.8, the flow bench 6.0 and the refstop bench 5.5; the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. Earlier runs of nearly the same benches took 155 to 190 CPU minutes (CI runs of dcc83d9 and ac6a91a): on the same machine with nothing else running, each bench's own CPU figures varied by 20 to 45% from run to run. A 2-core machine was not tried. By these runs' figures, 150 to 190 CPU minutes are about 75 to 95 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
+`make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of de3948c took 27 minutes of wall time on 8 cores and 111 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 18.4 minutes of wall time and the four planted faults 8.0. By the CPU figures that the benches print, the loop bench took 35.3 minutes (18.5 at tt, 7.8 at ss_hot, 9.0 at ff_cold), the model bench 10.7 at the three corners and 6.3 at the slow-passive and slow-cold crossings, the ring bench 8.3, the spur bench 7.4, the clockswitch bench 6.2, the spacing bench 5.4, the flow bench 4.6 and the refstop bench 4.1; the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. The CI run of de5e7cf, whose benches differ only in the start of the ring's kick in three decks, took 34 minutes and 150 CPU minutes on the same machine with nothing else running, and earlier runs of nearly the same benches took 155 to 190 CPU minutes (CI runs of dcc83d9 and ac6a91a): each bench's own CPU figures vary by up to 45% from run to run. A 2-core machine was not tried. By these runs' figures, 111 to 190 CPU minutes are about 56 to 95 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
 ### Planted faults
 
-Four slips that a designer could make are kept as patches in tests/faults/, and `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail. Each patch's first lines say that it is a deliberate test bug. In the CI run of de5e7cf all four were caught (faults: 4 of 4 items passed, 481 s). The figures below are from the runs made when each fault was written.
+Four slips that a designer could make are kept as patches in tests/faults/, and `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail. Each patch's first lines say that it is a deliberate test bug. In the CI run of de3948c all four were caught (faults: 4 of 4 items passed, 479 s). The figures below are from the runs made when each fault was written.
 
 | fault | what the patch changes | row that must fail | figure with the fault (run) |
 |---|---|---|---|
