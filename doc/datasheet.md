@@ -40,7 +40,7 @@ The mode is written to register 0. The logic (rtl/) runs the sequence on the ref
 
 Every change of source passes through the glitch-free switches. After each counter restart the pump stays held until the second feedback edge, because the counter's first edge can come up to 90 ps late when the restart falls near its setup limit.
 
-The band search is binary over three steps from band 4. Each step waits 4 reference cycles after the band change and counts feedback edges over 32 reference cycles, where 32 is on target at every N. A fourth count on the neighbour of the candidate picks the nearer of the two. The window's reach above the preset level differs by corner, from 1.29 at ff_cold to 1.79 at ss and -40 °C, so the count alone cannot always tell whether the chosen band reaches the target:
+The band search is binary over three steps from band 4. Each step waits 4 reference cycles after the band change and counts feedback edges over 32 reference cycles, where 32 is on target at every N. A fourth count on the neighbour of the candidate picks the nearer of the two. The window's reach above the preset level, up to 0.45 V, differs by corner, from 1.29 at ff_cold to 1.79 at ss and -40 °C (the model bench's ring tables in the CI run of dcc83d9), so the count alone cannot always tell whether the chosen band reaches the target:
 
 - A count from 25 to 50 closes the loop.
 - A count from 18 to 24 closes the loop on trial. If LOCK has not been set 512 reference cycles later, CAL_FAIL is set and the loop is opened again with VC preset. The timer stops in hold and while the reference is missing. The search and the trial together end within 3 µs.

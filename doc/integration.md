@@ -54,7 +54,7 @@ CLK0, CLK90 and PH[7:0] stay low until LOCK is first set, and then start through
 | pump code from the table, counter restarted from a reference edge, preset released | about 5 | about 850 ns |
 | loop settling, then 64 cycles with NEAR high and two equal 32-cycle counts | 64 or more | LOCK from about 1.1 µs |
 
-When the chosen band counts 18 to 24, which only the slower corners can reach from the preset level, the loop is closed on trial. LOCK then follows as usual, or CAL_FAIL is set 512 cycles after the preset was released, about 2.9 µs from the start write.
+When the chosen band counts 18 to 24, which only the slower corners can reach from the preset level, the loop is closed on trial. LOCK then follows as usual, or CAL_FAIL is set 512 cycles after the preset was released, about 2.9 µs from the start write (about 212 cycles of preset, search and counter restart, then the 512 of the trial).
 
 The model bench runs this sequence with the SystemVerilog logic in cocotb against the loop model, and gives these times from the start write to LOCK (CI run of de5e7cf, model view). The last column is the slow-cold crossing (ss, -40 °C, 0.665 V), where the cold start at N = 16 closes band 7 on trial and locks.
 
