@@ -298,7 +298,7 @@ These come from `make wireload`, which runs every bench with the estimated wire 
 
 **Pump hold at -40 C on tt devices with doubled loads (not a row's case).** `signoff sim` runs a row's own conditions at every corner it is asked for, so the pump bench at tt also runs pump_hold_leakage_slow_cold's -40 C case. With wscale = 2 that case's hold operating point does not converge at tt ("Transient op failed, timestep too small"); at ss_hot, the row's corner, and at ff_cold it converges (-0.044 and -0.089 nA). The row holds only at ss_hot, so nothing was changed; the wire-load table names the failed run.
 
-**Spur bench settling check with doubled loads (open).** In the doubled runs of `make wireload` on the current design the spur bench stopped at tt (seed 17) and ff_cold (seed 3) on its own check that the 250 MHz component of VC has settled: between cycles 1 and 2 and cycles 2 and 3 it still moved by 0.015 and 0.024 uV, against 0.066 and 0.084 uV of ripple. At ss_hot the bench gives -104.8 dBc. The check is kept, because a spur read from a ripple that is still moving is not a figure. Not fixed: a longer settled run for those seeds was not tried. The row is a stretch row.
+**Spur bench settling check with doubled loads (open).** In the doubled runs of `make wireload` on the current design the spur bench stopped at tt (seed 17) and ff_cold (seed 3) on its own check that the 250 MHz component of VC has settled: between cycles 1 and 2 and cycles 2 and 3 it still moved by 0.015 and 0.024 uV, more than the 20% of its 0.066 and 0.084 uV that the check allows. At ss_hot the bench gives -104.8 dBc. The check is kept, because a spur read from a ripple that is still moving is not a figure. Not fixed: a longer settled run for those seeds was not tried. The row is a stretch row.
 
 **Stronger up and dn drivers and a faster reset for the lock pulses with doubled loads (reverted).** The up and dn drivers rose from 3 to 5 fins, and with them the reset's pull-ups Nuyp and Ndyp from 4 to 6 fins (commit 613d533). Larger drivers alone lengthened the overlap timed at mid-swing beyond the row at ss_hot, because up and dn then reach VDD/2 sooner and leave it later, and because yu and yd carry the extra gate load in the reset loop. The switch gates themselves show how much of that was the measure. Before any change, upb and dnb were both below VDD/2 for 23.0 ps at ss_hot with wscale = 1 (16.7 at tt, 12.4 at ff_cold), while the row read 16.4 ps on the runts, and the 5-fin drivers alone added only 0.4 ps to the gates' overlap. The 6-fin pull-ups shorten the reset, so the gates' overlap fell to 20.4 ps at ss_hot (15.0 at tt, 11.2 at ff_cold). Wider reset stacks (Nurn1, Nurn2 and their mirror at 6 fins) shortened it further, but at 20 ps of error the later pulse, the narrowest the bench times, then stayed under VDD/2 at ss_hot with doubled loads. The pfd bench runs of each variant, on d801ee2 with the change applied:
 
