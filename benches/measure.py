@@ -767,6 +767,83 @@ def worst_error(errors):
     magnitudes = [abs(_number(f"error of {key}", value)) for key, value in items]
     return items[int(np.argmax(magnitudes))]
 
+
+def _whole_periods(t, v, level, cycles, start, name):
+    start = _number("start", start)
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= start][:cycles + 1]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"{rises.size} rising edges of {name} after {start:.6g} s, {cycles + 1} needed")
+    return rises
+
+
+def _only_edge(times, begin, end, what):
+    inside = times[(times > begin) & (times < end)]
+    if inside.size != 1:
+        raise MeasureError(f"{inside.size} {what} between {begin:.6g} and {end:.6g} s, one expected")
+    return inside[0]
+
+
+def duty_cycles(t, v, level, cycles, start=0.0):
+    """High time over the period in each of the first `cycles` periods of v after start, rise to rise.
+
+    A glitch splits a period in two, so periods more than 10% from their median fail.
+    """
+    cycles = _count("cycles", cycles)
+    rises = _whole_periods(t, v, level, cycles, start, "the clock")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.1):
+        raise MeasureError(f"periods from {periods.min():.4g} to {periods.max():.4g} s: a glitch or a missing edge")
+    falls = crossings(t, v, level, "fall")
+    duties = [(_only_edge(falls, first, second, "falling edges") - first) / (second - first)
+              for first, second in zip(rises[:-1], rises[1:])]
+    return np.array(duties)
+
+
+def clock_intervals(t, first, second, level, cycles, start=0.0):
+    """The four intervals into which the edges of two clocks a quarter period apart cut each period of the first.
+
+    Row k holds, for the k-th period of first after start: first's rise to second's rise, second's
+    rise to first's fall, first's fall to second's fall, and second's fall to first's next rise.
+    Each edge must come once in the period and in that order.
+    """
+    cycles = _count("cycles", cycles)
+    rises = _whole_periods(t, first, level, cycles, start, "the first clock")
+    falls = crossings(t, first, level, "fall")
+    second_rises, second_falls = crossings(t, second, level, "rise"), crossings(t, second, level, "fall")
+    rows = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        marks = [begin,
+                 _only_edge(second_rises, begin, end, "rising edges of the second clock"),
+                 _only_edge(falls, begin, end, "falling edges of the first clock"),
+                 _only_edge(second_falls, begin, end, "falling edges of the second clock"),
+                 end]
+        if not marks[1] < marks[2] < marks[3]:
+            raise MeasureError(f"the edges between {begin:.6g} and {end:.6g} s are not in the order rise, second's "
+                               f"rise, fall, second's fall")
+        rows.append(np.diff(marks))
+    return np.array(rows)
+
+
+def settled_mean(name, values, tolerance):
+    """Mean over cycles (the first axis) of figures that must agree from cycle to cycle within tolerance.
+
+    A figure that still moves is not settled, so it fails, as do fewer than two cycles.
+    """
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not an array of numbers") from None
+    tolerance = _positive("tolerance", tolerance)
+    if values.ndim == 0 or values.shape[0] < 2:
+        raise MeasureError(f"{name}: at least two cycles are needed to show that it has settled")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds nan or inf")
+    spread = np.ptp(values, axis=0)
+    if np.any(spread > tolerance):
+        raise MeasureError(f"{name} still moves from cycle to cycle by {np.max(spread):.4g}, over {tolerance:.4g}")
+    return values.mean(axis=0)
+
 # REFERENCE STOP
 
 _EVENT_STATE = re.compile(r"^[01U][srzu]$")

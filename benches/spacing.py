@@ -33,13 +33,20 @@ POWER_ON = -5e-9  # and of a run that continues from a state
 NEXT_SETTLE = 1e-9
 SETTLE_TIME = 2.5e-9
 MEASURED_CYCLES = 3
-# Seeds start from the settled nominal state, and the step in the offsets dies out within a
-# quarter period. The settling run ends so that a clk0 edge follows that by GUARD, and each seed
-# runs MARGIN beyond the last edge that it needs.
-SEED_SETTLE = PERIOD / 4
+# Seeds start from the settled nominal state. An output edge left the ring well before it reaches
+# CLK0, so the first edges after the step in the offsets still carry the nominal timing: a quarter
+# period moved a seed's first interval by up to 3 ps against the next. Edges are taken from one
+# period on. The settling run ends so that a clk0 edge follows that by GUARD, and each seed runs
+# MARGIN beyond the last edge that it needs.
+SEED_SETTLE = PERIOD
 GUARD = 0.06 * PERIOD
 MARGIN = PERIOD / 10
 SEEDS = tetvane.MISMATCH_SEEDS
+# A seed's run holds MEASURED_CYCLES whole periods of CLK0 after SEED_SETTLE, and at least PIN_CYCLES of every
+# PH pin. Interval and duty figures that move by more than these from cycle to cycle have not settled.
+PIN_CYCLES = MEASURED_CYCLES - 1
+SETTLED_INTERVAL = 0.3e-12
+SETTLED_DUTY = 0.002
 # The regulator's offset moves the lock voltage, which the loop takes up, so only the clock path draws offsets.
 MISMATCH_BLOCKS = ("ring", "taps", "clkswitch0", "clkswitch90", "outbuf0", "outbuf90")
 COPIES = {"clkswitch": ("clkswitch0", "clkswitch90"), "outbuf": ("outbuf0", "outbuf90")}
@@ -211,9 +218,9 @@ def seed_length(edges, period):
     return max(starts) + MEASURED_CYCLES * period + MARGIN
 
 
-def fine_run(env, name, cells, band, level, state, shift, length):
-    """A run at 200 steps a cycle and the spacing errors of its cycles after SEED_SETTLE. A seed that runs
-    slower than the margin allows is run once more, a period longer."""
+def fine_run(env, name, cells, band, level, state, shift, length, pins=False):
+    """A run at 200 steps a cycle: the spacing errors, intervals and duties of its cycles after SEED_SETTLE, and its
+    waveforms. A seed that runs slower than the margin allows is run once more, a period longer."""
     spent = 0.0
     for attempt in range(2):
         data, _, _ = run(env, name, cells, band, level, state, shift, length + attempt * PERIOD, FINE_STEP)
@@ -222,11 +229,32 @@ def fine_run(env, name, cells, band, level, state, shift, length):
         try:
             errors = measure.spacing_error(data["time"], data["v(clk0)"], data["v(clk90)"], env["vdd"] / 2, 0.25,
                                            MEASURED_CYCLES, start=SEED_SETTLE)
+            figures = output_figures(env, data)
         except measure.MeasureError:
             if attempt:
                 raise
             continue
-        return errors, data
+        return errors, figures, data
+
+
+def output_figures(env, data):
+    """The four intervals of CLK0 and CLK90 (s), the duty of CLK0, CLK90 and every PH pin (%), from settled cycles."""
+    half = env["vdd"] / 2
+    rows = measure.clock_intervals(data["time"], data["v(clk0)"], data["v(clk90)"], half, MEASURED_CYCLES,
+                                   start=SEED_SETTLE)
+    intervals = measure.settled_mean("the intervals of CLK0 and CLK90", rows, SETTLED_INTERVAL)
+    period = intervals.sum()
+    duties = {"clk0": 100 * (intervals[0] + intervals[1]) / period, "clk90": 100 * (intervals[1] + intervals[2]) / period}
+    for pin in range(8):
+        cycles = measure.duty_cycles(data["time"], data[f"v(ph{pin})"], half, PIN_CYCLES, start=SEED_SETTLE)
+        duties[f"ph{pin}"] = 100 * measure.settled_mean(f"the duty of PH{pin}", cycles, SETTLED_DUTY)
+    return {"intervals": intervals, "period": period, "duty": duties}
+
+
+def worst_pin(duties):
+    """The PH pin whose duty lies furthest from 50%, and that duty."""
+    pin, offset = measure.worst_error({pin: duties[f"ph{pin}"] - 50 for pin in range(8)})
+    return pin, 50 + offset
 
 
 def pin_errors(env, data):
@@ -240,6 +268,19 @@ def pin_errors(env, data):
 
 
 # BENCH
+
+def interval_error(shape):
+    """The interval furthest from a quarter of the period, less that quarter."""
+    return measure.worst_error({index: value - shape["period"] / 4
+                                for index, value in enumerate(shape["intervals"])})[1]
+
+
+def emit_shape(prefix, shape):
+    for index, value in enumerate(shape["intervals"]):
+        emit(f"{prefix}interval{index + 1}_ps", value * 1e12)
+    emit(f"{prefix}duty_clk0_pct", shape["duty"]["clk0"])
+    emit(f"{prefix}duty_clk90_pct", shape["duty"]["clk90"])
+
 
 def spacing(env, jobs):
     cells = own_copies(env["cells"])
@@ -266,7 +307,7 @@ def spacing(env, jobs):
     # long enough for PH0 as well, which leads the phase pins
     pin_edges, _ = next_edges(env, data, settled, "v(ph0)")
     nominal_length = max(length, seed_length(pin_edges, period))
-    nominal, data = fine_run(env, "seed0", cells, band, level, state, shift, nominal_length)
+    nominal, shape, data = fine_run(env, "seed0", cells, band, level, state, shift, nominal_length)
     cpu += data["cpu_s"]
     emit("before_seeds_cpu_min", cpu / 60)
     hertz = measure.frequency(data["time"], data["v(clk0)"], env["vdd"] / 2, start=SEED_SETTLE)
@@ -279,21 +320,28 @@ def spacing(env, jobs):
     for (pin, edge), value in sorted(pins.items()):
         emit(f"ph{pin}_{edge}_ps", value * 1e12)
     emit("ph_error_max_ps", abs(measure.worst_error(pins)[1]) * 1e12)
+    emit_shape("", shape)
+    for pin in range(8):
+        emit(f"duty_ph{pin}_pct", shape["duty"][f"ph{pin}"])
+    pin, duty = worst_pin(shape["duty"])
+    emit("duty_ph_worst_pin", pin, "{:d}")
+    emit("duty_ph_worst_pct", duty)
 
     # SEEDS
     separated, names = tetvane.separate_instances(cells, MISMATCH_BLOCKS)
 
     def seeded(seed):
-        errors, data = fine_run(env, f"seed{seed}", tetvane.mismatched(separated, seed, blocks=names), band, level,
-                                state, shift, length)
-        return seed, errors, data["cpu_s"]
+        errors, shape, data = fine_run(env, f"seed{seed}", tetvane.mismatched(separated, seed, blocks=names), band,
+                                       level, state, shift, length)
+        return seed, errors, shape, data["cpu_s"]
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(seeded, SEEDS))
-    seconds = sum(seconds for _, _, seconds in results)
+    seconds = sum(result[3] for result in results)
     cpu += seconds
     emit("seeds_cpu_min", seconds / 60)
-    errors = {(seed, edge): value for seed, found, _ in results for edge, value in found.items()}
+    errors = {(seed, edge): value for seed, found, _, _ in results for edge, value in found.items()}
+    shapes = {seed: shape for seed, _, shape, _ in results}
     for edge in ("rise", "fall"):
         emit(f"sigma_{edge}_ps", np.std([errors[seed, edge] for seed in SEEDS]) * 1e12)
     (seed, edge), worst = measure.worst_error(errors)
@@ -301,8 +349,25 @@ def spacing(env, jobs):
     emit("worst_error_ps", worst * 1e12)
     print(f"worst seed {seed}, {'rising' if edge == 'rise' else 'falling'} edges", flush=True)
     emit("error_max_ps", abs(worst) * 1e12)
-    np.savetxt(env["dir"] / "seeds.csv", [(seed, errors[seed, "rise"], errors[seed, "fall"]) for seed in SEEDS],
-               header="seed rise_error_s fall_error_s", fmt=["%d", "%.6e", "%.6e"])
+
+    # DUTY AND INTERVALS OVER THE SEEDS
+    for output in ("clk0", "clk90"):
+        seed, offset = measure.worst_error({seed: shapes[seed]["duty"][output] - 50 for seed in SEEDS})
+        emit(f"duty_{output}_worst_seed", seed, "{:d}")
+        emit(f"duty_{output}_worst_seed_pct", 50 + offset)
+    seed, offset = measure.worst_error({seed: worst_pin(shapes[seed]["duty"])[1] - 50 for seed in SEEDS})
+    emit("duty_ph_worst_seed", seed, "{:d}")
+    emit("duty_ph_worst_seed_pct", 50 + offset)
+    seed, offset = measure.worst_error({seed: interval_error(shapes[seed]) for seed in SEEDS})
+    emit("interval_worst_seed", seed, "{:d}")
+    emit("interval_error_max_ps", abs(offset) * 1e12)
+    emit_shape("worst_seed_", shapes[seed])
+    table = [(seed, errors[seed, "rise"], errors[seed, "fall"], *shapes[seed]["intervals"],
+              shapes[seed]["duty"]["clk0"], shapes[seed]["duty"]["clk90"], worst_pin(shapes[seed]["duty"])[1])
+             for seed in SEEDS]
+    np.savetxt(env["dir"] / "seeds.csv", table,
+               header="seed rise_error_s fall_error_s interval1_s interval2_s interval3_s interval4_s duty_clk0_pct "
+                      "duty_clk90_pct duty_ph_worst_pct", fmt=["%d"] + ["%.6e"] * 9)
     print("runs: schematic, every block on transistors", flush=True)
     emit("cpu_min", cpu / 60)
     emit("total_cpu_min", tetvane.total_cpu() / 60)

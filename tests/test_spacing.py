@@ -93,6 +93,98 @@ def test_spacing_error_rejects(time, change):
         measure.spacing_error(**arguments)
 
 
+# DUTY AND INTERVALS
+
+def test_duty_cycles_of_a_known_clock(time):
+    lead, _ = pair(time, 0, 0)
+    duties = measure.duty_cycles(time, lead, HIGH / 2, 3, start=PERIOD)
+    assert duties == pytest.approx([0.55] * 3, abs=1e-4)
+
+
+def test_duty_cycles_of_the_inverted_clock(time):
+    lead, _ = pair(time, 0, 0)
+    duties = measure.duty_cycles(time, HIGH - lead, HIGH / 2, 3, start=PERIOD)
+    assert duties == pytest.approx([0.45] * 3, abs=1e-4)
+
+
+def test_duty_cycles_follow_each_cycle(time):
+    lead, _ = pair(time, 0, 0)
+    shorter = clock(time, 20 * PS, 20 * PS + 0.40 * PERIOD)
+    mixed = np.where(time < 2 * PERIOD, lead, shorter)
+    duties = measure.duty_cycles(time, mixed, HIGH / 2, 4, start=PERIOD)
+    assert duties == pytest.approx([0.55, 0.40, 0.40, 0.40], abs=1e-4)
+
+
+@pytest.mark.parametrize("change", ["few_cycles", "flat", "glitch", "nan", "cycles"])
+def test_duty_cycles_rejects(time, change):
+    lead, _ = pair(time, 0, 0)
+    arguments = dict(t=time, v=lead, level=HIGH / 2, cycles=3, start=PERIOD)
+    if change == "few_cycles":
+        arguments["start"] = 6 * PERIOD
+    elif change == "flat":
+        arguments["v"] = np.full_like(time, HIGH)
+    elif change == "glitch":
+        notch = HIGH - clock(time, 20 * PS + 0.30 * PERIOD, 20 * PS + 0.35 * PERIOD)
+        arguments["v"] = np.minimum(lead, notch)
+    elif change == "nan":
+        arguments["v"] = np.where(time > 3 * PERIOD, math.nan, lead)
+    else:
+        arguments["cycles"] = 0
+    with pytest.raises(MeasureError):
+        measure.duty_cycles(**arguments)
+
+
+def test_clock_intervals_of_known_edges(time):
+    lead, lag = pair(time, 3 * PS, -2 * PS)
+    rows = measure.clock_intervals(time, lead, lag, HIGH / 2, 3, start=PERIOD)
+    expected = [PERIOD / 4 + 3 * PS, 0.30 * PERIOD - 3 * PS, PERIOD / 4 - 2 * PS, 0.20 * PERIOD + 2 * PS]
+    assert rows.shape == (3, 4)
+    for row in rows:
+        assert row == pytest.approx(expected, abs=0.02 * PS)
+        assert row.sum() == pytest.approx(PERIOD, abs=0.02 * PS)
+
+
+def test_clock_intervals_of_swapped_clocks_fail(time):
+    lead, lag = pair(time, 3 * PS, -2 * PS)
+    with pytest.raises(MeasureError):
+        measure.clock_intervals(time, lag, lead, HIGH / 2, 3, start=PERIOD)
+
+
+@pytest.mark.parametrize("change", ["few_cycles", "flat_second", "late_second", "nan"])
+def test_clock_intervals_rejects(time, change):
+    lead, lag = pair(time, 3 * PS, -2 * PS)
+    arguments = dict(t=time, first=lead, second=lag, level=HIGH / 2, cycles=3, start=PERIOD)
+    if change == "few_cycles":
+        arguments["start"] = 6 * PERIOD
+    elif change == "flat_second":
+        arguments["second"] = np.zeros_like(time)
+    elif change == "late_second":
+        arguments["second"] = clock(time, 20 * PS + 0.6 * PERIOD, 20 * PS + 0.95 * PERIOD)
+    else:
+        arguments["second"] = np.where(time > 3 * PERIOD, math.nan, lag)
+    with pytest.raises(MeasureError):
+        measure.clock_intervals(**arguments)
+
+
+def test_settled_mean_of_agreeing_cycles():
+    rows = [[1.0, 2.0], [1.1, 2.2], [0.9, 2.1]]
+    assert measure.settled_mean("x", rows, 0.25) == pytest.approx([1.0, 2.1])
+    assert measure.settled_mean("x", [0.5, 0.6], 0.2) == pytest.approx(0.55)
+
+
+def test_settled_mean_fails_while_cycles_move():
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.settled_mean("x", [[1.0, 2.0], [1.1, 2.6]], 0.25)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.settled_mean("x", [0.5, 0.5, 0.9], 0.2)
+
+
+@pytest.mark.parametrize("values", [[1.0], [], 3.0, [1.0, math.nan], ["a", "b"]])
+def test_settled_mean_rejects(values):
+    with pytest.raises(MeasureError):
+        measure.settled_mean("x", values, 0.1)
+
+
 # WORST OF THE SEEDS
 
 def test_worst_error_in_both_orders():
@@ -112,6 +204,27 @@ def test_worst_error_rejects(errors):
         measure.worst_error(errors)
 
 
+def test_worst_pin_in_both_orders():
+    duties = {f"ph{pin}": 50.0 for pin in range(8)}
+    duties.update(ph2=52.5, ph6=46.9)
+    assert spacing.worst_pin(duties) == (6, pytest.approx(46.9))
+    duties.update(ph2=46.9, ph6=52.5)
+    assert spacing.worst_pin(duties) == (2, pytest.approx(46.9))
+
+
+def test_worst_pin_needs_every_pin():
+    with pytest.raises(KeyError):
+        spacing.worst_pin({f"ph{pin}": 50.0 for pin in range(7)})
+
+
+def test_interval_error_in_both_orders():
+    quarter = 62.5 * PS
+    shape = {"period": 4 * quarter, "intervals": [quarter + 3 * PS, quarter - 5 * PS, quarter + 4 * PS, quarter - 2 * PS]}
+    assert spacing.interval_error(shape) == pytest.approx(-5 * PS)
+    shape["intervals"] = [quarter - 3 * PS, quarter + 5 * PS, quarter - 4 * PS, quarter + 2 * PS]
+    assert spacing.interval_error(shape) == pytest.approx(5 * PS)
+
+
 # BENCH TIMING AND STATE
 
 T = spacing.PERIOD
@@ -122,15 +235,18 @@ T = spacing.PERIOD
 def test_settle_length_puts_the_closer_edge_after_the_settling(edges, first):
     length = spacing.settle_length(edges, T)
     assert length >= spacing.SETTLE_TIME
-    assert (first - length) % T == pytest.approx(spacing.SEED_SETTLE + spacing.GUARD, abs=1e-18)
+    # The seed's run starts at length, so that edge comes SEED_SETTLE + GUARD after it, a whole number of periods on.
+    assert (first - length) % T == pytest.approx((spacing.SEED_SETTLE + spacing.GUARD) % T, abs=1e-18)
 
 
 def test_seed_length_covers_both_edges():
     start = spacing.SEED_SETTLE + spacing.GUARD
     edges = {"fall": start, "rise": start + 0.35 * T}
     assert spacing.seed_length(edges, T) == pytest.approx(start + 3.35 * T + spacing.MARGIN, abs=1e-18)
-    early = {"fall": 0.1 * T, "rise": 0.45 * T}
-    assert spacing.seed_length(early, T) == pytest.approx(1.1 * T + 3 * T + spacing.MARGIN, abs=1e-18)
+    # The fall comes before SEED_SETTLE, so its first measured cycle starts a period later, after the rise.
+    early = {"fall": spacing.SEED_SETTLE - 0.9 * T, "rise": spacing.SEED_SETTLE + 0.05 * T}
+    expected = spacing.SEED_SETTLE + 0.1 * T + 3 * T + spacing.MARGIN
+    assert spacing.seed_length(early, T) == pytest.approx(expected, abs=1e-18)
 
 
 def test_seed_length_takes_a_period_more_for_an_edge_near_the_settle_time():
