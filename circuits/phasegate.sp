@@ -20,8 +20,8 @@ Ngate_n1 out_n latch out_n_down vss nmos_slvt l=20n nfin=2 asej={2*ad} adej={2*a
 Ngate_n2 out_n_down clk vss vss nmos_slvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: stacked pair
 Ngate_p1 out_n clk vdd vdd pmos_slvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: output inverter
 Ngate_p2 out_n latch vdd vdd pmos_slvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: static input
-Noutput_n out out_n vss vss nmos_slvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: 2 fF pin
-Noutput_p out out_n vdd vdd pmos_slvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: 2 fF pin, weaker PMOS
+Noutput_n out out_n vss vss nmos_slvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: the NAND's stacked pull-down is slow, so a 2-fin pull-down left PH 1.5% long
+Noutput_p out out_n vdd vdd pmos_slvt l=20n nfin=3 asej={3*ad} adej={3*ad} psej={3*pd} pdej={3*pd} $ 3 fins: 2 fF pin
 
 * WIRE LOADS
 Cw_clk_n clk_n vss {0.15f*cscale*wscale}
