@@ -36,7 +36,7 @@ CORNERS = {
 
 # deck benches run one ngspice each, the command benches two
 DECK_BENCHES = ("pump", "preset", "pfd", "regulator")
-COMMAND_BENCHES = ("ring", "ringstart", "model")
+COMMAND_BENCHES = ("ring", "ringstart", "model", "spacing")
 STANDALONE = ("divider", "outputs")
 BLOCKS = {
     "pump": "charge pump and bias",
@@ -46,6 +46,7 @@ BLOCKS = {
     "ring": "ring, taps and bias",
     "ringstart": "ring start-up from power-down",
     "model": "every block measured, then the loop model",
+    "spacing": "ring, taps, clock switches, buffers and phase gates at 4.0 GHz, nominal and 20 seeds",
     "divider": "div2 and counter",
     "outputs": "clock switch, phase gates and output buffer",
 }
