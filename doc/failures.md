@@ -247,6 +247,28 @@ With the offsets on one group at a time at tt (20 seeds each), the ring gave 1.7
 
 **Clock loads on the taps.** The 0 and 90 degree taps drove a clock switch's tap pin besides their phase gate, and the others the prescaler's clock pin or its dummy (31 gate fins against 4). PH0 and PH2 therefore came 1.6 to 2.0 ps late on rising edges and 3.9 to 4.4 ps on falling edges against the other phases, and the largest PH error was 4.35 ps (spacing bench at tt, f9c56e0). The 0 to 90 degree spacing did not see it, because both of its taps carried the same load. Every tap now carries one clock-switch pin and one prescaler pin, each real or a dummy. The 0 and 90 degree taps get a tapload, and the six others a new dummy of the switch's tap pin (switchload), whose gates are merged by kind. With the switch's full 31 fins the dummy was about 20% too heavy (PH errors +0.5 to +1.2 ps), because most of the switch's tap gates sit in stacks, so the slvt devices keep 18 of their 24 fins. The largest PH error is now 0.40 ps at tt, 0.36 at ss_hot and 0.54 at ff_cold, and the worst 0 to 90 degree seed is unchanged (8.42, 7.99 and 8.92 ps), in the spacing bench on 0dbc3d4. The tapload stays 3.6 to 3.8% lighter than the prescaler's pin by charge (0.164 against 0.171 fF at tt, divider block bench, and copies of its deck at ss_hot and ff_cold), which is 0.005 to 0.007 fF against the 1 fF wire on every tap. PH4, the prescaler's own tap, lies inside the spread of the dummy-loaded pins (-0.08 ps rising and 0.14 ps falling at tt), so the difference is left as it is. With the new loads the loop bench at tt finds the same lock voltage (0.3786 V), a worst-seed static phase error of -2.46 ps, 2.54 mW and a model_phase_step of 11.7%, and the refstop bench at tt a rail margin of 274.2 mV, all on 0dbc3d4. The loop bench at ss_hot and ff_cold, the refstop bench at those corners and the model bench were not run on it.
 
+## Output duty
+
+**Level shifters far from 50%.** CLK0, CLK90 and the tap t0 were high for 62.6% of the period at tt, 68.6% at ss_hot and 58.5% at ff_cold, and PH0 for 63.8, 70.3 and 59.5% (spacing bench, CI run of 9d43f62). The shifter's input device pulls its side down from a 0.28 to 0.45 V ring swing against a latch pull-up at VDD, so the side that falls is fast and the side that rises waits for the other latch device to flip, about a stage later. The output inverter on one side then stays high for most of the period. runt_free did not see it, because the clockswitch bench drove its switches from sine stand-ins at 50%. The attempts below were made on 10ac944 with each change, and run at 4.0 GHz by the spacing bench with its 20 seeds.
+
+**Output keepers on the old shifter (attempt, reverted).** A cross-coupled pair of inverters between the two outputs (8 fins each way) makes outa and outb cross mid-swing together, and stronger drivers (6 fins up, 5 down) share the crossing. The nominal duty came to 49.8 to 50.0% for t0, 48.9 to 49.7% for CLK0 and CLK90 and 50.4 to 51.0% for PH over the three corners, but mismatch grew: at tt the spacing sigma rose to 3.85 / 4.01 ps with a worst seed of 9.88 ps, and the worst seeds' duty was 46.52% for CLK0, 45.98% for CLK90 and 54.72% for PH, both outside 50 ± 4%. Moving each device by 10 mV in turn gave an RSS of 1.19% on t0's duty (0.88% for the shifter before), because the keepers now decide the crossing while the weak latch still sets when the slow side starts. With the offsets on one group at a time at tt, the taps alone gave 3.3 / 3.7 ps sigma and a worst PH duty of 55.4%, and the ring alone 1.8 / 3.0 ps and 53.2%.
+
+**Gated pull-ups (attempt, kept with changes below).** Each latch pull-up now runs through a 4-fin rvt PMOS gated by its own side's ring node, which is nearly off while that node is high, so the input pair flips the latch easily and the latch devices could go from 40 nm to 20 nm channels. Without keepers the tap stayed high for 54.7 to 59.7% of the period at the three corners. With 4-fin keepers it was 52.2, 52.8 and 51.7% at tt, ss_hot and ff_cold. With 6-fin keepers and drivers of 6 fins up and 5 down, CLK0 and CLK90 were at 49.3 to 50.0%, but PH at 50.8 to 51.5%, and the worst seed's PH duty was 54.35% at tt and 54.73% at ss_hot. The duty's RSS sensitivity to 10 mV on each device fell to 0.80%: the input devices give 0.47% each, the latch 0.12 to 0.27%, the rest at most 0.3%. The gates on the ring nodes slow the ring by 0.24% (250.7 to 251.3 ps at tt). The shifter follows the ring at full swing from 0.66 GHz (ss_hot, band 0, VC = 0.28 V) to 12.3 GHz (ff_cold, band 7, VC = 0.55 V) with a duty of 49.8 to 51.7% (runs outside the benches).
+
+**PH still long (fix).** The phase gate's output inverter had a 2-fin pull-down against a 3-fin pull-up, behind a NAND whose stacked pull-down is slow, so PH ran 0.8 to 1.5% long. Its pull-down went to 3 fins and the shifter's driver pull-downs to 4 fins (against 6 up). On cca8e60, spacing bench:
+
+| figure (spacing bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| duty of CLK0 / CLK90 / worst PH, nominal (%) | 49.92 / 50.05 / 50.27 | 49.62 / 49.73 / 49.67 | 49.92 / 50.17 / 50.43 |
+| duty of CLK0 / CLK90 / PH, worst seed (%) | 47.38 / 46.92 / 53.31 | 47.76 / 47.05 / 46.37 | 47.02 / 46.64 / 53.58 |
+| spacing sigma, rising / falling (ps) | 2.87 / 3.24 | 2.87 / 3.31 | 3.11 / 3.20 |
+| spacing error, worst seed (ps) | 6.88 | 7.08 | 6.73 |
+| largest PH error, nominal (ps) | 0.34 | 0.36 | 0.51 |
+
+The tt column is from the run at cca8e60 in this session, the other two from runs of the same netlists before it was committed. The spacing error's worst seed moved from 7.15, 6.12 and 8.54 ps (CI run of 9d43f62) and stays open.
+
+**Seeds timed before they settled.** The seeds start from the nominal ring's settled state with their offsets applied at once, and the spacing bench took their edges from a quarter period on. An edge that reaches CLK0 left the ring well before, so the first measured cycle still carried part of the nominal timing: its interval differed from the next by up to 3 ps. The interval and duty figures now fail when their cycles differ by more than 0.3 ps or 0.2%, and the seeds are timed from one period after their start. The spacing figures of earlier runs include that first cycle.
+
 ## Reference-stop bench
 
 **Watchdog's reference side unknown.** In the first d_cosim run LOR came two feedback cycles after the freeze although the reference had only just stopped. RST_N was low from time 0, so Icarus never saw a falling edge on it, and the reference count and its Gray code stayed unknown. An unknown comparison takes the branch of a missing edge, so every cycle counted as missing. The bench's RST_N now starts high and pulses low for 0.2 ns, and the bench fails on any unknown logic output after 1.5 ns.
