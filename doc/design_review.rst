@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in
 it. Each finding below has a failing case worked through by hand, the change
 made to the plan, and the test or run that shows the change works. A second
 reading of the plan added R2-1 to R2-3, and a review of the revision after the
-first loop added R3-1 to R3-7. Where the test or run does not exist yet, the
-row says so, and the part stands in signoff/pending.
+first loop added R3-1 to R3-7. The plan's output duty and edge corrector were
+reviewed after the first release (C-1 to C-5). Where the test or run does not
+exist yet, the row says so, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -266,4 +267,57 @@ row says so, and the part stands in signoff/pending.
        regulator, ring and taps mismatched.
      - Ring bench rows for the range, overlap and lock margin with the worst
        of 20 regulator seeds, and the offset sigma.
-
+   * - C-1
+     - Tap duty. Without mismatch CLK0, CLK90 and the tap t0 were high for
+       62.6% of the period at tt, 68.6% at ss_hot and 58.5% at ff_cold, and
+       PH0 for 63.8, 70.3 and 59.5%. The low phase at ss_hot was 31% of the
+       period, under the runt row's 40%, which passed only because the
+       clockswitch bench drove its switches from sine stand-ins at 50%.
+     - blocking
+     - The level shifter's latch pull-ups are gated by their own ring node,
+       and cross-coupled keepers make both outputs cross mid-swing together
+       (Design failures, Output duty). The clockswitch bench runs the ring
+       and taps on transistors.
+     - Spacing bench rows duty_clk0, duty_clk90 and duty_ph (nominal, 50 ± 2%)
+       and their worst-seed rows (50 ± 4%), with the four intervals printed,
+       at every corner, and once at the four crossings (Crossing runs).
+       Clockswitch bench rows runt_free and known_after_reset on the real
+       ring and taps.
+   * - C-2
+     - Chopping by summing decisions. The sum of sign(x + o) and sign(x - o)
+       is zero for every error under the comparator's offset, a dead zone of
+       ±5.3 ps sigma at ss_hot and 4.0 GHz.
+     - blocking
+     - Decode gates swapped every reference cycle ahead of one shared
+       average, an auto-zeroed comparator and a budget for edge-common terms.
+     - Not built. The edge corrector is not part of this release, so no
+       bench covers it yet.
+   * - C-3
+     - Coupled comparisons. With CLK90's path 12 ps slow, halving one code at
+       a time drives two codes to their range ends and sets CAL_FAIL on a
+       part that needs 12, 0 and 12 ps.
+     - major
+     - A decoupled order: CLK0's duty first, then CLK90's rising and falling
+       codes against their own intervals. CAL_FAIL only for a code that stays
+       at an end after tracking.
+     - Not built. No logic of the corrector exists yet, so no case covers it.
+   * - C-4
+     - Averaging time. A first-order average fast enough for one 4 ns
+       decision leaves 11.7 ps of ripple, and settled decisions for every
+       seed on transistors would cost 3.5 to 4.4 CPU hours.
+     - major
+     - Two RC sections or more, about four reference cycles a chop state.
+       CI measures the intervals against codes and the detector's residual,
+       and the whole calibration is a recorded make target.
+     - Not built. The spacing bench prints the four intervals today, which
+       the corrector's range will be sized from; the detector and its make
+       target do not exist.
+   * - C-5
+     - Code steps. An override write from 0 to 127 moves an edge by 40 ps
+       and leaves a 34% phase, and a binary carry with skew between bits
+       shows a wrong code for an edge in flight.
+     - major
+     - Search moves of at most 16 steps, override writes only in power-down,
+       toggled bits thermometer-coded or updated in an edge-free window.
+     - Not built. No delay codes exist yet, so the clockswitch bench has no
+       case of codes stepping while the outputs run.
