@@ -55,8 +55,9 @@ Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
 * Start the ring in its running mode rather than waiting for it to leave the
-* metastable point.
-.ic v(r0)=0 v(r4)={level} v(r1)=0 v(r5)={level}
+* metastable point. Every node is set, because with r0, r1, r4 and r5 alone the
+* operating point with the level shifters' keepers failed at ff_cold.
+.ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={level} v(r5)={level} v(r6)={level} v(r7)={level}
 
 .tran 1p {tstop} 0 {tmax}
 .control

@@ -146,10 +146,10 @@ def ring_estimate(band, level):
 
 
 def ring_simulate(env, run, deck, band, level, values, step, names, cells):
-    """One ring run, repeated with a 10% shorter maximum step where ngspice gave up on a time step.
+    """One ring run, repeated with half the maximum step where ngspice gave up on a time step.
 
-    ngspice can fail to converge where a ring node crosses ground under a long step, and
-    another step grid passes that point.
+    ngspice can fail to converge where a ring node crosses ground or a level shifter's keepers
+    flip under a long step, and a finer step passes that point.
     """
     bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
     stop = values["tstop"]
@@ -162,7 +162,7 @@ def ring_simulate(env, run, deck, band, level, values, step, names, cells):
             log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
             if "Timestep too small" not in log or attempt == 2:
                 raise
-            step *= 0.9
+            step *= 0.5
             continue
         data["retries"] = attempt
         return data
@@ -1296,13 +1296,17 @@ def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RI
         stop = round(measure.ring_run_length(guess, cycles + 1, settle), 12)
         values = dict(band_values(band), vlevel=level, vstep=0, tstep="1", tstop=f"{stop * 1e12:.1f}p",
                       tmax=f"{step * 1e12:.2f}p")
-        try:
-            data = simulate(env, run, "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vreg)"])
-        except BenchError:
-            # Trapezoidal steps of 20 ps or more can end in "timestep too small" at
-            # the bias nodes, so a failed run is tried once more at half the step.
-            values["tmax"] = f"{step * 0.5e12:.2f}p"
-            data = simulate(env, run, "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vreg)"])
+        # A trapezoidal run can end in "timestep too small" at a bias or enable node, at
+        # steps down to 10 ps with the level shifter's keepers, and a finer step passes.
+        for shrink in (1.0, 0.5, 0.25):
+            values["tmax"] = f"{step * shrink * 1e12:.2f}p"
+            try:
+                data = simulate(env, run, "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vreg)"])
+                break
+            except BenchError:
+                log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
+                if "Timestep too small" not in log or shrink == 0.25:
+                    raise
         cpu += data["cpu_s"]
         edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
         edges = edges[edges >= settle]
