@@ -53,7 +53,7 @@ Cw_r5 r5 0 {1f*cscale*wscale}
 Cw_r6 r6 0 {1f*cscale*wscale}
 Cw_r7 r7 0 {1f*cscale*wscale}
 
-.ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)=0.28 v(r5)=0.28 v(r6)=0.28 v(r7)=0.28
+.ic v(r0)=0 v(r4)=0.28 v(r1)=0 v(r5)=0.28
 
 .control
 set noaskquit

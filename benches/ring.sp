@@ -55,9 +55,11 @@ Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
 * Start the ring in its running mode rather than waiting for it to leave the
-* metastable point. Every node is set, because with r0, r1, r4 and r5 alone the
-* operating point with the level shifters' keepers failed at ff_cold.
+* metastable point. The operating point with the level shifters' keepers often
+* failed at ff_cold and the crossings, so every ring node is set and the taps
+* are given the levels that follow from them as a first guess.
 .ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={level} v(r5)={level} v(r6)={level} v(r7)={level}
+.nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)={vdd} v(t5)={vdd} v(t6)={vdd} v(t7)={vdd}
 
 .tran 1p {tstop} 0 {tmax}
 .control

@@ -77,6 +77,8 @@ Cw_tref7 tref7 0 {1f*cscale*wscale}
 * Both copies start in the running mode from the same state.
 .ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={vreg} v(r5)={vreg} v(r6)={vreg} v(r7)={vreg}
 + v(ref0)=0 v(ref1)=0 v(ref2)=0 v(ref3)=0 v(ref4)={vregref} v(ref5)={vregref} v(ref6)={vregref} v(ref7)={vregref}
+.nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)={vdd} v(t5)={vdd} v(t6)={vdd} v(t7)={vdd}
++ v(tref0)=0 v(tref1)=0 v(tref2)=0 v(tref3)=0 v(tref4)={vdd} v(tref5)={vdd} v(tref6)={vdd} v(tref7)={vdd}
 .options method=trap
 .tran 1p {tstop} 0 {tmax}
 .control

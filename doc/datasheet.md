@@ -262,15 +262,33 @@ The outputs bench was run again at tt on the switch with the delayed enable clea
 
 The spacing bench runs the ring, the taps, both clock switches and output buffers and the eight phase gates at 4.0 GHz, at 200 steps a cycle, without mismatch and with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers. Every tap carries the same clock loads as in the top level: the six taps without a clock switch carry a copy of its tap-pin gates (circuits/switchload.sp) and the 0 and 90 degree taps a copy of the prescaler's clock load.
 
-| figure (spacing bench, CI run of de5e7cf) | tt | ss_hot | ff_cold |
+| figure (spacing bench at cca8e60) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band and VC | 6, 0.378 V | 7, 0.386 V | 5, 0.373 V |
-| 0 to 90 degree error without mismatch, rising / falling edges (ps) | -0.14 / 0.15 | -0.10 / 0.08 | -0.24 / 0.30 |
-| largest PH edge error without mismatch (ps), ph_spacing, at most 1 | 0.44 | 0.40 | 0.46 |
-| sigma of the 0 to 90 degree error over 20 seeds, rising / falling (ps) | 2.51 / 3.32 | 2.06 / 3.10 | 3.00 / 3.59 |
-| worst of 20 seeds (ps), spacing_error, at most 4 | 7.15 (open) | 6.12 (open) | 8.54 (open) |
+| band and VC | 6, 0.378 V | 7, 0.387 V | 5, 0.373 V |
+| 0 to 90 degree error without mismatch, rising / falling edges (ps) | -0.17 / 0.15 | -0.16 / 0.10 | -0.29 / 0.34 |
+| largest PH edge error without mismatch (ps), ph_spacing, at most 1 | 0.34 | 0.36 | 0.51 |
+| sigma of the 0 to 90 degree error over 20 seeds, rising / falling (ps) | 2.87 / 3.24 | 2.87 / 3.31 | 3.11 / 3.20 |
+| worst of 20 seeds (ps), spacing_error, at most 4 | 6.88 (open) | 7.08 (open) | 6.73 (open) |
 
-The worst seed misses the specification's 4 ps at every corner, and the row is open. The seeds' offsets on the taps, switches and buffers differ from those of earlier runs (8.43, 8.02 and 8.93 ps in the CI run of dcc83d9), because the ring's start-up kick added devices ahead of them in the draw. With every earlier offset kept, the worst seed at tt is 8.47 ps (spacing bench at commit 8716edf). Moving each device by 10 mV in turn at tt shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five changes were tried and are recorded in the design failures. Differential tap inputs gave the lowest figures (7.23, 6.39 and 8.01 ps) but let one seed's ring latch at start-up at ss_hot, and stronger keepers, a feed-forward ring and AC-coupled taps gave no gain that held. In every variant the ring alone gives 1.5 to 2.5 ps sigma at tt, and the ring's lock voltage cannot rise because the worst seed's fastest band reaches only 4.32 GHz at ss_hot, so the row needs a correction loop on the 0 to 90 degree spacing.
+The worst seed misses the specification's 4 ps at every corner, and the row is open. Moving each device by 10 mV in turn at tt shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five changes were tried and are recorded in the design failures. Differential tap inputs gave the lowest figures (7.23, 6.39 and 8.01 ps, with the level shifter of the first release) but let one seed's ring latch at start-up at ss_hot, and stronger keepers, a feed-forward ring and AC-coupled taps gave no gain that held. In every variant the ring alone gives 1.5 to 2.5 ps sigma at tt, and the ring's lock voltage cannot rise because the worst seed's fastest band reaches only 4.32 GHz at ss_hot, so the row needs a correction loop on the 0 to 90 degree spacing.
+
+#### Intervals and duty
+
+The four intervals run from CLK0's rise to CLK90's rise (I1), CLK90's rise to CLK0's fall (I2), CLK0's fall to CLK90's fall (I3) and CLK90's fall to CLK0's rise (I4). Each is a quarter of the period when the outputs are right, so CLK0's duty is (I1 + I2) / T and CLK90's is (I2 + I3) / T. Duty is the high time over the period at mid-swing. Every figure is the mean of three settled cycles, and the bench stops when the cycles differ by more than 0.3 ps in an interval or 0.2% in a duty. The seeds run at the nominal lock voltage, so a seed's period differs from 250 ps by its ring's offset (up to 5% in the ff_cold worst seed). The worst seed is the one whose interval lies furthest from a quarter of its own period.
+
+| figure (spacing bench at cca8e60) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| I1 / I2 / I3 / I4 without mismatch (ps) | 62.45 / 62.59 / 62.77 / 62.67 | 62.04 / 61.43 / 62.30 / 63.04 | 62.30 / 62.67 / 62.93 / 62.46 |
+| duty of CLK0 / CLK90 without mismatch (%), duty_clk0 and duty_clk90, 48 to 52 | 49.92 / 50.05 | 49.62 / 49.73 | 49.92 / 50.17 |
+| duty of the worst PH output without mismatch (%), duty_ph, 48 to 52 | 50.27 (PH7) | 49.67 (PH3) | 50.43 (PH4) |
+| worst seed by interval, I1 / I2 / I3 / I4 (ps) | seed 9: 60.69 / 68.58 / 57.09 / 69.47 | seed 9: 60.07 / 66.61 / 56.19 / 70.16 | seed 10: 71.24 / 58.78 / 63.80 / 69.02 |
+| that seed's duty of CLK0 / CLK90 (%) | 50.53 / 49.12 | 50.06 / 48.53 | 49.47 / 46.64 |
+| largest interval error over the seeds (ps) | 6.87 | 7.07 | 6.93 |
+| worst seed's duty of CLK0 (%), duty_clk0_worst_seed, 46 to 54 | 47.38 (seed 13) | 47.76 (seed 13) | 47.02 (seed 13) |
+| worst seed's duty of CLK90 (%), duty_clk90_worst_seed, 46 to 54 | 46.92 (seed 10) | 47.05 (seed 10) | 46.64 (seed 10) |
+| worst seed's duty of any PH output (%), duty_ph_worst_seed, 46 to 54 | 53.31 (seed 5) | 46.37 (seed 5) | 53.58 (seed 5) |
+
+The level shifter sets the duty. Its latch pull-ups are gated by their own ring node, so the input pair flips the latch easily, and cross-coupled keepers between the two outputs make both cross mid-swing together, so the crossings at a rising and a falling ring edge are mirror images. The shifter of the first release had CLK0 high for 62.6, 68.6 and 58.5% of the period at tt, ss_hot and ff_cold (CI run of 9d43f62). The crossing runs give the duty at the four crossings.
 
 ### Mode changes on transistors (clockswitch bench)
 
