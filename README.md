@@ -54,7 +54,7 @@ Every figure is from a schematic view (no layout exists on ASAP7 here), from the
 | lock_time | at most 3 µs | 1.757 | 2.403 | 1.253 | model bench: the SystemVerilog logic in cocotb against the model, worst case | model |
 | relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold | model |
 | hold_rail_margin | at least 100 mV | 278 | 189 | 290 | model bench, settled hold with the worst pump leakage | model |
-| **spacing_error, worst of 20 seeds** (open) | at most 4 ps | 7.15 | 6.12 | 8.54 | spacing bench | schematic |
+| **spacing_error, worst of 20 seeds** (open) | at most 4 ps | 6.88 | 7.08 | 6.73 | spacing bench at cca8e60 | schematic |
 | runt_free, shortest output phase, share of 250 ps | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench, logic through d_cosim | schematic |
 | known_after_reset | 0 | 0 | 0 | 0 | clockswitch bench | schematic |
 | reference_stop | at least 100 mV | 274.2 | 184.8 | 287.9 | refstop bench, watchdog through d_cosim | schematic |
@@ -65,7 +65,9 @@ Every figure is from a schematic view (no layout exists on ASAP7 here), from the
 | flow_hold, worst hold slack, slow and fast | at least 0 ns | +0.020 |  |  | flow bench | routed logic |
 | flow_routing, violations | 0 | 0 |  |  | flow bench | routed logic |
 
-**Spacing is out of reach without a correction loop.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 7.15, 6.12 and 8.54 ps at tt, ss_hot and ff_cold, against at most 4, with a sigma of 2.1 to 3.6 ps against the architecture's 1.2. These seeds differ from earlier runs' (8.43, 8.02 and 8.93 ps in the CI run of dcc83d9), because the ring's start-up kick added devices and so moved the offset draws of the taps, switches and buffers. With every earlier offset kept, the worst seed at tt is 8.47 ps (spacing bench at commit 8716edf). Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five attempts are recorded in doc/failures.md (the ring's alternating start-up lift, kept; differential tap inputs, stronger keepers, a feed-forward ring and AC-coupled taps, reverted). The best, differential tap inputs, gave 7.23, 6.39 and 8.01 ps but let a seed's ring latch at start-up at ss_hot. In every variant the ring alone gives 1.5 to 2.5 ps sigma, and its lock voltage cannot rise, because the worst seed's fastest band reaches only 4.32 GHz at ss_hot. The row needs a correction loop on the 0 to 90 degree spacing with a detector good to about 0.5 ps. The specification names a duty-cycle corrector on the 90 degree output as later work, and no correction loop is part of this release.
+**Spacing is out of reach without a correction loop.** The spacing bench runs the ring, taps, both clock switches, both buffers and the eight phase gates at 4.0 GHz with 20 fixed seeds of 10 mV threshold offset on every device of the ring, taps, switches and buffers, at 200 steps a cycle. Without mismatch the 0 to 90 degree error is under 0.4 ps at every corner, but the worst seed gives 6.88, 7.08 and 6.73 ps at tt, ss_hot and ff_cold (spacing bench at cca8e60), against at most 4, with a sigma of 2.9 to 3.3 ps against the architecture's 1.2. Moving each device by 10 mV in turn shows the ring's inverters (about 2.5 ps) and the taps' input devices (about 2 ps) as the cause, because both switch near threshold. Five attempts are recorded in doc/failures.md (the ring's alternating start-up lift, kept; differential tap inputs, stronger keepers, a feed-forward ring and AC-coupled taps, reverted). In every variant the ring alone gives 1.5 to 2.5 ps sigma, and its lock voltage cannot rise, because the worst seed's fastest band reaches only 4.32 GHz at ss_hot. The row needs a correction loop on the 0 to 90 degree spacing with a detector good to about 0.5 ps. The specification names a duty-cycle corrector on the 90 degree output as later work, and no correction loop is part of this release.
+
+**Output duty.** The level shifters of the first release held CLK0, CLK90 and PH high for 58.5 to 70.3% of the period. The shifter's latch pull-ups are now gated by their own ring node and cross-coupled keepers make both outputs cross mid-swing together, so every output is within 0.5% of 50% without mismatch at the three corners, and the worst of 20 seeds is within 46.4 to 53.6%. The spacing bench prints the four intervals between CLK0's and CLK90's edges, from which the corrector's range will be sized, and each output's duty, from settled cycles (datasheet, Output spacing). Three attempts are recorded in doc/failures.md.
 
 The project's own rows hold the budgets that the rows above rest on:
 
@@ -90,7 +92,9 @@ The project's own rows hold the budgets that the rows above rest on:
 | regulator offset σ over 20 seeds | at most 18 mV | 15.7 | 15.9 | 15.6 | ring bench |
 | lock margin to the window | at least 0 mV | 48.2 | 24.9 | 54.6 | ring bench |
 | ring start-up failures (nominal and 20 seeds) | 0 | 0 | 0 | 0 | ring bench |
-| PH edge error without mismatch (equal tap loads) | at most 1 ps | 0.44 | 0.40 | 0.46 | spacing bench |
+| PH edge error without mismatch (equal tap loads) | at most 1 ps | 0.34 | 0.36 | 0.51 | spacing bench at cca8e60 |
+| duty of CLK0 / CLK90 / worst PH output without mismatch | 48 to 52% | 49.92 / 50.05 / 50.27 | 49.62 / 49.73 / 49.67 | 49.92 / 50.17 / 50.43 | spacing bench at cca8e60 |
+| duty of CLK0 / CLK90 / any PH output, worst of 20 seeds | 46 to 54% | 47.38 / 46.92 / 53.31 | 47.76 / 47.05 / 46.37 | 47.02 / 46.64 / 53.58 | spacing bench at cca8e60 |
 | ring start-up failures at ff, 105 °C, 0.665 V (nominal, seeds 5 and 20) | 0 | | | 0 | ringstart bench (the fast-hot crossing) |
 | preset leakage at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.22 | | preset bench at that crossing |
 | preset leakage at ff, 105 °C, 0.665 V (fast-hot crossing) | within 5 nA | | | 0.63 | preset bench at that crossing |
