@@ -61,6 +61,10 @@ Cw_t7 t7 0 {1f*cscale*wscale}
 .ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={level} v(r5)={level} v(r6)={level} v(r7)={level}
 .nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)={vdd} v(t5)={vdd} v(t6)={vdd} v(t7)={vdd}
 
+* A level shifter's pull-up stack node floats when both of its devices are
+* off (cold, high VREG), which stopped the operating point, so every node
+* gets 1 Tohm to ground.
+.options rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 .control
 run

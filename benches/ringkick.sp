@@ -79,7 +79,10 @@ Cw_tref7 tref7 0 {1f*cscale*wscale}
 + v(ref0)=0 v(ref1)=0 v(ref2)=0 v(ref3)=0 v(ref4)={vregref} v(ref5)={vregref} v(ref6)={vregref} v(ref7)={vregref}
 .nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)={vdd} v(t5)={vdd} v(t6)={vdd} v(t7)={vdd}
 + v(tref0)=0 v(tref1)=0 v(tref2)=0 v(tref3)=0 v(tref4)={vdd} v(tref5)={vdd} v(tref6)={vdd} v(tref7)={vdd}
-.options method=trap
+* A level shifter's pull-up stack node floats when both of its devices are
+* off (cold, high VREG), which stopped the operating point, so every node
+* gets 1 Tohm to ground.
+.options method=trap rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 .control
 run
