@@ -52,7 +52,7 @@ module tetvane_logic #(
   logic [7:0] fb_edges;
   logic       lock_flag, lol_event, tracking;
   logic       frozen, settled, lost, starved;
-  logic       powered, hold_request, park, quiet;
+  logic       powered, regulated, hold_request, park, quiet;
   logic [1:0] source;
 
   assign ref_clk = \ref ;
@@ -92,6 +92,7 @@ module tetvane_logic #(
     .starved       (starved),
     .quiet         (quiet),
     .powered       (powered),
+    .regulated     (regulated),
     .pre           (pre),
     .hold_request  (hold_request),
     .restart       (restart),
@@ -157,6 +158,6 @@ module tetvane_logic #(
   assign hold  = hold_request | ~settled | frozen;
   assign lock  = lock_flag & ~lor;
   assign en    = powered;
-  assign regen = powered;
+  assign regen = regulated;
 
 endmodule

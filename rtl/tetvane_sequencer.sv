@@ -19,7 +19,8 @@ module tetvane_sequencer #(
   input  logic       starved,
   input  logic       quiet,
 
-  output logic       powered,        // bias and regulator enable
+  output logic       powered,        // bias enable
+  output logic       regulated,      // regulator enable
   output logic       pre,
   output logic       hold_request,
   output logic       restart,
@@ -133,6 +134,7 @@ module tetvane_sequencer #(
       search          <= 1'b0;
       released        <= 1'b0;
       powered         <= 1'b0;
+      regulated       <= 1'b0;
       pre             <= 1'b0;
       hold_request    <= 1'b1;
       restart         <= 1'b1;
@@ -149,6 +151,13 @@ module tetvane_sequencer #(
     end else begin
       if (timer != 7'h7f)
         timer <= timer + 7'd1;
+
+      // The regulator follows VC, so it is enabled only once the preset has
+      // brought VC near its level, halfway through the preset. Enabled with
+      // the preset, VREG rose with VC, the ring's kick was weak and at ss_hot
+      // the ring took up to 24 ns from the enable to start.
+      if (state == PRESET && timer >= PRESET_CYCLES >> 1)
+        regulated <= 1'b1;
 
       case (state)
         OFF:
@@ -173,6 +182,7 @@ module tetvane_sequencer #(
             if (applied == POWER_DOWN) begin
               state        <= OFF;
               powered      <= 1'b0;
+              regulated    <= 1'b0;
               pre          <= 1'b0;
               hold_request <= 1'b1;
               restart      <= 1'b1;
