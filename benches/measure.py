@@ -416,9 +416,22 @@ def full_swing_rises(t, v, low, high):
     low, high = _number("low", low), _number("high", high)
     if not low < high:
         raise MeasureError(f"low ({low}) must lie below high ({high})")
-    rises = crossings(t, v, high, "rise")
-    falls = crossings(t, v, low, "fall")
-    found, armed = [], v.size > 0 and v[0] < low
+    return _armed_rises(crossings(t, v, high, "rise"), crossings(t, v, low, "fall"), v.size > 0 and v[0] < low)
+
+
+def tracking_swing_rises(t, v, supply, fraction, floor):
+    """Full-swing rises of v through plus and minus fraction of a supply that moves, never of less than floor."""
+    t, v = _samples("t", t, "v", v, minimum=0)
+    _, supply = _samples("t", t, "supply", supply, minimum=0)
+    fraction, floor = _positive("fraction", fraction), _positive("floor", floor)
+    threshold = fraction * np.maximum(supply, floor)
+    above, below = v - threshold, v + threshold
+    return _armed_rises(crossings(t, above, 0.0, "rise"), crossings(t, below, 0.0, "fall"),
+                        v.size > 0 and below[0] < 0)
+
+
+def _armed_rises(rises, falls, armed):
+    found = []
     for rise in rises:
         if not armed:
             armed = bool(np.any((falls < rise) & (falls > (found[-1] if found else -np.inf))))
@@ -426,6 +439,32 @@ def full_swing_rises(t, v, low, high):
             found.append(float(rise))
             armed = False
     return np.array(found)
+
+
+def ring_mode_error(t, nodes, supply, start, cycles):
+    """Largest distance, in periods, of node k's lag behind node 0 from k / len(nodes) of the period.
+
+    Each node is timed where it rises through half the supply, over the first whole cycles of
+    node 0 after start. A node that does not rise within one of those cycles gives infinity.
+    """
+    t, supply = _samples("t", t, "supply", supply, minimum=2)
+    if len(nodes) < 2:
+        raise MeasureError(f"{len(nodes)} nodes, at least 2 needed")
+    waves = [_samples("t", t, f"node {index}", node, minimum=2)[1] for index, node in enumerate(nodes)]
+    start, cycles = _number("start", start), _count("cycles", cycles)
+    rises = [crossings(t, wave - supply / 2, 0.0, "rise") for wave in waves]
+    first = rises[0][rises[0] >= start]
+    if first.size < cycles + 1:
+        raise MeasureError(f"{first.size} rises of node 0 after {start:.4g}, {cycles + 1} needed")
+    worst = 0.0
+    for begin, end in zip(first[:cycles], first[1:cycles + 1]):
+        for index in range(1, len(nodes)):
+            inside = rises[index][(rises[index] >= begin) & (rises[index] < end)]
+            if inside.size == 0:
+                return math.inf
+            distance = abs((inside[0] - begin) / (end - begin) - index / len(nodes))
+            worst = max(worst, min(distance, 1 - distance))
+    return worst
 
 
 def time_to_edges(edges, start, count):
