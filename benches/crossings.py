@@ -44,7 +44,7 @@ BLOCKS = {
     "pfd": "reference receiver and detector",
     "regulator": "regulator and bias",
     "ring": "ring, taps and bias",
-    "ringstart": "ring start-up from power-down",
+    "ringstart": "ring start-up in the start sequence",
     "model": "every block measured, then the loop model",
     "divider": "div2 and counter",
     "outputs": "clock switch, phase gates and output buffer",

@@ -1,36 +1,56 @@
-Tetvane ring start-up bench: supply, IBIAS and enable ramp up from power-down
+Tetvane ring start-up bench: the regulator enabled by the start sequence, VC from the preset
 .include header.spice
 .include cells.spice
 .include stimulus.spice
 .param ad=7.3e-16 pd=5.4e-8
 
 * SUPPLY AND BIAS
-* VDD, IBIAS, VC and the band pins come up together in 1 ns. Vsupply feeds
-* only the regulator and Vring senses the ring's share of it.
-Vdd vdd 0 pwl(0 0 1n {vdd})
-Vsupply vddreg 0 pwl(0 0 1n {vdd})
-Vc vc 0 pwl(0 0 1n {level})
-Vband0 band0 0 pwl(0 0 1n {bit0*vdd})
-Vband1 band1 0 pwl(0 0 1n {bit1*vdd})
-Vband2 band2 0 pwl(0 0 1n {bit2*vdd})
+* The supply and IBIAS are up before the start write. Vsupply feeds only the
+* regulator and Vring senses the ring's share of it.
+Vdd vdd 0 {vdd}
+Vsupply vddreg 0 {vdd}
 
 * IBIAS SOURCE
-* IBIAS comes from a PMOS mirror, as from the SoC's bias generator, because the
-* bias block blocks it in power-down and an ideal source would then have no
-* path.
-Ireference reference 0 pwl(0 0 1n 10u)
+* IBIAS comes from a PMOS mirror, as from the SoC's bias generator.
+Ireference reference 0 10u
 Nsourcediode reference reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: mirror reference
 Nsource ibias reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 10 uA out, rises to VDD when blocked
 
-* ENABLE
-* The sequencer raises the bias and regulator enable at tenable, through the
-* source resistance of a logic output.
-Venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
-Renable enable_source en 2k
+* SEQUENCER OUTPUTS
+* The sequencer raises powered (en) and pre together, and regen 33 reference
+* cycles later, when the preset has charged C1 for over four time constants at
+* every corner. The run starts there, from the operating point with the bias
+* and preset on, and regen rises at tenable through the source resistance of a
+* logic gate. The band, the pump code (14, the reset code) and the pump hold
+* are already set, and the detector rests with up and dn low.
+* The static pins are driven without resistance, because 2 kohm into their
+* 1 fF wires made time constants of 2 ps that stopped trap on a 10 ps step.
+Vregen regen_source 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
+Rregen regen_source regen 2k
+Ven en 0 {vdd}
+Vpre pre 0 {vdd}
+Vhold hold 0 {vdd}
+Vband0 band0 0 {bit0*vdd}
+Vband1 band1 0 {bit1*vdd}
+Vband2 band2 0 {bit2*vdd}
+Vicp0 icp0 0 0
+Vicp1 icp1 0 {vdd}
+Vicp2 icp2 0 {vdd}
+Vicp3 icp3 0 {vdd}
+Vicp4 icp4 0 0
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+
+* BIAS, PUMP, FILTER AND PRESET
 xbias ibias en vbn vbpcp vbncp vdd 0 bias
+xpump up upb dn dnb hold icp0 icp1 icp2 icp3 icp4 vc vbn vbpcp vbncp vdd 0 pump
+xfilter vc vc1 0 filter
+xpreset pre vc vc1 vbn vdd 0 preset
 
 * OSCILLATOR
-xregulator vc vreg en vbn vddreg 0 regulator
+xregulator vc vreg regen vbn vddreg 0 regulator
 Vring vreg vring 0
 xring vring r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 vdd 0 ring
 xtaps r0 r1 r2 r3 r4 r5 r6 r7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 taps
@@ -48,9 +68,12 @@ xload7 t7 vdd 0 tapload
 * WIRES BETWEEN BLOCKS
 Cw_reference reference 0 {1f*cscale*wscale}
 Cw_ibias ibias 0 {1f*cscale*wscale}
-Cw_en en 0 {1f*cscale*wscale}
+Cw_regen regen 0 {1f*cscale*wscale}
 Cw_vbn vbn 0 {1f*cscale*wscale}
+Cw_vbpcp vbpcp 0 {1f*cscale*wscale}
+Cw_vbncp vbncp 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}
+Cw_vc1 vc1 0 {1f*cscale*wscale}
 Cw_vreg vreg 0 {1f*cscale*wscale}
 Cw_r0 r0 0 {1f*cscale*wscale}
 Cw_r1 r1 0 {1f*cscale*wscale}
@@ -69,12 +92,16 @@ Cw_t5 t5 0 {1f*cscale*wscale}
 Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
+* With the bias, preset and pump servo all on, the operating point of some
+* seeds at ff_cold found no solution until every node had a path to ground.
+.options rshunt=1e12
+
 .tran 1p {tstop} 0 {tmax}
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(r0) v(r4) v(vc) v(vreg) v(en) i(vsupply) i(vring)
+wrdata wave.txt v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(vc) v(vreg) v(en) v(xring.xkick.kick) i(vsupply) i(vring)
 .endc
 .end

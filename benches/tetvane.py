@@ -137,6 +137,14 @@ STARTUP_LIMIT = 20e-9
 # seed 20 latched at ff, 105 C, 0.665 V while every fixed node capacitor went to ground, and
 # seed 5 with the balanced lift and no start-up kick
 LATCH_SEEDS = (0, 5, 20)
+SEQUENCE_BAND = 4  # the sequencer's first band
+SEQUENCE_ENABLE = 0.5e-9
+SEQUENCE_LENGTH = 7e-9
+# At ff_cold one seed stopped on a time step at 8, 7.2 and 6.5 ps and ran at 5 ps.
+SEQUENCE_STEP = 5e-12
+SEQUENCE_SHRINK = 0.7
+SWING_FLOOR = 0.05  # keeps microvolts at VREG = 0 from counting as a swing
+MODE_TOLERANCE = 1 / 8  # halfway to the nearest wrong mode, whose r1 lags a quarter period further
 # typical frequency of each band at the preset level, only for sizing a run
 TYPICAL_HZ = (1.49e9, 1.63e9, 1.85e9, 2.07e9, 2.65e9, 3.10e9, 3.91e9, 4.83e9)
 
@@ -145,8 +153,8 @@ def ring_estimate(band, level):
     return TYPICAL_HZ[band] * max(level - 0.19, 0.02) / (PRESET_LEVEL - 0.19)
 
 
-def ring_simulate(env, run, deck, band, level, values, step, names, cells):
-    """One ring run, repeated with a 10% shorter maximum step where ngspice gave up on a time step.
+def ring_simulate(env, run, deck, band, level, values, step, names, cells, shrink=0.9):
+    """One ring run, repeated with a maximum step shorter by shrink where ngspice gave up on a time step.
 
     ngspice can fail to converge where a ring node crosses ground under a long step, and
     another step grid passes that point.
@@ -162,7 +170,7 @@ def ring_simulate(env, run, deck, band, level, values, step, names, cells):
             log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
             if "Timestep too small" not in log or attempt == 2:
                 raise
-            step *= 0.9
+            step *= shrink
             continue
         data["retries"] = attempt
         return data
@@ -238,7 +246,7 @@ def ring_startup(env, band, level, seed, expected, cells):
         stop = round(ENABLE_TIME + length, 12)
         values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "tstop": stop}
         step = min(period / STEPS_PER_CYCLE, MAX_STEP)
-        data = ring_simulate(env, run, "ringstart.sp", band, level, values, step, names, cells)
+        data = ring_simulate(env, run, "ringpowerup.sp", band, level, values, step, names, cells)
         result["cpu_s"] += data["cpu_s"]
         result["retries"] += data["retries"]
         swing = measure.full_swing_rises(data["time"], data["v(r0)"] - data["v(r4)"], -level / 2, level / 2)
@@ -371,25 +379,76 @@ def ring_seeds(env, jobs, curves):
     return {kind: {result["seed"]: result for name, result in results if name == kind} for kind in ("startup", "top")}
 
 
+def sequence_startup(env, seed, cells, step, length):
+    """The ring started as the sequencer starts it: regen raised with VC already preset, at band 4.
+
+    The ring has started when v(r0) - v(r4) has made STARTUP_EDGES full-swing rises within
+    STARTUP_LIMIT of the enable, each through half of the VREG at that instant. It must then run
+    in its own mode, node rK lagging r0 by K eighths of a period to within MODE_TOLERANCE over
+    SEED_CYCLES from SEED_SETTLE after its last start-up edge. A run that is too short to show
+    either is run again, longer.
+    """
+    run = f"sequence_seed{seed}"
+    nodes = [f"v(r{index})" for index in range(8)]
+    names = ["time", *nodes, "v(vc)", "v(vreg)", "v(xring.xkick.kick)"]
+    result = {"seed": seed, "cpu_s": 0.0, "retries": 0, "reruns": 0}
+    for attempt in range(2):
+        stop = round(SEQUENCE_ENABLE + length, 12)
+        values = {"tenable": f"{SEQUENCE_ENABLE * 1e12:.0f}p", "tstop": stop}
+        data = ring_simulate(env, run, "ringstart.sp", SEQUENCE_BAND, PRESET_LEVEL, values, step, names, cells,
+                             SEQUENCE_SHRINK)
+        result["cpu_s"] += data["cpu_s"]
+        result["retries"] += data["retries"]
+        result["reruns"] = attempt
+        time, vreg = data["time"], data["v(vreg)"]
+        swing = measure.tracking_swing_rises(time, data["v(r0)"] - data["v(r4)"], vreg, 0.5, SWING_FLOOR)
+        result["startup_s"] = measure.time_to_edges(swing, SEQUENCE_ENABLE, STARTUP_EDGES)
+        result["started"] = result["startup_s"] <= STARTUP_LIMIT
+        if not result["started"]:
+            if math.isinf(result["startup_s"]) and length < STARTUP_LIMIT:
+                length = STARTUP_LIMIT + SEQUENCE_LENGTH
+                continue
+            return result
+
+        started = SEQUENCE_ENABLE + result["startup_s"]
+        result["vreg_v"] = float(np.interp(started, time, vreg))
+        result["kick_mv"] = float(np.max(vreg - data["v(xring.xkick.kick)"])) * 1e3
+        settle = started + SEED_SETTLE
+        rises = measure.crossings(time, data["v(r0)"] - vreg / 2, 0.0, "rise")
+        if np.count_nonzero(rises >= settle) > SEED_CYCLES:
+            waves = [data[name] for name in nodes]
+            result["mode_error"] = measure.ring_mode_error(time, waves, vreg, settle, SEED_CYCLES)
+            result["started"] = result["mode_error"] <= MODE_TOLERANCE
+            return result
+        period = swing[swing > SEQUENCE_ENABLE][STARTUP_EDGES - 1] - swing[swing > SEQUENCE_ENABLE][STARTUP_EDGES - 2]
+        length = settle - SEQUENCE_ENABLE + 1.5 * (SEED_CYCLES + 1) * period
+    raise BenchError(f"{run}: the ring started but gave too few cycles to time")
+
+
 def ringstart(env, jobs):
-    """Start-up runs alone, for the cases in which the ring once latched."""
-    low = WINDOW[0]
-    nominal = ring_run(env, 0, low)
+    """The start sequence at band 4, nominal and with seeds: every seed at ff_cold and its crossings, LATCH_SEEDS elsewhere."""
     separated, names = separate_instances(env["cells"], RING_BLOCKS)
+    seeds = [0, *MISMATCH_SEEDS] if env["name"] == "ff_cold" else list(LATCH_SEEDS)
 
     def one(seed):
-        return ring_startup(env, 0, low, seed, nominal["hertz"], mismatched(separated, seed, blocks=names))
+        return sequence_startup(env, seed, mismatched(separated, seed, blocks=names), SEQUENCE_STEP, SEQUENCE_LENGTH)
 
     with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(one, LATCH_SEEDS))
+        results = list(pool.map(one, seeds))
     failed = [result["seed"] for result in results if not result["started"]]
     emit("startup_runs", len(results), "{:d}")
     emit("startup_failures", len(failed), "{:d}")
+    for result in results:
+        print(f"seed {result['seed']}: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()
+                                                   if key not in ("seed", "started")), file=sys.stderr)
     if failed:
-        print(f"ring did not start: seeds {failed}", file=sys.stderr)
+        print(f"ring did not start in its own mode: seeds {failed}", file=sys.stderr)
     else:
         emit("startup_slowest_ns", max(result["startup_s"] for result in results) * 1e9)
-    emit("cpu_min", (nominal["cpu_s"] + sum(result["cpu_s"] for result in results)) / 60)
+        emit("startup_vreg_lowest_v", min(result["vreg_v"] for result in results))
+        emit("startup_mode_error_pct", max(result["mode_error"] for result in results) * 100)
+    emit("step_retries", sum(result["retries"] for result in results), "{:d}")
+    emit("cpu_min", sum(result["cpu_s"] for result in results) / 60)
 
 
 def ring_report(env, curves, seeded):

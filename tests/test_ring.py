@@ -51,6 +51,122 @@ def test_full_swing_rises_rejects(t, v, low, high):
         measure.full_swing_rises(t, v, low, high)
 
 
+# FULL-SWING EDGES ON A RISING SUPPLY
+
+def rising_supply(t):
+    return 0.1 + 0.3 * np.minimum(t / (4 * NS), 1.0)
+
+
+def test_tracking_swing_rises_follow_the_supply():
+    t = np.arange(0, 8.0001, 0.0005) * NS
+    supply = rising_supply(t)
+    rises = measure.tracking_swing_rises(t, supply * np.sin(2 * np.pi * 1e9 * t), supply, 0.5, 0.05)
+    assert rises == pytest.approx((np.arange(1, 8) + 1 / 12) * NS, abs=2e-3 * NS)
+
+
+def test_tracking_swing_rises_of_the_inverted_wave():
+    t = np.arange(0, 8.0001, 0.0005) * NS
+    supply = rising_supply(t)
+    rises = measure.tracking_swing_rises(t, -supply * np.sin(2 * np.pi * 1e9 * t), supply, 0.5, 0.05)
+    assert rises == pytest.approx((np.arange(8) + 7 / 12) * NS, abs=2e-3 * NS)
+
+
+def test_tracking_swing_rises_ignore_a_swing_under_the_fraction():
+    t = np.arange(0, 8.0001, 0.0005) * NS
+    supply = rising_supply(t)
+    wave = 0.45 * supply * np.sin(2 * np.pi * 1e9 * t)
+    assert measure.tracking_swing_rises(t, wave, supply, 0.5, 0.05).size == 0
+    assert measure.tracking_swing_rises(t, wave, supply, 0.25, 0.05).size == 7
+
+
+def test_tracking_swing_rises_ignore_microvolts_under_the_floor():
+    t = np.arange(0, 8.0001, 0.0005) * NS
+    supply = np.full(t.size, 1e-6)
+    assert measure.tracking_swing_rises(t, supply * np.sin(2 * np.pi * 1e9 * t), supply, 0.5, 0.05).size == 0
+
+
+@pytest.mark.parametrize("t, v, supply, fraction, floor", [
+    ([0, 1, 2], [0, 1, 0], [1, 1], 0.5, 0.05),
+    ([0, 1, 2], [0, 1, 0], [1, math.nan, 1], 0.5, 0.05),
+    ([0, 1, 2], [0, 1, 0], [1, 1, 1], 0.0, 0.05),
+    ([0, 1, 2], [0, 1, 0], [1, 1, 1], 0.5, -0.05),
+    ([0, 2, 1], [0, 1, 0], [1, 1, 1], 0.5, 0.05),
+])
+def test_tracking_swing_rises_reject(t, v, supply, fraction, floor):
+    with pytest.raises(MeasureError):
+        measure.tracking_swing_rises(t, v, supply, fraction, floor)
+
+
+# RING MODE
+
+def ring_nodes(t, lags, supply=0.3, hertz=1e9):
+    return [0.5 * supply * (1 + np.sin(2 * np.pi * (hertz * t - lag))) for lag in lags]
+
+
+def test_ring_mode_error_of_the_running_mode():
+    t = np.arange(0, 6.0001, 0.0005) * NS
+    nodes = ring_nodes(t, [0, 0.25, 0.5, 0.75])
+    assert measure.ring_mode_error(t, nodes, np.full(t.size, 0.3), 0.2 * NS, 3) == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("lags, error", [
+    ([0, 0.30, 0.5, 0.75], 0.05),
+    ([0, 0.25, 0.5, 0.70], 0.05),
+    ([0, 0.25, 0.44, 0.78], 0.06),
+    ([0, 0.28, 0.5, 0.66], 0.09),
+])
+def test_ring_mode_error_takes_the_worst_node(lags, error):
+    t = np.arange(0, 6.0001, 0.0005) * NS
+    nodes = ring_nodes(t, lags)
+    assert measure.ring_mode_error(t, nodes, np.full(t.size, 0.3), 0.2 * NS, 3) == pytest.approx(error, abs=1e-3)
+
+
+@pytest.mark.parametrize("lags", [[0, 0.75, 0.5, 0.25], [0, 0.25, 0.0, 0.75]])
+def test_ring_mode_error_of_a_wrong_mode(lags):
+    t = np.arange(0, 6.0001, 0.0005) * NS
+    nodes = ring_nodes(t, lags)
+    assert measure.ring_mode_error(t, nodes, np.full(t.size, 0.3), 0.2 * NS, 3) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_ring_mode_error_follows_a_rising_supply():
+    t = np.arange(0, 8.0001, 0.0005) * NS
+    supply = 0.2 + 0.02 * t / NS
+    nodes = ring_nodes(t, [0, 0.25, 0.5, 0.75], supply)
+    assert measure.ring_mode_error(t, nodes, supply, 1.2 * NS, 4) == pytest.approx(0, abs=2e-3)
+
+
+def test_ring_mode_error_of_a_stuck_node():
+    t = np.arange(0, 6.0001, 0.0005) * NS
+    nodes = ring_nodes(t, [0, 0.25, 0.5, 0.75])
+    nodes[2] = np.zeros(t.size)
+    assert measure.ring_mode_error(t, nodes, np.full(t.size, 0.3), 0.2 * NS, 3) == math.inf
+
+
+def test_ring_mode_error_needs_whole_cycles():
+    t = np.arange(0, 3.0001, 0.0005) * NS
+    nodes = ring_nodes(t, [0, 0.25, 0.5, 0.75])
+    with pytest.raises(MeasureError):
+        measure.ring_mode_error(t, nodes, np.full(t.size, 0.3), 0.2 * NS, 3)
+
+
+@pytest.mark.parametrize("case", ["one node", "short node", "nan", "cycles", "supply"])
+def test_ring_mode_error_rejects(case):
+    t = np.arange(0, 6.0001, 0.0005) * NS
+    nodes, supply, cycles = ring_nodes(t, [0, 0.25, 0.5, 0.75]), np.full(t.size, 0.3), 3
+    if case == "one node":
+        nodes = nodes[:1]
+    elif case == "short node":
+        nodes[1] = nodes[1][:-1]
+    elif case == "nan":
+        nodes[3][100] = math.nan
+    elif case == "cycles":
+        cycles = 0
+    else:
+        supply = supply[:-1]
+    with pytest.raises(MeasureError):
+        measure.ring_mode_error(t, nodes, supply, 0.2 * NS, cycles)
+
+
 # START-UP TIME
 
 def test_time_to_edges():
@@ -223,3 +339,74 @@ def test_ring_figures_of_a_short_run():
             "i(vsupply)": np.zeros(t.size)}
     figures, shown = tetvane.ring_figures(data, level, 1.5 * NS)
     assert figures is None and shown == pytest.approx(2.5e9, rel=1e-3)
+
+
+# START SEQUENCE
+
+def sequence_wave(stop, stage_lag=1 / 8, running=True, hertz=2.5e9):
+    t = np.arange(0, stop + 0.5e-12, 1e-12)
+    vreg = 0.35 * np.clip((t - 0.5 * NS) / NS, 0.0, 1.0)
+    data = {"time": t, "v(vreg)": vreg, "v(vc)": np.full(t.size, 0.35), "v(xring.xkick.kick)": vreg - 0.1, "cpu_s": 1.0,
+            "retries": 0}
+    swing = np.where(t > NS, 1.0, 0.0) if running else np.zeros(t.size)
+    for index in range(8):
+        data[f"v(r{index})"] = 0.5 * vreg * (1 + swing * np.sin(2 * np.pi * (hertz * t - index * stage_lag)))
+    return data
+
+
+@pytest.fixture
+def sequence_runs(monkeypatch):
+    stops = []
+
+    def fake(env, run, deck, band, level, values, step, names, cells, shrink=0.9):
+        assert deck == "ringstart.sp" and band == 4 and values["tenable"] == "500p"
+        stops.append(values["tstop"])
+        return sequence_wave(values["tstop"], **fake.wave)
+
+    fake.wave = {}
+    monkeypatch.setattr(tetvane, "ring_simulate", fake)
+    return fake, stops
+
+
+def test_sequence_startup_of_a_running_ring(sequence_runs):
+    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    # r0 - r4 falls first from 1 ns, so the rises come 7/12 of a cycle into each 2.5 GHz cycle
+    third = 1 * NS + (2 + 7 / 12) / 2.5e9
+    assert result["started"] and result["reruns"] == 0
+    assert result["startup_s"] == pytest.approx(third - 0.5 * NS, abs=3e-12)
+    assert result["mode_error"] == pytest.approx(0, abs=0.01)
+    assert result["kick_mv"] == pytest.approx(100, abs=0.1)
+
+
+def test_sequence_startup_of_a_wrong_mode(sequence_runs):
+    fake, _ = sequence_runs
+    fake.wave = {"stage_lag": 3 / 8}
+    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    assert not result["started"]
+    assert result["mode_error"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_sequence_startup_of_a_latched_ring_runs_to_the_limit(sequence_runs):
+    fake, stops = sequence_runs
+    fake.wave = {"running": False}
+    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    assert not result["started"] and result["startup_s"] == math.inf
+    assert stops == pytest.approx([7.5 * NS, 0.5 * NS + tetvane.STARTUP_LIMIT + tetvane.SEQUENCE_LENGTH])
+
+
+def test_sequence_startup_of_a_late_ring(sequence_runs):
+    fake, _ = sequence_runs
+    fake.wave = {"hertz": 0.1e9}
+    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    assert not result["started"] and result["startup_s"] > tetvane.STARTUP_LIMIT
+
+
+def test_sequence_startup_rejects_a_garbled_wave(monkeypatch):
+    def fake(*args, **kwargs):
+        data = sequence_wave(7.5 * NS)
+        data["v(vreg)"][3000] = math.nan
+        return data
+
+    monkeypatch.setattr(tetvane, "ring_simulate", fake)
+    with pytest.raises(MeasureError):
+        tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
