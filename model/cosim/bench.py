@@ -24,6 +24,7 @@ RESET_LEAD = 2e-9             # reset asserted before each case's time zero
 # count has crossed its synchroniser, which takes two fb edges. LOR therefore comes
 # on the tenth fb rising edge from the first missing reference edge.
 LOR_FB_EDGES = 10
+REGULATOR_WAIT_CYCLES = 32    # half the preset, so VC is near its level when VREG comes up
 
 OUTPUTS = ("reg_rdata", "lock", "lor", "cal_fail", "en", "regen", "pre", "hold", "icp", "band", "msel",
            "restart", "sel0tap", "sel0ref", "clr0tap", "clr0ref", "sel90tap", "sel90ref", "clr90tap", "clr90ref")
@@ -62,6 +63,7 @@ class Harness:
         self.ref_high = False
         self.last_ref_fall = -1.0
         self.lock_seen = False
+        self.en_rise = None
         self.sources = {}
         self.ack_override = {}
         self.reference = (np.array([]), np.array([]))
@@ -258,6 +260,12 @@ class Harness:
             self.lock_seen = True
         if changed.get("pre") == 1 or changed.get("en") == 0:
             self.lock_seen = False
+        if changed.get("en") == 1:
+            self.en_rise = t
+        if changed.get("regen") == 1:
+            wait = None if self.en_rise is None or not values["en"] else (t - self.en_rise) / self.reference_period
+            if wait is None or wait < REGULATOR_WAIT_CYCLES - 0.5:
+                self.fail(f"regen rose at {t * 1e9:.3f} ns, before the preset had run {REGULATOR_WAIT_CYCLES} cycles")
         for name in ("en", "regen"):
             if changed.get(name) == 0 and any(switch.source() != "off" for switch in self.switches.values()):
                 self.fail(f"{name} fell at {t * 1e9:.3f} ns with an output switch still on")
