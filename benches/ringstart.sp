@@ -23,8 +23,7 @@ Nsource ibias reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} ps
 * and preset on, and regen rises at tenable through the source resistance of a
 * logic gate. The band, the pump code (14, the reset code) and the pump hold
 * are already set, and the detector rests with up and dn low.
-* The static pins are driven without resistance, because 2 kohm into their
-* 1 fF wires made time constants of 2 ps that stopped trap on a 10 ps step.
+* The static pins are driven directly, as in the ring bench's power-up deck.
 Vregen regen_source 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
 Rregen regen_source regen 2k
 Ven en 0 {vdd}
@@ -92,8 +91,8 @@ Cw_t5 t5 0 {1f*cscale*wscale}
 Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
-* With the bias, preset and pump servo all on, the operating point of some
-* seeds at ff_cold found no solution until every node had a path to ground.
+* With the bias, preset and pump servo all on, the operating point of seed 5
+* at ff_cold found no solution until every node had a path to ground.
 .options rshunt=1e12
 
 .tran 1p {tstop} 0 {tmax}
