@@ -44,7 +44,7 @@ BLOCKS = {
     "pfd": "reference receiver and detector",
     "regulator": "regulator and bias",
     "ring": "ring, taps and bias",
-    "ringstart": "ring start-up from power-down",
+    "ringstart": "ring start-up in the start sequence",
     "model": "every block measured, then the loop model",
     "spacing": "ring, taps, clock switches, buffers and phase gates at 4.0 GHz, nominal and 20 seeds",
     "divider": "div2 and counter",
