@@ -6,8 +6,9 @@ it. Each finding below has a failing case worked through by hand, the change
 made to the plan, and the test or run that shows the change works. A second
 reading of the plan added R2-1 to R2-3, and a review of the revision after the
 first loop added R3-1 to R3-7. The plan's output duty and edge corrector were
-reviewed after the first release (C-1 to C-5). Where the test or run does not
-exist yet, the row says so, and the part stands in signoff/pending.
+reviewed after the first release (C-1 to C-5), and S-1 covers the ring's start
+in the chip's own sequence. Where the test or run does not exist yet, the row
+says so, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +322,20 @@ exist yet, the row says so, and the part stands in signoff/pending.
        toggled bits thermometer-coded or updated in an edge-free window.
      - Not built. No delay codes exist yet, so the clockswitch bench has no
        case of codes stepping while the outputs run.
+   * - S-1
+     - Ring start in the chip's order. The sequencer raised the regulator
+       enable with the preset, so VREG followed VC up while the preset
+       charged C1. The kick's gates lagged VREG by under 110 mV, and at
+       ss_hot the ring made its third full-swing rise 20.7 to 23.8 ns after
+       the enable, against a 20 ns limit. The ringstart bench had ramped VC
+       in 1 ns and never showed it.
+     - major
+     - The sequencer raises regen 33 reference cycles after the bias enable
+       and the preset, when VC is within a few mV of its level. VREG rises
+       in 1.0 to 1.5 ns and the kick's gates lag it by 245 to 330 mV, and the
+       regulator is off for at least 132 ns before every enable.
+     - Ringstart bench rows ring_startup_sequence (nominal and seeds 5 and
+       20 at tt and ss_hot, nominal and 20 seeds at ff_cold, VC from the
+       preset block, slowest start 3.56 ns) and ring_startup_fast_hot
+       (nominal and 20 seeds). The logic bench fails any case whose regen
+       rises before 32 cycles of preset.

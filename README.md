@@ -95,7 +95,8 @@ The project's own rows hold the budgets that the rows above rest on:
 | PH edge error without mismatch (equal tap loads) | at most 1 ps | 0.34 | 0.36 | 0.51 | spacing bench at cca8e60 |
 | duty of CLK0 / CLK90 / worst PH output without mismatch | 48 to 52% | 49.92 / 50.05 / 50.27 | 49.62 / 49.73 / 49.67 | 49.92 / 50.17 / 50.43 | spacing bench at cca8e60 |
 | duty of CLK0 / CLK90 / any PH output, worst of 20 seeds | 46 to 54% | 47.38 / 46.92 / 53.31 | 47.76 / 47.05 / 46.37 | 47.02 / 46.64 / 53.58 | spacing bench at cca8e60 |
-| ring start-up failures at ff, 105 °C, 0.665 V (nominal, seeds 5 and 20) | 0 | | | 0 | ringstart bench (the fast-hot crossing) |
+| ring start-up failures in the start sequence, band 4 (nominal and seeds 5 and 20 at tt and ss_hot, nominal and 20 seeds at ff_cold) | 0 | 0 | 0 | 0 | ringstart bench at bf32414 |
+| ring start-up failures in the start sequence at ff, 105 °C, 0.665 V (nominal and 20 seeds) | 0 | | | 0 | ringstart bench at the fast-hot crossing, bf32414 |
 | preset leakage at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.22 | | preset bench at that crossing |
 | preset leakage at ff, 105 °C, 0.665 V (fast-hot crossing) | within 5 nA | | | 0.63 | preset bench at that crossing |
 | pump leakage in hold at ss, -40 °C (slow-cold crossing) | within 5 nA | | -0.04 | | pump bench at that crossing |
@@ -105,7 +106,7 @@ The project's own rows hold the budgets that the rows above rest on:
 | phase margin, smallest, at the slow-passive crossing | at least 50° | | 54.6 | | model bench at that crossing |
 | lock time at ss, -40 °C (slow-cold crossing) | at most 3 µs | | 2.792 | | model bench at that crossing, the logic against the model |
 
-**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with the commit of its run, all on the current design. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the cold start at the slow-cold crossing (met since the band search closes a band that only slower corners reach on trial, 2.79 µs), the ring's start-up at the fast-hot crossing (seed 5 latched with the balanced lift, met since the ring has a start-up kick) and the pump's gm/I at the fast-passive crossing (10.29 /V, open after two attempts).
+**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with the commit of its run, all on the current design. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the cold start at the slow-cold crossing (met since the band search closes a band that only slower corners reach on trial, 2.79 µs), the ring's start-up at the fast-hot crossing (seed 5 latched with the balanced lift, met since the ring has a start-up kick, and with 20 seeds since the regulator is enabled halfway through the preset) and the pump's gm/I at the fast-passive crossing (10.29 /V, open after two attempts).
 
 **Clock switches on transistors.** The clockswitch bench runs both clock switches, the buffers and the phase gates on transistors with the whole logic in Icarus through d_cosim, its preset, lock and LOR waits shortened by parameters (the logic bench runs the full ones). CI runs 13 changes at each corner: every change of an output's source that a mode change makes, a power-down with the reference stopped high and RST_N with the taps running. The shortest phase is 48.6, 48.2 and 48.7% of the tap period at tt, ss_hot and ff_cold, an ordinary PH high phase, and no output is off the rails after reset. `make clockswitch-orders` runs every mode change the logic allows from every state it can reach; at tt its 61 changes gave the same shortest phase. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase (doc/failures.md).
 

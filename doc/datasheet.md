@@ -159,7 +159,19 @@ The clamps take their levels from a divider of VDD, so they move with the supply
 | start-up runs without oscillation within 20 ns | 0 of 21 | 0 of 21 | 0 of 21 |
 | ring and regulator power at N = 16 (mW) | 2.06 | 1.82 | 2.36 |
 
-The ring starts from power-down with a kick. Two pull-ups from VREG onto r4 and r5, whose gates follow VREG through a 5 ns RC, drive the ring toward its running state while VREG comes up and are off once it has settled. Without them 5 of 80 seeds latched in a state with each stage's outputs equal at ff, 105 °C, 0.665 V, because each single-ended path is a loop of eight inverters. With the kick, 80 of 80 seeds start there (the ring bench's start-up run for seeds 1 to 80 at commits ae831ab and 8716edf), and the slowest of 21 start-up runs oscillates 7.43, 7.02 and 7.69 ns after the enable at tt, ss_hot and ff_cold (ring bench at commit 8716edf). The kick node discharges with the same 5 ns time constant, so a restart needs the regulator off for about 25 ns.
+The ring starts from power-down with a kick. Two pull-ups from VREG onto r4 and r5, whose gates follow VREG through a 5 ns RC, drive the ring toward its running state while VREG comes up and are off once it has settled. Without them 5 of 80 seeds latched in a state with each stage's outputs equal at ff, 105 °C, 0.665 V, because each single-ended path is a loop of eight inverters. With the kick, 80 of 80 seeds start there (the ring bench's start-up run for seeds 1 to 80 at commits ae831ab and 8716edf), and the slowest of 21 start-up runs oscillates 7.43, 7.02 and 7.69 ns after the enable at tt, ss_hot and ff_cold (ring bench at commit 8716edf).
+
+The kick needs VREG to rise faster than its own RC, so the sequencer enables the regulator 33 reference cycles after the bias and the preset, when VC is within a few mV of the preset level. VREG then rises in 1.0 to 1.5 ns (10 to 90%, nominal runs at the fast-hot crossing and ss_hot) and the kick's gates lag it by 245 to 330 mV. The ringstart bench runs this part of the start at band 4, with VC held by the preset block on the loop filter, the pump idle in hold and the taps loaded as in the chip. A run passes when r0 - r4 makes three full-swing rises through half of the VREG of that instant within 20 ns of regen, and every node rK then lags r0 by K eighths of a period to within an eighth over three cycles.
+
+| ringstart bench at bf32414, band 4 | tt | ss_hot | ff_cold | ff, 105 °C, 0.665 V |
+|---|---|---|---|---|
+| runs (nominal and seeds) | 3 (seeds 5, 20) | 3 (seeds 5, 20) | 21 (seeds 1 to 20) | 21 (seeds 1 to 20) |
+| runs that did not start in the running mode | 0 | 0 | 0 | 0 |
+| slowest start after regen (ns) | 2.83 | 3.56 | 2.84 | 2.35 |
+| smallest kick gate drive (mV) | 291 | 274 | 284 | 245 |
+| largest lag error (share of the period) | 3.7% | 4.0% | 3.3% | 3.7% |
+
+The regulator is off for at least 33 reference cycles before each enable, so the kick node, which discharges with the same 5 ns time constant, is empty at every start.
 
 ### Detector and receiver (pfd bench)
 
@@ -292,7 +304,7 @@ The level shifter sets the duty. Its latch pull-ups are gated by their own ring 
 
 ### Mode changes on transistors (clockswitch bench)
 
-Both clock switches, both output buffers into 10 fF and the eight phase gates run as transistors, with the whole logic in Icarus through d_cosim. The reference reaches them through the receiver from a 50 ohm source with 20 ps edges. NAND drivers with the level shifter's strength stand in for the eight 4.0 GHz taps. They stop high 1 ns after the regulator enable falls and start 4 ns after it rises, and fb and NEAR run with them. The logic's outputs move 50 ps after its clock and reach the switches through 2 kohm into the wire load. The logic's pure waits (preset, counter restart, NEAR run, count window and LOR count) are shortened to one or two cycles for these runs, and the switch control's own timing is not. The maximum time step is 5 ps. One 1.5 ps run at tt, made before the switch's enable clear was delayed, moved no phase by more than 1.0 ps.
+Both clock switches, both output buffers into 10 fF and the eight phase gates run as transistors, with the whole logic in Icarus through d_cosim. The reference reaches them through the receiver from a 50 ohm source with 20 ps edges. NAND drivers with the level shifter's strength stand in for the eight 4.0 GHz taps. They stop high 1 ns after the regulator enable falls and start 4 ns after it rises, and fb and NEAR run with them. With the one-cycle preset of these runs the logic raises the regulator enable with the bias enable. The logic's outputs move 50 ps after its clock and reach the switches through 2 kohm into the wire load. The logic's pure waits (preset, counter restart, NEAR run, count window and LOR count) are shortened to one or two cycles for these runs, and the switch control's own timing is not. The maximum time step is 5 ps. One 1.5 ps run at tt, made before the switch's enable clear was delayed, moved no phase by more than 1.0 ps.
 
 CI runs two sequences at each corner, with 13 changes between them: off to reference with the ring stopped, reference to off and off to tap as the loop starts in run mode, tap to off and back through the counter restart (hold, then run), tap to reference and back, RST_N with the taps running, off to reference while the ring starts, and power-down with the reference stopped high, which LOR releases.
 

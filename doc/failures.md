@@ -123,6 +123,23 @@ These came with the narrower control window (0.30 to 0.45 V), the regulator's no
 
 **Regulator deck under signoff.** Including circuits/ring.sp in the regulator deck defined the ring's stage and bank subcircuits a second time once signoff added the cell netlist, and ngspice failed on their parameters. The deck takes the ring from the cell netlist alone.
 
+**Ring started late and with a weak kick in the start sequence.** The ringstart bench brought VC, the band pins and the supply up in 1 ns and raised the enable 3.5 ns later, but the sequencer raised the bias and regulator enable and the preset on the same reference edge. In the chip VREG therefore followed VC up as the preset charged C1. The bench rewritten in that order (an uncommitted version on cca8e60 with the supply and IBIAS up, band 4, en, regen and pre rising together through 2 kohm, VC from 0 V through the preset block into the filter, the pump idle in hold and a 10 ps step) showed VREG held near 0 V until VC passed about 0.1 V and then rising at about 30 mV/ns. The kick's gates lagged VREG by 78 to 105 mV at the fast-hot crossing, and the ring made its third full-swing rise at VREG of 0.18 to 0.20 V. Every run started in its running mode, but late:
+
+| condition (same-edge order) | runs | start after the enable (ns) | kick gate drive (mV) |
+|---|---|---|---|
+| ff, 105 °C, 0.665 V | nominal and 20 seeds | 10.2 to 14.0 | 78 to 105 |
+| tt devices, 105 °C, 0.665 V | nominal, seeds 5 and 20 | 14.5 to 16.8 | 96 to 107 |
+| ss_hot | nominal, seeds 5 and 20 | 20.7 to 23.8 | 98 to 110 |
+
+All three ss_hot runs missed the 20 ns start-up limit. The preset's time constant (28.9 ns at ss_hot) sets the delay, so no kick could bring the start inside the limit.
+- Fix: the sequencer raises regen 33 reference cycles after en and pre, halfway through the 64-cycle preset and 4.6 time constants into it at ss_hot. VREG now rises in 1.0 to 1.5 ns from a settled VC, the kick's gates lag it by 245 to 330 mV, and the slowest start is 3.56 ns after regen (datasheet, Ring, ringstart bench at bf32414). With a one-cycle preset, which only the clock-switch bench's wrapper uses, regen still rises with en.
+- The ringstart bench now starts from the operating point with the bias and preset on and raises regen at 0.5 ns. A run from VC = 0 V through the whole 132 ns of preset (ss_hot, nominal, 5 ps step, an uncommitted copy of the deck at bf32414) reached regen with VC at 0.3564 V against the operating point's 0.3587 V, and started 3.575 ns after it against 3.561 ns, with 272 mV of kick drive against 274 mV.
+- The start thresholds follow VREG: r0 - r4 must cross plus and minus half of the VREG of that instant, never less than 25 mV, since VREG is still rising during the first rises. The bench also checks the mode, each rK lagging r0 by K eighths of a period to within an eighth over three cycles (the third-harmonic mode puts r1 a quarter period off). The worst lag error was 4.0% of a period.
+- The logic bench gives 0 failures at tt and the same lock times as cca8e60 except the target at the low end of a band, 1.751 against 1.756 µs (logic bench at 573bea6). It now fails a case whose regen rises before 32 cycles of preset, and the old logic failed 22 cases under that check. The flow at tt gives 0.138 ns of setup slack and 0.019 ns of hold slack with 1726 cells, against 0.142, 0.020 and 1685 at cca8e60 (flow bench at e3f9c1a).
+- Simulation: with the bias, preset and pump servo on, the operating point of seed 5 at ff_cold failed (gmin and source stepping both failed) until every node had 1 Tohm to ground (.options rshunt), which left the fast-hot nominal start time unchanged to 0.1 ps. At ff_cold seed 2 stopped with a time step too small at 8, 7.2 and 6.5 ps and ran at 5 ps. At the fast-hot crossing (nominal, seeds 5 and 20) 5, 8 and 10 ps gave start times within 2.1 ps of each other, and 16 ps stopped. The bench runs at 5 ps and retries at 0.7 of the step.
+
+**Operating point and time steps with the new level shifter.** With the keepers and gated pull-ups, the model bench stopped at tt in its ring run at band 0, VC = 0.338 V (time step too small at 20 and 10 ps, cca8e60), and at three of the four crossings, and the ring bench at ff_cold found no operating point. The old shifter ran the tt case at 20 and 10 ps. A pull-up stack node of a shifter floats when both of its devices are off (cold, high VREG), and the tt run stopped as one shifter's keepers flipped. The ring decks now set all eight ring nodes at the start, give the taps' outputs and the shifters' internal nodes their levels as a first guess of the operating point, and put 1 Tohm from every node to ground, and a failed ring run is repeated at half and then a quarter of its step. The ring frequencies of the failing runs at 5 ps moved by under 0.3% with the eight-node start (runs outside the benches at tt and three crossings).
+
 ## Model bench
 
 **Ring runs stopped at long steps.** Ring-level runs sized at 50 steps a period took a maximum step of 31 ps at 0.8 GHz and stopped with "timestep too small" at the bias nodes (tt, band 1, VC = 0.30 V). The maximum step is now capped at 20 ps, a failed run is repeated once at half its step, and the block decks carry the 1 fF wire load on IBIAS that the top level has. The detector deck failed the same way at 20 ps, and at ff_cold at 10 ps on its first reference edge, so it runs at 10 ps and a failed run is repeated at 5 ps.

@@ -49,7 +49,8 @@ CLK0, CLK90 and PH[7:0] stay low until LOCK is first set, and then start through
 
 | step | cycles | time from the start write |
 |---|---|---|
-| bias and regulator on, VC and C1 preset to the middle of the window, band 4 | 64 | 0 to 256 ns |
+| bias on, VC and C1 preset to the middle of the window, band 4 | 64 | 0 to 256 ns |
+| regulator on, within the preset, and the ring running within 4 ns of it | from cycle 33 | from 132 ns |
 | band search: three binary steps and a fourth count on the neighbour, each 4 cycles of settling and a 32-cycle count | 144 | 256 to 832 ns |
 | pump code from the table, counter restarted from a reference edge, preset released | about 5 | about 850 ns |
 | loop settling, then 64 cycles with NEAR high and two equal 32-cycle counts | 64 or more | LOCK from about 1.1 µs |
@@ -73,7 +74,7 @@ NDIV, ICP and BAND are taken only in power-down. To change N, write MODE = 0, wr
 - Run (2) closes the loop on the current band without a search. It is meant for a restart after power-down when the band is known, or with BAND_OVR set.
 - Hold (3) freezes the pump, so VC is held on the filter and the ring drifts only with the leakage. The model bench gives a settled hold at least 189 mV from either rail at every corner (CI run of dcc83d9). Write run to release it; the loop relocks in about 0.5 µs.
 - Bypass (4) sends the reference to CLK0 and CLK90 through the switches, for test and for clocking the controller before the PLL is started.
-- Power-down (0) switches the outputs off, waits for both switches to acknowledge, then turns off the regulator and the bias. It needs the reference, which clocks the sequencer. Leave at least 8 reference cycles (32 ns) between the power-down write and the next start, so that the ring's start-up kick has discharged (datasheet, Ring).
+- Power-down (0) switches the outputs off, waits for both switches to acknowledge, then turns off the regulator and the bias. It needs the reference, which clocks the sequencer. A start may follow at once, because the regulator comes on only 33 cycles into the preset, when the ring's start-up kick has long discharged (datasheet, Ring).
 
 Every change of an output's source passes through the glitch-free switches. The clockswitch bench ran every mode change on transistors at the three corners, and the shortest output phase was 48.2% of the 250 ps tap period (CI run of dcc83d9, schematic view).
 
