@@ -7,7 +7,10 @@ Tetvane ring bench: regulator, ring, band bank and taps against VC
 * Vsupply feeds only the regulator and Vring senses the ring's share of it.
 Vdd vdd 0 {vdd}
 Vsupply vddreg 0 {vdd}
-Ibias vdd ibias 10u
+* IBIAS is 10 uA that cannot pull its pin above VDD, as from the SoC's bias
+* generator. An ideal source drove the pin to volts while ngspice stepped the
+* sources toward the operating point, which then failed with the level shifters.
+Bbias vdd ibias I = 10u * tanh((v(vdd) - v(ibias)) / 50m)
 Ven en 0 {vdd}
 xbias ibias en vbn vbpcp vbncp vdd 0 bias
 
