@@ -58,16 +58,9 @@ Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
 * Start the ring in its running mode rather than waiting for it to leave the
-* metastable point. The operating point with the level shifters' keepers often
-* failed at ff_cold and the crossings, so every ring node is set and the taps'
-* outputs and internal nodes are given the levels that follow from them as a
-* first guess.
+* metastable point. Every ring node is set, since the operating point with the
+* level shifters' keepers failed at ff_cold with four of them.
 .ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={level} v(r5)={level} v(r6)={level} v(r7)={level}
-.nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)={vdd} v(t5)={vdd} v(t6)={vdd} v(t7)={vdd}
-+ v(xtaps.xshift0.xa)={vdd} v(xtaps.xshift0.xb)=0 v(xtaps.xshift0.pa)={vdd} v(xtaps.xshift0.pb)={vdd}
-+ v(xtaps.xshift1.xa)={vdd} v(xtaps.xshift1.xb)=0 v(xtaps.xshift1.pa)={vdd} v(xtaps.xshift1.pb)={vdd}
-+ v(xtaps.xshift2.xa)={vdd} v(xtaps.xshift2.xb)=0 v(xtaps.xshift2.pa)={vdd} v(xtaps.xshift2.pb)={vdd}
-+ v(xtaps.xshift3.xa)={vdd} v(xtaps.xshift3.xb)=0 v(xtaps.xshift3.pa)={vdd} v(xtaps.xshift3.pb)={vdd}
 
 * A level shifter's pull-up stack node floats when both of its devices are
 * off (cold, high VREG), which stopped the operating point, so every node

@@ -77,16 +77,6 @@ Cw_tref7 tref7 0 {1f*cscale*wscale}
 * Both copies start in the running mode from the same state.
 .ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={vreg} v(r5)={vreg} v(r6)={vreg} v(r7)={vreg}
 + v(ref0)=0 v(ref1)=0 v(ref2)=0 v(ref3)=0 v(ref4)={vregref} v(ref5)={vregref} v(ref6)={vregref} v(ref7)={vregref}
-.nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)={vdd} v(t5)={vdd} v(t6)={vdd} v(t7)={vdd}
-+ v(tref0)=0 v(tref1)=0 v(tref2)=0 v(tref3)=0 v(tref4)={vdd} v(tref5)={vdd} v(tref6)={vdd} v(tref7)={vdd}
-+ v(xtaps.xshift0.xa)={vdd} v(xtaps.xshift0.xb)=0 v(xtaps.xshift0.pa)={vdd} v(xtaps.xshift0.pb)={vdd}
-+ v(xtaps.xshift1.xa)={vdd} v(xtaps.xshift1.xb)=0 v(xtaps.xshift1.pa)={vdd} v(xtaps.xshift1.pb)={vdd}
-+ v(xtaps.xshift2.xa)={vdd} v(xtaps.xshift2.xb)=0 v(xtaps.xshift2.pa)={vdd} v(xtaps.xshift2.pb)={vdd}
-+ v(xtaps.xshift3.xa)={vdd} v(xtaps.xshift3.xb)=0 v(xtaps.xshift3.pa)={vdd} v(xtaps.xshift3.pb)={vdd}
-+ v(xtapsref.xshift0.xa)={vdd} v(xtapsref.xshift0.xb)=0 v(xtapsref.xshift0.pa)={vdd} v(xtapsref.xshift0.pb)={vdd}
-+ v(xtapsref.xshift1.xa)={vdd} v(xtapsref.xshift1.xb)=0 v(xtapsref.xshift1.pa)={vdd} v(xtapsref.xshift1.pb)={vdd}
-+ v(xtapsref.xshift2.xa)={vdd} v(xtapsref.xshift2.xb)=0 v(xtapsref.xshift2.pa)={vdd} v(xtapsref.xshift2.pb)={vdd}
-+ v(xtapsref.xshift3.xa)={vdd} v(xtapsref.xshift3.xb)=0 v(xtapsref.xshift3.pa)={vdd} v(xtapsref.xshift3.pb)={vdd}
 * A level shifter's pull-up stack node floats when both of its devices are
 * off (cold, high VREG), which stopped the operating point, so every node
 * gets 1 Tohm to ground.

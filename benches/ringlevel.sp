@@ -60,13 +60,8 @@ Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
 * The ring starts in its running mode rather than from the metastable point,
-* from all eight nodes and a first guess of the taps, as in the ring bench.
+* from all eight nodes, as in the ring bench.
 .ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={vlevel} v(r5)={vlevel} v(r6)={vlevel} v(r7)={vlevel}
-.nodeset v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)={vdd} v(t5)={vdd} v(t6)={vdd} v(t7)={vdd}
-+ v(xtaps.xshift0.xa)={vdd} v(xtaps.xshift0.xb)=0 v(xtaps.xshift0.pa)={vdd} v(xtaps.xshift0.pb)={vdd}
-+ v(xtaps.xshift1.xa)={vdd} v(xtaps.xshift1.xb)=0 v(xtaps.xshift1.pa)={vdd} v(xtaps.xshift1.pb)={vdd}
-+ v(xtaps.xshift2.xa)={vdd} v(xtaps.xshift2.xb)=0 v(xtaps.xshift2.pa)={vdd} v(xtaps.xshift2.pb)={vdd}
-+ v(xtaps.xshift3.xa)={vdd} v(xtaps.xshift3.xb)=0 v(xtaps.xshift3.pa)={vdd} v(xtaps.xshift3.pb)={vdd}
 * A level shifter's pull-up stack node floats when both of its devices are
 * off (cold, high VREG), which stopped the operating point, so every node
 * gets 1 Tohm to ground.

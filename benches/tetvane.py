@@ -153,6 +153,15 @@ def ring_estimate(band, level):
     return TYPICAL_HZ[band] * max(level - 0.19, 0.02) / (PRESET_LEVEL - 0.19)
 
 
+def operating_point_retry(log):
+    """The option card for a run again after ngspice found no operating point, or nothing.
+
+    The ring's operating point with the level shifters' keepers fails now and then at the cold
+    corners, and going straight to gmin stepping found it in every case that failed.
+    """
+    return ".options noopiter\n" if "initial timepoint" in log else ""
+
+
 def ring_simulate(env, run, deck, band, level, values, step, names, cells, shrink=0.5):
     """One ring run, repeated with the maximum step times shrink where ngspice gave up on a time step.
 
@@ -161,9 +170,10 @@ def ring_simulate(env, run, deck, band, level, values, step, names, cells, shrin
     """
     bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
     stop = values["tstop"]
+    extra = ""
     for attempt in range(3):
         merged = dict(values, level=level, tstop=f"{stop * 1e12:.0f}p", tmax=f"{step * 1e12:.3f}p", **bits)
-        stimulus = "".join(f".param {name}={value}\n" for name, value in merged.items())
+        stimulus = "".join(f".param {name}={value}\n" for name, value in merged.items()) + extra
         try:
             data = simulate(env, run, deck, stimulus, round(stop * 1e12) * 1e-12, names, cells=cells)
         except BenchError:
@@ -171,6 +181,7 @@ def ring_simulate(env, run, deck, band, level, values, step, names, cells, shrin
             if "Timestep too small" not in log or attempt == 2:
                 raise
             step *= shrink
+            extra = extra or operating_point_retry(log)
             continue
         data["retries"] = attempt
         return data
@@ -1357,15 +1368,18 @@ def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RI
                       tmax=f"{step * 1e12:.2f}p")
         # A trapezoidal run can end in "timestep too small" at a bias or enable node, at
         # steps down to 10 ps with the level shifter's keepers, and a finer step passes.
+        extra = ""
         for shrink in (1.0, 0.5, 0.25):
             values["tmax"] = f"{step * shrink * 1e12:.2f}p"
             try:
-                data = simulate(env, run, "ringlevel.sp", params_stimulus(values), stop, ["v(r0)", "v(vreg)"])
+                data = simulate(env, run, "ringlevel.sp", params_stimulus(values, extra), stop,
+                                ["v(r0)", "v(vreg)"])
                 break
             except BenchError:
                 log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
                 if "Timestep too small" not in log or shrink == 0.25:
                     raise
+                extra = extra or operating_point_retry(log)
         cpu += data["cpu_s"]
         edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
         edges = edges[edges >= settle]

@@ -410,3 +410,11 @@ def test_sequence_startup_rejects_a_garbled_wave(monkeypatch):
     monkeypatch.setattr(tetvane, "ring_simulate", fake)
     with pytest.raises(MeasureError):
         tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+
+
+def test_operating_point_retry_only_after_a_failed_operating_point():
+    failed = 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "ibias"\n'
+    assert tetvane.operating_point_retry(failed) == ".options noopiter\n"
+    later = 'doAnalyses: TRAN:  Timestep too small; time = 3.29698e-10, timestep = 1.25e-23: trouble with node "ibias"\n'
+    assert tetvane.operating_point_retry(later) == ""
+    assert tetvane.operating_point_retry("") == ""
