@@ -1,27 +1,36 @@
 #!/usr/bin/env python3
 """Clock-switch bench: runt-free mode changes and known outputs after reset.
 
-Both clock switches, both output buffers (10 fF plus wire load) and the eight
-phase gates (1 fF pins) are transistors, connected as in the top level. The
-reference comes through the receiver from a 50 ohm source with 20 ps edges.
-The eight 4.0 GHz taps come from NAND drivers with the level shifter's
-strength, which stop high 1 ns after the logic's regulator enable falls and
-start 4 ns after it rises. The whole logic (rtl/tetvane_logic.sv) runs in
-Icarus through d_cosim, with fb a 250 MHz clock aligned with the reference and
-NEAR high while the taps run, and DN low.
+The bias, regulator, ring, taps and tap loads, both clock switches, both output
+buffers (10 fF plus wire load) and the eight phase gates (1 fF pins) are
+transistors, connected as in the top level. The logic's regulator enable drives
+the bias and regulator enables through a logic driver's resistance, so the ring
+stops when it falls and restarts through its kick when it rises. VC is a fixed
+source at the corner's lock voltage for 4.0 GHz at N = 16, found first by the
+search on the spacing deck (benches/rings.py), and the runs start with the bias,
+regulator, ring and taps in the last state of that search. The reference comes
+through the receiver from a 50 ohm source with 20 ps edges. The whole logic
+(rtl/tetvane_logic.sv) runs in Icarus through d_cosim, with DN low.
 
-The maximum time step is 5 ps, 50 steps a tap cycle. It was compared once
-with 1.5 ps at tt on the order bypass_in_preset_to_run (54 ns, 2.2 against
-6.2 CPU minutes), before the switch's enable clear was delayed: the same
-phases on every output, the shortest within 0.3 ps, no phase width more than
-1.0 ps apart (0.4% of the tap period) and no edge more than 1.3 ps apart.
+fb is a 250 MHz clock aligned with the reference, as in lock, and both it and
+NEAR are gated by running, which follows the real prescaler output: it is
+sampled 1 ns after each reference fall and is set after two div2 rises in the
+2 ns before. The counter and detector are left out, because without the loop
+their fb would not stay aligned with the reference, and the logic's
+reference-domain samplers rely on that alignment.
+
+The maximum time step is 4.9 ps, 51 steps a tap cycle, and 1% less for a run
+that ngspice stops on a time step too small. The tap period that the shortest
+phase is divided by is measured on t0 at the end of every step that shows the
+taps.
 
 The logic enters through benches/clockswitch_logic.sv, which shortens its pure
 waits so that the runs fit the CPU budget: the preset wait from 64 reference
 cycles to 1, the counter restart from 4 to 1, the lock detector's NEAR run
 from 64 cycles to 2 and its count window from 32 cycles to 1, and the
-watchdog's loss-of-reference count from 8 fb cycles to 2 (at 1 it counts the
-first fb cycle after a counter restart as missing). The switch control's own
+watchdog's loss-of-reference count from 8 fb cycles to 3 (fb first runs one
+period after the counter's release, and the watchdog counts the first two fb
+cycles after a start from reset as missing). The switch control's own
 timing (its acknowledge synchronisers and the 16-cycle wait before a forced
 clear) is unchanged. The logic bench runs the full waits.
 
@@ -44,6 +53,7 @@ clockswitch-orders`. CI does not run these.
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -57,18 +67,28 @@ BENCHES = Path(__file__).resolve().parent
 REPO = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 import measure  # noqa: E402
+import rings  # noqa: E402
+import tetvane  # noqa: E402
 from tetvane import BenchError, corner, emit, total_cpu  # noqa: E402
 
 REF_PERIOD = 4e-9
-TAP_PERIOD = 250e-12
 FIRST_EDGE = 2e-9                 # first reference rise, mid-swing at the source
 # RST_N starts high and falls just after time zero, because d_cosim passes no
 # event for a level held from the start and the fb-side flops stay unknown.
 RESET_FALL = 0.2e-9
 RESET_OFFSET = 1.1e-9             # RST_N moves this long after a reference rise
 RECEIVER_DELAY = 15e-12           # fb rises with refo, not with the source
-TAP_LEAD = 50e-12                 # the 180 degree tap leads refo by about the divider's delay
-MAX_STEP = 5e-12
+# The maximum step is 4.9 ps, not 5, so that no delay of the logic or the bridges (1, 10, 20 and 50 ps,
+# 1 ns) is a whole number of steps. Ten full steps of 5 ps from an fb edge ended one rounding unit short
+# of the logic's output 50 ps later, and ngspice stopped there on a time step too small.
+MAX_STEP = 4.9e-12
+STEP_RETRY = 0.99
+# The tap period is measured on t0 at the end of every step that shows the taps. The ring runs at
+# a fixed VC there, so its cycles must agree within PERIOD_TOLERANCE. The 5 ps step alone moves a
+# cycle by up to 1.4 ps (ff_cold), with the same mean in every window.
+PERIOD_CYCLES = 8
+PERIOD_TOLERANCE = 2e-12
+STOPPED_VREG = 0.1                # of VDD
 UNKNOWN_LIMIT = 50e-12            # more than twice the slowest output edge
 CHECK_WINDOW = 3.2e-9             # one reference edge and at least twelve tap cycles
 OUTPUTS = ("clk0", "clk90", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7")
@@ -111,7 +131,7 @@ CI_SEQUENCES = {
     "taps": [
         reset(),
         mode("bypass", 4, "ref", "off>ref"),
-        mode("run", 8, "tap", "ref>off", "off>tap"),
+        mode("run", 11, "tap", "ref>off", "off>tap"),
         mode("hold", 1, "tap"),
         mode("run", 2, "tap", "tap>off", "off>tap"),
         mode("bypass", 4, "ref", "tap>ref"),
@@ -134,29 +154,29 @@ def orders():
     These steps leave a cycle or two more than the CI set, so that a run is judged only after
     the slower paths (start goes through the quiet wait) have settled.
     """
-    locked_run = [reset(), band(6), mode("run", 9, "tap", "off>tap")]
-    locked_start = [reset(), band(6), mode("start", 10, "tap", "off>tap")]
+    locked_run = [reset(), band(6), mode("run", 12, "tap", "off>tap")]
+    locked_start = [reset(), band(6), mode("start", 13, "tap", "off>tap")]
     bypass_off = [reset(), mode("bypass", 4, "ref", "off>ref")]
     runs = {
         "run_to_power_down": locked_run + [mode("power_down", 5, "off", "tap>off")],
-        "run_to_start": locked_run + [mode("start", 15, "tap", "tap>off", "off>tap")],
+        "run_to_start": locked_run + [mode("start", 18, "tap", "tap>off", "off>tap")],
         "run_to_hold_to_bypass": locked_run + [mode("hold", 1, "tap"), mode("bypass", 5, "ref", "tap>ref"),
                                                mode("hold", 6, "tap", "ref>tap")],
         "run_to_hold_to_power_down": locked_run + [mode("hold", 1, "tap"), mode("power_down", 5, "off", "tap>off")],
         "run_to_hold_to_start": locked_run + [mode("hold", 1, "tap"),
-                                              mode("start", 15, "tap", "tap>off", "off>tap")],
+                                              mode("start", 18, "tap", "tap>off", "off>tap")],
         "start_to_run_to_bypass": locked_start + [mode("run", 1, "tap"), mode("bypass", 5, "ref", "tap>ref"),
-                                                  mode("start", 17, "tap", "ref>off", "off>tap")],
+                                                  mode("start", 20, "tap", "ref>off", "off>tap")],
         "start_to_hold_to_run": locked_start + [mode("hold", 1, "tap"),
                                                 mode("run", 4, "tap", "tap>off", "off>tap"),
                                                 mode("power_down", 5, "off", "tap>off")],
         "start_to_bypass_to_power_down": locked_start + [mode("bypass", 5, "ref", "tap>ref"),
                                                          mode("power_down", 6, "off", "ref>off")],
-        "bypass_to_run_to_hold": bypass_off + [mode("run", 9, "tap", "ref>off", "off>tap"),
+        "bypass_to_run_to_hold": bypass_off + [mode("run", 12, "tap", "ref>off", "off>tap"),
                                                mode("hold", 1, "tap"), mode("bypass", 5, "ref", "tap>ref"),
                                                mode("run", 7, "tap", "ref>tap")],
         "bypass_to_start": [reset(), band(6), mode("bypass", 4, "ref", "off>ref"),
-                            mode("start", 17, "tap", "ref>off", "off>tap")],
+                            mode("start", 20, "tap", "ref>off", "off>tap")],
         "bypass_to_hold_to_power_down": bypass_off + [mode("hold", 3, "off", "ref>off"),
                                                       mode("bypass", 4, "ref", "off>ref"),
                                                       mode("power_down", 6, "off", "ref>off")],
@@ -248,11 +268,9 @@ def feedback_rows(stop):
     return "\n".join(rows) + "\n"
 
 
-def stimulus(steps, stop, vdd, max_step):
+def stimulus(steps, stop, vdd, max_step, band, level):
     starts, _ = schedule(steps)
-    tap_first = (FIRST_EDGE + RECEIVER_DELAY - TAP_LEAD - 4 * TAP_PERIOD / 8) % TAP_PERIOD
-    values = {"tapperiod": TAP_PERIOD, "tapfirst": tap_first, "ringstart": 4e-9, "ringstop": 1e-9,
-              "tmax": max_step, "tstop": stop}
+    values = dict(tetvane.band_values(band), vlevel=level, tmax=max_step, tstop=stop)
     text = "".join(f".param {name}={value:.6e}\n" for name, value in values.items())
     return text + f"Vref refsource 0 pwl({reference_source(steps, starts, stop, vdd)})\n"
 
@@ -301,7 +319,7 @@ def logic_state(events, time):
     return state
 
 
-def simulate(env, name, steps, max_step, logic, again=True):
+def simulate(env, name, steps, max_step, logic, oscillator, again=True):
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     starts, _ = schedule(steps)
@@ -311,26 +329,39 @@ def simulate(env, name, steps, max_step, logic, again=True):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
     (folder / "header.spice").write_text(env["header"])
     (folder / "cells.spice").write_text(env["cells"])
-    (folder / "stimulus.spice").write_text(stimulus(steps, stop, env["vdd"], max_step))
+    (folder / "state.spice").write_text(oscillator["state"])
     (folder / "pins.txt").write_text(pin_rows(steps, starts))
     (folder / "feedback.txt").write_text(feedback_rows(stop))
     shutil.copy(BENCHES / "clockswitch.sp", folder / "clockswitch.sp")
     shutil.copy(logic, folder / "clockswitch_logic")
-    for old in ("wave.txt", "events.txt"):
-        if (folder / old).exists():
-            (folder / old).unlink()
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "clockswitch.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise BenchError(f"{name}: ngspice exit code {code}, see {folder / 'ngspice.log'}")
-    return finished(name, steps, starts, stop, folder, usage.ru_utime + usage.ru_stime)
+
+    # A run that ngspice still stops on a time step too small is made once more on a grid 1% finer.
+    cpu = 0.0
+    for attempt, step in enumerate((max_step, max_step * STEP_RETRY)):
+        (folder / "stimulus.spice").write_text(stimulus(steps, stop, env["vdd"], step, oscillator["band"],
+                                                        oscillator["level"]))
+        for old in ("wave.txt", "events.txt"):
+            if (folder / old).exists():
+                (folder / old).unlink()
+        with open(folder / "ngspice.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "clockswitch.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        cpu += usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        if code == 0:
+            return finished(name, steps, starts, stop, folder, cpu)
+        stopped = re.search(r"Timestep too small; time = (\S+)", (folder / "ngspice.log").read_text(errors="replace"))
+        if attempt or not stopped:
+            break
+        print(f"{name}: time step too small at {float(stopped.group(1)) * 1e9:.3f} ns, run again with a maximum "
+              f"step of {max_step * STEP_RETRY * 1e12:.2f} ps", file=sys.stderr, flush=True)
+    raise BenchError(f"{name}: ngspice exit code {code}, see {folder / 'ngspice.log'}")
 
 
 def finished(name, steps, starts, stop, folder, cpu):
-    data = measure.read_wave_merged(folder / "wave.txt", ["time", *(f"v({output})" for output in OUTPUTS)])
+    data = measure.read_wave_merged(folder / "wave.txt", ["time", "v(t0)", "v(vreg)",
+                                                          *(f"v({output})" for output in OUTPUTS)])
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: ngspice stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
     events = read_events(folder / "events.txt")
@@ -357,7 +388,7 @@ def run_end(steps):
     return round(edge_time(sum(step.cycles for step in steps)), 15)
 
 
-def output_source(t, v, vdd, start, stop):
+def output_source(t, v, vdd, start, stop, period):
     """off, tap, ref or None: what one output shows from start to stop."""
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 2:
@@ -368,10 +399,10 @@ def output_source(t, v, vdd, start, stop):
     if edges.size <= 2 and np.all(np.diff(edges) > REF_PERIOD / 4):
         return "ref"
     gaps = np.diff(np.concatenate([[start], edges, [stop]]))
-    return "tap" if np.all(gaps < 0.75 * TAP_PERIOD) else None
+    return "tap" if np.all(gaps < 0.75 * period) else None
 
 
-def check_run(env, result):
+def check_run(env, result, period):
     """Each step against what it should show; raises where the logic or an output did otherwise."""
     vdd, data, events = env["vdd"], result["data"], result["events"]
     steps, starts, t = result["steps"], result["starts"], data["time"]
@@ -386,13 +417,19 @@ def check_run(env, result):
         unknown = [name for name, value in state.items() if value is None]
         if unknown:
             raise BenchError(f"{result['name']}: logic outputs {', '.join(unknown)} unknown at {begin * 1e9:.1f} ns")
+        # With the regulator disabled, the ring must have stopped by the judged window.
+        if state["regen"] == 0:
+            inside = (t >= begin) & (t <= stop)
+            if not np.any(inside) or np.max(data["v(vreg)"][inside]) > STOPPED_VREG * vdd:
+                raise BenchError(f"{result['name']}: VREG above {STOPPED_VREG:.0%} of VDD from {begin * 1e9:.1f} to "
+                                 f"{stop * 1e9:.1f} ns with the regulator disabled")
         want = selects[step.source]
         if (state["sel0tap"], state["sel0ref"]) != want or (state["sel90tap"], state["sel90ref"]) != want:
             raise BenchError(f"{result['name']}: selects at {begin * 1e9:.1f} ns are not those of {step.source} "
                              f"after {step.action} {step.value or ''}")
         for output in OUTPUTS:
             expected = step.source if output.startswith("clk") or step.source != "ref" else "off"
-            seen = output_source(t, data[f"v({output})"], vdd, begin, stop)
+            seen = output_source(t, data[f"v({output})"], vdd, begin, stop, period)
             if seen != expected:
                 raise BenchError(f"{result['name']}: {output} shows {seen} and not {expected} from "
                                  f"{begin * 1e9:.1f} to {stop * 1e9:.1f} ns")
@@ -419,21 +456,40 @@ def windows(result):
     return spans
 
 
-def reset_spans(result):
+def reset_spans(result, period):
     """From each RST_N assertion after the power-on reset to the end of its step."""
-    return [(edge_time(start) + RESET_OFFSET - TAP_PERIOD, edge_time(start + step.cycles))
+    return [(edge_time(start) + RESET_OFFSET - period, edge_time(start + step.cycles))
             for index, (step, start) in enumerate(zip(result["steps"], result["starts"]))
             if index and step.action == "reset"]
 
 
+def tap_windows(result):
+    """The judged windows of the steps that end with the taps on the outputs."""
+    steps, starts = result["steps"], result["starts"]
+    return [(judged_until(steps, starts, index) - CHECK_WINDOW, judged_until(steps, starts, index))
+            for index, step in enumerate(steps) if step.source == "tap"]
+
+
+def shortest_period(periods):
+    """The run and period of the faster tap clock among the runs' measured periods."""
+    if not periods:
+        raise BenchError("no run shows the taps on its outputs, so the tap period is not measured")
+    return min(periods.items(), key=lambda item: item[1])
+
+
 def figures(env, results):
-    """Shortest phase (overall, and away from RST_N), outputs off the rails, and the changes run."""
+    """Shortest phase (overall, and away from RST_N), outputs off the rails, the changes run and the tap period."""
     vdd = env["vdd"]
+    periods = {result["name"]: measure.settled_period(result["data"]["time"], result["data"]["v(t0)"], vdd / 2,
+                                                      tap_windows(result), PERIOD_CYCLES, PERIOD_TOLERANCE)
+               for result in results if tap_windows(result)}
+    period_run, period = shortest_period(periods)
+    print(f"tap period {period * 1e12:.2f} ps, measured in run {period_run}", file=sys.stderr)
     shortest = {"all": (np.inf, None), "no_reset": (np.inf, None)}
     unknown, changes = set(), {}
     for result in results:
-        reset_acted = check_run(env, result)
-        data, spans = result["data"], reset_spans(result)
+        reset_acted = check_run(env, result, period)
+        data, spans = result["data"], reset_spans(result, period)
         for output in OUTPUTS:
             v = data[f"v({output})"]
             starts, widths = measure.clock_phases(data["time"], v, vdd, start=reset_acted)
@@ -455,12 +511,26 @@ def figures(env, results):
     for key, (width, where) in shortest.items():
         if where is not None:
             print(f"shortest phase ({key}): {width * 1e12:.1f} ps, {result_text(where)}", file=sys.stderr)
-    return shortest, unknown, changes
+    return shortest, unknown, changes, period
 
 
 def result_text(where):
     name, output, time = where
     return f"{output} in run {name} at {time * 1e9:.3f} ns"
+
+
+# LOCK POINT
+
+def lock_point(env):
+    """Band, control voltage and running state of the ring at 4.0 GHz, from the search on the spacing deck."""
+    band, level, hertz, last, _, runs, cpu = rings.search(env, rings.own_copies(env["cells"]), prefix="lock_")
+    emit("band", band, "{:d}")
+    emit("vc_v", level)
+    emit("search_runs", runs, "{:d}")
+    emit("search_error_ppm", (hertz / rings.TARGET_HZ - 1) * 1e6)
+    emit("search_cpu_min", cpu / 60)
+    _, end, _ = last
+    return {"band": band, "level": level, "state": rings.oscillator_state(end)}
 
 
 # MAIN
@@ -470,7 +540,8 @@ def main():
     parser.add_argument("--orders", action="store_true", help="every order the logic allows, not the CI set")
     parser.add_argument("--only", help="comma-separated run names")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in seconds")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("CLOCKSWITCH_JOBS", "2")),
+                        help="ngspice runs at once (default CLOCKSWITCH_JOBS or 2)")
     parser.add_argument("--measure-only", action="store_true", help="measure the waveforms of an earlier run")
     args = parser.parse_args()
     every = args.orders or os.environ.get("CLOCKSWITCH_ORDERS", "") not in ("", "0")
@@ -485,18 +556,20 @@ def main():
     try:
         env = corner()
         logic = compile_logic(env)
+        oscillator = None if args.measure_only else lock_point(env)
         with ThreadPoolExecutor(args.jobs) as pool:
-            results = list(pool.map(lambda item: simulate(env, item[0], item[1], args.max_step, logic,
+            results = list(pool.map(lambda item: simulate(env, item[0], item[1], args.max_step, logic, oscillator,
                                                           not args.measure_only),
                                     sequences.items()))
-        shortest, unknown, changes = figures(env, results)
+        shortest, unknown, changes, period = figures(env, results)
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    emit("min_phase_pct", 100 * shortest["all"][0] / TAP_PERIOD)
+    emit("tap_period_ps", period * 1e12)
+    emit("min_phase_pct", 100 * shortest["all"][0] / period)
     if shortest["no_reset"][1] is not None:
-        emit("min_phase_without_rst_n_pct", 100 * shortest["no_reset"][0] / TAP_PERIOD)
+        emit("min_phase_without_rst_n_pct", 100 * shortest["no_reset"][0] / period)
     emit("unknown_outputs", len(unknown), "{:d}")
     emit("changes", sum(changes.values()), "{:d}")
     for change, count in sorted(changes.items()):

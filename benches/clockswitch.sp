@@ -1,41 +1,56 @@
-Tetvane clock-switch bench: both switches, buffers and phase gates on transistors, the logic in Icarus through d_cosim
+Tetvane clock-switch bench: bias, regulator, ring, taps, both switches, buffers and phase gates on transistors, the logic in Icarus through d_cosim
 .include header.spice
 .include cells.spice
 .include stimulus.spice
+.include state.spice
 .param ad=7.3e-16 pd=5.4e-8
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
-* TAP DRIVERS
-* A NAND with the level shifter's output strength stands in for each tap, so
-* the ring stops high when run falls and restarts in phase when it rises. The
-* NAND inputs are smooth sources, because the breakpoints of eight pulse
-* sources nearly doubled the time points.
-.subckt tapdriver a run y vdd vss
-Nnt y a mid vss nmos_lvt l=20n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ stacked pair, 4 fins equivalent
-Nnb mid run vss vss nmos_lvt l=20n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ stacked pair, 4 fins equivalent
-Npa y a vdd vdd pmos_lvt l=20n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ level shifter pull-up
-Npr y run vdd vdd pmos_lvt l=20n nfin=8 asej={8*ad} adej={8*ad} psej={8*pd} pdej={8*pd} $ level shifter pull-up
-.ends tapdriver
+* IBIAS SOURCE
+* IBIAS comes from a PMOS mirror, as from the SoC's bias generator, because the
+* bias block blocks it in power-down and an ideal source would then have no
+* path.
+Ireference reference 0 10u
+Nsourcediode reference reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: mirror reference
+Nsource ibias reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 10 uA out, rises to VDD when blocked
 
-* about 12 ps from 10 to 90%
-Bphase0 source0 0 V = {vdd} * 0.5 * (1 - tanh(7.3 * sin(2 * pi * (time - {tapfirst}) / {tapperiod})))
-Bphase1 source1 0 V = {vdd} * 0.5 * (1 - tanh(7.3 * sin(2 * pi * (time - {tapfirst} - {tapperiod} / 8) / {tapperiod})))
-Bphase2 source2 0 V = {vdd} * 0.5 * (1 - tanh(7.3 * sin(2 * pi * (time - {tapfirst} - 2 * {tapperiod} / 8) / {tapperiod})))
-Bphase3 source3 0 V = {vdd} * 0.5 * (1 - tanh(7.3 * sin(2 * pi * (time - {tapfirst} - 3 * {tapperiod} / 8) / {tapperiod})))
-Bphase4 source4 0 V = {vdd} * 0.5 * (1 - tanh(7.3 * sin(2 * pi * (time - {tapfirst} - 4 * {tapperiod} / 8) / {tapperiod})))
-Bphase5 source5 0 V = {vdd} * 0.5 * (1 - tanh(7.3 * sin(2 * pi * (time - {tapfirst} - 5 * {tapperiod} / 8) / {tapperiod})))
-Bphase6 source6 0 V = {vdd} * 0.5 * (1 - tanh(7.3 * sin(2 * pi * (time - {tapfirst} - 6 * {tapperiod} / 8) / {tapperiod})))
-Bphase7 source7 0 V = {vdd} * 0.5 * (1 - tanh(7.3 * sin(2 * pi * (time - {tapfirst} - 7 * {tapperiod} / 8) / {tapperiod})))
-Xdrive0 source0 run t0 vdd 0 tapdriver
-Xdrive1 source1 run t1 vdd 0 tapdriver
-Xdrive2 source2 run t2 vdd 0 tapdriver
-Xdrive3 source3 run t3 vdd 0 tapdriver
-Xdrive4 source4 run t4 vdd 0 tapdriver
-Xdrive5 source5 run t5 vdd 0 tapdriver
-Xdrive6 source6 run t6 vdd 0 tapdriver
-Xdrive7 source7 run t7 vdd 0 tapdriver
+* CONTROLS
+* VC sits at the corner's lock voltage for 4.0 GHz and the band pins at the
+* band that the script's search found. The logic's regulator enable drives the
+* bias and the regulator.
+Vc vc 0 {vlevel}
+Bband0 band0source 0 V = {band0} * v(vdd)
+Rband0 band0source band0 1k
+Bband1 band1source 0 V = {band1} * v(vdd)
+Rband1 band1source band1 1k
+Bband2 band2source 0 V = {band2} * v(vdd)
+Rband2 band2source band2 1k
+xbias ibias regen_pin vbn vbpcp vbncp vdd 0 bias
+
+* OSCILLATOR
+xregulator vc vreg regen_pin vbn vdd 0 regulator
+xring vreg r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 vdd 0 ring
+xtaps r0 r1 r2 r3 r4 r5 r6 r7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 taps
+
+* PRESCALER AND TAP LOADS
+xdiv2 t4 d2 vdd 0 div2
+xload0 t0 vdd 0 tapload
+xload1 t1 vdd 0 tapload
+xload2 t2 vdd 0 tapload
+xload3 t3 vdd 0 tapload
+xload5 t5 vdd 0 tapload
+xload6 t6 vdd 0 tapload
+xload7 t7 vdd 0 tapload
+xswitchload1 t1 vdd 0 switchload
+xswitchload3 t3 vdd 0 switchload
+xswitchload4 t4 vdd 0 switchload
+xswitchload5 t5 vdd 0 switchload
+xswitchload6 t6 vdd 0 switchload
+xswitchload7 t7 vdd 0 switchload
+Ncounterp vdd d2 vdd vdd pmos_lvt l=20n nfin=8 $ the counter's eight 1-fin pmos clock gates
+Ncountern 0 d2 0 0 nmos_lvt l=20n nfin=10 $ the counter's nmos clock gates, 10 fins in all
 
 * REFERENCE
 * refsource is a PWL source with 20 ps edges, written by the script so that
@@ -62,17 +77,39 @@ Apins [rst_n dn reg_we reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_
 Abridge_ref [refo ack0tap ack0ref ack90tap ack90ref] [refo_logic ack0tap_logic ack0ref_logic ack90tap_logic
 + ack90ref_logic] to_logic
 
-* The ring stand-in's own timing: the taps stop ringstop after regen falls
-* and start ringstart after it rises. fb and NEAR follow the taps, as in lock.
-.model ring_timing d_buffer(rise_delay={ringstart} fall_delay={ringstop})
-Aring regen running ring_timing
+* RING ACTIVITY
+* NEAR and fb follow the prescaler's output. running is sampled 1 ns after
+* each reference fall, in the middle of fb's low half, so the gate never cuts
+* an fb pulse: it is set after two div2 rises in the 2 ns before the sample,
+* and drops at the first sample without them.
+.model edge_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model sample_delay d_buffer(rise_delay=1n fall_delay=1n)
+.model clear_delay d_buffer(rise_delay=10p fall_delay=10p)
+.model pullup d_pullup(load=1f)
+Abridge_prescaler [d2] [d2_logic] to_logic
+Ahigh high pullup
+Areference_fall refo_logic reference_fall inverter
+Asample reference_fall sample sample_delay
+Aclear sample clear clear_delay
+Aseen_first high d2_logic NULL clear seen_first NULL edge_flop
+Aseen_second seen_first d2_logic NULL clear seen_second NULL edge_flop
+Arunning seen_second sample NULL NULL running NULL edge_flop
+
+* The counter is held while restart is high and gives its first fb rise one
+* reference period after the release, so fb is also gated by the release as
+* seen at the next sample.
+Arestart_n restart restart_n inverter
+Acounting restart_n sample NULL NULL counting NULL edge_flop
 Afeedback [fb_clock] feedback
-Afb [fb_clock running] fb logic_gate
-Arun [running] [run] from_logic
+Afb [fb_clock running counting] fb logic_gate
 
 Alogic [rst_n refo_logic fb running dn ack0tap_logic ack0ref_logic ack90tap_logic ack90ref_logic
 + reg_we reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
 + [regen sel0tap sel0ref clr0tap clr0ref sel90tap sel90ref clr90tap clr90ref lock lor restart] logic
+
+Abridge_regen [regen] [regen_out] from_logic
+Rregen regen_out regen_pin 2k
 
 * Each select and clear reaches its switch through a logic driver's output
 * resistance into the wire load.
@@ -120,6 +157,25 @@ Cack90tap ack90tap 0 0.56f
 Cack90ref ack90ref 0 0.56f
 
 * WIRE LOADS
+Cw_ibias ibias 0 {1f*cscale*wscale}
+Cw_vbn vbn 0 {1f*cscale*wscale}
+Cw_vbpcp vbpcp 0 {1f*cscale*wscale}
+Cw_vbncp vbncp 0 {1f*cscale*wscale}
+Cw_vc vc 0 {1f*cscale*wscale}
+Cw_vreg vreg 0 {1f*cscale*wscale}
+Cw_regen_pin regen_pin 0 {1f*cscale*wscale}
+Cw_band0 band0 0 {1f*cscale*wscale}
+Cw_band1 band1 0 {1f*cscale*wscale}
+Cw_band2 band2 0 {1f*cscale*wscale}
+Cw_r0 r0 0 {1f*cscale*wscale}
+Cw_r1 r1 0 {1f*cscale*wscale}
+Cw_r2 r2 0 {1f*cscale*wscale}
+Cw_r3 r3 0 {1f*cscale*wscale}
+Cw_r4 r4 0 {1f*cscale*wscale}
+Cw_r5 r5 0 {1f*cscale*wscale}
+Cw_r6 r6 0 {1f*cscale*wscale}
+Cw_r7 r7 0 {1f*cscale*wscale}
+Cw_d2 d2 0 {1f*cscale*wscale}
 Cw_t0 t0 0 {1f*cscale*wscale}
 Cw_t1 t1 0 {1f*cscale*wscale}
 Cw_t2 t2 0 {1f*cscale*wscale}
@@ -158,7 +214,9 @@ Cw_ph6 ph6 0 {1f*cscale*wscale}
 Cw_ph7 ph7 0 {1f*cscale*wscale}
 
 * The run starts from zero (uic) with RST_N asserted, because the static
-* latches' operating point does not always converge at ff_cold.
+* latches' operating point does not always converge at ff_cold. Only the bias,
+* regulator, ring, taps and tap loads start from state.spice, the last state of
+* the script's search run at this VC, so the ring is running at time zero.
 .options method=trap
 .tran {tmax} {tstop} 0 {tmax} uic
 .control
@@ -167,7 +225,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(clk0) v(clk90) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+wrdata wave.txt v(clk0) v(clk90) v(t0) v(vreg) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 eprint regen sel0tap sel0ref clr0tap clr0ref sel90tap sel90ref clr90tap clr90ref lock lor restart running > events.txt
 .endc
 .end

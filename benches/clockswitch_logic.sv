@@ -44,14 +44,16 @@ module clockswitch_logic (
   logic       cal_fail, en, pre, hold;
 
   // Every wait that does not time the switches' own handshake is cut to one
-  // or two cycles, because each reference cycle costs about ten CPU seconds
-  // on transistors with the taps running.
+  // to three cycles, because each reference cycle costs about eight CPU
+  // seconds on transistors with the ring running. The LOR count stays at 3:
+  // fb first runs one period after the counter's release, and the watchdog
+  // counts the first two fb cycles after a start from reset as missing.
   tetvane_logic #(
     .PRESET_CYCLES  (7'd1),
     .RESTART_CYCLES (7'd1),
     .NEAR_CYCLES    (7'd2),
     .WINDOW_CYCLES  (6'd1),
-    .LOR_CYCLES     (4'd2)
+    .LOR_CYCLES     (4'd3)
   ) logic_under_test (
     .rst_n     (rst_n),
     .\ref      (refo),

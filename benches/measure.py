@@ -963,6 +963,29 @@ def clock_phases(t, v, vdd, start=None):
     return np.asarray(starts, dtype=float)[order], np.asarray(widths, dtype=float)[order]
 
 
+def settled_period(t, v, level, windows, cycles, tolerance):
+    """Mean period of a running clock from its rising edges inside each window.
+
+    Each window must hold at least `cycles` whole periods, and every period must agree with the
+    others within tolerance.
+    """
+    t, v = _samples("t", t, "v", v, minimum=2)
+    cycles = _count("cycles", cycles)
+    windows = list(windows)
+    if not windows:
+        raise MeasureError("no window to measure the period in")
+    rises, periods = crossings(t, v, level, "rise"), []
+    for start, stop in windows:
+        start, stop = _number("start", start), _number("stop", stop)
+        if not t[0] <= start < stop <= t[-1]:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} is not inside the record {t[0]:.4g} to {t[-1]:.4g}")
+        inside = rises[(rises >= start) & (rises <= stop)]
+        if inside.size < cycles + 1:
+            raise MeasureError(f"{inside.size} rising edges from {start:.4g} to {stop:.4g} s, {cycles + 1} needed")
+        periods.extend(np.diff(inside))
+    return float(settled_mean("the period", periods, tolerance))
+
+
 def off_rail_time(t, v, vdd, start, stop):
     """Longest stretch within [start, stop] that v spends more than 10% of vdd away from both rails."""
     t, v = _samples("t", t, "v", v, minimum=2)

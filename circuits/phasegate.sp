@@ -15,6 +15,17 @@ Nlatch_pass_p latch clk en vdd pmos_slvt l=20n nfin=1 asej={1*ad} adej={1*ad} ps
 Nlatch_hold_up latch out_n vdd vdd pmos_rvt l=80n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ long channel: weak keeper
 Nlatch_hold_down latch out_n out_n_down vss nmos_rvt l=80n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ long channel: small dip while out_n lags clk
 
+* STOPPED-CLOCK CLEAR
+* A clock that stops high keeps the latch shut, so the output would stay high
+* after en falls. stuck charges through a weak device while clk is high and
+* resets in every low phase, so only a clock held high for over about 1.5 ns
+* clears the latch. A running clock takes en through the latch in its low
+* phase. Nothing hangs on en, because the clock switch holds it dynamically.
+Nstuck_up stuck clk_n vdd vdd pmos_rvt l=80n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ long channel: weak, a running high phase moves stuck by about 20 mV
+Nstuck_reset stuck clk_n vss vss nmos_slvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: empties stuck within a low phase
+Cstuck stuck vss {30f*cscale}
+Nstuck_clear latch stuck vss vss nmos_slvt l=20n nfin=1 asej={1*ad} adej={1*ad} psej={1*pd} pdej={1*pd} $ 1 fin: beats the 80 nm keeper
+
 * GATED OUTPUT
 Ngate_n1 out_n latch out_n_down vss nmos_slvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: stacked pair
 Ngate_n2 out_n_down clk vss vss nmos_slvt l=20n nfin=2 asej={2*ad} adej={2*ad} psej={2*pd} pdej={2*pd} $ 2 fins: stacked pair

@@ -7,8 +7,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import clockswitch
 import measure
 from measure import MeasureError
+from tetvane import BenchError
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -156,3 +158,50 @@ def test_read_wave_merged_rejects_time_going_back(tmp_path):
     shutil.copy(CASES / "backwards.txt", tmp_path)
     with pytest.raises(MeasureError):
         measure.read_wave_merged(tmp_path / "backwards.txt", resolution=1e-18)
+
+
+# TAP PERIOD
+
+def test_settled_period_of_a_known_clock():
+    t, v = clock(130 * PS, 130 * PS, 20)
+    assert measure.settled_period(t, v, VDD / 2, [(300 * PS, 3000 * PS)], 8, 0.5 * PS) == pytest.approx(260 * PS, abs=0.1 * PS)
+
+
+def test_settled_period_over_two_windows():
+    t, v = clock(100 * PS, 150 * PS, 40)
+    windows = [(300 * PS, 2800 * PS), (5000 * PS, 7500 * PS)]
+    assert measure.settled_period(t, v, VDD / 2, windows, 8, 0.5 * PS) == pytest.approx(250 * PS, abs=0.1 * PS)
+
+
+def test_settled_period_fails_while_the_clock_slows():
+    first, v_first = clock(125 * PS, 125 * PS, 8, lead=200 * PS)
+    second, v_second = clock(130 * PS, 130 * PS, 8, lead=0)
+    t = np.concatenate([first, first[-1] + PS + second])
+    v = np.concatenate([v_first, v_second])
+    with pytest.raises(MeasureError):
+        measure.settled_period(t, v, VDD / 2, [(0, t[-1])], 8, 1 * PS)
+
+
+@pytest.mark.parametrize("windows, cycles", [([], 8), ([(300 * PS, 1500 * PS)], 8), ([(300 * PS, 9e-9)], 8),
+                                             ([(300 * PS, 3000 * PS)], 0)])
+def test_settled_period_rejects(windows, cycles):
+    t, v = clock(130 * PS, 130 * PS, 20)
+    with pytest.raises(MeasureError):
+        measure.settled_period(t, v, VDD / 2, windows, cycles, 0.5 * PS)
+
+
+def test_settled_period_rejects_garbled_samples():
+    t, v = clock(130 * PS, 130 * PS, 20)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.settled_period(t, v, VDD / 2, [(300 * PS, 3000 * PS)], 8, 0.5 * PS)
+
+
+@pytest.mark.parametrize("periods", [{"taps": 249 * PS, "reference": 251 * PS}, {"reference": 251 * PS, "taps": 249 * PS}])
+def test_shortest_period_in_both_orders(periods):
+    assert clockswitch.shortest_period(periods) == ("taps", 249 * PS)
+
+
+def test_shortest_period_needs_a_run():
+    with pytest.raises(BenchError):
+        clockswitch.shortest_period({})
