@@ -55,8 +55,8 @@ Every figure is from a schematic view (no layout exists on ASAP7 here), from the
 | relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold | model |
 | hold_rail_margin | at least 100 mV | 278 | 189 | 290 | model bench, settled hold with the worst pump leakage | model |
 | **spacing_error, worst of 20 seeds** (open) | at most 4 ps | 6.88 | 7.08 | 6.73 | spacing bench at cca8e60 | schematic |
-| runt_free, shortest output phase, share of 250 ps | at least 40% | 48.6 | 48.2 | 48.7 | clockswitch bench, logic through d_cosim | schematic |
-| known_after_reset | 0 | 0 | 0 | 0 | clockswitch bench | schematic |
+| runt_free, shortest output phase, share of the tap period | at least 40% | 49.48 | 49.13 | 49.14 | clockswitch bench at 0621d28, ring and taps on transistors, logic through d_cosim | schematic |
+| known_after_reset | 0 | 0 | 0 | 0 | clockswitch bench at 0621d28 | schematic |
 | reference_stop | at least 100 mV | 274.2 | 184.8 | 287.9 | refstop bench, watchdog through d_cosim | schematic |
 | reference_spur (stretch row) | at most -35 dBc | -105.0 | -104.6 | -104.5 | spur bench, worst of nominal and 20 seeds | schematic |
 | logic_bench, failed cases | 0 | 0 |  |  | logic bench, cocotb in Icarus against the model (tt) | RTL |
@@ -108,7 +108,7 @@ The project's own rows hold the budgets that the rows above rest on:
 
 **Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with the commit of its run, all on the current design. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the cold start at the slow-cold crossing (met since the band search closes a band that only slower corners reach on trial, 2.79 µs), the ring's start-up at the fast-hot crossing (seed 5 latched with the balanced lift, met since the ring has a start-up kick, and with 20 seeds since the regulator is enabled halfway through the preset) and the pump's gm/I at the fast-passive crossing (10.29 /V, open after two attempts).
 
-**Clock switches on transistors.** The clockswitch bench runs both clock switches, the buffers and the phase gates on transistors with the whole logic in Icarus through d_cosim, its preset, lock and LOR waits shortened by parameters (the logic bench runs the full ones). CI runs 13 changes at each corner: every change of an output's source that a mode change makes, a power-down with the reference stopped high and RST_N with the taps running. The shortest phase is 48.6, 48.2 and 48.7% of the tap period at tt, ss_hot and ff_cold, an ordinary PH high phase, and no output is off the rails after reset. `make clockswitch-orders` runs every mode change the logic allows from every state it can reach; at tt its 61 changes gave the same shortest phase. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase (doc/failures.md).
+**Clock switches on transistors.** The clockswitch bench runs the bias, regulator, ring, taps and their loads, both clock switches, the buffers and the phase gates on transistors, with VC fixed at the corner's lock voltage for 4.0 GHz and the whole logic in Icarus through d_cosim, its preset, lock and LOR waits shortened by parameters (the logic bench runs the full ones). The logic's regulator enable stops and restarts the real ring, and fb and NEAR follow the real prescaler. CI runs 13 changes at each corner: every change of an output's source that a mode change makes, a power-down with the reference stopped high and RST_N with the taps running. The shortest phase is 49.48, 49.13 and 49.14% of the measured tap period at tt, ss_hot and ff_cold, an ordinary PH high phase, and no output is off the rails after reset. `make clockswitch-orders` runs every mode change the logic allows from every state it can reach; at tt its 61 changes gave a shortest phase of 49.48%. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase. With the real ring, RST_N then stopped a tap high before the switch dropped its enable, and the tap's PH output stayed high, until the phase gate learned to clear its latch when its clock stays high (doc/failures.md).
 
 **Doubled wire loads.** `make wireload` runs every bench at the three corners with the estimated wire loads doubled, and the datasheet's table sets each row beside its figure in the CI run of de5e7cf. Every block bench keeps its rows except the detector: its up and dn lock pulses stay under VDD/2 at tt and ss_hot, so the pfd bench gives no figure there, and the model and loop benches, which time the aligned pulses at mid-swing, stop in their detector run at every corner. The spur bench stops on its own settling check at tt and ff_cold and gives -104.8 dBc at ss_hot. The pump's timing comes from upb and dnb, which stay full swing, so the whole transistor loop at tt is run alone at both scales (benches/wholeloop.toml): it locks after a 50 ps phase step, with a static phase error of 0.06 ps and 2.62 mW over the last 20 of its 60 cycles with the loads doubled (1.12 ps and 2.54 mW with the plain loads). Stronger up and dn drivers restored the detector's figures but moved the loop bench's frequency-step agreement at ff_cold to 50%, so they were reverted; the runts are open and in doc/failures.md.
 

@@ -268,7 +268,7 @@ div2 and the counter divide by 10, 12, 14 and 16 from 1.5 to 8 GHz at every corn
 | shortest CLK phase across tap, ref, off, tap (% of period) | 49.7 | 49.9 | 49.7 |
 | shortest PH phase (% of period) | 48.6 | 48.2 | 48.8 |
 
-The outputs bench was run again at tt on the switch with the delayed enable clear (its forced clear is now taken 1.8 ns into the clear) and gave the same figures.
+The outputs bench was run again at tt on the switch with the delayed enable clear (its forced clear is now taken 1.8 ns into the clear) and gave the same figures. The phase gate's clear of a stopped clock (Mode changes on transistors) was run at tt only: every switch and CLK figure stayed the same, the gate's shortest PH phase in the standalone outputs deck went from 46.92 to 47.58%, its PH setup margin from 11.8 to 9.3 ps and its hold margin from 10.1 to 12.5 ps (outputs deck at 0621d28 against cca8e60). The table above is from the gate before that change.
 
 ### Output spacing (spacing bench)
 
@@ -304,19 +304,24 @@ The level shifter sets the duty. Its latch pull-ups are gated by their own ring 
 
 ### Mode changes on transistors (clockswitch bench)
 
-Both clock switches, both output buffers into 10 fF and the eight phase gates run as transistors, with the whole logic in Icarus through d_cosim. The reference reaches them through the receiver from a 50 ohm source with 20 ps edges. NAND drivers with the level shifter's strength stand in for the eight 4.0 GHz taps. They stop high 1 ns after the regulator enable falls and start 4 ns after it rises, and fb and NEAR run with them. With the one-cycle preset of these runs the logic raises the regulator enable with the bias enable. The logic's outputs move 50 ps after its clock and reach the switches through 2 kohm into the wire load. The logic's pure waits (preset, counter restart, NEAR run, count window and LOR count) are shortened to one or two cycles for these runs, and the switch control's own timing is not. The maximum time step is 5 ps. One 1.5 ps run at tt, made before the switch's enable clear was delayed, moved no phase by more than 1.0 ps.
+The bias, regulator, ring with its start-up kick and taps run as transistors, with the loads that every tap carries in the top level (the prescaler, the copies of the clock-switch and prescaler clock gates) and with both clock switches, both output buffers into 10 fF and the eight phase gates. The whole logic runs in Icarus through d_cosim. Its regulator enable reaches the bias and regulator enables through 2 kohm, so when a mode change removes it VREG falls and the ring stops, and when it returns the ring restarts through its kick. VC is a fixed source at the corner's lock voltage for 4.0 GHz at N = 16, found first by the spacing bench's search (benches/rings.py), and the runs start with the bias, regulator, ring and taps in the last state of that search. The reference reaches the switches through the receiver from a 50 ohm source with 20 ps edges.
 
-CI runs two sequences at each corner, with 13 changes between them: off to reference with the ring stopped, reference to off and off to tap as the loop starts in run mode, tap to off and back through the counter restart (hold, then run), tap to reference and back, RST_N with the taps running, off to reference while the ring starts, and power-down with the reference stopped high, which LOR releases.
+fb is a 250 MHz clock aligned with the reference, as in lock. It and NEAR are gated by a flag that follows the real prescaler: the flag is sampled 1 ns after each reference fall and is set after two div2 rises in the 2 ns before. fb is also held from a counter restart until one reference period after its release, as the counter holds it. The counter and detector are not simulated, because without the loop their fb would drift against the reference that the logic's samplers are timed to. The logic's outputs move 50 ps after its clock and reach the switches through 2 kohm into the wire load. Its preset, counter restart, NEAR run and count window are cut to one or two cycles and its LOR count to three, and the switch control's own timing is not cut. The maximum time step is 4.9 ps. The tap period that the phases are divided by is measured on the 0 degree tap at the end of every step that shows the taps, and its cycles must agree within 2 ps.
 
-| figure | tt | ss_hot | ff_cold |
+CI runs two sequences at each corner, with 13 changes between them: off to reference with the ring stopped, reference to off and off to tap as the ring starts and the loop closes in run mode, tap to off and back through the counter restart (hold, then run), tap to reference and back, RST_N with the taps running, off to reference while the ring starts, and power-down with the reference stopped high, which LOR releases. In every step that ends with the regulator enable low, VREG must be under 10% of VDD.
+
+| figure (clockswitch bench at 0621d28) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| shortest output phase, every change (% of 250 ps) | 48.6 | 48.2 | 48.7 |
+| band, VC (V) | 6, 0.3783 | 7, 0.3867 | 5, 0.3733 |
+| tap period measured in the runs (ps) | 251.00 | 249.32 | 250.74 |
+| shortest output phase, every change (% of the tap period) | 49.48 | 49.13 | 49.14 |
 | outputs not within 10% of a rail | 0 | 0 | 0 |
-| CPU of the two runs (min) | 3.6 | 3.7 | 3.9 |
+| CPU of the search / the taps run / the reference run (min) | 0.15 / 3.73 / 2.19 | 0.35 / 3.68 / 2.08 | 0.26 / 4.21 / 2.18 |
+| CPU of the bench (min) | 6.10 | 6.14 | 6.67 |
 
-The shortest phase is an ordinary high phase of a PH output. RST_N with the taps running clears both tap sides at once, and the switch drops a running side's enable through its cleared flops in the next low phase. The static clear of the enable, which releases a side whose clock has stopped, waits for a delayed copy of the clear: with the reference stopped high, CLK0 fell 2.9 ns after LOR at tt, 1.9 ns at ss_hot (where the floating enable leaks down first) and 2.1 ns at ff_cold. The CPU figures were taken while other simulations shared the machine.
+The shortest phase is an ordinary high phase of a PH output (PH7 at tt, PH6 at ss_hot, PH2 at ff_cold). The ring's first tap edge comes 1.5 to 1.7 ns after the regulator enable rises, and LOCK comes one reference cycle later than with the stand-in taps, because fb starts one period after the counter's release. When RST_N removes the regulator enable, VREG is under 10% of VDD 0.3 ns later at ff_cold, 0.55 ns at tt and 1.1 ns at ss_hot, before the clock switch has dropped the tap enable, and each level shifter stops with its outputs complementary, so four taps stop high. A phase gate whose clock stops high clears its latch after about 1.5 ns, so its PH output falls although the latch never saw the enable fall. The CPU figures were taken while other simulations shared the machine.
 
-`make clockswitch-orders CORNER=tt` runs every mode change the logic allows from every state it can reach: power-down, start and run in lock, hold, and bypass with the ring on and off, each to every mode it can go to, the reference stopping low as well as high, and RST_N in bypass, hold and start as well as in run. At tt its 18 runs made 61 changes, with a shortest phase of 48.6%, no output off the rails, and 62 CPU minutes. It was not run at ss_hot or ff_cold.
+`make clockswitch-orders CORNER=tt` runs every mode change the logic allows from every state it can reach: power-down, start and run in lock, hold, and bypass with the ring on and off, each to every mode it can go to, the reference stopping low as well as high, and RST_N in bypass, hold and start as well as in run. At tt (commit 0621d28, three ngspice jobs) its 18 runs made 61 changes, with a shortest phase of 49.48% of the 250.99 ps tap period (an ordinary PH7 high phase), no output off the rails, no rerun on a time step, and 60.2 CPU minutes in 23.6 minutes of wall time. It was not run at ss_hot or ff_cold.
 
 ### Logic implementation (flow bench)
 

@@ -329,6 +329,13 @@ These came with the clockswitch bench: both clock switches, both output buffers 
 
 **Lock count window fixed at 32 cycles.** The lock detector ended a count window when its 5-bit phase counter reached LAST_PHASE, but the counter wrapped at 32 on its own, so a shorter window only moved the window's end. The counter now restarts at the end of each window, which is the same behaviour at the default of 32 cycles.
 
+**A tap stopped high held its PH output high after RST_N.** With the real ring behind the clockswitch bench, RST_N removes the regulator enable at once, and VREG falls under 10% of VDD 0.36 ns later at ff_cold. The ring stops before the clock switch has dropped the tap enable (in the tap's next low phase, or by the static clear about 1 ns later), and each level shifter keeps its two outputs complementary, so four taps stop high. A phase gate takes its enable only while its clock is low, so a gate whose clock stopped high kept its latch set: at ff_cold PH5 rose 0.08 ns after RST_N and stayed high to the end of the run, 6.8 ns later (clockswitch bench on uncommitted work between 6bc9e0e and 0621d28, with the phase gate of cca8e60). The stand-in taps had hidden it, because they ran on for 1 ns after the enable fell. Fix, in the phase gate: a node charged through a weak long-channel device while the clock is high, and emptied in every low phase, clears the latch when the clock has stayed high for about 1.5 ns. A running high phase moves that node by about 20 mV. The three corners then gave 49.48, 49.13 and 49.14% (commit 0621d28). Two earlier versions took a delayed copy of the enable and were dropped:
+
+- A 15 kohm and 100 fF delay hung on the enable itself. The clock switch holds its enable dynamically, and the eight resistive loads drooped it: at ff_cold CLK0 came back 2.4 ns late after hold and run, with a first pulse of 36 ps (14% of the period).
+- The delay behind an inverter on the enable. The eight inverters' gates slowed the enable, and PH4's first pulse after off to tap was 94.7 ps at ss_hot, 38.0% of the period, under the 40% of runt_free.
+
+**Time steps on the logic's delays.** ngspice stopped with "Timestep too small" (a step of 6.25e-24 s) at 54.066 ns into the clockswitch bench's reference run at tt and ss_hot. Ten full steps of 5 ps from an fb edge ended one rounding unit short of the logic's output 50 ps later. The bench now steps at most 4.9 ps, so that no delay of the logic or the bridges (1, 10, 20 and 50 ps, 1 ns) is a whole number of steps, and it reruns once at 1% less a run that still stops on a time step too small. The runs at commit 0621d28 needed no rerun.
+
 ## Doubled wire loads
 
 These come from `make wireload`, which runs every bench with the estimated wire loads doubled (wscale = 2).
