@@ -58,9 +58,9 @@ Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
 * Start the ring in its running mode rather than waiting for it to leave the
-* metastable point. Every ring node is set, since the operating point with the
-* level shifters' keepers failed at ff_cold with four of them.
-.ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={level} v(r5)={level} v(r6)={level} v(r7)={level}
+* metastable point. Setting all eight nodes started VREG further from its
+* level, which the runs do not reach within their settling time.
+.ic v(r0)=0 v(r4)={level} v(r1)=0 v(r5)={level}
 
 * A level shifter's pull-up stack node floats when both of its devices are
 * off (cold, high VREG), which stopped the operating point, so every node

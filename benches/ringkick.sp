@@ -75,8 +75,7 @@ Cw_tref6 tref6 0 {1f*cscale*wscale}
 Cw_tref7 tref7 0 {1f*cscale*wscale}
 
 * Both copies start in the running mode from the same state.
-.ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={vreg} v(r5)={vreg} v(r6)={vreg} v(r7)={vreg}
-+ v(ref0)=0 v(ref1)=0 v(ref2)=0 v(ref3)=0 v(ref4)={vregref} v(ref5)={vregref} v(ref6)={vregref} v(ref7)={vregref}
+.ic v(r0)=0 v(r4)={vreg} v(r1)=0 v(r5)={vreg} v(ref0)=0 v(ref4)={vregref} v(ref1)=0 v(ref5)={vregref}
 * A level shifter's pull-up stack node floats when both of its devices are
 * off (cold, high VREG), which stopped the operating point, so every node
 * gets 1 Tohm to ground.

@@ -59,9 +59,8 @@ Cw_t5 t5 0 {1f*cscale*wscale}
 Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
-* The ring starts in its running mode rather than from the metastable point,
-* from all eight nodes, as in the ring bench.
-.ic v(r0)=0 v(r1)=0 v(r2)=0 v(r3)=0 v(r4)={vlevel} v(r5)={vlevel} v(r6)={vlevel} v(r7)={vlevel}
+* The ring starts in its running mode rather than from the metastable point.
+.ic v(r0)=0 v(r4)={vlevel} v(r1)=0 v(r5)={vlevel}
 * A level shifter's pull-up stack node floats when both of its devices are
 * off (cold, high VREG), which stopped the operating point, so every node
 * gets 1 Tohm to ground.
