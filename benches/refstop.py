@@ -30,8 +30,11 @@ LOCK_CYCLES = 3  # reference edges before the stop; the pump is released after t
 LOR_CYCLES = 9  # feedback cycles from the first missing edge until LOR is set
 LOR_ALLOWANCE = 0.1  # the ring may run this much slower in hold; the run ends at LOR
 RESTART = 3e-9
-TMAX = 7e-12  # also the ring runs' step, so the lock voltage carries the same step error
-RETRY_TMAX = 5e-12
+# Also the ring runs' step, so the lock voltage carries the same step error. At 7 ps the level
+# shifter's keepers stopped ring runs at ff_cold, whose retries at half the step then moved the
+# lock search's frequencies by about 0.5%.
+TMAX = 4e-12
+RETRY_TMAX = 3e-12
 REFERENCE_HELD = 1  # 1: held high after its last edge, 0: held low
 SEARCH_TOLERANCE = 5e-4
 RING_GAIN = 4.6  # relative frequency change per volt of VC, for the first secant step

@@ -106,7 +106,7 @@ The project's own rows hold the budgets that the rows above rest on:
 | phase margin, smallest, at the slow-passive crossing | at least 50° | | 54.6 | | model bench at that crossing |
 | lock time at ss, -40 °C (slow-cold crossing) | at most 3 µs | | 2.792 | | model bench at that crossing, the logic against the model |
 
-**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with the commit of its run, all on the current design. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the cold start at the slow-cold crossing (met since the band search closes a band that only slower corners reach on trial, 2.79 µs), the ring's start-up at the fast-hot crossing (seed 5 latched with the balanced lift, met since the ring has a start-up kick, and with 20 seeds since the regulator is enabled halfway through the preset) and the pump's gm/I at the fast-passive crossing (10.29 /V, open after two attempts).
+**Crossings.** Each block's shortest bench was also run once, outside CI, at the four crossings of the corner ranges: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 105 C, 0.665 V), and each passive spread against the opposite transistors. The datasheet's Crossings section summarises them and doc/crossings.md, written by `make crossings`, holds every figure with the commit of its run, all on the current level shifter. The outputs deck and the spacing bench ran there before the phase gate's clear of a stopped clock, which moved the spacing bench's PH figures at tt by under 0.02 ps and 0.02%. Every case that stopped a block or missed a row there is now a row of the project's configuration, which CI runs at that crossing (table above): the clamps that conducted inside the window, the pump's hold at the slow-cold crossing, the IBIAS switch (now slvt, 295 mV of headroom there), the loop at the slow-passive crossing (met since the code table takes that crossing in), the cold start at the slow-cold crossing (met since the band search closes a band that only slower corners reach on trial, 2.79 µs), the ring's start-up at the fast-hot crossing (seed 5 latched with the balanced lift, met since the ring has a start-up kick, and with 20 seeds since the regulator is enabled halfway through the preset) and the pump's gm/I at the fast-passive crossing (10.29 /V, open after two attempts).
 
 **Clock switches on transistors.** The clockswitch bench runs the bias, regulator, ring, taps and their loads, both clock switches, the buffers and the phase gates on transistors, with VC fixed at the corner's lock voltage for 4.0 GHz and the whole logic in Icarus through d_cosim, its preset, lock and LOR waits shortened by parameters (the logic bench runs the full ones). The logic's regulator enable stops and restarts the real ring, and fb and NEAR follow the real prescaler. CI runs 13 changes at each corner: every change of an output's source that a mode change makes, a power-down with the reference stopped high and RST_N with the taps running. The shortest phase is 49.48, 49.13 and 49.14% of the measured tap period at tt, ss_hot and ff_cold, an ordinary PH high phase, and no output is off the rails after reset. `make clockswitch-orders` runs every mode change the logic allows from every state it can reach; at tt its 61 changes gave a shortest phase of 49.48%. RST_N first cut CLK90 to 21% of the tap period, until the switch's static enable clear was delayed so that a running side drops its enable in its own low phase. With the real ring, RST_N then stopped a tap high before the switch dropped its enable, and the tap's PH output stayed high, until the phase gate learned to clear its latch when its clock stays high (doc/failures.md).
 
