@@ -140,6 +140,8 @@ All three ss_hot runs missed the 20 ns start-up limit. The preset's time constan
 
 **Operating point and time steps with the new level shifter.** With the keepers and gated pull-ups, the model bench stopped at tt in its ring run at band 0, VC = 0.338 V (time step too small at 20 and 10 ps, cca8e60), and at three of the four crossings, and the ring bench at ff_cold found no operating point. The old shifter ran the tt case at 20 and 10 ps. A pull-up stack node of a shifter floats when both of its devices are off (cold, high VREG), and the tt run stopped as one shifter's keepers flipped. The ring decks now put 1 Tohm from every node to ground, and a failed ring run is repeated at half and then a quarter of its step. The operating point still failed at -40 °C in runs of the model bench at ss_hot, because the ideal 10 µA IBIAS source drove its pin to volts while ngspice stepped the sources. IBIAS in the ring decks now cannot pull its pin above VDD (10 µA times tanh of its headroom over 50 mV, exact to 1e-5 at the pin's 320 mV or more). First guesses of the taps' and VREG's levels each mended some failing cases and broke others, so none is kept; a run whose operating point fails is run again with the option that goes straight to gmin stepping. Ten failing cases, run again outside the benches, all pass with the decks as they are and with that option. Setting all eight ring nodes at the start also found the operating point, but it left VREG further from its level, and the ring bench's worst seed for range_high fell by 2 to 4% at the three corners and to 3.825 GHz at the slow-cold crossing (ring bench at 5db3188). Seed 1's top-of-range run at ss_hot ended with VREG 5.6 mV lower than from the four-node start, and in both its VREG still rose by 3.5 mV over the last 0.3 ns of its 1.6 ns. The four-node start is back. The ring bench's runs end before VREG has settled, and their figures carry that (found here, not mended in this change). The ring frequencies of the failing runs at 5 ps moved by under 0.3% with the eight-node start (runs outside the benches at tt and three crossings).
 
+**Refstop lock search at ff_cold with the new level shifter.** The refstop bench finds the lock voltage with ring runs at its deck's own 7 ps step. With the keepers, ring runs of band 4 at ff_cold stopped on a time step at 7, 6.79 and 6.58 ps, and the retry at half the step ran about 0.5% faster, so the search mixed the two steps and found no lock voltage within 0.5 mV (CI run of ce070e4: 4.0105 GHz at 0.39681 V at 3.5 ps against 3.9854 GHz at 0.39624 V at 7 ps). The bench now steps at 4 ps, with 3 ps for a retry of its deck. It gives 274.2, 184.8 and 287.9 mV at tt, ss_hot and ff_cold, as before, in 3.4 to 4.0 CPU minutes a corner against 1.8 to 2.7 (refstop bench at 4f2d613).
+
 ## Model bench
 
 **Ring runs stopped at long steps.** Ring-level runs sized at 50 steps a period took a maximum step of 31 ps at 0.8 GHz and stopped with "timestep too small" at the bias nodes (tt, band 1, VC = 0.30 V). The maximum step is now capped at 20 ps, a failed run is repeated once at half its step, and the block decks carry the 1 fF wire load on IBIAS that the top level has. The detector deck failed the same way at 20 ps, and at ff_cold at 10 ps on its first reference edge, so it runs at 10 ps and a failed run is repeated at 5 ps.
