@@ -203,6 +203,8 @@ The project is signed off by `signoff`, a tool this project needs (installed on 
 
 `make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of de3948c took 27 minutes of wall time on 8 cores and 111 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 18.4 minutes of wall time and the four planted faults 8.0. By the CPU figures that the benches print, the loop bench took 35.3 minutes (18.5 at tt, 7.8 at ss_hot, 9.0 at ff_cold), the model bench 10.7 at the three corners and 6.3 at the slow-passive and slow-cold crossings, the ring bench 8.3, the spur bench 7.4, the clockswitch bench 6.2, the spacing bench 5.4, the flow bench 4.6 and the refstop bench 4.1; the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. The CI run of de5e7cf, whose benches differ only in the start of the ring's kick in three decks, took 34 minutes and 150 CPU minutes on the same machine with nothing else running, and earlier runs of nearly the same benches took 155 to 190 CPU minutes (CI runs of dcc83d9 and ac6a91a): each bench's own CPU figures vary by up to 45% from run to run. A 2-core machine was not tried. By these runs' figures, 111 to 190 CPU minutes are about 56 to 95 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
+**CPU over the budget.** The CI run of ce070e4 took 264 CPU minutes and 62 minutes of wall time on 8 cores (three refstop runs shared the machine in its last minutes), against the 170 that CI may spend, and ended with the refstop bench stopped at ff_cold (mended in 4f2d613, where the refstop bench alone meets its row at the three corners in 3.4 to 4.0 CPU minutes a corner). By the benches' own figures the loop bench took 65.6 minutes (34.8 at tt, 14.0 at ss_hot, 16.8 at ff_cold), the model bench 25.2 at the three corners and 21.7 at its two crossing rows, the clockswitch bench 23.4 (7.5, 7.4 and 8.4, on the real ring and taps), the ring bench 17.7, the spur bench 16.0, the ringstart bench 15.8 (1.0 at tt, 0.8 at ss_hot, 7.7 at ff_cold and 6.3 at the fast-hot crossing, 48 start-up runs in the chip's order) and the spacing bench 15.4. Against the CI run of de3948c, the benches that run the ring and taps cost 1.9 to 2.9 times as much (loop 65.6 against 35.3, model 25.2 against 10.7 at the three corners, ring 17.7 against 8.3, spacing 15.4 against 5.4, whose seeds now also run three quarters of a period longer). Ring runs with the level shifter's keepers fail long steps, and the failed runs and their retries are paid in full; where else the time goes was not measured. The clockswitch and ringstart benches grew by about 33 minutes with the real blocks and the seeds that the start-up in the chip's order needs. On a 2-core machine 264 CPU minutes are about 130 minutes of wall time, over CI's 120. The budget is not met, and no check was weakened to meet it.
+
 ### Planted faults
 
 Four slips that a designer could make are kept as patches in tests/faults/, and `signoff run` applies each to a copy of the project and reruns the row it names, which must then fail. Each patch's first lines say that it is a deliberate test bug. In the CI run of de3948c all four were caught (faults: 4 of 4 items passed, 479 s). The figures below are from the runs made when each fault was written.
