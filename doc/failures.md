@@ -138,7 +138,7 @@ All three ss_hot runs missed the 20 ns start-up limit. The preset's time constan
 - The logic bench gives 0 failures at tt and the same lock times as cca8e60 except the target at the low end of a band, 1.751 against 1.756 µs (logic bench at 573bea6). It now fails a case whose regen rises before 32 cycles of preset, and the old logic failed 22 cases under that check. The flow at tt gives 0.138 ns of setup slack and 0.019 ns of hold slack with 1726 cells, against 0.142, 0.020 and 1685 at cca8e60 (flow bench at e3f9c1a).
 - Simulation: with the bias, preset and pump servo on, the operating point of seed 5 at ff_cold failed (gmin and source stepping both failed) until every node had 1 Tohm to ground (.options rshunt), which left the fast-hot nominal start time unchanged to 0.1 ps. At ff_cold seed 2 stopped with a time step too small at 8, 7.2 and 6.5 ps and ran at 5 ps. At the fast-hot crossing (nominal, seeds 5 and 20) 5, 8 and 10 ps gave start times within 2.1 ps of each other, and 16 ps stopped. The bench runs at 5 ps and retries at 0.7 of the step.
 
-**Operating point and time steps with the new level shifter.** With the keepers and gated pull-ups, the model bench stopped at tt in its ring run at band 0, VC = 0.338 V (time step too small at 20 and 10 ps, cca8e60), and at three of the four crossings, and the ring bench at ff_cold found no operating point. The old shifter ran the tt case at 20 and 10 ps. A pull-up stack node of a shifter floats when both of its devices are off (cold, high VREG), and the tt run stopped as one shifter's keepers flipped. The ring decks now put 1 Tohm from every node to ground, and a failed ring run is repeated at half and then a quarter of its step. The operating point still failed at -40 °C in runs of the model bench at ss_hot, because the ideal 10 µA IBIAS source drove its pin to volts while ngspice stepped the sources. IBIAS in the ring decks now cannot pull its pin above VDD (10 µA times tanh of its headroom over 50 mV, exact to 1e-5 at the pin's 320 mV or more). First guesses of the taps' and VREG's levels each mended some failing cases and broke others, so none is kept; a run whose operating point fails is run again with the option that goes straight to gmin stepping. Ten failing cases, run again outside the benches, all pass with the decks as they are and with that option. Setting all eight ring nodes at the start also found the operating point, but it left VREG further from its level, and the ring bench's worst seed for range_high fell by 2 to 4% at the three corners and to 3.825 GHz at the slow-cold crossing (ring bench at 5db3188). Seed 1's top-of-range run at ss_hot ended with VREG 5.6 mV lower than from the four-node start, and in both its VREG still rose by 3.5 mV over the last 0.3 ns of its 1.6 ns. The four-node start is back. The ring bench's runs end before VREG has settled, and their figures carry that (found here, not mended in this change). The ring frequencies of the failing runs at 5 ps moved by under 0.3% with the eight-node start (runs outside the benches at tt and three crossings).
+**Operating point and time steps with the new level shifter.** With the keepers and gated pull-ups, the model bench stopped at tt in its ring run at band 0, VC = 0.338 V (time step too small at 20 and 10 ps, cca8e60), and at three of the four crossings, and the ring bench at ff_cold found no operating point. The old shifter ran the tt case at 20 and 10 ps. A pull-up stack node of a shifter floats when both of its devices are off (cold, high VREG), and the tt run stopped as one shifter's keepers flipped. The ring decks now put 1 Tohm from every node to ground, and a failed ring run is repeated at half and then a quarter of its step. The operating point still failed at -40 °C in runs of the model bench at ss_hot, because the ideal 10 µA IBIAS source drove its pin to volts while ngspice stepped the sources. IBIAS in the ring decks now cannot pull its pin above VDD (10 µA times tanh of its headroom over 50 mV, exact to 1e-5 at the pin's 320 mV or more). First guesses of the taps' and VREG's levels each mended some failing cases and broke others, so none is kept; a run whose operating point fails is run again with the option that goes straight to gmin stepping. Ten failing cases, run again outside the benches, all pass with the decks as they are and with that option. Setting all eight ring nodes at the start also found the operating point, but it left VREG further from its level, and the ring bench's worst seed for range_high fell by 2 to 4% at the three corners and to 3.825 GHz at the slow-cold crossing (ring bench at 5db3188). Seed 1's top-of-range run at ss_hot ended with VREG 5.6 mV lower than from the four-node start, and in both its VREG still rose by 3.5 mV over the last 0.3 ns of its 1.6 ns. The spur bench, whose lock voltage comes from the same ring runs, stopped on its own settling check at tt and on an operating point at ff_cold (CI run of 6985791), and met its row again at both, -105.0 and -104.5 dBc, with the four-node start (spur bench at ce070e4's decks). The four-node start is back. The ring bench's runs end before VREG has settled, and their figures carry that (found here, not mended in this change). The ring frequencies of the failing runs at 5 ps moved by under 0.3% with the eight-node start (runs outside the benches at tt and three crossings).
 
 **Refstop lock search at ff_cold with the new level shifter.** The refstop bench finds the lock voltage with ring runs at its deck's own 7 ps step. With the keepers, ring runs of band 4 at ff_cold stopped on a time step at 7, 6.79 and 6.58 ps, and the retry at half the step ran about 0.5% faster, so the search mixed the two steps and found no lock voltage within 0.5 mV (CI run of ce070e4: 4.0105 GHz at 0.39681 V at 3.5 ps against 3.9854 GHz at 0.39624 V at 7 ps). The bench now steps at 4 ps, with 3 ps for a retry of its deck. It gives 274.2, 184.8 and 287.9 mV at tt, ss_hot and ff_cold, as before, in 3.4 to 4.0 CPU minutes a corner against 1.8 to 2.7 (refstop bench at 4f2d613).
 
