@@ -16,7 +16,14 @@ Bbias 0 ibias I = 10u * 0.5 * (1 + tanh((time - 0.5n) / 0.23n))
 * at tfirst, because ngspice can stop with a time step too small when a time
 * point lands within rounding of a PULSE or PWL breakpoint. From tstep on its
 * frequency is higher by fstep, the phase bending over in about 50 ps.
-Bref refsource 0 V = time < {tfirst - 1n} ? 0 : {vdd} * 0.5 * (1 + tanh(70 * sin(1.570796327e9 * (time - {tfirst})
+* The times of the first edge and of the hold's end are node voltages, in
+* nanoseconds from 1 us, so that a run that finds its own first feedback edge
+* can set them as it goes. Zero, the solver's first guess, then means "not
+* yet", and the guess gives the sources below no slope to follow. Either node
+* in seconds stopped the first time point.
+Vtfirst firstedge 0 {(tfirst - 1u) * 1e9}
+Vthold holdend 0 {(thold - 1u) * 1e9}
+Bref refsource 0 V = time < v(firstedge) * 1n + 1u - 1n ? 0 : {vdd} * 0.5 * (1 + tanh(70 * sin(1.570796327e9 * (time - v(firstedge) * 1n - 1u)
 + + 6.283185307 * {fstep} * (time - {tstep}) * 0.5 * (1 + tanh((time - {tstep}) / 50p)))))
 Rref refsource ref 50
 
@@ -33,7 +40,7 @@ Vregen regensource 0 {vdd}
 Rregen regensource regen 1k
 Vpre presource 0 0
 Rpre presource pre 1k
-Bhold holdsource 0 V = {vdd} * 0.5 * (1 - tanh((time - {thold}) / 9.1p))
+Bhold holdsource 0 V = {vdd} * 0.5 * (1 - tanh((time - v(holdend) * 1n - 1u) / 9.1p))
 Rhold holdsource hold 1k
 Vicp0 icp0source 0 {icp0 * vdd}
 Ricp0 icp0source icp0 1k
@@ -99,13 +106,39 @@ Cack90ref ack90ref 0 0.5f
 .ic v(xdut.vc)={vlock} v(xdut.vc1)={vlock} v(xdut.r0)=0 v(xdut.r4)={vlock} v(xdut.r1)=0 v(xdut.r5)={vlock}
 + v(xdut.xring.xkick.kick)={vlock}
 
+Vhalf half 0 {vdd / 2}
+
 .save v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) v(xdut.up) v(dn) i(bdd)
+.save v(firstedge) v(holdend) v(half) v(restartsource)
+* KLU solves this deck about a fifth faster than the default solver, with the
+* same waveforms to a microvolt.
+.options klu
 .tran 1p {tstop} 0 {tmax} uic
 .control
-run
+* FIRST FEEDBACK EDGE
+* With findedge set, the reference stays off until the first feedback edge
+* after the restart, and is then placed lag behind it, with the hold ending
+* 0.5 ns after it. This saves a probe run that repeats the restart.
+if findedge > 0
+  stop when v(restartsource) < v(half)
+  run
+  delete all
+  stop when v(fb) > v(half)
+  resume
+  let last = length(time) - 1
+  let tedge = time[last-1] + (v(half)[last] - v(fb)[last-1]) / (v(fb)[last] - v(fb)[last-1]) * (time[last] - time[last-1])
+  alter vtfirst dc = (tedge + lag - receiver - 1u) * 1e9
+  alter vthold dc = (tedge + 0.5n - 1u) * 1e9
+  let tend = tedge + lag - receiver + length
+  delete all
+  stop when time > tend
+  resume
+else
+  run
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) v(xdut.up) v(dn) i(bdd)
+wrdata wave.txt v(refo) v(fb) v(xdut.vc) v(xdut.vc1) v(xdut.vreg) v(near) v(clk0) v(clk90) v(xdut.up) v(dn) i(bdd) v(firstedge) v(holdend)
 .endc
 .end

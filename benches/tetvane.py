@@ -611,11 +611,16 @@ def copy_files(env, folder, files):
         (env["dir"] / folder / name).write_text((REPO / source).read_text())
 
 
-def loop_stimulus(values, tfirst, thold, stop, after_first=None):
+def loop_stimulus(values, tfirst, thold, stop, after_first=None, find_edge=None):
+    """The deck's parameters. find_edge = (lag, receiver delay, length) lets the loop deck place the
+    reference itself, lag behind its first feedback edge after the restart."""
     merged = {"tmax": f"{LOOP_TMAX * 1e12:.0f}p", "fstep": 0, "tstep": "0", **values}
     merged.update({name: f"{(tfirst + delay) * 1e12:.2f}p" for name, delay in (after_first or {}).items()})
     merged.update(tfirst=f"{tfirst * 1e12:.2f}p", thold=f"{thold * 1e12:.2f}p", tstop=f"{stop * 1e12:.0f}p")
-    return params_stimulus(merged)
+    lag, receiver, length = find_edge or (0.0, 0.0, 0.0)
+    control = {"findedge": int(find_edge is not None), "lag": f"{lag:.6e}", "receiver": f"{receiver:.6e}",
+               "length": f"{length:.6e}"}
+    return params_stimulus(merged, "".join(f".csparam {name}={value}\n" for name, value in control.items()))
 
 
 def closed_loop(env, run, deck, files, names, values, start, lag=PHASE_STEP, length=None, first_edge=None,
@@ -642,6 +647,42 @@ def closed_loop(env, run, deck, files, names, values, start, lag=PHASE_STEP, len
     return data, receiver
 
 
+EDGE_MARGIN = 15e-12  # the reference source must still be off when the run finds its feedback edge
+REFERENCE_OFF = 1e-6  # first reference edge and end of the hold of a run that holds the loop open
+
+
+def own_edge_loop(env, run, values, start, lag, length):
+    """The whole deck with the reference lag behind its first feedback edge after start, found by the
+    run itself, so no probe repeats the restart. The run stops length after the first reference edge."""
+    copy_files(env, run, LOOP_FILES)
+    receiver, cpu = receiver_delay(env)
+    if lag - receiver < EDGE_MARGIN:
+        raise BenchError(f"{run}: a lag of {lag * 1e12:.1f} ps behind a receiver of {receiver * 1e12:.1f} ps "
+                         f"starts the reference before the run can find its feedback edge")
+    stop = round(start + 2e-9 + lag + length + 0.1e-9, 12)
+    stimulus = loop_stimulus(values, REFERENCE_OFF, REFERENCE_OFF, stop, find_edge=(lag, receiver, length))
+    data = simulate(env, run, "loop.sp", stimulus, 0.0, [*LOOP_NAMES[1:], "v(firstedge)", "v(holdend)"])
+    data["cpu_s"] += cpu
+
+    # the deck's own placing, checked against the feedback edge in its waveform
+    edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
+    edges = edges[edges > start]
+    if not len(edges) or edges[0] > start + 2e-9:
+        raise BenchError(f"{run}: no feedback edge within 2 ns of the restart")
+    first_edge = edges[0]
+    tfirst, thold = (float(data[name][-1]) * 1e-9 + REFERENCE_OFF for name in ("v(firstedge)", "v(holdend)"))
+    before = data["time"] < first_edge
+    if not np.all(data["v(firstedge)"][before] == 0.0):
+        raise BenchError(f"{run}: the reference was placed before the first feedback edge")
+    if abs(tfirst - (first_edge + lag - receiver)) > 0.05e-12 or abs(thold - (first_edge + 0.5e-9)) > 0.05e-12:
+        raise BenchError(f"{run}: the deck placed the reference at {tfirst * 1e12:.2f} ps and the hold's end at "
+                         f"{thold * 1e12:.2f} ps for a feedback edge at {first_edge * 1e12:.2f} ps")
+    if data["time"][-1] < tfirst + length:
+        raise BenchError(f"{run}: ngspice stopped at {data['time'][-1]:.4g} of {tfirst + length:.4g} s")
+    data.update(tfirst=tfirst, thold=thold, first_edge=first_edge)
+    return data, receiver
+
+
 def probe_edge(env, run, deck, files, names, values, start):
     """The first feedback edge after start in a short run with the reference off and the pump held.
 
@@ -649,7 +690,7 @@ def probe_edge(env, run, deck, files, names, values, start):
     """
     copy_files(env, run, files)
     stop = round(start + 2e-9, 12)
-    probe = simulate(env, run, deck, loop_stimulus(values, 1.0, 1.0, stop), stop, names)
+    probe = simulate(env, run, deck, loop_stimulus(values, REFERENCE_OFF, REFERENCE_OFF, stop), stop, names)
     edges = measure.crossings(probe["time"], probe["v(fb)"], env["vdd"] / 2, "rise")
     edges = edges[edges > start]
     if len(edges) != 1:
@@ -683,7 +724,7 @@ def whole_lock_search(env, band, code, guess, kvco, target):
         values["vlock"] = f"{level:.6f}"
         run = f"lock_search{attempt}"
         copy_files(env, run, LOOP_FILES)
-        data = simulate(env, run, "loop.sp", loop_stimulus(values, 1.0, 1.0, stop), stop, ["v(fb)"])
+        data = simulate(env, run, "loop.sp", loop_stimulus(values, REFERENCE_OFF, REFERENCE_OFF, stop), stop, ["v(fb)"])
         cpu += data["cpu_s"]
         edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
         edges = edges[edges > RESTART]
@@ -952,8 +993,7 @@ def whole_loop(env, jobs):
 
 def ten_cycles(env, values):
     """Ten reference cycles on transistors from the lock voltage: the count and the sign of the correction."""
-    data, _ = closed_loop(env, "ten", "loop.sp", LOOP_FILES, LOOP_NAMES, values, 25e-9,
-                          length=10 * PERIOD - 1e-9)
+    data, _ = own_edge_loop(env, "ten", values, 25e-9, PHASE_STEP, 10 * PERIOD - 1e-9)
     threshold = env["vdd"] / 2
     ref = measure.crossings(data["time"], data["v(refo)"], threshold, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], threshold, "rise")

@@ -291,3 +291,51 @@ def test_settle_cycles_of_the_example_loop(parameters):
     assert 2 < cycles < 60
     assert np.all(np.abs(run.phase_error[cycles:]) <= 12.5e-12)
     assert abs(run.phase_error[cycles - 1]) > 12.5e-12
+
+
+def test_loop_stimulus_lets_the_deck_find_its_edge():
+    text = tetvane.loop_stimulus({}, tetvane.REFERENCE_OFF, tetvane.REFERENCE_OFF, 70e-9,
+                                 find_edge=(50e-12, 22e-12, 39e-9))
+    assert ".csparam findedge=1\n" in text and ".csparam lag=5.000000e-11\n" in text
+    assert ".csparam receiver=2.200000e-11\n" in text and ".csparam length=3.900000e-08\n" in text
+    assert ".csparam findedge=0\n" in tetvane.loop_stimulus({}, 26e-9, 26.5e-9, 200e-9)
+
+
+def own_edge_wave(first_edge, placed, held):
+    """A run whose fb rises at first_edge, and whose deck set its edge nodes to placed and held there."""
+    time = np.arange(0, 66e-9, 1e-12)
+    fb = np.where((time > 1e-9) & (time < 1.5e-9) | (time > first_edge), 0.7, 0.0)
+    node = lambda value: np.where(time < first_edge + 2e-12, 0.0, (value - tetvane.REFERENCE_OFF) * 1e9)
+    return {"time": time, "v(fb)": fb, "v(firstedge)": node(placed), "v(holdend)": node(held), "cpu_s": 1.0}
+
+
+@pytest.mark.parametrize("shift, passes", [(0.0, True), (2e-12, False), (-2e-12, False)])
+def test_own_edge_loop_checks_the_deck_placing(tmp_path, monkeypatch, shift, passes):
+    edge, lag, receiver = 25.1895e-9 - 0.5e-12, 50e-12, 22e-12
+    wave = own_edge_wave(edge + 0.5e-12, edge + 0.5e-12 + lag - receiver + shift, edge + 0.5e-12 + 0.5e-9)
+    monkeypatch.setattr(tetvane, "receiver_delay", lambda env: (receiver, 0.0))
+    monkeypatch.setattr(tetvane, "copy_files", lambda env, folder, files: None)
+    monkeypatch.setattr(tetvane, "simulate", lambda *args, **kwargs: dict(wave))
+    env = {"vdd": 0.7, "dir": tmp_path}
+    if passes:
+        data, _ = tetvane.own_edge_loop(env, "ten", {}, 25e-9, lag, 39e-9)
+        assert data["first_edge"] == pytest.approx(25.1895e-9, abs=1e-15)
+        assert data["tfirst"] - data["first_edge"] == pytest.approx(lag - receiver, abs=1e-15)
+    else:
+        with pytest.raises(tetvane.BenchError, match="placed the reference"):
+            tetvane.own_edge_loop(env, "ten", {}, 25e-9, lag, 39e-9)
+
+
+def test_own_edge_loop_refuses_a_reference_before_the_edge(tmp_path, monkeypatch):
+    monkeypatch.setattr(tetvane, "receiver_delay", lambda env: (40e-12, 0.0))
+    with pytest.raises(tetvane.BenchError, match="before the run can find"):
+        tetvane.own_edge_loop({"vdd": 0.7, "dir": tmp_path}, "ten", {}, 25e-9, 50e-12, 39e-9)
+
+
+def test_own_edge_loop_refuses_a_run_with_no_edge(tmp_path, monkeypatch):
+    wave = own_edge_wave(60e-9, 60e-9, 60e-9)
+    monkeypatch.setattr(tetvane, "receiver_delay", lambda env: (22e-12, 0.0))
+    monkeypatch.setattr(tetvane, "copy_files", lambda env, folder, files: None)
+    monkeypatch.setattr(tetvane, "simulate", lambda *args, **kwargs: dict(wave))
+    with pytest.raises(tetvane.BenchError, match="no feedback edge"):
+        tetvane.own_edge_loop({"vdd": 0.7, "dir": tmp_path}, "ten", {}, 25e-9, 50e-12, 39e-9)
