@@ -30,8 +30,12 @@ test: venv
 # cores (at least two): on 8 cores four benches, and no more runs than cores.
 SLOTS := $(shell n=$$(nproc); s=$$(( n / 2 )); [ $$s -ge 2 ] || s=2; echo $$s)
 
+# One run cache for the whole sign-off (benches/runcache.py): a deck that another
+# bench or a planted fault already ran with the same inputs is not simulated again.
 check: test
+	export TETVANE_RUN_CACHE=$$(mktemp -d /tmp/tetvane-runs.XXXXXX); \
 	status=0; for config in $(CONFIGS); do signoff run -j $(SLOTS) $$config || status=1; done; \
+	rm -rf $$TETVANE_RUN_CACHE; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

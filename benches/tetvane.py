@@ -21,6 +21,7 @@ REPO = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(1, str(REPO))
 import measure  # noqa: E402
+import runcache  # noqa: E402
 import model  # noqa: E402
 from model import cosim  # noqa: E402
 from model.cosim import targets  # noqa: E402
@@ -86,6 +87,10 @@ def run_deck(env, run, deck, stimulus, outputs, cells=None):
     for name in outputs:
         if (folder / name).exists():
             (folder / name).unlink()
+    key = runcache.key(folder, ("ngspice.log", *outputs))
+    if runcache.fetch(key, folder, outputs):
+        return folder, 0.0
+    inputs = {path.name for path in folder.iterdir()}
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -95,6 +100,8 @@ def run_deck(env, run, deck, stimulus, outputs, cells=None):
     missing = [name for name in outputs if not (folder / name).is_file()]
     if missing:
         raise BenchError(f"{run}: ngspice wrote no {', '.join(missing)}, see {folder / 'ngspice.log'}")
+    written = sorted({path.name for path in folder.iterdir() if path.is_file()} - inputs | {"ngspice.log", *outputs})
+    runcache.store(key, folder, written)
     return folder, usage.ru_utime + usage.ru_stime
 
 
