@@ -24,10 +24,13 @@ SETTLE_TIME = 2.5e-9
 # CLK0, so the first edges after the step in the offsets still carry the nominal timing: a quarter
 # period moved a seed's first interval by up to 3 ps against the next. Edges are taken from one
 # period on. The settling run ends so that a clk0 edge follows that by GUARD, and each seed runs
-# MARGIN beyond the last edge that it needs.
+# MARGIN beyond the last edge that it needs, as the nominal run predicts it.
+# Mismatch moved CLK0's fourth fall about 50 ps past that prediction (seed 15 at tt), so with a
+# tenth of a period two to four seeds a corner were run again a period longer. Only the cycles from
+# SEED_SETTLE on are measured, and a longer run leaves every figure as it was.
 SEED_SETTLE = PERIOD
 GUARD = 0.06 * PERIOD
-MARGIN = PERIOD / 10
+MARGIN = 0.3 * PERIOD
 SEEDS = tetvane.MISMATCH_SEEDS
 # A seed's run holds MEASURED_CYCLES whole periods of CLK0 after SEED_SETTLE, and at least PIN_CYCLES of every
 # PH pin. Interval and duty figures that move by more than these from cycle to cycle have not settled.
