@@ -55,7 +55,7 @@ Cnear near 0 1.5f
 
 * The larger step between edges stopped ngspice with a time step too small at
 * ibias until abstol and chgtol were tightened.
-.options abstol=1e-13 chgtol=1e-17 klu
+.options abstol=1e-13 chgtol=1e-17
 .save v(refo) v(fb) i(vc)
 .tran 1p {tstop} 0 {tmax}
 .control

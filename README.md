@@ -146,7 +146,7 @@ The loop bench first finds the band and control voltage that give 4.0 GHz at N =
 
 The phase-step run costs 5.9 CPU minutes in that run (8.6 in the CI run of de5e7cf), under the 30 beyond which the behavioural stand-in would serve. Its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +5 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The plot is drawn by doc/plots.py from that run.
 
-At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error. The ten-cycle run finds its own first feedback edge after the counter's restart and places the reference 50 ps behind it as it goes, so no probe run repeats the 25 ns restart. The whole-loop and offset decks use the KLU solver, which runs them about a fifth faster with the same waveforms to a microvolt.
+At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error. The ten-cycle run finds its own first feedback edge after the counter's restart and places the reference 50 ps behind it as it goes, so no probe run repeats the 25 ns restart. The whole-loop deck uses the KLU solver, which runs it about a fifth faster with the same waveforms to a microvolt.
 
 ## The reference stop on transistors
 

@@ -18,7 +18,7 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **No operating point for the whole loop.** The dynamic nodes of the TSPC detector and dividers leave ngspice no DC solution (gmin and source stepping both fail). Fix: the closed-loop decks start from zero with uic, ramp VDD and IBIAS up in about 1 ns, and give the control voltage and the ring their initial state with .ic.
 
-**Reference placed from a node voltage.** A reference source whose first edge was read from a node (so that the control block could move it during the run) failed at the first time point. A later version, which timed two feedback edges and then moved the reference, let DN stay on between those edges and discharge VC. Fix: a short probe run finds the first feedback edge after the counter's restart, and the main run, identical up to that edge, places the reference relative to it. Later (commit 42dac6d) the ten-cycle run drops its probe, which repeated the 25 ns restart: the deck stops at the first feedback edge after the restart, moves the reference and the hold's end, which are node voltages in nanoseconds from 1 µs so that the solver's first guess of zero gives their sources no slope, and resumes. The pump stays held until 0.5 ns after that edge as before. At ss_hot every ten-cycle figure matched the probe run's (first error -52.1 ps, last -27.36 ps), at 3.7 CPU minutes against 6.1 (loop bench at ss_hot, run lp_ss1).
+**Reference placed from a node voltage.** A reference source whose first edge was read from a node (so that the control block could move it during the run) failed at the first time point. A later version, which timed two feedback edges and then moved the reference, let DN stay on between those edges and discharge VC. Fix: a short probe run finds the first feedback edge after the counter's restart, and the main run, identical up to that edge, places the reference relative to it. Later (commit 42dac6d) the ten-cycle run drops its probe, which repeated the 25 ns restart: the deck stops at the first feedback edge after the restart, moves the reference and the hold's end, which are node voltages in nanoseconds from 1 µs so that the solver's first guess of zero gives their sources no slope, and resumes. The pump stays held until 0.5 ns after that edge as before. At ss_hot every ten-cycle figure matched the probe run's (first error -52.1 ps, last -27.36 ps), at 3.7 CPU minutes against 6.1 (loop bench at ss_hot, run lp_ss1). KLU, which runs the whole-loop deck about a fifth faster, also ran the offset deck 37% faster at ss_hot, but at tt seed 14's operating point failed with it ("trouble with node ibias"), so the offset deck keeps the default solver.
 
 **Detector state left from power-up.** In the first ten-cycle run at ss_hot, fb rose during the supply ramp before the restart took hold, DN latched, and VC fell 10 mV before the first reference edge, so the run started 300 ps off. Fix: the bench holds the pump until 0.5 ns after the first feedback edge and places the reference 50 ps behind that edge, so the first reference edge clears the detector while the pump is held, and the next cycle starts from a clean 50 ps error.
 
