@@ -95,12 +95,7 @@ Cw_t7 t7 0 {1f*cscale*wscale}
 * at ff_cold found no solution until every node had a path to ground.
 .options rshunt=1e12
 
+* The bench runs this deck through ngspice's pipe mode (ngspice -p), pausing to
+* look at the waveforms, and ends the run once the start-up figures are final.
 .tran 1p {tstop} 0 {tmax}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(vc) v(vreg) v(en) v(xring.xkick.kick) i(vsupply) i(vring)
-.endc
 .end

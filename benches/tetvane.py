@@ -140,9 +140,12 @@ LATCH_SEEDS = (0, 5, 20)
 SEQUENCE_BAND = 4  # the sequencer's first band
 SEQUENCE_ENABLE = 0.5e-9
 SEQUENCE_LENGTH = 7e-9
+SEQUENCE_FIRST_LOOK = 3e-9  # after the enable; no seed has started and settled sooner
+SEQUENCE_LOOK = 0.25e-9
 # At ff_cold one seed stopped on a time step at 8, 7.2 and 6.5 ps and ran at 5 ps.
 SEQUENCE_STEP = 5e-12
 SEQUENCE_SHRINK = 0.7
+PAUSE_MARK = "@@paused"
 SWING_FLOOR = 0.05  # keeps microvolts at VREG = 0 from counting as a swing
 MODE_TOLERANCE = 1 / 8  # halfway to the nearest wrong mode, whose r1 lags a quarter period further
 # typical frequency of each band at the preset level, only for sizing a run
@@ -390,50 +393,142 @@ def ring_seeds(env, jobs, curves):
     return {kind: {result["seed"]: result for name, result in results if name == kind} for kind in ("startup", "top")}
 
 
-def sequence_startup(env, seed, cells, step, length):
-    """The ring started as the sequencer starts it: regen raised with VC already preset, at band 4.
+def staged_simulate(env, run, deck, stimulus, pauses, names, finished, cells=None):
+    """One run in ngspice's pipe mode that pauses at each of the times in pauses, the last of them
+    the stop time, and ends at the first pause where finished(data) holds.
+
+    Returns the waveforms so far, with the CPU seconds, whether the run ended early or not. A run
+    that falls short of a pause raises BenchError with the log's reason.
+    """
+    folder = env["dir"] / run
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+    (folder / "header.spice").write_text(env["header"])
+    (folder / "cells.spice").write_text(env["cells"] if cells is None else cells)
+    (folder / "stimulus.spice").write_text(stimulus)
+    (folder / deck).write_text((BENCHES / deck).read_text())
+    wave = folder / "wave.txt"
+    if wave.exists():
+        wave.unlink()
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+        def command(text):
+            process.stdin.write(f"{text}\necho {PAUSE_MARK}\n")
+            process.stdin.flush()
+            for line in process.stdout:
+                log.write(line)
+                if line.strip() == PAUSE_MARK:
+                    return
+            raise BenchError(f"{run}: ngspice quit during {text.splitlines()[0]!r}, see {folder / 'ngspice.log'}")
+
+        data, failure = None, None
+        try:
+            command("set wr_singlescale\nset wr_vecnames\noption numdgt=12")
+            for index, pause in enumerate(pauses):
+                # ngspice pauses at its first time point past the stop time, which it does not make a breakpoint
+                last = index == len(pauses) - 1
+                command("delete all" if last else f"delete all\nstop when time > {pause:.6e}")
+                command("run" if index == 0 else "resume")
+                command(f"wrdata {wave.name} {' '.join(names[1:])}")
+                if not wave.is_file():
+                    failure = f"{run}: ngspice wrote no {wave.name}, see {folder / 'ngspice.log'}"
+                    break
+                data = measure.read_wave(wave, names)
+                if data["time"][-1] < pause * (1 - 1e-6):
+                    failure = (f"{run}: ngspice stopped at {data['time'][-1]:.4g} of {pause:.4g}, "
+                               f"see {folder / 'ngspice.log'}")
+                    break
+                if finished(data):
+                    break
+            process.stdin.write("quit\n")
+            process.stdin.close()
+        finally:
+            if process.stdin and not process.stdin.closed:
+                process.stdin.close()
+            for line in process.stdout:
+                log.write(line)
+            _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    if failure is None and os.waitstatus_to_exitcode(status) != 0:
+        failure = f"{run}: ngspice exit code {os.waitstatus_to_exitcode(status)}, see {folder / 'ngspice.log'}"
+    if failure:
+        error = BenchError(failure)
+        error.cpu_s = cpu
+        raise error
+    data["cpu_s"] = cpu
+    return data
+
+
+def sequence_figures(data, result):
+    """Start-up figures of a start-sequence run so far into result, and whether they are final.
 
     The ring has started when v(r0) - v(r4) has made STARTUP_EDGES full-swing rises within
     STARTUP_LIMIT of the enable, each through half of the VREG at that instant. It must then run
     in its own mode, node rK lagging r0 by K eighths of a period to within MODE_TOLERANCE over
-    SEED_CYCLES from SEED_SETTLE after its last start-up edge. A run that is too short to show
-    either is run again, longer.
+    SEED_CYCLES from SEED_SETTLE after its last start-up edge. Every figure depends only on the
+    waveform up to the time it is taken, so a longer run gives the same figures.
+    """
+    nodes = [f"v(r{index})" for index in range(8)]
+    time, vreg = data["time"], data["v(vreg)"]
+    swing = measure.tracking_swing_rises(time, data["v(r0)"] - data["v(r4)"], vreg, 0.5, SWING_FLOOR)
+    result["startup_s"] = measure.time_to_edges(swing, SEQUENCE_ENABLE, STARTUP_EDGES)
+    result["started"] = result["startup_s"] <= STARTUP_LIMIT
+    if not result["started"]:
+        return not math.isinf(result["startup_s"]) or time[-1] >= (SEQUENCE_ENABLE + STARTUP_LIMIT) * (1 - 1e-9)
+
+    started = SEQUENCE_ENABLE + result["startup_s"]
+    result["vreg_v"] = float(np.interp(started, time, vreg))
+    result["kick_mv"] = float(np.max(vreg - data["v(xring.xkick.kick)"])) * 1e3
+    settle = started + SEED_SETTLE
+    rises = measure.crossings(time, data["v(r0)"] - vreg / 2, 0.0, "rise")
+    if np.count_nonzero(rises >= settle) <= SEED_CYCLES:
+        return False
+    waves = [data[name] for name in nodes]
+    result["mode_error"] = measure.ring_mode_error(time, waves, vreg, settle, SEED_CYCLES)
+    result["started"] = result["mode_error"] <= MODE_TOLERANCE
+    return True
+
+
+def sequence_startup(env, seed, cells, step):
+    """The ring started as the sequencer starts it: regen raised with VC already preset, at band 4.
+
+    The run pauses every SEQUENCE_LOOK from SEQUENCE_FIRST_LOOK after the enable and ends once
+    sequence_figures are final, at the latest SEQUENCE_LENGTH after STARTUP_LIMIT. A run that
+    stops on a time step is run again at SEQUENCE_SHRINK of the step, and its CPU time is counted.
     """
     run = f"sequence_seed{seed}"
     nodes = [f"v(r{index})" for index in range(8)]
     names = ["time", *nodes, "v(vc)", "v(vreg)", "v(xring.xkick.kick)"]
-    result = {"seed": seed, "cpu_s": 0.0, "retries": 0, "reruns": 0}
-    for attempt in range(2):
-        stop = round(SEQUENCE_ENABLE + length, 12)
-        values = {"tenable": f"{SEQUENCE_ENABLE * 1e12:.0f}p", "tstop": stop}
-        data = ring_simulate(env, run, "ringstart.sp", SEQUENCE_BAND, PRESET_LEVEL, values, step, names, cells,
-                             SEQUENCE_SHRINK)
+    stop = round(SEQUENCE_ENABLE + STARTUP_LIMIT + SEQUENCE_LENGTH, 12)
+    first = SEQUENCE_ENABLE + SEQUENCE_FIRST_LOOK
+    count = int((stop - first) / SEQUENCE_LOOK + 0.5)
+    pauses = [round(first + index * SEQUENCE_LOOK, 12) for index in range(count)] + [stop]
+    bits = {f"bit{bit}": (SEQUENCE_BAND >> bit) & 1 for bit in range(3)}
+    result = {"seed": seed, "cpu_s": 0.0, "retries": 0}
+    extra = ""
+    for attempt in range(3):
+        values = dict(tenable=f"{SEQUENCE_ENABLE * 1e12:.0f}p", tstop=f"{stop * 1e12:.0f}p", level=PRESET_LEVEL,
+                      tmax=f"{step * 1e12:.3f}p", **bits)
+        stimulus = "".join(f".param {name}={value}\n" for name, value in values.items()) + extra
+        try:
+            data = staged_simulate(env, run, "ringstart.sp", stimulus, pauses, names,
+                                   lambda data: sequence_figures(data, {"seed": seed}), cells)
+        except BenchError as error:
+            result["cpu_s"] += getattr(error, "cpu_s", 0.0)
+            log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
+            if "Timestep too small" not in log or attempt == 2:
+                raise
+            step *= SEQUENCE_SHRINK
+            extra = extra or operating_point_retry(log)
+            result["retries"] += 1
+            continue
         result["cpu_s"] += data["cpu_s"]
-        result["retries"] += data["retries"]
-        result["reruns"] = attempt
-        time, vreg = data["time"], data["v(vreg)"]
-        swing = measure.tracking_swing_rises(time, data["v(r0)"] - data["v(r4)"], vreg, 0.5, SWING_FLOOR)
-        result["startup_s"] = measure.time_to_edges(swing, SEQUENCE_ENABLE, STARTUP_EDGES)
-        result["started"] = result["startup_s"] <= STARTUP_LIMIT
-        if not result["started"]:
-            if math.isinf(result["startup_s"]) and length < STARTUP_LIMIT:
-                length = STARTUP_LIMIT + SEQUENCE_LENGTH
-                continue
-            return result
-
-        started = SEQUENCE_ENABLE + result["startup_s"]
-        result["vreg_v"] = float(np.interp(started, time, vreg))
-        result["kick_mv"] = float(np.max(vreg - data["v(xring.xkick.kick)"])) * 1e3
-        settle = started + SEED_SETTLE
-        rises = measure.crossings(time, data["v(r0)"] - vreg / 2, 0.0, "rise")
-        if np.count_nonzero(rises >= settle) > SEED_CYCLES:
-            waves = [data[name] for name in nodes]
-            result["mode_error"] = measure.ring_mode_error(time, waves, vreg, settle, SEED_CYCLES)
-            result["started"] = result["mode_error"] <= MODE_TOLERANCE
-            return result
-        period = swing[swing > SEQUENCE_ENABLE][STARTUP_EDGES - 1] - swing[swing > SEQUENCE_ENABLE][STARTUP_EDGES - 2]
-        length = settle - SEQUENCE_ENABLE + 1.5 * (SEED_CYCLES + 1) * period
-    raise BenchError(f"{run}: the ring started but gave too few cycles to time")
+        result["stop_s"] = float(data["time"][-1])
+        if not sequence_figures(data, result):
+            raise BenchError(f"{run}: the ring started but gave too few cycles to time by {stop:.4g} s")
+        return result
 
 
 def ringstart(env, jobs):
@@ -442,7 +537,7 @@ def ringstart(env, jobs):
     seeds = [0, *MISMATCH_SEEDS] if env["name"] == "ff_cold" else list(LATCH_SEEDS)
 
     def one(seed):
-        return sequence_startup(env, seed, mismatched(separated, seed, blocks=names), SEQUENCE_STEP, SEQUENCE_LENGTH)
+        return sequence_startup(env, seed, mismatched(separated, seed, blocks=names), SEQUENCE_STEP)
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, seeds))

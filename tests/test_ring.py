@@ -358,30 +358,59 @@ def sequence_wave(stop, stage_lag=1 / 8, running=True, hertz=2.5e9):
 def sequence_runs(monkeypatch):
     stops = []
 
-    def fake(env, run, deck, band, level, values, step, names, cells, shrink=0.9):
-        assert deck == "ringstart.sp" and band == 4 and values["tenable"] == "500p"
-        stops.append(values["tstop"])
-        return sequence_wave(values["tstop"], **fake.wave)
+    def fake(env, run, deck, stimulus, pauses, names, finished, cells=None):
+        assert deck == "ringstart.sp" and ".param tenable=500p" in stimulus and ".param bit2=1" in stimulus
+        for pause in pauses:
+            data = sequence_wave(pause, **fake.wave)
+            if finished(data):
+                break
+        stops.append(data["time"][-1])
+        return data
 
     fake.wave = {}
-    monkeypatch.setattr(tetvane, "ring_simulate", fake)
+    monkeypatch.setattr(tetvane, "staged_simulate", fake)
     return fake, stops
 
 
 def test_sequence_startup_of_a_running_ring(sequence_runs):
-    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    _, stops = sequence_runs
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
     # r0 - r4 falls first from 1 ns, so the rises come 7/12 of a cycle into each 2.5 GHz cycle
     third = 1 * NS + (2 + 7 / 12) / 2.5e9
-    assert result["started"] and result["reruns"] == 0
+    assert result["started"]
     assert result["startup_s"] == pytest.approx(third - 0.5 * NS, abs=3e-12)
     assert result["mode_error"] == pytest.approx(0, abs=0.01)
     assert result["kick_mv"] == pytest.approx(100, abs=0.1)
+    # settled at 2.63 ns, and the fourth rise of r0 after that comes at 4.0 ns
+    assert stops == pytest.approx([4.25 * NS])
+
+
+def test_sequence_startup_of_a_slow_ring_runs_on_to_its_cycles(sequence_runs):
+    fake, stops = sequence_runs
+    fake.wave = {"hertz": 1e9}
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
+    assert result["started"] and result["mode_error"] == pytest.approx(0, abs=0.01)
+    # third start-up rise at 3.58 ns, settled at 4.18 ns, fourth rise of r0 after it at 8.0 ns
+    assert stops == pytest.approx([8.25 * NS])
+
+
+def test_sequence_figures_do_not_change_with_a_longer_run():
+    short, long = {}, {}
+    assert tetvane.sequence_figures(sequence_wave(4.25 * NS), short)
+    assert tetvane.sequence_figures(sequence_wave(9 * NS), long)
+    assert short["startup_s"] == long["startup_s"] and short["mode_error"] == long["mode_error"]
+
+
+def test_sequence_figures_wait_for_the_cycles():
+    result = {}
+    assert not tetvane.sequence_figures(sequence_wave(2.5 * NS), result)
+    assert result["started"] and "mode_error" not in result
 
 
 def test_sequence_startup_of_a_wrong_mode(sequence_runs):
     fake, _ = sequence_runs
     fake.wave = {"stage_lag": 3 / 8}
-    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
     assert not result["started"]
     assert result["mode_error"] == pytest.approx(0.5, abs=0.01)
 
@@ -389,27 +418,28 @@ def test_sequence_startup_of_a_wrong_mode(sequence_runs):
 def test_sequence_startup_of_a_latched_ring_runs_to_the_limit(sequence_runs):
     fake, stops = sequence_runs
     fake.wave = {"running": False}
-    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
     assert not result["started"] and result["startup_s"] == math.inf
-    assert stops == pytest.approx([7.5 * NS, 0.5 * NS + tetvane.STARTUP_LIMIT + tetvane.SEQUENCE_LENGTH])
+    assert stops == pytest.approx([0.5 * NS + tetvane.STARTUP_LIMIT])
 
 
 def test_sequence_startup_of_a_late_ring(sequence_runs):
     fake, _ = sequence_runs
     fake.wave = {"hertz": 0.1e9}
-    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
     assert not result["started"] and result["startup_s"] > tetvane.STARTUP_LIMIT
 
 
 def test_sequence_startup_rejects_a_garbled_wave(monkeypatch):
-    def fake(*args, **kwargs):
+    def fake(env, run, deck, stimulus, pauses, names, finished, cells=None):
         data = sequence_wave(7.5 * NS)
         data["v(vreg)"][3000] = math.nan
+        finished(data)
         return data
 
-    monkeypatch.setattr(tetvane, "ring_simulate", fake)
+    monkeypatch.setattr(tetvane, "staged_simulate", fake)
     with pytest.raises(MeasureError):
-        tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+        tetvane.sequence_startup({}, 0, "", 5e-12)
 
 
 def test_operating_point_retry_only_after_a_failed_operating_point():
