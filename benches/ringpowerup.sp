@@ -6,19 +6,20 @@ Tetvane ring start-up bench: supply, IBIAS and enable ramp up from power-down
 
 * SUPPLY AND BIAS
 * VDD, IBIAS, VC and the band pins come up together in 1 ns. Vsupply feeds
-* only the regulator and Vring senses the ring's share of it.
-Vdd vdd 0 pwl(0 0 1n {vdd})
-Vsupply vddreg 0 pwl(0 0 1n {vdd})
-Vc vc 0 pwl(0 0 1n {level})
-Vband0 band0 0 pwl(0 0 1n {bit0*vdd})
-Vband1 band1 0 pwl(0 0 1n {bit1*vdd})
-Vband2 band2 0 pwl(0 0 1n {bit2*vdd})
+* only the regulator and Vring senses the ring's share of it. A run that
+* continues from the powered-down state (powered=1) starts with them up.
+Vdd vdd 0 pwl(0 {powered*vdd} 1n {vdd})
+Vsupply vddreg 0 pwl(0 {powered*vdd} 1n {vdd})
+Vc vc 0 pwl(0 {powered*level} 1n {level})
+Vband0 band0 0 pwl(0 {powered*bit0*vdd} 1n {bit0*vdd})
+Vband1 band1 0 pwl(0 {powered*bit1*vdd} 1n {bit1*vdd})
+Vband2 band2 0 pwl(0 {powered*bit2*vdd} 1n {bit2*vdd})
 
 * IBIAS SOURCE
 * IBIAS comes from a PMOS mirror, as from the SoC's bias generator, because the
 * bias block blocks it in power-down and an ideal source would then have no
 * path.
-Ireference reference 0 pwl(0 0 1n 10u)
+Ireference reference 0 pwl(0 {powered*10u} 1n 10u)
 Nsourcediode reference reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: mirror reference
 Nsource ibias reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 10 uA out, rises to VDD when blocked
 
@@ -69,6 +70,7 @@ Cw_t5 t5 0 {1f*cscale*wscale}
 Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
+.include state.spice
 .tran 1p {tstop} 0 {tmax}
 .control
 run
@@ -76,5 +78,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata wave.txt v(r0) v(r4) v(vc) v(vreg) v(en) i(vsupply) i(vring)
+wrnodev state_end.spice
 .endc
 .end

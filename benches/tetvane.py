@@ -133,6 +133,12 @@ DIVIDE_RATIOS = (10, 12, 14, 16)
 ENABLE_TIME = 3.5e-9
 STARTUP_EDGES = 3
 STARTUP_DELAY = 3e-9
+# The power-down wait runs at a long step, since nothing switches in it, and the run
+# goes on from its state just before the enable.
+POWERDOWN_END = 3.4e-9
+POWERDOWN_STEP = 50e-12
+DRIVEN_NODES = re.compile(r"^(vdd|vddreg|vc|band\d|enable_source)$")
+STATE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
 STARTUP_LIMIT = 20e-9
 # seed 20 latched at ff, 105 C, 0.665 V while every fixed node capacitor went to ground, and
 # seed 5 with the balanced lift and no start-up kick
@@ -247,7 +253,8 @@ def ring_startup(env, band, level, seed, expected, cells):
     +VC/2, each after a fall through -VC/2) within STARTUP_LIMIT of the enable. It is then
     timed, with VREG and the supply currents, over SEED_CYCLES from SEED_SETTLE after its last
     start-up edge. The first run allows STARTUP_DELAY for the regulator to come up and the ring
-    to leave its common-mode state. A ring that takes longer is run again up to the limit.
+    to leave its common-mode state. A ring that takes longer is run again up to the limit. Every
+    run after the enable starts from the same power-down state.
     """
     period = 1 / expected
     run = f"start_band{band}_vc{level * 1e4:.0f}_seed{seed}"
@@ -256,11 +263,25 @@ def ring_startup(env, band, level, seed, expected, cells):
     # room for seeds up to 15% slower than the nominal ring
     timing = SEED_SETTLE + 1.15 * (SEED_CYCLES + 1.5) * period
     length = STARTUP_DELAY + 1.15 * STARTUP_EDGES * period + timing
+
+    # POWER-DOWN WAIT
+    down = f"{run}_powerdown"
+    (env["dir"] / down).mkdir(parents=True, exist_ok=True)
+    (env["dir"] / down / "state.spice").write_text("")
+    values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "tstop": POWERDOWN_END, "powered": 0}
+    data = ring_simulate(env, down, "ringpowerup.sp", band, level, values, POWERDOWN_STEP, names, cells)
+    result["cpu_s"] += data["cpu_s"]
+    result["retries"] += data["retries"]
+    state = powerdown_state((env["dir"] / down / "state_end.spice").read_text())
+    (env["dir"] / run).mkdir(parents=True, exist_ok=True)
+    (env["dir"] / run / "state.spice").write_text(state)
+
     for attempt in range(3):
-        stop = round(ENABLE_TIME + length, 12)
-        values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "tstop": stop}
+        stop = round(ENABLE_TIME + length - POWERDOWN_END, 12)
+        values = {"tenable": f"{(ENABLE_TIME - POWERDOWN_END) * 1e12:.0f}p", "tstop": stop, "powered": 1}
         step = min(period / STEPS_PER_CYCLE, MAX_STEP)
         data = ring_simulate(env, run, "ringpowerup.sp", band, level, values, step, names, cells)
+        data["time"] = data["time"] + POWERDOWN_END
         result["cpu_s"] += data["cpu_s"]
         result["retries"] += data["retries"]
         swing = measure.full_swing_rises(data["time"], data["v(r0)"] - data["v(r4)"], -level / 2, level / 2)
@@ -276,6 +297,22 @@ def ring_startup(env, band, level, seed, expected, cells):
         else:
             return result
     raise BenchError(f"{run}: the ring started but gave too few cycles to time")
+
+
+def powerdown_state(text):
+    """The .ic lines of a state that ngspice wrote, less the nodes that a voltage source sets."""
+    kept = []
+    for line in text.splitlines():
+        if not line.startswith(".ic"):
+            continue
+        found = STATE_LINE.match(line)
+        if not found:
+            raise BenchError(f"cannot read the state line {line!r}")
+        if not DRIVEN_NODES.match(found.group(1)):
+            kept.append(line)
+    if len(kept) < 50 or not any(line.startswith(".ic v(r0) ") for line in kept):
+        raise BenchError(f"the power-down state holds {len(kept)} nodes, without r0 or too few")
+    return "\n".join(kept) + "\n"
 
 
 def separate_instances(cells, blocks):

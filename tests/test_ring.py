@@ -448,3 +448,30 @@ def test_operating_point_retry_only_after_a_failed_operating_point():
     later = 'doAnalyses: TRAN:  Timestep too small; time = 3.29698e-10, timestep = 1.25e-23: trouble with node "ibias"\n'
     assert tetvane.operating_point_retry(later) == ""
     assert tetvane.operating_point_retry("") == ""
+
+
+# POWER-DOWN STATE
+
+def powerdown_text(nodes=60):
+    lines = ["* Intermediate Transient Solution", ".ic v(vdd) = 0.7", ".ic v(vc) = 0.3", ".ic v(band2) = 0",
+             ".ic v(enable_source) = 0", ".ic v(en) = 0.000104", ".ic v(r0) = 1.5e-05"]
+    lines += [f".ic v(xring.n{index}) = {index * 1e-3}" for index in range(nodes)]
+    return "\n".join(lines) + "\n"
+
+
+def test_powerdown_state_leaves_out_the_driven_nodes():
+    state = tetvane.powerdown_state(powerdown_text())
+    assert ".ic v(en) = 0.000104" in state and ".ic v(r0) = 1.5e-05" in state
+    assert "v(vdd)" not in state and "v(vc)" not in state and "v(band2)" not in state
+    assert "enable_source" not in state and "Intermediate" not in state
+    assert len(state.splitlines()) == 62
+
+
+def test_powerdown_state_rejects_a_garbled_line():
+    with pytest.raises(tetvane.BenchError):
+        tetvane.powerdown_state(powerdown_text() + ".ic v(r4) 0.3\n")
+
+
+def test_powerdown_state_rejects_a_short_state():
+    with pytest.raises(tetvane.BenchError):
+        tetvane.powerdown_state(powerdown_text(nodes=5))
