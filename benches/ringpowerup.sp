@@ -25,8 +25,9 @@ Nsource ibias reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} ps
 
 * ENABLE
 * The sequencer raises the bias and regulator enable at tenable, through the
-* source resistance of a logic output.
-Venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
+* source resistance of a logic output. A run that goes on from a state after
+* the enable has it high throughout (enabled=1).
+Venable enable_source 0 pwl(0 {enabled*vdd} {tenable} {enabled*vdd} {tenable+20p} {vdd})
 Renable enable_source en 2k
 xbias ibias en vbn vbpcp vbncp vdd 0 bias
 
@@ -70,14 +71,8 @@ Cw_t5 t5 0 {1f*cscale*wscale}
 Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
+* The bench runs this deck through ngspice's pipe mode (ngspice -p) and keeps
+* the state at each pause, from which a run that stops on a time step goes on.
 .include state.spice
 .tran 1p {tstop} 0 {tmax}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(r0) v(r4) v(vc) v(vreg) v(en) i(vsupply) i(vring)
-wrnodev state_end.spice
-.endc
 .end

@@ -137,6 +137,9 @@ STARTUP_DELAY = 3e-9
 # goes on from its state just before the enable.
 POWERDOWN_END = 3.4e-9
 POWERDOWN_STEP = 50e-12
+# A start-up run pauses this often to keep its state, and a run that stops on a time step
+# goes on from the last one at half the step rather than from the power-down state.
+CHECKPOINT = 1e-9
 DRIVEN_NODES = re.compile(r"^(vdd|vddreg|vc|band\d|enable_source)$")
 STATE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
 STARTUP_LIMIT = 20e-9
@@ -265,25 +268,16 @@ def ring_startup(env, band, level, seed, expected, cells):
     length = STARTUP_DELAY + 1.15 * STARTUP_EDGES * period + timing
 
     # POWER-DOWN WAIT
-    down = f"{run}_powerdown"
-    (env["dir"] / down).mkdir(parents=True, exist_ok=True)
-    (env["dir"] / down / "state.spice").write_text("")
-    values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "tstop": POWERDOWN_END, "powered": 0}
-    data = ring_simulate(env, down, "ringpowerup.sp", band, level, values, POWERDOWN_STEP, names, cells)
-    result["cpu_s"] += data["cpu_s"]
-    result["retries"] += data["retries"]
-    state = powerdown_state((env["dir"] / down / "state_end.spice").read_text())
-    (env["dir"] / run).mkdir(parents=True, exist_ok=True)
-    (env["dir"] / run / "state.spice").write_text(state)
+    values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "powered": 0, "enabled": 0}
+    data, state = powerup_pieces(env, f"{run}_powerdown", band, level, values, "", 0.0, POWERDOWN_END,
+                                 POWERDOWN_STEP, names, cells, result)
 
     for attempt in range(3):
-        stop = round(ENABLE_TIME + length - POWERDOWN_END, 12)
-        values = {"tenable": f"{(ENABLE_TIME - POWERDOWN_END) * 1e12:.0f}p", "tstop": stop, "powered": 1}
+        stop = round(ENABLE_TIME + length, 12)
+        values = {"tenable": f"{(ENABLE_TIME - POWERDOWN_END) * 1e12:.0f}p", "powered": 1, "enabled": 0}
         step = min(period / STEPS_PER_CYCLE, MAX_STEP)
-        data = ring_simulate(env, run, "ringpowerup.sp", band, level, values, step, names, cells)
-        data["time"] = data["time"] + POWERDOWN_END
-        result["cpu_s"] += data["cpu_s"]
-        result["retries"] += data["retries"]
+        data, _ = powerup_pieces(env, run, band, level, values, state, POWERDOWN_END, stop, step, names, cells,
+                                 result)
         swing = measure.full_swing_rises(data["time"], data["v(r0)"] - data["v(r4)"], -level / 2, level / 2)
         result["startup_s"] = measure.time_to_edges(swing, ENABLE_TIME, STARTUP_EDGES)
         result["started"] = result["startup_s"] <= STARTUP_LIMIT
@@ -297,6 +291,52 @@ def ring_startup(env, band, level, seed, expected, cells):
         else:
             return result
     raise BenchError(f"{run}: the ring started but gave too few cycles to time")
+
+
+def powerup_pieces(env, run, band, level, values, state, start, stop, step, names, cells, result):
+    """The power-up deck from state at time start to stop: its waveforms on the bench's time and its last state.
+
+    A piece that stops on a time step keeps its waveforms up to its last checkpoint, and the next
+    piece goes on from the state there at half the step, with every source at its final value. A
+    piece that fails before its first checkpoint is run again at half the step. The CPU time of
+    every piece, failed or not, goes into result.
+    """
+    bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
+    kept, extra, name = [], "", run
+    for attempt in range(6):
+        length = stop - start
+        pauses = [round(index * CHECKPOINT, 12) for index in range(1, int(length / CHECKPOINT - 0.5) + 1)]
+        merged = dict(values, level=level, tstop=f"{length * 1e12:.0f}p", tmax=f"{step * 1e12:.3f}p", **bits)
+        stimulus = "".join(f".param {key}={value}\n" for key, value in merged.items()) + extra
+        folder = env["dir"] / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "state.spice").write_text(state)
+        try:
+            data = staged_simulate(env, name, "ringpowerup.sp", stimulus, [*pauses, round(length, 12)], names,
+                                   lambda data: False, cells, checkpoint="state_end.spice")
+        except BenchError as error:
+            log = (folder / "ngspice.log").read_text(errors="replace")
+            result["cpu_s"] += getattr(error, "cpu_s", 0.0)
+            if "Timestep too small" not in log or attempt == 5:
+                raise
+            result["retries"] += 1
+            step *= 0.5
+            if getattr(error, "saved", None):
+                partial = error.data
+                inside = partial["time"] < error.saved - 1e-15
+                kept.append({key: partial[key][inside] + (start if key == "time" else 0) for key in names})
+                start += error.saved
+                state = powerdown_state((folder / "state_end.spice").read_text())
+                values = dict(values, powered=1, enabled=1)
+                name = f"{run}_from{start * 1e12:.0f}p"
+                extra = ""
+            else:
+                extra = extra or operating_point_retry(log)
+            continue
+        result["cpu_s"] += data["cpu_s"]
+        kept.append({key: data[key] + (start if key == "time" else 0) for key in names})
+        joined = {key: np.concatenate([piece[key] for piece in kept]) for key in names}
+        return joined, powerdown_state((folder / "state_end.spice").read_text())
 
 
 def powerdown_state(text):
@@ -430,12 +470,14 @@ def ring_seeds(env, jobs, curves):
     return {kind: {result["seed"]: result for name, result in results if name == kind} for kind in ("startup", "top")}
 
 
-def staged_simulate(env, run, deck, stimulus, pauses, names, finished, cells=None):
+def staged_simulate(env, run, deck, stimulus, pauses, names, finished, cells=None, checkpoint=None):
     """One run in ngspice's pipe mode that pauses at each of the times in pauses, the last of them
     the stop time, and ends at the first pause where finished(data) holds.
 
-    Returns the waveforms so far, with the CPU seconds, whether the run ended early or not. A run
-    that falls short of a pause raises BenchError with the log's reason.
+    Returns the waveforms so far, with the CPU seconds, whether the run ended early or not. With
+    a checkpoint file name, ngspice writes its node voltages there at every pause. A run that
+    falls short of a pause raises BenchError with the log's reason, its CPU seconds, its
+    waveforms so far and the time of its last checkpoint (None before the first).
     """
     folder = env["dir"] / run
     folder.mkdir(parents=True, exist_ok=True)
@@ -460,7 +502,7 @@ def staged_simulate(env, run, deck, stimulus, pauses, names, finished, cells=Non
                     return
             raise BenchError(f"{run}: ngspice quit during {text.splitlines()[0]!r}, see {folder / 'ngspice.log'}")
 
-        data, failure = None, None
+        data, failure, saved = None, None, None
         try:
             command("set wr_singlescale\nset wr_vecnames\noption numdgt=12")
             for index, pause in enumerate(pauses):
@@ -477,6 +519,9 @@ def staged_simulate(env, run, deck, stimulus, pauses, names, finished, cells=Non
                     failure = (f"{run}: ngspice stopped at {data['time'][-1]:.4g} of {pause:.4g}, "
                                f"see {folder / 'ngspice.log'}")
                     break
+                if checkpoint:
+                    command(f"wrnodev {checkpoint}")
+                    saved = float(data["time"][-1])
                 if finished(data):
                     break
             process.stdin.write("quit\n")
@@ -492,7 +537,7 @@ def staged_simulate(env, run, deck, stimulus, pauses, names, finished, cells=Non
         failure = f"{run}: ngspice exit code {os.waitstatus_to_exitcode(status)}, see {folder / 'ngspice.log'}"
     if failure:
         error = BenchError(failure)
-        error.cpu_s = cpu
+        error.cpu_s, error.data, error.saved = cpu, data, saved
         raise error
     data["cpu_s"] = cpu
     return data
