@@ -475,3 +475,85 @@ def test_powerdown_state_rejects_a_garbled_line():
 def test_powerdown_state_rejects_a_short_state():
     with pytest.raises(tetvane.BenchError):
         tetvane.powerdown_state(powerdown_text(nodes=5))
+
+
+# START-UP PIECES
+
+def powerup_wave(start, stop):
+    t = np.arange(0, stop - start + 0.5e-12, 1e-12)
+    return {"time": t, "v(r0)": np.sin(2 * np.pi * 1e9 * (t + start)), "cpu_s": 2.0}
+
+
+@pytest.fixture
+def powerup_runs(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(env, run, deck, stimulus, pauses, names, finished, cells=None, checkpoint=None):
+        found = re.search(r"from(\d+)p", run)
+        start = float(found.group(1)) * 1e-12 if found else 3.4e-9
+        calls.append((run, stimulus, pauses))
+        (env["dir"] / run / checkpoint).write_text(powerdown_text())
+        data = powerup_wave(start, start + pauses[-1])
+        if fake.fail_at and start < fake.fail_at < start + pauses[-1] and len(calls) <= fake.failures:
+            (env["dir"] / run / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+            saved = max([pause for pause in pauses if start + pause < fake.fail_at], default=None)
+            error = tetvane.BenchError("stopped")
+            error.cpu_s, error.saved = 1.0, saved
+            error.data = {key: value[data["time"] <= fake.fail_at - start] for key, value in data.items()
+                          if key != "cpu_s"}
+            raise error
+        return data
+
+    fake.fail_at, fake.failures = None, 9
+    monkeypatch.setattr(tetvane, "staged_simulate", fake)
+    return fake, calls, {"dir": tmp_path}
+
+
+def test_powerup_pieces_of_a_clean_run(powerup_runs):
+    fake, calls, env = powerup_runs
+    result = {"cpu_s": 0.0, "retries": 0}
+    data, state = tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1, "enabled": 0}, "", 3.4e-9, 7.4e-9,
+                                         1e-11, ["time", "v(r0)"], "", result)
+    assert len(calls) == 1 and calls[0][2] == pytest.approx([1e-9, 2e-9, 3e-9, 4e-9])
+    assert data["time"][0] == pytest.approx(3.4e-9) and data["time"][-1] == pytest.approx(7.4e-9)
+    assert result == {"cpu_s": 2.0, "retries": 0} and ".ic v(r0)" in state
+
+
+def test_powerup_pieces_go_on_from_the_last_checkpoint(powerup_runs):
+    fake, calls, env = powerup_runs
+    fake.fail_at, fake.failures = 5.9e-9, 1
+    result = {"cpu_s": 0.0, "retries": 0}
+    data, _ = tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1, "enabled": 0}, "", 3.4e-9, 7.4e-9,
+                                     1e-11, ["time", "v(r0)"], "", result)
+    # the first piece stopped after its pause at 2 ns (5.4 ns on the bench's time)
+    assert [call[0] for call in calls] == ["start", "start_from5400p"]
+    assert ".param tmax=5.000p" in calls[1][1] and ".param enabled=1" in calls[1][1]
+    assert calls[1][2] == pytest.approx([1e-9, 2e-9])
+    assert (env["dir"] / "start_from5400p" / "state.spice").read_text().startswith(".ic v(en)")
+    assert np.all(np.diff(data["time"]) > 0) and data["time"][-1] == pytest.approx(7.4e-9)
+    assert data["v(r0)"] == pytest.approx(np.sin(2 * np.pi * 1e9 * data["time"]), abs=1e-9)
+    assert result == {"cpu_s": 3.0, "retries": 1}
+
+
+def test_powerup_pieces_rerun_a_piece_that_failed_before_its_first_pause(powerup_runs):
+    fake, calls, env = powerup_runs
+    fake.fail_at, fake.failures = 3.9e-9, 1
+    result = {"cpu_s": 0.0, "retries": 0}
+    data, _ = tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1, "enabled": 0}, "", 3.4e-9, 7.4e-9,
+                                     1e-11, ["time", "v(r0)"], "", result)
+    assert [call[0] for call in calls] == ["start", "start"] and ".param tmax=5.000p" in calls[1][1]
+    assert data["time"][0] == pytest.approx(3.4e-9) and result["retries"] == 1
+
+
+def test_powerup_pieces_stop_on_another_error(powerup_runs, monkeypatch):
+    fake, calls, env = powerup_runs
+
+    def broken(*args, **kwargs):
+        (env["dir"] / "start").mkdir(exist_ok=True)
+        (env["dir"] / "start" / "ngspice.log").write_text("Error: no such vector\n")
+        raise tetvane.BenchError("no wave")
+
+    monkeypatch.setattr(tetvane, "staged_simulate", broken)
+    with pytest.raises(tetvane.BenchError):
+        tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1}, "", 3.4e-9, 7.4e-9, 1e-11, ["time", "v(r0)"],
+                               "", {"cpu_s": 0.0, "retries": 0})
