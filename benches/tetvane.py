@@ -138,8 +138,10 @@ STARTUP_DELAY = 3e-9
 POWERDOWN_END = 3.4e-9
 POWERDOWN_STEP = 50e-12
 # A start-up run pauses this often to keep its state, and a run that stops on a time step
-# goes on from the last one at half the step rather than from the power-down state.
+# goes on from the last one at half the step rather than from the power-down state. At tt
+# most runs stopped at 10 ps between 1 and 6 ns after the enable, while the ring started.
 CHECKPOINT = 1e-9
+RECOVERY = 1e-9
 DRIVEN_NODES = re.compile(r"^(vdd|vddreg|vc|band\d|enable_source)$")
 STATE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
 STARTUP_LIMIT = 20e-9
@@ -296,16 +298,18 @@ def ring_startup(env, band, level, seed, expected, cells):
 def powerup_pieces(env, run, band, level, values, state, start, stop, step, names, cells, result):
     """The power-up deck from state at time start to stop: its waveforms on the bench's time and its last state.
 
-    A piece that stops on a time step keeps its waveforms up to its last checkpoint, and the next
-    piece goes on from the state there at half the step, with every source at its final value. A
-    piece that fails before its first checkpoint is run again at half the step. The CPU time of
-    every piece, failed or not, goes into result.
+    A piece that stops on a time step keeps its waveforms up to its last checkpoint. The next
+    piece goes on from the state there, with every source at its final value, at half the step
+    until RECOVERY past the point of failure, and the run then returns to its own step. A piece
+    that fails before its first checkpoint is run again at half the step. The CPU time of every
+    piece, failed or not, goes into result.
     """
     bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
-    kept, extra, name = [], "", run
-    for attempt in range(6):
-        length = stop - start
-        pauses = [round(index * CHECKPOINT, 12) for index in range(1, int(length / CHECKPOINT - 0.5) + 1)]
+    full, until, kept, extra, name = step, stop, [], "", run
+    for attempt in range(12):
+        length = until - start
+        count = int(length / CHECKPOINT - 0.5 + 1e-6)
+        pauses = [round(index * CHECKPOINT, 12) for index in range(1, count + 1)]
         merged = dict(values, level=level, tstop=f"{length * 1e12:.0f}p", tmax=f"{step * 1e12:.3f}p", **bits)
         stimulus = "".join(f".param {key}={value}\n" for key, value in merged.items()) + extra
         folder = env["dir"] / name
@@ -317,26 +321,36 @@ def powerup_pieces(env, run, band, level, values, state, start, stop, step, name
         except BenchError as error:
             log = (folder / "ngspice.log").read_text(errors="replace")
             result["cpu_s"] += getattr(error, "cpu_s", 0.0)
-            if "Timestep too small" not in log or attempt == 5:
+            if "Timestep too small" not in log or attempt == 11:
                 raise
             result["retries"] += 1
             step *= 0.5
             if getattr(error, "saved", None):
                 partial = error.data
+                failed = start + float(partial["time"][-1])
                 inside = partial["time"] < error.saved - 1e-15
                 kept.append({key: partial[key][inside] + (start if key == "time" else 0) for key in names})
                 start += error.saved
+                until = min(stop, round(failed + RECOVERY, 12))
                 state = powerdown_state((folder / "state_end.spice").read_text())
                 values = dict(values, powered=1, enabled=1)
-                name = f"{run}_from{start * 1e12:.0f}p"
-                extra = ""
+                name, extra = f"{run}_from{start * 1e12:.0f}p", ""
             else:
                 extra = extra or operating_point_retry(log)
             continue
         result["cpu_s"] += data["cpu_s"]
+        state = powerdown_state((folder / "state_end.spice").read_text())
+        if until < stop:
+            # the next piece starts at the last point of this one
+            inside = data["time"] < length - 1e-15
+            kept.append({key: data[key][inside] + (start if key == "time" else 0) for key in names})
+            start, until, step = until, stop, full
+            values = dict(values, powered=1, enabled=1)
+            name, extra = f"{run}_from{start * 1e12:.0f}p", ""
+            continue
         kept.append({key: data[key] + (start if key == "time" else 0) for key in names})
-        joined = {key: np.concatenate([piece[key] for piece in kept]) for key in names}
-        return joined, powerdown_state((folder / "state_end.spice").read_text())
+        return {key: np.concatenate([piece[key] for piece in kept]) for key in names}, state
+    raise BenchError(f"{run}: more than 12 pieces")
 
 
 def powerdown_state(text):

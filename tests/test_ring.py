@@ -525,14 +525,16 @@ def test_powerup_pieces_go_on_from_the_last_checkpoint(powerup_runs):
     result = {"cpu_s": 0.0, "retries": 0}
     data, _ = tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1, "enabled": 0}, "", 3.4e-9, 7.4e-9,
                                      1e-11, ["time", "v(r0)"], "", result)
-    # the first piece stopped after its pause at 2 ns (5.4 ns on the bench's time)
-    assert [call[0] for call in calls] == ["start", "start_from5400p"]
+    # the first piece stopped after its pause at 2 ns (5.4 ns on the bench's time), the second
+    # runs at half the step to 1 ns past the failure, and the third at the run's own step
+    assert [call[0] for call in calls] == ["start", "start_from5400p", "start_from6900p"]
     assert ".param tmax=5.000p" in calls[1][1] and ".param enabled=1" in calls[1][1]
-    assert calls[1][2] == pytest.approx([1e-9, 2e-9])
+    assert calls[1][2] == pytest.approx([1e-9, 1.5e-9])
+    assert ".param tmax=10.000p" in calls[2][1] and calls[2][2] == pytest.approx([0.5e-9])
     assert (env["dir"] / "start_from5400p" / "state.spice").read_text().startswith(".ic v(en)")
     assert np.all(np.diff(data["time"]) > 0) and data["time"][-1] == pytest.approx(7.4e-9)
     assert data["v(r0)"] == pytest.approx(np.sin(2 * np.pi * 1e9 * data["time"]), abs=1e-9)
-    assert result == {"cpu_s": 3.0, "retries": 1}
+    assert result == {"cpu_s": 5.0, "retries": 1}
 
 
 def test_powerup_pieces_rerun_a_piece_that_failed_before_its_first_pause(powerup_runs):
