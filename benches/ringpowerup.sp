@@ -6,26 +6,28 @@ Tetvane ring start-up bench: supply, IBIAS and enable ramp up from power-down
 
 * SUPPLY AND BIAS
 * VDD, IBIAS, VC and the band pins come up together in 1 ns. Vsupply feeds
-* only the regulator and Vring senses the ring's share of it.
-Vdd vdd 0 pwl(0 0 1n {vdd})
-Vsupply vddreg 0 pwl(0 0 1n {vdd})
-Vc vc 0 pwl(0 0 1n {level})
-Vband0 band0 0 pwl(0 0 1n {bit0*vdd})
-Vband1 band1 0 pwl(0 0 1n {bit1*vdd})
-Vband2 band2 0 pwl(0 0 1n {bit2*vdd})
+* only the regulator and Vring senses the ring's share of it. A run that
+* continues from the powered-down state (powered=1) starts with them up.
+Vdd vdd 0 pwl(0 {powered*vdd} 1n {vdd})
+Vsupply vddreg 0 pwl(0 {powered*vdd} 1n {vdd})
+Vc vc 0 pwl(0 {powered*level} 1n {level})
+Vband0 band0 0 pwl(0 {powered*bit0*vdd} 1n {bit0*vdd})
+Vband1 band1 0 pwl(0 {powered*bit1*vdd} 1n {bit1*vdd})
+Vband2 band2 0 pwl(0 {powered*bit2*vdd} 1n {bit2*vdd})
 
 * IBIAS SOURCE
 * IBIAS comes from a PMOS mirror, as from the SoC's bias generator, because the
 * bias block blocks it in power-down and an ideal source would then have no
 * path.
-Ireference reference 0 pwl(0 0 1n 10u)
+Ireference reference 0 pwl(0 {powered*10u} 1n 10u)
 Nsourcediode reference reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: mirror reference
 Nsource ibias reference vdd vdd pmos_lvt l=40n nfin=4 asej={4*ad} adej={4*ad} psej={4*pd} pdej={4*pd} $ 4 fins: 10 uA out, rises to VDD when blocked
 
 * ENABLE
 * The sequencer raises the bias and regulator enable at tenable, through the
-* source resistance of a logic output.
-Venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
+* source resistance of a logic output. A run that goes on from a state after
+* the enable has it high throughout (enabled=1).
+Venable enable_source 0 pwl(0 {enabled*vdd} {tenable} {enabled*vdd} {tenable+20p} {vdd})
 Renable enable_source en 2k
 xbias ibias en vbn vbpcp vbncp vdd 0 bias
 
@@ -69,12 +71,8 @@ Cw_t5 t5 0 {1f*cscale*wscale}
 Cw_t6 t6 0 {1f*cscale*wscale}
 Cw_t7 t7 0 {1f*cscale*wscale}
 
+* The bench runs this deck through ngspice's pipe mode (ngspice -p) and keeps
+* the state at each pause, from which a run that stops on a time step goes on.
+.include state.spice
 .tran 1p {tstop} 0 {tmax}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(r0) v(r4) v(vc) v(vreg) v(en) i(vsupply) i(vring)
-.endc
 .end

@@ -140,6 +140,17 @@ DIVIDE_RATIOS = (10, 12, 14, 16)
 ENABLE_TIME = 3.5e-9
 STARTUP_EDGES = 3
 STARTUP_DELAY = 3e-9
+# The power-down wait runs at a long step, since nothing switches in it, and the run
+# goes on from its state just before the enable.
+POWERDOWN_END = 3.4e-9
+POWERDOWN_STEP = 50e-12
+# A start-up run pauses this often to keep its state, and a run that stops on a time step
+# goes on from the last one at half the step rather than from the power-down state. At tt
+# most runs stopped at 10 ps between 1 and 6 ns after the enable, while the ring started.
+CHECKPOINT = 1e-9
+RECOVERY = 1e-9
+DRIVEN_NODES = re.compile(r"^(vdd|vddreg|vc|band\d|enable_source)$")
+STATE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
 STARTUP_LIMIT = 20e-9
 # seed 20 latched at ff, 105 C, 0.665 V while every fixed node capacitor went to ground, and
 # seed 5 with the balanced lift and no start-up kick
@@ -147,9 +158,12 @@ LATCH_SEEDS = (0, 5, 20)
 SEQUENCE_BAND = 4  # the sequencer's first band
 SEQUENCE_ENABLE = 0.5e-9
 SEQUENCE_LENGTH = 7e-9
+SEQUENCE_FIRST_LOOK = 3e-9  # after the enable; no seed has started and settled sooner
+SEQUENCE_LOOK = 0.25e-9
 # At ff_cold one seed stopped on a time step at 8, 7.2 and 6.5 ps and ran at 5 ps.
 SEQUENCE_STEP = 5e-12
 SEQUENCE_SHRINK = 0.7
+PAUSE_MARK = "@@paused"
 SWING_FLOOR = 0.05  # keeps microvolts at VREG = 0 from counting as a swing
 MODE_TOLERANCE = 1 / 8  # halfway to the nearest wrong mode, whose r1 lags a quarter period further
 # typical frequency of each band at the preset level, only for sizing a run
@@ -251,7 +265,8 @@ def ring_startup(env, band, level, seed, expected, cells):
     +VC/2, each after a fall through -VC/2) within STARTUP_LIMIT of the enable. It is then
     timed, with VREG and the supply currents, over SEED_CYCLES from SEED_SETTLE after its last
     start-up edge. The first run allows STARTUP_DELAY for the regulator to come up and the ring
-    to leave its common-mode state. A ring that takes longer is run again up to the limit.
+    to leave its common-mode state. A ring that takes longer is run again up to the limit. Every
+    run after the enable starts from the same power-down state.
     """
     period = 1 / expected
     run = f"start_band{band}_vc{level * 1e4:.0f}_seed{seed}"
@@ -260,13 +275,18 @@ def ring_startup(env, band, level, seed, expected, cells):
     # room for seeds up to 15% slower than the nominal ring
     timing = SEED_SETTLE + 1.15 * (SEED_CYCLES + 1.5) * period
     length = STARTUP_DELAY + 1.15 * STARTUP_EDGES * period + timing
+
+    # POWER-DOWN WAIT
+    values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "powered": 0, "enabled": 0}
+    data, state = powerup_pieces(env, f"{run}_powerdown", band, level, values, "", 0.0, POWERDOWN_END,
+                                 POWERDOWN_STEP, names, cells, result)
+
     for attempt in range(3):
         stop = round(ENABLE_TIME + length, 12)
-        values = {"tenable": f"{ENABLE_TIME * 1e12:.0f}p", "tstop": stop}
+        values = {"tenable": f"{(ENABLE_TIME - POWERDOWN_END) * 1e12:.0f}p", "powered": 1, "enabled": 0}
         step = min(period / STEPS_PER_CYCLE, MAX_STEP)
-        data = ring_simulate(env, run, "ringpowerup.sp", band, level, values, step, names, cells)
-        result["cpu_s"] += data["cpu_s"]
-        result["retries"] += data["retries"]
+        data, _ = powerup_pieces(env, run, band, level, values, state, POWERDOWN_END, stop, step, names, cells,
+                                 result)
         swing = measure.full_swing_rises(data["time"], data["v(r0)"] - data["v(r4)"], -level / 2, level / 2)
         result["startup_s"] = measure.time_to_edges(swing, ENABLE_TIME, STARTUP_EDGES)
         result["started"] = result["startup_s"] <= STARTUP_LIMIT
@@ -280,6 +300,80 @@ def ring_startup(env, band, level, seed, expected, cells):
         else:
             return result
     raise BenchError(f"{run}: the ring started but gave too few cycles to time")
+
+
+def powerup_pieces(env, run, band, level, values, state, start, stop, step, names, cells, result):
+    """The power-up deck from state at time start to stop: its waveforms on the bench's time and its last state.
+
+    A piece that stops on a time step keeps its waveforms up to its last checkpoint. The next
+    piece goes on from the state there, with every source at its final value, at half the step
+    until RECOVERY past the point of failure, and the run then returns to its own step. A piece
+    that fails before its first checkpoint is run again at half the step. The CPU time of every
+    piece, failed or not, goes into result.
+    """
+    bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
+    full, until, kept, extra, name = step, stop, [], "", run
+    for attempt in range(12):
+        length = until - start
+        count = int(length / CHECKPOINT - 0.5 + 1e-6)
+        pauses = [round(index * CHECKPOINT, 12) for index in range(1, count + 1)]
+        merged = dict(values, level=level, tstop=f"{length * 1e12:.0f}p", tmax=f"{step * 1e12:.3f}p", **bits)
+        stimulus = "".join(f".param {key}={value}\n" for key, value in merged.items()) + extra
+        folder = env["dir"] / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "state.spice").write_text(state)
+        try:
+            data = staged_simulate(env, name, "ringpowerup.sp", stimulus, [*pauses, round(length, 12)], names,
+                                   lambda data: False, cells, checkpoint="state_end.spice")
+        except BenchError as error:
+            log = (folder / "ngspice.log").read_text(errors="replace")
+            result["cpu_s"] += getattr(error, "cpu_s", 0.0)
+            if "Timestep too small" not in log or attempt == 11:
+                raise
+            result["retries"] += 1
+            step *= 0.5
+            if getattr(error, "saved", None):
+                partial = error.data
+                failed = start + float(partial["time"][-1])
+                inside = partial["time"] < error.saved - 1e-15
+                kept.append({key: partial[key][inside] + (start if key == "time" else 0) for key in names})
+                start += error.saved
+                until = min(stop, round(failed + RECOVERY, 12))
+                state = powerdown_state((folder / "state_end.spice").read_text())
+                values = dict(values, powered=1, enabled=1)
+                name, extra = f"{run}_from{start * 1e12:.0f}p", ""
+            else:
+                extra = extra or operating_point_retry(log)
+            continue
+        result["cpu_s"] += data["cpu_s"]
+        state = powerdown_state((folder / "state_end.spice").read_text())
+        if until < stop:
+            # the next piece starts at the last point of this one
+            inside = data["time"] < length - 1e-15
+            kept.append({key: data[key][inside] + (start if key == "time" else 0) for key in names})
+            start, until, step = until, stop, full
+            values = dict(values, powered=1, enabled=1)
+            name, extra = f"{run}_from{start * 1e12:.0f}p", ""
+            continue
+        kept.append({key: data[key] + (start if key == "time" else 0) for key in names})
+        return {key: np.concatenate([piece[key] for piece in kept]) for key in names}, state
+    raise BenchError(f"{run}: more than 12 pieces")
+
+
+def powerdown_state(text):
+    """The .ic lines of a state that ngspice wrote, less the nodes that a voltage source sets."""
+    kept = []
+    for line in text.splitlines():
+        if not line.startswith(".ic"):
+            continue
+        found = STATE_LINE.match(line)
+        if not found:
+            raise BenchError(f"cannot read the state line {line!r}")
+        if not DRIVEN_NODES.match(found.group(1)):
+            kept.append(line)
+    if len(kept) < 50 or not any(line.startswith(".ic v(r0) ") for line in kept):
+        raise BenchError(f"the power-down state holds {len(kept)} nodes, without r0 or too few")
+    return "\n".join(kept) + "\n"
 
 
 def separate_instances(cells, blocks):
@@ -397,50 +491,147 @@ def ring_seeds(env, jobs, curves):
     return {kind: {result["seed"]: result for name, result in results if name == kind} for kind in ("startup", "top")}
 
 
-def sequence_startup(env, seed, cells, step, length):
-    """The ring started as the sequencer starts it: regen raised with VC already preset, at band 4.
+def staged_simulate(env, run, deck, stimulus, pauses, names, finished, cells=None, checkpoint=None):
+    """One run in ngspice's pipe mode that pauses at each of the times in pauses, the last of them
+    the stop time, and ends at the first pause where finished(data) holds.
+
+    Returns the waveforms so far, with the CPU seconds, whether the run ended early or not. With
+    a checkpoint file name, ngspice writes its node voltages there at every pause. A run that
+    falls short of a pause raises BenchError with the log's reason, its CPU seconds, its
+    waveforms so far and the time of its last checkpoint (None before the first).
+    """
+    folder = env["dir"] / run
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+    (folder / "header.spice").write_text(env["header"])
+    (folder / "cells.spice").write_text(env["cells"] if cells is None else cells)
+    (folder / "stimulus.spice").write_text(stimulus)
+    (folder / deck).write_text((BENCHES / deck).read_text())
+    wave = folder / "wave.txt"
+    if wave.exists():
+        wave.unlink()
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+        def command(text):
+            process.stdin.write(f"{text}\necho {PAUSE_MARK}\n")
+            process.stdin.flush()
+            for line in process.stdout:
+                log.write(line)
+                if line.strip() == PAUSE_MARK:
+                    return
+            raise BenchError(f"{run}: ngspice quit during {text.splitlines()[0]!r}, see {folder / 'ngspice.log'}")
+
+        data, failure, saved = None, None, None
+        try:
+            command("set wr_singlescale\nset wr_vecnames\noption numdgt=12")
+            for index, pause in enumerate(pauses):
+                # ngspice pauses at its first time point past the stop time, which it does not make a breakpoint
+                last = index == len(pauses) - 1
+                command("delete all" if last else f"delete all\nstop when time > {pause:.6e}")
+                command("run" if index == 0 else "resume")
+                command(f"wrdata {wave.name} {' '.join(names[1:])}")
+                if not wave.is_file():
+                    failure = f"{run}: ngspice wrote no {wave.name}, see {folder / 'ngspice.log'}"
+                    break
+                data = measure.read_wave(wave, names)
+                if data["time"][-1] < pause * (1 - 1e-6):
+                    failure = (f"{run}: ngspice stopped at {data['time'][-1]:.4g} of {pause:.4g}, "
+                               f"see {folder / 'ngspice.log'}")
+                    break
+                if checkpoint:
+                    command(f"wrnodev {checkpoint}")
+                    saved = float(data["time"][-1])
+                if finished(data):
+                    break
+            process.stdin.write("quit\n")
+            process.stdin.close()
+        finally:
+            if process.stdin and not process.stdin.closed:
+                process.stdin.close()
+            for line in process.stdout:
+                log.write(line)
+            _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    if failure is None and os.waitstatus_to_exitcode(status) != 0:
+        failure = f"{run}: ngspice exit code {os.waitstatus_to_exitcode(status)}, see {folder / 'ngspice.log'}"
+    if failure:
+        error = BenchError(failure)
+        error.cpu_s, error.data, error.saved = cpu, data, saved
+        raise error
+    data["cpu_s"] = cpu
+    return data
+
+
+def sequence_figures(data, result):
+    """Start-up figures of a start-sequence run so far into result, and whether they are final.
 
     The ring has started when v(r0) - v(r4) has made STARTUP_EDGES full-swing rises within
     STARTUP_LIMIT of the enable, each through half of the VREG at that instant. It must then run
     in its own mode, node rK lagging r0 by K eighths of a period to within MODE_TOLERANCE over
-    SEED_CYCLES from SEED_SETTLE after its last start-up edge. A run that is too short to show
-    either is run again, longer.
+    SEED_CYCLES from SEED_SETTLE after its last start-up edge. Every figure depends only on the
+    waveform up to the time it is taken, so a longer run gives the same figures.
+    """
+    nodes = [f"v(r{index})" for index in range(8)]
+    time, vreg = data["time"], data["v(vreg)"]
+    swing = measure.tracking_swing_rises(time, data["v(r0)"] - data["v(r4)"], vreg, 0.5, SWING_FLOOR)
+    result["startup_s"] = measure.time_to_edges(swing, SEQUENCE_ENABLE, STARTUP_EDGES)
+    result["started"] = result["startup_s"] <= STARTUP_LIMIT
+    if not result["started"]:
+        return not math.isinf(result["startup_s"]) or time[-1] >= (SEQUENCE_ENABLE + STARTUP_LIMIT) * (1 - 1e-9)
+
+    started = SEQUENCE_ENABLE + result["startup_s"]
+    result["vreg_v"] = float(np.interp(started, time, vreg))
+    result["kick_mv"] = float(np.max(vreg - data["v(xring.xkick.kick)"])) * 1e3
+    settle = started + SEED_SETTLE
+    rises = measure.crossings(time, data["v(r0)"] - vreg / 2, 0.0, "rise")
+    if np.count_nonzero(rises >= settle) <= SEED_CYCLES:
+        return False
+    waves = [data[name] for name in nodes]
+    result["mode_error"] = measure.ring_mode_error(time, waves, vreg, settle, SEED_CYCLES)
+    result["started"] = result["mode_error"] <= MODE_TOLERANCE
+    return True
+
+
+def sequence_startup(env, seed, cells, step):
+    """The ring started as the sequencer starts it: regen raised with VC already preset, at band 4.
+
+    The run pauses every SEQUENCE_LOOK from SEQUENCE_FIRST_LOOK after the enable and ends once
+    sequence_figures are final, at the latest SEQUENCE_LENGTH after STARTUP_LIMIT. A run that
+    stops on a time step is run again at SEQUENCE_SHRINK of the step, and its CPU time is counted.
     """
     run = f"sequence_seed{seed}"
     nodes = [f"v(r{index})" for index in range(8)]
     names = ["time", *nodes, "v(vc)", "v(vreg)", "v(xring.xkick.kick)"]
-    result = {"seed": seed, "cpu_s": 0.0, "retries": 0, "reruns": 0}
-    for attempt in range(2):
-        stop = round(SEQUENCE_ENABLE + length, 12)
-        values = {"tenable": f"{SEQUENCE_ENABLE * 1e12:.0f}p", "tstop": stop}
-        data = ring_simulate(env, run, "ringstart.sp", SEQUENCE_BAND, PRESET_LEVEL, values, step, names, cells,
-                             SEQUENCE_SHRINK)
+    stop = round(SEQUENCE_ENABLE + STARTUP_LIMIT + SEQUENCE_LENGTH, 12)
+    first = SEQUENCE_ENABLE + SEQUENCE_FIRST_LOOK
+    count = int((stop - first) / SEQUENCE_LOOK + 0.5)
+    pauses = [round(first + index * SEQUENCE_LOOK, 12) for index in range(count)] + [stop]
+    bits = {f"bit{bit}": (SEQUENCE_BAND >> bit) & 1 for bit in range(3)}
+    result = {"seed": seed, "cpu_s": 0.0, "retries": 0}
+    extra = ""
+    for attempt in range(3):
+        values = dict(tenable=f"{SEQUENCE_ENABLE * 1e12:.0f}p", tstop=f"{stop * 1e12:.0f}p", level=PRESET_LEVEL,
+                      tmax=f"{step * 1e12:.3f}p", **bits)
+        stimulus = "".join(f".param {name}={value}\n" for name, value in values.items()) + extra
+        try:
+            data = staged_simulate(env, run, "ringstart.sp", stimulus, pauses, names,
+                                   lambda data: sequence_figures(data, {"seed": seed}), cells)
+        except BenchError as error:
+            result["cpu_s"] += getattr(error, "cpu_s", 0.0)
+            log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
+            if "Timestep too small" not in log or attempt == 2:
+                raise
+            step *= SEQUENCE_SHRINK
+            extra = extra or operating_point_retry(log)
+            result["retries"] += 1
+            continue
         result["cpu_s"] += data["cpu_s"]
-        result["retries"] += data["retries"]
-        result["reruns"] = attempt
-        time, vreg = data["time"], data["v(vreg)"]
-        swing = measure.tracking_swing_rises(time, data["v(r0)"] - data["v(r4)"], vreg, 0.5, SWING_FLOOR)
-        result["startup_s"] = measure.time_to_edges(swing, SEQUENCE_ENABLE, STARTUP_EDGES)
-        result["started"] = result["startup_s"] <= STARTUP_LIMIT
-        if not result["started"]:
-            if math.isinf(result["startup_s"]) and length < STARTUP_LIMIT:
-                length = STARTUP_LIMIT + SEQUENCE_LENGTH
-                continue
-            return result
-
-        started = SEQUENCE_ENABLE + result["startup_s"]
-        result["vreg_v"] = float(np.interp(started, time, vreg))
-        result["kick_mv"] = float(np.max(vreg - data["v(xring.xkick.kick)"])) * 1e3
-        settle = started + SEED_SETTLE
-        rises = measure.crossings(time, data["v(r0)"] - vreg / 2, 0.0, "rise")
-        if np.count_nonzero(rises >= settle) > SEED_CYCLES:
-            waves = [data[name] for name in nodes]
-            result["mode_error"] = measure.ring_mode_error(time, waves, vreg, settle, SEED_CYCLES)
-            result["started"] = result["mode_error"] <= MODE_TOLERANCE
-            return result
-        period = swing[swing > SEQUENCE_ENABLE][STARTUP_EDGES - 1] - swing[swing > SEQUENCE_ENABLE][STARTUP_EDGES - 2]
-        length = settle - SEQUENCE_ENABLE + 1.5 * (SEED_CYCLES + 1) * period
-    raise BenchError(f"{run}: the ring started but gave too few cycles to time")
+        result["stop_s"] = float(data["time"][-1])
+        if not sequence_figures(data, result):
+            raise BenchError(f"{run}: the ring started but gave too few cycles to time by {stop:.4g} s")
+        return result
 
 
 def ringstart(env, jobs):
@@ -449,7 +640,7 @@ def ringstart(env, jobs):
     seeds = [0, *MISMATCH_SEEDS] if env["name"] == "ff_cold" else list(LATCH_SEEDS)
 
     def one(seed):
-        return sequence_startup(env, seed, mismatched(separated, seed, blocks=names), SEQUENCE_STEP, SEQUENCE_LENGTH)
+        return sequence_startup(env, seed, mismatched(separated, seed, blocks=names), SEQUENCE_STEP)
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, seeds))

@@ -358,30 +358,59 @@ def sequence_wave(stop, stage_lag=1 / 8, running=True, hertz=2.5e9):
 def sequence_runs(monkeypatch):
     stops = []
 
-    def fake(env, run, deck, band, level, values, step, names, cells, shrink=0.9):
-        assert deck == "ringstart.sp" and band == 4 and values["tenable"] == "500p"
-        stops.append(values["tstop"])
-        return sequence_wave(values["tstop"], **fake.wave)
+    def fake(env, run, deck, stimulus, pauses, names, finished, cells=None):
+        assert deck == "ringstart.sp" and ".param tenable=500p" in stimulus and ".param bit2=1" in stimulus
+        for pause in pauses:
+            data = sequence_wave(pause, **fake.wave)
+            if finished(data):
+                break
+        stops.append(data["time"][-1])
+        return data
 
     fake.wave = {}
-    monkeypatch.setattr(tetvane, "ring_simulate", fake)
+    monkeypatch.setattr(tetvane, "staged_simulate", fake)
     return fake, stops
 
 
 def test_sequence_startup_of_a_running_ring(sequence_runs):
-    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    _, stops = sequence_runs
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
     # r0 - r4 falls first from 1 ns, so the rises come 7/12 of a cycle into each 2.5 GHz cycle
     third = 1 * NS + (2 + 7 / 12) / 2.5e9
-    assert result["started"] and result["reruns"] == 0
+    assert result["started"]
     assert result["startup_s"] == pytest.approx(third - 0.5 * NS, abs=3e-12)
     assert result["mode_error"] == pytest.approx(0, abs=0.01)
     assert result["kick_mv"] == pytest.approx(100, abs=0.1)
+    # settled at 2.63 ns, and the fourth rise of r0 after that comes at 4.0 ns
+    assert stops == pytest.approx([4.25 * NS])
+
+
+def test_sequence_startup_of_a_slow_ring_runs_on_to_its_cycles(sequence_runs):
+    fake, stops = sequence_runs
+    fake.wave = {"hertz": 1e9}
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
+    assert result["started"] and result["mode_error"] == pytest.approx(0, abs=0.01)
+    # third start-up rise at 3.58 ns, settled at 4.18 ns, fourth rise of r0 after it at 8.0 ns
+    assert stops == pytest.approx([8.25 * NS])
+
+
+def test_sequence_figures_do_not_change_with_a_longer_run():
+    short, long = {}, {}
+    assert tetvane.sequence_figures(sequence_wave(4.25 * NS), short)
+    assert tetvane.sequence_figures(sequence_wave(9 * NS), long)
+    assert short["startup_s"] == long["startup_s"] and short["mode_error"] == long["mode_error"]
+
+
+def test_sequence_figures_wait_for_the_cycles():
+    result = {}
+    assert not tetvane.sequence_figures(sequence_wave(2.5 * NS), result)
+    assert result["started"] and "mode_error" not in result
 
 
 def test_sequence_startup_of_a_wrong_mode(sequence_runs):
     fake, _ = sequence_runs
     fake.wave = {"stage_lag": 3 / 8}
-    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
     assert not result["started"]
     assert result["mode_error"] == pytest.approx(0.5, abs=0.01)
 
@@ -389,27 +418,28 @@ def test_sequence_startup_of_a_wrong_mode(sequence_runs):
 def test_sequence_startup_of_a_latched_ring_runs_to_the_limit(sequence_runs):
     fake, stops = sequence_runs
     fake.wave = {"running": False}
-    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
     assert not result["started"] and result["startup_s"] == math.inf
-    assert stops == pytest.approx([7.5 * NS, 0.5 * NS + tetvane.STARTUP_LIMIT + tetvane.SEQUENCE_LENGTH])
+    assert stops == pytest.approx([0.5 * NS + tetvane.STARTUP_LIMIT])
 
 
 def test_sequence_startup_of_a_late_ring(sequence_runs):
     fake, _ = sequence_runs
     fake.wave = {"hertz": 0.1e9}
-    result = tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+    result = tetvane.sequence_startup({}, 0, "", 5e-12)
     assert not result["started"] and result["startup_s"] > tetvane.STARTUP_LIMIT
 
 
 def test_sequence_startup_rejects_a_garbled_wave(monkeypatch):
-    def fake(*args, **kwargs):
+    def fake(env, run, deck, stimulus, pauses, names, finished, cells=None):
         data = sequence_wave(7.5 * NS)
         data["v(vreg)"][3000] = math.nan
+        finished(data)
         return data
 
-    monkeypatch.setattr(tetvane, "ring_simulate", fake)
+    monkeypatch.setattr(tetvane, "staged_simulate", fake)
     with pytest.raises(MeasureError):
-        tetvane.sequence_startup({}, 0, "", 5e-12, 7 * NS)
+        tetvane.sequence_startup({}, 0, "", 5e-12)
 
 
 def test_operating_point_retry_only_after_a_failed_operating_point():
@@ -418,3 +448,114 @@ def test_operating_point_retry_only_after_a_failed_operating_point():
     later = 'doAnalyses: TRAN:  Timestep too small; time = 3.29698e-10, timestep = 1.25e-23: trouble with node "ibias"\n'
     assert tetvane.operating_point_retry(later) == ""
     assert tetvane.operating_point_retry("") == ""
+
+
+# POWER-DOWN STATE
+
+def powerdown_text(nodes=60):
+    lines = ["* Intermediate Transient Solution", ".ic v(vdd) = 0.7", ".ic v(vc) = 0.3", ".ic v(band2) = 0",
+             ".ic v(enable_source) = 0", ".ic v(en) = 0.000104", ".ic v(r0) = 1.5e-05"]
+    lines += [f".ic v(xring.n{index}) = {index * 1e-3}" for index in range(nodes)]
+    return "\n".join(lines) + "\n"
+
+
+def test_powerdown_state_leaves_out_the_driven_nodes():
+    state = tetvane.powerdown_state(powerdown_text())
+    assert ".ic v(en) = 0.000104" in state and ".ic v(r0) = 1.5e-05" in state
+    assert "v(vdd)" not in state and "v(vc)" not in state and "v(band2)" not in state
+    assert "enable_source" not in state and "Intermediate" not in state
+    assert len(state.splitlines()) == 62
+
+
+def test_powerdown_state_rejects_a_garbled_line():
+    with pytest.raises(tetvane.BenchError):
+        tetvane.powerdown_state(powerdown_text() + ".ic v(r4) 0.3\n")
+
+
+def test_powerdown_state_rejects_a_short_state():
+    with pytest.raises(tetvane.BenchError):
+        tetvane.powerdown_state(powerdown_text(nodes=5))
+
+
+# START-UP PIECES
+
+def powerup_wave(start, stop):
+    t = np.arange(0, stop - start + 0.5e-12, 1e-12)
+    return {"time": t, "v(r0)": np.sin(2 * np.pi * 1e9 * (t + start)), "cpu_s": 2.0}
+
+
+@pytest.fixture
+def powerup_runs(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(env, run, deck, stimulus, pauses, names, finished, cells=None, checkpoint=None):
+        found = re.search(r"from(\d+)p", run)
+        start = float(found.group(1)) * 1e-12 if found else 3.4e-9
+        calls.append((run, stimulus, pauses))
+        (env["dir"] / run / checkpoint).write_text(powerdown_text())
+        data = powerup_wave(start, start + pauses[-1])
+        if fake.fail_at and start < fake.fail_at < start + pauses[-1] and len(calls) <= fake.failures:
+            (env["dir"] / run / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+            saved = max([pause for pause in pauses if start + pause < fake.fail_at], default=None)
+            error = tetvane.BenchError("stopped")
+            error.cpu_s, error.saved = 1.0, saved
+            error.data = {key: value[data["time"] <= fake.fail_at - start] for key, value in data.items()
+                          if key != "cpu_s"}
+            raise error
+        return data
+
+    fake.fail_at, fake.failures = None, 9
+    monkeypatch.setattr(tetvane, "staged_simulate", fake)
+    return fake, calls, {"dir": tmp_path}
+
+
+def test_powerup_pieces_of_a_clean_run(powerup_runs):
+    fake, calls, env = powerup_runs
+    result = {"cpu_s": 0.0, "retries": 0}
+    data, state = tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1, "enabled": 0}, "", 3.4e-9, 7.4e-9,
+                                         1e-11, ["time", "v(r0)"], "", result)
+    assert len(calls) == 1 and calls[0][2] == pytest.approx([1e-9, 2e-9, 3e-9, 4e-9])
+    assert data["time"][0] == pytest.approx(3.4e-9) and data["time"][-1] == pytest.approx(7.4e-9)
+    assert result == {"cpu_s": 2.0, "retries": 0} and ".ic v(r0)" in state
+
+
+def test_powerup_pieces_go_on_from_the_last_checkpoint(powerup_runs):
+    fake, calls, env = powerup_runs
+    fake.fail_at, fake.failures = 5.9e-9, 1
+    result = {"cpu_s": 0.0, "retries": 0}
+    data, _ = tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1, "enabled": 0}, "", 3.4e-9, 7.4e-9,
+                                     1e-11, ["time", "v(r0)"], "", result)
+    # the first piece stopped after its pause at 2 ns (5.4 ns on the bench's time), the second
+    # runs at half the step to 1 ns past the failure, and the third at the run's own step
+    assert [call[0] for call in calls] == ["start", "start_from5400p", "start_from6900p"]
+    assert ".param tmax=5.000p" in calls[1][1] and ".param enabled=1" in calls[1][1]
+    assert calls[1][2] == pytest.approx([1e-9, 1.5e-9])
+    assert ".param tmax=10.000p" in calls[2][1] and calls[2][2] == pytest.approx([0.5e-9])
+    assert (env["dir"] / "start_from5400p" / "state.spice").read_text().startswith(".ic v(en)")
+    assert np.all(np.diff(data["time"]) > 0) and data["time"][-1] == pytest.approx(7.4e-9)
+    assert data["v(r0)"] == pytest.approx(np.sin(2 * np.pi * 1e9 * data["time"]), abs=1e-9)
+    assert result == {"cpu_s": 5.0, "retries": 1}
+
+
+def test_powerup_pieces_rerun_a_piece_that_failed_before_its_first_pause(powerup_runs):
+    fake, calls, env = powerup_runs
+    fake.fail_at, fake.failures = 3.9e-9, 1
+    result = {"cpu_s": 0.0, "retries": 0}
+    data, _ = tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1, "enabled": 0}, "", 3.4e-9, 7.4e-9,
+                                     1e-11, ["time", "v(r0)"], "", result)
+    assert [call[0] for call in calls] == ["start", "start"] and ".param tmax=5.000p" in calls[1][1]
+    assert data["time"][0] == pytest.approx(3.4e-9) and result["retries"] == 1
+
+
+def test_powerup_pieces_stop_on_another_error(powerup_runs, monkeypatch):
+    fake, calls, env = powerup_runs
+
+    def broken(*args, **kwargs):
+        (env["dir"] / "start").mkdir(exist_ok=True)
+        (env["dir"] / "start" / "ngspice.log").write_text("Error: no such vector\n")
+        raise tetvane.BenchError("no wave")
+
+    monkeypatch.setattr(tetvane, "staged_simulate", broken)
+    with pytest.raises(tetvane.BenchError):
+        tetvane.powerup_pieces(env, "start", 0, 0.3, {"powered": 1}, "", 3.4e-9, 7.4e-9, 1e-11, ["time", "v(r0)"],
+                               "", {"cpu_s": 0.0, "retries": 0})
