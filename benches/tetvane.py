@@ -1101,6 +1101,8 @@ RING_STEPS = 50  # time steps per ring period
 RING_SETTLE = 0.5e-9
 RING_CYCLES = 3
 RING_STEP_MAX = 20e-12
+RING_STEP_SAFE = 10e-12
+RING_SHRINKS = (1.0, 0.5, 0.25)
 RING_FIRST_GUESS_HZ = 2e9
 RING_THRESHOLD = 0.20  # with RING_EXPONENT, a frequency law steeper than the ring's
 RING_EXPONENT = 3.0
@@ -1352,6 +1354,17 @@ def band_values(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
 
 
+def first_shrinks(step, safe, shrinks):
+    """The shrinks of a step still to try, from the first that brings the step under safe (or the last)."""
+    if not step > 0 or not safe > 0 or not shrinks or any(not 0 < shrink <= 1 for shrink in shrinks) \
+            or list(shrinks) != sorted(shrinks, reverse=True):
+        raise BenchError(f"no step ladder from step {step!r}, safe {safe!r} and shrinks {shrinks!r}")
+    for index, shrink in enumerate(shrinks):
+        if step * shrink < safe:
+            return tuple(shrinks[index:])
+    return tuple(shrinks[-1:])
+
+
 def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RING_CYCLES, run=None):
     """The band's ring frequency at one control voltage, with a run sized from a guess of it.
 
@@ -1368,8 +1381,10 @@ def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RI
                       tmax=f"{step * 1e12:.2f}p")
         # A trapezoidal run can end in "timestep too small" at a bias or enable node, at
         # steps down to 10 ps with the level shifter's keepers, and a finer step passes.
+        # A run whose step is over RING_STEP_SAFE starts at the shrink that brings it under,
+        # because at tt every such run failed part way and passed at that shrink.
         extra = ""
-        for shrink in (1.0, 0.5, 0.25):
+        for shrink in first_shrinks(step, RING_STEP_SAFE, RING_SHRINKS):
             values["tmax"] = f"{step * shrink * 1e12:.2f}p"
             try:
                 data = simulate(env, run, "ringlevel.sp", params_stimulus(values, extra), stop,
@@ -1377,7 +1392,7 @@ def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RI
                 break
             except BenchError:
                 log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
-                if "Timestep too small" not in log or shrink == 0.25:
+                if "Timestep too small" not in log or shrink == RING_SHRINKS[-1]:
                     raise
                 extra = extra or operating_point_retry(log)
         cpu += data["cpu_s"]

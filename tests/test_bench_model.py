@@ -72,6 +72,24 @@ def test_filter_values_rejects(change):
         tetvane.filter_values(FILTER.replace(*change), 1.0, 1.0)
 
 
+# RING STEP LADDER
+
+@pytest.mark.parametrize("step, expected", [
+    (8e-12, (1.0, 0.5, 0.25)), (10.3e-12, (0.5, 0.25)), (20e-12, (0.25,)), (19.9e-12, (0.5, 0.25)), (50e-12, (0.25,)),
+])
+def test_first_shrinks(step, expected):
+    assert tetvane.first_shrinks(step, 10e-12, (1.0, 0.5, 0.25)) == expected
+
+
+@pytest.mark.parametrize("step, safe, shrinks", [
+    (0.0, 10e-12, (1.0, 0.5)), (float("nan"), 10e-12, (1.0, 0.5)), (8e-12, -1.0, (1.0, 0.5)), (8e-12, 10e-12, ()),
+    (8e-12, 10e-12, (0.5, 1.0)), (8e-12, 10e-12, (1.0, 2.0)), (8e-12, 10e-12, (1.0, 0.0)),
+])
+def test_first_shrinks_rejects(step, safe, shrinks):
+    with pytest.raises(tetvane.BenchError):
+        tetvane.first_shrinks(step, safe, shrinks)
+
+
 # RING LEVELS AND CODE TABLE
 
 @pytest.mark.parametrize("low, high", [(0.2929, 0.5240), (0.281, 0.469), (0.30, 0.45)])
