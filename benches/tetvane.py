@@ -1383,18 +1383,23 @@ def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RI
         # steps down to 10 ps with the level shifter's keepers, and a finer step passes.
         # A run whose step is over RING_STEP_SAFE starts at the shrink that brings it under,
         # because at tt every such run failed part way and passed at that shrink.
+        # At the last step, a run with no operating point is run once more with the retry's options.
         extra = ""
-        for shrink in first_shrinks(step, RING_STEP_SAFE, RING_SHRINKS):
-            values["tmax"] = f"{step * shrink * 1e12:.2f}p"
+        shrinks = list(first_shrinks(step, RING_STEP_SAFE, RING_SHRINKS))
+        while True:
+            values["tmax"] = f"{step * shrinks[0] * 1e12:.2f}p"
             try:
                 data = simulate(env, run, "ringlevel.sp", params_stimulus(values, extra), stop,
                                 ["v(r0)", "v(vreg)"])
                 break
             except BenchError:
                 log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
-                if "Timestep too small" not in log or shrink == RING_SHRINKS[-1]:
+                retry = operating_point_retry(log)
+                if "Timestep too small" not in log or (len(shrinks) == 1 and (extra or not retry)):
                     raise
-                extra = extra or operating_point_retry(log)
+                if len(shrinks) > 1:
+                    shrinks.pop(0)
+                extra = extra or retry
         cpu += data["cpu_s"]
         edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
         edges = edges[edges >= settle]
