@@ -90,6 +90,55 @@ def test_first_shrinks_rejects(step, safe, shrinks):
         tetvane.first_shrinks(step, safe, shrinks)
 
 
+def fake_ring_runs(tmp_path, monkeypatch, failures):
+    """ring_level against a stand-in for ngspice: each call takes the next log line of failures (None
+    passes with a 2 GHz ring at r0) and the stimuli are returned."""
+    stimuli = []
+
+    def simulate(env, run, deck, stimulus, stop, names, cells=None, scale="time"):
+        stimuli.append(stimulus)
+        (tmp_path / run).mkdir(exist_ok=True)
+        failure = failures[len(stimuli) - 1]
+        if failure is not None:
+            (tmp_path / run / "ngspice.log").write_text(failure)
+            raise tetvane.BenchError("stand-in failure")
+        time = np.arange(0, stop, 1e-12)
+        return {"time": time, "v(r0)": 0.2 * (1 + np.sin(2 * np.pi * 2e9 * time)), "v(vreg)": 0 * time, "cpu_s": 1.0}
+
+    monkeypatch.setattr(tetvane, "simulate", simulate)
+    return stimuli
+
+
+MID_RUN = "doAnalyses: TRAN:  Timestep too small; time = 1e-10: trouble with node ibias"
+NO_START = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node ibias"
+
+
+def test_ring_level_starts_a_coarse_run_at_the_safe_step(tmp_path, monkeypatch):
+    stimuli = fake_ring_runs(tmp_path, monkeypatch, [MID_RUN, None])
+    band, level, hertz, cpu = tetvane.ring_level({"dir": tmp_path}, 0, 0.4, 1e9)
+    assert hertz == pytest.approx(2e9, rel=1e-3)
+    assert "tmax=7.69p" in stimuli[0] and "tmax=3.85p" in stimuli[1] and cpu == 1.0
+
+
+def test_ring_level_retries_a_missing_operating_point_at_the_last_step(tmp_path, monkeypatch):
+    stimuli = fake_ring_runs(tmp_path, monkeypatch, [MID_RUN, NO_START, None])
+    tetvane.ring_level({"dir": tmp_path}, 0, 0.4, 1e9)
+    assert "tmax=3.85p" in stimuli[1] and "tmax=3.85p" in stimuli[2]
+    assert ".options noopiter" not in stimuli[1] and ".options noopiter" in stimuli[2]
+
+
+def test_ring_level_stops_after_the_last_retry(tmp_path, monkeypatch):
+    fake_ring_runs(tmp_path, monkeypatch, [MID_RUN, NO_START, NO_START])
+    with pytest.raises(tetvane.BenchError):
+        tetvane.ring_level({"dir": tmp_path}, 0, 0.4, 1e9)
+
+
+def test_ring_level_keeps_other_failures(tmp_path, monkeypatch):
+    fake_ring_runs(tmp_path, monkeypatch, ["Error: no such vector v(r0)"])
+    with pytest.raises(tetvane.BenchError):
+        tetvane.ring_level({"dir": tmp_path}, 0, 0.4, 1e9)
+
+
 # RING LEVELS AND CODE TABLE
 
 @pytest.mark.parametrize("low, high", [(0.2929, 0.5240), (0.281, 0.469), (0.30, 0.45)])
