@@ -1339,6 +1339,8 @@ RING_STEPS = 50  # time steps per ring period
 RING_SETTLE = 0.5e-9
 RING_CYCLES = 3
 RING_STEP_MAX = 20e-12
+RING_STEP_SAFE = 10e-12
+RING_SHRINKS = (1.0, 0.5, 0.25)
 RING_FIRST_GUESS_HZ = 2e9
 RING_THRESHOLD = 0.20  # with RING_EXPONENT, a frequency law steeper than the ring's
 RING_EXPONENT = 3.0
@@ -1590,6 +1592,17 @@ def band_values(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
 
 
+def first_shrinks(step, safe, shrinks):
+    """The shrinks of a step still to try, from the first that brings the step under safe (or the last)."""
+    if not step > 0 or not safe > 0 or not shrinks or any(not 0 < shrink <= 1 for shrink in shrinks) \
+            or list(shrinks) != sorted(shrinks, reverse=True):
+        raise BenchError(f"no step ladder from step {step!r}, safe {safe!r} and shrinks {shrinks!r}")
+    for index, shrink in enumerate(shrinks):
+        if step * shrink < safe:
+            return tuple(shrinks[index:])
+    return tuple(shrinks[-1:])
+
+
 def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RING_CYCLES, run=None):
     """The band's ring frequency at one control voltage, with a run sized from a guess of it.
 
@@ -1606,18 +1619,25 @@ def ring_level(env, band, level, guess, tmax=None, settle=RING_SETTLE, cycles=RI
                       tmax=f"{step * 1e12:.2f}p")
         # A trapezoidal run can end in "timestep too small" at a bias or enable node, at
         # steps down to 10 ps with the level shifter's keepers, and a finer step passes.
+        # A run whose step is over RING_STEP_SAFE starts at the shrink that brings it under,
+        # because at tt every such run failed part way and passed at that shrink.
+        # At the last step, a run with no operating point is run once more with the retry's options.
         extra = ""
-        for shrink in (1.0, 0.5, 0.25):
-            values["tmax"] = f"{step * shrink * 1e12:.2f}p"
+        shrinks = list(first_shrinks(step, RING_STEP_SAFE, RING_SHRINKS))
+        while True:
+            values["tmax"] = f"{step * shrinks[0] * 1e12:.2f}p"
             try:
                 data = simulate(env, run, "ringlevel.sp", params_stimulus(values, extra), stop,
                                 ["v(r0)", "v(vreg)"])
                 break
             except BenchError:
                 log = (env["dir"] / run / "ngspice.log").read_text(errors="replace")
-                if "Timestep too small" not in log or shrink == 0.25:
+                retry = operating_point_retry(log)
+                if "Timestep too small" not in log or (len(shrinks) == 1 and (extra or not retry)):
                     raise
-                extra = extra or operating_point_retry(log)
+                if len(shrinks) > 1:
+                    shrinks.pop(0)
+                extra = extra or retry
         cpu += data["cpu_s"]
         edges = measure.crossings(data["time"], data["v(r0)"], level / 2, "rise")
         edges = edges[edges >= settle]
