@@ -400,6 +400,8 @@ These came with the flow bench: the logic through OpenROAD-flow-scripts for asap
 
 **No operating point for seed 17 at ff_cold with the slvt bias switch.** In the CI run of dcc83d9 the spur deck of seed 17 at ff_cold stopped at its operating point ("trouble with node ibias"), although the same seed had converged with the lvt switch. Started from zero, the 10 uA source drove IBIAS far from the diode's level before the slvt switch conducted. Fix: a .nodeset of IBIAS and vbn at 0.35 V, near the bias diode's level, after which the bench at ff_cold gives -104.5 dBc (commit 489e6d1).
 
+**Seed 6's ripple check at its limit at tt (open).** The check that the ripple's 250 MHz component has settled allows a change of 20% of the component (or 10 nV) from cycles 1 and 2 to cycles 2 and 3. Seed 6 at tt has the smallest ripple of the seeds, 0.099 uV, and moves by 0.0197 uV, 0.199 of it (spur bench at 78c70b9, run co_spur_before_tt). With `.options noopiter`, which skips 500 failed Newton iterations at every spur run's operating point and about 10% of the bench's time, its start moved by 4e-11 V and the change became 0.0219 against 0.100 uV, so the bench stopped (run co_spur_a_tt). noopiter was not kept. The change is numerical noise on a 0.1 uV ripple, so a further analysed cycle, or a floor set from the noise of the charge per cycle, would make the check robust; neither was done.
+
 ## Loop gain at the slow corner
 
 **Bandwidth low at ss_hot, first attempt: table entries that only slow silicon loads.** The model bench at ss_hot gave a smallest bandwidth of 3.18 MHz against at least 4 (N = 16, band 7, VC = 0.45 V). Listing each corner's lock points from the model bench's parameter files (runs of commit f9c56e0) showed that the three corners load disjoint entries of the table, because a slower ring needs a higher band for the same N:
