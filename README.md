@@ -132,19 +132,19 @@ The loop bench first finds the band and control voltage that give 4.0 GHz at N =
 
 ![Lock transient](doc/lock_tt.png)
 
-| figure (loop bench, tt, schematic, CI run of de3948c) | value |
+| figure (loop bench, tt, schematic, CI run of 709869a) | value |
 |---|---|
 | settling to within 5 ps of the final error | 48 ns |
-| static phase error, nominal (last 20 cycles before the frequency step) | 0.01 ps |
-| detector and pump offset of the 20 seeds, σ / worst shift | 1.02 ps / -2.68 ps |
-| static phase error, worst seed | -2.67 ps |
-| power, both outputs into 10 fF | 2.54 mW |
-| CPU time of the phase-step run | 5.9 min |
-| CPU time of the frequency-step run | 6.9 min |
-| CPU time of the lock-voltage search on the whole deck | 2.6 min |
-| CPU time of the bench, block runs and the 20 offset seeds included | 18.5 min |
+| static phase error, nominal (last 20 cycles before the frequency step) | 0.21 ps |
+| detector and pump offset of the 20 seeds, σ / worst shift | 1.03 ps / -2.68 ps |
+| static phase error, worst seed | -2.47 ps |
+| power, both outputs into 10 fF | 2.69 mW |
+| CPU time of the phase-step run | 9.4 min |
+| CPU time of the frequency-step run | 10.7 min |
+| CPU time of the lock-voltage search on the whole deck | 4.1 min |
+| CPU time of the bench, block runs and the 20 offset seeds included | 29.1 min |
 
-The phase-step run costs 5.9 CPU minutes in that run (8.6 in the CI run of de5e7cf), under the 30 beyond which the behavioural stand-in would serve. Its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +5 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The plot is drawn by doc/plots.py from that run.
+The phase-step run costs 9.4 CPU minutes in that run (5.9 in the CI run of de3948c, before the level shifter's keepers), under the 30 beyond which the behavioural stand-in would serve. Its length is the model's settling time plus the 20 judged cycles. After the 50 ps step the error overshoots to about +5 ps and then settles; the static phase error is taken from the frequency-step run's 20 cycles before its step, where the loop starts in lock. The plot is drawn by doc/plots.py from that run.
 
 At ss_hot and ff_cold the loop bench makes the two stand-in runs: the detector, pump, filter and preset on transistors with the oscillator and dividers behavioural (fitted to that corner's ring bench around the lock voltage), and ten reference cycles on the whole transistor deck. Those ten cycles give exactly ten feedback edges, and in every cycle whose error is over 10 ps the detector's up pulse minus its down pulse has the sign of the error. The ten-cycle run finds its own first feedback edge after the counter's restart and places the reference 50 ps behind it as it goes, so no probe run repeats the 25 ns restart. The whole-loop deck uses the KLU solver, which runs it about a fifth faster with the same waveforms to a microvolt.
 
@@ -203,7 +203,16 @@ The project is signed off by `signoff`, a tool this project needs (installed on 
 
 `make check` runs `signoff run -j N` with N half the machine's cores and at least two, since most benches run two ngspice at once: four benches at once on 8 cores. The CI run of de3948c took 27 minutes of wall time on 8 cores and 111 CPU minutes (user and system of the whole run, from /usr/bin/time), of which the specification's benches took 18.4 minutes of wall time and the four planted faults 8.0. By the CPU figures that the benches print, the loop bench took 35.3 minutes (18.5 at tt, 7.8 at ss_hot, 9.0 at ff_cold), the model bench 10.7 at the three corners and 6.3 at the slow-passive and slow-cold crossings, the ring bench 8.3, the spur bench 7.4, the clockswitch bench 6.2, the spacing bench 5.4, the flow bench 4.6 and the refstop bench 4.1; the deck benches, the logic bench, the faults' reruns (the model bench at three corners for the filter fault, the flow for the flow fault), the tests and the Python set-up took the rest. The CI run of de5e7cf, whose benches differ only in the start of the ring's kick in three decks, took 34 minutes and 150 CPU minutes on the same machine with nothing else running, and earlier runs of nearly the same benches took 155 to 190 CPU minutes (CI runs of dcc83d9 and ac6a91a): each bench's own CPU figures vary by up to 45% from run to run. A 2-core machine was not tried. By these runs' figures, 111 to 190 CPU minutes are about 56 to 95 minutes of wall time there, within CI's 120, and each bench's time-out is at least twice its own CPU time, the wall time it would take on one of the two cores. The CI run of 98a6b6d had taken 256 CPU minutes and 57 minutes: signoff ran eight benches of two ngspice each on 8 cores, which nearly doubled each run's CPU time, and the model bench at ss_hot never ended, looping in the model at a ring breakpoint (both in doc/failures.md).
 
-**CPU over the budget.** The CI run of ce070e4 took 264 CPU minutes and 62 minutes of wall time on 8 cores (three refstop runs shared the machine in its last minutes), against the 170 that CI may spend, and ended with the refstop bench stopped at ff_cold (mended in 4f2d613, where the refstop bench alone meets its row at the three corners in 3.4 to 4.0 CPU minutes a corner). By the benches' own figures the loop bench took 65.6 minutes (34.8 at tt, 14.0 at ss_hot, 16.8 at ff_cold), the model bench 25.2 at the three corners and 21.7 at its two crossing rows, the clockswitch bench 23.4 (7.5, 7.4 and 8.4, on the real ring and taps), the ring bench 17.7, the spur bench 16.0, the ringstart bench 15.8 (1.0 at tt, 0.8 at ss_hot, 7.7 at ff_cold and 6.3 at the fast-hot crossing, 48 start-up runs in the chip's order) and the spacing bench 15.4. Against the CI run of de3948c, the benches that run the ring and taps cost 1.9 to 2.9 times as much (loop 65.6 against 35.3, model 25.2 against 10.7 at the three corners, ring 17.7 against 8.3, spacing 15.4 against 5.4, whose seeds now also run three quarters of a period longer). Ring runs with the level shifter's keepers fail long steps, and the failed runs and their retries are paid in full; where else the time goes was not measured. The clockswitch and ringstart benches grew by about 33 minutes with the real blocks and the seeds that the start-up in the chip's order needs. On a 2-core machine 264 CPU minutes are about 130 minutes of wall time, over CI's 120. The budget is not met, and no check was weakened to meet it.
+**CPU over the budget.** The CI run of 709869a (a clean clone with an empty HOME, nothing else on the 8-core machine) took 183 CPU minutes (10,853 s user and 138 s system) and 42 minutes of wall time, against the 170 that CI may spend. On a 2-core machine that is about 92 minutes of wall time, within CI's 120. By the benches' own figures in that run the loop bench took 53.2 minutes (29.1 at tt, 11.3 at ss_hot, 12.7 at ff_cold), the model bench 28.6 (4.1, 3.7 and 5.8 at the three corners, 8.7 at -40 °C and 6.3 with the slow passives), the clockswitch bench 19.3, the ring bench 17.2, the spur bench 11.9, the spacing bench 9.6, the refstop bench 8.3, the ringstart bench 7.2, the flow bench 7.0 and its planted fault's rerun 7.8, and the filter fault's three model reruns 1.4. The CI run of ce070e4 had taken 264 CPU minutes. The difference comes from these changes, none of which changed a check:
+
+- A run cache for one sign-off (benches/runcache.py). `make check` names a fresh folder, and a deck that reaches the same subcircuits with the same stimulus, header and kit files as an earlier run is not simulated again. The loop and model benches share their block runs at each corner this way, and a planted fault reruns only the decks that reach the cell its patch touches (1.4 CPU minutes for the filter fault's model reruns, about 20 before).
+- The whole-loop deck runs with the KLU solver, about a fifth faster with the same waveforms to a microvolt.
+- The loop bench's ten-cycle run finds its own first feedback edge instead of repeating the 25 ns restart in a probe run (3.7 against 6.1 CPU minutes at ss_hot).
+- The ringstart bench ends each start-sequence run once its start-up figures are final (its CI rows took 4.7 CPU minutes against 11.1, same figures), and the ring bench's start-up runs go on from a power-down state and, after a failed step, from a 1 ns checkpoint.
+- The model bench's ring tables start a run whose step is over 10 ps at the shrink that passes, since every such run at tt had failed part way and been run again.
+- The spacing bench runs each seed 0.3 of a period past its last predicted edge, so that no seed runs twice.
+
+The budget is still not met. The largest costs left are the whole transistor loop at tt (the lock-voltage search, the phase-step and frequency-step runs, 24 CPU minutes), the clockswitch bench's taps runs at their 4.9 ps step, and the flow's detailed routing, paid twice. CPU figures of single runs on this machine swing by up to 50% with what else runs (one spacing deck took 9.6 and 6.2 s of user time at two times, both with a load near 4), so a bench is compared against its own runs on a quiet machine.
 
 ### Planted faults
 
