@@ -35,7 +35,6 @@ DRIVEN = re.compile(r"^(vdd|vc|en|refsource|selectsource|offsource|band\dsource)
 BAND_NODES = re.compile(r"^(band\d|xring\.en\d|xring\.xbank\d\.bot\d)$")
 # the bias, regulator, ring, taps and the loads on the taps, named alike in every deck that runs them
 OSCILLATOR_NODES = re.compile(r"^(vbn|vbpcp|vbncp|vreg|r\d|t\d|d2|x(bias|regulator|ring|taps|div2|load\d|switchload\d)\..+)$")
-STATE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
 
 
 # CELLS AND STATE
@@ -67,23 +66,10 @@ def plates(level, band):
     return "".join(lines)
 
 
-def state_nodes(text):
-    """Node and value of every .ic line of a state that ngspice wrote."""
-    nodes = []
-    for line in text.splitlines():
-        if not line.startswith(".ic"):
-            continue
-        found = STATE_LINE.match(line)
-        if not found:
-            raise BenchError(f"cannot read the state line {line!r}")
-        nodes.append((found.group(1), line))
-    return nodes
-
-
 def carried_state(text, new_band):
     """A run's last node voltages as .ic lines, less the nodes that a source sets and, for a new band, those
     that follow the band."""
-    kept = [line for node, line in state_nodes(text)
+    kept = [line for node, line in tetvane.state_nodes(text)
             if not (DRIVEN.match(node) or (new_band and BAND_NODES.match(node)))]
     if len(kept) < 100:
         raise BenchError(f"only {len(kept)} node voltages in the state")
@@ -92,7 +78,7 @@ def carried_state(text, new_band):
 
 def oscillator_state(text):
     """The .ic lines of a state for the bias, regulator, ring, taps and tap loads alone."""
-    nodes = state_nodes(text)
+    nodes = tetvane.state_nodes(text)
     kept = [line for node, line in nodes if OSCILLATOR_NODES.match(node)]
     missing = [node for node in ("vreg", "vbn", "r0", "r4", "t0", "t4", "xring.xkick.kick")
                if node not in {name for name, _ in nodes}]

@@ -74,9 +74,8 @@ def corner():
     }
 
 
-def run_deck(env, run, deck, stimulus, outputs, cells=None):
-    """Run one deck in its own folder: the folder and the CPU seconds, with every named output file
-    checked to have been written by this run."""
+def run_folder(env, run, deck, stimulus, cells=None):
+    """A run's own folder with the deck and everything it includes."""
     folder = env["dir"] / run
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
@@ -84,6 +83,13 @@ def run_deck(env, run, deck, stimulus, outputs, cells=None):
     (folder / "cells.spice").write_text(env["cells"] if cells is None else cells)
     (folder / "stimulus.spice").write_text(stimulus)
     (folder / deck).write_text((BENCHES / deck).read_text())
+    return folder
+
+
+def run_deck(env, run, deck, stimulus, outputs, cells=None):
+    """Run one deck in its own folder: the folder and the CPU seconds, with every named output file
+    checked to have been written by this run."""
+    folder = run_folder(env, run, deck, stimulus, cells)
     for name in outputs:
         if (folder / name).exists():
             (folder / name).unlink()
@@ -360,17 +366,22 @@ def powerup_pieces(env, run, band, level, values, state, start, stop, step, name
     raise BenchError(f"{run}: more than 12 pieces")
 
 
-def powerdown_state(text):
-    """The .ic lines of a state that ngspice wrote, less the nodes that a voltage source sets."""
-    kept = []
+def state_nodes(text):
+    """Node and value of every .ic line of a state that ngspice wrote."""
+    nodes = []
     for line in text.splitlines():
         if not line.startswith(".ic"):
             continue
         found = STATE_LINE.match(line)
         if not found:
             raise BenchError(f"cannot read the state line {line!r}")
-        if not DRIVEN_NODES.match(found.group(1)):
-            kept.append(line)
+        nodes.append((found.group(1), line))
+    return nodes
+
+
+def powerdown_state(text):
+    """The .ic lines of a state that ngspice wrote, less the nodes that a voltage source sets."""
+    kept = [line for node, line in state_nodes(text) if not DRIVEN_NODES.match(node)]
     if len(kept) < 50 or not any(line.startswith(".ic v(r0) ") for line in kept):
         raise BenchError(f"the power-down state holds {len(kept)} nodes, without r0 or too few")
     return "\n".join(kept) + "\n"
@@ -500,13 +511,7 @@ def staged_simulate(env, run, deck, stimulus, pauses, names, finished, cells=Non
     falls short of a pause raises BenchError with the log's reason, its CPU seconds, its
     waveforms so far and the time of its last checkpoint (None before the first).
     """
-    folder = env["dir"] / run
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
-    (folder / "header.spice").write_text(env["header"])
-    (folder / "cells.spice").write_text(env["cells"] if cells is None else cells)
-    (folder / "stimulus.spice").write_text(stimulus)
-    (folder / deck).write_text((BENCHES / deck).read_text())
+    folder = run_folder(env, run, deck, stimulus, cells)
     wave = folder / "wave.txt"
     if wave.exists():
         wave.unlink()
