@@ -47,8 +47,8 @@ def main(argv=None):
     parser.add_argument("--band", type=int,
                         help="band of the step run (default: the band whose lock voltage is nearest the preset level)")
     parser.add_argument("--code", type=int, help="pump code of the step run (default: the table's)")
-    parser.add_argument("--settle", type=int, default=500, help="reference cycles before the step (default 500)")
-    parser.add_argument("--cycles", type=int, default=1500, help="reference cycles after the step (default 1500)")
+    parser.add_argument("--settle", type=int, default=500, help="reference cycles before the step, at least 20 (default 500)")
+    parser.add_argument("--cycles", type=int, default=1500, help="reference cycles after the step, at least 20 (default 1500)")
     parser.add_argument("--tolerance", type=float, default=1e-12, metavar="SECONDS",
                         help="settled when the error stays within this of its final value (default 1 ps)")
     parser.add_argument("--csv", help="write cycle, time, phase error and VC of every reference cycle here")
@@ -82,7 +82,34 @@ def print_lock_points(parameters):
           f"at {evaluation.phase_margin_min.point}")
 
 
+CODE_RANGE = (1, 31)  # five code bits; code 0 gives the pump no current
+EDGE_CYCLES = 20  # cycles averaged before the step and at the end of the run
+
+
+def check_step_options(parameters, options):
+    """Refuse a step run that the loop or the divider cannot make, before it starts."""
+    period = 1 / parameters.reference_hz
+    if options.n not in parameters.table_n:
+        raise ModelError(f"N = {options.n} is not a ratio the divider sets; the code table has "
+                         f"{', '.join(map(str, parameters.table_n))}")
+    if options.band is not None and not 0 <= options.band < len(parameters.ring):
+        raise ModelError(f"band {options.band} does not exist; the bands are 0 to {len(parameters.ring) - 1}")
+    if options.code is not None and not CODE_RANGE[0] <= options.code <= CODE_RANGE[1]:
+        raise ModelError(f"pump code {options.code} is outside {CODE_RANGE[0]} to {CODE_RANGE[1]}")
+    if options.settle < EDGE_CYCLES or options.cycles < EDGE_CYCLES:
+        raise ModelError(f"--settle and --cycles must each be at least {EDGE_CYCLES}, the cycles that the "
+                         f"static phase error is averaged over")
+    if not options.tolerance > 0:
+        raise ModelError(f"--tolerance must be above zero, not {options.tolerance:g}")
+    if options.phase_step is not None and not abs(options.phase_step) < period / 2:
+        raise ModelError(f"a phase step must be under half a reference period ({period / 2 * 1e9:g} ns), "
+                         f"since a larger one slips a cycle")
+    if options.frequency_step is not None and not -1 < options.frequency_step < 1:
+        raise ModelError(f"a frequency step must lie between -1 and 1, not {options.frequency_step:g}")
+
+
 def step_run(parameters, options):
+    check_step_options(parameters, options)
     n = options.n
     if options.band is None:
         bands = [band for band in range(len(parameters.ring)) if parameters.reaches(n, band)]
@@ -113,11 +140,18 @@ def step_run(parameters, options):
         if (kind == "ref_rise" or kind == "fb_rise") and loop.up and loop.dn:
             errors[index - 1] = loop.phase_error
 
-    before = errors[options.settle - 20:options.settle]
+    missing = np.flatnonzero(~np.isfinite(errors) | ~np.isfinite(vc))
+    if missing.size:
+        raise ModelError(f"the loop lost lock: no phase error in {missing.size} reference cycles, the first of them "
+                         f"{missing[0] - options.settle} cycles after the step, so the loop cannot follow this step")
+    before = errors[options.settle - EDGE_CYCLES:options.settle]
     after = errors[options.settle:]
-    final = float(np.mean(errors[-20:]))
+    final = float(np.mean(errors[-EDGE_CYCLES:]))
     deviation = after - final
     outside = np.nonzero(np.abs(deviation) > options.tolerance)[0]
+    if outside.size and outside[-1] == len(after) - 1:
+        raise ModelError(f"the error is still more than {options.tolerance * 1e12:g} ps from its final value at "
+                         f"the end of the run; raise --cycles")
     settled = rises[options.settle + outside[-1] + 1] - rises[options.settle] if outside.size else 0.0
     peak = int(np.argmax(np.abs(after - np.mean(before))))
     kind = (f"phase step {options.phase_step * 1e12:g} ps" if options.phase_step is not None
@@ -126,8 +160,9 @@ def step_run(parameters, options):
     print(f"static phase error before the step {np.mean(before) * 1e12:.3f} ps, after {final * 1e12:.3f} ps")
     print(f"largest excursion {(after[peak] - np.mean(before)) * 1e12:.3f} ps at cycle {peak}")
     print(f"settled within {options.tolerance * 1e12:g} ps after {settled * 1e9:.1f} ns")
-    print(f"VC moved {(np.mean(vc[-20:]) - np.mean(vc[options.settle - 20:options.settle])) * 1e3:.4f} mV")
-    if outside.size and outside[-1] >= len(after) - 20:
+    moved = np.mean(vc[-EDGE_CYCLES:]) - np.mean(vc[options.settle - EDGE_CYCLES:options.settle])
+    print(f"VC moved {moved * 1e3:.4f} mV")
+    if outside.size and outside[-1] >= len(after) - EDGE_CYCLES:
         print("warning: the run ends before the error settles; raise --cycles")
 
     if options.csv:

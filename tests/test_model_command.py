@@ -46,3 +46,36 @@ def test_missing_file_fails(tmp_path):
     result = command(tmp_path / "absent.json")
     assert result.returncode == 1
     assert "no such parameter file" in result.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--phase-step", "50e-12", "--n", "18", "--code", "14"], "not a ratio the divider sets"),
+    (["--phase-step", "1e-6"], "under half a reference period"),
+    (["--phase-step=-3e-9"], "under half a reference period"),
+    (["--phase-step", "50e-12", "--settle", "5"], "at least 20"),
+    (["--phase-step", "50e-12", "--cycles", "5"], "at least 20"),
+    (["--phase-step", "50e-12", "--band", "9"], "band 9 does not exist"),
+    (["--phase-step", "50e-12", "--band", "-1"], "band -1 does not exist"),
+    (["--phase-step", "50e-12", "--code", "0"], "pump code 0"),
+    (["--frequency-step=-1"], "between -1 and 1"),
+    (["--phase-step", "50e-12", "--tolerance", "-1"], "above zero"),
+])
+def test_bad_step_options_are_refused(arguments, message):
+    result = command(EXAMPLE, *arguments)
+    assert result.returncode == 1
+    assert message in result.stderr and "Traceback" not in result.stderr
+    assert "nan" not in result.stdout
+
+
+def test_a_step_the_loop_cannot_follow_fails():
+    result = command(EXAMPLE, "--frequency-step", "0.5", "--settle", "20", "--cycles", "100")
+    assert result.returncode == 1
+    assert "lost lock" in result.stderr and "Traceback" not in result.stderr
+    assert "nan" not in result.stdout
+
+
+def test_a_run_that_ends_unsettled_fails():
+    result = command(EXAMPLE, "--phase-step", "50e-12", "--settle", "20", "--cycles", "20",
+                     "--tolerance", "1e-15")
+    assert result.returncode == 1
+    assert "raise --cycles" in result.stderr and "Traceback" not in result.stderr

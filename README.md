@@ -120,7 +120,7 @@ The model (model/) is an edge-by-edge loop: the detector's state with its reset 
     build/venv/bin/python -m model model/params/tt.json --phase-step 50e-12 --csv phase_step.csv
     build/venv/bin/python -m model model/params/tt.json --frequency-step 0.001 --n 16 --band 6
 
-The first prints every lock point (N, band, lock voltage, the table's pump code, Icp·Kvco/N, crossover, bandwidth and margin). The others start the edge model in lock, step the reference's phase or frequency, print the peak and settling of the response and write the phase error of every reference cycle. `--help` lists the rest.
+The first prints every lock point (N, band, lock voltage, the table's pump code, Icp·Kvco/N, crossover, bandwidth and margin). The others start the edge model in lock, step the reference's phase or frequency, print the peak and settling of the response and write the phase error of every reference cycle. `--help` lists the rest. A ratio that the divider cannot set, a band or pump code that does not exist, a phase step of half a reference period or more, a frequency step outside -1 to 1, fewer than 20 cycles before or after the step, or a tolerance that is not positive is refused with a message and exit status 1, as is a step the loop cannot follow (a reference cycle without a phase error) or a run that ends before the error settles within the tolerance.
 
 The model bench (`signoff sim signoff/tetvane.toml model --corner CORNER`) measures the blocks, writes CORNER.json, evaluates the linear loop at both ends of the lock span of every band that the search can give for each N, runs the logic against the model for the lock and relock times, runs a hold of several seconds of model time for the hold margin, and estimates the random jitter (datasheet, Random jitter).
 
