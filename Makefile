@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd spacing refstop spur clockswitch clockswitch-orders logic flow model table blocks plots wireload crossings clean
+.PHONY: all check venv test signoff pending ring loop pump preset regulator pfd spacing refstop spur clockswitch clockswitch-orders logic flow model model-release table blocks plots wireload crossings clean
 
 all: venv
 
@@ -63,14 +63,23 @@ logic: venv
 flow: venv
 	signoff sim $(CONFIG) flow --corner tt
 
-# the model bench at tt: its cold-start plot, and the parameter file that the
-# logic bench reads. signoff sim fails while any model row is open, so the plot
-# and the copy come first and its status last.
+# the model bench at tt: its cold-start and phase-noise plots and its parameter
+# file, all in build/model. signoff sim fails while any model row is open, so the
+# plots and the copy come first and its status last.
 model: venv
 	status=0; signoff sim $(CONFIG) model --corner tt || status=$$?; \
-	$(PYTHON) doc/plots.py build/signoff model && \
-	cp "$$(ls -t build/signoff/*/spec/model/tt/tt.json | head -1)" model/params/tt.json && \
+	mkdir -p build/model && \
+	$(PYTHON) doc/plots.py build/signoff model --out build/model && \
+	cp "$$(ls -t build/signoff/*/spec/model/tt/tt.json | head -1)" build/model/tt.json && \
+	echo "wrote build/model/tt.json, build/model/model_lock_tt.png and build/model/phase_noise_tt.png" && \
 	exit $$status
+
+# the last `make model` into the committed parameter file, which the logic bench
+# reads, and the datasheet's plots
+model-release:
+	@test -f build/model/tt.json || { echo "error: no build/model/tt.json; run make model first" >&2; exit 1; }
+	cp build/model/tt.json model/params/tt.json
+	cp build/model/model_lock_tt.png build/model/phase_noise_tt.png doc/
 
 # pump code table from the ring bench's curves at tt, raised where the model bench at
 # a corner or at the slow-passive crossing falls under the loop gain budget. Each

@@ -117,17 +117,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", help="folder holding the sign-off runs, e.g. build/signoff")
     parser.add_argument("plots", nargs="*", default=["tuning", "lock"], help="tuning, lock or model")
+    parser.add_argument("--out", type=Path, default=HERE, help="folder for the PNG files (default doc/)")
     args = parser.parse_args()
+    if not args.out.is_dir():
+        sys.exit(f"error: no folder {args.out}")
     for name in args.plots:
         if name == "tuning":
-            tuning(newest(args.build, "ring", "curves.csv"), HERE / "tuning_tt.png")
+            tuning(newest(args.build, "ring", "curves.csv"), args.out / "tuning_tt.png")
         elif name == "lock":
             lock(newest(args.build, "loop", "phase_error.csv"), newest(args.build, "loop", "control.csv"),
-                 HERE / "lock_tt.png")
+                 args.out / "lock_tt.png")
         elif name == "model":
             model_lock(newest(args.build, "model", "model_lock.csv"), newest(args.build, "model", "model_lock_phase.csv"),
-                       newest(args.build, "model", "model_lock_band.csv"), HERE / "model_lock_tt.png")
-            phase_noise(newest(args.build, "model", "phase_noise.csv"), HERE / "phase_noise_tt.png")
+                       newest(args.build, "model", "model_lock_band.csv"), args.out / "model_lock_tt.png")
+            phase_noise(newest(args.build, "model", "phase_noise.csv"), args.out / "phase_noise_tt.png")
         else:
             sys.exit(f"error: no plot named {name}")
     return 0

@@ -27,7 +27,7 @@ On a fresh machine with ngspice 45 or newer, Icarus Verilog, Yosys, `signoff` an
     make model    # the main job at tt
     make check    # the tests and the whole sign-off run
 
-`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, estimates the random jitter, and draws the cold start and the phase noise by source, doc/model_lock_tt.png and doc/phase_noise_tt.png) and copies the parameter file to model/params/tt.json, which the logic bench reads. It takes about 15 CPU minutes, because `signoff sim` also runs the model bench at tt under the conditions of two crossing rows (-40 °C, and rscale 0.8 with cscale 0.9), each about 5 CPU minutes (4.9, 5.2 and 4.7 in the run at commit 3cecb6a). It exits with status 0 when every row of the model bench is met at tt, as it is today.
+`make model` builds the Python environment, runs the model bench at tt (it measures every block on transistors, writes the model's parameter file, runs the model with the SystemVerilog logic closed around it, estimates the random jitter, and draws the cold start and the phase noise by source) and writes the parameter file and both plots into build/model, leaving the checkout as it was. `make model-release` then copies them over model/params/tt.json, which the logic bench reads, and doc/model_lock_tt.png and doc/phase_noise_tt.png. It takes about 15 CPU minutes, because `signoff sim` also runs the model bench at tt under the conditions of two crossing rows (-40 °C, and rscale 0.8 with cscale 0.9), each about 5 CPU minutes (4.9, 5.2 and 4.7 in the run at commit 3cecb6a). It exits with status 0 when every row of the model bench is met at tt, as it is today.
 
 `make check` runs the measurement and model tests (pytest), then `signoff run -j N signoff/tetvane.toml` (N is half the cores, at least two), and prints the pending list. It is the test that CI runs: `.ci/run` installs what it needs and calls it.
 
@@ -242,7 +242,8 @@ Four slips that a designer could make are kept as patches in tests/faults/, and 
 
 | command | what it does |
 |---|---|
-| `make model` | the model bench at tt, its plot, and model/params/tt.json |
+| `make model` | the model bench at tt, its plots and parameter file in build/model |
+| `make model-release` | the last `make model` into model/params/tt.json and the datasheet's plots |
 | `make check` | tests and the whole sign-off run |
 | `make ring CORNER=ss_hot` | one bench at one corner (also loop, pump, preset, regulator, pfd, spacing, refstop, spur, clockswitch) |
 | `make clockswitch-orders CORNER=tt` | the clockswitch bench through every mode change the logic allows, not only the CI set (about an hour of CPU) |
