@@ -2043,9 +2043,10 @@ def logic_figures(env, path):
         results = cosim.run(path, cases, env["dir"] / "cosim")
     except cosim.CosimError as error:
         raise BenchError(str(error)) from None
-    for name in wanted:
-        if not results[name]["passed"]:
-            print(f"cosim case {name} failed: {'; '.join(results[name]['failures'])}", flush=True)
+    failed = [name for name in wanted if not results[name]["passed"]]
+    for name in failed:
+        print(f"cosim case {name} failed: {'; '.join(results[name]['failures'])}", flush=True)
+    emit("cosim_failed_cases", len(failed), "{:d}")
 
     figures = {}
     for key, names in (("lock_time_s", cosim.LOCK_TIME_CASES), ("relock_time_s", cosim.RELOCK_CASES)):

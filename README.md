@@ -53,6 +53,7 @@ Every figure is from a schematic view (no layout exists on ASAP7 here), from the
 | jitter_stretch (stretch row) | at most 3 ps | 2.23 | 2.23 | 1.62 | model bench, same figure | model and schematic |
 | lock_time | at most 3 µs | 1.757 | 2.403 | 1.253 | model bench: the SystemVerilog logic in cocotb against the model, worst case | model |
 | relock_time | at most 1 µs | 0.48 | 0.48 | 0.48 | model bench, reference back after a hold | model |
+| model_cases, failed lock and relock cases (also at the slow-cold and slow-passive crossings, 0 and 0) | 0 | 0 | 0 | 0 | model bench, runs mc_tt, mc_ss and mc_ff_cold at the commit that added the row | model |
 | hold_rail_margin | at least 100 mV | 278 | 189 | 290 | model bench, settled hold with the worst pump leakage | model |
 | **spacing_error, worst of 20 seeds** (open) | at most 4 ps | 6.88 | 7.08 | 6.73 | spacing bench at cca8e60 | schematic |
 | runt_free, shortest output phase, share of the tap period | at least 40% | 49.48 | 49.13 | 49.14 | clockswitch bench at 0621d28, ring and taps on transistors, logic through d_cosim | schematic |
