@@ -339,3 +339,28 @@ says so, and the part stands in signoff/pending.
        preset block, slowest start 3.56 ns) and ring_startup_fast_hot
        (nominal and 20 seeds). The logic bench fails any case whose regen
        rises before 32 cycles of preset.
+   * - M-5
+     - A failed case passed. The model bench printed a failed cosim case
+       (a wrong band, CAL_FAIL or a dropped LOCK) and still gave its lock
+       and relock times, so a corner with a failed case could meet
+       lock_time.
+     - major
+     - The bench counts its failed lock and relock cases.
+     - Rows model_cases (tt, ss_hot, ff_cold), model_cases_slow_cold and
+       model_cases_slow_passives, at most 0: 0 everywhere in model bench
+       runs mc_tt, mc_ss and mc_ff_cold.
+   * - M-9
+     - The model's command line. Ratios the divider cannot set, steps the
+       loop cannot follow, too few cycles and a negative tolerance gave a
+       wrong result, nan or a traceback with exit status 0 or 1.
+     - minor
+     - Each is refused with a message and exit status 1 before the run, and
+       a run that loses lock or ends unsettled fails.
+     - tests/test_model_command.py, one case for each input.
+   * - M-10
+     - The main job changed the checkout. `make model` in a fresh clone
+       rewrote model/params/tt.json and two plots.
+     - minor
+     - `make model` writes into build/model and says where;
+       `make model-release` refreshes the committed files.
+     - `make model` in a fresh clone exited 0 with a clean git status.
