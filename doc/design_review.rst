@@ -7,7 +7,8 @@ made to the plan, and the test or run that shows the change works. A second
 reading of the plan added R2-1 to R2-3, and a review of the revision after the
 first loop added R3-1 to R3-7. The plan's output duty and edge corrector were
 reviewed after the first release (C-1 to C-5), and S-1 covers the ring's start
-in the chip's own sequence. Where the test or run does not exist yet, the row
+in the chip's own sequence. A reading of the model and loop benches against a
+CI run added R4-1 to R4-3, the parts of that reading built so far. Where the test or run does not exist yet, the row
 says so, and the part stands in signoff/pending.
 
 .. list-table::
@@ -339,7 +340,7 @@ says so, and the part stands in signoff/pending.
        preset block, slowest start 3.56 ns) and ring_startup_fast_hot
        (nominal and 20 seeds). The logic bench fails any case whose regen
        rises before 32 cycles of preset.
-   * - M-5
+   * - R4-1
      - A failed case passed. The model bench printed a failed cosim case
        (a wrong band, CAL_FAIL or a dropped LOCK) and still gave its lock
        and relock times, so a corner with a failed case could meet
@@ -349,7 +350,7 @@ says so, and the part stands in signoff/pending.
      - Rows model_cases (tt, ss_hot, ff_cold), model_cases_slow_cold and
        model_cases_slow_passives, at most 0: 0 everywhere in model bench
        runs mc_tt, mc_ss and mc_ff_cold.
-   * - M-9
+   * - R4-2
      - The model's command line. Ratios the divider cannot set, steps the
        loop cannot follow, too few cycles and a negative tolerance gave a
        wrong result, nan or a traceback with exit status 0 or 1.
@@ -357,7 +358,7 @@ says so, and the part stands in signoff/pending.
      - Each is refused with a message and exit status 1 before the run, and
        a run that loses lock or ends unsettled fails.
      - tests/test_model_command.py, one case for each input.
-   * - M-10
+   * - R4-3
      - The main job changed the checkout. `make model` in a fresh clone
        rewrote model/params/tt.json and two plots.
      - minor
